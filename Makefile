@@ -1,0 +1,43 @@
+# mestick: `make` installs what is missing and builds the library; `make test` signs it off.
+SHELL := /bin/bash
+TEMPLATE ?= templates/sg13g2_8t.toml
+PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all venv tools netlists test pytest clean
+
+all: netlists
+
+$(VENV)/.ok: requirements.txt
+	@test -n "$(PYTHON311)" || { echo "error: no python3.11 on PATH"; exit 2; }
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.ok
+
+# tools the chip image carries; a missing one is named, not a traceback later
+tools:
+	@for t in ngspice iverilog vvp klayout openroad sta; do \
+	  command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; exit 2; }; done
+	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE ($(PYTHON_EXE)) is missing"; exit 2; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))"; exit 2; }
+
+netlists: venv tools
+	$(PY) -m mestick --template $(TEMPLATE) netlist
+
+pytest: venv tools
+	$(PY) -m pytest -q tests
+
+test: all
+	$(PY) -m mestick.stages pytest
+
+clean:
+	rm -rf $(BUILD)

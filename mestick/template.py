@@ -1,0 +1,139 @@
+"""Row templates: one committed TOML file per row height (templates/*.toml).
+
+Reading a template validates it against the kit rules it names; a value that
+breaks one is a TemplateError naming the value and the rule.
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, MestickError
+
+GRID = 0.005  # manufacturing grid (offgrid table)
+
+# Kit rule values (um), from libs.tech/klayout/tech/drc/docs/{main,extra}_rules.md
+RULES = {
+    "Act.a": 0.15, "Act.b": 0.21, "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18,
+    "Cnt.a": 0.16, "Cnt.e": 0.14, "Cnt.f": 0.11, "M1.a": 0.16, "M1.b": 0.18,
+    "M1.e": 0.22, "M1.e_width": 0.30, "NW.c": 0.31, "NW.d": 0.31,
+    "pSD.i": 0.30, "pSD.j": 0.30, "LU.a": 20.0,
+}
+
+
+class TemplateError(MestickError):
+    pass
+
+
+@dataclass(frozen=True)
+class Template:
+    path: Path
+    name: str
+    tracks: int
+    m1_pitch: float
+    height: float
+    m1_track_offset: float
+    site_width: float
+    site_name: str
+    rail_width: float
+    tap_diffusion: bool
+    nwell_edge: float
+    nwell_top_extension: float
+    l: float
+    n_active_bottom: float
+    n_active_top: float
+    p_active_bottom: float
+    p_active_top: float
+    n_finger_w: float
+    p_finger_w: float
+    gate_pitch: float
+    diffusion_break: float
+    poly_contact_y: float
+    latchup_distance: float
+    tap_max_spacing: float
+    pin_layer: str
+    tracks_openroad: dict
+
+    def track_y(self, k: int) -> float:
+        return round(self.m1_track_offset + k * self.m1_pitch, 3)
+
+    @property
+    def free_tracks(self) -> list[int]:
+        """Interior Metal1 tracks (the rails sit on 0 and `tracks`)."""
+        return list(range(1, self.tracks))
+
+
+def _flat(d: dict) -> dict:
+    r, w, dv, t = d["row"], d["rails"], d["devices"], d["tap"]
+    return dict(
+        name=r["name"], tracks=r["tracks"], m1_pitch=r["m1_pitch"], height=r["height"],
+        m1_track_offset=r["m1_track_offset"], site_width=r["site_width"], site_name=r["site_name"],
+        rail_width=w["width"], tap_diffusion=w["tap_diffusion"],
+        nwell_edge=d["wells"]["nwell_edge"], nwell_top_extension=d["wells"]["nwell_top_extension"],
+        l=dv["l"], n_active_bottom=dv["n_active_bottom"], n_active_top=dv["n_active_top"],
+        p_active_bottom=dv["p_active_bottom"], p_active_top=dv["p_active_top"],
+        n_finger_w=dv["n_finger_w"], p_finger_w=dv["p_finger_w"], gate_pitch=dv["gate_pitch"],
+        diffusion_break=dv["diffusion_break"], poly_contact_y=dv["poly_contact_y"],
+        latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
+        pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
+    )
+
+
+def validate(t: Template) -> None:
+    """Raise TemplateError for the first value that breaks the kit rule it names."""
+    R = RULES
+
+    def need(ok: bool, value: str, rule: str, why: str):
+        if not ok:
+            raise TemplateError(f"{t.path.name}: {value} breaks {rule}: {why}")
+
+    for k, v in vars(t).items():
+        if isinstance(v, float) and k not in ("latchup_distance",):
+            need(abs(v / GRID - round(v / GRID)) < 1e-6, f"{k} = {v}", "offgrid", "not on the 5 nm grid")
+    need(abs(t.height - t.tracks * t.m1_pitch) < 1e-9, f"row.height = {t.height}", "template",
+         f"must equal tracks * m1_pitch = {t.tracks * t.m1_pitch:.3f}")
+    need(t.rail_width >= R["M1.a"], f"rails.width = {t.rail_width}", "M1.a", "Metal1 narrower than 0.16")
+    space = R["M1.e"] if t.rail_width >= R["M1.e_width"] else R["M1.b"]
+    gap = round(t.m1_pitch - t.rail_width / 2 - R["M1.a"] / 2, 3)
+    need(gap >= space, f"rails.width = {t.rail_width}", "M1.e" if space == R["M1.e"] else "M1.b",
+         f"leaves {gap} um to a line on track 1, needs {space}: the rail takes the first free track")
+    need(t.n_active_bottom - R["Gat.c"] >= R["Gat.b"] / 2, f"devices.n_active_bottom = {t.n_active_bottom}",
+         "Gat.c/Gat.b", "poly endcap comes closer than Gat.b/2 to the row edge")
+    need(t.height - t.p_active_top - R["Gat.c"] >= R["Gat.b"] / 2 - 1e-9,
+         f"devices.p_active_top = {t.p_active_top}", "Gat.c/Gat.b", "poly endcap comes closer than Gat.b/2 to the row edge")
+    need(round(t.nwell_edge - t.n_active_top, 3) >= R["NW.d"], f"wells.nwell_edge = {t.nwell_edge}", "NW.d",
+         "NWell closer than 0.31 to the NMOS Activ")
+    need(round(t.p_active_bottom - t.nwell_edge, 3) >= R["NW.c"], f"wells.nwell_edge = {t.nwell_edge}", "NW.c",
+         "NWell encloses the PMOS Activ by less than 0.31")
+    need(round(t.nwell_edge - t.n_active_top, 3) >= R["pSD.j"], f"wells.nwell_edge = {t.nwell_edge}", "pSD.j",
+         "pSD (at the NWell edge) closer than 0.30 to an NFET gate")
+    for side, w, lo, hi in (("n", t.n_finger_w, t.n_active_bottom, t.n_active_top),
+                            ("p", t.p_finger_w, t.p_active_bottom, t.p_active_top)):
+        need(w >= R["Act.a"], f"devices.{side}_finger_w = {w}", "Act.a", "finger narrower than 0.15")
+        need(w <= round(hi - lo, 3) + 1e-9, f"devices.{side}_finger_w = {w}", "template",
+             f"does not fit the {side.upper()} band {lo}..{hi}")
+    need(t.gate_pitch >= R["Gat.a"] + 2 * R["Cnt.f"] + R["Cnt.a"] - 1e-9, f"devices.gate_pitch = {t.gate_pitch}",
+         "Cnt.f", "no room for a diffusion contact between two gates")
+    half = R["Cnt.a"] / 2 + R["Cnt.e"]
+    need(round(t.poly_contact_y - t.n_active_top, 3) >= half and round(t.p_active_bottom - t.poly_contact_y, 3) >= half,
+         f"devices.poly_contact_y = {t.poly_contact_y}", "Cnt.e", "poly contact closer than 0.14 to an Activ band")
+    need(t.tap_max_spacing <= 2 * R["LU.a"], f"tap.max_spacing = {t.tap_max_spacing}", "LU.a",
+         "P+Activ would sit more than 20 um from an NWell tie")
+    need(abs(t.tap_max_spacing / t.site_width - round(t.tap_max_spacing / t.site_width)) < 1e-6,
+         f"tap.max_spacing = {t.tap_max_spacing}", "template", "not a whole number of sites")
+
+
+def load(path: str | Path = "templates/sg13g2_8t.toml") -> Template:
+    p = Path(path)
+    if not p.is_absolute() and not p.exists():
+        p = ROOT / p
+    if not p.exists():
+        raise TemplateError(f"template file not found: {path}")
+    try:
+        raw = tomllib.loads(p.read_text())
+        t = Template(path=p, **_flat(raw))
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as e:
+        raise TemplateError(f"{p.name}: malformed template ({e})") from None
+    validate(t)
+    return t

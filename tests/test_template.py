@@ -1,0 +1,46 @@
+"""The row template: the committed file loads, and a rule-breaking value is refused."""
+import re
+
+import pytest
+
+from mestick import template
+from conftest import ROOT
+
+
+def test_committed_template_loads(tmpl):
+    assert tmpl.height == pytest.approx(tmpl.tracks * tmpl.m1_pitch) == pytest.approx(3.36)
+    assert tmpl.site_width == 0.48
+    assert tmpl.free_tracks == list(range(1, 8))
+
+
+BAD = [
+    # (toml line to replace, replacement, rule the error must name)
+    ("width = 0.28 ", "width = 0.40 ", "M1.e"),            # a rail that takes track 1
+    ("width = 0.28 ", "width = 0.34 ", "M1.e"),
+    ("nwell_edge = 1.45", "nwell_edge = 1.30", "NW.d"),   # NWell too near the NMOS
+    ("nwell_edge = 1.45", "nwell_edge = 1.60", "NW.c"),   # PMOS not enclosed
+    ("height = 3.36", "height = 3.40", "template"),
+    ("gate_pitch = 0.51", "gate_pitch = 0.46", "Cnt.f"),
+    ("max_spacing = 38.4", "max_spacing = 48.0", "LU.a"),
+    ("n_finger_w = 0.84", "n_finger_w = 0.90", "template"),
+    ("l = 0.13 ", "l = 0.133 ", "offgrid"),
+]
+
+
+@pytest.mark.parametrize("old,new,rule", BAD)
+def test_rule_breaking_value_is_refused(tmp_path, old, new, rule):
+    text = (ROOT / "templates" / "sg13g2_8t.toml").read_text()
+    assert old in text
+    p = tmp_path / "bad.toml"
+    p.write_text(text.replace(old, new, 1))
+    with pytest.raises(template.TemplateError, match=re.escape(rule)):
+        template.load(p)
+
+
+def test_missing_and_malformed(tmp_path):
+    with pytest.raises(template.TemplateError, match="not found"):
+        template.load(tmp_path / "nope.toml")
+    p = tmp_path / "m.toml"
+    p.write_text("[row]\nname='x'\n")
+    with pytest.raises(template.TemplateError, match="malformed"):
+        template.load(p)
