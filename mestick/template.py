@@ -50,6 +50,9 @@ class Template:
     gate_pitch: float
     diffusion_break: float
     poly_contact_y: float
+    poly_contact_track: int
+    n_tracks: list
+    p_tracks: list
     latchup_distance: float
     tap_max_spacing: float
     pin_layer: str
@@ -74,7 +77,8 @@ def _flat(d: dict) -> dict:
         l=dv["l"], n_active_bottom=dv["n_active_bottom"], n_active_top=dv["n_active_top"],
         p_active_bottom=dv["p_active_bottom"], p_active_top=dv["p_active_top"],
         n_finger_w=dv["n_finger_w"], p_finger_w=dv["p_finger_w"], gate_pitch=dv["gate_pitch"],
-        diffusion_break=dv["diffusion_break"], poly_contact_y=dv["poly_contact_y"],
+        diffusion_break=dv["diffusion_break"], poly_contact_y=dv["poly_contact_y"], poly_contact_track=dv["poly_contact_track"],
+        n_tracks=dv["n_tracks"], p_tracks=dv["p_tracks"],
         latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
         pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
     )
@@ -118,6 +122,8 @@ def validate(t: Template) -> None:
     half = R["Cnt.a"] / 2 + R["Cnt.e"]
     need(round(t.poly_contact_y - t.n_active_top, 3) >= half and round(t.p_active_bottom - t.poly_contact_y, 3) >= half,
          f"devices.poly_contact_y = {t.poly_contact_y}", "Cnt.e", "poly contact closer than 0.14 to an Activ band")
+    need(abs(t.track_y(t.poly_contact_track) - t.poly_contact_y) < 1e-9, f"devices.poly_contact_track = {t.poly_contact_track}",
+         "template", "the poly contact row must sit on that Metal1 track")
     need(t.tap_max_spacing <= 2 * R["LU.a"], f"tap.max_spacing = {t.tap_max_spacing}", "LU.a",
          "P+Activ would sit more than 20 um from an NWell tie")
     need(abs(t.tap_max_spacing / t.site_width - round(t.tap_max_spacing / t.site_width)) < 1e-6,

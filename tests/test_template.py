@@ -17,12 +17,12 @@ BAD = [
     # (toml line to replace, replacement, rule the error must name)
     ("width = 0.28 ", "width = 0.40 ", "M1.e"),            # a rail that takes track 1
     ("width = 0.28 ", "width = 0.34 ", "M1.e"),
-    ("nwell_edge = 1.45", "nwell_edge = 1.30", "NW.d"),   # NWell too near the NMOS
-    ("nwell_edge = 1.45", "nwell_edge = 1.60", "NW.c"),   # PMOS not enclosed
+    ("nwell_edge = 1.35", "nwell_edge = 1.30", "NW.d"),   # NWell too near the NMOS
+    ("nwell_edge = 1.35", "nwell_edge = 1.40", "NW.c"),   # PMOS not enclosed
     ("height = 3.36", "height = 3.40", "template"),
     ("gate_pitch = 0.51", "gate_pitch = 0.46", "Cnt.f"),
     ("max_spacing = 38.4", "max_spacing = 48.0", "LU.a"),
-    ("n_finger_w = 0.84", "n_finger_w = 0.90", "template"),
+    ("n_finger_w = 0.74", "n_finger_w = 0.80", "template"),
     ("l = 0.13 ", "l = 0.133 ", "offgrid"),
 ]
 
