@@ -119,7 +119,7 @@ def validate(t: Template) -> None:
              f"does not fit the {side.upper()} band {lo}..{hi}")
     need(t.gate_pitch >= R["Gat.a"] + 2 * R["Cnt.f"] + R["Cnt.a"] - 1e-9, f"devices.gate_pitch = {t.gate_pitch}",
          "Cnt.f", "no room for a diffusion contact between two gates")
-    half = R["Cnt.a"] / 2 + R["Cnt.e"]
+    half = round(R["Cnt.a"] / 2 + R["Cnt.e"], 3)
     need(round(t.poly_contact_y - t.n_active_top, 3) >= half and round(t.p_active_bottom - t.poly_contact_y, 3) >= half,
          f"devices.poly_contact_y = {t.poly_contact_y}", "Cnt.e", "poly contact closer than 0.14 to an Activ band")
     need(abs(t.track_y(t.poly_contact_track) - t.poly_contact_y) < 1e-9, f"devices.poly_contact_track = {t.poly_contact_track}",
