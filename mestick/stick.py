@@ -18,12 +18,30 @@ needs 0.18 space).  Points on adjacent tracks never conflict (0.42 pitch).
 A vertical wire occupies every track it spans; a horizontal one every slot.
 
 Objects:
-  DiffContact(row, k, net)   contacts on diffusion slot k of row "n"/"p", with
-                             a Metal1 strap over the band (it occupies the
-                             band's tracks at slot 2k).  A strap of VDD/VSS
-                             runs on into its rail.
-  GateContact(i, net, t)     poly contact of gate column i on track t
-                             (a Metal1 pad spanning slots 2i .. 2i+2).
+  DiffContact(row, k, net, t0, t1)
+                             contacts on diffusion slot k of row "n"/"p", with
+                             a vertical Metal1 strap at slot 2k over tracks
+                             t0..t1 (a Cont on each of those tracks that lies
+                             over the band).  t0/t1 None = the whole band
+                             (N: 1-2, P: 4-7).  A strap of VDD/VSS runs on
+                             into its rail (the router gives t0..t1 with the
+                             rail track included: VSS 0..1, VDD 6..8).  The
+                             router shortens signal straps on P to 5..6 so
+                             tracks 4 and 7 stay free for horizontal wires.
+  GateContact(i, net, t, j)  poly contact of gate column i on track t, with
+                             the Cont on slot j (None = 2i+1, over the gate
+                             itself).  When j != 2i+1 the poly runs on along
+                             track t to slot j: the stick lists that as a
+                             GatPoly Wire (track t lies in the gap between the
+                             bands, no Activ under it).  The Metal1 pad is
+                             compact, 0.30 x 0.30 centred on (j, t) (M1.d
+                             area 0.09; Cont 0.16 enclosed 0.07 all round):
+                             on the grid it occupies only the point (j, t),
+                             so two pads 2 slots apart are legal (0.51 - 0.30
+                             = 0.21 >= M1.b 0.18) and a pad keeps other nets'
+                             Metal1 off slots j-1 .. j+1 on track t.  Poly on
+                             track t follows the same 2-slot rule (poly pad
+                             0.30 wide, Gat.b 0.18).
   Wire(net, layer, j0, t0, j1, t1)
                              a centreline on the grid, horizontal (t0 == t1)
                              or vertical (j0 == j1); layer Metal1, Metal2 or
@@ -54,6 +72,8 @@ class DiffContact:
     row: str      # "n" | "p"
     k: int        # diffusion slot
     net: str
+    t0: int | None = None   # strap tracks (None: the whole band; supplies include their rail)
+    t1: int | None = None
 
 
 @dataclass(frozen=True)
@@ -61,6 +81,7 @@ class GateContact:
     i: int        # gate column
     net: str
     t: int        # track
+    j: int | None = None    # slot of the Cont (None: 2i+1, on the gate)
 
 
 @dataclass(frozen=True)
