@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tools netlists test pytest clean
+.PHONY: all venv tools netlists test pytest clean kpex-venv extract
 
 all: netlists
 
@@ -30,10 +30,27 @@ tools:
 	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE ($(PYTHON_EXE)) is missing"; exit 2; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))"; exit 2; }
 
+# klayout-pex in its own Python 3.12 venv (it pins its own klayout wheel)
+KPEX_VENV := .venv-kpex
+PYTHON312 ?= $(shell for p in $$(ls /root/.pyenv/versions/3.12*/bin/python3.12 2>/dev/null) python3.12; do \
+  $$p -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2>/dev/null && { echo $$p; break; }; done)
+$(KPEX_VENV)/.ok: requirements-kpex.txt
+	@test -n "$(PYTHON312)" || { echo "error: no python3.12 on PATH (klayout-pex needs it)"; exit 2; }
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q --upgrade pip
+	$(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt
+	touch $@
+
+kpex-venv: $(KPEX_VENV)/.ok
+
+# parasitic extraction of every cell layout into build/<t>/pex/ (kpex 2.5D, CC)
+extract: venv tools kpex-venv
+	$(PY) -m mestick.extract --template $(TEMPLATE) --jobs $(JOBS)
+
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist
 
-pytest: venv tools
+pytest: venv tools kpex-venv
 	$(PY) -m pytest -q tests
 
 test: all

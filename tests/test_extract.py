@@ -1,0 +1,54 @@
+"""klayout-pex extraction (mestick/extract.py) on a tiny inverter drawn by tests/cases/draw_inv.py."""
+import sys
+
+import pytest
+
+from conftest import CASES
+from mestick import extract
+
+sys.path.insert(0, str(CASES))
+import draw_inv  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def tinv(tmp_path_factory):
+    d = tmp_path_factory.mktemp("tinv")
+    cdl = draw_inv.draw(d / "TINV.gds")
+    (d / "TINV.cdl").write_text(cdl)
+    return d
+
+
+def test_extract_reorders_ports_and_keeps_devices(tinv):
+    out = extract.extract("TINV", tinv / "TINV.gds", tinv / "TINV.cdl", tinv / "pex" / "TINV.spice",
+                          port_order=["Y", "A", "VDD", "VSS"])
+    text = out.read_text()
+    assert extract.subckt_ports(text, "TINV") == ["Y", "A", "VDD", "VSS"]
+    body = text.splitlines()
+    assert sum("sg13_lv_nmos" in ln for ln in body) == 1
+    assert sum("sg13_lv_pmos" in ln for ln in body) == 1
+    caps = [ln for ln in body if ln.startswith("C")]
+    assert caps, "2.5D extraction gave no capacitors"
+    assert not list((tinv / "pex").glob(".*part")), "temporary file left behind"
+
+
+def test_lvs_mismatch_is_refused(tinv):
+    bad = tinv / "TINV_bad.cdl"
+    bad.write_text((tinv / "TINV.cdl").read_text().replace("w=660n", "w=700n"))
+    out = tinv / "pex" / "TINV_bad.spice"
+    with pytest.raises(extract.ExtractError, match="LVS does not match"):
+        extract.extract("TINV", tinv / "TINV.gds", bad, out)
+    assert not out.exists()
+
+
+def test_missing_kpex_is_a_clear_error(tinv, monkeypatch):
+    monkeypatch.setenv("MESTICK_KPEX", str(tinv / "no" / "kpex"))
+    with pytest.raises(extract.ExtractError, match="make kpex-venv"):
+        extract.extract("TINV", tinv / "TINV.gds", tinv / "TINV.cdl", tinv / "x.spice")
+
+
+def test_port_order_must_be_the_same_set():
+    text = ".SUBCKT X VDD A\n+ Y VSS\nC1 A Y 1f\n.ENDS X\n"
+    assert extract.subckt_ports(text) == ["VDD", "A", "Y", "VSS"]
+    assert extract.reorder_ports(text, "X", ["Y", "A", "VDD", "VSS"]).splitlines()[0] == ".SUBCKT X Y A VDD VSS"
+    with pytest.raises(extract.ExtractError, match="not the cell's ports"):
+        extract.reorder_ports(text, "X", ["Z", "A", "VDD", "VSS"])
