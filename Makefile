@@ -10,9 +10,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tools netlists test pytest clean kpex-venv extract
+.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract
 
-all: netlists
+all: netlists verilog
 
 $(VENV)/.ok: requirements.txt
 	@test -n "$(PYTHON311)" || { echo "error: no python3.11 on PATH"; exit 2; }
@@ -50,11 +50,19 @@ extract: venv tools kpex-venv
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist
 
+# Verilog models (specify blocks) into build/<t>/verilog/, plus the library file
+verilog: venv tools
+	$(PY) -m mestick --template $(TEMPLATE) verilog
+
+# pre-layout functional check: ngspice vs Icarus, tt and ss, all cells, plus the two damage cases
+functional: netlists
+	$(PY) -m mestick --template $(TEMPLATE) functional --jobs $(JOBS)
+
 pytest: venv tools kpex-venv
 	$(PY) -m pytest -q tests
 
 test: all
-	$(PY) -m mestick.stages pytest
+	$(PY) -m mestick.stages pytest functional
 
 clean:
 	rm -rf $(BUILD)

@@ -3,9 +3,9 @@ from __future__ import annotations
 
 from .. import MestickError
 from .. import netlist
-from . import inverters
+from . import clockgates, gates, inverters, latches, muxes, physical, ties
 
-FAMILIES = [inverters]
+FAMILIES = [inverters, latches, clockgates, muxes, gates, ties, physical]
 REGISTRY = {}
 for _f in FAMILIES:
     REGISTRY.update(_f.CELLS)

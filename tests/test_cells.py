@@ -1,0 +1,71 @@
+"""Every first-release cell builds, carries the issue's pin names, passes the netlist checks,
+and its exports agree; bad netlists and unknown cells are refused with a clear error."""
+import pytest
+
+from conftest import CASES
+from mestick import cells, netlist, verilog
+
+PINS = {  # the issue's pin names: (outputs, inputs)
+    "CKINV": (["ZN"], ["I"]), "CKBUF": (["Z"], ["I"]),
+    "DLATP": (["Q"], ["D", "G"]), "DLATN": (["Q"], ["D", "GN"]), "DLATRN": (["Q"], ["D", "G", "RN"]),
+    "ICGP": (["GCLK"], ["CLK", "E"]), "ICGN": (["GCLK"], ["CLK", "E"]), "ICGPT": (["GCLK"], ["CLK", "E", "TE"]),
+    "CKMUX2": (["Z"], ["I0", "I1", "S"]), "CKNAND2": (["ZN"], ["A1", "A2"]),
+    "TIEHI": (["Z"], []), "TIELO": (["Z"], []),
+    "TAP": ([], []), "FILL1": ([], []), "FILL2": ([], []), "FILL4": ([], []), "DECAP4": ([], []),
+}
+RELEASE = ("CKINV_1 CKINV_2 CKINV_4 CKINV_8 CKBUF_1 CKBUF_2 CKBUF_4 CKBUF_8 DLATP_1 DLATP_2 DLATN_1 "
+           "DLATRN_1 ICGP_1 ICGP_2 ICGPT_1 ICGN_1 CKMUX2_1 CKMUX2_2 CKNAND2_1 TIEHI TIELO TAP FILL1 FILL2 "
+           "FILL4 DECAP4").split()
+
+
+def test_all_26_cells_registered():
+    assert sorted(cells.names()) == sorted(RELEASE)
+    assert len(RELEASE) == 26
+
+
+@pytest.mark.parametrize("name", RELEASE)
+def test_cell_pins_and_exports(name, tmpl):
+    c = cells.circuit(name, tmpl)
+    base = name.rsplit("_", 1)[0] if name[-1].isdigit() and "_" in name else name
+    outs, ins = PINS[base]
+    assert c.outputs == outs and c.inputs == ins
+    assert c.port_names == outs + ins + ["VDD", "VSS"]          # outputs, inputs, supplies
+    # every device fits one finger of the row, on the 5 nm grid
+    for d in c.devices:
+        limit = tmpl.n_finger_w if d.kind == "n" else tmpl.p_finger_w
+        assert d.finger_w <= limit + 1e-9, f"{d.name} finger {d.finger_w} > {limit}"
+        assert round(d.w * 1000) % 5 == 0
+    # the CDL reads back to the same devices, and the SPICE has X-lines on the same ports
+    back = netlist.parse_cdl(netlist.to_cdl(c), name)
+    assert back.ports == c.ports and back.devices == c.devices
+    spice = netlist.to_spice(cells.build(name, tmpl))
+    assert spice.splitlines()[0].split()[2:] == c.port_names
+    assert sum(ln.lower().startswith("x") for ln in spice.splitlines()) == len(c.devices)
+    assert f"module {name} (" in verilog.model(c)
+
+
+@pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 12, 16), ("ICGP_1", 16, 20),
+                                        ("ICGPT_1", 16, 20), ("ICGN_1", 16, 20), ("CKMUX2_1", 10, 14)])
+def test_transistor_counts_stay_compact(name, lo, hi, tmpl):
+    assert lo <= len(cells.circuit(name, tmpl).devices) <= hi
+
+
+def test_latch_specify_has_setup_and_hold(tmpl):
+    for name in ("DLATP_1", "DLATN_1", "DLATRN_1", "ICGP_1", "ICGPT_1", "ICGN_1"):
+        v = verilog.model(cells.circuit(name, tmpl))
+        assert "specify" in v and "$setup(" in v and "$hold(" in v, name
+
+
+def test_unknown_cell_is_a_clear_error(tmpl):
+    with pytest.raises(cells.UnknownCell, match="unknown cell 'CKINV_3'"):
+        cells.build("CKINV_3", tmpl)
+
+
+def test_floating_gate_refused():
+    with pytest.raises(netlist.NetlistError, match="gate of MP1 is floating"):
+        netlist.parse_cdl((CASES / "floating_gate.cdl").read_text())
+
+
+def test_non_lv_device_refused():
+    with pytest.raises(netlist.NetlistError, match="sg13_hv_pmos, not sg13_lv"):
+        netlist.parse_cdl((CASES / "hv_device.cdl").read_text())

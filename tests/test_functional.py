@@ -1,0 +1,66 @@
+"""The functional check itself: the shared stimulus, port-order reading, and the two damage cases
+(which must fail). The full 26 cells x 2 corners run is the `functional` make stage."""
+import shutil
+
+import pytest
+
+from conftest import CASES
+from mestick import cells, functional, netlist
+
+pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "iverilog", "vvp")),
+                                reason="needs ngspice and Icarus")  # `make tools` names the missing one
+
+
+def test_euler_walk_makes_every_single_input_change():
+    for n in (1, 2, 3):
+        walk = functional.euler_walk(n, 0)
+        steps = list(zip(walk, walk[1:]))
+        assert len(steps) == n * 2 ** n == len(set(steps))
+        assert all(bin(a ^ b).count("1") == 1 for a, b in steps)
+
+
+def test_same_vectors_for_both_simulators_start_at_init():
+    v = functional.vectors(["D", "G", "RN"], {"G": 1, "RN": 0}, sequential=True)
+    assert v[0] == {"D": 0, "G": 1, "RN": 0}
+    assert len(v) == 2 * 24 + 1
+
+
+def _export(name, tmpl, d):
+    p = d / f"{name}.spice"
+    p.write_text(netlist.to_spice(cells.build(name, tmpl)))
+    return p
+
+
+def test_good_latch_passes_typical(tmpl, tmp_path):
+    c = cells.circuit("DLATRN_1", tmpl)
+    r = functional.check(c, _export("DLATRN_1", tmpl, tmp_path), "tt", tmp_path / "run")
+    assert r.ok, r.detail
+
+
+def test_port_order_read_from_subckt_line(tmpl, tmp_path):
+    """An extracted-style netlist (other port order, a substrate port, caps) runs unchanged."""
+    r = functional.check(cells.circuit("CKINV_1", tmpl), CASES / "inv_reordered.spice", "tt", tmp_path / "run")
+    assert r.ok, r.detail
+
+
+@pytest.mark.parametrize("cell,a,b,why", functional.FAULTS)
+def test_damage_case_is_caught(cell, a, b, why, tmpl, tmp_path):
+    good = _export(cell, tmpl, tmp_path)
+    bad = functional.damaged_netlist(good, a, b, tmp_path / f"{cell}_{a}_{b}.spice")
+    assert functional.subckt_ports(bad.read_text(), cell)[1] != functional.subckt_ports(good.read_text(), cell)[1]
+    r = functional.check(cells.circuit(cell, tmpl), bad, "tt", tmp_path / "run")
+    assert functional.caught(r), f"{why}, but the check passed"
+    assert "model" in r.detail      # caught by the ngspice-vs-Verilog comparison
+
+
+def test_unknown_port_is_a_clear_error(tmpl, tmp_path):
+    p = tmp_path / "CKINV_1.spice"
+    p.write_text(".subckt CKINV_1 ZN A VDD VSS\n.ends\n")
+    with pytest.raises(functional.FunctionalError, match="port 'A' is not a pin"):
+        functional.check(cells.circuit("CKINV_1", tmpl), p, "tt", tmp_path / "run")
+
+
+def test_missing_tool_is_named(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(functional.FunctionalError, match="'ngspice' is not on PATH"):
+        functional.need_tools("ngspice")
