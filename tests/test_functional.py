@@ -64,3 +64,15 @@ def test_missing_tool_is_named(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(functional.FunctionalError, match="'ngspice' is not on PATH"):
         functional.need_tools("ngspice")
+
+
+def test_clock_gate_without_latch_is_refused(tmpl, tmp_path):
+    """The stimulus moves E while CLK is high: a plain AND gate (no latch) must fail."""
+    r = functional.check(cells.circuit("ICGP_1", tmpl), CASES / "icg_no_latch.spice", "tt", tmp_path / "run")
+    assert not r.ok and r.kind == "logic"
+
+
+def test_cli_unknown_cell(capsys):
+    from mestick.__main__ import main
+    assert main(["functional", "NOPE_1"]) == 2
+    assert "unknown cell 'NOPE_1'" in capsys.readouterr().err

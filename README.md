@@ -24,6 +24,8 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/template.py` | reads and validates a template |
 | `mestick/netlist.py` | cell-building helpers (Hdl21), flat `Circuit`, SPICE and CDL export |
 | `mestick/cells/*.py` | the cells, one file per family |
+| `mestick/verilog.py` | Verilog models of the cells (`specify`: path delays, `$setup`/`$hold` on latches and clock gates) |
+| `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss, plus the two damage cases |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
 | `tests/cases/` | inputs the project writes; `tests/fixtures/`: files taken from elsewhere |
@@ -32,3 +34,16 @@ make test     # builds, then runs every check and prints a table of stages with 
 
 Run one stage by hand: `.venv/bin/python -m mestick netlist CKINV_1` writes
 `build/sg13g2_8t/netlists/CKINV_1.{cdl,spice}`.
+
+Verilog models: `.venv/bin/python -m mestick verilog` writes `build/sg13g2_8t/verilog/<CELL>.v`
+and the library `mestick_sg13g2_8t.v`.
+
+Functional check (`make functional`, part of `make test`):
+`.venv/bin/python -m mestick functional [cells] [--corners tt,ss] [--netlist-dir DIR]`
+drives the same vectors (every single-input change from every input state; latches
+and clock gates start open or in reset) through ngspice on `<CELL>.spice` and
+through Icarus on the model, compares the sampled outputs and counts glitches, at
+mos_tt 1.2 V 25 C and mos_ss 1.08 V 125 C. TIE/TAP/FILL/DECAP get a DC test. The
+two damage cases (DLATP_1 D<->G, CKMUX2_1 S<->I1) run too and must fail. The port
+order is read from each `.subckt` line, so `--netlist-dir` runs it on extracted
+netlists. Report: `build/sg13g2_8t/functional/report.md`.
