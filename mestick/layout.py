@@ -1,0 +1,454 @@
+"""Layout from sticks: a Stick plus the row template -> klayout.db geometry.
+
+Everything is computed from the grid contract in mestick/stick.py and the
+template; no cell has hand-placed coordinates.  Units inside are database
+units of 1 nm (the kit's 0.001 um), so every coordinate is an integer and
+every rule value below is a multiple of the 5 nm manufacturing grid.
+
+Vertical cross-section of a cell (8-track template, um):
+
+    3.36+ext NWell top (NWell continues into the flipped row above)
+    3.22..3.50 VDD rail (Metal1, 0.28)          pSD top 3.36
+    1.66..3.06 PMOS Activ  strap 1.59..3.04      tracks 4-7
+    1.26       poly contact row (pad 0.30 x 0.30) track 3
+    1.35       NWell / pSD bottom edge
+    0.30..1.04 NMOS Activ  strap 0.32..0.93      tracks 1-2
+   -0.14..0.14 VSS rail
+
+Cells are tapless; the TAP cell (tap_cell below) carries the ties.  pSD runs
+0.08 past the left/right cell edges (pSD.c: 0.18 around P+ Activ that sits
+0.105 from the edge) and NWell 0.24 (NW.c), so any neighbour, including a
+TAP, sees a continuous implant and well.
+"""
+from __future__ import annotations
+
+import math
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import BUILD, MestickError
+from typing import TYPE_CHECKING
+
+if TYPE_CHECKING:  # the stick classes are read by attribute only
+    from .stick import Stick
+from .template import Template
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "prBoundary": (189, 4),
+}
+
+# kit rule values in nm (libs.tech/klayout/tech/drc/docs)
+CNT = 160            # Cnt.a
+CNT_SPACE = 180      # Cnt.b
+CNT_ACT = 70         # Cnt.c  Activ enclosure of Cont
+CNT_POLY = 70        # Cnt.d  GatPoly enclosure of Cont
+M1_W = 160           # M1.a
+M1_SPACE = 180       # M1.b
+M1_END = 50          # M1.c1  Metal1 endcap past Cont
+GAT_END = 180        # Gat.c  poly endcap over Activ
+POLY_W = 130         # Gat.a (= L)
+ACT_END = 150        # Activ past a diffusion-slot centre: Cont/2 + Cnt.c
+V1 = 190             # V1.a
+V1_M1_SIDE, V1_M1_END = 10, 50     # V1.c / V1.c1
+M2_W = 200           # M2.a
+V1_M2_SIDE, V1_M2_END = 5, 50      # M2.c / M2.c1
+PSD_EDGE_EXT = 80    # pSD past the left/right edge (pSD.c 0.18 - Activ edge gap 0.105, rounded up)
+NWELL_EDGE_EXT = 240 # NWell past the left/right edge (NW.c 0.31 - 0.105 = 0.205; kit uses 0.24)
+GATE_PAD = 300       # compact gate pad, poly and Metal1: Cont 0.16 + 2 x 0.07 (Cnt.d; M1.d area 0.09)
+STRAP_EXT = M1_W // 2 + 80   # a strap may run 0.16 past its outer track: 0.42 - 0.16 - 0.08 = M1.b to the next track
+
+
+class LayoutError(MestickError):
+    pass
+
+
+def nm(v: float) -> int:
+    n = int(round(v * 1000))
+    if n % 5:
+        raise LayoutError(f"{v} um is off the 5 nm grid")
+    return n
+
+
+@dataclass
+class Frame:
+    """Template numbers in nm, plus the slot/track grid."""
+    t: Template
+
+    def __post_init__(self):
+        t = self.t
+        self.H = nm(t.height)
+        self.pitch = nm(t.gate_pitch)
+        self.site = nm(t.site_width)
+        self.rail_half = nm(t.rail_width) // 2
+        self.nwell_edge = nm(t.nwell_edge)
+        self.nwell_top = self.H + nm(t.nwell_top_extension)
+        self.band = {"n": (nm(t.n_active_bottom), nm(t.n_active_top)),
+                     "p": (nm(t.p_active_bottom), nm(t.p_active_top))}
+        self.band_tracks = {"n": list(t.n_tracks), "p": list(t.p_tracks)}
+        self.pc_track = t.poly_contact_track
+
+    def _edge_on(self, k: int, upper: bool) -> int:
+        """The Metal1 edge that something on track k may have towards a neighbour track."""
+        if k <= 0:
+            return self.rail_half if upper else -self.rail_half
+        if k >= self.t.tracks:
+            return self.H - self.rail_half if not upper else self.H + self.rail_half
+        half = GATE_PAD // 2 if k == self.pc_track else M1_W // 2
+        return self.ty(k) + (half if upper else -half)
+
+    def strap_span(self, row: str, net: str, t0, t1) -> tuple[int, int]:
+        """y extent of a diffusion strap over tracks t0..t1: past the track lines as far as M1.b
+        allows towards the next track (a wire there, the rail, or a gate pad on the contact row),
+        so the contacts fit with their M1.c1 endcaps; a supply strap runs into its rail."""
+        band = self.band_tracks[row]
+        t0 = min(band) if t0 is None else t0
+        t1 = max(band) if t1 is None else t1
+        if net == "VSS" and row == "n":
+            t0 = 0
+        if net == "VDD" and row == "p":
+            t1 = self.t.tracks
+        lo = 0 if t0 <= 0 else max(self.ty(t0) - STRAP_EXT, self._edge_on(t0 - 1, True) + M1_SPACE)
+        hi = self.H if t1 >= self.t.tracks else min(self.ty(t1) + STRAP_EXT, self._edge_on(t1 + 1, False) - M1_SPACE)
+        return lo, hi
+
+    def x(self, j: int) -> int:
+        return (j + 1) * self.pitch // 2
+
+    def ty(self, k: int) -> int:
+        return nm(self.t.track_y(k))
+
+
+def _box(x0, y0, x1, y1) -> db.Box:
+    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def contact_row(lo: int, hi: int, n_max: int = 99) -> list[int]:
+    """Bottom edges of as many contacts as fit in [lo, hi], centred."""
+    n = min(n_max, (hi - lo + CNT_SPACE) // (CNT + CNT_SPACE))
+    if n < 1:
+        return []
+    used = n * CNT + (n - 1) * CNT_SPACE
+    start = lo + (hi - lo - used) // 2
+    start -= start % 5
+    return [start + i * (CNT + CNT_SPACE) for i in range(n)]
+
+
+class CellLayout:
+    """Collects shapes by layer and by net while a cell is drawn."""
+
+    def __init__(self, ly: db.Layout, name: str):
+        self.ly = ly
+        self.cell = ly.create_cell(name)
+        self.li = {k: ly.layer(*v) for k, v in LAYERS.items()}
+        self.conductors: list[tuple[str, str, db.Box]] = []   # (net, layer, box)
+
+    def add(self, layer: str, box: db.Box, net: str | None = None):
+        self.cell.shapes(self.li[layer]).insert(box)
+        if net is not None:
+            self.conductors.append((net, layer, box))
+
+    def label(self, layer: str, text: str, x: int, y: int):
+        self.cell.shapes(self.li[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+
+# ------------------------------------------------------------------ common parts
+def draw_frame(cl: CellLayout, f: Frame, width: int, implant: bool = True):
+    """Rails, NWell, pSD band, prBoundary, rail labels and pins: every cell has these."""
+    rh = f.rail_half
+    for net, y in (("VSS", 0), ("VDD", f.H)):
+        b = _box(0, y - rh, width, y + rh)
+        cl.add("Metal1", b, net)
+        cl.add("Metal1.pin", b)
+        cl.label("Metal1.text", net, width // 2, y)
+    cl.add("NWell", _box(-NWELL_EDGE_EXT, f.nwell_edge, width + NWELL_EDGE_EXT, f.nwell_top))
+    if implant:
+        cl.add("pSD", _box(-PSD_EDGE_EXT, f.nwell_edge, width + PSD_EDGE_EXT, f.H))
+    cl.add("prBoundary", _box(0, 0, width, f.H))
+
+
+# ------------------------------------------------------------------ stick cells
+def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int]:
+    """Activ height of each finger: the netlist device's finger width (default: the full band)."""
+    devs = {d.name: d for d in circuit.devices} if circuit is not None else {}
+    out = {}
+    pl = stick.placement
+    for row, gates, names in (("n", pl.n_gates, pl.n_devs), ("p", pl.p_gates, pl.p_devs)):
+        lo, hi = f.band[row]
+        for i, g in enumerate(gates):
+            if g is None:
+                continue
+            d = devs.get(names[i]) if names[i] else None
+            w = nm(d.finger_w) if d is not None else hi - lo
+            if w > hi - lo:
+                raise LayoutError(f"{stick.cell}: device {names[i]} finger width {w / 1000} um does not fit the "
+                                  f"{row.upper()} band ({(hi - lo) / 1000} um)")
+            out[row, i] = w
+    return out
+
+
+def _finger_y(f: Frame, row: str, w: int) -> tuple[int, int]:
+    """Fingers narrower than the band sit on its rail side (the poly-contact side stays fixed)."""
+    lo, hi = f.band[row]
+    return (lo, lo + w) if row == "n" else (hi - w, hi)
+
+
+def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
+    pl = stick.placement
+    W = stick.width_sites * f.site
+    if (pl.ncols + 1) * f.pitch > W:
+        raise LayoutError(f"{stick.cell}: {pl.ncols} gate columns do not fit {stick.width_sites} sites")
+    draw_frame(cl, f, W)
+    fw = _finger_widths(stick, f, circuit)
+    x = f.x
+
+    # Activ and gate poly of every finger
+    for row, gates in (("n", pl.n_gates), ("p", pl.p_gates)):
+        for i, g in enumerate(gates):
+            if g is None:
+                continue
+            y0, y1 = _finger_y(f, row, fw[row, i])
+            cl.add("Activ", _box(x(2 * i) - ACT_END, y0, x(2 * i + 2) + ACT_END, y1))
+            xc = x(2 * i + 1)
+            cl.add("GatPoly", _box(xc - POLY_W // 2, y0 - GAT_END, xc + POLY_W // 2, y1 + GAT_END), g)
+
+    # diffusion contacts and their Metal1 straps
+    for dc in stick.diff_contacts:
+        gates = pl.n_gates if dc.row == "n" else pl.p_gates
+        diff = pl.n_diff if dc.row == "n" else pl.p_diff
+        if not 0 <= dc.k < len(diff) or diff[dc.k] is None:
+            raise LayoutError(f"{stick.cell}: net {dc.net}: diffusion contact on {dc.row}-slot {dc.k}, which has no diffusion")
+        if diff[dc.k] != dc.net:
+            raise LayoutError(f"{stick.cell}: net {dc.net}: {dc.row}-slot {dc.k} carries {diff[dc.k]}")
+        near = [i for i in (dc.k - 1, dc.k) if 0 <= i < len(gates) and gates[i] is not None]
+        ys = [_finger_y(f, dc.row, fw[dc.row, i]) for i in near]
+        a_lo, a_hi = min(y[0] for y in ys), max(y[1] for y in ys)
+        s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+        xc = x(2 * dc.k)
+        rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
+        if not rows:
+            raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
+        for yb in rows:
+            cl.add("Cont", _box(xc - CNT // 2, yb, xc + CNT // 2, yb + CNT))
+        cl.add("Metal1", _box(xc - M1_W // 2, s_lo, xc + M1_W // 2, s_hi), dc.net)
+
+    # gate contacts: compact pads (poly and Metal1 0.30 x 0.30) on (j, t), poly link down/up to the fingers
+    for gc in stick.gate_contacts:
+        xg = x(2 * gc.i + 1)
+        jc = 2 * gc.i + 1 if gc.j is None else gc.j
+        xc, yc = x(jc), f.ty(gc.t)
+        pad = CNT // 2 + CNT_POLY
+        cl.add("GatPoly", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
+        cl.add("Cont", _box(xc - CNT // 2, yc - CNT // 2, xc + CNT // 2, yc + CNT // 2))
+        cl.add("Metal1", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
+        if abs(jc - (2 * gc.i + 1)) == 1:
+            # pad on the slot next to its own gate: fill the 0.04 notch between pad and gate (Gat.b)
+            cl.add("GatPoly", _box(xc, yc - pad, xg, yc + pad), gc.net)
+
+    # wires on the grid
+    for w in stick.wires:
+        half = {"Metal1": M1_W // 2, "Metal2": M2_W // 2, "GatPoly": POLY_W // 2}.get(w.layer)
+        if half is None:
+            raise LayoutError(f"{stick.cell}: net {w.net}: wire on unknown layer {w.layer}")
+        if w.layer == "Metal2" and w.net not in stick.m2_reasons:
+            raise LayoutError(f"{stick.cell}: net {w.net}: Metal2 without a recorded reason")
+        ext = half if w.layer != "Metal2" else V1 // 2 + V1_M2_END
+        x0, x1 = sorted((x(w.j0), x(w.j1)))
+        y0, y1 = sorted((f.ty(w.t0), f.ty(w.t1)))
+        if y0 == y1:
+            b = _box(x0 - ext, y0 - half, x1 + ext, y0 + half)
+        elif x0 == x1:
+            b = _box(x0 - half, y0 - ext, x0 + half, y1 + ext)
+        else:
+            raise LayoutError(f"{stick.cell}: net {w.net}: wire ({w.j0},{w.t0})-({w.j1},{w.t1}) is not straight")
+        cl.add(w.layer, b, w.net)
+
+    # poly links: every finger's gate runs on to the poly of its net (pad or wire) that crosses
+    # its column between the bands
+    gap_lo, gap_hi = f.band["n"][1], f.band["p"][0]
+    polys = [(n, b) for n, lay, b in cl.conductors if lay == "GatPoly"]
+    for row, gates in (("n", pl.n_gates), ("p", pl.p_gates)):
+        for i, g in enumerate(gates):
+            if g is None:
+                continue
+            xg = x(2 * i + 1)
+            y0, y1 = _finger_y(f, row, fw[row, i])
+            ye = y1 if row == "n" else y0
+            for n, b in polys:
+                if n == g and b.left <= xg <= b.right and b.bottom >= gap_lo and b.top <= gap_hi:
+                    yc = b.center().y
+                    cl.add("GatPoly", _box(xg - POLY_W // 2, yc, xg + POLY_W // 2, ye), g)
+
+    for v in stick.vias:
+        xc, yc = x(v.j), f.ty(v.t)
+        cl.add("Via1", _box(xc - V1 // 2, yc - V1 // 2, xc + V1 // 2, yc + V1 // 2), v.net)
+        cl.add("Metal1", _box(xc - V1 // 2 - V1_M1_SIDE, yc - V1 // 2 - V1_M1_END,
+                              xc + V1 // 2 + V1_M1_SIDE, yc + V1 // 2 + V1_M1_END), v.net)
+        cl.add("Metal2", _box(xc - M2_W // 2, yc - V1 // 2 - V1_M2_END, xc + M2_W // 2, yc + V1 // 2 + V1_M2_END), v.net)
+
+    # pins: label on each access point; pin shapes = the net's Metal1 (inside Metal1 by construction)
+    for pin, points in stick.pins.items():
+        if not points:
+            raise LayoutError(f"{stick.cell}: pin {pin} has no access point")
+        for j, t in points:
+            cl.label("Metal1.text", pin, x(j), f.ty(t))
+        region = db.Region([b for n, lay, b in cl.conductors if n == pin and lay == "Metal1"])
+        if region.is_empty():
+            raise LayoutError(f"{stick.cell}: pin {pin} has no Metal1")
+        cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
+    check_connected(stick, cl)
+
+
+# ------------------------------------------------------------------ connectivity
+_JOINS = {("Metal1", "Metal2"): "Via1"}
+
+
+def check_connected(stick: Stick, cl: CellLayout) -> None:
+    """Every net's drawn conductors form one piece; a stick the router left open is refused here.
+
+    Diffusion contacts join a strap to the diffusion; poly pads join Metal1 and poly
+    through their contact, so the per-net graph joins Metal1 with GatPoly where a
+    contact sits in both.  A net with one piece only is complete.
+    """
+    conts = [s.bbox() for s in cl.cell.shapes(cl.li["Cont"]).each()]
+    by_net: dict[str, list[tuple[str, db.Box]]] = {}
+    for net, layer, b in cl.conductors:
+        by_net.setdefault(net, []).append((layer, b))
+    pl = stick.placement
+    for net, items in by_net.items():
+        parent = list(range(len(items)))
+
+        def find(a):
+            while parent[a] != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+
+        for a in range(len(items)):
+            la, ba = items[a]
+            for b in range(a + 1, len(items)):
+                lb, bb = items[b]
+                joined = False
+                if la == lb or {la, lb} <= {"Metal1", "Metal2", "Via1"} and "Via1" in (la, lb):
+                    joined = ba.touches(bb) if la == lb else ba.overlaps(bb) or ba.inside(bb) or bb.inside(ba)
+                elif {la, lb} == {"Metal1", "GatPoly"}:
+                    joined = any(c.inside(ba) and c.inside(bb) for c in conts)
+                if joined:
+                    parent[find(a)] = find(b)
+        # the rails join through the row (abutment): count a rail and its straps as one piece
+        roots = {find(i) for i in range(len(items)) if items[i][0] != "Via1"}
+        if len(roots) > 1:
+            raise LayoutError(f"{stick.cell}: net {net} is not connected ({len(roots)} separate pieces)")
+    # every gate finger must be reached by a contact of its net
+    for row, gates in (("n", pl.n_gates), ("p", pl.p_gates)):
+        for i, g in enumerate(gates):
+            if g is None:
+                continue
+            polys = [b for n, lay, b in cl.conductors if n == g and lay == "GatPoly"]
+            if not any(c.inside(p) for p in polys for c in conts):
+                raise LayoutError(f"{stick.cell}: net {g}: gate of column {i} ({row}) has no contact")
+    # every diffusion slot that is not an internal series node must be contacted
+    for row, diff in (("n", pl.n_diff), ("p", pl.p_diff)):
+        for k, net in enumerate(diff):
+            if net is None:
+                continue
+            others = [(r, kk) for r, d in (("n", pl.n_diff), ("p", pl.p_diff)) for kk, nn in enumerate(d)
+                      if nn == net and (r, kk) != (row, k)]
+            is_pin = net in stick.pins or net in ("VDD", "VSS")
+            if (others or is_pin) and not any(dc.row == row and dc.k == k for dc in stick.diff_contacts):
+                raise LayoutError(f"{stick.cell}: net {net}: {row}-slot {k} is not contacted")
+
+
+# ------------------------------------------------------------------ physical-only cells
+def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
+    """TAP: ptap (Activ in pSD) under VSS, ntap (Activ in NWell, no pSD) under VDD.
+
+    Both ties stay inside the row (y 0..H), so a flipped neighbour row sees its own
+    pSD.j 0.30 to its NFET gates and pSD.d1 0.03 to its own pSD. They stay 0.15 in from
+    the left/right edges: 0.07 past a neighbour's pSD (pSD.d1 0.03), 0.255 from its Activ.
+    """
+    W = sites * f.site
+    draw_frame(cl, f, W, implant=False)
+    inset = 150
+    act_h = CNT + 2 * CNT_ACT                 # 0.30: one contact row with Cnt.c
+    ties = (("VSS", 30, True), ("VDD", f.H - 30 - act_h, False))
+    for net, y0, ptap in ties:
+        act = _box(inset, y0, W - inset, y0 + act_h)
+        cl.add("Activ", act)
+        if ptap:
+            # pSD.c1 0.03 around the ptap, Cnt.g 0.09 around its contacts, from y = 0 (pSD.j to the flipped row)
+            cl.add("pSD", _box(inset - 30, 0, W - inset + 30, y0 + act_h + 30))
+        xs = contact_row(inset + CNT_ACT, W - inset - CNT_ACT)
+        yb = y0 + CNT_ACT
+        for xb in xs:
+            cl.add("Cont", _box(xb, yb, xb + CNT, yb + CNT))
+        # the rail widens over the contacts (M1.c1 0.05 all round), inside the cell
+        m = _box(xs[0] - M1_END, yb - M1_END, xs[-1] + CNT + M1_END, yb + CNT + M1_END)
+        rail_y = 0 if ptap else f.H
+        cl.add("Metal1", m + _box(m.left, rail_y, m.right, rail_y), net)
+
+
+def fill_cell(cl: CellLayout, f: Frame, sites: int) -> None:
+    """FILLn: rails, NWell and pSD only, so the row's wells and implants run on."""
+    draw_frame(cl, f, sites * f.site)
+
+
+# ------------------------------------------------------------------ files
+def write_gds(ly: db.Layout, path: Path) -> Path:
+    """Write atomically: a temporary file in the same folder, then rename."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=".gds")
+    os.close(fd)
+    try:
+        ly.write(tmp)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def new_layout() -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+PHYSICAL = {"TAP": ("tap", 2), "FILL1": ("fill", 1), "FILL2": ("fill", 2), "FILL4": ("fill", 4)}
+
+
+def build_physical(name: str, t: Template, ly: db.Layout | None = None) -> db.Layout:
+    ly = ly or new_layout()
+    kind, sites = PHYSICAL[name]
+    cl = CellLayout(ly, name)
+    f = Frame(t)
+    if kind == "tap":
+        tap_cell(cl, f, sites)
+    else:
+        fill_cell(cl, f, sites)
+    return ly
+
+
+def build_stick(stick: Stick, t: Template, circuit=None, ly: db.Layout | None = None) -> db.Layout:
+    ly = ly or new_layout()
+    cl = CellLayout(ly, stick.cell)
+    draw_stick(cl, stick, Frame(t), circuit)
+    return ly
+
+
+def gds_dir(t: Template) -> Path:
+    return BUILD / t.name / "gds"
+
+
+def cell_width(ly: db.Layout, name: str) -> int:
+    """Width of a cell in nm, from its prBoundary."""
+    c = ly.cell(name)
+    li = ly.find_layer(*LAYERS["prBoundary"])
+    return c.bbox_per_layer(li).width()
