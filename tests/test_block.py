@@ -1,0 +1,85 @@
+"""The clock-bank block: sources, netlist conversion and report parsing (the flow itself runs in `make block`)."""
+import re
+
+import pytest
+
+from mestick import block, platform
+from conftest import ROOT
+
+
+def test_committed_sources_are_generated():
+    assert (ROOT / "block" / "clock_bank.v").read_text() == block.clock_bank_verilog()
+    assert (ROOT / "block" / "constraint.sdc").read_text() == block.CONSTRAINT_SDC
+    assert (ROOT / "block" / "dont_touch.tcl").read_text() == block.DONT_TOUCH_TCL
+
+
+def test_every_first_release_cell_is_in_the_design():
+    counts = block.cells_in_verilog(block.clock_bank_verilog())
+    placed_by_flow = {"TAP", "FILL1", "FILL2", "FILL4"}
+    assert set(block.FIRST_RELEASE) - placed_by_flow <= set(counts)
+    assert set(counts) <= set(block.FIRST_RELEASE)
+    assert 200 <= sum(counts.values()) <= 3000
+
+
+def test_pins_match_the_netlists(tmpl):
+    from mestick import cells
+    text = block.clock_bank_verilog()
+    for cell, pins in re.findall(r"^  (\w+) \w+ \((.*)\);$", text, re.M):
+        ports = set(cells.circuit(cell, tmpl).port_names) - {"VDD", "VSS"}
+        assert set(re.findall(r"\.(\w+)\(", pins)) == ports, cell
+
+
+def test_verilog_to_cdl_top():
+    v = """module top (a, y, b);
+  input a;
+  input [1:0] b;
+  output y;
+  wire n1;
+  CKINV_1 u1 (.I(a), .ZN(n1));
+  CKNAND2_1 \\u2 (.A1(n1), .A2(b[1]), .ZN(y));
+  DECAP4 u3 ();
+endmodule
+"""
+    cdl = block.verilog_to_cdl_top(v, {"CKINV_1": ["ZN", "I", "VDD", "VSS"], "CKNAND2_1": ["ZN", "A1", "A2", "VDD", "VSS"],
+                                       "DECAP4": ["VDD", "VSS"]})
+    assert cdl.splitlines()[0] == ".SUBCKT top a b[0] b[1] y VDD VSS"
+    assert "Xu1 n1 a VDD VSS CKINV_1" in cdl
+    assert "Xu2 y n1 b[1] VDD VSS CKNAND2_1" in cdl
+    assert "Xu3 VDD VSS DECAP4" in cdl
+
+
+def test_foreign_cell_in_routed_netlist_is_refused():
+    v = "module top (a);\n  input a;\n  sg13g2_buf_1 u1 (.A(a), .X());\nendmodule\n"
+    with pytest.raises(block.BlockError, match="not a mestick cell"):
+        block.verilog_to_cdl_top(v, {})
+
+
+def test_tap_gaps():
+    d = """UNITS DISTANCE MICRONS 1000 ;
+ROW ROW_0 mestick8tSite 25000 25000 N DO 200 BY 1 STEP 480 0 ;
+- TAP_1 TAP + PLACED ( 25000 25000 ) N ;
+- TAP_2 TAP + PLACED ( 63400 25000 ) N ;
+- TAP_3 TAP + PLACED ( 101800 25000 ) N ;
+"""
+    assert block.tap_gaps(d) == pytest.approx(38.4)
+
+
+def test_report_round_trip():
+    r = block.Result(placeholder=False, flow_minutes=2.5, cells={"A": 3}, area_um2=100, utilization=50,
+                     drc_errors=0, lvs_match=True, clock={"clk_a setup skew (ns)": "0.0123"})
+    text = block.report_text(r)
+    p = block.parse_report(text)
+    assert p["clk_a setup skew (ns)"] == "0.0123" and p["LVS"] == "match"
+    assert "0.0123" in block.side_by_side({}, p)
+
+
+def test_platform_files(tmpl):
+    kit_pdn = "add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \\\n"
+    pdn = platform.pdn_tcl(tmpl, kit_pdn)
+    assert "-width {0.280} -pitch {6.720}" in pdn and "7.56" not in pdn.split("\n", 2)[2]
+    tr = platform.make_tracks_tcl(tmpl, "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28\n")
+    assert "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42" in tr
+    assert "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48" in tr and "TopMetal1" in tr
+    assert "-tapcell_master TAP" in platform.tapcell_tcl(tmpl)
+    with pytest.raises(platform.PlatformError):
+        platform.pdn_tcl(tmpl, "nothing to replace")
