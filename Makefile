@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract
+.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract lef block
 
 all: netlists verilog
 
@@ -63,6 +63,14 @@ pytest: venv tools kpex-venv
 
 test: all
 	$(PY) -m mestick.stages pytest functional
+
+# LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout)
+lef: venv
+	$(PY) -m mestick.lef --template $(TEMPLATE)
+
+# the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report
+block: lef tools
+	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
 
 clean:
 	rm -rf $(BUILD)
