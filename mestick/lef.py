@@ -6,7 +6,7 @@ Everything comes from the layout and the template, nothing from per-cell code:
   PIN        Metal1.pin (8/2) shapes, named by the Metal1.text (8/25) label inside them
   DIRECTION  from the cell's netlist (mestick.cells) when it has one, else VDD/VSS
              INOUT and the names Z/ZN/Q/QN/GCLK OUTPUT, the rest INPUT
-  USE        POWER/GROUND on VDD/VSS, CLOCK on clock pins (see is_clock_pin), else SIGNAL
+  USE        POWER/GROUND on VDD/VSS, CLOCK on latch/clock-gate clock inputs (is_clock_pin), else SIGNAL
   CLASS      CORE, CORE WELLTAP (TAP*), CORE SPACER (FILL*, DECAP*), CORE TIEHIGH/TIELOW (TIEHI/TIELO)
   OBS        every Metal1 not covered by a pin shape, and all Metal2
 
@@ -30,7 +30,7 @@ METAL2, METAL2_PIN = (10, 0), (10, 2)
 PR_BOUNDARY = (189, 4)
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 OUTPUT_NAMES = {"Z", "ZN", "Q", "QN", "GCLK", "L_HI", "L_LO"}
-CLOCK_NAMES = {"CLK", "GCLK", "G", "GN"}
+CLOCK_NAMES = {"CLK", "G", "GN"}
 
 
 class LefError(MestickError):
@@ -61,10 +61,13 @@ def macro_class(name: str) -> str:
 
 
 def is_clock_pin(cell: str, pin: str) -> bool:
-    """Latch enables, gate clocks, and every data pin of a CK* cell but a mux select."""
-    if pin in SUPPLY_USE:
-        return False
-    return pin in CLOCK_NAMES or (cell.startswith("CK") and pin != "S")
+    """The clock inputs of sequential cells: latch enables G/GN, clock-gate CLK.
+
+    Clock buffers, inverters, muxes and the gates' GCLK stay SIGNAL, as in the
+    kit's LEF: OpenROAD's CTS looks for a buffer's SIGNAL output and refuses a
+    CLOCK one (CTS-0541).
+    """
+    return pin in CLOCK_NAMES and not cell.startswith("CK")
 
 
 def read_cell(gds: Path, name: str | None = None) -> CellView:

@@ -47,8 +47,8 @@ def test_macro_from_layout(tmp_path, tmpl):
     assert "MACRO CKINV_1\n  CLASS CORE ;" in text
     assert "SIZE 1.440 BY 3.360 ;" in text
     m = text.split("MACRO CKINV_1")[1]
-    assert "PIN I\n    DIRECTION INPUT ;\n    USE CLOCK ;" in m
-    assert "PIN ZN\n    DIRECTION OUTPUT ;\n    USE CLOCK ;" in m
+    assert "PIN I\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in m
+    assert "PIN ZN\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;" in m
     assert "PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" in m
     assert "PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;" in m
     assert "RECT 0.200 1.180 0.710 1.340 ;" in m
@@ -67,9 +67,10 @@ def test_classes_and_clock_pins():
     assert lef.macro_class("TIEHI") == "CORE TIEHIGH"
     assert lef.macro_class("TIELO") == "CORE TIELOW"
     assert lef.macro_class("DLATP_1") == "CORE"
-    assert lef.is_clock_pin("ICGP_1", "CLK") and lef.is_clock_pin("ICGP_1", "GCLK")
+    assert lef.is_clock_pin("ICGP_1", "CLK") and not lef.is_clock_pin("ICGP_1", "GCLK")
     assert not lef.is_clock_pin("ICGP_1", "E")
-    assert lef.is_clock_pin("CKMUX2_1", "I0") and not lef.is_clock_pin("CKMUX2_1", "S")
+    assert not lef.is_clock_pin("CKBUF_8", "Z") and not lef.is_clock_pin("CKMUX2_1", "S")
+    assert lef.is_clock_pin("DLATP_1", "G") and lef.is_clock_pin("DLATRN_1", "G")
     assert lef.is_clock_pin("DLATN_1", "GN") and not lef.is_clock_pin("DLATN_1", "D")
 
 
