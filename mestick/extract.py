@@ -90,12 +90,55 @@ def lvs_matched(run_dir: Path) -> bool:
     return any("Congratulations! Netlists match" in p.read_text(errors="replace") for p in logs)
 
 
+def unfold_fingers(cdl_text: str) -> str:
+    """The same schematic with every ng=k device written as k one-finger devices.
+
+    kpex runs the kit's LVS with device combination off, so a layout's k parallel
+    fingers only match k schematic devices; the circuit is the same.
+    """
+    from .netlist import _fmt, _si_um
+    out = []
+    for ln in cdl_text.splitlines():
+        toks = ln.split()
+        par = dict(t.split("=", 1) for t in toks[6:] if "=" in t) if toks and toks[0][:1] in "Mm" else {}
+        ng = int(float(par.get("ng", 1))) * int(float(par.get("m", 1))) if par else 1
+        if ng <= 1:
+            out.append(ln)
+            continue
+        fw = _si_um(par["w"]) / ng
+        for k in range(ng):
+            new = dict(par, m="1", w=_fmt(round(fw, 4)), ng="1")
+            out.append(" ".join([f"{toks[0]}_f{k}"] + toks[1:6] + [f"{a}={b}" for a, b in new.items()]))
+    return "\n".join(out) + "\n"
+
+
+def frame_inputs(cell: str, gds: Path, cdl: Path, template, tmp: Path) -> tuple[str, Path, Path]:
+    """TAP | cell | TAP (as sign-off frames a tapless cell, so its bulks are tied as in a design):
+    returns (frame name, frame GDS, frame CDL) in `tmp`."""
+    import klayout.db as db
+    from . import layout, signoff
+    ly = layout.new_layout()
+    ly.read(str(gds))
+    if ly.cell("TAP") is None:
+        layout.build_physical("TAP", template, ly)
+    name = f"FRAME_{cell}"
+    top = signoff.frame(ly, cell, "TAP", name)
+    top.flatten(-1, True)          # kpex runs LVS hierarchically: the cell's pin labels must sit in the top cell
+    fg, fc = tmp / f"{name}.gds", tmp / f"{name}.cdl"
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(top.cell_index())
+    ly.write(str(fg), opt)
+    fc.write_text(signoff.framed_cdl(Path(cdl).read_text(), cell, name))
+    return name, fg, fc
+
+
 def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_order: list[str] | None = None,
-            threads: int = 1, keep: Path | None = None) -> Path:
+            threads: int = 1, keep: Path | None = None, frame=None) -> Path:
     """Extract `cell` from `gds` (schematic `cdl` for kpex's LVS) into the netlist file `out`.
 
     Runs in a temporary folder; only a finished, LVS-matched netlist is moved to `out`.
-    `keep`: a folder to keep kpex's run folder in (logs, LVS db), for debugging.
+    `frame`: a template: extract the cell between two TAP cells (tapless cells), the
+    subckt renamed back to `cell`. `keep`: a folder to keep kpex's run folder in, for debugging.
     """
     if mode not in MODES:
         raise ExtractError(f"unknown extraction mode {mode!r}; use one of {', '.join(MODES)}")
@@ -108,8 +151,14 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_o
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"kpex_{cell}_") as tmp:
         tmp = Path(tmp)
+        top = cell
+        if frame is not None:
+            top, gds, cdl = frame_inputs(cell, gds, cdl, frame, tmp)
+        flat = tmp / f"{top}_fingers.cdl"
+        flat.write_text(unfold_fingers(cdl.read_text()))
+        cdl = flat
         cmd = [str(exe), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds.resolve()),
-               "--schematic", str(cdl.resolve()), "--cell", cell, "--2.5D", "--mode", mode,
+               "--schematic", str(cdl.resolve()), "--cell", top, "--2.5D", "--mode", mode,
                "--threads", str(threads), "--out-dir", str(tmp / "run")]
         r = subprocess.run(cmd, cwd=tmp, capture_output=True, text=True)
         (tmp / "run").mkdir(exist_ok=True)
@@ -117,13 +166,15 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_o
         if keep is not None:
             shutil.rmtree(keep, ignore_errors=True)
             shutil.copytree(tmp / "run", keep)
-        found = list((tmp / "run").glob(f"*/{cell}_k25d_pex_netlist.spice"))
+        found = list((tmp / "run").glob(f"*/{top}_k25d_pex_netlist.spice"))
         if r.returncode != 0 or not found:
             tail = (r.stdout + r.stderr).strip().splitlines()[-3:]
             raise ExtractError(f"{cell}: kpex failed (exit {r.returncode}): {' | '.join(tail)}")
         if not lvs_matched(tmp / "run"):
-            raise ExtractError(f"{cell}: kpex LVS does not match the schematic {cdl}; no extraction written")
+            raise ExtractError(f"{cell}: kpex LVS does not match the schematic; no extraction written")
         text = found[0].read_text()
+        if top != cell:
+            text = re.sub(rf"^(\.(?:SUBCKT|ENDS))\s+{re.escape(top)}\b", rf"\1 {cell}", text, flags=re.M | re.I)
         if port_order:
             text = reorder_ports(text, cell, port_order)
         part = out.with_name(f".{out.name}.part")
@@ -133,7 +184,7 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_o
 
 
 def extract_cells(names: list[str], gds_dir: Path, cdl_dir: Path, out_dir: Path, mode: str = "CC",
-                  jobs: int | None = None, port_orders: dict | None = None, log=print) -> dict[str, Path]:
+                  jobs: int | None = None, port_orders: dict | None = None, log=print, frame=None) -> dict[str, Path]:
     """Extract many cells in parallel (one kpex process per cell). Returns {cell: netlist}."""
     kpex_exe()
     jobs = jobs or os.cpu_count() or 1
@@ -141,7 +192,7 @@ def extract_cells(names: list[str], gds_dir: Path, cdl_dir: Path, out_dir: Path,
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(extract, n, Path(gds_dir) / f"{n}.gds", Path(cdl_dir) / f"{n}.cdl",
-                          Path(out_dir) / f"{n}.spice", mode, (port_orders or {}).get(n)): n for n in names}
+                          Path(out_dir) / f"{n}.spice", mode, (port_orders or {}).get(n), 1, None, frame): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):
             n = futs[f]
             try:
@@ -172,7 +223,7 @@ def main(argv=None) -> int:
             raise ExtractError(f"no cell layouts in {gds_dir}: run `make layout` first")
         orders = {n: cells.circuit(n, t).port_names for n in names}
         extract_cells(names, gds_dir, BUILD / t.name / "netlists", BUILD / t.name / "pex", args.mode,
-                      args.jobs, orders)
+                      args.jobs, orders, frame=None if t.tap_diffusion else t)
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
         return 2

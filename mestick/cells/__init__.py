@@ -19,13 +19,22 @@ def names() -> list[str]:
     return list(REGISTRY)
 
 
-def build(name: str, template):
+def build(name: str, template, sizing: dict | None = None):
+    """The cell's module. `sizing` ({stage: (n, p)} finger counts, see mestick/sizing.py) resizes stages;
+    None uses the chosen row of the committed table sizing/<name>.csv when there is one; {} keeps the
+    cell file's own finger counts."""
     if name not in REGISTRY:
         raise UnknownCell(f"unknown cell {name!r}; known cells: {', '.join(REGISTRY)}")
     fn, *args = REGISTRY[name]
     netlist.use_template(template)
-    return fn(*args)
+    m = fn(*args)
+    from .. import sizing as _sizing
+    if sizing is None:
+        sizing = _sizing.chosen(name)
+    if sizing:
+        _sizing.resize(m, sizing)
+    return m
 
 
-def circuit(name: str, template) -> "netlist.Circuit":
-    return netlist.to_circuit(build(name, template))
+def circuit(name: str, template, sizing: dict | None = None) -> "netlist.Circuit":
+    return netlist.to_circuit(build(name, template, sizing))

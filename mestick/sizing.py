@@ -1,0 +1,682 @@
+"""Discrete finger sizing: enumerate, build, extract, simulate, keep the most balanced.
+
+On the 8-track row every finger is as wide as its band (template n_finger_w,
+p_finger_w), so a network's size is a finger count. A *stage* is a
+channel-connected component of the flat netlist (devices joined through
+source/drain, supplies excluded); its *N network* and *P network* are its NMOS
+and PMOS devices. Sizing a stage to (n, p) gives every device of its N network
+n fingers and every device of its P network p fingers, each finger keeping its
+width: devices in series share diffusion, so neighbours always get equal width.
+
+Enumeration (the pruning rules, all of them):
+  R1  Only the output stage (the stage that drives an output port) and, when
+      it is a plain inverter (one NMOS + one PMOS on one gate), the stage that
+      drives its gate are enumerated. Every other stage drives only internal
+      nodes and keeps the size its cell file gives (latch keepers stay weak).
+  R2  Output stage of a cell named _D: n in [D, ceil(1.5 D)] N fingers (the
+      name promises at least D units; above 1.5 D it is the next size up), and
+      p with p/n in [P_OVER_N_MIN, P_OVER_N_MAX] (a PMOS finger is 1.89x as wide
+      as an NMOS finger; the ratio range spans Wp/Wn 0.95 .. 2.8).
+  R3  An enumerated driver stage (buffers): n and p each in
+      [max(1, round(D/4)), max(1, round(D/4)) + 1] (stage effort ~4 into the
+      output stage, one finger up or down for balance).
+
+Per combination: the netlist with those finger counts (`cells.build(name, t,
+sizing=...)`), its layout, kpex 2.5D (CC) extraction, and one ngspice bench per
+CI corner (tt, ss; as the functional check) measuring, on the cell's clock arc
+(ARCS): rise and fall delay (50 %-50 %), rise and fall slew (20 %-80 %, as the
+kit's Liberty), input capacitance (charge into the input over its rising edge /
+VDD), leakage (mean supply power of the two static states), output stage
+pull-up/pull-down current (output held at the opposite rail), and area.
+
+Conditions of the balance metric: input ramp 20 %-80 % = SLEW_2080 (96.6 ps,
+a point of the kit's Liberty index), load LOAD_FF[D] (points of the kit's
+index too). imbalance = |tplh - tphl| / mean(tplh, tphl).
+
+Choice rule: among rows that keep the drive promise (DRIVE_MARGIN), the row
+with the smallest *worst-corner* imbalance max(imb_tt, imb_ss); ties go to the
+smaller area, then the smaller tt leakage. Because the worst corner is
+minimized, no row of the table is more balanced at both corners than the
+chosen one (`check_table` refuses a table where one is).
+
+Drive promise: a _D cell's pull-up and pull-down currents (tt) are each at
+least DRIVE_MARGIN * D times those of the chosen _1 of its family.
+
+Tables: sizing/<CELL>.csv (committed), one row per combination, chosen row
+marked. `cells.build(name, t)` uses the chosen row of that table.
+
+    python -m mestick.sizing [CELL ...] [--jobs N] [--prelayout]     # whole enumeration, writes tables
+    python -m mestick.sizing --check [CELL ...]                        # tables consistent + CI rerun
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import io
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import BUILD, ROOT, MestickError
+
+TABLES = ROOT / "sizing"
+
+CORNERS = {                      # the CI corners (same as mestick/functional.py)
+    "tt": dict(lib="mos_tt", vdd=1.2, temp=25),
+    "ss": dict(lib="mos_ss", vdd=1.08, temp=125),
+}
+SLEW_2080 = 96.6                 # ps, input ramp 20 %-80 % (kit Liberty index_1 point 0.0966 ns)
+LOAD_FF = {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0}    # fF per drive (kit Liberty index_2 points)
+DRIVE_MARGIN = 0.9               # "X2 drives at least ~2x X1": >= 0.9 * D * I(X1)
+P_OVER_N_MIN, P_OVER_N_MAX = 0.5, 1.5
+
+# the clock arc of each cell family: input toggled, output measured, inverting?, static side inputs
+ARCS = {
+    "CKINV": ("I", "ZN", True, {}),
+    "CKBUF": ("I", "Z", False, {}),
+    "CKNAND2": ("A1", "ZN", True, {"A2": 1}),
+    "CKMUX2": ("I0", "Z", False, {"I1": 0, "S": 0}),
+    "DLATP": ("D", "Q", False, {"G": 1}),
+    "DLATN": ("D", "Q", False, {"GN": 0}),
+    "DLATRN": ("D", "Q", False, {"G": 1, "RN": 1}),
+    "ICGP": ("CLK", "GCLK", False, {"E": 1}),
+    "ICGPT": ("CLK", "GCLK", False, {"E": 1, "TE": 0}),
+    "ICGN": ("CLK", "GCLK", False, {"E": 1}),
+}
+# the kit's nearest cell and its arc, for the closing comparison (read from its Liberty)
+KIT_NEAREST = {
+    "CKINV": ("sg13g2_inv_{d}", "A", "Y"), "CKBUF": ("sg13g2_buf_{d}", "A", "X"),
+    "CKNAND2": ("sg13g2_nand2_{d}", "A", "Y"), "CKMUX2": ("sg13g2_mux2_{d}", "A0", "X"),
+    "DLATP": ("sg13g2_dlhq_1", "D", "Q"), "DLATN": ("sg13g2_dllq_1", "D", "Q"),
+    "DLATRN": ("sg13g2_dlhrq_1", "D", "Q"), "ICGP": ("sg13g2_lgcp_1", "CLK", "GCLK"),
+    "ICGPT": ("sg13g2_lgcp_1", "CLK", "GCLK"), "ICGN": ("sg13g2_lgcp_1", "CLK", "GCLK"),
+}
+
+T_EDGE = 1.0                     # ns between input edges; the second cycle (edges at 4 and 6 T) is measured
+SUPPLY = ("VDD", "VSS")
+SUBSTRATE = {"VSUBS", "SUB", "SUB!", "VSUB", "SUBSTRATE"}
+
+
+class SizingError(MestickError):
+    pass
+
+
+# ---------------------------------------------------------------- stages
+@dataclass(frozen=True)
+class Stage:
+    name: str                    # its output net (the output port for the output stage)
+    n: tuple[str, ...]           # device names of its N network
+    p: tuple[str, ...]           # device names of its P network
+    nets: frozenset              # its source/drain nets (supplies excluded)
+
+    @property
+    def is_inverter(self) -> bool:
+        return len(self.n) == 1 and len(self.p) == 1
+
+
+def stages(c) -> list[Stage]:
+    """Channel-connected components of a netlist.Circuit, each named by the net it drives."""
+    parent = {}
+
+    def find(x):
+        while parent.setdefault(x, x) != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    for dv in c.devices:
+        ends = [x for x in (dv.d, dv.s) if x not in SUPPLY]
+        find(dv.name)
+        for x in ends:
+            parent[find("net:" + x)] = find(dv.name)
+    groups = {}
+    for dv in c.devices:
+        groups.setdefault(find(dv.name), []).append(dv)
+    gates = {}
+    for dv in c.devices:
+        gates.setdefault(dv.g, set()).add(dv.name)
+    out = []
+    for devs in groups.values():
+        names = {d.name for d in devs}
+        nets = frozenset(x for d in devs for x in (d.d, d.s) if x not in SUPPLY)
+        driven = sorted(x for x in nets if x in c.outputs or gates.get(x, set()) - names)
+        name = "+".join(driven) or "+".join(sorted(nets))
+        out.append(Stage(name, tuple(d.name for d in devs if d.kind == "n"),
+                         tuple(d.name for d in devs if d.kind == "p"), nets))
+    return out
+
+
+def output_stage(c) -> Stage:
+    outs = [s for s in stages(c) if any(o in s.nets for o in c.outputs)]
+    if len(outs) != 1:
+        raise SizingError(f"{c.name}: expected one output stage, found {len(outs)}")
+    return outs[0]
+
+
+def sized_stages(c) -> list[Stage]:
+    """The stages the enumeration varies (rule R1): the output stage, and its driver if both are inverters."""
+    o = output_stage(c)
+    chosen = [o]
+    if o.is_inverter:
+        g = next(d for d in c.devices if d.name == o.n[0]).g
+        drv = [s for s in stages(c) if g in s.nets and s.name != o.name]
+        if len(drv) == 1 and drv[0].is_inverter:
+            chosen.append(drv[0])
+    return chosen
+
+
+def fingers_of(c, st: Stage) -> tuple[int, int]:
+    nf = {d.name: d.nf for d in c.devices}
+    return max(nf[x] for x in st.n), max(nf[x] for x in st.p)
+
+
+def resize(m, sizing: dict) -> None:
+    """Give the stages named in `sizing` ({stage: (n, p)}) their finger counts, in the Hdl21 module `m`."""
+    from ihp_hdl21 import IhpMosParams
+    from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+    from hdl21.prefix import n as NANO
+    from . import netlist
+    c = netlist.to_circuit(m)
+    by_name = {s.name: s for s in stages(c)}
+    for st_name, (n, p) in sizing.items():
+        st = by_name.get(st_name)
+        if st is None:
+            raise SizingError(f"{m.name}: no stage {st_name!r} to size; stages: {', '.join(by_name)}")
+        for count, devs in ((n, st.n), (p, st.p)):
+            if int(count) != count or count < 1:
+                raise SizingError(f"{m.name}: stage {st_name}: finger count {count} is not a positive integer")
+            for dn in devs:
+                inst = m.instances[dn]
+                pr = inst.of.params
+                fw_nm = round(float(pr.w) * 1e9 / int(pr.ng))
+                prim = LV_NMOS if dn in st.n else LV_PMOS
+                inst.of = prim(IhpMosParams(w=fw_nm * int(count) * NANO, l=pr.l, ng=int(count), m=1))
+
+
+# ---------------------------------------------------------------- enumeration
+def drive_of(name: str) -> int:
+    m = re.search(r"_(\d+)$", name)
+    if not m:
+        raise SizingError(f"{name}: no drive suffix _N in the name")
+    return int(m.group(1))
+
+
+def family(name: str) -> str:
+    return re.sub(r"_\d+$", "", name)
+
+
+def combinations(name: str, c) -> list[dict]:
+    """Every combination the rules R1-R3 allow, as {stage: (n, p)} (output stage first)."""
+    d = drive_of(name)
+    st = sized_stages(c)
+    out_opts = [(n, p) for n in range(d, math.ceil(1.5 * d) + 1)
+                for p in range(max(1, math.ceil(P_OVER_N_MIN * n)), math.floor(P_OVER_N_MAX * n) + 1)]
+    opts = [out_opts]
+    for _ in st[1:]:
+        lo = max(1, round(d / 4))
+        opts.append([(n, p) for n in (lo, lo + 1) for p in (lo, lo + 1)])
+    return [{s.name: v for s, v in zip(st, combo)} for combo in product(*opts)]
+
+
+def combo_key(combo: dict) -> str:
+    return ";".join(f"{k}={n}n{p}p" for k, (n, p) in combo.items())
+
+
+def parse_key(key: str) -> dict:
+    out = {}
+    for part in key.split(";"):
+        k, v = part.split("=")
+        m = re.fullmatch(r"(\d+)n(\d+)p", v)
+        if not m:
+            raise SizingError(f"bad sizing key {key!r}")
+        out[k] = (int(m.group(1)), int(m.group(2)))
+    return out
+
+
+# ---------------------------------------------------------------- the bench
+def pdk_root() -> Path:
+    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not p.is_dir():
+        raise SizingError(f"no ihp-sg13g2 under PDK_ROOT ({p.parent})")
+    return p
+
+
+def _ports(text: str, cell: str) -> list[str]:
+    from .extract import subckt_ports
+    return subckt_ports(text, cell)
+
+
+def _conn(ports, cell, inp, out, side, vdd_net, in_net, out_net):
+    conn = []
+    for p in ports:
+        up = p.upper()
+        if up == "VDD":
+            conn.append(vdd_net)
+        elif up == "VSS" or up in SUBSTRATE:
+            conn.append("0")
+        elif p == inp:
+            conn.append(in_net)
+        elif p == out:
+            conn.append(out_net)
+        elif p in side:
+            conn.append(f"s_{p}")
+        else:
+            raise SizingError(f"{cell}: port {p} has no connection in the sizing bench")
+    return " ".join(conn)
+
+
+def deck(cell: str, netlist: Path, corner: str, load_ff: float) -> str:
+    """The measurement deck of one cell at one corner (ports read from the netlist's .subckt line)."""
+    inp, out, inverting, side = ARCS[family(cell)]
+    cn = CORNERS[corner]
+    vdd = cn["vdd"]
+    ports = _ports(Path(netlist).read_text(), cell)
+    ramp = SLEW_2080 / 0.6 * 1e-3          # ns, 0-100 % of a linear ramp
+    T = T_EDGE * 1.0
+    pts = ["0 0"]
+    for k in range(1, 5):                  # rise at T, fall at 2T, rise at 3T (measured), fall at 4T (measured)
+        lo, hi = (0, vdd) if k % 2 else (vdd, 0)
+        pts += [f"{k * T:.4f}n {lo}", f"{k * T + ramp:.4f}n {hi}"]
+    pwl = "PWL(" + " ".join(pts) + ")"
+    rise_win, fall_win = 3 * T - 0.05, 4 * T - 0.05      # windows that open just before the measured edges
+    # windows of settled output states, within the measured cycle
+    hi_state, lo_state = (4 * T - 0.3, 4 * T - 0.05), (5 * T - 0.3, 5 * T - 0.05)
+    if inverting:
+        hi_state, lo_state = lo_state, hi_state
+    h = vdd / 2
+    L = [f"* mestick sizing bench {cell} ({corner}: {cn['lib']}, {vdd} V, {cn['temp']} C)",
+         f".lib cornerMOSlv.lib {cn['lib']}", f".include {Path(netlist).resolve()}", f".temp {cn['temp']}",
+         f"VDDM vddm 0 {vdd}", f"VDDF vddf 0 {vdd}",
+         f"VIN in 0 {pwl}", f"VINF inf 0 {pwl}"]
+    for p, v in side.items():
+        L.append(f"VS_{p} s_{p} 0 {v * vdd}")
+    L += [f"XDUT {_conn(ports, cell, inp, out, side, 'vddm', 'in', 'out')} {cell}",
+          f"CL out 0 {load_ff}f",
+          f"XPD {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opd')} {cell}", f"VPD opd 0 {vdd}",
+          f"XPU {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opu')} {cell}", "VPU opu 0 0",
+          f".tran 1p {5 * T:.3f}n"]
+    # measured edges: input rises at 3T, falls at 4T; an inverting arc answers the other way
+    up_win = fall_win if inverting else rise_win       # window of the output's rise
+    dn_win = rise_win if inverting else fall_win       # window of the output's fall
+    up_in = "fall" if inverting else "rise"            # the input edge that makes the output rise
+    dn_in = "rise" if inverting else "fall"
+    L += [f".meas tran tplh trig v(in) val={h} {up_in}=1 td={up_win}n targ v(out) val={h} rise=1 td={up_win}n",
+          f".meas tran tphl trig v(in) val={h} {dn_in}=1 td={dn_win}n targ v(out) val={h} fall=1 td={dn_win}n",
+          f".meas tran tr trig v(out) val={0.2 * vdd} rise=1 td={up_win}n targ v(out) val={0.8 * vdd} rise=1 td={up_win}n",
+          f".meas tran tf trig v(out) val={0.8 * vdd} fall=1 td={dn_win}n targ v(out) val={0.2 * vdd} fall=1 td={dn_win}n",
+          f".meas tran qin integ i(VIN) from={rise_win}n to={rise_win + 0.6}n",
+          f".meas tran ihi avg i(VDDM) from={hi_state[0]}n to={hi_state[1]}n",
+          f".meas tran ilo avg i(VDDM) from={lo_state[0]}n to={lo_state[1]}n",
+          f".meas tran ipu avg i(VPU) from={hi_state[0]}n to={hi_state[1]}n",
+          f".meas tran ipd avg i(VPD) from={lo_state[0]}n to={lo_state[1]}n",
+          f".meas tran vhi avg v(out) from={hi_state[0]}n to={hi_state[1]}n",
+          f".meas tran vlo avg v(out) from={lo_state[0]}n to={lo_state[1]}n",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "ipu", "ipd", "vhi", "vlo")
+
+
+def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path) -> dict:
+    """Run the bench; returns the figures in ps, fF, nW, uA (raises SizingError if a measure failed)."""
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+    rundir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", rundir / ".spiceinit")
+    (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
+                       timeout=600)
+    log = p.stdout + p.stderr
+    (rundir / "ngspice.log").write_text(log)
+    got = {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}
+    missing = [k for k in NAMES if k not in got]
+    if p.returncode != 0 or missing:
+        raise SizingError(f"{cell} {corner}: ngspice bench failed (no {', '.join(missing) or 'exit 0'}), "
+                          f"see {rundir / 'ngspice.log'}")
+    vdd = CORNERS[corner]["vdd"]
+    if not (got["vhi"] > 0.9 * vdd and got["vlo"] < 0.1 * vdd):
+        raise SizingError(f"{cell} {corner}: the output does not switch rail to rail on the arc "
+                          f"(high {got['vhi']:.3f} V, low {got['vlo']:.3f} V)")
+    r = dict(tplh=got["tplh"] * 1e12, tphl=got["tphl"] * 1e12, tr=got["tr"] * 1e12, tf=got["tf"] * 1e12,
+             cin=abs(got["qin"]) / vdd * 1e15,
+             leak=vdd * (abs(got["ihi"]) + abs(got["ilo"])) / 2 * 1e9,
+             ipu=abs(got["ipu"]) * 1e6, ipd=abs(got["ipd"]) * 1e6)
+    r["imb"] = abs(r["tplh"] - r["tphl"]) / ((r["tplh"] + r["tphl"]) / 2)
+    return r
+
+
+# ---------------------------------------------------------------- one combination
+def build_views(name: str, t, combo: dict, work: Path, layout: bool):
+    """Netlist (CDL, SPICE) and, if `layout`, the GDS of `name` sized as `combo`. Returns (circuit, files)."""
+    from . import cells, netlist
+    from .__main__ import write_atomic
+    m = cells.build(name, t, sizing=combo)
+    c = netlist.to_circuit(m)
+    files = {"cdl": work / f"{name}.cdl", "spice": work / f"{name}.spice"}
+    write_atomic(files["cdl"], netlist.to_cdl(c))
+    write_atomic(files["spice"], netlist.to_spice(m))
+    if layout:
+        files["gds"], files["area"] = draw_layout(name, t, c, work)
+    else:
+        files["area"] = prelayout_area(t, c)
+    return c, files
+
+
+def draw_layout(name: str, t, c, work: Path):
+    """The cell's layout from the project's generator (Euler placement, stick route, klayout.db);
+    returns (gds, area um2)."""
+    try:
+        from . import euler, layout
+    except ImportError as e:
+        raise SizingError(f"no layout generator yet ({e}); use --prelayout") from None
+    res = euler.place(c, t)
+    ly = layout.build_stick(res.stick, t, c)
+    gds = work / f"{name}.gds"
+    layout.write_gds(ly, gds)
+    area = layout.cell_width(ly, name) / 1000 * t.height
+    return gds, round(area, 4)
+
+
+def prelayout_area(t, c) -> float:
+    """Pre-layout estimate: the wider band's finger count times the gate pitch, times the row height."""
+    nf = sum(d.nf for d in c.devices if d.kind == "n")
+    pf = sum(d.nf for d in c.devices if d.kind == "p")
+    cols = max(nf, pf) + 1
+    return round(math.ceil(cols * t.gate_pitch / t.site_width) * t.site_width * t.height, 4)
+
+
+def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = True) -> dict:
+    """Everything for one combination: netlist, layout, extraction, both corners. Returns a table row."""
+    from . import template
+    t0 = time.time()
+    t = template.load(template_path)
+    combo = parse_key(key)
+    work = Path(work)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    c, files = build_views(name, t, combo, work, layout)
+    nl = files["spice"]
+    if layout:
+        from . import extract
+        nl = extract.extract(name, files["gds"], files["cdl"], work / "pex" / f"{name}.spice",
+                             port_order=c.port_names, frame=None if t.tap_diffusion else t)
+    t_build = time.time() - t0
+    row = {"cell": name, "sizing": key}
+    for st, (n, p) in combo.items():
+        row[f"{st}.n"], row[f"{st}.p"] = n, p
+    row["area_um2"] = files["area"]
+    load = LOAD_FF.get(drive_of(name)) or LOAD_FF[1] * drive_of(name)
+    for corner in CORNERS:
+        r = simulate(name, nl, corner, load, work / corner)
+        for k in ("tplh", "tphl", "tr", "tf"):
+            row[f"{corner}_{k}_ps"] = round(r[k], 2)
+        row[f"{corner}_imb"] = round(r["imb"], 4)
+        row[f"{corner}_cin_ff"] = round(r["cin"], 3)
+        row[f"{corner}_leak_nw"] = round(r["leak"], 4)
+        row[f"{corner}_ipu_ua"] = round(r["ipu"], 1)
+        row[f"{corner}_ipd_ua"] = round(r["ipd"], 1)
+    row["extracted"] = "yes" if layout else "no"
+    row["seconds"] = round(time.time() - t0, 1)
+    row["seconds_build"] = round(t_build, 1)
+    return row
+
+
+# ---------------------------------------------------------------- choice and check
+def worst(row) -> float:
+    return max(float(row[f"{c}_imb"]) for c in CORNERS)
+
+
+def drive_ok(row, ref) -> bool:
+    """The drive promise against the family's chosen _1 row `ref` (None: this is the _1 itself)."""
+    if ref is None:
+        return True
+    d = drive_of(row["cell"])
+    return all(float(row[f"tt_{k}_ua"]) >= DRIVE_MARGIN * d * float(ref[f"tt_{k}_ua"]) for k in ("ipu", "ipd"))
+
+
+def _rank(row):
+    return (worst(row), float(row["area_um2"]), float(row["tt_leak_nw"]))
+
+
+def choose(rows: list[dict], ref=None) -> dict:
+    """Mark the chosen row (rule in the module doc) and each row's drive_ok; returns the chosen row."""
+    for r in rows:
+        r["drive_ok"] = "yes" if drive_ok(r, ref) else "no"
+        r["chosen"] = ""
+    ok = [r for r in rows if r["drive_ok"] == "yes"]
+    if not ok:
+        raise SizingError(f"{rows[0]['cell'] if rows else '?'}: no combination keeps the drive promise")
+    best = min(ok, key=_rank)
+    best["chosen"] = "*"
+    return best
+
+
+class TableError(SizingError):
+    pass
+
+
+def check_table(rows: list[dict], ref=None) -> dict:
+    """Refuse a table whose chosen row is not the most balanced (worst corner) among drive-keeping rows,
+    or is beaten at both corners by another row. Returns the chosen row."""
+    if not rows:
+        raise TableError("empty sizing table")
+    cell = rows[0]["cell"]
+    marked = [r for r in rows if r.get("chosen") == "*"]
+    if len(marked) != 1:
+        raise TableError(f"{cell}: {len(marked)} chosen rows, expected exactly one")
+    ch = marked[0]
+    for r in rows:
+        if r.get("drive_ok") != ("yes" if drive_ok(r, ref) else "no"):
+            raise TableError(f"{cell}: row {r['sizing']}: drive_ok does not match its currents")
+    if ch["drive_ok"] != "yes":
+        raise TableError(f"{cell}: chosen row {ch['sizing']} does not keep the drive promise")
+    for r in rows:
+        if r is ch or r["drive_ok"] != "yes":
+            continue
+        if _rank(r) < _rank(ch):
+            raise TableError(f"{cell}: chosen row {ch['sizing']} (worst-corner imbalance {worst(ch):.4f}) is not "
+                             f"the most balanced: {r['sizing']} has {worst(r):.4f}")
+        if all(float(r[f"{c}_imb"]) < float(ch[f"{c}_imb"]) for c in CORNERS):
+            raise TableError(f"{cell}: {r['sizing']} is more balanced than the chosen row at every corner")
+    return ch
+
+
+def neighbour(rows: list[dict], chosen: dict) -> dict | None:
+    """The best drive-keeping row one finger away from the chosen one (in one network of one stage)."""
+    a = parse_key(chosen["sizing"])
+
+    def dist(r):
+        b = parse_key(r["sizing"])
+        return sum(abs(x - y) for k in a for x, y in zip(a[k], b.get(k, a[k])))
+    near = [r for r in rows if r is not chosen and dist(r) == 1 and r["drive_ok"] == "yes"]
+    return min(near, key=_rank) if near else None
+
+
+# ---------------------------------------------------------------- tables
+def header_comment() -> list[str]:
+    corners = ", ".join("{}={} {}V {}C".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items())
+    return [f"# mestick sizing table: input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners {corners}",
+            "# imb = |tplh - tphl| / mean; chosen (*) = min worst-corner imb among drive_ok rows "
+            "(then area, then tt leakage); see mestick/sizing.py"]
+
+
+def write_table(path: Path, rows: list[dict]) -> None:
+    from .__main__ import write_atomic
+    cols = list(rows[0])
+    for r in rows:
+        cols += [k for k in r if k not in cols]
+    buf = io.StringIO()
+    buf.write("\n".join(header_comment()) + "\n")
+    w = csv.DictWriter(buf, fieldnames=cols, lineterminator="\n")
+    w.writeheader()
+    for r in rows:
+        w.writerow(r)
+    write_atomic(path, buf.getvalue())
+
+
+def read_table(path: Path) -> list[dict]:
+    if not Path(path).is_file():
+        raise SizingError(f"no sizing table {path}: run `make sizing`")
+    lines = [ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def table_path(name: str) -> Path:
+    return TABLES / f"{name}.csv"
+
+
+def chosen(name: str) -> dict | None:
+    """The chosen sizing {stage: (n, p)} from the committed table, or None when the cell has none."""
+    p = table_path(name)
+    if not p.is_file():
+        return None
+    rows = [r for r in read_table(p) if r.get("chosen") == "*"]
+    if len(rows) != 1:
+        raise SizingError(f"{p}: {len(rows)} chosen rows, expected exactly one")
+    return parse_key(rows[0]["sizing"])
+
+
+def family_ref(name: str, tables: dict) -> dict | None:
+    """The chosen row of the family's _1 (None for a _1 cell, or when the family has no _1)."""
+    if drive_of(name) == 1:
+        return None
+    one = f"{family(name)}_1"
+    rows = tables.get(one)
+    if rows is None:
+        return None
+    return next(r for r in rows if r.get("chosen") == "*")
+
+
+# ---------------------------------------------------------------- runs
+def logic_cells() -> list[str]:
+    from . import cells
+    return [n for n in cells.names() if family(n) in ARCS]
+
+
+def _job(args):
+    name, tp, key, work, layout = args
+    try:
+        return name, key, evaluate(name, tp, key, work, layout), None
+    except MestickError as e:
+        return name, key, None, str(e)
+
+
+def run_rows(jobs_list, jobs: int, log=print) -> tuple[dict, list[str]]:
+    """Evaluate (name, key) pairs in parallel processes; returns ({name: [rows]}, errors)."""
+    out, errors = {}, []
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = [ex.submit(_job, a) for a in jobs_list]
+        for i, f in enumerate(as_completed(futs), 1):
+            name, key, row, err = f.result()
+            if err:
+                errors.append(f"{name} {key}: {err}")
+                log(f"[{i}/{len(futs)}] {name} {key}: FAILED {err}", flush=True)
+                continue
+            out.setdefault(name, []).append(row)
+            log(f"[{i}/{len(futs)}] {name} {key}: imb tt {row['tt_imb']:.3f} ss {row['ss_imb']:.3f} "
+                f"({row['seconds']:.1f} s; {time.time() - t0:.0f} s total)", flush=True)
+    return out, errors
+
+
+def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: bool = True,
+                    work: Path | None = None, log=print) -> dict:
+    """The whole enumeration of `names`; writes sizing/<CELL>.csv; returns {name: rows}."""
+    from . import cells, template
+    t = template.load(template_path)
+    work = Path(work or BUILD / t.name / "sizing")
+    todo = []
+    for name in names:
+        c = cells.circuit(name, t, sizing={})
+        for combo in combinations(name, c):
+            key = combo_key(combo)
+            todo.append((name, str(template_path), key, str(work / name / key.replace(";", "_")), layout))
+    log(f"sizing: {len(todo)} combinations of {len(names)} cells on {jobs} jobs", flush=True)
+    t0 = time.time()
+    tables, errors = run_rows(todo, jobs, log)
+    if errors:
+        raise SizingError(f"{len(errors)} combinations failed; first: {errors[0]}")
+    order = sorted(tables, key=lambda n: (family(n), drive_of(n)))
+    for name in order:
+        rows = sorted(tables[name], key=lambda r: r["sizing"])
+        choose(rows, family_ref(name, tables))
+        tables[name] = rows
+        write_table(table_path(name), rows)
+    dt = time.time() - t0
+    log(f"sizing: {len(todo)} combinations in {dt / 60:.1f} min "
+        f"({dt * jobs / max(1, len(todo)):.1f} s per combination per job)", flush=True)
+    return tables
+
+
+def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
+    """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
+    refuse if the neighbour is now more balanced than the chosen row."""
+    from . import template
+    t = template.load(template_path)
+    tables = {n: read_table(table_path(n)) for n in names}
+    picks = {}
+    for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
+        ch = check_table(tables[n], family_ref(n, tables))
+        picks[n] = [ch] + [r for r in [neighbour(tables[n], ch)] if r]
+        log(f"{n}: table ok, chosen {ch['sizing']} worst-corner imbalance {worst(ch):.4f}", flush=True)
+    if not rerun:
+        return
+    layout = all(r.get("extracted") == "yes" for rows in picks.values() for r in rows)
+    work = BUILD / t.name / "sizing_check"
+    todo = [(n, str(template_path), r["sizing"], str(work / n / r["sizing"].replace(";", "_")), layout)
+            for n, rows in picks.items() for r in rows]
+    got, errors = run_rows(todo, jobs, log)
+    if errors:
+        raise SizingError(f"{len(errors)} reruns failed; first: {errors[0]}")
+    bad = []
+    for n, rows in picks.items():
+        fresh = {r["sizing"]: r for r in got.get(n, [])}
+        ch = fresh[rows[0]["sizing"]]
+        for nb in rows[1:]:
+            r = fresh[nb["sizing"]]
+            if worst(r) < worst(ch):
+                bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}) now beats the chosen "
+                           f"{ch['sizing']} ({worst(ch):.4f}): rerun `make sizing`")
+        log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}", flush=True)
+    if bad:
+        raise SizingError("; ".join(bad))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m mestick.sizing", description="discrete finger sizing")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--template", default=str(ROOT / "templates" / "sg13g2_8t.toml"))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or os.cpu_count() or 1))
+    ap.add_argument("--prelayout", action="store_true", help="simulate schematic netlists (no layout/extraction)")
+    ap.add_argument("--check", action="store_true", help="check the committed tables and rerun chosen + neighbour")
+    ap.add_argument("--no-rerun", action="store_true", help="with --check: tables only")
+    args = ap.parse_args(argv)
+    try:
+        names = args.cells or logic_cells()
+        for n in names:
+            if family(n) not in ARCS:
+                raise SizingError(f"{n}: no clock arc known for sizing (families: {', '.join(ARCS)})")
+        if args.check:
+            check(names, args.template, args.jobs, rerun=not args.no_rerun)
+        else:
+            enumerate_cells(names, args.template, args.jobs, layout=not args.prelayout)
+    except MestickError as e:
+        print(f"mestick: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

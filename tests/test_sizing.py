@@ -1,0 +1,133 @@
+"""Discrete finger sizing (mestick/sizing.py): stages, resizing, the enumeration rules, the choice and
+the check that refuses a chosen row that is not the most balanced."""
+import copy
+
+import pytest
+
+from mestick import cells, netlist, sizing
+
+
+def test_stages_of_a_buffer_and_a_latch(tmpl):
+    buf = cells.circuit("CKBUF_4", tmpl, sizing={})
+    assert [s.name for s in sizing.sized_stages(buf)] == ["Z", "n1"]
+    lat = cells.circuit("DLATP_1", tmpl, sizing={})
+    # only the output inverter: the keeper and the pass gate keep the cell file's sizes (rule R1)
+    assert [s.name for s in sizing.sized_stages(lat)] == ["Q"]
+
+
+def test_resize_sets_fingers_and_keeps_finger_width(tmpl):
+    c = cells.circuit("CKBUF_4", tmpl, sizing={"Z": (5, 6), "n1": (2, 1)})
+    dv = {(d.g, d.kind): d for d in c.devices}
+    assert (dv["n1", "n"].nf, dv["n1", "p"].nf, dv["I", "n"].nf, dv["I", "p"].nf) == (5, 6, 2, 1)
+    assert dv["n1", "n"].finger_w == tmpl.n_finger_w and dv["n1", "p"].finger_w == tmpl.p_finger_w
+    # the SPICE view carries the same sizes
+    spice = netlist.to_spice(cells.build("CKBUF_4", tmpl, sizing={"Z": (5, 6), "n1": (2, 1)}))
+    assert "ng=6" in spice and "ng=5" in spice
+
+
+def test_series_neighbours_get_equal_fingers(tmpl):
+    c = cells.circuit("CKNAND2_1", tmpl, sizing={"ZN": (3, 2)})
+    n = [d for d in c.devices if d.kind == "n"]
+    assert {d.nf for d in n} == {3} and {d.finger_w for d in n} == {tmpl.n_finger_w}
+
+
+def test_resize_refuses_bad_input(tmpl):
+    with pytest.raises(sizing.SizingError, match="no stage 'nope'"):
+        cells.build("CKINV_1", tmpl, sizing={"nope": (1, 1)})
+    with pytest.raises(sizing.SizingError, match="not a positive integer"):
+        cells.build("CKINV_1", tmpl, sizing={"ZN": (0, 1)})
+
+
+def test_enumeration_rules(tmpl):
+    for name in ("CKINV_1", "CKINV_8", "CKBUF_8"):
+        d = sizing.drive_of(name)
+        combos = sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))
+        assert len({sizing.combo_key(c) for c in combos}) == len(combos)
+        out = next(iter(combos[0]))
+        for c in combos:
+            n, p = c[out]
+            assert d <= n <= -(-3 * d // 2)                                  # R2
+            assert sizing.P_OVER_N_MIN <= p / n <= sizing.P_OVER_N_MAX
+            assert sizing.parse_key(sizing.combo_key(c)) == c
+    assert len(sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))) == 4
+
+
+def _row(key, tt, ss, area=5.0, ipu=300.0, ipd=300.0, cell="CKINV_1"):
+    return {"cell": cell, "sizing": key, "area_um2": area, "tt_imb": tt, "ss_imb": ss, "tt_leak_nw": 0.1,
+            "tt_ipu_ua": ipu, "tt_ipd_ua": ipd}
+
+
+def test_choice_minimizes_the_worst_corner():
+    # corners disagree: A is best at tt, B at ss; the rule takes the smaller worst corner (B)
+    rows = [_row("ZN=1n1p", 0.01, 0.10), _row("ZN=1n2p", 0.05, 0.05), _row("ZN=2n2p", 0.08, 0.02)]
+    assert sizing.choose(rows)["sizing"] == "ZN=1n2p"
+    assert sizing.check_table(rows)["sizing"] == "ZN=1n2p"
+
+
+def test_check_refuses_a_chosen_row_that_is_not_the_most_balanced():
+    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06)]
+    sizing.choose(rows)
+    bad = copy.deepcopy(rows)
+    bad[0]["chosen"], bad[1]["chosen"] = "", "*"
+    with pytest.raises(sizing.TableError, match="not the most balanced"):
+        sizing.check_table(bad)
+    two = copy.deepcopy(rows)
+    two[1]["chosen"] = "*"
+    with pytest.raises(sizing.TableError, match="2 chosen rows"):
+        sizing.check_table(two)
+
+
+def test_drive_promise_against_the_family_x1():
+    ref = _row("ZN=1n1p", 0.02, 0.03, ipu=300, ipd=290)
+    rows = [_row("ZN=2n2p", 0.03, 0.03, ipu=590, ipd=580, cell="CKINV_2"),
+            _row("ZN=2n1p", 0.00, 0.01, ipu=300, ipd=580, cell="CKINV_2")]   # balanced but weak pull-up
+    ch = sizing.choose(rows, ref)
+    assert ch["sizing"] == "ZN=2n2p" and rows[1]["drive_ok"] == "no"
+    lie = copy.deepcopy(rows)
+    lie[1]["drive_ok"] = "yes"
+    with pytest.raises(sizing.TableError, match="drive_ok does not match"):
+        sizing.check_table(lie, ref)
+
+
+def test_neighbour_is_one_finger_away():
+    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06), _row("ZN=2n3p", 0.04, 0.04)]
+    ch = sizing.choose(rows)
+    assert sizing.neighbour(rows, ch)["sizing"] == "ZN=1n2p"
+
+
+def test_table_round_trip(tmp_path):
+    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06)]
+    sizing.choose(rows)
+    p = tmp_path / "CKINV_1.csv"
+    sizing.write_table(p, rows)
+    back = sizing.read_table(p)
+    assert [r["sizing"] for r in back] == ["ZN=1n1p", "ZN=1n2p"] and back[0]["chosen"] == "*"
+    assert sizing.check_table(back)["sizing"] == "ZN=1n1p"
+
+
+def test_bench_measures_a_prelayout_inverter(tmp_path):
+    r = sizing.evaluate("CKINV_1", str(sizing.ROOT / "templates" / "sg13g2_8t.toml"), "ZN=1n1p",
+                        str(tmp_path / "w"), layout=False)
+    for c in sizing.CORNERS:
+        assert 20 < r[f"{c}_tplh_ps"] < 400 and 20 < r[f"{c}_tphl_ps"] < 400
+        assert 0 <= r[f"{c}_imb"] < 1 and r[f"{c}_cin_ff"] > 0.5 and r[f"{c}_ipd_ua"] > 50
+    assert r["ss_tphl_ps"] > r["tt_tphl_ps"]          # the slow corner is slower
+
+
+def test_bench_reads_ports_from_the_subckt_line(tmp_path, tmpl):
+    m = cells.build("CKINV_1", tmpl, sizing={})
+    text = netlist.to_spice(m)
+    a = tmp_path / "a.spice"
+    a.write_text(text)
+    b = tmp_path / "b.spice"
+    b.write_text(text.replace(".SUBCKT CKINV_1 ZN I VDD VSS", ".SUBCKT CKINV_1 VDD I VSS ZN"))
+    ra = sizing.simulate("CKINV_1", a, "tt", 23.4, tmp_path / "ra")
+    rb = sizing.simulate("CKINV_1", b, "tt", 23.4, tmp_path / "rb")
+    assert ra["tplh"] == pytest.approx(rb["tplh"], rel=1e-9) and ra["tphl"] == pytest.approx(rb["tphl"], rel=1e-9)
+
+
+def test_committed_tables_pass_the_check():
+    """Acceptance: every committed table's chosen row is the most balanced (worst corner) of its table."""
+    tables = {p.stem: sizing.read_table(p) for p in sorted(sizing.TABLES.glob("*.csv"))}
+    for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
+        sizing.check_table(tables[name], sizing.family_ref(name, tables))
