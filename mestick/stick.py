@@ -50,21 +50,56 @@ Objects:
   pins: pin -> [(j, t)]      Metal1 access points of every input/output pin:
                              a point no other net's Metal1 uses, on a track.
   m2_reasons: net -> why     every Metal2 use carries its reason.
+  Metal2 runs vertically only (the kit's Metal2 direction), 2 slots apart
+  between nets (0.20 wide, M2.b 0.21); Via1 joins it to a Metal1 point of its
+  own net.
+
+A pin access point (j, t) is a Metal1 point of the pin's net on tracks
+1..tracks-1 with no other net's Metal1 within 1 slot on track t and no
+intra-cell Metal2 of another net within 1 slot of slot j on every track from
+t up to the top, or from t down to the bottom (a Metal2 from above or below
+can land a Via1 on it).
+
+THE ROUTER (route()): a strap on every diffusion slot whose net goes anywhere
+beyond its two neighbouring fingers; adjacent columns with the same gate net
+share one poly along track 3; each poly group gets one pad, on one of its own
+columns or on the free diffusion slot just outside it; then nets are routed
+one at a time by a shortest-path maze router on the Metal1 grid (the spacing
+rule is the blockage), with Metal2 (reason recorded) only when Metal1 cannot
+complete a net.  A few pad sets and net orders are tried; the first complete
+one wins.  check() is the self-check the layout stage relies on: spacing on
+Metal1, Metal2 and poly, and connectivity of every net.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+import heapq
+import json
+import math
+from dataclasses import asdict, dataclass, field
 
 from . import MestickError
 from .placement import Placement
 
+SUPPLIES = ("VDD", "VSS")
+PAD_TRIES = 8          # gate contact sets tried per placement
+NET_ORDERS = 2         # net orders tried per gate contact set
+RIPUP_ROUNDS = 6       # move-to-front rounds per net order
+
 
 class PinAccessError(MestickError):
     """A pin of a placement has no free Metal1 access point."""
+    reason = "pin access"
+    pin = None
 
 
 class RouteError(MestickError):
     """The router could not complete a net."""
+    reason = "route"
+    net = None
+
+
+class StickCheckError(MestickError):
+    """A Stick breaks the grid contract (spacing or connectivity)."""
 
 
 @dataclass(frozen=True)
@@ -83,6 +118,10 @@ class GateContact:
     t: int        # track
     j: int | None = None    # slot of the Cont (None: 2i+1, on the gate)
 
+    @property
+    def slot(self) -> int:
+        return 2 * self.i + 1 if self.j is None else self.j
+
 
 @dataclass(frozen=True)
 class Wire:
@@ -92,6 +131,13 @@ class Wire:
     t0: int
     j1: int
     t1: int
+
+    def points(self):
+        if self.t0 == self.t1:
+            a, b = sorted((self.j0, self.j1))
+            return [(j, self.t0) for j in range(a, b + 1)]
+        a, b = sorted((self.t0, self.t1))
+        return [(self.j0, t) for t in range(a, b + 1)]
 
 
 @dataclass(frozen=True)
@@ -111,6 +157,11 @@ class Stick:
     vias: list[Via1] = field(default_factory=list)
     pins: dict[str, list[tuple[int, int]]] = field(default_factory=dict)
     m2_reasons: dict[str, str] = field(default_factory=dict)
+    template: str = ""
+    tracks: int = 8
+    poly_track: int = 3
+    n_tracks: tuple = (1, 2)
+    p_tracks: tuple = (4, 5, 6, 7)
 
     @property
     def cell(self) -> str:
@@ -119,3 +170,771 @@ class Stick:
     @property
     def ncols(self) -> int:
         return self.placement.ncols
+
+    # ---------------------------------------------------------- derived views
+    def strap_points(self, dc: DiffContact):
+        t0, t1 = strap_span(dc, self)
+        return [(2 * dc.k, t) for t in range(t0, t1 + 1)]
+
+    def metal1(self) -> dict:
+        """(j, t) -> net of every Metal1 grid point off the rails; a short raises StickCheckError."""
+        occ = {}
+
+        def put(j, t, net):
+            if 0 < t < self.tracks:
+                if occ.get((j, t), net) != net:
+                    raise StickCheckError(f"{self.cell}: Metal1 short at slot {j} track {t}: {occ[(j, t)]} and {net}")
+                occ[(j, t)] = net
+        for dc in self.diff_contacts:
+            for j, t in self.strap_points(dc):
+                put(j, t, dc.net)
+        for gc in self.gate_contacts:
+            put(gc.slot, gc.t, gc.net)
+        for w in self.wires:
+            if w.layer == "Metal1":
+                for j, t in w.points():
+                    put(j, t, w.net)
+        return occ
+
+    def metal2(self) -> dict:
+        occ = {}
+        for w in self.wires:
+            if w.layer == "Metal2":
+                for p in w.points():
+                    if occ.get(p, w.net) != w.net:
+                        raise StickCheckError(f"{self.cell}: Metal2 short at slot {p[0]} track {p[1]}")
+                    occ[p] = w.net
+        return occ
+
+    def poly(self) -> dict:
+        """slot -> net of poly on the contact track (gate columns and GatPoly wires)."""
+        occ = {}
+        for i in range(self.ncols):
+            g = self.placement.p_gates[i] or self.placement.n_gates[i]
+            if g:
+                occ[2 * i + 1] = g
+        for w in self.wires:
+            if w.layer == "GatPoly":
+                for j, _ in w.points():
+                    if occ.get(j, w.net) != w.net:
+                        raise StickCheckError(f"{self.cell}: poly short at slot {j}")
+                    occ[j] = w.net
+        return occ
+
+    # ---------------------------------------------------------- files
+    def to_json(self) -> str:
+        d = asdict(self)
+        d["pins"] = {k: [list(p) for p in v] for k, v in self.pins.items()}
+        return json.dumps(d, indent=1, sort_keys=True) + "\n"
+
+    @classmethod
+    def from_json(cls, text: str) -> "Stick":
+        d = json.loads(text)
+        pl = Placement(**{k: tuple(v) if isinstance(v, list) else v for k, v in d.pop("placement").items()})
+        return cls(placement=pl, width_sites=d["width_sites"],
+                   diff_contacts=[DiffContact(**x) for x in d["diff_contacts"]],
+                   gate_contacts=[GateContact(**x) for x in d["gate_contacts"]],
+                   wires=[Wire(**x) for x in d["wires"]], vias=[Via1(**x) for x in d["vias"]],
+                   pins={k: [tuple(p) for p in v] for k, v in d["pins"].items()},
+                   m2_reasons=d["m2_reasons"], template=d.get("template", ""), tracks=d.get("tracks", 8),
+                   poly_track=d.get("poly_track", 3), n_tracks=tuple(d.get("n_tracks", (1, 2))),
+                   p_tracks=tuple(d.get("p_tracks", (4, 5, 6, 7))))
+
+    def to_text(self) -> str:
+        return render_text(self)
+
+    def to_svg(self) -> str:
+        return render_svg(self)
+
+
+def strap_span(dc: DiffContact, st) -> tuple[int, int]:
+    """Tracks a diffusion strap covers (rail included for VDD/VSS)."""
+    if dc.t0 is not None:
+        return dc.t0, dc.t1
+    band = st.n_tracks if dc.row == "n" else st.p_tracks
+    lo, hi = min(band), max(band)
+    if dc.net == "VSS":
+        lo = 0
+    if dc.net == "VDD":
+        hi = st.tracks
+    return lo, hi
+
+
+# ================================================================ the router
+def width_sites(ncols: int, template) -> int:
+    return math.ceil(round((ncols + 1) * template.gate_pitch / template.site_width, 6))
+
+
+def needs_contact(pl: Placement, row: str, k: int, ports=()) -> bool:
+    """A diffusion slot is contacted when its net goes anywhere beyond its two neighbouring fingers."""
+    diff = pl.p_diff if row == "p" else pl.n_diff
+    net = diff[k]
+    if net is None:
+        return False
+    if net in SUPPLIES or net in ports:
+        return True
+    other = pl.n_diff if row == "p" else pl.p_diff
+    if net in other or net in pl.p_gates or net in pl.n_gates:
+        return True
+    return any(d == net for kk, d in enumerate(diff) if kk != k)
+
+
+def strap_policy(row, k, net, tmpl) -> DiffContact:
+    """N signal straps cover the N band (1-2), VSS 0-1; P signal 5-6, VDD 6-top:
+    track 4 stays free everywhere and track 7 over signal straps, for horizontal wires."""
+    T = tmpl.tracks
+    if row == "n":
+        lo, hi = min(tmpl.n_tracks), max(tmpl.n_tracks)
+        t0, t1 = (0, lo) if net == "VSS" else (lo, hi)
+    else:
+        p = sorted(tmpl.p_tracks)
+        mid = p[1:3] if len(p) >= 4 else p[:2]
+        t0, t1 = (mid[-1], T) if net == "VDD" else (mid[0], mid[-1])
+    return DiffContact(row, k, net, t0, t1)
+
+
+class _Router:
+    def __init__(self, pl: Placement, tmpl, ports: list[str]):
+        self.pl, self.tm, self.ports = pl, tmpl, list(ports)
+        self.n = pl.ncols
+        self.J = 2 * self.n
+        self.T = tmpl.tracks
+        self.PC = tmpl.poly_contact_track
+        self.cell = pl.cell
+
+    # ---------------------------------------------------------- fixed parts
+    def columns(self):
+        gates = []
+        for i in range(self.n):
+            p, q = self.pl.p_gates[i], self.pl.n_gates[i]
+            if p and q and p != q:
+                e = RouteError(f"{self.cell}: column {i} has split poly (P gate {p}, N gate {q}): "
+                               f"track {self.PC} has room for one poly contact per column")
+                e.reason = "split poly"
+                raise e
+            gates.append(p or q)
+        return gates
+
+    def straps(self):
+        out = []
+        for row, diff in (("n", self.pl.n_diff), ("p", self.pl.p_diff)):
+            for k, net in enumerate(diff):
+                if net and needs_contact(self.pl, row, k, self.ports):
+                    out.append(strap_policy(row, k, net, self.tm))
+        return out
+
+    def groups(self, gates):
+        """Runs of adjacent columns with one gate net: (net, first column, last column)."""
+        out, i = [], 0
+        while i < self.n:
+            if gates[i] is None:
+                i += 1
+                continue
+            j = i
+            while j + 1 < self.n and gates[j + 1] == gates[i]:
+                j += 1
+            out.append((gates[i], i, j))
+            i = j + 1
+        return out
+
+    def pad_options(self, grp, gates, crossing):
+        net, a, b = grp
+        opts = [(2 * i + 1, 0.0) for i in range(a, b + 1)]
+        if a == 0 or gates[a - 1] is None:
+            opts.append((2 * a, 0.5))
+        if b == self.n - 1 or gates[b + 1] is None:
+            opts.append((2 * b + 2, 0.5))
+        scored = []
+        for j, c in opts:
+            for jj in (j - 1, j, j + 1):
+                c += crossing.get(jj, {}).get("w", 0) if net not in crossing.get(jj, {}).get("nets", ()) else 0
+            scored.append((c, j))
+        scored.sort()
+        return [j for _, j in scored]
+
+    def crossing(self, straps):
+        """Diffusion slots where a signal net has straps on both rows: it will want to cross track 3 there."""
+        rows = {}
+        for dc in straps:
+            if dc.net not in SUPPLIES:
+                rows.setdefault((dc.k, dc.net), set()).add(dc.row)
+        out = {}
+        for (k, net), r in rows.items():
+            c = out.setdefault(2 * k, {"w": 0.0, "nets": set()})
+            c["w"] += 3.0 if len(r) == 2 else 1.0
+            c["nets"].add(net)
+        return out
+
+    def pad_assignments(self, groups, gates, straps):
+        crossing = self.crossing(straps)
+        options = [self.pad_options(g, gates, crossing) for g in groups]
+        found = []
+
+        def ok(choice, idx, j):
+            net = groups[idx][0]
+            for k, jj in enumerate(choice):
+                if groups[k][0] != net and abs(jj - j) < 2:
+                    return False
+            for i, g in enumerate(gates):      # a pad off its column extends the poly
+                if g and g != net and abs(2 * i + 1 - j) < 2:
+                    return False
+            return True
+
+        def dfs(idx, choice):
+            if len(found) >= PAD_TRIES:
+                return
+            if idx == len(groups):
+                found.append(list(choice))
+                return
+            for j in options[idx]:
+                if ok(choice, idx, j):
+                    choice.append(j)
+                    dfs(idx + 1, choice)
+                    choice.pop()
+
+        dfs(0, [])
+        return found
+
+    # ---------------------------------------------------------- routing
+    def legal_m1(self, occ, net, j, t):
+        if not (0 <= j <= self.J and 1 <= t <= self.T - 1):
+            return (t == 0 and net == "VSS") or (t == self.T and net == "VDD") if 0 <= j <= self.J else False
+        for dj in (-1, 0, 1):
+            o = occ.get((j + dj, t))
+            if o is not None and o != net:
+                return False
+        return True
+
+    @staticmethod
+    def legal_m2(occ2, net, j, t):
+        for dj in (-1, 0, 1):
+            o = occ2.get((j + dj, t))
+            if o is not None and o != net:
+                return False
+        return True
+
+    def search(self, occ, net, sources, targets=None):
+        """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
+        target, or (if no targets are given) the (dist, parent) maps of everything reachable."""
+        dist, parent = {}, {}
+        heap = []
+        for p in sorted(sources):
+            dist[p] = 0.0
+            heap.append((0.0, p))
+        heapq.heapify(heap)
+        while heap:
+            d, p = heapq.heappop(heap)
+            if d > dist.get(p, 1e9):
+                continue
+            if targets is not None and p in targets:
+                path = [p]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return path
+            j, t = p
+            vc = 1.0 if j % 2 == 0 else 1.6      # vertical runs prefer diffusion slots
+            for q, c in (((j - 1, t), 1.0), ((j + 1, t), 1.0), ((j, t - 1), vc), ((j, t + 1), vc)):
+                if not self.legal_m1(occ, net, *q):
+                    continue
+                nd = d + c
+                if nd < dist.get(q, 1e9):
+                    dist[q] = nd
+                    parent[q] = p
+                    heapq.heappush(heap, (nd, q))
+        if targets is not None:
+            return None
+        return dist, parent
+
+    def route_net(self, net, terms, S):
+        tree = set(terms[0])
+        rest = [set(x) for x in terms[1:]]
+        while True:
+            rest = [r for r in rest if not (r & tree)]
+            if not rest:
+                return True
+            path = self.search(S["occ"], net, tree, set().union(*rest))
+            if path is not None:
+                self.commit(net, path, S, tree)
+            elif not self.metal2(net, tree, rest, S):
+                return False
+
+    @staticmethod
+    def commit(net, path, S, tree):
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0]:
+                S["vedges"].add((net, a[0], min(a[1], b[1])))
+        for p in path:
+            S["occ"][p] = net
+            tree.add(p)
+
+    def metal2(self, net, tree, rest, S):
+        """Join the tree to one unconnected terminal with a vertical Metal2 (Via1 at both ends)."""
+        occ, occ2 = S["occ"], S["occ2"]
+        da, pa = self.search(occ, net, tree)
+        best = None
+        for ti, r in enumerate(rest):
+            db, pb = self.search(occ, net, r)
+            for (ja, ta), ca in sorted(da.items()):
+                for tb in range(1, self.T):
+                    cb = db.get((ja, tb))
+                    if cb is None or tb == ta:
+                        continue
+                    lo, hi = sorted((ta, tb))
+                    if all(self.legal_m2(occ2, net, ja, t) for t in range(lo, hi + 1)):
+                        cost = ca + cb + (hi - lo) + 6
+                        if best is None or cost < best[0]:
+                            best = (cost, (ja, ta), (ja, tb), ti, pa, pb)
+        if best is None:
+            return False
+        _, a, b, ti, pa, pb = best
+        for p, par in ((a, pa), (b, pb)):
+            path = [p]
+            while path[-1] in par:
+                path.append(par[path[-1]])
+            self.commit(net, path, S, tree)
+        lo, hi = sorted((a[1], b[1]))
+        for t in range(lo, hi + 1):
+            occ2[(a[0], t)] = net
+        S["m2"].append(Wire(net, "Metal2", a[0], lo, a[0], hi))
+        S["vias"].extend([Via1(net, a[0], lo), Via1(net, a[0], hi)])
+        tree |= rest[ti]
+        S["reasons"].setdefault(net, f"Metal1 cannot join all of {net} on the grid: vertical Metal2 "
+                                     f"at slot {a[0]}, tracks {lo}-{hi}")
+        return True
+
+    def pin_access(self, pin, occ, occ2):
+        pts = []
+        for (j, t), net in sorted(occ.items()):
+            if net != pin or not (1 <= t <= self.T - 1):
+                continue
+            if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+                continue
+            up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
+            down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
+            if up or down:
+                pts.append((j, t))
+        return pts
+
+    def attempt(self, straps, groups, pads, order):
+        S = {"occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}}
+        occ = S["occ"]
+        for dc in straps:
+            for t in range(dc.t0, dc.t1 + 1):
+                if 1 <= t <= self.T - 1:
+                    occ[(2 * dc.k, t)] = dc.net
+        gcs, poly = [], []
+        terms = {}
+        for dc in straps:
+            if dc.net not in SUPPLIES:
+                terms.setdefault(dc.net, []).append([(2 * dc.k, t) for t in range(dc.t0, dc.t1 + 1)])
+        for (net, a, b), j in zip(groups, pads):
+            occ[(j, self.PC)] = net
+            i = min(max((j - 1) // 2, a), b)
+            gcs.append(GateContact(i, net, self.PC, None if j == 2 * i + 1 else j))
+            lo, hi = min(2 * a + 1, j), max(2 * b + 1, j)
+            if hi > lo:
+                poly.append(Wire(net, "GatPoly", lo, self.PC, hi, self.PC))
+            terms.setdefault(net, []).append([(j, self.PC)])
+        for net in SUPPLIES:       # a gate on a supply reaches its rail
+            if net in terms:
+                t = 0 if net == "VSS" else self.T
+                terms[net].insert(0, [(j, t) for j in range(self.J + 1)])
+        for net in order:
+            if net in terms and not self.route_net(net, terms[net], S):
+                return None, net
+        pins = {}
+        for p in self.ports:
+            if not any(v == p for v in occ.values()):
+                e = PinAccessError(f"{self.cell}: pin {p} has no Metal1: it reaches no contacted "
+                                   f"diffusion or gate of the cell")
+                e.pin = p
+                raise e
+            pts = self.pin_access(p, occ, S["occ2"])
+            if not pts:
+                return None, ("pin", p)
+            pins[p] = pts
+        S.update(gcs=gcs, poly=poly, pins=pins)
+        return S, None
+
+    def run(self) -> Stick:
+        gates = self.columns()
+        straps = self.straps()
+        groups = self.groups(gates)
+        assignments = self.pad_assignments(groups, gates, straps)
+        if groups and not assignments:
+            e = RouteError(f"{self.cell}: no legal set of gate contacts on track {self.PC}")
+            e.reason = "gate contacts"
+            raise e
+        nets = sorted({dc.net for dc in straps if dc.net not in SUPPLIES} | {g for g, _, _ in groups})
+        span = {}
+        for dc in straps:
+            span.setdefault(dc.net, []).append(2 * dc.k)
+        for (net, a, b) in groups:
+            span.setdefault(net, []).extend([2 * a + 1, 2 * b + 1])
+        width = {n: max(span[n]) - min(span[n]) for n in nets}
+        orders = [sorted(nets, key=lambda x: (width[x], x)),
+                  sorted(nets, key=lambda x: (-width[x], x)),
+                  sorted(nets, key=lambda x: (x in self.ports, width[x], x))][:NET_ORDERS]
+        failed = []
+        for pads in assignments or [[]]:
+            for order in orders:
+                tried = set()
+                for _ in range(RIPUP_ROUNDS):       # rip-up: a net that fails is routed first next round
+                    tried.add(tuple(order))
+                    S, bad = self.attempt(straps, groups, pads, order)
+                    if S is not None:
+                        return self.build(S, straps)
+                    failed.append(bad)
+                    if isinstance(bad, tuple):
+                        break
+                    order = [bad] + [x for x in order if x != bad]
+                    if tuple(order) in tried:
+                        break
+        pin_fail = [b[1] for b in failed if isinstance(b, tuple)]
+        if pin_fail and len(pin_fail) == len(failed):
+            p = max(sorted(set(pin_fail)), key=pin_fail.count)
+            e = PinAccessError(f"{self.cell}: pin {p} has no free Metal1 access point (every point of "
+                               f"its Metal1 has another net within one slot, or intra-cell Metal2 "
+                               f"above and below)")
+            e.pin = p
+            raise e
+        names = [b[1] if isinstance(b, tuple) else b for b in failed]
+        net = max(sorted(set(names)), key=names.count)
+        e = RouteError(f"{self.cell}: net {net} cannot be completed on the grid "
+                       f"(tried {len(assignments)} gate contact sets x {len(orders)} net orders)")
+        e.net = net
+        raise e
+
+    def build(self, S, straps) -> Stick:
+        occ = S["occ"]
+        wires = list(S["poly"])
+        by_net = {}
+        for (j, t), net in occ.items():
+            by_net.setdefault(net, set()).add((j, t))
+        for net in sorted(by_net):
+            pts = by_net[net]
+            for t in range(1, self.T):
+                for run in _runs(sorted(j for j, tt in pts if tt == t)):
+                    if len(run) > 1:        # same-net points one slot apart are always joined (no notch)
+                        wires.append(Wire(net, "Metal1", run[0], t, run[-1], t))
+        vcol = {}
+        for net, j, t in S["vedges"]:
+            vcol.setdefault((net, j), []).append(t)
+        for (net, j), ts in sorted(vcol.items()):
+            for run in _runs(sorted(ts)):
+                wires.append(Wire(net, "Metal1", j, run[0], j, run[-1] + 1))
+        wires.extend(S["m2"])
+        st = Stick(self.pl, width_sites(self.n, self.tm), list(straps), S["gcs"], wires, S["vias"],
+                   S["pins"], S["reasons"], template=self.tm.name, tracks=self.T, poly_track=self.PC,
+                   n_tracks=tuple(self.tm.n_tracks), p_tracks=tuple(self.tm.p_tracks))
+        check(st, self.ports)
+        return st
+
+
+def _runs(xs):
+    run = []
+    for x in xs:
+        if run and x != run[-1] + 1:
+            yield run
+            run = []
+        run.append(x)
+    if run:
+        yield run
+
+
+def route(placement: Placement, template, circuit) -> Stick:
+    """Route a placement on the template's grid.
+
+    Raises PinAccessError / RouteError naming the cell and the pin or net."""
+    ports = [p for p in circuit.port_names if p not in SUPPLIES]
+    return _Router(placement, template, ports).run()
+
+
+# ================================================================ self-check
+def check(st: Stick, ports=None) -> None:
+    """Verify a Stick: no two nets' shapes closer than the grid rule on Metal1, Metal2 and
+    poly; every pad on its own poly; every Via1 on its net; every slot that needs a contact
+    strapped; every pin access point free; every net connected.  Raises StickCheckError."""
+    cell, T, PC = st.cell, st.tracks, st.poly_track
+    m1, m2, poly = st.metal1(), st.metal2(), st.poly()
+    for name, occ in (("Metal1", m1), ("Metal2", m2)):
+        for (j, t), net in occ.items():
+            o = occ.get((j + 1, t))
+            if o is not None and o != net:
+                raise StickCheckError(f"{cell}: {name} of {net} and {o} one slot apart at slot {j} track {t}")
+    for j, net in poly.items():
+        o = poly.get(j + 1)
+        if o is not None and o != net:
+            raise StickCheckError(f"{cell}: poly of {net} and {o} one slot apart at slot {j}")
+    for gc in st.gate_contacts:
+        if gc.t != PC or poly.get(gc.slot) != gc.net:
+            raise StickCheckError(f"{cell}: gate contact of {gc.net} at slot {gc.slot} is not on {gc.net} poly")
+    for w in st.wires:
+        if w.layer == "Metal1" and any((t == 0 and w.net != "VSS") or (t == T and w.net != "VDD")
+                                       for _, t in w.points()):
+            raise StickCheckError(f"{cell}: Metal1 wire of {w.net} runs on a rail track")
+    for v in st.vias:
+        if m1.get((v.j, v.t)) != v.net or m2.get((v.j, v.t)) != v.net:
+            raise StickCheckError(f"{cell}: Via1 of {v.net} at slot {v.j} track {v.t} lands on no {v.net} metal")
+    for net in {w.net for w in st.wires if w.layer == "Metal2"}:
+        if net not in st.m2_reasons:
+            raise StickCheckError(f"{cell}: Metal2 of {net} has no recorded reason")
+    pl = st.placement
+    ports = list(st.pins) if ports is None else list(ports)
+    have = {(dc.row, dc.k) for dc in st.diff_contacts}
+    for row in ("n", "p"):
+        for k in range(st.ncols + 1):
+            if needs_contact(pl, row, k, ports) and (row, k) not in have:
+                raise StickCheckError(f"{cell}: diffusion slot {k} ({row.upper()}) of "
+                                      f"{(pl.n_diff if row == 'n' else pl.p_diff)[k]} needs a contact")
+    for p in ports:
+        pts = st.pins.get(p)
+        if not pts:
+            raise StickCheckError(f"{cell}: pin {p} has no access point")
+        for j, t in pts:
+            if m1.get((j, t)) != p or not (0 < t < T):
+                raise StickCheckError(f"{cell}: access point ({j}, {t}) of pin {p} is not on {p} Metal1")
+            if any(m1.get((j + dj, t), p) != p for dj in (-1, 1)):
+                raise StickCheckError(f"{cell}: access point ({j}, {t}) of pin {p} has another net's "
+                                      f"Metal1 within one slot")
+            free = [all(m2.get((j + dj, tt), p) == p for dj in (-1, 0, 1) for tt in rng)
+                    for rng in (range(t, T + 1), range(0, t + 1))]
+            if not any(free):
+                raise StickCheckError(f"{cell}: access point ({j}, {t}) of pin {p} is covered by "
+                                      f"intra-cell Metal2 above and below")
+    # connectivity: union-find over (layer, j, t)
+    parent = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    for dc in st.diff_contacts:
+        pts = st.strap_points(dc)
+        for a, b in zip(pts, pts[1:]):
+            join(("M1",) + a, ("M1",) + b)
+        for j, t in pts:
+            if t in (0, T):
+                join(("M1", j, t), ("rail", t))
+    for w in st.wires:
+        lay = {"Metal1": "M1", "Metal2": "M2", "GatPoly": "PO"}[w.layer]
+        pts = w.points()
+        for a, b in zip(pts, pts[1:]):
+            join((lay,) + a, (lay,) + b)
+        for j, t in pts:
+            if lay == "M1" and t in (0, T):
+                join(("M1", j, t), ("rail", t))
+    for gc in st.gate_contacts:
+        join(("M1", gc.slot, gc.t), ("PO", gc.slot, PC))
+    for v in st.vias:
+        join(("M1", v.j, v.t), ("M2", v.j, v.t))
+    nodes = {}
+    for dc in st.diff_contacts:
+        nodes.setdefault(dc.net, []).append(("M1",) + st.strap_points(dc)[0])
+    for i in range(st.ncols):
+        g = pl.p_gates[i] or pl.n_gates[i]
+        if g:
+            nodes.setdefault(g, []).append(("PO", 2 * i + 1, PC))
+    for p, pts in st.pins.items():
+        for j, t in pts:
+            nodes.setdefault(p, []).append(("M1", j, t))
+    for net, ns in sorted(nodes.items()):
+        if len({find(x) for x in ns}) > 1:
+            raise StickCheckError(f"{cell}: net {net} is not connected "
+                                  f"({len({find(x) for x in ns})} separate pieces)")
+
+
+# ================================================================ scores
+SLOT, PITCH, LINE = 0.255, 0.42, 0.16
+
+
+def pin_metal_area(st: Stick, circuit=None) -> float:
+    """Metal1 area (um2) of the pin nets' shapes: lines 0.16 wide, pads 0.09, straps."""
+    pins = set(st.pins)
+    a = 0.0
+    for w in st.wires:
+        if w.layer == "Metal1" and w.net in pins:
+            a += LINE * (abs(w.j1 - w.j0) * SLOT + abs(w.t1 - w.t0) * PITCH)
+    a += 0.09 * sum(gc.net in pins for gc in st.gate_contacts)
+    for dc in st.diff_contacts:
+        if dc.net in pins:
+            t0, t1 = strap_span(dc, st)
+            a += LINE * ((t1 - t0) * PITCH + LINE)
+    return round(a, 4)
+
+
+def wire_length(st: Stick) -> float:
+    """Centreline length (um) of Metal1 and Metal2 wires."""
+    return round(sum(abs(w.j1 - w.j0) * SLOT + abs(w.t1 - w.t0) * PITCH for w in st.wires
+                     if w.layer != "GatPoly"), 3)
+
+
+# ================================================================ reports
+def _codes(st: Stick) -> dict:
+    """Short labels for nets: pins and supplies keep their names (to 3 characters), others a, b, c..."""
+    nets = set()
+    for d in (st.placement.p_diff, st.placement.n_diff, st.placement.p_gates, st.placement.n_gates):
+        nets |= {x for x in d if x}
+    nets |= {w.net for w in st.wires} | {dc.net for dc in st.diff_contacts}
+    codes, n = {}, 0
+    for net in sorted(nets, key=lambda x: (x not in st.pins and x not in SUPPLIES, x)):
+        if net in st.pins or net in SUPPLIES:
+            codes[net] = net[:3]
+        else:
+            codes[net] = chr(ord("a") + n % 26) + (str(n // 26) if n >= 26 else "")
+            n += 1
+    return codes
+
+
+def render_text(st: Stick) -> str:
+    pl, T, PC = st.placement, st.tracks, st.poly_track
+    codes = _codes(st)
+    m1, m2, poly = st.metal1(), st.metal2(), st.poly()
+    straps = {}
+    for dc in st.diff_contacts:
+        for p in st.strap_points(dc):
+            straps[p] = dc.net
+    pads = {(gc.slot, gc.t) for gc in st.gate_contacts}
+    access = {p for pts in st.pins.values() for p in pts}
+    W = 4
+    out = [f"{st.cell}  template {st.template}  {st.ncols} columns  {st.width_sites} sites",
+           f"P order: ({','.join(pl.order('p'))})",
+           f"N order: ({','.join(pl.order('n'))})",
+           f"consistent: {'yes' if pl.consistent else 'no (breaks differ between the rows)'}",
+           "",
+           "grid: one column per slot j (even = diffusion, odd = gate), one line per Metal1 track t",
+           "  NET  Metal1 of NET     [NE] strap     (NE) gate pad     *NE access point of pin NE",
+           "  |NE  Metal2 of NE (no Metal1)  ==== rail",
+           ""]
+    out.append("   t " + "".join(f"{j:>{W}}" for j in range(2 * st.ncols + 1)))
+    for t in range(T, -1, -1):
+        row = []
+        for j in range(2 * st.ncols + 1):
+            if t in (0, T):
+                row.append(" " + ("VDD" if t == T else "VSS")[:W - 1])
+                continue
+            net = m1.get((j, t))
+            if net is None:
+                c = ("|" + codes[m2[(j, t)]]) if (j, t) in m2 else (" ~~" if (t == PC and j in poly) else "  .")
+            else:
+                lab = codes[net][:2] if ((j, t) in straps or (j, t) in pads or (j, t) in access) else codes[net][:3]
+                if (j, t) in access:
+                    c = "*" + lab
+                elif (j, t) in straps:
+                    c = "[" + lab + "]"
+                elif (j, t) in pads:
+                    c = "(" + lab + ")"
+                else:
+                    c = lab
+            row.append(f"{c:>{W}}")
+        tag = {T: " VDD rail", 0: " VSS rail", PC: " poly contacts"}.get(t, "")
+        if t in st.p_tracks:
+            tag = " P band"
+        if t in st.n_tracks:
+            tag = " N band"
+        out.append(f"{t:>4} " + "".join(row) + tag)
+    out.append("")
+    out.append("columns:")
+    out.append("   i  P gate        N gate        P diff right  N diff right")
+    for i in range(st.ncols):
+        out.append(f"{i:>4}  {str(pl.p_gates[i] or '0'):<13} {str(pl.n_gates[i] or '0'):<13} "
+                   f"{str(pl.p_diff[i + 1] or '-'):<13} {str(pl.n_diff[i + 1] or '-')}")
+    out.append(f"left edge diffusion: P {pl.p_diff[0] or '-'}, N {pl.n_diff[0] or '-'}")
+    out.append("")
+    out.append("nets: " + ", ".join(f"{c}={n}" for n, c in sorted(codes.items(), key=lambda x: x[1]) if c != n[:3]))
+    used = {}
+    for (j, t), net in m1.items():
+        used.setdefault(net, set()).add(t)
+    out.append("tracks used by intra-cell Metal1:")
+    for net in sorted(used):
+        out.append(f"  {net:<10} tracks {','.join(str(t) for t in sorted(used[net]))}")
+    out.append("pin access points (slot, track):")
+    for p, pts in sorted(st.pins.items()):
+        out.append(f"  {p:<10} {' '.join(f'({j},{t})' for j, t in pts)}")
+    out.append("gate contacts: " + ", ".join(f"{gc.net}@col{gc.i}" + (f"->slot{gc.j}" if gc.j is not None else "")
+                                          for gc in st.gate_contacts))
+    if st.m2_reasons:
+        out.append("Metal2:")
+        for net, why in sorted(st.m2_reasons.items()):
+            out.append(f"  {net}: {why}")
+    else:
+        out.append("Metal2: none")
+    return "\n".join(out) + "\n"
+
+
+def render_svg(st: Stick) -> str:
+    pl, T, PC = st.placement, st.tracks, st.poly_track
+    sx, sy, mx, my = 30, 40, 60, 30
+    ncol = 2 * st.ncols + 1
+    Wd, Ht = mx * 2 + sx * (ncol - 1) + 120, my * 2 + sy * T + 40
+
+    def X(j):
+        return mx + j * sx
+
+    def Y(t):
+        return my + (T - t) * sy
+
+    s = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{Wd}" height="{Ht}" font-family="monospace" font-size="10">',
+         f'<title>{st.cell} stick diagram</title>', f'<rect width="{Wd}" height="{Ht}" fill="white"/>']
+    for t in (0, T):
+        s.append(f'<rect x="{X(-0.6)}" y="{Y(t) - 5}" width="{sx * (ncol - 1 + 1.2)}" height="10" fill="#4477cc" opacity="0.6"/>')
+        s.append(f'<text x="{X(ncol - 1) + 25}" y="{Y(t) + 4}">{"VDD" if t == T else "VSS"}</text>')
+    for row, gates, diff, band in (("p", pl.p_gates, pl.p_diff, st.p_tracks), ("n", pl.n_gates, pl.n_diff, st.n_tracks)):
+        lo, hi = min(band) - 0.4, max(band) + 0.4
+        for i, g in enumerate(gates):
+            if g:
+                s.append(f'<rect x="{X(2 * i) - 8}" y="{Y(hi)}" width="{sx * 2 + 16}" height="{(hi - lo) * sy}" '
+                         f'fill="{"#e8c860" if row == "p" else "#78c878"}" opacity="0.6"/>')
+        for k, d in enumerate(diff):
+            if d:
+                s.append(f'<text x="{X(2 * k) - 8}" y="{Y(hi) - 3 if row == "p" else Y(lo) + 11}" fill="#333">{d}</text>')
+    poly = st.poly()
+    for i in range(st.ncols):
+        p, q = pl.p_gates[i], pl.n_gates[i]
+        top = max(st.p_tracks) + 0.6 if p else PC
+        bot = min(st.n_tracks) - 0.6 if q else PC
+        if p or q:
+            s.append(f'<line x1="{X(2 * i + 1)}" y1="{Y(top)}" x2="{X(2 * i + 1)}" y2="{Y(bot)}" stroke="#cc3333" stroke-width="4"/>')
+            s.append(f'<text x="{X(2 * i + 1) - 6}" y="{Y(top) - 3}" fill="#cc3333">{p or q}</text>')
+    for w in st.wires:
+        if w.layer == "GatPoly":
+            s.append(f'<line x1="{X(w.j0)}" y1="{Y(w.t0)}" x2="{X(w.j1)}" y2="{Y(w.t1)}" stroke="#cc3333" stroke-width="4"/>')
+    for dc in st.diff_contacts:
+        pts = st.strap_points(dc)
+        s.append(f'<line x1="{X(pts[0][0])}" y1="{Y(pts[0][1])}" x2="{X(pts[-1][0])}" y2="{Y(pts[-1][1])}" '
+                 f'stroke="#3355ee" stroke-width="6" opacity="0.7"><title>{dc.net} strap</title></line>')
+        for j, t in pts:
+            if 0 < t < T:
+                s.append(f'<rect x="{X(j) - 3}" y="{Y(t) - 3}" width="6" height="6" fill="black"/>')
+    for w in st.wires:
+        if w.layer == "Metal1":
+            s.append(f'<line x1="{X(w.j0)}" y1="{Y(w.t0)}" x2="{X(w.j1)}" y2="{Y(w.t1)}" stroke="#3355ee" '
+                     f'stroke-width="6" opacity="0.7"><title>{w.net}</title></line>')
+        elif w.layer == "Metal2":
+            s.append(f'<line x1="{X(w.j0) + 3}" y1="{Y(w.t0)}" x2="{X(w.j1) + 3}" y2="{Y(w.t1)}" stroke="#aa33aa" '
+                     f'stroke-width="4" stroke-dasharray="4 2"><title>{w.net} Metal2</title></line>')
+    for gc in st.gate_contacts:
+        s.append(f'<rect x="{X(gc.slot) - 6}" y="{Y(gc.t) - 6}" width="12" height="12" fill="#3355ee" stroke="black">'
+                 f'<title>{gc.net} gate contact</title></rect>')
+    for v in st.vias:
+        s.append(f'<circle cx="{X(v.j) + 3}" cy="{Y(v.t)}" r="4" fill="#aa33aa"/>')
+    for p, pts in st.pins.items():
+        for j, t in pts:
+            s.append(f'<circle cx="{X(j)}" cy="{Y(t)}" r="7" fill="none" stroke="#009900" stroke-width="2">'
+                     f'<title>pin {p}</title></circle>')
+        j, t = pts[0]
+        s.append(f'<text x="{X(j) + 8}" y="{Y(t) - 8}" fill="#009900" font-weight="bold">{p}</text>')
+    for j in range(ncol):
+        s.append(f'<text x="{X(j) - 4}" y="{Ht - 12}" fill="#888">{j}</text>')
+    for t in range(T + 1):
+        s.append(f'<text x="8" y="{Y(t) + 4}" fill="#888">t{t}</text>')
+    s.append(f'<text x="{mx}" y="{Ht - 28}">{st.cell}: P ({",".join(pl.order("p"))})  N ({",".join(pl.order("n"))})  '
+             f'{st.ncols} columns, {st.width_sites} sites</text>')
+    s.append("</svg>")
+    return "\n".join(s) + "\n"
