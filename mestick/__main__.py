@@ -76,6 +76,54 @@ def cmd_functional(args):
             "functional check failed: " + ", ".join(bad + [f"damage case {m} not caught" for m in missed]))
 
 
+def _stick_one(job):
+    """One cell: search, route, render (runs in a worker process)."""
+    name, tpath = job
+    from . import cells, euler, template
+    t = template.load(tpath)
+    c = cells.circuit(name, t)
+    if not c.devices:
+        return name, None, "no devices: drawn by the layout stage"
+    try:
+        r = euler.place(c, t)
+    except MestickError as e:
+        return name, None, str(e)
+    return name, (r.stick.to_text(), r.stick.to_svg(), r.stick.to_json(), r.ncols, r.stick.width_sites,
+                  r.routed, r.orders, r.exhaustive, r.seconds, sorted(r.stick.m2_reasons)), None
+
+
+def cmd_stick(args):
+    """Euler search + stick router: reports/sticks/<CELL>.{txt,svg} and build/<t>/sticks/<CELL>.json."""
+    from multiprocessing import Pool
+    from . import ROOT, cells, template
+    t = template.load(args.template)
+    names = args.cells or cells.names()
+    for n in names:
+        if n not in cells.REGISTRY:
+            raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
+    rep = Path(args.reports or ROOT / "reports" / "sticks")
+    out = Path(args.out or BUILD / t.name / "sticks")
+    jobs = args.jobs or int(os.environ.get("JOBS") or os.cpu_count() or 1)
+    errors, rows = [], []
+    with Pool(min(jobs, len(names)) or 1) as pool:
+        for i, (name, res, err) in enumerate(pool.imap(_stick_one, [(n, str(t.path)) for n in names]), 1):
+            if res is None:
+                print(f"[{i}/{len(names)}] {name}: {err}", flush=True)
+                if not err.startswith("no devices"):
+                    errors.append(err)
+                continue
+            txt, svg, js, ncols, sites, routed, orders, exh, sec, m2 = res
+            write_atomic(rep / f"{name}.txt", txt)
+            write_atomic(rep / f"{name}.svg", svg)
+            write_atomic(out / f"{name}.json", js)
+            rows.append((name, ncols, sites, orders, routed, exh, sec, m2))
+            print(f"[{i}/{len(names)}] {name}: {ncols} columns, {sites} sites, {routed} candidates scored "
+                  f"({orders} orders{'' if exh else ', bounded'}), {sec:.2f} s"
+                  + (f", Metal2: {', '.join(m2)}" if m2 else ""), flush=True)
+    if errors:
+        raise MestickError(f"{len(errors)} cell(s) could not be placed: " + "; ".join(errors))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="mestick")
     ap.add_argument("--template", default="templates/sg13g2_8t.toml")
@@ -97,6 +145,12 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, help="parallel simulations (default: $JOBS or nproc)")
     p.add_argument("--out")
     p.set_defaults(fn=cmd_functional)
+    p = sub.add_parser("stick", help="Euler search and stick router: stick diagrams of cells")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--jobs", type=int, help="parallel cells (default: $JOBS or nproc)")
+    p.add_argument("--reports", help="folder of the committed .txt/.svg (default reports/sticks)")
+    p.add_argument("--out", help="folder of the .json the layout stage reads (default build/<t>/sticks)")
+    p.set_defaults(fn=cmd_stick)
     args = ap.parse_args(argv)
     try:
         args.fn(args)
