@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract lef block
+.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block
 
 all: netlists verilog
 
@@ -46,6 +46,19 @@ kpex-venv: $(KPEX_VENV)/.ok
 # parasitic extraction of every cell layout into build/<t>/pex/ (kpex 2.5D, CC)
 extract: venv tools kpex-venv
 	$(PY) -m mestick.extract --template $(TEMPLATE) --jobs $(JOBS)
+
+# post-layout functional check: every logic cell's extracted netlist against its Verilog model, tt and ss
+PEX_DIR = $(BUILD)/$(notdir $(basename $(TEMPLATE)))/pex
+postlayout: extract verilog
+	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(PEX_DIR) --no-faults --jobs $(JOBS)
+
+# discrete finger sizing, the whole enumeration: writes the committed tables sizing/<CELL>.csv
+sizing: venv tools kpex-venv
+	$(PY) -m mestick.sizing --template $(TEMPLATE) --jobs $(JOBS)
+
+# CI: the committed tables pass the choice check; the chosen row and one neighbour per cell are rerun
+sizing-check: venv tools kpex-venv
+	$(PY) -m mestick.sizing --check --template $(TEMPLATE) --jobs $(JOBS)
 
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist

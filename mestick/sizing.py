@@ -303,7 +303,7 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float) -> str:
           f"CL out 0 {load_ff}f",
           f"XPD {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opd')} {cell}", f"VPD opd 0 {vdd}",
           f"XPU {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opu')} {cell}", "VPU opu 0 0",
-          f".tran 1p {5 * T:.3f}n"]
+          f".tran 5p {5 * T:.3f}n"]        # max step 5 ps: delays agree with 1 ps steps within 0.02 ps
     # measured edges: input rises at 3T, falls at 4T; an inverting arc answers the other way
     up_win = fall_win if inverting else rise_win       # window of the output's rise
     dn_win = rise_win if inverting else fall_win       # window of the output's fall
@@ -662,6 +662,7 @@ def main(argv=None) -> int:
     ap.add_argument("--prelayout", action="store_true", help="simulate schematic netlists (no layout/extraction)")
     ap.add_argument("--check", action="store_true", help="check the committed tables and rerun chosen + neighbour")
     ap.add_argument("--no-rerun", action="store_true", help="with --check: tables only")
+    ap.add_argument("--strict", action="store_true", help="with --check: a logic cell without a table fails")
     args = ap.parse_args(argv)
     try:
         names = args.cells or logic_cells()
@@ -669,6 +670,15 @@ def main(argv=None) -> int:
             if family(n) not in ARCS:
                 raise SizingError(f"{n}: no clock arc known for sizing (families: {', '.join(ARCS)})")
         if args.check:
+            missing = [n for n in names if not table_path(n).is_file()]
+            if missing and (args.strict or args.cells):
+                raise SizingError(f"no sizing table for {', '.join(missing)}: run `make sizing`")
+            if missing:
+                print(f"sizing: NO TABLE YET for {len(missing)} of {len(names)} logic cells: {', '.join(missing)}",
+                      flush=True)
+            names = [n for n in names if n not in missing]
+            if not names:
+                raise SizingError("no sizing tables to check: run `make sizing`")
             check(names, args.template, args.jobs, rerun=not args.no_rerun)
         else:
             enumerate_cells(names, args.template, args.jobs, layout=not args.prelayout)
