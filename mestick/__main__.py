@@ -124,6 +124,41 @@ def cmd_stick(args):
         raise MestickError(f"{len(errors)} cell(s) could not be placed: " + "; ".join(errors))
 
 
+# ---- characterize / liberty / clockquality (mestick/characterize.py, liberty.py, clockquality.py)
+def _corners(args):
+    from .characterize import CORNERS
+    return list(CORNERS) if args.corner == ["all"] else (args.corner or ["typ_1p20V_25C"])
+
+
+def cmd_characterize(args):
+    from . import cells, characterize, template
+    t = template.load(args.template)
+    names = args.cells or cells.names()
+    nl = Path(args.netlists or BUILD / t.name / "netlists")
+    out = Path(args.out or BUILD / t.name / "char")
+    lef = BUILD / t.name / "lef"
+    minutes = characterize.characterize(names, nl, _corners(args), out, jobs=args.jobs,
+                                        site=t.site_width, height=t.height, lef_dir=lef if lef.is_dir() else None)
+    print(f"characterized {len(names)} cells x {len(_corners(args))} corner(s) in {minutes:.2f} min")
+
+
+def cmd_liberty(args):
+    from . import cells, liberty, template
+    t = template.load(args.template)
+    names = args.cells or cells.names()
+    for c in _corners(args):
+        p = liberty.write_liberty(Path(args.char or BUILD / t.name / "char"), Path(args.out or BUILD / t.name / "lib"),
+                                  c, names, t.name)
+        print(f"wrote {p}")
+
+
+def cmd_clockquality(args):
+    from . import clockquality, template
+    t = template.load(args.template)
+    nl = Path(args.netlists or BUILD / t.name / "netlists")
+    clockquality.main(nl, Path(args.out), cells=args.cells or None, jobs=args.jobs)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="mestick")
     ap.add_argument("--template", default="templates/sg13g2_8t.toml")
@@ -151,6 +186,25 @@ def main(argv=None):
     p.add_argument("--reports", help="folder of the committed .txt/.svg (default reports/sticks)")
     p.add_argument("--out", help="folder of the .json the layout stage reads (default build/<t>/sticks)")
     p.set_defaults(fn=cmd_stick)
+    p = sub.add_parser("characterize", help="ngspice characterization of cells (JSON per cell and corner)")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corner", action="append", help="typ_1p20V_25C (default), slow_1p08V_125C, fast_1p32V_m40C or all")
+    p.add_argument("--netlists", help="folder of the netlists (default: the pre-layout build/<t>/netlists)")
+    p.add_argument("--out")
+    p.add_argument("--jobs", type=int)
+    p.set_defaults(fn=cmd_characterize)
+    p = sub.add_parser("liberty", help="write the Liberty files from the characterization results")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corner", action="append")
+    p.add_argument("--char")
+    p.add_argument("--out")
+    p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("clockquality", help="clock-quality figures of our cells beside the kit's cells")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--netlists")
+    p.add_argument("--out", default="reports/clock_quality.md")
+    p.add_argument("--jobs", type=int)
+    p.set_defaults(fn=cmd_clockquality)
     args = ap.parse_args(argv)
     try:
         args.fn(args)
