@@ -61,6 +61,7 @@ M2_W = 200           # M2.a
 V1_M2_SIDE, V1_M2_END = 5, 50      # M2.c / M2.c1
 PSD_EDGE_EXT = 80    # pSD past the left/right edge (pSD.c 0.18 - Activ edge gap 0.105, rounded up)
 NWELL_EDGE_EXT = 240 # NWell past the left/right edge (NW.c 0.31 - 0.105 = 0.205; kit uses 0.24)
+PSD_AREA = 250_000    # pSD.k 0.25 um2, in nm2
 GATE_PAD = 300       # compact gate pad, poly and Metal1: Cont 0.16 + 2 x 0.07 (Cnt.d; M1.d area 0.09)
 STRAP_EXT = M1_W // 2 + 80   # a strap may run 0.16 past its outer track: 0.42 - 0.16 - 0.08 = M1.b to the next track
 
@@ -193,10 +194,33 @@ def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int
     return out
 
 
-def _finger_y(f: Frame, row: str, w: int) -> tuple[int, int]:
-    """Fingers narrower than the band sit on its rail side (the poly-contact side stays fixed)."""
-    lo, hi = f.band[row]
-    return (lo, lo + w) if row == "n" else (hi - w, hi)
+def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[int, int]]:
+    """Activ y extent of each finger.  A full-band finger fills its band; a narrower one
+    slides (5 nm steps) to where the straps of its two slots hold the most contacts,
+    nearest the rail side on a tie."""
+    windows = {}
+    for dc in stick.diff_contacts:
+        s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+        windows[dc.row, dc.k] = (s_lo + M1_END, s_hi - M1_END)
+    out = {}
+    for (row, i), w in fw.items():
+        lo, hi = f.band[row]
+        if w == hi - lo:
+            out[row, i] = (lo, hi)
+            continue
+        best = None
+        for y0 in range(lo, hi - w + 1, 5):
+            counts = []
+            for k in (i, i + 1):
+                if (row, k) in windows:
+                    a, b = windows[row, k]
+                    counts.append(len(contact_row(max(y0 + CNT_ACT, a), min(y0 + w - CNT_ACT, b))))
+            rail_dist = y0 - lo if row == "n" else hi - (y0 + w)
+            key = (min(counts) if counts else 0, -rail_dist)
+            if best is None or key > best[0]:
+                best = (key, y0)
+        out[row, i] = (best[1], best[1] + w)
+    return out
 
 
 def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
@@ -205,7 +229,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
     if (pl.ncols + 1) * f.pitch > W:
         raise LayoutError(f"{stick.cell}: {pl.ncols} gate columns do not fit {stick.width_sites} sites")
     draw_frame(cl, f, W)
-    fw = _finger_widths(stick, f, circuit)
+    fy = _finger_ys(stick, f, _finger_widths(stick, f, circuit))
     x = f.x
 
     # Activ and gate poly of every finger
@@ -213,7 +237,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
         for i, g in enumerate(gates):
             if g is None:
                 continue
-            y0, y1 = _finger_y(f, row, fw[row, i])
+            y0, y1 = fy[row, i]
             cl.add("Activ", _box(x(2 * i) - ACT_END, y0, x(2 * i + 2) + ACT_END, y1))
             xc = x(2 * i + 1)
             cl.add("GatPoly", _box(xc - POLY_W // 2, y0 - GAT_END, xc + POLY_W // 2, y1 + GAT_END), g)
@@ -227,7 +251,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
         if diff[dc.k] != dc.net:
             raise LayoutError(f"{stick.cell}: net {dc.net}: {dc.row}-slot {dc.k} carries {diff[dc.k]}")
         near = [i for i in (dc.k - 1, dc.k) if 0 <= i < len(gates) and gates[i] is not None]
-        ys = [_finger_y(f, dc.row, fw[dc.row, i]) for i in near]
+        ys = [fy[dc.row, i] for i in near]
         a_lo, a_hi = min(y[0] for y in ys), max(y[1] for y in ys)
         s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
         xc = x(2 * dc.k)
@@ -278,7 +302,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
             if g is None:
                 continue
             xg = x(2 * i + 1)
-            y0, y1 = _finger_y(f, row, fw[row, i])
+            y0, y1 = fy[row, i]
             ye = y1 if row == "n" else y0
             for n, b in polys:
                 if n == g and b.left <= xg <= b.right and b.bottom >= gap_lo and b.top <= gap_hi:
@@ -288,9 +312,15 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
     for v in stick.vias:
         xc, yc = x(v.j), f.ty(v.t)
         cl.add("Via1", _box(xc - V1 // 2, yc - V1 // 2, xc + V1 // 2, yc + V1 // 2), v.net)
-        cl.add("Metal1", _box(xc - V1 // 2 - V1_M1_SIDE, yc - V1 // 2 - V1_M1_END,
-                              xc + V1 // 2 + V1_M1_SIDE, yc + V1 // 2 + V1_M1_END), v.net)
+        # Metal1 landing: V1.c 0.01 on the sides, V1.c1 0.05 on the ends, ends along the
+        # Metal1 line through the via (horizontal wire: ends left/right; else up/down)
+        horiz = any(w.layer == "Metal1" and w.net == v.net and w.t0 == w.t1 == v.t and
+                    min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
+        ex, ey = (V1_M1_END, V1_M1_SIDE) if horiz else (V1_M1_SIDE, V1_M1_END)
+        cl.add("Metal1", _box(xc - V1 // 2 - ex, yc - V1 // 2 - ey, xc + V1 // 2 + ex, yc + V1 // 2 + ey), v.net)
         cl.add("Metal2", _box(xc - M2_W // 2, yc - V1 // 2 - V1_M2_END, xc + M2_W // 2, yc + V1 // 2 + V1_M2_END), v.net)
+
+    fill_notches(cl)
 
     # pins: label on each access point; pin shapes = the net's Metal1 (inside Metal1 by construction)
     for pin, points in stick.pins.items():
@@ -303,6 +333,28 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
             raise LayoutError(f"{stick.cell}: pin {pin} has no Metal1")
         cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
     check_connected(stick, cl)
+
+
+NOTCH = {"Metal1": M1_SPACE, "GatPoly": 180, "Metal2": 210}   # M1.b, Gat.b, M2.b
+
+
+def fill_notches(cl: CellLayout) -> None:
+    """Close the gaps a net leaves inside its own shapes (a pad one slot from its own wire,
+    a jog around a strap end): per net and layer, a closing (grow, merge, shrink) by half
+    the spacing rule fills every notch and slot narrower than the rule.  Only area between
+    shapes of the same net is added, so no other net comes closer."""
+    nets = sorted({(n, lay) for n, lay, _ in cl.conductors if lay in NOTCH})
+    for net, lay in nets:
+        boxes = [b for n, l_, b in cl.conductors if n == net and l_ == lay]
+        if len(boxes) < 2:
+            continue
+        r = db.Region(boxes).merged()
+        d = NOTCH[lay] // 2
+        closed = r.sized(d, d, 2).merged().sized(-d, -d, 2).merged()
+        extra = closed - r
+        for poly in extra.each():
+            for b in db.Region(poly).decompose_trapezoids_to_region().each() if not poly.is_box() else [poly]:
+                cl.add(lay, b.bbox(), net)
 
 
 # ------------------------------------------------------------------ connectivity
@@ -369,21 +421,26 @@ def check_connected(stick: Stick, cl: CellLayout) -> None:
 def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
     """TAP: ptap (Activ in pSD) under VSS, ntap (Activ in NWell, no pSD) under VDD.
 
-    Both ties stay inside the row (y 0..H), so a flipped neighbour row sees its own
-    pSD.j 0.30 to its NFET gates and pSD.d1 0.03 to its own pSD. They stay 0.15 in from
-    the left/right edges: 0.07 past a neighbour's pSD (pSD.d1 0.03), 0.255 from its Activ.
+    Both ties stay inside the row (y 0..H), so a flipped neighbour row keeps pSD.j 0.30
+    to its NFET gates and pSD.d1 0.03 to its own pSD.  The ntap stays 0.15 in from the
+    left/right edges: 0.07 past a neighbour's pSD (pSD.d1 0.03), 0.255 from its Activ.
     """
     W = sites * f.site
     draw_frame(cl, f, W, implant=False)
-    inset = 150
     act_h = CNT + 2 * CNT_ACT                 # 0.30: one contact row with Cnt.c
-    ties = (("VSS", 30, True), ("VDD", f.H - 30 - act_h, False))
-    for net, y0, ptap in ties:
+    # the ptap's pSD stays 0.16 in from each edge, so two TAPs side by side leave pSD.b 0.31
+    # between their pSD (0.32), and a neighbour's N+ Activ (0.105 in) sees pSD.d 0.18 (0.265)
+    psd_inset = 160
+    ties = (("VSS", 30, True, psd_inset + 30), ("VDD", f.H - 30 - act_h, False, 150))
+    for net, y0, ptap, inset in ties:
         act = _box(inset, y0, W - inset, y0 + act_h)
         cl.add("Activ", act)
         if ptap:
             # pSD.c1 0.03 around the ptap, Cnt.g 0.09 around its contacts, from y = 0 (pSD.j to the flipped row)
-            cl.add("pSD", _box(inset - 30, 0, W - inset + 30, y0 + act_h + 30))
+            # pSD.k: at least 0.25 um2
+            pw = W - 2 * (inset - 30)
+            ph = max(y0 + act_h + 30, -(-PSD_AREA // pw))
+            cl.add("pSD", _box(inset - 30, 0, W - inset + 30, ph + (-ph) % 5))
         xs = contact_row(inset + CNT_ACT, W - inset - CNT_ACT)
         yb = y0 + CNT_ACT
         for xb in xs:
@@ -452,3 +509,92 @@ def cell_width(ly: db.Layout, name: str) -> int:
     c = ly.cell(name)
     li = ly.find_layer(*LAYERS["prBoundary"])
     return c.bbox_per_layer(li).width()
+
+
+# ------------------------------------------------------------------ the layout stage
+def stick_for(name: str, t: Template, circuit):
+    """The cell's stick: build/<t>/sticks/<CELL>.json when the sticks stage wrote one, else placed and routed here."""
+    from . import euler
+    from .stick import Stick as _Stick
+    p = BUILD / t.name / "sticks" / f"{name}.json"
+    if p.exists():
+        return _Stick.from_json(p.read_text())
+    return euler.place(circuit, t).stick
+
+
+def build_cell(name: str, t: Template, ly: db.Layout | None = None) -> db.Layout:
+    """One library cell into `ly`: TAP/FILL drawn here, every other cell from its stick."""
+    from . import cells
+    if name in PHYSICAL:
+        return build_physical(name, t, ly)
+    c = cells.circuit(name, t)
+    return build_stick(stick_for(name, t, c), t, c, ly)
+
+
+def write_cell(name: str, template_path: str, out_dir: str | None = None) -> tuple[str, int, float]:
+    """Build one cell and write <out>/<CELL>.gds atomically; returns (name, width nm, seconds)."""
+    import time
+    from . import template as T
+    t0 = time.time()
+    t = T.load(template_path)
+    ly = build_cell(name, t)
+    out = Path(out_dir) if out_dir else gds_dir(t)
+    write_gds(ly, out / f"{name}.gds")
+    return name, cell_width(ly, name), time.time() - t0
+
+
+def read_library(names, t: Template, ly: db.Layout | None = None) -> db.Layout:
+    """Read the cells' GDS files from build/<t>/gds into one layout."""
+    ly = ly or new_layout()
+    for n in names:
+        p = gds_dir(t) / f"{n}.gds"
+        if not p.exists():
+            raise LayoutError(f"{n}: no layout {p} (run make layout)")
+        if ly.has_cell(n):
+            continue
+        ly.read(str(p))
+    return ly
+
+
+def main(argv=None) -> int:
+    import argparse
+    import concurrent.futures as cf
+    import sys
+    import time
+    from . import cells, template as T
+    ap = argparse.ArgumentParser(prog="python -m mestick.layout", description="write every cell's GDS into build/<t>/gds")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--template", default="templates/sg13g2_8t.toml")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or os.cpu_count() or 1))
+    ap.add_argument("--out")
+    a = ap.parse_args(argv)
+    try:
+        t = T.load(a.template)
+        names = a.cells or cells.names()
+        for n in names:
+            if n not in cells.REGISTRY and n not in PHYSICAL:
+                raise cells.UnknownCell(f"unknown cell {n!r}")
+        t0 = time.time()
+        bad = []
+        with cf.ProcessPoolExecutor(max(1, a.jobs)) as ex:
+            futs = {ex.submit(write_cell, n, str(t.path), a.out): n for n in names}
+            for i, fu in enumerate(cf.as_completed(futs), 1):
+                n = futs[fu]
+                try:
+                    _, w, dt = fu.result()
+                    print(f"[{i}/{len(names)}] {n}: {w / 1000:.2f} um ({w // nm(t.site_width)} sites), {dt:.2f} s", flush=True)
+                except MestickError as e:
+                    bad.append(str(e))
+                    print(f"[{i}/{len(names)}] {n}: error: {e}", flush=True)
+        print(f"layout: {len(names) - len(bad)}/{len(names)} cells in {time.time() - t0:.1f} s -> {a.out or gds_dir(t)}")
+        if bad:
+            print("mestick: error: " + bad[0], file=sys.stderr)
+            return 2
+    except MestickError as e:
+        print(f"mestick: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

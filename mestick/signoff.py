@@ -58,14 +58,31 @@ def jobs() -> int:
 
 
 # ------------------------------------------------------------------ framing
-def frame(ly: db.Layout, cell: str, tap: str = "TAP", name: str | None = None) -> db.Cell:
+def frame(ly: db.Layout, cell: str, tap: str = "TAP", name: str | None = None, seq=None) -> db.Cell:
     """TAP | cell | TAP in one row: a tapless cell's bulks are tied as they will be in a design."""
     top = ly.create_cell(name or f"FRAME_{cell}")
     x = 0
-    for c in (tap, cell, tap):
+    for c in seq or (tap, cell, tap):
         top.insert(db.CellInstArray(ly.cell(c).cell_index(), db.Trans(x, 0)))
         x += L.cell_width(ly, c)
     return top
+
+
+LVS_REFERENCE = "CKINV_1"
+
+
+def lvs_frame(name: str, has_devices: bool) -> tuple[list[str], str]:
+    """The row LVS checks a cell in, and whose schematic it is compared against.
+
+    A cell with devices: TAP | cell | TAP against the cell's CDL.  A cell without devices
+    (TAP, FILLn) has nothing to compare by itself, so it is checked by what it must do for
+    a neighbour: TAP alone ties the reference inverter's wells (REF | TAP); a FILL carries
+    the rails, NWell and pSD from a TAP on to the reference (TAP | FILL | REF)."""
+    if has_devices:
+        return ["TAP", name, "TAP"], name
+    if name == "TAP":
+        return [LVS_REFERENCE, "TAP"], LVS_REFERENCE
+    return ["TAP", name, LVS_REFERENCE], LVS_REFERENCE
 
 
 def framed_cdl(cdl_text: str, cell: str, name: str | None = None) -> str:
@@ -85,7 +102,7 @@ class DrcResult:
     rules: dict[str, int] = field(default_factory=dict)
     seconds: float = 0.0
     report: str = ""
-    markers: list = field(default_factory=list)   # (rule, db.DBox) for placing errors on cells
+    markers: list = field(default_factory=list)   # (rule, db.DBox, cell of the marker)
 
     @property
     def clean(self) -> bool:
@@ -107,7 +124,8 @@ def count_lyrdb(path: Path) -> tuple[int, dict[str, int], list]:
                 if getattr(v, f"is_{kind}")():
                     box += getattr(v, kind)().bbox()
                     break
-        markers.append((name, box))
+        cell = r.cell_by_id(it.cell_id())
+        markers.append((name, box, cell.name() if cell is not None else ""))
     return sum(rules.values()), rules, markers
 
 
@@ -204,3 +222,318 @@ def run_lvs(gds: Path, topcell: str, cdl: Path, run_dir: Path) -> LvsResult:
     res.match = ok and log_ok
     res.detail = why if not ok else ("" if log_ok else "the log does not say the netlists match")
     return res
+
+
+# ------------------------------------------------------------------ library helpers
+def template(path=None):
+    from . import template as T
+    return T.load(path or os.environ.get("TEMPLATE", "templates/sg13g2_8t.toml"))
+
+
+def library_names() -> list[str]:
+    from . import cells
+    return cells.names()
+
+
+def framed_names(names) -> list[str]:
+    """Cells signed off framed between TAPs (the TAP is framed too: TAP | TAP | TAP)."""
+    return list(names)
+
+
+def work_dir(t, what: str) -> Path:
+    return BUILD / t.name / "signoff" / what
+
+
+def _write(ly: db.Layout, path: Path) -> Path:
+    return L.write_gds(ly, path)
+
+
+# ------------------------------------------------------------------ DRC of every cell, framed
+ROW_GAP = 10_000   # nm between frames in a DRC batch: farther than any rule's reach
+
+
+def drc_batch(names: list[str], tpath: str, run_dir: str) -> list[DrcResult]:
+    """Frames of several cells in one GDS, one kit DRC run; each marker is given to the frame it lies in."""
+    t = template(tpath)
+    ly = L.read_library(set(names) | {"TAP"}, t)
+    top = ly.create_cell("DRC_BATCH")
+    spans = []
+    y = 0
+    for n in names:
+        fr = frame(ly, n)
+        top.insert(db.CellInstArray(fr.cell_index(), db.Trans(0, y)))
+        spans.append((n, y - ROW_GAP // 2, y + L.nm(t.height) + ROW_GAP // 2))
+        y += L.nm(t.height) + ROW_GAP
+    rd = Path(run_dir)
+    gds = _write(ly, rd / "drc_batch.gds")
+    res = run_drc(gds, "DRC_BATCH", rd / "run")
+    out = {n: DrcResult(n, errors=0, seconds=res.seconds / len(names), report=res.report) for n in names}
+    stray = DrcResult("(outside any frame)", errors=0)
+    for rule, box, cell in res.markers:
+        # deep mode reports a marker in the cell where it is found: FRAME_<n>, a library cell, or the batch top
+        if cell.startswith("FRAME_") and cell[6:] in out:
+            r = out[cell[6:]]
+        elif cell in out:
+            r = out[cell]
+        else:
+            cy = box.center().y * 1000
+            r = next((out[n] for n, y0, y1 in spans if y0 <= cy < y1), stray)
+        r.errors += 1
+        r.rules[rule] = r.rules.get(rule, 0) + 1
+        r.markers.append((rule, box, cell))
+    out = list(out.values())
+    if stray.errors:
+        out.append(stray)
+    return out
+
+
+def chunks(seq, n):
+    n = max(1, min(n, len(seq)))
+    return [seq[i::n] for i in range(n)]
+
+
+def drc_cells(names, t, progress=print) -> list[DrcResult]:
+    wd = work_dir(t, "drc")
+    groups = chunks(list(names), jobs())
+    results = []
+    with cf.ProcessPoolExecutor(len(groups)) as ex:
+        futs = {ex.submit(drc_batch, g, str(t.path), str(wd / f"batch{i}")): g for i, g in enumerate(groups)}
+        for fu in cf.as_completed(futs):
+            for r in fu.result():
+                results.append(r)
+                progress(f"DRC {r.name}: {r.errors} errors {_rules(r)}".rstrip(), flush=True)
+    return results
+
+
+def _rules(r: DrcResult) -> str:
+    return "(" + ", ".join(f"{k} {v}" for k, v in sorted(r.rules.items())) + ")" if r.rules else ""
+
+
+# ------------------------------------------------------------------ LVS of every cell, framed
+def cell_cdl(name: str, t) -> str:
+    from . import cells, netlist
+    return netlist.to_cdl(cells.circuit(name, t))
+
+
+def lvs_one(name: str, tpath: str, run_dir: str, ly_builder=None) -> LvsResult:
+    """LVS of one cell framed (see lvs_frame); `ly_builder(t)` may supply a (damaged) layout."""
+    from . import cells
+    t = template(tpath)
+    rd = Path(run_dir)
+    has_devices = bool(cells.circuit(name, t).devices) if name in cells.REGISTRY else False
+    seq, schematic = lvs_frame(name, has_devices)
+    ly = ly_builder(t) if ly_builder is not None else L.read_library(set(seq), t)
+    fr = frame(ly, name, seq=seq)
+    gds = _write(ly, rd / f"FRAME_{name}.gds")
+    cdl = rd / f"FRAME_{name}.cdl"
+    cdl.write_text(framed_cdl(cell_cdl(schematic, t), schematic, fr.name))
+    r = run_lvs(gds, fr.name, cdl, rd / "run")
+    r.name = name
+    return r
+
+
+def lvs_cells(names, t, progress=print) -> list[LvsResult]:
+    wd = work_dir(t, "lvs")
+    results = []
+    with cf.ProcessPoolExecutor(jobs()) as ex:
+        futs = {ex.submit(lvs_one, n, str(t.path), str(wd / n)): n for n in names}
+        for fu in cf.as_completed(futs):
+            r = fu.result()
+            results.append(r)
+            progress(f"LVS {r.name}: {'match' if r.match else 'MISMATCH ' + r.detail} ({r.seconds:.1f} s)", flush=True)
+    return results
+
+
+# ------------------------------------------------------------------ the abutment array
+def pair_sequence(names: list[str]) -> list[str]:
+    """A sequence in which every ordered pair (a, b), a == b included, stands side by side:
+    an Euler circuit of the complete digraph with loops (n*n + 1 cells)."""
+    n = len(names)
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            path.append(stack.pop())
+    return [names[i] for i in reversed(path)]
+
+
+def array_rows(names: list[str], ly: db.Layout, t, segments_per_row: int = 4) -> list[list[str]]:
+    """Cut the pair sequence into rows: TAP, cells, FILL1s up to the TAP pitch, TAP, ...
+    The TAPs stand exactly max_spacing apart (the template's maximum); a segment break
+    repeats the last cell, so no pair is lost to a TAP."""
+    site = L.nm(t.site_width)
+    pitch = int(round(t.tap_max_spacing / t.site_width))          # sites from TAP to TAP
+    w = {n: L.cell_width(ly, n) // site for n in set(names) | {"TAP", "FILL1"}}
+    room = pitch - w["TAP"]
+    seq = pair_sequence(names)
+    rows, row, seg, used = [], ["TAP"], [], 0
+    i = 0
+    while i < len(seq):
+        c = seq[i]
+        if w[c] > room:
+            raise SignoffError(f"{c} ({w[c]} sites) is wider than the TAP pitch allows ({room} sites)")
+        if used + w[c] <= room:
+            seg.append(c)
+            used += w[c]
+            i += 1
+            if i < len(seq):
+                continue
+        # close the segment: fill to the pitch, then a TAP
+        row += seg + ["FILL1"] * (room - used) + ["TAP"]
+        last = seg[-1]
+        seg, used = [], 0
+        if len(row) and sum(1 for x in row if x == "TAP") > segments_per_row or i >= len(seq):
+            rows.append(row)
+            row = ["TAP"]
+        if i < len(seq):
+            seg, used = [last], w[last]          # the pair (last, next) still meets
+    if len(row) > 1:
+        rows.append(row)
+    return rows
+
+
+def build_array(names: list[str], t, rows_per_block: int = 2):
+    """Blocks of rows (each block: rows flipped MX in turn, sharing VDD and VSS), one top cell per block."""
+    ly = L.read_library(set(names) | {"TAP", "FILL1"}, t)
+    rows = array_rows(names, ly, t)
+    H = L.nm(t.height)
+    blocks = []
+    for b0 in range(0, len(rows), rows_per_block):
+        top = ly.create_cell(f"ARRAY_{b0 // rows_per_block}")
+        for r, row in enumerate(rows[b0:b0 + rows_per_block]):
+            x = 0
+            for c in row:
+                ci = ly.cell(c).cell_index()
+                tr = db.Trans(x, r * H) if r % 2 == 0 else db.Trans(db.Trans.M0, x, (r + 1) * H)
+                top.insert(db.CellInstArray(ci, tr))
+                x += L.cell_width(ly, c)
+        blocks.append(top.name)
+    return ly, blocks, rows
+
+
+def _drc_top(gds: str, top: str, run_dir: str) -> DrcResult:
+    return run_drc(Path(gds), top, Path(run_dir))
+
+
+def drc_array(names, t, progress=print) -> list[DrcResult]:
+    wd = work_dir(t, "array")
+    ly, blocks, rows = build_array(list(names), t, rows_per_block=2)
+    gds = _write(ly, wd / "array.gds")
+    cells_in = sum(len(r) for r in rows)
+    progress(f"array: {len(rows)} rows, {cells_in} cells, {len(blocks)} blocks of 2 flipped rows "
+             f"(TAP pitch {t.tap_max_spacing} um)", flush=True)
+    results = []
+    with cf.ProcessPoolExecutor(min(jobs(), len(blocks))) as ex:
+        futs = {ex.submit(_drc_top, str(gds), b, str(wd / b)): b for b in blocks}
+        for fu in cf.as_completed(futs):
+            r = fu.result()
+            results.append(r)
+            progress(f"DRC {r.name}: {r.errors} errors {_rules(r)}".rstrip(), flush=True)
+    return results
+
+
+# ------------------------------------------------------------------ not a kit cell
+XOR_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+
+
+def _flat_region(ly: db.Layout, cell: db.Cell, ld) -> db.Region:
+    li = ly.find_layer(*ld)
+    if li is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(li)).merged()
+
+
+def xor_check(names, t, progress=print) -> list[tuple[str, int, str]]:
+    """For every cell, XOR Activ, GatPoly and Metal1 against every kit cell of the same width
+    (both from their prBoundary origin); a cell equal to a kit cell on all three is a failure.
+    Returns (cell, kit cells compared, the kit cell it equals or '')."""
+    if not KIT_GDS.exists():
+        raise SignoffError(f"kit library GDS not found: {KIT_GDS}")
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    kpb = kit.find_layer(189, 4)
+    kit_by_w = {}
+    for c in kit.each_cell():
+        if not c.name.startswith("sg13g2_"):
+            continue
+        bb = c.bbox_per_layer(kpb) if kpb is not None else c.bbox()
+        if bb.empty():
+            bb = c.bbox()
+        kit_by_w.setdefault(round(bb.width() * kit.dbu, 3), []).append((c, bb))
+    ly = L.read_library(names, t)
+    out = []
+    for n in names:
+        c = ly.cell(n)
+        w = round(L.cell_width(ly, n) * ly.dbu, 3)
+        mine = {k: _flat_region(ly, c, v) for k, v in XOR_LAYERS.items()}
+        equal = ""
+        same = kit_by_w.get(w, [])
+        for kc, bb in same:
+            shift = db.Trans(-bb.left, -bb.bottom)
+            if all((mine[k] ^ _flat_region(kit, kc, v).transformed(shift)).is_empty() for k, v in XOR_LAYERS.items()):
+                equal = kc.name
+                break
+        out.append((n, len(same), equal))
+        progress(f"XOR {n}: {w} um, {len(same)} kit cells of that width, "
+                 f"{'EQUALS ' + equal if equal else 'equal to none'}", flush=True)
+    return out
+
+
+# ------------------------------------------------------------------ report and CLI
+def table(drc=None, lvs=None) -> str:
+    rows: dict[str, dict] = {}
+    for r in drc or []:
+        rows.setdefault(r.name, {})["drc"] = r
+    for r in lvs or []:
+        rows.setdefault(r.name, {})["lvs"] = r
+    out = ["| cell | DRC errors | DRC s | LVS | LVS s |", "|---|---|---|---|---|"]
+    for n, d in rows.items():
+        dr, lr = d.get("drc"), d.get("lvs")
+        drc_txt = f"{dr.errors} {_rules(dr)}".strip() if dr else ""
+        lvs_txt = ("match" if lr.match else f"MISMATCH {lr.detail}") if lr else ""
+        out.append(f"| {n} | {drc_txt} | {dr.seconds:.1f} |" if dr else f"| {n} | | |")
+        out[-1] += f" {lvs_txt} | {lr.seconds:.1f} |" if lr else " | |"
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m mestick.signoff")
+    ap.add_argument("check", choices=["drc", "lvs", "array", "xor", "damage"])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--template", default="templates/sg13g2_8t.toml")
+    a = ap.parse_args(argv)
+    try:
+        t = template(a.template)
+        names = a.cells or library_names()
+        t0 = time.time()
+        failed = []
+        if a.check == "drc":
+            res = drc_cells(names, t)
+            print(table(drc=res))
+            failed = [f"{r.name} ({r.errors} DRC errors)" for r in res if not r.clean]
+        elif a.check == "lvs":
+            res = lvs_cells(names, t)
+            print(table(lvs=res))
+            failed = [f"{r.name} (LVS {r.detail or 'mismatch'})" for r in res if not r.match]
+        elif a.check == "array":
+            res = drc_array(names, t)
+            failed = [f"{r.name} ({r.errors} DRC errors {_rules(r)})" for r in res if not r.clean]
+        elif a.check == "xor":
+            res = xor_check(names, t)
+            failed = [f"{n} equals kit cell {e}" for n, _, e in res if e]
+        elif a.check == "damage":
+            from . import damage
+            res = damage.run(t)
+            failed = [f"damage case {r[0]} not caught" for r in res if not r[1]]
+        print(f"{a.check}: {'FAILED: ' + '; '.join(failed) if failed else 'clean'} ({time.time() - t0:.1f} s, {jobs()} jobs)")
+        return 1 if failed else 0
+    except MestickError as e:
+        print(f"mestick: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
