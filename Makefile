@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block
+.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block characterize liberty liberty-all liberty-check clockquality
 
 all: netlists verilog
 
@@ -84,6 +84,29 @@ lef: venv
 # the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report
 block: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
+
+# our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
+# and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default
+# CORNERS); `make liberty-all` runs all three. NETLIST_DIR picks the netlists (default pre-layout).
+CORNERS ?= typ_1p20V_25C
+CORNERS_ALL := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+NETLIST_DIR ?= $(BUILD)/$(notdir $(basename $(TEMPLATE)))/netlists
+characterize: netlists
+	$(PY) -m mestick --template $(TEMPLATE) characterize $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) --netlists $(NETLIST_DIR) --jobs $(JOBS)
+
+liberty: characterize
+	$(PY) -m mestick --template $(TEMPLATE) liberty $(CELLS) $(foreach c,$(CORNERS),--corner $(c))
+
+liberty-all:
+	$(MAKE) liberty CORNERS="$(CORNERS_ALL)"
+
+# OpenSTA reads every Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved delay caught
+liberty-check: liberty
+	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
+
+# clock-quality figures beside the kit's cells: reports/clock_quality.md
+clockquality: netlists
+	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(NETLIST_DIR) --jobs $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

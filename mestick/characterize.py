@@ -361,6 +361,8 @@ class Context:
     ports: list[str]
     corner: Corner
     vdd: float
+    slews: tuple = INDEX_SLEW       # the table points to simulate (a re-check simulates one)
+    loads: tuple = INDEX_LOAD
 
     def deck(self) -> Deck:
         return Deck(self.netlist, self.spec.name, self.ports, self.corner, self.vdd)
@@ -383,8 +385,8 @@ def edge_tables(ctx: Context, waves_for, events, tstop):
     """
     d = ctx.deck()
     rmax = ramp(max(INDEX_SLEW))
-    for s in INDEX_SLEW:
-        for c in INDEX_LOAD:
+    for s in ctx.slews:
+        for c in ctx.loads:
             meas = {}
             for name, t50, out, od, wend in events:
                 start = t50 - ramp(s) / 2 - 0.005
@@ -400,10 +402,10 @@ def edge_tables(ctx: Context, waves_for, events, tstop):
     out = {}
     for name, t50, o, od, wend in events:
         tab = {"delay": [], "transition": [], "energy": []}
-        for i, s in enumerate(INDEX_SLEW):
+        for i, s in enumerate(ctx.slews):
             row_d, row_t, row_e = [], [], []
-            for j, c in enumerate(INDEX_LOAD):
-                r = res[i * len(INDEX_LOAD) + j]
+            for j, c in enumerate(ctx.loads):
+                r = res[i * len(ctx.loads) + j]
                 need = [f"{name}.{k}" for k in ("d", "t1", "t2", "q", "leak", "end")]
                 if any(k not in r for k in need):
                     raise CharacterizeError(f"{ctx.spec.name} {ctx.corner.name}: {name} at slew {s} ns, "
@@ -437,8 +439,9 @@ def _arc(pin, related, typ, sense, when, tables, rise_event, fall_event):
     return a
 
 
-def toggle_arc(ctx: Context, pin: str, out: str, side: dict[str, int], out_init: int):
-    """Tables of pin -> out while the other inputs sit at `side`: pin rises at T1, falls at T2."""
+def toggle_arc(ctx: Context, pin: str, out: str, side: dict[str, int], out_init: int, pin_init: int = 0):
+    """Tables of pin -> out while the other inputs sit at `side`: pin toggles at T1 and back at T2
+    (rises first unless pin_init = 1); events "in_rise" and "in_fall" name the input edge."""
     rmax = ramp(max(INDEX_SLEW))
     t1 = 0.1 + rmax / 2
     t2 = t1 + rmax + SETTLE
@@ -447,9 +450,10 @@ def toggle_arc(ctx: Context, pin: str, out: str, side: dict[str, int], out_init:
 
     def waves(s):
         w = ctx.dc(side)
-        w[pin] = Wave(0, [(t1, s), (t2, s)])
+        w[pin] = Wave(pin_init, [(t1, s), (t2, s)])
         return w
-    ev = [("in_rise", t1, out, od1, t2 - rmax / 2 - 0.01), ("in_fall", t2, out, od2, tstop - 0.01)]
+    first, second = ("in_fall", "in_rise") if pin_init else ("in_rise", "in_fall")
+    ev = [(first, t1, out, od1, t2 - rmax / 2 - 0.01), (second, t2, out, od2, tstop - 0.01)]
     return edge_tables(ctx, waves, ev, tstop)
 
 
@@ -535,7 +539,9 @@ def latch_arcs(ctx: Context):
 def icg_arcs(ctx: Context):
     sp = ctx.spec
     side = {e: int(e == "E") for e in sp.enables}
-    tabs = toggle_arc(ctx, sp.clock, "GCLK", side, out_init=0)
+    # the clock starts at the level where the enable latch is open, so the DC point latches E = 1
+    o = _level(sp, True)
+    tabs = toggle_arc(ctx, sp.clock, "GCLK", side, out_init=o, pin_init=o)
     return [_arc("GCLK", sp.clock, "combinational", "positive_unate", None, tabs, "in_rise", "in_fall")]
 
 
@@ -946,3 +952,17 @@ def characterize(names: list[str], netlists: Path, corners: list[str], out_dir: 
     if errors:
         raise CharacterizeError(f"{len(errors)} cell(s) failed; first: {errors[0]}")
     return (time.time() - t0) / 60
+
+
+def resimulate(netlists: Path, cell: str, corner_name: str, pin: str, related: str, when: str | None,
+               key: str, slew: float, load: float) -> float:
+    """One table point of one arc simulated again on its own (one lane, same bench)."""
+    cn = corner(corner_name)
+    f, ports = find_netlist(netlists, cell)
+    sp = spec(cell, ports)
+    ctx = Context(sp, f, ports, cn, cn.vdd, slews=(slew,), loads=(load,))
+    arcs = {"comb": comb_arcs, "latch": latch_arcs, "icg": icg_arcs}[sp.kind](ctx)
+    for a in arcs:
+        if a["pin"] == pin and a["related"] == related and (a["when"] or None) == (when or None) and key in a:
+            return a[key][0][0]
+    raise CharacterizeError(f"{cell}: no arc {related} -> {pin} ({key}) to re-simulate")

@@ -1,0 +1,196 @@
+"""Characterizer and Liberty checks.
+
+Fast checks (always): the stimulus, the arc finder, the Liberty writer on a
+made-up result, OpenSTA reading it.
+Library checks (on build/<t>/lib/*.lib, made by `make liberty`): OpenSTA reads
+every Liberty without a warning about our cells; one arc per cell, picked at
+random with a printed seed, re-simulated within 10 % of its table; a Liberty
+with one delay halved must fail that same check. They skip when no Liberty was
+built, unless MESTICK_REQUIRE_LIB=1 (as `make liberty-check` sets).
+"""
+import copy
+import os
+import random
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from mestick import characterize as C
+from mestick import liberty as L
+from mestick import MestickError
+
+ROOT = Path(__file__).resolve().parent.parent
+TNAME = "sg13g2_8t"
+LIBDIR = ROOT / "build" / TNAME / "lib"
+NETLISTS = ROOT / "build" / TNAME / "netlists"
+TOLERANCE = 0.10          # the issue's: one arc re-simulated within 10 % of its table
+
+
+# ---------------------------------------------------------------- fast checks
+def test_wave_ramps_are_10_90_and_pulses_add_up():
+    w = C.Wave(0, [(1.0, 0.08)])                       # 10-90 = 80 ps -> 0-100 = 100 ps
+    assert w.value(0.95) == pytest.approx(0.0)
+    assert w.value(1.0) == pytest.approx(0.5)
+    assert w.value(1.05) == pytest.approx(1.0)
+    p = C.Wave(0, [(1.0, 0.8), (1.2, 0.8)])            # a pulse narrower than its edges: a triangle
+    assert max(p.value(1.0 + k / 100) for k in range(-60, 80)) < 0.7
+    assert p.value(3.0) == pytest.approx(0.0)
+
+
+def test_sensitization_finds_both_senses_of_the_mux_select():
+    sens = C.sensitizations(C.FUNCTIONS["CKMUX2"]["Z"], "S", ["I0", "I1", "S"])
+    assert sens == {"positive_unate": {"I0": 0, "I1": 1}, "negative_unate": {"I0": 1, "I1": 0}}
+    assert C.sensitizations("!(A1&A2)", "A1", ["A1", "A2"]) == {"negative_unate": {"A2": 1}}
+
+
+def test_spec_refuses_unknown_cells_and_missing_ports():
+    with pytest.raises(MestickError, match="no characterization recipe"):
+        C.spec("XOR9_1", ["Z", "A", "VDD", "VSS"])
+    with pytest.raises(MestickError, match="no port G"):
+        C.spec("DLATP_1", ["Q", "D", "VDD", "VSS"])
+
+
+def test_missing_netlist_is_one_clear_error(tmp_path):
+    with pytest.raises(MestickError, match="no netlist with '.subckt CKINV_1'"):
+        C.find_netlist(tmp_path, "CKINV_1")
+
+
+def _fake_result(cell="CKINV_1", ports=("ZN", "I", "VDD", "VSS")):
+    t = [[0.01 * (i + 1) + 0.1 * j for j in range(7)] for i in range(7)]
+    arc = {"pin": "ZN", "related": "I", "type": "combinational", "sense": "negative_unate", "when": None,
+           "cell_rise": t, "rise_transition": t, "rise_power": t, "cell_fall": t, "fall_transition": t,
+           "fall_power": t}
+    return {"cell": cell, "corner": "typ_1p20V_25C", "kind": "comb", "ports": list(ports), "area": 1.6128,
+            "functions": {"ZN": "!I"}, "leakage": [{"when": "I&!ZN", "value": 10.0}, {"when": "!I&ZN", "value": 20.0}],
+            "pins": {"I": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
+            "arcs": [arc], "constraints": [], "max_capacitance": {"ZN": 0.3}, "max_transition": 2.5074}
+
+
+def test_liberty_round_trips_through_liberty_parser(tmp_path):
+    lib = L.build_library([_fake_result()], "typ_1p20V_25C", TNAME)
+    p = tmp_path / "x.lib"
+    p.write_text(L.to_text(lib))
+    back = L.read_liberty(p)
+    assert L.table(back, "CKINV_1", "ZN", "I", "cell_rise")[2][3] == pytest.approx(0.33)
+    assert back["slew_lower_threshold_pct_rise"] == 10
+    cell = back.get_group("cell", "CKINV_1")
+    assert cell.get_group("pin", "ZN")["max_capacitance"] == 0.3
+    assert cell.get_group("pin", "I")["max_transition"] == 2.5074
+
+
+def _sta_read(path: Path) -> str:
+    tcl = path.with_suffix(".tcl")
+    tcl.write_text(f"read_liberty {path}\nexit\n")
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    return p.stdout + p.stderr
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
+def test_opensta_reads_a_written_liberty_silently(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text(L.to_text(L.build_library([_fake_result()], "typ_1p20V_25C", TNAME)))
+    out = _sta_read(p)
+    assert "Warning" not in out and "Error" not in out, out
+
+
+# ---------------------------------------------------------------- library checks
+def _libs():
+    libs = sorted(LIBDIR.glob(f"mestick_{TNAME}_*.lib"))
+    if not libs:
+        if os.environ.get("MESTICK_REQUIRE_LIB") == "1":
+            pytest.fail(f"no Liberty in {LIBDIR}: 'make liberty' did not build one")
+        pytest.skip(f"no Liberty in {LIBDIR} (make liberty)")
+    return libs
+
+
+def _corner_of(path: Path) -> str:
+    return path.stem.split(f"mestick_{TNAME}_", 1)[1]
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
+def test_opensta_reads_every_liberty_without_warnings():
+    for lib in _libs():
+        out = _sta_read_copy(lib)
+        bad = [ln for ln in out.splitlines() if "Warning" in ln or "Error" in ln]
+        assert not bad, f"{lib.name}: " + "\n".join(bad)
+
+
+def _sta_read_copy(lib: Path) -> str:
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        p = Path(d) / lib.name
+        shutil.copy(lib, p)
+        return _sta_read(p)
+
+
+def _timing_arcs(lib):
+    """[(cell, pin, related, when, key)] of every delay/transition table in the library."""
+    out = []
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for t in pin.get_groups("timing"):
+                tt = t.get("timing_type")
+                if str(tt) not in ("combinational", "rising_edge", "falling_edge", "clear"):
+                    continue
+                w = t.get("when")
+                for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    if t.get_groups(key):
+                        out.append((cell.args[0], pin.args[0], str(t["related_pin"].value),
+                                    None if w is None else str(w.value), key))
+    return out
+
+
+def picks(lib, seed):
+    """One (arc, i, j) per cell, chosen with `seed`."""
+    rng = random.Random(seed)
+    by_cell = {}
+    for a in _timing_arcs(lib):
+        by_cell.setdefault(a[0], []).append(a)
+    out = []
+    for cell in sorted(by_cell):
+        a = rng.choice(by_cell[cell])
+        out.append((a, rng.randrange(len(C.INDEX_SLEW)), rng.randrange(len(C.INDEX_LOAD))))
+    return out
+
+
+def recheck(lib, corner, chosen):
+    """[(what, table value, simulated value)] of the points that miss the 10 % tolerance."""
+    bad = []
+    for (cell, pin, related, when, key), i, j in chosen:
+        tab = L.table(lib, cell, pin, related, key, when)[i][j]
+        sim = C.resimulate(NETLISTS, cell, corner, pin, related, when, key, C.INDEX_SLEW[i], C.INDEX_LOAD[j])
+        print(f"  {cell} {related}->{pin} {key}{' when ' + when if when else ''} [{i}][{j}]: "
+              f"table {tab:.5f} ns, re-simulated {sim:.5f} ns ({(sim / tab - 1) * 100:+.1f} %)")
+        if abs(sim - tab) > TOLERANCE * abs(tab):
+            bad.append((f"{cell} {related}->{pin} {key} [{i}][{j}]", tab, sim))
+    return bad
+
+
+def test_one_arc_per_cell_resimulates_within_10_percent_and_a_halved_delay_is_caught():
+    seed = int(os.environ.get("MESTICK_SEED", time.time_ns() % 100000))
+    print(f"\nre-simulation seed: {seed} (MESTICK_SEED={seed} repeats it)")
+    for path in _libs():
+        corner = _corner_of(path)
+        lib = L.read_liberty(path)
+        chosen = picks(lib, seed)
+        print(f"{path.name}: {len(chosen)} cells")
+        bad = recheck(lib, corner, chosen)
+        assert not bad, f"{path.name}: tables off their re-simulation by more than 10 %: {bad}"
+
+        # damage: halve one delay of the first picked delay arc; the same check must catch it
+        (cell, pin, related, when, key), i, j = next(c for c in chosen if c[0][4].startswith("cell_"))
+        damaged = copy.deepcopy(lib)
+        g = damaged.get_group("cell", cell).get_group("pin", pin)
+        for t in g.get_groups("timing"):
+            if str(t["related_pin"].value) == related and (when is None or str(t["when"].value) == when):
+                vals = t.get_groups(key)[0]["values"]
+                row = [float(x) for x in str(vals[i].value).split(",")]
+                row[j] /= 2
+                vals[i].value = ", ".join(f"{x:.6g}" for x in row)
+                break
+        bad = recheck(damaged, corner, [((cell, pin, related, when, key), i, j)])
+        assert bad, f"{path.name}: a halved {cell} {key} delay was not caught"
+        print(f"  damage caught: {bad[0][0]} halved to {bad[0][1]:.5f} ns, simulation says {bad[0][2]:.5f} ns")
