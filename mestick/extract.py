@@ -5,8 +5,11 @@ it pins its own klayout wheel and needs a newer Python than the project venv.
 
     python -m mestick.extract [CELL ...] [--mode CC|RC] [--jobs N]
 
-reads build/<t>/gds/<CELL>.gds and the schematic build/<t>/netlists/<CELL>.cdl
-and writes build/<t>/pex/<CELL>.spice (build output, never committed).
+reads build/<t>/gds/<CELL>.gds (or, while the layout stage has not written it,
+draws it with the same generator into build/<t>/pex/in/), writes the cell's CDL
+beside it and the extracted netlist build/<t>/pex/<CELL>.spice (build output,
+never committed). Tapless cells are extracted between two TAP cells, as sign-off
+frames them, so their bulks are tied; the subckt keeps the cell's name.
 
 kpex first runs the kit's LVS; an extraction whose LVS does not match is
 refused (its parasitics would sit on the wrong nets).  kpex writes the subckt
@@ -24,7 +27,7 @@ import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from pathlib import Path
 
 from . import BUILD, ROOT, MestickError
@@ -183,47 +186,63 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_o
     return out
 
 
-def extract_cells(names: list[str], gds_dir: Path, cdl_dir: Path, out_dir: Path, mode: str = "CC",
-                  jobs: int | None = None, port_orders: dict | None = None, log=print, frame=None) -> dict[str, Path]:
-    """Extract many cells in parallel (one kpex process per cell). Returns {cell: netlist}."""
-    kpex_exe()
-    jobs = jobs or os.cpu_count() or 1
-    done, errors = {}, []
+def library_cell(name: str, template_path: str, mode: str = "CC") -> Path:
+    """Extract one library cell (the sizing the library uses) into build/<t>/pex/<name>.spice.
+
+    The layout is build/<t>/gds/<name>.gds when the layout stage wrote one, else drawn here by
+    the same generator (Euler placement, stick route, klayout.db) into build/<t>/pex/in/.
+    """
+    from . import cells, netlist, template
+    from .__main__ import write_atomic
+    t = template.load(template_path)
+    pex = BUILD / t.name / "pex"
+    c = cells.circuit(name, t)
+    cdl = pex / "in" / f"{name}.cdl"
+    write_atomic(cdl, netlist.to_cdl(c))
+    gds = BUILD / t.name / "gds" / f"{name}.gds"
+    if not gds.is_file():
+        from .sizing import draw_layout
+        gds, _area = draw_layout(name, t, c, pex / "in")
+    return extract(name, gds, cdl, pex / f"{name}.spice", mode, c.port_names,
+                   frame=None if t.tap_diffusion else t)
+
+
+def _library_job(args):
+    name, tp, mode = args
     t0 = time.time()
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(extract, n, Path(gds_dir) / f"{n}.gds", Path(cdl_dir) / f"{n}.cdl",
-                          Path(out_dir) / f"{n}.spice", mode, (port_orders or {}).get(n), 1, None, frame): n for n in names}
-        for i, f in enumerate(as_completed(futs), 1):
-            n = futs[f]
-            try:
-                done[n] = f.result()
-                log(f"[{i}/{len(names)}] {n}: extracted ({mode}) in {time.time() - t0:.0f} s total", flush=True)
-            except MestickError as e:
-                errors.append(str(e))
-                log(f"[{i}/{len(names)}] {n}: FAILED", flush=True)
-    if errors:
-        raise ExtractError("; ".join(errors))
-    return done
+    try:
+        return name, library_cell(name, tp, mode), None, time.time() - t0
+    except MestickError as e:
+        return name, None, str(e), time.time() - t0
 
 
 def main(argv=None) -> int:
+    from concurrent.futures import ProcessPoolExecutor
     from . import cells, template
     ap = argparse.ArgumentParser(prog="python -m mestick.extract", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--template", default=str(ROOT / "templates" / "sg13g2_8t.toml"))
     ap.add_argument("--mode", default="CC", choices=MODES)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or os.cpu_count() or 1))
     args = ap.parse_args(argv)
     try:
         t = template.load(args.template)
-        gds_dir = BUILD / t.name / "gds"
-        names = args.cells or [n for n in cells.names() if (gds_dir / f"{n}.gds").is_file()
-                               and cells.circuit(n, t).devices]
-        if not names:
-            raise ExtractError(f"no cell layouts in {gds_dir}: run `make layout` first")
-        orders = {n: cells.circuit(n, t).port_names for n in names}
-        extract_cells(names, gds_dir, BUILD / t.name / "netlists", BUILD / t.name / "pex", args.mode,
-                      args.jobs, orders, frame=None if t.tap_diffusion else t)
+        kpex_exe()
+        for n in args.cells:
+            if n not in cells.REGISTRY:
+                raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
+        names = args.cells or [n for n in cells.names() if cells.circuit(n, t).devices]
+        errors, t0 = [], time.time()
+        with ProcessPoolExecutor(max(1, args.jobs)) as ex:
+            futs = [ex.submit(_library_job, (n, str(args.template), args.mode)) for n in names]
+            for i, f in enumerate(as_completed(futs), 1):
+                n, out, err, dt = f.result()
+                if err:
+                    errors.append(err)
+                print(f"[{i}/{len(names)}] {n}: {'FAILED ' + err if err else 'extracted'} ({dt:.1f} s; "
+                      f"{time.time() - t0:.0f} s total)", flush=True)
+        if errors:
+            raise ExtractError(f"{len(errors)} of {len(names)} cells not extracted; first: {errors[0]}")
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
         return 2

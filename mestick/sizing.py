@@ -13,10 +13,12 @@ Enumeration (the pruning rules, all of them):
       it is a plain inverter (one NMOS + one PMOS on one gate), the stage that
       drives its gate are enumerated. Every other stage drives only internal
       nodes and keeps the size its cell file gives (latch keepers stay weak).
-  R2  Output stage of a cell named _D: n in [D, ceil(1.5 D)] N fingers (the
-      name promises at least D units; above 1.5 D it is the next size up), and
-      p with p/n in [P_OVER_N_MIN, P_OVER_N_MAX] (a PMOS finger is 1.89x as wide
-      as an NMOS finger; the ratio range spans Wp/Wn 0.95 .. 2.8).
+  R2  Output stage of a cell named _D: n in [D, D + floor(D/4)] N fingers (the
+      name promises D units of one full NMOS finger; a quarter more is the most
+      a _D may carry before it is the next size), and p in [n - k, n + k], p >= 1,
+      with k = max(1, ceil(n/4)): one PMOS finger (1.40 um) carries about the
+      current of one NMOS finger (0.74 um) in this process (295 vs 290 uA at tt),
+      so balance lies near p = n and k fingers either side brackets it.
   R3  An enumerated driver stage (buffers): n and p each in
       [max(1, round(D/4)), max(1, round(D/4)) + 1] (stage effort ~4 into the
       output stage, one finger up or down for balance).
@@ -77,7 +79,12 @@ CORNERS = {                      # the CI corners (same as mestick/functional.py
 SLEW_2080 = 96.6                 # ps, input ramp 20 %-80 % (kit Liberty index_1 point 0.0966 ns)
 LOAD_FF = {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0}    # fF per drive (kit Liberty index_2 points)
 DRIVE_MARGIN = 0.9               # "X2 drives at least ~2x X1": >= 0.9 * D * I(X1)
-P_OVER_N_MIN, P_OVER_N_MAX = 0.5, 1.5
+
+
+def p_spread(n: int) -> int:
+    """Rule R2: PMOS fingers enumerated n - k .. n + k around the N count."""
+    return max(1, math.ceil(n / 4))
+
 
 # the clock arc of each cell family: input toggled, output measured, inverting?, static side inputs
 ARCS = {
@@ -96,7 +103,7 @@ ARCS = {
 KIT_NEAREST = {
     "CKINV": ("sg13g2_inv_{d}", "A", "Y"), "CKBUF": ("sg13g2_buf_{d}", "A", "X"),
     "CKNAND2": ("sg13g2_nand2_{d}", "A", "Y"), "CKMUX2": ("sg13g2_mux2_{d}", "A0", "X"),
-    "DLATP": ("sg13g2_dlhq_1", "D", "Q"), "DLATN": ("sg13g2_dllq_1", "D", "Q"),
+    "DLATP": ("sg13g2_dlhq_1", "D", "Q"), "DLATN": ("sg13g2_dlhq_1", "D", "Q"),   # the kit has no low-enable latch
     "DLATRN": ("sg13g2_dlhrq_1", "D", "Q"), "ICGP": ("sg13g2_lgcp_1", "CLK", "GCLK"),
     "ICGPT": ("sg13g2_lgcp_1", "CLK", "GCLK"), "ICGN": ("sg13g2_lgcp_1", "CLK", "GCLK"),
 }
@@ -218,8 +225,8 @@ def combinations(name: str, c) -> list[dict]:
     """Every combination the rules R1-R3 allow, as {stage: (n, p)} (output stage first)."""
     d = drive_of(name)
     st = sized_stages(c)
-    out_opts = [(n, p) for n in range(d, math.ceil(1.5 * d) + 1)
-                for p in range(max(1, math.ceil(P_OVER_N_MIN * n)), math.floor(P_OVER_N_MAX * n) + 1)]
+    out_opts = [(n, p) for n in range(d, d + d // 4 + 1)
+                for p in range(max(1, n - p_spread(n)), n + p_spread(n) + 1)]
     opts = [out_opts]
     for _ in st[1:]:
         lo = max(1, round(d / 4))
@@ -274,7 +281,31 @@ def _conn(ports, cell, inp, out, side, vdd_net, in_net, out_net):
     return " ".join(conn)
 
 
-def deck(cell: str, netlist: Path, corner: str, load_ff: float) -> str:
+def drive_lines(c, vdd: float) -> list[str]:
+    """The output stage's two networks on their own, each fully on with the output held at the
+    opposite rail: sources VSN (pull-down current) and VSP (pull-up current). Taken from the
+    schematic: CC extraction adds no resistance, so these DC currents are the layout's too."""
+    from .netlist import _fmt
+    st = output_stage(c)
+    out = next(o for o in c.outputs if o in st.nets)
+    dev = {d.name: d for d in c.devices}
+    L = [f"VSN sn_out 0 {vdd}", f"VSNG sn_g 0 {vdd}", "VSP sp_out 0 0", f"VSPV sp_vdd 0 {vdd}"]
+    for kind, names, pre in (("n", st.n, "sn"), ("p", st.p, "sp")):
+        def net(x):
+            if x == out:
+                return f"{pre}_out"
+            if x in ("VSS", "VDD"):
+                return "0" if x == "VSS" else "sp_vdd"
+            return f"{pre}_i_{x}"
+        for dn in names:
+            d = dev[dn]
+            g = "sn_g" if kind == "n" else "0"
+            b = "0" if kind == "n" else "sp_vdd"
+            L.append(f"X{pre}_{dn} {net(d.d)} {g} {net(d.s)} {b} {d.model} w={_fmt(d.w)} l={_fmt(d.l)} ng={d.nf} m=1")
+    return L
+
+
+def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
     """The measurement deck of one cell at one corner (ports read from the netlist's .subckt line)."""
     inp, out, inverting, side = ARCS[family(cell)]
     cn = CORNERS[corner]
@@ -295,14 +326,12 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float) -> str:
     h = vdd / 2
     L = [f"* mestick sizing bench {cell} ({corner}: {cn['lib']}, {vdd} V, {cn['temp']} C)",
          f".lib cornerMOSlv.lib {cn['lib']}", f".include {Path(netlist).resolve()}", f".temp {cn['temp']}",
-         f"VDDM vddm 0 {vdd}", f"VDDF vddf 0 {vdd}",
-         f"VIN in 0 {pwl}", f"VINF inf 0 {pwl}"]
+         f"VDDM vddm 0 {vdd}", f"VIN in 0 {pwl}"]
     for p, v in side.items():
         L.append(f"VS_{p} s_{p} 0 {v * vdd}")
     L += [f"XDUT {_conn(ports, cell, inp, out, side, 'vddm', 'in', 'out')} {cell}",
           f"CL out 0 {load_ff}f",
-          f"XPD {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opd')} {cell}", f"VPD opd 0 {vdd}",
-          f"XPU {_conn(ports, cell, inp, out, side, 'vddf', 'inf', 'opu')} {cell}", "VPU opu 0 0",
+          *drive_lines(circuit, vdd),
           f".tran 5p {5 * T:.3f}n"]        # max step 5 ps: delays agree with 1 ps steps within 0.02 ps
     # measured edges: input rises at 3T, falls at 4T; an inverting arc answers the other way
     up_win = fall_win if inverting else rise_win       # window of the output's rise
@@ -316,8 +345,8 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float) -> str:
           f".meas tran qin integ i(VIN) from={rise_win}n to={rise_win + 0.6}n",
           f".meas tran ihi avg i(VDDM) from={hi_state[0]}n to={hi_state[1]}n",
           f".meas tran ilo avg i(VDDM) from={lo_state[0]}n to={lo_state[1]}n",
-          f".meas tran ipu avg i(VPU) from={hi_state[0]}n to={hi_state[1]}n",
-          f".meas tran ipd avg i(VPD) from={lo_state[0]}n to={lo_state[1]}n",
+          f".meas tran ipu avg i(VSP) from={hi_state[0]}n to={hi_state[1]}n",
+          f".meas tran ipd avg i(VSN) from={lo_state[0]}n to={lo_state[1]}n",
           f".meas tran vhi avg v(out) from={hi_state[0]}n to={hi_state[1]}n",
           f".meas tran vlo avg v(out) from={lo_state[0]}n to={lo_state[1]}n",
           ".end"]
@@ -328,13 +357,13 @@ _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "ipu", "ipd", "vhi", "vlo")
 
 
-def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path) -> dict:
+def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path, circuit) -> dict:
     """Run the bench; returns the figures in ps, fF, nW, uA (raises SizingError if a measure failed)."""
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     rundir.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", rundir / ".spiceinit")
-    (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff))
+    (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
                        timeout=600)
@@ -419,7 +448,7 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
     row["area_um2"] = files["area"]
     load = LOAD_FF.get(drive_of(name)) or LOAD_FF[1] * drive_of(name)
     for corner in CORNERS:
-        r = simulate(name, nl, corner, load, work / corner)
+        r = simulate(name, nl, corner, load, work / corner, c)
         for k in ("tplh", "tphl", "tr", "tf"):
             row[f"{corner}_{k}_ps"] = round(r[k], 2)
         row[f"{corner}_imb"] = round(r["imb"], 4)
@@ -554,9 +583,86 @@ def family_ref(name: str, tables: dict) -> dict | None:
         return None
     one = f"{family(name)}_1"
     rows = tables.get(one)
+    if rows is None and table_path(one).is_file():
+        rows = read_table(table_path(one))
     if rows is None:
         return None
     return next(r for r in rows if r.get("chosen") == "*")
+
+
+# ---------------------------------------------------------------- the kit's nearest cell
+KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+def _block(text: str, head: str, start: int = 0) -> tuple[int, int]:
+    """(start, end) of the brace block opened by the first `head` at or after `start`; (-1, -1) if none."""
+    i = text.find(head, start)
+    if i < 0:
+        return -1, -1
+    j = text.index("{", i)
+    depth = 0
+    for k in range(j, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return i, k + 1
+    raise SizingError(f"unbalanced braces after {head!r}")
+
+
+def _table(block: str, kind: str, slew_ns: float, load_pf: float) -> float:
+    i, j = _block(block, f"{kind} (")
+    if i < 0:
+        raise SizingError(f"no {kind} table")
+    t = block[i:j]
+    idx = [[float(x) for x in re.search(rf'index_{k} \("([^"]*)"\)', t).group(1).split(",")] for k in (1, 2)]
+    vals = re.search(r"values \((.*?)\);", t, re.S).group(1)
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', vals)]
+    return _interp2(idx[0], idx[1], rows, slew_ns, load_pf)
+
+
+def _interp1(xs, x):
+    """(i, f): x lies at xs[i] + f * (xs[i+1] - xs[i]); extrapolation is refused."""
+    if not xs[0] - 1e-12 <= x <= xs[-1] + 1e-12:
+        raise SizingError(f"{x} is outside the kit's index {xs[0]}..{xs[-1]}")
+    for i in range(len(xs) - 1):
+        if x <= xs[i + 1] + 1e-12:
+            return i, (x - xs[i]) / (xs[i + 1] - xs[i])
+    return len(xs) - 2, 1.0
+
+
+def _interp2(i1, i2, rows, x1, x2) -> float:
+    """Bilinear interpolation in a Liberty table (exact on its grid points)."""
+    a, fa = _interp1(i1, x1)
+    b, fb = _interp1(i2, x2)
+    v0 = rows[a][b] + fb * (rows[a][b + 1] - rows[a][b])
+    v1 = rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])
+    return v0 + fa * (v1 - v0)
+
+
+def kit_imbalance(name: str, corner: str) -> dict:
+    """The kit's nearest cell at the same conditions, from its Liberty: {kit, tplh, tphl (ps), imb}."""
+    kit, pin_in, pin_out = KIT_NEAREST[family(name)]
+    d = drive_of(name)
+    kit = kit.format(d=d)
+    text = (pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner]).read_text()
+    ci, cj = _block(text, f"cell ({kit})")
+    if ci < 0:
+        raise SizingError(f"no cell {kit} in the kit's {KIT_LIBS[corner]}")
+    cell_text = text[ci:cj]
+    pi, pj = _block(cell_text, f"pin ({pin_out})")
+    pin_text = cell_text[pi:pj]
+    pos = 0
+    while True:
+        ti, tj = _block(pin_text, "timing ()", pos)
+        if ti < 0:
+            raise SizingError(f"{kit}: no timing arc {pin_in} -> {pin_out}")
+        tb = pin_text[ti:tj]
+        if f'related_pin : "{pin_in}"' in tb and "cell_rise" in tb:
+            break
+        pos = tj
+    load = (LOAD_FF.get(d) or LOAD_FF[1] * d) / 1000
+    rise = _table(tb, "cell_rise", SLEW_2080 / 1000, load) * 1000
+    fall = _table(tb, "cell_fall", SLEW_2080 / 1000, load) * 1000
+    return {"kit": kit, "tplh": rise, "tphl": fall, "imb": abs(rise - fall) / ((rise + fall) / 2)}
 
 
 # ---------------------------------------------------------------- runs
@@ -567,14 +673,24 @@ def logic_cells() -> list[str]:
 
 def _job(args):
     name, tp, key, work, layout = args
+    done = Path(work) / "row.json"
+    if done.is_file():                       # a finished combination of an earlier, interrupted run
+        import json
+        row = json.loads(done.read_text())
+        if row.get("extracted") == ("yes" if layout else "no"):
+            return name, key, row, None
     try:
-        return name, key, evaluate(name, tp, key, work, layout), None
+        row = evaluate(name, tp, key, work, layout)
     except MestickError as e:
         return name, key, None, str(e)
+    import json
+    (Path(work) / "row.json").write_text(json.dumps(row))
+    return name, key, row, None
 
 
-def run_rows(jobs_list, jobs: int, log=print) -> tuple[dict, list[str]]:
-    """Evaluate (name, key) pairs in parallel processes; returns ({name: [rows]}, errors)."""
+def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[str]]:
+    """Evaluate (name, key) pairs in parallel processes; returns ({name: [rows]}, errors).
+    `on_row(name, rows_so_far)` is called after each finished combination."""
     out, errors = {}, []
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
@@ -588,36 +704,52 @@ def run_rows(jobs_list, jobs: int, log=print) -> tuple[dict, list[str]]:
             out.setdefault(name, []).append(row)
             log(f"[{i}/{len(futs)}] {name} {key}: imb tt {row['tt_imb']:.3f} ss {row['ss_imb']:.3f} "
                 f"({row['seconds']:.1f} s; {time.time() - t0:.0f} s total)", flush=True)
+            if on_row:
+                on_row(name, out)
     return out, errors
 
 
 def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: bool = True,
                     work: Path | None = None, log=print) -> dict:
-    """The whole enumeration of `names`; writes sizing/<CELL>.csv; returns {name: rows}."""
+    """The whole enumeration of `names`; writes sizing/<CELL>.csv as soon as a cell (and its family's
+    _1) is complete; finished combinations of an interrupted run are reused. Returns {name: rows}."""
     from . import cells, template
     t = template.load(template_path)
     work = Path(work or BUILD / t.name / "sizing")
-    todo = []
-    for name in names:
+    todo, want = [], {}
+    for name in sorted(names, key=lambda n: (drive_of(n), n)):      # the _1 of every family first
         c = cells.circuit(name, t, sizing={})
-        for combo in combinations(name, c):
+        combos = combinations(name, c)
+        want[name] = len(combos)
+        for combo in combos:
             key = combo_key(combo)
             todo.append((name, str(template_path), key, str(work / name / key.replace(";", "_")), layout))
     log(f"sizing: {len(todo)} combinations of {len(names)} cells on {jobs} jobs", flush=True)
     t0 = time.time()
-    tables, errors = run_rows(todo, jobs, log)
+    written = {}
+
+    def flush(_name, tables):
+        for name in sorted(tables, key=lambda n: (family(n), drive_of(n))):
+            if name in written or len(tables[name]) != want[name]:
+                continue
+            one = f"{family(name)}_1"
+            if drive_of(name) != 1 and one in want and one not in written:
+                continue                      # wait for the family's _1: it sets the drive reference
+            rows = sorted(tables[name], key=lambda r: r["sizing"])
+            ch = choose(rows, family_ref(name, written))
+            written[name] = rows
+            write_table(table_path(name), rows)
+            log(f"sizing: {name}: {len(rows)} combinations, chosen {ch['sizing']} "
+                f"(imb tt {ch['tt_imb']:.3f}, ss {ch['ss_imb']:.3f}) -> {table_path(name)}", flush=True)
+
+    tables, errors = run_rows(todo, jobs, log, on_row=flush)
+    flush(None, tables)
     if errors:
         raise SizingError(f"{len(errors)} combinations failed; first: {errors[0]}")
-    order = sorted(tables, key=lambda n: (family(n), drive_of(n)))
-    for name in order:
-        rows = sorted(tables[name], key=lambda r: r["sizing"])
-        choose(rows, family_ref(name, tables))
-        tables[name] = rows
-        write_table(table_path(name), rows)
     dt = time.time() - t0
     log(f"sizing: {len(todo)} combinations in {dt / 60:.1f} min "
         f"({dt * jobs / max(1, len(todo)):.1f} s per combination per job)", flush=True)
-    return tables
+    return written
 
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:

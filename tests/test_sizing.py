@@ -46,10 +46,11 @@ def test_enumeration_rules(tmpl):
         out = next(iter(combos[0]))
         for c in combos:
             n, p = c[out]
-            assert d <= n <= -(-3 * d // 2)                                  # R2
-            assert sizing.P_OVER_N_MIN <= p / n <= sizing.P_OVER_N_MAX
+            assert d <= n <= d + d // 4                                      # R2
+            assert max(1, n - sizing.p_spread(n)) <= p <= n + sizing.p_spread(n)
             assert sizing.parse_key(sizing.combo_key(c)) == c
-    assert len(sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))) == 4
+    assert [sizing.combo_key(c) for c in sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))] \
+        == ["ZN=1n1p", "ZN=1n2p"]
 
 
 def _row(key, tt, ss, area=5.0, ipu=300.0, ipd=300.0, cell="CKINV_1"):
@@ -121,9 +122,21 @@ def test_bench_reads_ports_from_the_subckt_line(tmp_path, tmpl):
     a.write_text(text)
     b = tmp_path / "b.spice"
     b.write_text(text.replace(".SUBCKT CKINV_1 ZN I VDD VSS", ".SUBCKT CKINV_1 VDD I VSS ZN"))
-    ra = sizing.simulate("CKINV_1", a, "tt", 23.4, tmp_path / "ra")
-    rb = sizing.simulate("CKINV_1", b, "tt", 23.4, tmp_path / "rb")
+    c = netlist.to_circuit(m)
+    ra = sizing.simulate("CKINV_1", a, "tt", 23.4, tmp_path / "ra", c)
+    rb = sizing.simulate("CKINV_1", b, "tt", 23.4, tmp_path / "rb", c)
     assert ra["tplh"] == pytest.approx(rb["tplh"], rel=1e-9) and ra["tphl"] == pytest.approx(rb["tphl"], rel=1e-9)
+
+
+def test_drive_currents_scale_with_fingers(tmp_path, tmpl):
+    tp = str(sizing.ROOT / "templates" / "sg13g2_8t.toml")
+    one = sizing.evaluate("CKNAND2_1", tp, "ZN=1n1p", str(tmp_path / "a"), layout=False)
+    two = sizing.evaluate("CKNAND2_1", tp, "ZN=2n2p", str(tmp_path / "b"), layout=False)
+    assert two["tt_ipd_ua"] == pytest.approx(2 * one["tt_ipd_ua"], rel=0.05)
+    assert two["tt_ipu_ua"] == pytest.approx(2 * one["tt_ipu_ua"], rel=0.05)
+    # the pull-down of a NAND2 is two devices in series: weaker than one inverter finger
+    inv = sizing.evaluate("CKINV_1", tp, "ZN=1n1p", str(tmp_path / "c"), layout=False)
+    assert one["tt_ipd_ua"] < 0.8 * inv["tt_ipd_ua"]
 
 
 def test_committed_tables_pass_the_check():
