@@ -1,3 +1,3 @@
-# the clock tree is hand-instantiated: the flow may place and route it, not change it
+# the clock tree is hand-instantiated: floorplan and placement may place it, not change it
 set_dont_touch [get_cells *]
 set_dont_touch [get_nets *]

@@ -57,7 +57,7 @@ def test_foreign_cell_in_routed_netlist_is_refused():
 def test_tap_gaps():
     d = """UNITS DISTANCE MICRONS 1000 ;
 ROW ROW_0 mestick8tSite 25000 25000 N DO 200 BY 1 STEP 480 0 ;
-- TAP_1 TAP + PLACED ( 25000 25000 ) N ;
+- TAP_1 TAP + SOURCE DIST + FIXED ( 25000 25000 ) N ;
 - TAP_2 TAP + PLACED ( 63400 25000 ) N ;
 - TAP_3 TAP + PLACED ( 101800 25000 ) N ;
 """
