@@ -39,7 +39,7 @@ def one(args):
     t2 = time.time()
     load = sizing.LOAD_FF.get(sizing.drive_of(name), 23.4)
     for corner in sizing.CORNERS:
-        sizing.simulate(name, nl, corner, load, w / corner)
+        sizing.simulate(name, nl, corner, load, w / corner, c)
     t3 = time.time()
     return name, t1 - t0, t2 - t1, t3 - t2
 

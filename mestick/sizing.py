@@ -13,12 +13,15 @@ Enumeration (the pruning rules, all of them):
       it is a plain inverter (one NMOS + one PMOS on one gate), the stage that
       drives its gate are enumerated. Every other stage drives only internal
       nodes and keeps the size its cell file gives (latch keepers stay weak).
-  R2  Output stage of a cell named _D: n in [D, D + floor(D/4)] N fingers (the
-      name promises D units of one full NMOS finger; a quarter more is the most
-      a _D may carry before it is the next size), and p in [n - k, n + k], p >= 1,
-      with k = max(1, ceil(n/4)): one PMOS finger (1.40 um) carries about the
-      current of one NMOS finger (0.74 um) in this process (295 vs 290 uA at tt),
-      so balance lies near p = n and k fingers either side brackets it.
+  R2  Output stage of a cell named _D, with s_n and s_p the series depths of its
+      N and P networks (1 for an inverter, 2 for the NAND2 pull-down): n in
+      [D s_n, (D + floor(D/4)) s_n] N fingers per device (the name promises D
+      units of one full NMOS finger; a quarter more is the most a _D may carry
+      before it is the next size), and p in [p0 - k, p0 + k], p >= 1, with
+      p0 = n s_p / s_n and k = max(1, ceil(p0/4)): one PMOS finger (1.40 um)
+      carries about the current of one NMOS finger (0.74 um) in this process
+      (295 vs 290 uA at tt), so balance lies near equal network currents and k
+      fingers either side brackets it.
   R3  An enumerated driver stage (buffers): n and p each in
       [max(1, round(D/4)), max(1, round(D/4)) + 1] (stage effort ~4 into the
       output stage, one finger up or down for balance).
@@ -181,6 +184,27 @@ def sized_stages(c) -> list[Stage]:
     return chosen
 
 
+def series_depth(c, st: Stage, kind: str) -> int:
+    """Devices in series from the stage's output to its supply through its `kind` network (fewest)."""
+    supply = "VSS" if kind == "n" else "VDD"
+    devs = [d for d in c.devices if d.name in (st.n if kind == "n" else st.p)]
+    start = [o for o in c.outputs if o in st.nets] or [st.name.split("+")[0]]
+    seen, frontier, k = set(start), set(start), 0
+    while frontier:
+        k += 1
+        nxt = set()
+        for d in devs:
+            for a, b in ((d.d, d.s), (d.s, d.d)):
+                if a in frontier:
+                    if b == supply:
+                        return k
+                    if b not in seen:
+                        nxt.add(b)
+        seen |= nxt
+        frontier = nxt
+    raise SizingError(f"{c.name}: stage {st.name} has no {kind.upper()} path to {supply}")
+
+
 def fingers_of(c, st: Stage) -> tuple[int, int]:
     nf = {d.name: d.nf for d in c.devices}
     return max(nf[x] for x in st.n), max(nf[x] for x in st.p)
@@ -225,8 +249,12 @@ def combinations(name: str, c) -> list[dict]:
     """Every combination the rules R1-R3 allow, as {stage: (n, p)} (output stage first)."""
     d = drive_of(name)
     st = sized_stages(c)
-    out_opts = [(n, p) for n in range(d, d + d // 4 + 1)
-                for p in range(max(1, n - p_spread(n)), n + p_spread(n) + 1)]
+    o = st[0]
+    sn, sp = series_depth(c, o, "n"), series_depth(c, o, "p")
+    out_opts = []
+    for n in range(d * sn, (d + d // 4) * sn + 1, sn):
+        p0 = max(1, round(n * sp / sn))
+        out_opts += [(n, p) for p in range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)]
     opts = [out_opts]
     for _ in st[1:]:
         lo = max(1, round(d / 4))
@@ -786,6 +814,34 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         raise SizingError("; ".join(bad))
 
 
+def summary(names: list[str]) -> str:
+    """The closing table: per cell, combinations tried, the chosen one, its imbalance at both corners,
+    and the kit's nearest cell's imbalance at the same slew and load from its Liberty."""
+    L = ["# Sizing summary", "",
+         f"Balance metric |tplh - tphl| / mean at input ramp 20-80 {SLEW_2080} ps and load {LOAD_FF} fF "
+         "(by drive); post-extraction (kpex 2.5D CC); corners " +
+         ", ".join("{} ({} {} V {} C)".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items()) +
+         ". Kit cell imbalance from its Liberty (typ 1.20 V 25 C / slow 1.08 V 125 C), same slew and load "
+         "(the kit's tables were made with an active input driver, ours with a linear ramp).", "",
+         "| cell | combinations | chosen | imb tt | imb ss | area um2 | kit cell | kit imb tt | kit imb ss |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        p = table_path(n)
+        if not p.is_file():
+            L.append(f"| {n} | no table yet | | | | | | | |")
+            continue
+        rows = read_table(p)
+        ch = next(r for r in rows if r.get("chosen") == "*")
+        try:
+            k = {c: kit_imbalance(n, c) for c in CORNERS}
+            kit = (k["tt"]["kit"], f"{k['tt']['imb']:.3f}", f"{k['ss']['imb']:.3f}")
+        except SizingError as e:
+            kit = (str(e), "", "")
+        L.append(f"| {n} | {len(rows)} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
+                 f"| {float(ch['area_um2']):.2f} | {kit[0]} | {kit[1]} | {kit[2]} |")
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m mestick.sizing", description="discrete finger sizing")
     ap.add_argument("cells", nargs="*")
@@ -795,13 +851,19 @@ def main(argv=None) -> int:
     ap.add_argument("--check", action="store_true", help="check the committed tables and rerun chosen + neighbour")
     ap.add_argument("--no-rerun", action="store_true", help="with --check: tables only")
     ap.add_argument("--strict", action="store_true", help="with --check: a logic cell without a table fails")
+    ap.add_argument("--summary", action="store_true", help="write sizing/SUMMARY.md from the tables")
     args = ap.parse_args(argv)
     try:
         names = args.cells or logic_cells()
         for n in names:
             if family(n) not in ARCS:
                 raise SizingError(f"{n}: no clock arc known for sizing (families: {', '.join(ARCS)})")
-        if args.check:
+        if args.summary:
+            from .__main__ import write_atomic
+            text = summary(names)
+            write_atomic(TABLES / "SUMMARY.md", text)
+            print(text)
+        elif args.check:
             missing = [n for n in names if not table_path(n).is_file()]
             if missing and (args.strict or args.cells):
                 raise SizingError(f"no sizing table for {', '.join(missing)}: run `make sizing`")

@@ -31,6 +31,16 @@ def test_series_neighbours_get_equal_fingers(tmpl):
     assert {d.nf for d in n} == {3} and {d.finger_w for d in n} == {tmpl.n_finger_w}
 
 
+def test_series_depth_sets_the_finger_range(tmpl):
+    nand = cells.circuit("CKNAND2_1", tmpl, sizing={})
+    o = sizing.output_stage(nand)
+    assert (sizing.series_depth(nand, o, "n"), sizing.series_depth(nand, o, "p")) == (2, 1)
+    # a NAND2_1 pull-down is two devices in series: two fingers each make one unit of drive
+    assert {c["ZN"][0] for c in sizing.combinations("CKNAND2_1", nand)} == {2}
+    nor = cells.circuit("DLATRN_1", tmpl, sizing={})
+    assert sizing.series_depth(nor, sizing.output_stage(nor), "p") == 2
+
+
 def test_resize_refuses_bad_input(tmpl):
     with pytest.raises(sizing.SizingError, match="no stage 'nope'"):
         cells.build("CKINV_1", tmpl, sizing={"nope": (1, 1)})
@@ -46,7 +56,7 @@ def test_enumeration_rules(tmpl):
         out = next(iter(combos[0]))
         for c in combos:
             n, p = c[out]
-            assert d <= n <= d + d // 4                                      # R2
+            assert d <= n <= d + d // 4                                      # R2 (inverters: depth 1)
             assert max(1, n - sizing.p_spread(n)) <= p <= n + sizing.p_spread(n)
             assert sizing.parse_key(sizing.combo_key(c)) == c
     assert [sizing.combo_key(c) for c in sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))] \
