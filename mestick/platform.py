@@ -332,23 +332,35 @@ def _placeholder_liberty(t: Template) -> str:
 
 
 def placeholder_views(t: Template, progress=print) -> Views:
-    """Stand-in GDS/LEF/Liberty in build/<t>/placeholder/: boxes with pins, no devices."""
+    """Views with stand-ins where ours are missing, in build/<t>/placeholder/: a cell whose
+    layout exists in build/<t>/gds/ is used as it is, the others are boxes with pins and no
+    devices; the Liberty is ours if build/<t>/lib/*.lib exists, else scalar stand-in delays."""
     from . import lef
     from .__main__ import write_atomic
     root = BUILD / t.name / "placeholder"
+    real_dir = BUILD / t.name / "gds"
+    shutil.rmtree(root / "gds", ignore_errors=True)
     (root / "gds").mkdir(parents=True, exist_ok=True)
-    gds = []
+    gds, real = [], []
     for name, (sites, pins) in PLACEHOLDER_CELLS.items():
+        if (real_dir / f"{name}.gds").exists():
+            gds.append(real_dir / f"{name}.gds")
+            real.append(name)
+            continue
         p = root / "gds" / f"{name}.gds"
         _placeholder_gds(t, name, sites, pins.split(), p)
         gds.append(p)
     lef_path = root / "lef" / f"mestick_{t.name}.lef"
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
-    lib_path = root / "lib" / f"mestick_{t.name}_placeholder.lib"
-    write_atomic(lib_path, _placeholder_liberty(t))
+    libs = sorted((BUILD / t.name / "lib").glob("*.lib"))
+    if not libs:
+        lib_path = root / "lib" / f"mestick_{t.name}_placeholder.lib"
+        write_atomic(lib_path, _placeholder_liberty(t))
+        libs = [lib_path]
     if progress:
-        progress(f"placeholder views in {root} ({len(gds)} cells)")
-    return Views(lef_path, [lib_path], gds, placeholder=True)
+        progress(f"placeholder views in {root}: {len(real)} real layouts, {len(gds) - len(real)} stand-ins, "
+                 f"Liberty {'ours' if 'placeholder' not in libs[0].name else 'stand-in'}")
+    return Views(lef_path, libs, gds, placeholder=True)
 
 
 def main(argv=None) -> int:
