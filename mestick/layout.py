@@ -54,6 +54,7 @@ M1_SPACE = 180       # M1.b
 M1_END = 50          # M1.c1  Metal1 endcap past Cont
 GAT_END = 180        # Gat.c  poly endcap over Activ
 POLY_W = 130         # Gat.a (= L)
+ACT_STEP = 120       # Activ past a slot centre towards a neighbour's gate: 0.255 - 0.065 - Gat.d 0.07
 ACT_END = 150        # Activ past a diffusion-slot centre: Cont/2 + Cnt.c
 V1 = 190             # V1.a
 V1_M1_SIDE, V1_M1_END = 10, 50     # V1.c / V1.c1
@@ -214,7 +215,10 @@ def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[
             for k in (i, i + 1):
                 if (row, k) in windows:
                     a, b = windows[row, k]
-                    counts.append(len(contact_row(max(y0 + CNT_ACT, a), min(y0 + w - CNT_ACT, b))))
+                    nb = k - 1 if k == i else k                # the other finger on slot k
+                    lo_n, hi_n = (lo, hi) if fw.get((row, nb)) == hi - lo else (y0, y0 + w)
+                    counts.append(len(contact_row(max(y0 + CNT_ACT, lo_n + CNT_ACT, a),
+                                                  min(y0 + w - CNT_ACT, hi_n - CNT_ACT, b))))
             rail_dist = y0 - lo if row == "n" else hi - (y0 + w)
             key = (min(counts) if counts else 0, -rail_dist)
             if best is None or key > best[0]:
@@ -223,7 +227,9 @@ def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[
     return out
 
 
-def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
+def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=()) -> None:
+    """Draw a stick.  check=False and omit_cont (contact objects drawn without their Cont)
+    exist only to build the damaged copies the sign-off tests must catch."""
     pl = stick.placement
     W = stick.width_sites * f.site
     if (pl.ncols + 1) * f.pitch > W:
@@ -238,7 +244,14 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
             if g is None:
                 continue
             y0, y1 = fy[row, i]
-            cl.add("Activ", _box(x(2 * i) - ACT_END, y0, x(2 * i + 2) + ACT_END, y1))
+            # beside a finger of another width the Activ stops short of that finger's gate
+            # (Gat.d 0.07) unless the neighbour's Activ covers it anyway
+            ends = []
+            for nb, xs, sign in ((i - 1, x(2 * i), -1), (i + 1, x(2 * i + 2), 1)):
+                ny = fy.get((row, nb)) if 0 <= nb < len(gates) and gates[nb] is not None else None
+                inside = ny is not None and ny[0] <= y0 and y1 <= ny[1]
+                ends.append(xs + sign * (ACT_END if ny is None or inside else ACT_STEP))
+            cl.add("Activ", _box(ends[0], y0, ends[1], y1))
             xc = x(2 * i + 1)
             cl.add("GatPoly", _box(xc - POLY_W // 2, y0 - GAT_END, xc + POLY_W // 2, y1 + GAT_END), g)
 
@@ -252,14 +265,16 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
             raise LayoutError(f"{stick.cell}: net {dc.net}: {dc.row}-slot {dc.k} carries {diff[dc.k]}")
         near = [i for i in (dc.k - 1, dc.k) if 0 <= i < len(gates) and gates[i] is not None]
         ys = [fy[dc.row, i] for i in near]
-        a_lo, a_hi = min(y[0] for y in ys), max(y[1] for y in ys)
+        # contacts where every finger on the slot has Activ (a wider finger steps back, above)
+        a_lo, a_hi = max(y[0] for y in ys), min(y[1] for y in ys)
         s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
         xc = x(2 * dc.k)
         rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
         if not rows:
             raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
         for yb in rows:
-            cl.add("Cont", _box(xc - CNT // 2, yb, xc + CNT // 2, yb + CNT))
+            if dc not in omit_cont:
+                cl.add("Cont", _box(xc - CNT // 2, yb, xc + CNT // 2, yb + CNT))
         cl.add("Metal1", _box(xc - M1_W // 2, s_lo, xc + M1_W // 2, s_hi), dc.net)
 
     # gate contacts: compact pads (poly and Metal1 0.30 x 0.30) on (j, t), poly link down/up to the fingers
@@ -269,7 +284,8 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
         xc, yc = x(jc), f.ty(gc.t)
         pad = CNT // 2 + CNT_POLY
         cl.add("GatPoly", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
-        cl.add("Cont", _box(xc - CNT // 2, yc - CNT // 2, xc + CNT // 2, yc + CNT // 2))
+        if gc not in omit_cont:
+            cl.add("Cont", _box(xc - CNT // 2, yc - CNT // 2, xc + CNT // 2, yc + CNT // 2))
         cl.add("Metal1", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
         if abs(jc - (2 * gc.i + 1)) == 1:
             # pad on the slot next to its own gate: fill the 0.04 notch between pad and gate (Gat.b)
@@ -332,7 +348,8 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None) -> None:
         if region.is_empty():
             raise LayoutError(f"{stick.cell}: pin {pin} has no Metal1")
         cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
-    check_connected(stick, cl)
+    if check:
+        check_connected(stick, cl)
 
 
 NOTCH = {"Metal1": M1_SPACE, "GatPoly": 180, "Metal2": 210}   # M1.b, Gat.b, M2.b
@@ -421,7 +438,8 @@ def check_connected(stick: Stick, cl: CellLayout) -> None:
 def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
     """TAP: ptap (Activ in pSD) under VSS, ntap (Activ in NWell, no pSD) under VDD.
 
-    Both ties stay inside the row (y 0..H), so a flipped neighbour row keeps pSD.j 0.30
+    Both ties stay inside the row, 0.105 from its edge (Act.b 0.21 to the tie of a flipped
+    row that shares the rail, when TAP columns line up), so a flipped row keeps pSD.j 0.30
     to its NFET gates and pSD.d1 0.03 to its own pSD.  The ntap stays 0.15 in from the
     left/right edges: 0.07 past a neighbour's pSD (pSD.d1 0.03), 0.255 from its Activ.
     """
@@ -431,7 +449,9 @@ def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
     # the ptap's pSD stays 0.16 in from each edge, so two TAPs side by side leave pSD.b 0.31
     # between their pSD (0.32), and a neighbour's N+ Activ (0.105 in) sees pSD.d 0.18 (0.265)
     psd_inset = 160
-    ties = (("VSS", 30, True, psd_inset + 30), ("VDD", f.H - 30 - act_h, False, 150))
+    # 0.105 in from the row edge (Act.b/2): TAPs of flipped rows meet across the shared rail
+    edge = 105
+    ties = (("VSS", edge, True, psd_inset + 30), ("VDD", f.H - edge - act_h, False, 150))
     for net, y0, ptap, inset in ties:
         act = _box(inset, y0, W - inset, y0 + act_h)
         cl.add("Activ", act)
@@ -493,10 +513,10 @@ def build_physical(name: str, t: Template, ly: db.Layout | None = None) -> db.La
     return ly
 
 
-def build_stick(stick: Stick, t: Template, circuit=None, ly: db.Layout | None = None) -> db.Layout:
+def build_stick(stick: Stick, t: Template, circuit=None, ly: db.Layout | None = None, **damage) -> db.Layout:
     ly = ly or new_layout()
     cl = CellLayout(ly, stick.cell)
-    draw_stick(cl, stick, Frame(t), circuit)
+    draw_stick(cl, stick, Frame(t), circuit, **damage)
     return ly
 
 
@@ -512,23 +532,36 @@ def cell_width(ly: db.Layout, name: str) -> int:
 
 
 # ------------------------------------------------------------------ the layout stage
-def stick_for(name: str, t: Template, circuit):
-    """The cell's stick: build/<t>/sticks/<CELL>.json when the sticks stage wrote one, else placed and routed here."""
+def stick_for(name: str, t: Template, circuit, cached: bool = False):
+    """The cell's stick: build/<t>/sticks/<CELL>.json when the sticks stage wrote one; with
+    cached=True the copy the layout stage kept beside the GDS; else placed and routed here."""
     from . import euler
     from .stick import Stick as _Stick
-    p = BUILD / t.name / "sticks" / f"{name}.json"
-    if p.exists():
-        return _Stick.from_json(p.read_text())
+    for p in (BUILD / t.name / "sticks" / f"{name}.json", gds_dir(t) / f"{name}.stick.json"):
+        if p.exists() and (cached or p.parent.name == "sticks"):
+            return _Stick.from_json(p.read_text())
     return euler.place(circuit, t).stick
 
 
-def build_cell(name: str, t: Template, ly: db.Layout | None = None) -> db.Layout:
-    """One library cell into `ly`: TAP/FILL drawn here, every other cell from its stick."""
+def build_cell(name: str, t: Template, ly: db.Layout | None = None, keep_stick: bool = False) -> db.Layout:
+    """One library cell into `ly`: TAP/FILL drawn here, every other cell from its stick
+    (kept as gds/<CELL>.stick.json beside the GDS when keep_stick, for the damage tests)."""
     from . import cells
     if name in PHYSICAL:
         return build_physical(name, t, ly)
     c = cells.circuit(name, t)
-    return build_stick(stick_for(name, t, c), t, c, ly)
+    st = stick_for(name, t, c)
+    ly = build_stick(st, t, c, ly)
+    if keep_stick:
+        from .__main__ import write_atomic
+        write_atomic(gds_dir(t) / f"{name}.stick.json", st.to_json())
+    return ly
+
+
+def write_stick(stick: Stick, t: Template, circuit, out_dir: Path) -> Path:
+    """Lay out a stick and write <out_dir>/<CELL>.gds; a stick that fails writes nothing."""
+    ly = build_stick(stick, t, circuit)
+    return write_gds(ly, Path(out_dir) / f"{stick.cell}.gds")
 
 
 def write_cell(name: str, template_path: str, out_dir: str | None = None) -> tuple[str, int, float]:
@@ -537,7 +570,7 @@ def write_cell(name: str, template_path: str, out_dir: str | None = None) -> tup
     from . import template as T
     t0 = time.time()
     t = T.load(template_path)
-    ly = build_cell(name, t)
+    ly = build_cell(name, t, keep_stick=out_dir is None)
     out = Path(out_dir) if out_dir else gds_dir(t)
     write_gds(ly, out / f"{name}.gds")
     return name, cell_width(ly, name), time.time() - t0

@@ -395,14 +395,18 @@ def array_rows(names: list[str], ly: db.Layout, t, segments_per_row: int = 4) ->
     return rows
 
 
-def build_array(names: list[str], t, rows_per_block: int = 2):
-    """Blocks of rows (each block: rows flipped MX in turn, sharing VDD and VSS), one top cell per block."""
+def build_array(names: list[str], t, rows_per_block: int = 3):
+    """Blocks of rows, one top cell per block: row 0 upright, row 1 flipped (MX) on it sharing
+    VDD, row 2 upright sharing VSS with row 1, ...; three rows per block so both rails are shared."""
     ly = L.read_library(set(names) | {"TAP", "FILL1"}, t)
     rows = array_rows(names, ly, t)
     H = L.nm(t.height)
     blocks = []
-    for b0 in range(0, len(rows), rows_per_block):
-        top = ly.create_cell(f"ARRAY_{b0 // rows_per_block}")
+    starts = list(range(0, len(rows), rows_per_block))
+    if len(rows) >= rows_per_block and len(rows) - starts[-1] < rows_per_block:
+        starts[-1] = len(rows) - rows_per_block      # the last block takes whole rows before it too
+    for bi, b0 in enumerate(starts):
+        top = ly.create_cell(f"ARRAY_{bi}")
         for r, row in enumerate(rows[b0:b0 + rows_per_block]):
             x = 0
             for c in row:
@@ -420,10 +424,10 @@ def _drc_top(gds: str, top: str, run_dir: str) -> DrcResult:
 
 def drc_array(names, t, progress=print) -> list[DrcResult]:
     wd = work_dir(t, "array")
-    ly, blocks, rows = build_array(list(names), t, rows_per_block=2)
+    ly, blocks, rows = build_array(list(names), t)
     gds = _write(ly, wd / "array.gds")
     cells_in = sum(len(r) for r in rows)
-    progress(f"array: {len(rows)} rows, {cells_in} cells, {len(blocks)} blocks of 2 flipped rows "
+    progress(f"array: {len(rows)} rows, {cells_in} cells, {len(blocks)} blocks of 3 rows flipped in turn "
              f"(TAP pitch {t.tap_max_spacing} um)", flush=True)
     results = []
     with cf.ProcessPoolExecutor(min(jobs(), len(blocks))) as ex:
@@ -446,14 +450,15 @@ def _flat_region(ly: db.Layout, cell: db.Cell, ld) -> db.Region:
     return db.Region(cell.begin_shapes_rec(li)).merged()
 
 
-def xor_check(names, t, progress=print) -> list[tuple[str, int, str]]:
+def xor_check(names, t, progress=print, kit_gds: Path | None = None) -> list[tuple[str, int, str]]:
     """For every cell, XOR Activ, GatPoly and Metal1 against every kit cell of the same width
     (both from their prBoundary origin); a cell equal to a kit cell on all three is a failure.
     Returns (cell, kit cells compared, the kit cell it equals or '')."""
-    if not KIT_GDS.exists():
-        raise SignoffError(f"kit library GDS not found: {KIT_GDS}")
+    kit_gds = Path(kit_gds or KIT_GDS)
+    if not kit_gds.exists():
+        raise SignoffError(f"kit library GDS not found: {kit_gds}")
     kit = db.Layout()
-    kit.read(str(KIT_GDS))
+    kit.read(str(kit_gds))
     kpb = kit.find_layer(189, 4)
     kit_by_w = {}
     for c in kit.each_cell():
@@ -479,6 +484,137 @@ def xor_check(names, t, progress=print) -> list[tuple[str, int, str]]:
         out.append((n, len(same), equal))
         progress(f"XOR {n}: {w} um, {len(same)} kit cells of that width, "
                  f"{'EQUALS ' + equal if equal else 'equal to none'}", flush=True)
+    return out
+
+
+# ------------------------------------------------------------------ damaged copies: the checks must catch them
+DAMAGE_DRC_CELL = "CKINV_1"
+DAMAGE_CUT_CELL = "CKBUF_2"
+DAMAGE_FEEDBACK_CELL, FEEDBACK_NETS = "ICGP_1", ("q", "m")
+M1_CUT = 170          # Metal1 space left by the damage: below M1.b 0.18
+
+
+def _label_point(ly: db.Layout, cell: db.Cell, text: str) -> db.Point:
+    li = ly.find_layer(*L.LAYERS["Metal1.text"])
+    for sh in cell.shapes(li).each():
+        if sh.is_text() and sh.text_string == text:
+            return sh.text_pos
+    raise SignoffError(f"{cell.name}: no label {text}")
+
+
+def damage_m1_spacing(ly: db.Layout, name: str = DAMAGE_DRC_CELL) -> str:
+    """Widen the Metal1 of the cell's first input pin towards its nearest other-net Metal1
+    until the space is 0.17 (< M1.b 0.18).  Returns what was done."""
+    from . import cells
+    t = template()
+    cell = ly.cell(name)
+    pin = cells.circuit(name, t).inputs[0]
+    li = ly.layer(*L.LAYERS["Metal1"])
+    m1 = db.Region(cell.shapes(li)).merged()
+    at = _label_point(ly, cell, pin)
+    mine = [p for p in m1.each() if p.inside(at) or p.bbox().contains(at)]
+    if not mine:
+        raise SignoffError(f"{name}: no Metal1 under the {pin} label")
+    pb = mine[0].bbox()
+    others = [p.bbox() for p in m1.each() if p.bbox() != pb]
+    best = None
+    for o in others:
+        if o.bottom < pb.top and o.top > pb.bottom:              # side by side in y
+            if o.left >= pb.right:
+                gap, box = o.left - pb.right, db.Box(pb.right, pb.bottom, o.left - M1_CUT, pb.top)
+            elif o.right <= pb.left:
+                gap, box = pb.left - o.right, db.Box(o.right + M1_CUT, pb.bottom, pb.left, pb.top)
+            else:
+                continue
+            if gap > M1_CUT and (best is None or gap < best[0]):
+                best = (gap, box)
+    if best is None:
+        raise SignoffError(f"{name}: no Metal1 beside the {pin} pad to damage towards")
+    cell.shapes(li).insert(best[1])
+    return f"{name}: {pin} Metal1 widened to {M1_CUT / 1000} um from its neighbour"
+
+
+def _stick_and_circuit(name: str, t):
+    from . import cells
+    c = cells.circuit(name, t)
+    return L.stick_for(name, t, c, cached=True), c
+
+
+def damaged_inner_cut(t, name: str = DAMAGE_CUT_CELL):
+    """The cell with one wire of an inner (non-port) net removed, so that net falls apart."""
+    import dataclasses
+    st, c = _stick_and_circuit(name, t)
+    ports = set(c.port_names)
+    for w in st.wires:
+        if w.net in ports or w.layer == "GatPoly":
+            continue
+        cut = dataclasses.replace(st, wires=[x for x in st.wires if x is not w])
+        try:
+            L.build_stick(cut, t, c)
+        except L.LayoutError:                      # the generator refuses it: the net is open
+            return cut, c, f"{name}: wire {w.layer} ({w.j0},{w.t0})-({w.j1},{w.t1}) of inner net {w.net} removed"
+    raise SignoffError(f"{name}: no inner-net wire whose removal opens the net")
+
+
+def damaged_feedback_contact(t, name: str = DAMAGE_FEEDBACK_CELL):
+    """The latch feedback node's contact removed (the Cont only; the metal stays)."""
+    st, c = _stick_and_circuit(name, t)
+    for net in FEEDBACK_NETS:
+        objs = [g for g in st.gate_contacts if g.net == net] + [d for d in st.diff_contacts if d.net == net]
+        gates = [g for g in st.gate_contacts if g.net == net]
+        if len(gates) == 1:
+            return st, c, gates[0], f"{name}: the only gate contact of feedback node {net} removed"
+        if len(objs) == 1:
+            return st, c, objs[0], f"{name}: the only contact of feedback node {net} removed"
+    raise SignoffError(f"{name}: no feedback node ({', '.join(FEEDBACK_NETS)}) with a single contact")
+
+
+def _damaged_layout(t, stick, c, **kw):
+    ly = L.build_physical("TAP", t)
+    L.build_stick(stick, t, c, ly, check=False, **kw)
+    return ly
+
+
+def _lvs_damage(kind: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
+    t = template(tpath)
+    if kind == "inner_cut":
+        st, c, what = damaged_inner_cut(t)
+        builder = lambda t_: _damaged_layout(t_, st, c)  # noqa: E731
+    else:
+        st, c, obj, what = damaged_feedback_contact(t)
+        builder = lambda t_: _damaged_layout(t_, st, c, omit_cont=(obj,))  # noqa: E731
+    r = lvs_one(c.name, tpath, run_dir, ly_builder=builder)
+    return kind, not r.match, f"{what}: LVS {'mismatch (caught)' if not r.match else 'MATCH (not caught)'}"
+
+
+def _drc_damage(tpath: str, run_dir: str) -> tuple[str, bool, str]:
+    t = template(tpath)
+    ly = L.read_library({DAMAGE_DRC_CELL, "TAP"}, t)
+    what = damage_m1_spacing(ly)
+    fr = frame(ly, DAMAGE_DRC_CELL)
+    gds = _write(ly, Path(run_dir) / "damaged.gds")
+    r = run_drc(gds, fr.name, Path(run_dir) / "run")
+    caught = r.rules.get("M1.b", 0) > 0
+    return "m1_spacing", caught, f"{what}: DRC {r.errors} errors {_rules(r)} ({'caught' if caught else 'NOT caught'})"
+
+
+def damage_cases(t, which=("m1_spacing", "inner_cut", "feedback_contact"), progress=print):
+    wd = work_dir(t, "damage")
+    out = []
+    with cf.ProcessPoolExecutor(min(jobs(), len(which))) as ex:
+        futs = []
+        for k in which:
+            if k == "m1_spacing":
+                futs.append(ex.submit(_drc_damage, str(t.path), str(wd / k)))
+            else:
+                futs.append(ex.submit(_lvs_damage, k, str(t.path), str(wd / k)))
+        for fu in cf.as_completed(futs):
+            try:
+                r = fu.result()
+            except MestickError as e:
+                r = ("?", False, f"damage case could not be built: {e}")
+            out.append(r)
+            progress(f"damage {r[0]}: {r[2]}", flush=True)
     return out
 
 
@@ -525,8 +661,7 @@ def main(argv=None) -> int:
             res = xor_check(names, t)
             failed = [f"{n} equals kit cell {e}" for n, _, e in res if e]
         elif a.check == "damage":
-            from . import damage
-            res = damage.run(t)
+            res = damage_cases(t, tuple(a.cells) or ("m1_spacing", "inner_cut", "feedback_contact"))
             failed = [f"damage case {r[0]} not caught" for r in res if not r[1]]
         print(f"{a.check}: {'FAILED: ' + '; '.join(failed) if failed else 'clean'} ({time.time() - t0:.1f} s, {jobs()} jobs)")
         return 1 if failed else 0
