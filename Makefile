@@ -10,6 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
+.PHONY: layout drc lvs xor
 .PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block characterize liberty liberty-all liberty-check clockquality
 
 all: netlists verilog
@@ -107,6 +108,34 @@ liberty-check: liberty
 # clock-quality figures beside the kit's cells: reports/clock_quality.md
 clockquality: netlists
 	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(NETLIST_DIR) --jobs $(JOBS)
+
+# every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
+# redone when a source or the template changes (the stamp), so drc/lvs/xor do not redo it
+LAYOUT_STAMP := $(BUILD)/.layout-$(notdir $(basename $(TEMPLATE))).stamp
+$(LAYOUT_STAMP): $(wildcard mestick/*.py mestick/cells/*.py) $(TEMPLATE) | venv
+	$(PY) -m mestick.layout --template $(TEMPLATE) --jobs $(JOBS)
+	@touch $@
+layout: $(LAYOUT_STAMP)
+
+# kit DRC, full deck with --no_density (never --disable_extra_rules), errors counted from the .lyrdb:
+# every cell framed between TAPs, the abutment array, and a damaged copy that must fail
+drc: layout
+	@rc=0; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) drc || rc=1; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) array || rc=1; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) damage m1_spacing || rc=1; \
+	exit $$rc
+
+# kit LVS of every cell framed between TAPs against its framed CDL (read from the .lvsdb), and two damaged copies
+lvs: layout
+	@rc=0; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) lvs || rc=1; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) damage inner_cut feedback_contact || rc=1; \
+	exit $$rc
+
+# no cell equals a kit cell of the same width (XOR of Activ, GatPoly, Metal1)
+xor: layout
+	$(PY) -m mestick.signoff --template $(TEMPLATE) xor
 
 clean:
 	rm -rf $(BUILD)
