@@ -8,7 +8,8 @@ Everything comes from the layout and the template, nothing from per-cell code:
              INOUT and the names Z/ZN/Q/QN/GCLK OUTPUT, the rest INPUT
   USE        POWER/GROUND on VDD/VSS, CLOCK on latch/clock-gate clock inputs (is_clock_pin), else SIGNAL
   CLASS      CORE, CORE WELLTAP (TAP*), CORE SPACER (FILL*, DECAP*), CORE TIEHIGH/TIELOW (TIEHI/TIELO)
-  OBS        every Metal1 not covered by a pin shape, and all Metal2
+  PIN Metal2 the Metal2 joined to a pin's Metal1 by a Via1 (the cell's own strap of that net)
+  OBS        every Metal1 not covered by a pin shape, and every other Metal2
 
     python -m mestick lef        writes build/<t>/lef/mestick_<t>.lef
 `check(lef, gds_dir)` compares a LEF with the layout: every pin rectangle must
@@ -27,6 +28,7 @@ from .template import Template
 
 METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 METAL2, METAL2_PIN = (10, 0), (10, 2)
+VIA1 = (19, 0)
 PR_BOUNDARY = (189, 4)
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 OUTPUT_NAMES = {"Z", "ZN", "Q", "QN", "GCLK", "L_HI", "L_LO"}
@@ -43,7 +45,8 @@ class CellView:
     name: str
     dbu: float
     box: db.Box
-    pins: dict[str, db.Region] = field(default_factory=dict)
+    pins: dict[str, db.Region] = field(default_factory=dict)        # Metal1 (the Metal1.pin shapes)
+    pins_m2: dict[str, db.Region] = field(default_factory=dict)     # Metal2 joined to them by Via1
     metal1: db.Region = field(default_factory=db.Region)
     metal2: db.Region = field(default_factory=db.Region)
 
@@ -116,6 +119,13 @@ def read_cell(gds: Path, name: str | None = None) -> CellView:
             raise LefError(f"{name}: Metal1.pin of {pin} at ({b.left * ly.dbu:.3f}, {b.bottom * ly.dbu:.3f}) "
                            f"is not on Metal1 drawing (Pin.b)")
         r.merge()
+    # Metal2 on a pin's net (through a Via1 on its Metal1) belongs to the pin, not to OBS:
+    # as an obstruction it would look like a short to the router at every access via
+    via1 = region(VIA1)
+    for pin, r in v.pins.items():
+        m2 = v.metal2.interacting(via1.interacting(r))
+        if not m2.is_empty():
+            v.pins_m2[pin] = m2.merged()
     return v
 
 
@@ -198,17 +208,23 @@ def macro_text(v: CellView, t: Template, dirs: dict[str, str]) -> str:
         L += [f"  PIN {p}", f"    DIRECTION {dirs[p]} ;", f"    USE {use} ;"]
         if p in SUPPLY_USE:
             L.append("    SHAPE ABUTMENT ;")
-        L += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(v.pins[p], d, "        "), "    END", f"  END {p}"]
-    pin_all = db.Region()
+        L += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(v.pins[p], d, "        ")]
+        if p in v.pins_m2:
+            L += ["      LAYER Metal2 ;", *_rect_lines(v.pins_m2[p], d, "        ")]
+        L += ["    END", f"  END {p}"]
+    pin_all, pin_m2 = db.Region(), db.Region()
     for r in v.pins.values():
         pin_all += r
+    for r in v.pins_m2.values():
+        pin_m2 += r
     obs1 = v.metal1 - pin_all
-    if not obs1.is_empty() or not v.metal2.is_empty():
+    obs2 = v.metal2 - pin_m2
+    if not obs1.is_empty() or not obs2.is_empty():
         L.append("  OBS")
         if not obs1.is_empty():
             L += ["    LAYER Metal1 ;", *_rect_lines(obs1, d, "      ")]
-        if not v.metal2.is_empty():
-            L += ["    LAYER Metal2 ;", *_rect_lines(v.metal2, d, "      ")]
+        if not obs2.is_empty():
+            L += ["    LAYER Metal2 ;", *_rect_lines(obs2, d, "      ")]
         L.append("  END")
     L.append(f"END {v.name}")
     return "\n".join(L) + "\n"
@@ -235,7 +251,8 @@ def write_lef(gds_files: list[Path], t: Template, progress=print) -> str:
 class LefMacro:
     name: str
     size: tuple[float, float] | None = None
-    pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
+    pins: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)      # Metal1
+    pins_m2: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)   # Metal2
 
 
 def parse_lef(text: str) -> dict[str, LefMacro]:
@@ -261,6 +278,8 @@ def parse_lef(text: str) -> dict[str, LefMacro]:
             layer = tok[1]
         elif k == "RECT" and pin and not in_obs and layer == "Metal1":
             cur.pins[pin].append(tuple(float(x) for x in tok[1:5]))
+        elif k == "RECT" and pin and not in_obs and layer == "Metal2":
+            cur.pins_m2.setdefault(pin, []).append(tuple(float(x) for x in tok[1:5]))
         elif k == "END" and len(tok) > 1 and tok[1] == pin:
             pin, layer = None, None
         elif k == "END" and len(tok) > 1 and tok[1] == cur.name:
@@ -303,6 +322,14 @@ def check(lef_text: str, gds_dir: Path) -> list[str]:
             if not off.is_empty():
                 b = off.bbox()
                 problems.append(f"{name}: LEF pin {p} lies off Metal1 near ({b.left * d:.3f}, {b.bottom * d:.3f})")
+            l2 = db.Region()
+            for x0, y0, x1, y1 in m.pins_m2.get(p, []):
+                l2.insert(db.Box(round(x0 / d), round(y0 / d), round(x1 / d), round(y1 / d)))
+            diff2 = l2.merged() ^ v.pins_m2.get(p, db.Region())
+            if not diff2.is_empty():
+                b = diff2.bbox()
+                problems.append(f"{name}: LEF pin {p} Metal2 differs from the layout's Metal2 on that net near "
+                                f"({b.left * d:.3f}, {b.bottom * d:.3f})")
     return problems
 
 

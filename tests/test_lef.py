@@ -126,3 +126,22 @@ def test_committed_lef_is_regenerated_byte_for_byte(tmpl):
         pytest.skip(f"no committed {committed.relative_to(ROOT)} or no cell GDS in build/ yet (run `make lef`)")
     assert lef.write_lef(gds, tmpl, progress=None) == committed.read_text()
     assert lef.check(committed.read_text(), gds[0].parent) == []
+
+
+def test_metal2_of_a_pin_net_is_part_of_the_pin(tmp_path, tmpl):
+    """Metal2 joined by a Via1 to a pin's Metal1 goes into the PIN, the rest of Metal2 into OBS."""
+    g = draw(tmp_path / "CKINV_1.gds")
+    ly = db.Layout()
+    ly.read(str(g))
+    c = ly.cell("CKINV_1")
+    c.shapes(ly.layer(*lef.VIA1)).insert(db.DBox(0.885, 2.5, 1.075, 2.69))     # on ZN (0.9..1.06 wide: a via pad)
+    c.shapes(ly.layer(*lef.METAL2)).insert(db.DBox(0.88, 2.4, 1.08, 3.0))
+    ly.write(str(g))
+    text = lef.write_lef([g], tmpl, progress=None)
+    zn = text.split("PIN ZN")[1].split("END ZN")[0]
+    assert "LAYER Metal2 ;\n        RECT 0.880 2.400 1.080 3.000 ;" in zn
+    obs = text.split("  OBS\n")[1]
+    assert "0.880 2.400" not in obs and "RECT 0.400 1.000 0.600 2.500 ;" in obs
+    assert lef.check(text, tmp_path) == []
+    bad = text.replace("RECT 0.880 2.400 1.080 3.000 ;", "RECT 0.880 2.400 1.080 2.800 ;")
+    assert any("Metal2 differs" in p for p in lef.check(bad, tmp_path))
