@@ -28,6 +28,9 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss, plus the two damage cases |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
+| `mestick/lef.py` | LEF from the cells' GDS and the template (SITE, MACROs, Metal1.pin pins, OBS) and the LEF-vs-layout check |
+| `mestick/platform.py` | an OpenROAD-flow-scripts platform generated into `build/<t>/platform/` from a copy of the kit's ihp-sg13g2 |
+| `mestick/block.py`, `block/` | the clock-bank block (every first-release cell): flow, kit DRC and LVS, clock skew report |
 | `tests/cases/` | inputs the project writes; `tests/fixtures/`: files taken from elsewhere |
 | `bench/` | benchmark scripts that print figures |
 | `build/` | everything generated (ignored: GDS, extraction, waveforms, routed results) |
@@ -47,3 +50,15 @@ mos_tt 1.2 V 25 C and mos_ss 1.08 V 125 C. TIE/TAP/FILL/DECAP get a DC test. The
 two damage cases (DLATP_1 D<->G, CKMUX2_1 S<->I1) run too and must fail. The port
 order is read from each `.subckt` line, so `--netlist-dir` runs it on extracted
 netlists. Report: `build/sg13g2_8t/functional/report.md`.
+
+LEF and block (`make lef`, `make block`): `.venv/bin/python -m mestick.lef` writes
+`build/sg13g2_8t/lef/mestick_sg13g2_8t.lef` from `build/sg13g2_8t/gds/*.gds` and checks it
+against the layout (`--check FILE` checks a given LEF). `.venv/bin/python -m mestick.block`
+generates the platform (our SITE, tracks from the template's `[openroad]` table, Metal1
+follow-pins of our rails at 6.72, TAP every `tap.max_spacing`, our FILL cells, the kit's
+cells dont_use), runs `make -f $FLOW_HOME/Makefile` on `block/clock_bank.v` into
+`build/sg13g2_8t/block/`, then the kit's `run_drc.py --no_density` and `run_lvs.py
+--run_mode=deep` on the merged GDS, and prints OpenSTA's insertion delay and skew of each
+gated clock beside the committed `reports/block_clock.md`. `--damage` moves a LEF pin one
+site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
+views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
