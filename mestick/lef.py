@@ -129,6 +129,39 @@ def read_cell(gds: Path, name: str | None = None) -> CellView:
     return v
 
 
+# Via1 as the kit's tech LEF draws it (Via1_XX variants): the Metal1 and Metal2 pads around
+# the cut, both orientations; spacings M1.b 0.18 and M2.b 0.21 (Metal2 is the first routing layer)
+VIA1_M1_PADS = ((0.145, 0.105), (0.105, 0.145))
+VIA1_M2_PADS = ((0.145, 0.100), (0.100, 0.145))
+M1_SPACE, M2_SPACE = 0.18, 0.21
+
+
+def pin_access(v: CellView) -> list[str]:
+    """Signal pins the router cannot reach: no point of the pin's Metal1 takes a Via1 whose
+    Metal1 pad keeps M1.b from other nets' Metal1 and whose Metal2 pad keeps M2.b from
+    other nets' Metal2 (and the pin has no Metal2 of its own to land on)."""
+    d = v.dbu
+    problems = []
+    for pin, r in sorted(v.pins.items()):
+        if pin in SUPPLY_USE or pin in v.pins_m2:
+            continue
+        other1, other2 = v.metal1 - r, v.metal2
+        ok = False
+        for (m1x, m1y) in VIA1_M1_PADS:
+            for (m2x, m2y) in VIA1_M2_PADS:
+                f1 = other1.sized(round((M1_SPACE + m1x) / d) - 1, round((M1_SPACE + m1y) / d) - 1, 2)
+                f2 = other2.sized(round((M2_SPACE + m2x) / d) - 1, round((M2_SPACE + m2y) / d) - 1, 2)
+                if not (r - f1 - f2).is_empty():
+                    ok = True
+                    break
+            if ok:
+                break
+        if not ok:
+            problems.append(f"{v.name}: pin {pin} has no Via1 access point (every Via1 on it comes within "
+                            f"M1.b {M1_SPACE} of other Metal1 or M2.b {M2_SPACE} of the cell's Metal2)")
+    return problems
+
+
 def pin_directions(name: str, pins, template: Template | None) -> dict[str, str]:
     """INPUT/OUTPUT/INOUT per pin: from the cell's netlist when mestick has one."""
     dirs = {}
@@ -364,13 +397,17 @@ def main(argv=None) -> int:
         if not files:
             raise LefError(f"no cell GDS in {gds_dir} (build the layouts first)")
         text = write_lef(files, t, progress=lambda s: print(s, flush=True))
+        access = [p for g in files for p in pin_access(read_cell(g))]
+        for p in access:
+            print(f"pin access: {p}")
         out = Path(a.out or BUILD / t.name / "lef" / f"mestick_{t.name}.lef")
         write_atomic(out, text)
         problems = check(text, gds_dir)
         for p in problems:
             print(f"LEF vs layout: {p}")
-        print(f"wrote {out} ({len(files)} cells){'' if not problems else f', {len(problems)} problem(s)'}")
-        return 1 if problems else 0
+        print(f"wrote {out} ({len(files)} cells){'' if not problems else f', {len(problems)} problem(s)'}"
+              f"{'' if not access else f', {len(access)} pin(s) without access'}")
+        return 1 if problems or access else 0
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
         return 2

@@ -145,3 +145,12 @@ def test_metal2_of_a_pin_net_is_part_of_the_pin(tmp_path, tmpl):
     assert lef.check(text, tmp_path) == []
     bad = text.replace("RECT 0.880 2.400 1.080 3.000 ;", "RECT 0.880 2.400 1.080 2.800 ;")
     assert any("Metal2 differs" in p for p in lef.check(bad, tmp_path))
+
+
+def test_pin_access(tmp_path):
+    """The test cell's Metal2 (0.4..0.6) runs over pin I: no Via1 fits there; ZN stays reachable."""
+    v = lef.read_cell(draw(tmp_path / "CKINV_1.gds"))
+    problems = lef.pin_access(v)
+    assert len(problems) == 1 and "pin I has no Via1 access point" in problems[0]
+    v.metal2 = v.metal2.moved(0, -10000)       # Metal2 out of the way: every pin reachable
+    assert lef.pin_access(v) == []
