@@ -825,12 +825,14 @@ def summary(names: list[str]) -> str:
          "(the kit's tables were made with an active input driver, ours with a linear ramp).", "",
          "| cell | combinations | chosen | imb tt | imb ss | area um2 | kit cell | kit imb tt | kit imb ss |",
          "|---|---|---|---|---|---|---|---|---|"]
+    secs = []
     for n in names:
         p = table_path(n)
         if not p.is_file():
             L.append(f"| {n} | no table yet | | | | | | | |")
             continue
         rows = read_table(p)
+        secs += [float(r["seconds"]) for r in rows if r.get("seconds")]
         ch = next(r for r in rows if r.get("chosen") == "*")
         try:
             k = {c: kit_imbalance(n, c) for c in CORNERS}
@@ -839,6 +841,9 @@ def summary(names: list[str]) -> str:
             kit = (str(e), "", "")
         L.append(f"| {n} | {len(rows)} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
                  f"| {float(ch['area_um2']):.2f} | {kit[0]} | {kit[1]} | {kit[2]} |")
+    if secs:
+        L += ["", f"{len(secs)} combinations; {sum(secs) / len(secs):.1f} s per combination on one job "
+                  f"(layout + extraction + two corners), {sum(secs) / 60:.1f} CPU-minutes in all."]
     return "\n".join(L) + "\n"
 
 
