@@ -252,6 +252,12 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
                 inside = ny is not None and ny[0] <= y0 and y1 <= ny[1]
                 ends.append(xs + sign * (ACT_END if ny is None or inside else ACT_STEP))
             cl.add("Activ", _box(ends[0], y0, ends[1], y1))
+            # a shared slot between two fingers at different heights: a bar joins their diffusion
+            # (0.12 either side of the slot: Gat.d 0.07 to both gates; Act.a 0.15 < 0.24)
+            ny = fy.get((row, i + 1)) if i + 1 < len(gates) and gates[i + 1] is not None else None
+            if ny is not None and ny != (y0, y1):
+                xs = x(2 * i + 2)
+                cl.add("Activ", _box(xs - ACT_STEP, min(y0, ny[0]), xs + ACT_STEP, max(y1, ny[1])))
             xc = x(2 * i + 1)
             cl.add("GatPoly", _box(xc - POLY_W // 2, y0 - GAT_END, xc + POLY_W // 2, y1 + GAT_END), g)
 
@@ -532,14 +538,26 @@ def cell_width(ly: db.Layout, name: str) -> int:
 
 
 # ------------------------------------------------------------------ the layout stage
+def stick_matches(st, circuit) -> bool:
+    """A saved stick fits the netlist: every device has as many fingers in the placement as in
+    the netlist (a stick routed before a sizing change is stale)."""
+    from collections import Counter
+    pl = st.placement
+    have = Counter(d for d in pl.p_devs + pl.n_devs if d is not None)
+    return have == Counter({d.name: d.nf for d in circuit.devices})
+
+
 def stick_for(name: str, t: Template, circuit, cached: bool = False):
     """The cell's stick: build/<t>/sticks/<CELL>.json when the sticks stage wrote one; with
-    cached=True the copy the layout stage kept beside the GDS; else placed and routed here."""
+    cached=True the copy the layout stage kept beside the GDS; else placed and routed here.
+    A saved stick that no longer fits the netlist is not used."""
     from . import euler
     from .stick import Stick as _Stick
     for p in (BUILD / t.name / "sticks" / f"{name}.json", gds_dir(t) / f"{name}.stick.json"):
         if p.exists() and (cached or p.parent.name == "sticks"):
-            return _Stick.from_json(p.read_text())
+            st = _Stick.from_json(p.read_text())
+            if stick_matches(st, circuit):
+                return st
     return euler.place(circuit, t).stick
 
 

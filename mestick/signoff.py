@@ -579,23 +579,31 @@ def _lvs_damage(kind: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
     t = template(tpath)
     if kind == "inner_cut":
         st, c, what = damaged_inner_cut(t)
+        orig = _stick_and_circuit(c.name, t)[0]
         builder = lambda t_: _damaged_layout(t_, st, c)  # noqa: E731
     else:
         st, c, obj, what = damaged_feedback_contact(t)
+        orig = st
         builder = lambda t_: _damaged_layout(t_, st, c, omit_cont=(obj,))  # noqa: E731
     r = lvs_one(c.name, tpath, run_dir, ly_builder=builder)
-    return kind, not r.match, f"{what}: LVS {'mismatch (caught)' if not r.match else 'MATCH (not caught)'}"
+    # the control: the same stick undamaged must match, or the damage proves nothing
+    ctl = lvs_one(c.name, tpath, str(Path(run_dir) / "control"), ly_builder=lambda t_: _damaged_layout(t_, orig, c))
+    caught = ctl.match and not r.match
+    return kind, caught, (f"{what}: LVS {'mismatch' if not r.match else 'MATCH'}, undamaged "
+                          f"{'match' if ctl.match else 'MISMATCH'} ({'caught' if caught else 'NOT caught'})")
 
 
 def _drc_damage(tpath: str, run_dir: str) -> tuple[str, bool, str]:
     t = template(tpath)
+    ctl = drc_batch([DAMAGE_DRC_CELL], tpath, str(Path(run_dir) / "control"))[0]
     ly = L.read_library({DAMAGE_DRC_CELL, "TAP"}, t)
     what = damage_m1_spacing(ly)
     fr = frame(ly, DAMAGE_DRC_CELL)
     gds = _write(ly, Path(run_dir) / "damaged.gds")
     r = run_drc(gds, fr.name, Path(run_dir) / "run")
-    caught = r.rules.get("M1.b", 0) > 0
-    return "m1_spacing", caught, f"{what}: DRC {r.errors} errors {_rules(r)} ({'caught' if caught else 'NOT caught'})"
+    caught = r.rules.get("M1.b", 0) > 0 and ctl.clean
+    return "m1_spacing", caught, (f"{what}: DRC {r.errors} errors {_rules(r)}, undamaged {ctl.errors} "
+                                  f"({'caught' if caught else 'NOT caught'})")
 
 
 def damage_cases(t, which=("m1_spacing", "inner_cut", "feedback_contact"), progress=print):
