@@ -51,7 +51,11 @@ def main():
                 print(f"{n:<12}{'':>6}{'no stick':>10}  ({e})")
                 continue
             t0 = time.time()
-            ly = L.build_stick(st, t, c)
+            try:
+                ly = L.build_stick(st, t, c)
+            except Exception as e:
+                print(f"{n:<12}{'':>6}{'error':>10}  ({e})")
+                continue
         dt = time.time() - t0
         total += dt
         print(f"{n:<12}{L.cell_width(ly, n) // 480:>6}{dt:>10.3f}")
