@@ -535,10 +535,19 @@ def damage(t: Template, jobs: int | None = None, per_group: int = 4) -> str:
     """Move DLATP_1's D pin one site right in the LEF only, route a small bank, and say what caught it:
     'lef-check', 'router', 'lvs' (each a pass for the check) or raise BlockError if nothing did."""
     from . import lef, platform
+    import json
     jobs = jobs or os.cpu_count() or 1
     v = platform.views(t)
     if v is None:
         raise BlockError("our views are not built yet: " + ", ".join(platform.missing_views(t)))
+    # the control: the undamaged block must have routed clean, or a failure here proves nothing
+    control = BUILD / t.name / "block" / "result.json"
+    if not control.exists():
+        raise BlockError("no undamaged block run to compare with (run `make block` first)")
+    c = json.loads(control.read_text())
+    if c.get("placeholder") or not c.get("lvs_match") or c.get("drc_errors") or c.get("problems"):
+        raise BlockError("the undamaged block is not clean (DRC/LVS/problems in build/.../block/result.json): "
+                         "the damage case would prove nothing")
     work = BUILD / t.name / "block_damaged"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
