@@ -63,11 +63,18 @@ def views(t: Template) -> Views | None:
     """Our real LEF, Liberty and GDS in build/<t>/, or None while any is missing."""
     b = BUILD / t.name
     lef = b / "lef" / f"mestick_{t.name}.lef"
-    libs = sorted((b / "lib").glob("*.lib"))
+    libs = typical_libs(b / "lib")
     gds = sorted((b / "gds").glob("*.gds"))
     if lef.exists() and libs and gds:
         return Views(lef, libs, gds, placeholder=False)
     return None
+
+
+def typical_libs(folder: Path) -> list[Path]:
+    """The flow times at one corner: our typical Liberty (mestick_<t>_typ_*.lib) if there is one."""
+    libs = sorted(folder.glob("*.lib"))
+    typ = [p for p in libs if "_typ" in p.name]
+    return typ or libs
 
 
 def missing_views(t: Template) -> list[str]:
@@ -352,7 +359,7 @@ def placeholder_views(t: Template, progress=print) -> Views:
         gds.append(p)
     lef_path = root / "lef" / f"mestick_{t.name}.lef"
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
-    libs = sorted((BUILD / t.name / "lib").glob("*.lib"))
+    libs = typical_libs(BUILD / t.name / "lib")
     if not libs:
         lib_path = root / "lib" / f"mestick_{t.name}_placeholder.lib"
         write_atomic(lib_path, _placeholder_liberty(t))
