@@ -328,11 +328,14 @@ def verilog_to_cdl_top(text: str, ports: dict[str, list[str]]) -> str:
 
 
 def lvs(gds: Path, cdl: Path, run_dir: Path) -> bool:
+    """The kit's LVS in its default flat mode: our cells are tapless, so inside a cell the
+    device bulks reach VDD/VSS only through the TAP cells of the block; a hierarchical
+    (deep) extraction sees them as separate nets in every cell and cannot match."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     shutil.rmtree(run_dir, ignore_errors=True)
     _run([py, pdk / "libs.tech/klayout/tech/lvs/run_lvs.py", f"--layout={gds}", f"--netlist={cdl}",
-          f"--run_dir={run_dir}", f"--topcell={DESIGN}", "--run_mode=deep"], run_dir.with_suffix(".log"),
+          f"--run_dir={run_dir}", f"--topcell={DESIGN}"], run_dir.with_suffix(".log"),
          run_dir.parent, label="lvs")
     logs = list(run_dir.glob("*.log"))
     text = "\n".join(p.read_text(errors="replace") for p in logs)

@@ -57,8 +57,7 @@ against the layout (`--check FILE` checks a given LEF). `.venv/bin/python -m mes
 generates the platform (our SITE, tracks from the template's `[openroad]` table, Metal1
 follow-pins of our rails at 6.72, TAP every `tap.max_spacing`, our FILL cells, the kit's
 cells dont_use), runs `make -f $FLOW_HOME/Makefile` on `block/clock_bank.v` into
-`build/sg13g2_8t/block/`, then the kit's `run_drc.py --no_density` and `run_lvs.py
---run_mode=deep` on the merged GDS, and prints OpenSTA's insertion delay and skew of each
+`build/sg13g2_8t/block/`, then the kit's `run_drc.py --no_density` and `run_lvs.py` (flat: the cells are tapless) on the merged GDS, and prints OpenSTA's insertion delay and skew of each
 gated clock beside the committed `reports/block_clock.md`. `--damage` moves a LEF pin one
 site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
 views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
