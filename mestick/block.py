@@ -337,13 +337,38 @@ def lvs(gds: Path, cdl: Path, run_dir: Path) -> bool:
     _run([py, pdk / "libs.tech/klayout/tech/lvs/run_lvs.py", f"--layout={gds}", f"--netlist={cdl}",
           f"--run_dir={run_dir}", f"--topcell={DESIGN}"], run_dir.with_suffix(".log"),
          run_dir.parent, label="lvs")
-    logs = list(run_dir.glob("*.log"))
-    text = "\n".join(p.read_text(errors="replace") for p in logs)
-    if "Congratulations! Netlists match" in text:
-        return True
-    if "Netlists don't match" in text or "Status FAIL" in text or "don't match" in text:
-        return False
-    raise BlockError(f"LVS gave no verdict; see {run_dir}")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise BlockError(f"LVS wrote no .lvsdb; see {run_dir.with_suffix('.log')}")
+    ok, detail = lvsdb_verdict(dbs[0])
+    if not ok:
+        print(f"  lvs: {detail}", flush=True)
+    return ok
+
+
+def lvsdb_verdict(path: Path) -> tuple[bool, str]:
+    """(match, first mismatching nets/devices) from the .lvsdb cross-reference (run_lvs.py exits 0 either way)."""
+    import klayout.db as db
+    l = db.LayoutVsSchematic()
+    l.read(str(path))
+    x = l.xref()
+    bad = []
+    for cp in x.each_circuit_pair():
+        if cp.status() in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            continue
+        for np_ in x.each_net_pair(cp):
+            if np_.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+                a, b = np_.first(), np_.second()
+                bad.append(f"net {a.name if a else '-'}/{b.name if b else '-'}")
+        for dp in x.each_device_pair(cp):
+            if dp.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+                a, b = dp.first(), dp.second()
+                bad.append(f"device {a.expanded_name() if a else '-'}/{b.expanded_name() if b else '-'}")
+        if not bad:
+            bad.append(f"circuit {cp.first().name if cp.first() else '-'}: {cp.status()}")
+    if not list(x.each_circuit_pair()):
+        return False, "no circuits compared"
+    return (not bad), f"{len(bad)} mismatches (layout/schematic): " + ", ".join(bad[:8])
 
 
 GATED_CLOCKS = {"g0": "u_icg0/GCLK", "g1": "u_icg1/GCLK", "g2": "u_icg2/GCLK", "g3": "u_icg3/GCLK",
