@@ -79,12 +79,16 @@ test: all
 	$(PY) -m mestick.stages pytest functional
 
 # LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout)
-lef: venv
+lef: layout
 	$(PY) -m mestick.lef --template $(TEMPLATE)
 
 # the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report
-block: lef tools
+block: lef liberty tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
+
+# the damage case: a LEF pin moved one site off its shape must be caught (LEF check, router or LVS)
+block-damage: block
+	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default
