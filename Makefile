@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
-.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block characterize liberty liberty-all liberty-check clockquality
+.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check clockquality
 
 all: netlists verilog
 
