@@ -782,7 +782,8 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
     """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
-    refuse if the neighbour is now more balanced than the chosen row."""
+    refuse if the neighbour is now more balanced than the chosen row; then the functional check (same
+    vectors in ngspice and Icarus) on the chosen rows' extracted netlists at both corners."""
     from . import template
     t = template.load(template_path)
     tables = {n: read_table(table_path(n)) for n in names}
@@ -795,6 +796,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         return
     layout = all(r.get("extracted") == "yes" for rows in picks.values() for r in rows)
     work = BUILD / t.name / "sizing_check"
+    shutil.rmtree(work, ignore_errors=True)          # a real rerun: no finished rows are reused
     todo = [(n, str(template_path), r["sizing"], str(work / n / r["sizing"].replace(";", "_")), layout)
             for n, rows in picks.items() for r in rows]
     got, errors = run_rows(todo, jobs, log)
@@ -810,6 +812,20 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
                 bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}) now beats the chosen "
                            f"{ch['sizing']} ({worst(ch):.4f}): rerun `make sizing`")
         log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}", flush=True)
+    if layout:
+        # post-layout functional check on the chosen rows' extracted netlists (the library's sizing)
+        from . import functional
+        pex = work / "pex"
+        pex.mkdir(parents=True, exist_ok=True)
+        for n, rows in picks.items():
+            src = work / n / rows[0]["sizing"].replace(";", "_") / "pex" / f"{n}.spice"
+            shutil.copy(src, pex / f"{n}.spice")
+        res, _ = functional.run(list(picks), list(CORNERS), template_path, pex, work / "functional", jobs,
+                                faults=False, log=log)
+        for r in res:
+            log(f"{r.cell} {r.corner}: post-layout functional {'pass' if r.ok else 'FAIL'} {r.detail}", flush=True)
+        bad += [f"{r.cell} {r.corner}: extracted netlist does not match its Verilog model ({r.detail})"
+                for r in res if not r.ok]
     if bad:
         raise SizingError("; ".join(bad))
 
