@@ -262,8 +262,10 @@ class Deck:
         "avgi VDD A B"                     average current from VDD (A)
     """
 
-    def __init__(self, netlist: Path, cell: str, ports: list[str], corner: Corner, vdd: float | None = None):
+    def __init__(self, netlist: Path, cell: str, ports: list[str], corner: Corner, vdd: float | None = None,
+                 options: str | None = None):
         self.netlist, self.cell, self.ports, self.corner = Path(netlist), cell, ports, corner
+        self.options = SPICE_OPTIONS if options is None else options
         self.vdd = corner.vdd if vdd is None else vdd
         self.lanes: list[Lane] = []
 
@@ -277,7 +279,7 @@ class Deck:
                f".lib cornerMOSlv.lib {self.corner.section}",
                f".include {self.netlist.resolve()}",
                f".temp {self.corner.temp:g}",
-               f".options nopage noacct {SPICE_OPTIONS}",
+               f".options nopage noacct {self.options}",
                "VSS vss 0 0"]
         keys = {}
         for k, lane in enumerate(self.lanes):
@@ -364,8 +366,8 @@ class Context:
     slews: tuple = INDEX_SLEW       # the table points to simulate (a re-check simulates one)
     loads: tuple = INDEX_LOAD
 
-    def deck(self) -> Deck:
-        return Deck(self.netlist, self.spec.name, self.ports, self.corner, self.vdd)
+    def deck(self, options: str | None = None) -> Deck:
+        return Deck(self.netlist, self.spec.name, self.ports, self.corner, self.vdd, options)
 
     def dc(self, values: dict[str, int]) -> dict[str, Wave]:
         return {p: Wave(int(v)) for p, v in values.items()}
@@ -582,15 +584,34 @@ def _passes(p: Probe, m: float, r: dict, ref: float | None) -> tuple[bool, float
     return dev < GLITCH, None
 
 
+# Constraint decks: measured on DLATP_1, 32 lanes in one deck cost about 2x the time of 8, so all the
+# lanes of a bisection step share one deck (chunks only bound the deck size). A constraint is a pass/fail
+# at a 10 % delay push-out, so these decks use ngspice's default accuracy (2.3x faster than
+# SPICE_OPTIONS; the output crossing moved by 0.2 ps).
+LANES_PER_DECK = 64
+CONSTRAINT_SPICE_OPTIONS = ""
+
+
+def run_chunked(ctx: Context, lanes: list, margins: list, tstop: float) -> list[dict]:
+    order = sorted(range(len(lanes)), key=lambda i: margins[i])
+    res = [None] * len(lanes)
+    for k in range(0, len(order), LANES_PER_DECK):
+        idx = order[k:k + LANES_PER_DECK]
+        d = ctx.deck(CONSTRAINT_SPICE_OPTIONS)
+        for i in idx:
+            d.add(Lane(lanes[i][0], CONSTRAINT_LOAD, lanes[i][1]))
+        for i, r in zip(idx, d.run(tstop, TSTEP)):
+            res[i] = r
+    return res
+
+
 def bisect(ctx: Context, probes: list[Probe], lo: float, hi: float, steps: int = BISECT_STEPS) -> dict:
     """Smallest passing margin per probe (pass is monotonic in the margin; `hi` must pass)."""
     tstop = T_EDGE + WINDOW + 2.0
 
     def run(ms):
-        d = ctx.deck()
-        for p, m in zip(probes, ms):
-            d.add(Lane(p.waves_at(m), CONSTRAINT_LOAD, _probe_meas(p, m, tstop)))
-        return d.run(tstop, TSTEP)
+        return run_chunked(ctx, [(p.waves_at(m), _probe_meas(p, m, tstop)) for p, m in zip(probes, ms)],
+                           ms, tstop)
 
     res = run([hi] * len(probes))
     refs = []
@@ -723,10 +744,8 @@ def latch_min_pulse_width(ctx: Context):
 def bisect_plain(ctx, probes, lo, hi, tstop, steps=BISECT_STEPS):
     """Bisection where a lane passes when its output ends on the new value (min pulse width)."""
     def run(ms):
-        d = ctx.deck()
-        for p, m in zip(probes, ms):
-            d.add(Lane(p.waves_at(m), CONSTRAINT_LOAD, {"end": f"at {p.out} {tstop - 0.05}"}))
-        return d.run(tstop, TSTEP)
+        return run_chunked(ctx, [(p.waves_at(m), {"end": f"at {p.out} {tstop - 0.05}"}) for p, m in zip(probes, ms)],
+                           ms, tstop)
 
     def ok(p, r):
         return "end" in r and (r["end"] < SLEW_LOW if p.out_old else r["end"] > SLEW_HIGH)
