@@ -194,3 +194,61 @@ def test_one_arc_per_cell_resimulates_within_10_percent_and_a_halved_delay_is_ca
         bad = recheck(damaged, corner, [((cell, pin, related, when, key), i, j)])
         assert bad, f"{path.name}: a halved {cell} {key} delay was not caught"
         print(f"  damage caught: {bad[0][0]} halved to {bad[0][1]:.5f} ns, simulation says {bad[0][2]:.5f} ns")
+
+
+def circuit_verilog(cells: set[str]) -> tuple[str, list[str]]:
+    """A small test circuit of the cells present: a clock buffer chain, a clock gate, a latch, a mux.
+    Returns the Verilog and the arc kinds it exercises."""
+    body, kinds, n = [], [], 0
+    clk = "clk"
+    for c in ("CKBUF_1", "CKINV_1", "CKINV_2", "CKBUF_2"):
+        if c in cells:
+            pin_out = "Z" if c.startswith("CKBUF") else "ZN"
+            body.append(f"  {c} u{n} (.I({clk}), .{pin_out}(c{n}));")
+            clk = f"c{n}"
+            n += 1
+            kinds.append("combinational")
+    if "ICGP_1" in cells:
+        body.append(f"  ICGP_1 ug (.CLK({clk}), .E(en), .GCLK(gclk));")
+        kinds += ["clock_gating", "setup_rising"]
+        clk = "gclk"
+    if "DLATP_1" in cells:
+        body.append(f"  DLATP_1 ul (.D(d), .G({clk}), .Q(q));")
+        kinds += ["setup_falling", "rising_edge"]
+    else:
+        body.append("  assign q = d;")
+    if "CKMUX2_1" in cells:
+        body.append("  CKMUX2_1 um (.I0(q), .I1(d), .S(en), .Z(z));")
+        kinds.append("mux")
+    else:
+        body.append("  assign z = q;")
+    v = "\n".join(["module top (clk, en, d, z);", "  input clk, en, d;", "  output z;",
+                   "  wire " + ", ".join([f"c{i}" for i in range(n)] + ["gclk", "q"]) + ";", *body, "endmodule", ""])
+    return v, kinds
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
+def test_opensta_times_a_small_circuit_of_our_cells(tmp_path):
+    for path in _libs():
+        lib = L.read_liberty(path)
+        cells = {c.args[0] for c in lib.get_groups("cell")}
+        v, kinds = circuit_verilog(cells)
+        (tmp_path / "top.v").write_text(v)
+        shutil.copy(path, tmp_path / path.name)
+        tcl = tmp_path / "top.tcl"
+        tcl.write_text(f"read_liberty {tmp_path / path.name}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                       "create_clock -name clk -period 5 [get_ports clk]\n"
+                       "set_input_delay 1 -clock clk [get_ports {en d}]\nset_output_delay 1 -clock clk [get_ports z]\n"
+                       "set_input_transition 0.1 [all_inputs]\nset_load 0.01 [all_outputs]\n"
+                       "report_checks -path_delay min_max -group_path_count 20 -format full_clock_expanded\n"
+                       "report_checks -from [get_ports en] -group_path_count 5\nexit\n")
+        p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+        out = p.stdout + p.stderr
+        print(out[-3000:])
+        bad = [ln for ln in out.splitlines() if "Warning" in ln or "Error" in ln]
+        assert not bad, "\n".join(bad)
+        assert "slack" in out, out
+        if "DLATP_1" in cells:
+            assert "ul/D" in out or "ul/Q" in out, "no path through the latch"
+        if "ICGP_1" in cells:
+            assert "ug/" in out, "no path through the clock gate"
