@@ -11,7 +11,9 @@ width: devices in series share diffusion, so neighbours always get equal width.
 Enumeration (the pruning rules, all of them):
   R1  Only the output stage (the stage that drives an output port) and, when
       it is a plain inverter (one NMOS + one PMOS on one gate), the stage that
-      drives its gate are enumerated. Every other stage drives only internal
+      drives its gate, if that one is a simple static gate (at most two inputs;
+      only its output joins N and P devices: an inverter, NAND2 or NOR2, not a
+      pass-gate node) are enumerated. Every other stage drives only internal
       nodes and keeps the size its cell file gives (latch keepers stay weak).
   R2  Output stage of a cell named _D, with s_n and s_p the series depths of its
       N and P networks (1 for an inverter, 2 for the NAND2 pull-down): n in
@@ -22,9 +24,10 @@ Enumeration (the pruning rules, all of them):
       carries about the current of one NMOS finger (0.74 um) in this process
       (295 vs 290 uA at tt), so balance lies near equal network currents and k
       fingers either side brackets it.
-  R3  An enumerated driver stage (buffers): n and p each in
-      [max(1, round(D/4)), max(1, round(D/4)) + 1] (stage effort ~4 into the
-      output stage, one finger up or down for balance).
+  R3  An enumerated driver stage (buffers, the NAND2/NOR2 of clock gates): with
+      lo = max(1, round(D/4)) (stage effort ~4 into the output stage), n in
+      {lo s_n, (lo + 1) s_n} and p in {lo s_p, (lo + 1) s_p}, s_n and s_p its
+      series depths: one unit up or down for balance.
 
 Per combination: the netlist with those finger counts (`cells.build(name, t,
 sizing=...)`), its layout, kpex 2.5D (CC) extraction, and one ngspice bench per
@@ -179,9 +182,25 @@ def sized_stages(c) -> list[Stage]:
     if o.is_inverter:
         g = next(d for d in c.devices if d.name == o.n[0]).g
         drv = [s for s in stages(c) if g in s.nets and s.name != o.name]
-        if len(drv) == 1 and drv[0].is_inverter:
+        if len(drv) == 1 and is_simple_gate(c, drv[0], g):
             chosen.append(drv[0])
     return chosen
+
+
+def is_simple_gate(c, st: Stage, out: str) -> bool:
+    """A static CMOS gate of at most two inputs: only `out` joins N and P devices, and every input
+    drives one NMOS and one PMOS of the stage."""
+    dev = {d.name: d for d in c.devices}
+    if len(st.n) != len(st.p) or len(st.n) > 2:
+        return False
+    for net in st.nets - {out}:
+        kinds = {dev[x].kind for x in st.n + st.p if net in (dev[x].d, dev[x].s)}
+        if len(kinds) > 1:
+            return False
+    ins = {}
+    for x in st.n + st.p:
+        ins.setdefault(dev[x].g, []).append(dev[x].kind)
+    return all(sorted(k) == ["n", "p"] for k in ins.values())
 
 
 def series_depth(c, st: Stage, kind: str) -> int:
@@ -256,9 +275,10 @@ def combinations(name: str, c) -> list[dict]:
         p0 = max(1, round(n * sp / sn))
         out_opts += [(n, p) for p in range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)]
     opts = [out_opts]
-    for _ in st[1:]:
+    for s_ in st[1:]:
         lo = max(1, round(d / 4))
-        opts.append([(n, p) for n in (lo, lo + 1) for p in (lo, lo + 1)])
+        dn, dp = series_depth(c, s_, "n"), series_depth(c, s_, "p")
+        opts.append([(n * dn, p * dp) for n in (lo, lo + 1) for p in (lo, lo + 1)])
     return [{s.name: v for s, v in zip(st, combo)} for combo in product(*opts)]
 
 
@@ -787,6 +807,13 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     from . import template
     t = template.load(template_path)
     tables = {n: read_table(table_path(n)) for n in names}
+    from . import cells
+    for n in names:
+        want = {combo_key(c) for c in combinations(n, cells.circuit(n, t, sizing={}))}
+        have = {r["sizing"] for r in tables[n]}
+        if want != have:
+            raise TableError(f"{n}: the table is not the enumeration the rules give now "
+                             f"({len(have - want)} extra, {len(want - have)} missing rows): rerun `make sizing`")
     picks = {}
     for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
         ch = check_table(tables[n], family_ref(n, tables))

@@ -15,6 +15,27 @@ def test_stages_of_a_buffer_and_a_latch(tmpl):
     assert [s.name for s in sizing.sized_stages(lat)] == ["Q"]
 
 
+def test_clock_gate_driver_is_a_simple_gate(tmpl):
+    icg = cells.circuit("ICGP_1", tmpl, sizing={})
+    st = sizing.sized_stages(icg)
+    assert [s.name for s in st] == ["GCLK", "nb"]                       # NAND2 into the output inverter
+    # R3 with the NAND's series pull-down: two fingers per unit
+    assert {c["nb"][0] for c in sizing.combinations("ICGP_1", icg)} == {2, 4}
+    mux = cells.circuit("CKMUX2_1", tmpl, sizing={})
+    assert [s.name for s in sizing.sized_stages(mux)] == ["Z"]          # a pass-gate node is not a simple gate
+
+
+def test_a_stale_table_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "TABLES", tmp_path)
+    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n3p", 0.05, 0.06)]   # 1n3p is not in today's enumeration
+    for r in rows:
+        r["extracted"] = "no"
+    sizing.choose(rows)
+    sizing.write_table(tmp_path / "CKINV_1.csv", rows)
+    with pytest.raises(sizing.TableError, match="not the enumeration"):
+        sizing.check(["CKINV_1"], str(sizing.ROOT / "templates" / "sg13g2_8t.toml"), 1, rerun=False)
+
+
 def test_resize_sets_fingers_and_keeps_finger_width(tmpl):
     c = cells.circuit("CKBUF_4", tmpl, sizing={"Z": (5, 6), "n1": (2, 1)})
     dv = {(d.g, d.kind): d for d in c.devices}
