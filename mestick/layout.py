@@ -441,13 +441,15 @@ def check_connected(stick: Stick, cl: CellLayout) -> None:
 
 
 # ------------------------------------------------------------------ physical-only cells
-def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
+def tap_cell(cl: CellLayout, f: Frame, sites: int = 3) -> None:
     """TAP: ptap (Activ in pSD) under VSS, ntap (Activ in NWell, no pSD) under VDD.
 
-    Both ties stay inside the row, 0.105 from its edge (Act.b 0.21 to the tie of a flipped
-    row that shares the rail, when TAP columns line up), so a flipped row keeps pSD.j 0.30
-    to its NFET gates and pSD.d1 0.03 to its own pSD.  The ntap stays 0.15 in from the
-    left/right edges: 0.07 past a neighbour's pSD (pSD.d1 0.03), 0.255 from its Activ.
+    The ptap stays inside the row, 0.105 from its edge (Act.b 0.21 to the tie of a flipped
+    row that shares VSS), so a flipped row keeps pSD.j 0.30 to its NFET gates.  The P band
+    carries pSD like every cell (a neighbour's P+ Activ 0.105 from the edge needs pSD.c
+    0.18 around it), with a closed hole over the ntap (pSD.d1 0.03): the pSD around the hole
+    is 0.31 wide on every side (pSD.a), so TAPs may end a row and need not line up with
+    those of the flipped rows.  Hence 3 sites: 0.31 + 0.03 + ntap 0.76 + 0.03 + 0.31.
     """
     W = sites * f.site
     draw_frame(cl, f, W, implant=False)
@@ -455,9 +457,11 @@ def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
     # the ptap's pSD stays 0.16 in from each edge, so two TAPs side by side leave pSD.b 0.31
     # between their pSD (0.32), and a neighbour's N+ Activ (0.105 in) sees pSD.d 0.18 (0.265)
     psd_inset = 160
-    # 0.105 in from the row edge (Act.b/2): TAPs of flipped rows meet across the shared rail
-    edge = 105
-    ties = (("VSS", edge, True, psd_inset + 30), ("VDD", f.H - edge - act_h, False, 150))
+    side = 310                                # pSD.a: the band pSD beside the ntap hole
+    edge = 105                                # Act.b/2 from the row edge
+    # the ntap sits 0.34 below the row edge: the pSD between it and the edge is 0.31 (pSD.a),
+    # whatever a flipped row puts above the shared rail
+    ties = (("VSS", edge, True, psd_inset + 30), ("VDD", f.H - side - 30 - act_h, False, side + 30))
     for net, y0, ptap, inset in ties:
         act = _box(inset, y0, W - inset, y0 + act_h)
         cl.add("Activ", act)
@@ -467,6 +471,11 @@ def tap_cell(cl: CellLayout, f: Frame, sites: int = 2) -> None:
             pw = W - 2 * (inset - 30)
             ph = max(y0 + act_h + 30, -(-PSD_AREA // pw))
             cl.add("pSD", _box(inset - 30, 0, W - inset + 30, ph + (-ph) % 5))
+        else:
+            band = db.Region(_box(0, f.nwell_edge, W, f.H)) - db.Region(act.enlarged(30, 30))
+            for poly in band.merged().each():
+                for b in db.Region(poly).decompose_trapezoids_to_region().each():
+                    cl.add("pSD", b.bbox())
         xs = contact_row(inset + CNT_ACT, W - inset - CNT_ACT)
         yb = y0 + CNT_ACT
         for xb in xs:
@@ -504,7 +513,7 @@ def new_layout() -> db.Layout:
     return ly
 
 
-PHYSICAL = {"TAP": ("tap", 2), "FILL1": ("fill", 1), "FILL2": ("fill", 2), "FILL4": ("fill", 4)}
+PHYSICAL = {"TAP": ("tap", 3), "FILL1": ("fill", 1), "FILL2": ("fill", 2), "FILL4": ("fill", 4)}
 
 
 def build_physical(name: str, t: Template, ly: db.Layout | None = None) -> db.Layout:
@@ -588,8 +597,14 @@ def write_cell(name: str, template_path: str, out_dir: str | None = None) -> tup
     from . import template as T
     t0 = time.time()
     t = T.load(template_path)
-    ly = build_cell(name, t, keep_stick=out_dir is None)
     out = Path(out_dir) if out_dir else gds_dir(t)
+    try:
+        ly = build_cell(name, t, keep_stick=out_dir is None)
+    except BaseException:
+        # a cell that no longer lays out leaves no older layout behind for later stages to sign off
+        for old in (out / f"{name}.gds", out / f"{name}.stick.json"):
+            old.unlink(missing_ok=True)
+        raise
     write_gds(ly, out / f"{name}.gds")
     return name, cell_width(ly, name), time.time() - t0
 
