@@ -51,7 +51,8 @@ extract: venv tools kpex-venv
 # post-layout functional check: every logic cell's extracted netlist against its Verilog model, tt and ss
 PEX_DIR = $(BUILD)/$(notdir $(basename $(TEMPLATE)))/pex
 postlayout: extract verilog
-	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(PEX_DIR) --no-faults --jobs $(JOBS)
+	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --no-faults --jobs $(JOBS) \
+	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
 # discrete finger sizing, the whole enumeration: writes the committed tables sizing/<CELL>.csv
 sizing: venv tools kpex-venv
