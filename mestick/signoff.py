@@ -4,6 +4,10 @@
     python -m mestick.signoff lvs [cells]      each cell framed, against a framed schematic
     python -m mestick.signoff array            the abutment array (every pair, both orders, flipped rows)
     python -m mestick.signoff xor              no cell equals a kit cell (Activ, GatPoly, Metal1)
+    python -m mestick.signoff damage [cases]   damaged copies the checks must catch (each with an
+                                               undamaged control): m1_spacing (DRC), inner_cut,
+                                               feedback_contact, tap_no_ntap, tap_no_ptap (LVS)
+    python -m mestick.signoff report [cells]   framed DRC + LVS and the closing table -> reports/
 
 Rules kept here, never bent:
   * run_drc.py always runs the full deck (main + the "extra" rules): --disable_extra_rules is
@@ -488,6 +492,7 @@ def xor_check(names, t, progress=print, kit_gds: Path | None = None) -> list[tup
 
 
 # ------------------------------------------------------------------ damaged copies: the checks must catch them
+DAMAGE_CASES = ("m1_spacing", "inner_cut", "feedback_contact", "tap_no_ntap", "tap_no_ptap")
 DAMAGE_DRC_CELL = "CKINV_1"
 DAMAGE_CUT_CELL = "CKBUF_2"
 DAMAGE_FEEDBACK_CELL, FEEDBACK_NETS = "ICGP_1", ("q", "m")
@@ -593,6 +598,28 @@ def _lvs_damage(kind: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
                           f"{'match' if ctl.match else 'MISMATCH'} ({'caught' if caught else 'NOT caught'})")
 
 
+def _tap_without(tie: str):
+    """The library's TAP with its ntap ("ntap") or ptap ("ptap") Activ removed, beside the reference."""
+    def build(t_):
+        ly = L.read_library({LVS_REFERENCE, "TAP"}, t_)
+        c, li = ly.cell("TAP"), ly.find_layer(*L.LAYERS["Activ"])
+        mid = L.nm(t_.nwell_edge)
+        for sh in list(c.shapes(li).each()):
+            b = sh.bbox()
+            if (tie == "ntap" and b.bottom > mid) or (tie == "ptap" and b.top < mid):
+                c.shapes(li).erase(sh)
+        return ly
+    return build
+
+
+def _tap_damage(tie: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
+    r = lvs_one("TAP", tpath, run_dir, ly_builder=_tap_without(tie))
+    ctl = lvs_one("TAP", tpath, str(Path(run_dir) / "control"))
+    caught = ctl.match and not r.match
+    return (f"tap_no_{tie}", caught, f"TAP without its {tie}: LVS {'mismatch' if not r.match else 'MATCH'}, "
+            f"undamaged {'match' if ctl.match else 'MISMATCH'} ({'caught' if caught else 'NOT caught'})")
+
+
 def _drc_damage(tpath: str, run_dir: str) -> tuple[str, bool, str]:
     t = template(tpath)
     ctl = drc_batch([DAMAGE_DRC_CELL], tpath, str(Path(run_dir) / "control"))[0]
@@ -606,7 +633,7 @@ def _drc_damage(tpath: str, run_dir: str) -> tuple[str, bool, str]:
                                   f"({'caught' if caught else 'NOT caught'})")
 
 
-def damage_cases(t, which=("m1_spacing", "inner_cut", "feedback_contact"), progress=print):
+def damage_cases(t, which=DAMAGE_CASES, progress=print):
     wd = work_dir(t, "damage")
     out = []
     with cf.ProcessPoolExecutor(min(jobs(), len(which))) as ex:
@@ -614,6 +641,8 @@ def damage_cases(t, which=("m1_spacing", "inner_cut", "feedback_contact"), progr
         for k in which:
             if k == "m1_spacing":
                 futs.append(ex.submit(_drc_damage, str(t.path), str(wd / k)))
+            elif k in ("tap_no_ntap", "tap_no_ptap"):
+                futs.append(ex.submit(_tap_damage, k[7:], str(t.path), str(wd / k)))
             else:
                 futs.append(ex.submit(_lvs_damage, k, str(t.path), str(wd / k)))
         for fu in cf.as_completed(futs):
@@ -731,7 +760,7 @@ def main(argv=None) -> int:
             res = xor_check(names, t)
             failed = [f"{n} equals kit cell {e}" for n, _, e in res if e]
         elif a.check == "damage":
-            res = damage_cases(t, tuple(a.cells) or ("m1_spacing", "inner_cut", "feedback_contact"))
+            res = damage_cases(t, tuple(a.cells) or DAMAGE_CASES)
             failed = [f"damage case {r[0]} not caught" for r in res if not r[1]]
         print(f"{a.check}: {'FAILED: ' + '; '.join(failed) if failed else 'clean'} ({time.time() - t0:.1f} s, {jobs()} jobs)")
         return 1 if failed else 0
