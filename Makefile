@@ -135,7 +135,7 @@ drc: layout
 lvs: layout
 	@rc=0; \
 	$(PY) -m mestick.signoff --template $(TEMPLATE) lvs || rc=1; \
-	$(PY) -m mestick.signoff --template $(TEMPLATE) damage inner_cut feedback_contact || rc=1; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) damage inner_cut feedback_contact tap_no_ntap tap_no_ptap || rc=1; \
 	exit $$rc
 
 # no cell equals a kit cell of the same width (XOR of Activ, GatPoly, Metal1)
