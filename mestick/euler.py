@@ -44,7 +44,8 @@ from .placement import Placement
 
 NODE_LIMIT = 400_000      # DFS nodes per column count before the search is called bounded
 ORDER_LIMIT = 5_000       # distinct orders kept per column count
-ROUTE_LIMIT = 150         # candidates routed per column count
+ROUTE_LIMIT = 60          # candidates routed per column count
+ACCEPT_LIMIT = 4          # routable candidates per column count before the scoring stops looking
 EXTRA_COLUMNS = 3         # how far past the fewest columns the search goes when nothing routes
 
 
@@ -276,59 +277,46 @@ def placement_from_orders(c: Circuit, p_order, n_order) -> Placement:
     if len(p_order) != len(n_order):
         raise EulerError(f"{c.name}: P and N orders differ in length ({len(p_order)} vs {len(n_order)})")
     P, N = _rows(c)
-    ncols = len(p_order)
     want = [(p if p != "0" else None, q if q != "0" else None) for p, q in zip(p_order, n_order)]
-    stats = {}
-    best = None
-    for s in _enumerate(P, N, ncols, stats):
-        pl = _placement(c.name, P, N, s)
-        if tuple(want) == tuple(zip(pl.p_gates, pl.n_gates)):
-            return pl
-        rev = list(reversed(want))
-        if best is None and tuple(rev) == tuple(zip(pl.p_gates, pl.n_gates)):
-            best = pl
-    if best is not None:      # the enumeration keeps one of a mirrored pair: mirror it back
-        return Placement(c.name, *(tuple(reversed(x)) for x in (best.p_gates, best.n_gates, best.p_devs,
-                                                                 best.n_devs, best.p_diff, best.n_diff)))
-    # a forced order may break diffusion where the search would not: build it directly
     return _force(c, P, N, want)
 
 
 def _force(c, P, N, want):
-    rem = {"p": list(P.counts), "n": list(N.counts)}
-    seq = []
-    ends = {"p": None, "n": None}
-    for pg, ng in want:
-        col = []
-        for side, row, g in (("p", P, pg), ("n", N, ng)):
+    """Fingers in exactly the given gate order: a small DFS over which finger and which
+    orientation fills each column, neighbours sharing diffusion unless a '0' separates them."""
+    seqs = {}
+    for side, row, idx in (("p", P, 0), ("n", N, 1)):
+        gates = [w[idx] for w in want]
+
+        def dfs(i, rem, end, out):
+            if i == len(gates):
+                return list(out) if not any(rem) else None
+            g = gates[i]
             if g is None:
-                col.append(None)
-                ends[side] = None
-                continue
-            opts = [m for m in _moves(row, tuple(rem[side]), ends[side]) if row.types[m[0]].gate == g]
-            if not opts:
-                opts = [m for m in _moves(row, tuple(rem[side]), None) if row.types[m[0]].gate == g]
-            if not opts:
-                raise EulerError(f"{c.name}: forced {side.upper()} order has no finger left with gate {g}")
-            m = opts[0]
-            rem[side][m[0]] -= 1
-            ends[side] = m[2]
-            col.append(m)
-        seq.append(tuple(col))
-    if any(rem["p"]) or any(rem["n"]):
-        raise EulerError(f"{c.name}: forced orders leave fingers unplaced")
-    pl = _placement(c.name, P, N, seq)
-    for side, d in (("p", pl.p_diff), ("n", pl.n_diff)):
-        for i, m in enumerate(x[0 if side == "p" else 1] for x in seq):
-            pass
-    # slots where two fingers meet with different nets are not a placement
-    for side, idx in (("p", 0), ("n", 1)):
-        for i in range(1, len(seq)):
-            a, b = seq[i - 1][idx], seq[i][idx]
-            if a and b and a[2] != b[1]:
-                raise EulerError(f"{c.name}: forced {side.upper()} order joins {a[2]} and {b[1]} on one "
-                                 f"diffusion at slot {i}: put a break '0' between them")
-    return pl
+                out.append(None)
+                r = dfs(i + 1, rem, None, out)
+                out.pop()
+                return r
+            for m in _moves(row, rem, end):
+                if row.types[m[0]].gate != g:
+                    continue
+                r2 = list(rem)
+                r2[m[0]] -= 1
+                out.append(m)
+                r = dfs(i + 1, tuple(r2), m[2], out)
+                out.pop()
+                if r is not None:
+                    return r
+            return None
+
+        got = dfs(0, row.counts, None, [])
+        if got is None:
+            order = ",".join(x or "0" for x in gates)
+            raise EulerError(f"{c.name}: the {side.upper()} order ({order}) cannot be laid out: its fingers "
+                             f"do not share diffusion where no break '0' separates them, or it does not "
+                             f"use every finger once")
+        seqs[side] = got
+    return _placement(c.name, P, N, list(zip(seqs["p"], seqs["n"])))
 
 
 # ---------------------------------------------------------------- the stage
@@ -361,7 +349,10 @@ def _estimate(pl: Placement) -> tuple:
                 where.setdefault(d, []).append(2 * k)
     span = sum(max(v) - min(v) for v in where.values())
     breaks = sum(g is None for g in pl.p_gates) + sum(g is None for g in pl.n_gates)
-    return (span, breaks, pl.order("p"), pl.order("n"), tuple(x or "" for x in pl.p_diff + pl.n_diff))
+    # pads: one per run of adjacent columns with one gate net; each blocks track 3 for crossings
+    cols = [p or n for p, n in zip(pl.p_gates, pl.n_gates)]
+    pads = sum(1 for i, g in enumerate(cols) if g and (i == 0 or cols[i - 1] != g))
+    return (span + 6 * pads, breaks, pl.order("p"), pl.order("n"), tuple(x or "" for x in pl.p_diff + pl.n_diff))
 
 
 def place(c: Circuit, template, progress=None) -> Result:
@@ -390,8 +381,8 @@ def place(c: Circuit, template, progress=None) -> Result:
         pls = sorted((_placement(c.name, P, N, s) for s in seqs), key=_estimate)
         if len(pls) > ROUTE_LIMIT:
             exhaustive = False
-        best = None
-        for pl in pls[:ROUTE_LIMIT]:
+        best, accepted = None, 0
+        for n_tried, pl in enumerate(pls[:ROUTE_LIMIT], 1):
             n_routed += 1
             try:
                 st = route(pl, template, c)
@@ -400,9 +391,14 @@ def place(c: Circuit, template, progress=None) -> Result:
                 rejected[reason] += 1
                 first_err.setdefault(type(e).__name__, e)
                 continue
-            score = (pin_metal_area(st, c), wire_length(st))
+            score = (pin_metal_area(st, c), len(st.m2_reasons), wire_length(st))
             if best is None or score < best[0]:
                 best = (score, st)
+            accepted += 1
+            if accepted >= ACCEPT_LIMIT:
+                if len(pls) > n_tried:
+                    exhaustive = False
+                break
         if progress:
             progress(c.name, n, len(pls), best is not None)
         if best is not None:

@@ -73,6 +73,7 @@ Metal1, Metal2 and poly, and connectivity of every net.
 from __future__ import annotations
 
 import heapq
+import random
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -81,9 +82,13 @@ from . import MestickError
 from .placement import Placement
 
 SUPPLIES = ("VDD", "VSS")
-PAD_TRIES = 8          # gate contact sets tried per placement
+PAD_TRIES = 4          # gate contact sets tried per placement
 NET_ORDERS = 2         # net orders tried per gate contact set
-RIPUP_ROUNDS = 6       # move-to-front rounds per net order
+RIPUP_ROUNDS = 4       # move-to-front rounds per net order
+SHUFFLES = 4           # extra net orders (seeded shuffles) for the Metal2 pass
+M2_PADS = 2            # gate contact sets routed again with Metal2 crossings when Metal1 first fails
+NEGOTIATE_PADS = 0     # gate contact sets given to the negotiated router when the fast one fails
+NEGOTIATE_ROUNDS = 12  # rip-up-and-reroute rounds of the negotiated router
 
 
 class PinAccessError(MestickError):
@@ -280,16 +285,17 @@ def needs_contact(pl: Placement, row: str, k: int, ports=()) -> bool:
 
 
 def strap_policy(row, k, net, tmpl) -> DiffContact:
-    """N signal straps cover the N band (1-2), VSS 0-1; P signal 5-6, VDD 6-top:
-    track 4 stays free everywhere and track 7 over signal straps, for horizontal wires."""
+    """Where a strap starts: one contact, N signal on the lowest N track (VSS: that track and the
+    rail), P signal on the second P track (VDD: the top track and the rail).  Horizontal wires
+    then have tracks 2, 4, 6 (and 7 between VDD straps) free; after routing every strap grows
+    over the free band tracks of its slot (more contacts), see _Router.grow()."""
     T = tmpl.tracks
     if row == "n":
-        lo, hi = min(tmpl.n_tracks), max(tmpl.n_tracks)
-        t0, t1 = (0, lo) if net == "VSS" else (lo, hi)
+        lo = min(tmpl.n_tracks)
+        t0, t1 = (0, lo) if net == "VSS" else (lo, lo)
     else:
         p = sorted(tmpl.p_tracks)
-        mid = p[1:3] if len(p) >= 4 else p[:2]
-        t0, t1 = (mid[-1], T) if net == "VDD" else (mid[0], mid[-1])
+        t0, t1 = (p[-1], T) if net == "VDD" else (p[1], p[1])
     return DiffContact(row, k, net, t0, t1)
 
 
@@ -407,11 +413,18 @@ class _Router:
 
     @staticmethod
     def legal_m2(occ2, net, j, t):
+        """Metal2 lines end in 0.29 tall Via1 pads: other nets keep 1 slot and 1 track clear all round."""
         for dj in (-1, 0, 1):
-            o = occ2.get((j + dj, t))
-            if o is not None and o != net:
-                return False
+            for dt in (-1, 0, 1):
+                o = occ2.get((j + dj, t + dt))
+                if o is not None and o != net:
+                    return False
         return True
+
+    def via_ok(self, S, net, j, t):
+        """A Via1 landing (0.21 tall) or a strap end (Cont + 0.05) right under or over another
+        net's gate pad (0.30 tall) would be 0.14-0.17 from it: keep them apart."""
+        return all(S["pads"].get((j, tt), net) == net for tt in (t - 1, t + 1))
 
     def search(self, occ, net, sources, targets=None):
         """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
@@ -436,7 +449,7 @@ class _Router:
             for q, c in (((j - 1, t), 1.0), ((j + 1, t), 1.0), ((j, t - 1), vc), ((j, t + 1), vc)):
                 if not self.legal_m1(occ, net, *q):
                     continue
-                nd = d + c
+                nd = d + c + self.exit_cost(net, q)
                 if nd < dist.get(q, 1e9):
                     dist[q] = nd
                     parent[q] = p
@@ -445,6 +458,14 @@ class _Router:
             return None
         return dist, parent
 
+    EXIT_COST = 1.0
+
+    def exit_cost(self, net, q):
+        """Stepping on the way out of another net's strap or pad (the points right above and
+        below it) costs extra: that net may need it to get out."""
+        o = self._exits.get(q)
+        return self.EXIT_COST if o is not None and o != net and o not in self._done else 0.0
+
     def route_net(self, net, terms, S):
         tree = set(terms[0])
         rest = [set(x) for x in terms[1:]]
@@ -452,7 +473,7 @@ class _Router:
             rest = [r for r in rest if not (r & tree)]
             if not rest:
                 return True
-            path = self.search(S["occ"], net, tree, set().union(*rest))
+            path = None if S.get("m2_free") else self.search(S["occ"], net, tree, set().union(*rest))
             if path is not None:
                 self.commit(net, path, S, tree)
             elif not self.metal2(net, tree, rest, S):
@@ -468,39 +489,277 @@ class _Router:
             tree.add(p)
 
     def metal2(self, net, tree, rest, S):
-        """Join the tree to one unconnected terminal with a vertical Metal2 (Via1 at both ends)."""
+        """Metal1 cannot join the tree to the rest: search again on Metal1 plus vertical Metal2
+        (Via1 where the layer changes; a via costs 5 steps, so Metal2 is used as little as it can)."""
         occ, occ2 = S["occ"], S["occ2"]
-        da, pa = self.search(occ, net, tree)
-        best = None
-        for ti, r in enumerate(rest):
-            db, pb = self.search(occ, net, r)
-            for (ja, ta), ca in sorted(da.items()):
-                for tb in range(1, self.T):
-                    cb = db.get((ja, tb))
-                    if cb is None or tb == ta:
-                        continue
-                    lo, hi = sorted((ta, tb))
-                    if all(self.legal_m2(occ2, net, ja, t) for t in range(lo, hi + 1)):
-                        cost = ca + cb + (hi - lo) + 6
-                        if best is None or cost < best[0]:
-                            best = (cost, (ja, ta), (ja, tb), ti, pa, pb)
-        if best is None:
+        via = 2.0 if S.get("m2_free") else 5.0
+        targets = set().union(*rest)
+        dist, parent, heap = {}, {}, []
+        for (j, t) in sorted(tree):
+            dist[(j, t, 1)] = 0.0
+            heap.append((0.0, (j, t, 1)))
+        heapq.heapify(heap)
+        end = None
+        while heap:
+            d, p = heapq.heappop(heap)
+            if d > dist.get(p, 1e9):
+                continue
+            j, t, L = p
+            if L == 1 and (j, t) in targets:
+                end = p
+                break
+            if L == 1:
+                vc = 1.0 if j % 2 == 0 else 1.6
+                moves = [((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0), ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)]
+                moves = [(q, c) for q, c in moves if self.legal_m1(occ, net, q[0], q[1]) and 0 < q[1] < self.T]
+                if self.legal_m2(occ2, net, j, t) and self.via_ok(S, net, j, t):
+                    moves.append(((j, t, 2), via))
+            else:
+                moves = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1)
+                         if 1 <= tt <= self.T - 1 and self.legal_m2(occ2, net, j, tt)]
+                if self.legal_m1(occ, net, j, t) and self.via_ok(S, net, j, t):
+                    moves.append(((j, t, 1), via))
+            for q, c in moves:
+                nd = d + c + (self.exit_cost(net, q[:2]) if q[2] == 1 else 0.0)
+                if nd < dist.get(q, 1e9):
+                    dist[q] = nd
+                    parent[q] = p
+                    heapq.heappush(heap, (nd, q))
+        if end is None:
             return False
-        _, a, b, ti, pa, pb = best
-        for p, par in ((a, pa), (b, pb)):
-            path = [p]
-            while path[-1] in par:
-                path.append(par[path[-1]])
-            self.commit(net, path, S, tree)
-        lo, hi = sorted((a[1], b[1]))
-        for t in range(lo, hi + 1):
-            occ2[(a[0], t)] = net
-        S["m2"].append(Wire(net, "Metal2", a[0], lo, a[0], hi))
-        S["vias"].extend([Via1(net, a[0], lo), Via1(net, a[0], hi)])
-        tree |= rest[ti]
-        S["reasons"].setdefault(net, f"Metal1 cannot join all of {net} on the grid: vertical Metal2 "
-                                     f"at slot {a[0]}, tracks {lo}-{hi}")
+        path = [end]
+        while path[-1] in parent:
+            path.append(parent[path[-1]])
+        path.reverse()
+        m1 = [(j, t) for j, t, L in path if L == 1]
+        for a, b in zip(path, path[1:]):
+            if a[2] == b[2] == 1 and a[0] == b[0]:
+                S["vedges"].add((net, a[0], min(a[1], b[1])))
+            if a[2] != b[2]:
+                S["vias"].append(Via1(net, a[0], a[1]))
+        for p in m1:
+            occ[p] = net
+            tree.add(p)
+        runs, cur = [], []
+        for p in path:
+            if p[2] == 2:
+                cur.append(p)
+            elif cur:
+                runs.append(cur)
+                cur = []
+        for run in runs:
+            jj = run[0][0]
+            lo, hi = min(t for _, t, _ in run), max(t for _, t, _ in run)
+            if hi == lo + 1:            # M2.d area: a one-pitch Metal2 is too small, make it two
+                if hi + 1 <= self.T - 1 and self.legal_m2(occ2, net, jj, hi + 1):
+                    hi += 1
+                elif lo - 1 >= 1 and self.legal_m2(occ2, net, jj, lo - 1):
+                    lo -= 1
+            for t in range(lo, hi + 1):
+                occ2[(jj, t)] = net
+            S["m2"].append(Wire(net, "Metal2", jj, lo, jj, hi))
+            S["reasons"].setdefault(net, (S.get("m2_free") or f"Metal1 cannot complete {net} on the grid")
+                                    + f": vertical Metal2 at slot {jj}, tracks {lo}-{hi}")
         return True
+
+    def cross(self, S, straps, terms):
+        """A net with straps on both rows of one slot, next to another net's gate pad on the
+        contact row, cannot cross that row in Metal1 there (the pad keeps it 1 slot away): join
+        the two straps at once with a vertical Metal2 (Via1 on each strap), leaving Metal1
+        tracks 2-4 free for horizontal wires."""
+        by = {}
+        for dc in straps:
+            if dc.net not in SUPPLIES:
+                by.setdefault((dc.k, dc.net), {})[dc.row] = dc
+        pads = S["pads"]
+        for (k, net), rows in sorted(by.items()):
+            if len(rows) < 2:
+                continue
+            j = 2 * k
+            if all(pads.get((jj, self.PC), net) == net for jj in (j - 1, j + 1)):
+                continue          # Metal1 can go straight through the contact row here
+            lo, hi = rows["n"].t1, rows["p"].t0
+            if not all(self.legal_m2(S["occ2"], net, j, t) for t in range(lo, hi + 1)):
+                continue
+            for t in range(lo, hi + 1):
+                S["occ2"][(j, t)] = net
+            S["m2"].append(Wire(net, "Metal2", j, lo, j, hi))
+            S["vias"].extend([Via1(net, j, lo), Via1(net, j, hi)])
+            S["reasons"].setdefault(net, f"slot {j}: the gate pad of "
+                                         f"{pads.get((j - 1, self.PC)) or pads.get((j + 1, self.PC))} "
+                                         f"next to it on the contact row blocks a Metal1 crossing: "
+                                         f"P and N straps of {net} joined by vertical Metal2")
+            a = [(j, t) for t in range(rows["n"].t0, rows["n"].t1 + 1)]
+            b = [(j, t) for t in range(rows["p"].t0, rows["p"].t1 + 1)]
+            tl = terms[net]
+            ia = next(i for i, x in enumerate(tl) if set(x) & set(a))
+            ib = next(i for i, x in enumerate(tl) if set(x) & set(b))
+            if ia != ib:
+                merged = tl[ia] + tl[ib]
+                terms[net] = [x for i, x in enumerate(tl) if i not in (ia, ib)] + [merged]
+
+    def extend_pin(self, S, pin):
+        """Give a pin without an access point one, by running its Metal1 on to a free point."""
+        occ = S["occ"]
+        src = {p for p, n in occ.items() if n == pin and 1 <= p[1] <= self.T - 1}
+        dist, parent = self.search(occ, pin, src)
+        for q in sorted(dist, key=lambda q: (dist[q], q)):
+            if q in src:
+                continue
+            occ[q] = pin
+            ok = bool(self.pin_access_at(pin, q, occ, S["occ2"]))
+            del occ[q]
+            if ok:
+                path = [q]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                self.commit(pin, path, S, set())
+                return True
+        return False
+
+    def pin_access_at(self, pin, q, occ, occ2):
+        j, t = q
+        if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+            return False
+        up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
+        down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
+        return up or down
+
+    def negotiate(self, S, terms, order, allow_m2):
+        """Negotiated congestion (PathFinder): every net is routed ignoring the other nets'
+        wires but paying for sharing; the price of shared points grows each round (present
+        and history cost) until no two nets come within a slot of each other.  Fixed
+        metal (straps, pads, rails) is a hard blockage.  Returns None or the net at fault."""
+        fixed = dict(S["occ"])
+        pads = S["pads"]
+        hist = {}
+        J, T = self.J, self.T
+
+        def hard1(net, j, t):
+            if not (0 <= j <= J):
+                return False
+            if not (1 <= t <= T - 1):
+                return (t == 0 and net == "VSS") or (t == T and net == "VDD")
+            return all(fixed.get((j + dj, t), net) == net for dj in (-1, 0, 1))
+
+        def viaok(net, j, t):
+            return all(pads.get((j, tt), net) == net for tt in (t - 1, t + 1))
+
+        pres = 0.5
+        for rnd in range(NEGOTIATE_ROUNDS):
+            use1, use2 = {}, {}
+            routes = {}
+            for net in order:
+                if net not in terms:
+                    continue
+                tree = {(j, t, 1) for x in terms[net][:1] for j, t in x}
+                rest = [{(j, t, 1) for j, t in x} for x in terms[net][1:]]
+                path_all = []
+                while True:
+                    rest = [r for r in rest if not (r & tree)]
+                    if not rest:
+                        break
+                    targets = set().union(*rest)
+                    dist, parent, heap = {}, {}, []
+                    for p in sorted(tree):
+                        dist[p] = 0.0
+                        heap.append((0.0, p))
+                    heapq.heapify(heap)
+                    end = None
+                    while heap:
+                        d, p = heapq.heappop(heap)
+                        if d > dist.get(p, 1e9):
+                            continue
+                        if p in targets:
+                            end = p
+                            break
+                        j, t, L = p
+                        if L == 1:
+                            vc = 1.0 if j % 2 == 0 else 1.6
+                            cand = [((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0), ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)]
+                            if allow_m2 and 1 <= t <= T - 1 and viaok(net, j, t):
+                                cand.append(((j, t, 2), 5.0))
+                        else:
+                            cand = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1) if 1 <= tt <= T - 1]
+                            if viaok(net, j, t):
+                                cand.append(((j, t, 1), 5.0))
+                        for q, c in cand:
+                            qj, qt, qL = q
+                            if qL == 1:
+                                if not hard1(net, qj, qt):
+                                    continue
+                                share = sum(1 for dj in (-1, 0, 1) for o in use1.get((qj + dj, qt), ()) if o != net)
+                            else:
+                                share = sum(1 for dj in (-1, 0, 1) for dt in (-1, 0, 1)
+                                            for o in use2.get((qj + dj, qt + dt), ()) if o != net)
+                            nd = d + c * (1 + hist.get(q, 0.0)) + pres * share
+                            if nd < dist.get(q, 1e9):
+                                dist[q] = nd
+                                parent[q] = p
+                                heapq.heappush(heap, (nd, q))
+                    if end is None:
+                        return net
+                    path = [end]
+                    while path[-1] in parent:
+                        path.append(parent[path[-1]])
+                    path_all.append(path)
+                    for p in path:
+                        tree.add(p)
+                        if p[2] == 1 and 1 <= p[1] <= T - 1:
+                            use1.setdefault(p[:2], set()).add(net)
+                        elif p[2] == 2:
+                            use2.setdefault(p[:2], set()).add(net)
+                routes[net] = path_all
+            # conflicts: points of different nets within a slot (Metal1) or a slot and a track (Metal2)
+            over = set()
+            for (j, t), ns in use1.items():
+                for dj in (0, 1):
+                    o = use1.get((j + dj, t), set()) | ({fixed[(j + dj, t)]} if (j + dj, t) in fixed else set())
+                    if len(ns | o) > 1:
+                        over.add((j, t, 1))
+                        over.add((j + dj, t, 1))
+            for (j, t), ns in use2.items():
+                for dj in (-1, 0, 1):
+                    for dt in (-1, 0, 1):
+                        if len(ns | use2.get((j + dj, t + dt), set())) > 1:
+                            over.add((j, t, 2))
+            if not over:
+                self.commit_routes(S, routes)
+                return None
+            for q in over:
+                hist[q] = hist.get(q, 0.0) + 1.0
+            pres *= 1.6
+        return order[-1] if order else None
+
+    def commit_routes(self, S, routes):
+        for net, paths in routes.items():
+            for path in paths:
+                for a, b in zip(path, path[1:]):
+                    if a[2] == b[2] == 1 and a[0] == b[0]:
+                        S["vedges"].add((net, a[0], min(a[1], b[1])))
+                    if a[2] != b[2]:
+                        S["vias"].append(Via1(net, a[0], a[1]))
+                run = []
+                for p in path + [None]:
+                    if p is not None and p[2] == 1:
+                        S["occ"][p[:2]] = net
+                    if p is not None and p[2] == 2:
+                        run.append(p)
+                        continue
+                    if run:
+                        jj = run[0][0]
+                        lo, hi = min(x[1] for x in run), max(x[1] for x in run)
+                        if hi == lo + 1:    # M2.d area: a one-pitch Metal2 is too small, make it two
+                            if hi + 1 <= self.T - 1 and self.legal_m2(S["occ2"], net, jj, hi + 1):
+                                hi += 1
+                            elif lo - 1 >= 1 and self.legal_m2(S["occ2"], net, jj, lo - 1):
+                                lo -= 1
+                        for t in range(lo, hi + 1):
+                            S["occ2"][(jj, t)] = net
+                        S["m2"].append(Wire(net, "Metal2", jj, lo, jj, hi))
+                        S["reasons"].setdefault(net, f"Metal1 cannot complete {net} on the grid: vertical "
+                                                     f"Metal2 at slot {jj}, tracks {lo}-{hi}")
+                        run = []
 
     def pin_access(self, pin, occ, occ2):
         pts = []
@@ -515,8 +774,8 @@ class _Router:
                 pts.append((j, t))
         return pts
 
-    def attempt(self, straps, groups, pads, order):
-        S = {"occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}}
+    def attempt(self, straps, groups, pads, order, negotiate=False, m2_free=None):
+        S = {"m2_free": m2_free, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
         occ = S["occ"]
         for dc in straps:
             for t in range(dc.t0, dc.t1 + 1):
@@ -529,19 +788,42 @@ class _Router:
                 terms.setdefault(dc.net, []).append([(2 * dc.k, t) for t in range(dc.t0, dc.t1 + 1)])
         for (net, a, b), j in zip(groups, pads):
             occ[(j, self.PC)] = net
+            S["pads"][(j, self.PC)] = net
             i = min(max((j - 1) // 2, a), b)
             gcs.append(GateContact(i, net, self.PC, None if j == 2 * i + 1 else j))
             lo, hi = min(2 * a + 1, j), max(2 * b + 1, j)
             if hi > lo:
                 poly.append(Wire(net, "GatPoly", lo, self.PC, hi, self.PC))
             terms.setdefault(net, []).append([(j, self.PC)])
+        if m2_free:
+            self.cross(S, straps, terms)
+        self._exits, self._done = {}, set()
+        for net, tl in terms.items():
+            for pts in tl:
+                for j, t in pts:
+                    for q in ((j, t - 1), (j, t + 1)):
+                        if q not in occ:
+                            self._exits.setdefault(q, net)
         for net in SUPPLIES:       # a gate on a supply reaches its rail
             if net in terms:
                 t = 0 if net == "VSS" else self.T
                 terms[net].insert(0, [(j, t) for j in range(self.J + 1)])
-        for net in order:
-            if net in terms and not self.route_net(net, terms[net], S):
-                return None, net
+        if negotiate:
+            base = {k: (dict(v) if isinstance(v, dict) else v) for k, v in S.items()}
+            bad = self.negotiate(S, terms, order, allow_m2=False)
+            if bad is not None:
+                S.clear()
+                S.update(base)
+                S["occ2"], S["vedges"], S["m2"], S["vias"], S["reasons"] = {}, set(), [], [], {}
+                bad = self.negotiate(S, terms, order, allow_m2=True)
+            if bad is not None:
+                return None, bad
+        else:
+            for net in order:
+                if net in terms and not self.route_net(net, terms[net], S):
+                    return None, net
+                self._done.add(net)
+        occ = S["occ"]
         pins = {}
         for p in self.ports:
             if not any(v == p for v in occ.values()):
@@ -550,6 +832,8 @@ class _Router:
                 e.pin = p
                 raise e
             pts = self.pin_access(p, occ, S["occ2"])
+            if not pts and self.extend_pin(S, p):
+                pts = self.pin_access(p, occ, S["occ2"])
             if not pts:
                 return None, ("pin", p)
             pins[p] = pts
@@ -575,9 +859,14 @@ class _Router:
         orders = [sorted(nets, key=lambda x: (width[x], x)),
                   sorted(nets, key=lambda x: (-width[x], x)),
                   sorted(nets, key=lambda x: (x in self.ports, width[x], x))][:NET_ORDERS]
+        rng = random.Random(self.cell)          # deterministic: seeded by the cell name
+        for _ in range(SHUFFLES):
+            o = list(orders[0])
+            rng.shuffle(o)
+            orders.append(o)
         failed = []
         for pads in assignments or [[]]:
-            for order in orders:
+            for order in orders[:1]:
                 tried = set()
                 for _ in range(RIPUP_ROUNDS):       # rip-up: a net that fails is routed first next round
                     tried.add(tuple(order))
@@ -590,6 +879,29 @@ class _Router:
                     order = [bad] + [x for x in order if x != bad]
                     if tuple(order) in tried:
                         break
+        # Metal1 first could not route this placement: route again with Metal2 as an ordinary
+        # (dearer) layer for crossing the contact row, each use recorded with this reason
+        m1_fail = failed[0] if failed and not isinstance(failed[0], tuple) else None
+        if m1_fail is not None:
+            why = f"Metal1-first routing of this placement fails (net {m1_fail} blocked)"
+            for pads, order in [(p, o) for p in (assignments or [[]])[:M2_PADS] for o in orders]:
+                tried = set()
+                for _ in range(RIPUP_ROUNDS):
+                    tried.add(tuple(order))
+                    S, bad = self.attempt(straps, groups, pads, order, m2_free=why)
+                    if S is not None:
+                        return self.build(S, straps)
+                    failed.append(bad)
+                    if isinstance(bad, tuple):
+                        break
+                    order = [bad] + [x for x in order if x != bad]
+                    if tuple(order) in tried:
+                        break
+        for pads in (assignments or [[]])[:NEGOTIATE_PADS]:
+            S, bad = self.attempt(straps, groups, pads, orders[0], negotiate=True)
+            if S is not None:
+                return self.build(S, straps)
+            failed.append(bad)
         pin_fail = [b[1] for b in failed if isinstance(b, tuple)]
         if pin_fail and len(pin_fail) == len(failed):
             p = max(sorted(set(pin_fail)), key=pin_fail.count)
@@ -605,7 +917,25 @@ class _Router:
         e.net = net
         raise e
 
+    def grow(self, S, straps):
+        """Extend every strap over the free band tracks of its slot: more contacts, same routing."""
+        occ, out = S["occ"], []
+        for dc in straps:
+            band = self.tm.n_tracks if dc.row == "n" else self.tm.p_tracks
+            lo, hi = dc.t0, dc.t1
+            while lo - 1 in band and self.legal_m1(occ, dc.net, 2 * dc.k, lo - 1) \
+                    and self.via_ok(S, dc.net, 2 * dc.k, lo - 1):
+                lo -= 1
+                occ[(2 * dc.k, lo)] = dc.net
+            while hi + 1 in band and self.legal_m1(occ, dc.net, 2 * dc.k, hi + 1) \
+                    and self.via_ok(S, dc.net, 2 * dc.k, hi + 1):
+                hi += 1
+                occ[(2 * dc.k, hi)] = dc.net
+            out.append(DiffContact(dc.row, dc.k, dc.net, lo, hi))
+        return out
+
     def build(self, S, straps) -> Stick:
+        straps = self.grow(S, straps)
         occ = S["occ"]
         wires = list(S["poly"])
         by_net = {}
@@ -662,6 +992,21 @@ def check(st: Stick, ports=None) -> None:
             o = occ.get((j + 1, t))
             if o is not None and o != net:
                 raise StickCheckError(f"{cell}: {name} of {net} and {o} one slot apart at slot {j} track {t}")
+    for (j, t), net in m2.items():
+        for dj, dt in ((0, 1), (1, 1), (1, -1)):
+            o = m2.get((j + dj, t + dt))
+            if o is not None and o != net:
+                raise StickCheckError(f"{cell}: Metal2 of {net} and {o} diagonal or end to end at slot {j} track {t}")
+    pads = {(gc.slot, gc.t): gc.net for gc in st.gate_contacts}
+    ends = [(v.j, v.t, v.net, "Via1") for v in st.vias]
+    for dc in st.diff_contacts:
+        t0, t1 = strap_span(dc, st)
+        ends += [(2 * dc.k, t0, dc.net, "strap"), (2 * dc.k, t1, dc.net, "strap")]
+    for j, t, net, what in ends:
+        for tt in (t - 1, t + 1):
+            if pads.get((j, tt), net) != net:
+                raise StickCheckError(f"{cell}: {what} of {net} at slot {j} track {t} is under/over the gate pad "
+                                      f"of {pads[(j, tt)]}")
     for j, net in poly.items():
         o = poly.get(j + 1)
         if o is not None and o != net:
@@ -698,7 +1043,7 @@ def check(st: Stick, ports=None) -> None:
                 raise StickCheckError(f"{cell}: access point ({j}, {t}) of pin {p} has another net's "
                                       f"Metal1 within one slot")
             free = [all(m2.get((j + dj, tt), p) == p for dj in (-1, 0, 1) for tt in rng)
-                    for rng in (range(t, T + 1), range(0, t + 1))]
+                    for rng in (range(t - 1, T + 1), range(0, t + 2))]
             if not any(free):
                 raise StickCheckError(f"{cell}: access point ({j}, {t}) of pin {p} is covered by "
                                       f"intra-cell Metal2 above and below")
