@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
-.PHONY: all venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check clockquality
+.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check clockquality
 
 all: netlists verilog
 
@@ -64,6 +64,10 @@ sizing-check: venv tools kpex-venv
 
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist
+
+# Euler search + stick router: reports/sticks/<CELL>.{txt,svg} (committed), build/<t>/sticks/<CELL>.json
+sticks: venv
+	$(PY) -m mestick --template $(TEMPLATE) stick --jobs $(JOBS)
 
 # Verilog models (specify blocks) into build/<t>/verilog/, plus the library file
 verilog: venv tools
