@@ -65,9 +65,24 @@ def views(t: Template) -> Views | None:
     lef = b / "lef" / f"mestick_{t.name}.lef"
     libs = typical_libs(b / "lib")
     gds = sorted((b / "gds").glob("*.gds"))
-    if lef.exists() and libs and gds:
+    if lef.exists() and libs and gds and not missing_cells(t):
         return Views(lef, libs, gds, placeholder=False)
     return None
+
+
+def lib_cells(libs: list[Path]) -> set[str]:
+    import re
+    out: set[str] = set()
+    for p in libs:
+        out |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))
+    return out
+
+
+def missing_cells(t: Template) -> list[str]:
+    """First-release cells without a layout in build/<t>/gds or a cell in our typical Liberty."""
+    b = BUILD / t.name
+    in_lib = lib_cells(typical_libs(b / "lib"))
+    return [n for n in PLACEHOLDER_CELLS if not (b / "gds" / f"{n}.gds").exists() or n not in in_lib]
 
 
 def typical_libs(folder: Path) -> list[Path]:
@@ -86,6 +101,9 @@ def missing_views(t: Template) -> list[str]:
         out.append(f"build/{t.name}/lib/*.lib")
     if not list((b / "gds").glob("*.gds")):
         out.append(f"build/{t.name}/gds/*.gds")
+    miss = missing_cells(t)
+    if miss:
+        out.append("layout or Liberty of " + ", ".join(miss))
     return out
 
 
@@ -290,7 +308,7 @@ def _placeholder_gds(t: Template, name: str, sites: int, pins: list[str], path: 
     ly.write(str(path))
 
 
-def _placeholder_liberty(t: Template) -> str:
+def _placeholder_liberty(t: Template, names: list[str] | None = None) -> str:
     L = [f"library (mestick_{t.name}_placeholder) {{",
          '  delay_model : table_lookup ;', '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;',
          '  current_unit : "1mA" ;', '  pulling_resistance_unit : "1kohm" ;', '  capacitive_load_unit (1, pf) ;',
@@ -310,6 +328,8 @@ def _placeholder_liberty(t: Template) -> str:
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition")], "      }"]
 
     for name, (sites, pins) in PLACEHOLDER_CELLS.items():
+        if names is not None and name not in names:
+            continue
         pins = pins.split()
         fam = name.split("_")[0]
         L += [f"  cell ({name}) {{", f"    area : {sites * t.site_width * t.height:.4f} ;"]
@@ -372,13 +392,15 @@ def placeholder_views(t: Template, progress=print) -> Views:
     lef_path = root / "lef" / f"mestick_{t.name}.lef"
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
     libs = typical_libs(BUILD / t.name / "lib")
-    if not libs:
+    have = lib_cells(libs)
+    missing = [n for n in PLACEHOLDER_CELLS if n not in have]
+    if missing:
         lib_path = root / "lib" / f"mestick_{t.name}_placeholder.lib"
-        write_atomic(lib_path, _placeholder_liberty(t))
-        libs = [lib_path]
+        write_atomic(lib_path, _placeholder_liberty(t, missing))
+        libs = libs + [lib_path]
     if progress:
         progress(f"placeholder views in {root}: {len(real)} real layouts, {len(gds) - len(real)} stand-ins, "
-                 f"Liberty {'ours' if 'placeholder' not in libs[0].name else 'stand-in'}")
+                 f"Liberty: {len(PLACEHOLDER_CELLS) - len(missing)} cells ours, {len(missing)} stand-ins")
     return Views(lef_path, libs, gds, placeholder=True)
 
 
