@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
-.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check clockquality
+.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality
 
 all: netlists verilog
 
@@ -113,6 +113,12 @@ liberty-all:
 # OpenSTA reads every Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved delay caught
 liberty-check: liberty
 	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
+
+# CI (make test): the typical corner on one cell of every kind of arc (combinational with `when`,
+# latch D/G->Q, clear, recovery/removal, min pulse width, clock gate with test enable), to stay in budget
+CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1 TIEHI DECAP4
+liberty-ci:
+	$(MAKE) --no-print-directory liberty-check CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C
 
 # clock-quality figures beside the kit's cells: reports/clock_quality.md
 clockquality: netlists

@@ -63,3 +63,18 @@ cells dont_use), runs `make -f $FLOW_HOME/Makefile` on `block/clock_bank.v` into
 gated clock beside the committed `reports/block_clock.md`. `--damage` moves a LEF pin one
 site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
 views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
+
+Characterization and Liberty (`make characterize`, `make liberty`, `make liberty-all`):
+`.venv/bin/python -m mestick characterize [cells] [--corner C ...|all] [--netlists DIR]` runs our own
+ngspice characterizer (`mestick/characterize.py`: 7x7 slew x load NLDM delay, transition and
+internal-energy tables, leakage per state, pin capacitance, latch and clock-gate setup/hold,
+recovery/removal and min pulse width by bisection, max_capacitance/max_transition) into
+`build/sg13g2_8t/char/<corner>/<CELL>.json`, cells in parallel (`--jobs`, `JOBS`); `--netlists`
+takes a folder of extracted netlists instead of the pre-layout ones (ports matched by name).
+`.venv/bin/python -m mestick liberty [--corner C]` writes
+`build/sg13g2_8t/lib/mestick_sg13g2_8t_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`
+through liberty-parser. `make liberty-check` (in `make test`, typical corner, the `CI_CELLS` set)
+has OpenSTA read every Liberty and time a small circuit of our cells, re-simulates one arc per
+cell within 10 % (seed printed; `MESTICK_SEED` repeats it) and shows that a halved delay is caught.
+Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md`.
+Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`.
