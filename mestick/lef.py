@@ -9,7 +9,7 @@ Everything comes from the layout and the template, nothing from per-cell code:
   USE        POWER/GROUND on VDD/VSS, CLOCK on latch/clock-gate clock inputs (is_clock_pin), else SIGNAL
   CLASS      CORE, CORE WELLTAP (TAP*), CORE SPACER (FILL*, DECAP*), CORE TIEHIGH/TIELOW (TIEHI/TIELO)
   PIN Metal2 the Metal2 joined to a pin's Metal1 by a Via1 (the cell's own strap of that net)
-  OBS        every Metal1 not covered by a pin shape, and every other Metal2
+  OBS        every Metal1 not covered by a pin shape, every Via1 cut, and every other Metal2
 
     python -m mestick lef        writes build/<t>/lef/mestick_<t>.lef
 `check(lef, gds_dir)` compares a LEF with the layout: every pin rectangle must
@@ -49,6 +49,7 @@ class CellView:
     pins_m2: dict[str, db.Region] = field(default_factory=dict)     # Metal2 joined to them by Via1
     metal1: db.Region = field(default_factory=db.Region)
     metal2: db.Region = field(default_factory=db.Region)
+    via1: db.Region = field(default_factory=db.Region)
 
 
 def macro_class(name: str) -> str:
@@ -122,6 +123,7 @@ def read_cell(gds: Path, name: str | None = None) -> CellView:
     # Metal2 on a pin's net (through a Via1 on its Metal1) belongs to the pin, not to OBS:
     # as an obstruction it would look like a short to the router at every access via
     via1 = region(VIA1)
+    v.via1 = via1
     for pin, r in v.pins.items():
         m2 = v.metal2.interacting(via1.interacting(r))
         if not m2.is_empty():
@@ -252,10 +254,14 @@ def macro_text(v: CellView, t: Template, dirs: dict[str, str]) -> str:
         pin_m2 += r
     obs1 = v.metal1 - pin_all
     obs2 = v.metal2 - pin_m2
-    if not obs1.is_empty() or not obs2.is_empty():
+    if not obs1.is_empty() or not obs2.is_empty() or not v.via1.is_empty():
         L.append("  OBS")
         if not obs1.is_empty():
             L += ["    LAYER Metal1 ;", *_rect_lines(obs1, d, "      ")]
+        if not v.via1.is_empty():
+            # the cell's own cuts: a router's Via1 must keep V1.b from them (one merged with
+            # a cell cut made a 0.31-long cut, V1.a)
+            L += ["    LAYER Via1 ;", *_rect_lines(v.via1, d, "      ")]
         if not obs2.is_empty():
             L += ["    LAYER Metal2 ;", *_rect_lines(obs2, d, "      ")]
         L.append("  END")

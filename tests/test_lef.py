@@ -142,6 +142,7 @@ def test_metal2_of_a_pin_net_is_part_of_the_pin(tmp_path, tmpl):
     assert "LAYER Metal2 ;\n        RECT 0.880 2.400 1.080 3.000 ;" in zn
     obs = text.split("  OBS\n")[1]
     assert "0.880 2.400" not in obs and "RECT 0.400 1.000 0.600 2.500 ;" in obs
+    assert "LAYER Via1 ;\n      RECT 0.885 2.500 1.075 2.690 ;" in obs
     assert lef.check(text, tmp_path) == []
     bad = text.replace("RECT 0.880 2.400 1.080 3.000 ;", "RECT 0.880 2.400 1.080 2.800 ;")
     assert any("Metal2 differs" in p for p in lef.check(bad, tmp_path))
