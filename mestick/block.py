@@ -413,6 +413,8 @@ def parse_clock_report(text: str) -> dict[str, str]:
     lat = text.split("MESTICK_LATENCY_BEGIN")[1].split("MESTICK_LATENCY_END")[0]
     out: dict[str, str] = {}
     for name, body in re.findall(r"^Clock (\S+)\n(.*?)(?=^Clock |\Z)", lat, re.S | re.M):
+        if name not in GATED_CLOCKS:
+            continue
         lo = [float(a) for a, b in re.findall(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+latency\s*$", body, re.M)]
         hi = [float(b) for a, b in re.findall(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+latency\s*$", body, re.M)]
         sk = [float(x) for x in re.findall(r"^\s*(-?\d+\.\d+)\s+skew\s*$", body, re.M)]
@@ -420,6 +422,8 @@ def parse_clock_report(text: str) -> dict[str, str]:
             out[f"{name} insertion delay (ns)"] = f"{min(lo):.3f}..{max(hi):.3f}"
             out[f"{name} skew (ns)"] = f"{max(sk):.3f}" if sk else "-"
     for name, body in re.findall(r"^Clock (\S+)\n(.*?)(?=^Clock |\Z)", skew, re.S | re.M):
+        if name not in GATED_CLOCKS:
+            continue
         mm = re.findall(r"^\s*(-?\d+\.\d+)\s+setup skew", body, re.M)
         if mm:
             out[f"{name} setup skew (ns)"] = f"{float(mm[-1]):.3f}"
