@@ -13,7 +13,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout drc lvs xor
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality
 
-all: netlists verilog
+all: netlists verilog sticks layout lef liberty
 
 $(VENV)/.ok: requirements.txt
 	@test -n "$(PYTHON311)" || { echo "error: no python3.11 on PATH"; exit 2; }
@@ -80,8 +80,11 @@ functional: netlists
 pytest: venv tools kpex-venv
 	$(PY) -m pytest -q tests
 
-test: all
-	$(PY) -m mestick.stages pytest functional
+# every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
+STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
+  sizing-check liberty liberty-ci clockquality block block-damage
+test: venv tools
+	$(PY) -m mestick.stages $(STAGES)
 
 # LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout)
 lef: layout
