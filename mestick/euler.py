@@ -44,8 +44,9 @@ from .placement import Placement
 
 NODE_LIMIT = 400_000      # DFS nodes per column count before the search is called bounded
 ORDER_LIMIT = 5_000       # distinct orders kept per column count
-ROUTE_LIMIT = 60          # candidates routed per column count
+ROUTE_LIMIT = 30          # candidates routed per column count
 ACCEPT_LIMIT = 4          # routable candidates per column count before the scoring stops looking
+HARD_LIMIT = 8            # candidates routed again with more effort when none routes
 EXTRA_COLUMNS = 3         # how far past the fewest columns the search goes when nothing routes
 
 
@@ -398,6 +399,17 @@ def place(c: Circuit, template, progress=None) -> Result:
             if accepted >= ACCEPT_LIMIT:
                 if len(pls) > n_tried:
                     exhaustive = False
+                break
+        if best is None:        # nothing routed at this width: the best-estimated few, harder
+            for pl in pls[:HARD_LIMIT]:
+                n_routed += 1
+                try:
+                    st = route(pl, template, c, effort=2)
+                except (PinAccessError, RouteError) as e:
+                    rejected[getattr(e, "reason", type(e).__name__)] += 1
+                    continue
+                best = ((pin_metal_area(st, c), len(st.m2_reasons), wire_length(st)), st)
+                exhaustive = False
                 break
         if progress:
             progress(c.name, n, len(pls), best is not None)

@@ -50,9 +50,11 @@ Objects:
   pins: pin -> [(j, t)]      Metal1 access points of every input/output pin:
                              a point no other net's Metal1 uses, on a track.
   m2_reasons: net -> why     every Metal2 use carries its reason.
-  Metal2 runs vertically only (the kit's Metal2 direction), 2 slots apart
-  between nets (0.20 wide, M2.b 0.21); Via1 joins it to a Metal1 point of its
-  own net.
+  Metal2 runs vertically (the kit's Metal2 direction); only when vertical
+  Metal2 cannot complete a placement does the router use a horizontal Metal2
+  piece (its reason says so).  Different nets' Metal2 keep 1 slot and 1 track
+  clear all round (0.20 wide, M2.b 0.21, 0.29 Via1 landings); Via1 joins it to
+  a Metal1 point of its own net.
 
 A pin access point (j, t) is a Metal1 point of the pin's net on tracks
 1..tracks-1 with no other net's Metal1 within 1 slot on track t and no
@@ -83,12 +85,10 @@ from .placement import Placement
 
 SUPPLIES = ("VDD", "VSS")
 PAD_TRIES = 4          # gate contact sets tried per placement
-NET_ORDERS = 2         # net orders tried per gate contact set
-RIPUP_ROUNDS = 4       # move-to-front rounds per net order
-SHUFFLES = 4           # extra net orders (seeded shuffles) for the Metal2 pass
-M2_PADS = 2            # gate contact sets routed again with Metal2 crossings when Metal1 first fails
-NEGOTIATE_PADS = 0     # gate contact sets given to the negotiated router when the fast one fails
-NEGOTIATE_ROUNDS = 12  # rip-up-and-reroute rounds of the negotiated router
+NET_ORDERS = 1         # fixed net orders (by span); the last pass adds seeded shuffles
+RIPUP_ROUNDS = 3       # move-to-front rounds per net order
+SHUFFLES = 2           # extra net orders (seeded shuffles) for the Metal2 pass
+M1_PADS = 2            # gate contact sets tried in the Metal1-first pass
 
 
 class PinAccessError(MestickError):
@@ -300,8 +300,8 @@ def strap_policy(row, k, net, tmpl) -> DiffContact:
 
 
 class _Router:
-    def __init__(self, pl: Placement, tmpl, ports: list[str]):
-        self.pl, self.tm, self.ports = pl, tmpl, list(ports)
+    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1):
+        self.pl, self.tm, self.ports, self.effort = pl, tmpl, list(ports), effort
         self.n = pl.ncols
         self.J = 2 * self.n
         self.T = tmpl.tracks
@@ -500,6 +500,27 @@ class _Router:
             heap.append((0.0, (j, t, 1)))
         heapq.heapify(heap)
         end = None
+        T, J, m2h = self.T, self.J, S.get("m2_h")
+        c1, c2, cv = {}, {}, {}          # legality does not change during one search: cache it
+
+        def ok1(j, t):
+            r = c1.get((j, t))
+            if r is None:
+                r = c1[(j, t)] = 0 < t < T and self.legal_m1(occ, net, j, t)
+            return r
+
+        def ok2(j, t):
+            r = c2.get((j, t))
+            if r is None:
+                r = c2[(j, t)] = 1 <= t <= T - 1 and 0 <= j <= J and self.legal_m2(occ2, net, j, t)
+            return r
+
+        def okv(j, t):
+            r = cv.get((j, t))
+            if r is None:
+                r = cv[(j, t)] = ok1(j, t) and ok2(j, t) and self.via_ok(S, net, j, t)
+            return r
+
         while heap:
             d, p = heapq.heappop(heap)
             if d > dist.get(p, 1e9):
@@ -510,14 +531,15 @@ class _Router:
                 break
             if L == 1:
                 vc = 1.0 if j % 2 == 0 else 1.6
-                moves = [((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0), ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)]
-                moves = [(q, c) for q, c in moves if self.legal_m1(occ, net, q[0], q[1]) and 0 < q[1] < self.T]
-                if self.legal_m2(occ2, net, j, t) and self.via_ok(S, net, j, t):
+                moves = [(q, c) for q, c in (((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0),
+                                             ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)) if ok1(q[0], q[1])]
+                if okv(j, t):
                     moves.append(((j, t, 2), via))
             else:
-                moves = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1)
-                         if 1 <= tt <= self.T - 1 and self.legal_m2(occ2, net, j, tt)]
-                if self.legal_m1(occ, net, j, t) and self.via_ok(S, net, j, t):
+                moves = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1) if ok2(j, tt)]
+                if m2h:       # last resort: horizontal Metal2 (dear)
+                    moves += [((jj, t, 2), 2.5) for jj in (j - 1, j + 1) if ok2(jj, t)]
+                if okv(j, t):
                     moves.append(((j, t, 1), via))
             for q, c in moves:
                 nd = d + c + (self.exit_cost(net, q[:2]) if q[2] == 1 else 0.0)
@@ -543,23 +565,28 @@ class _Router:
         runs, cur = [], []
         for p in path:
             if p[2] == 2:
-                cur.append(p)
+                cur.append(p[:2])
             elif cur:
                 runs.append(cur)
                 cur = []
         for run in runs:
-            jj = run[0][0]
-            lo, hi = min(t for _, t, _ in run), max(t for _, t, _ in run)
-            if hi == lo + 1:            # M2.d area: a one-pitch Metal2 is too small, make it two
-                if hi + 1 <= self.T - 1 and self.legal_m2(occ2, net, jj, hi + 1):
-                    hi += 1
-                elif lo - 1 >= 1 and self.legal_m2(occ2, net, jj, lo - 1):
-                    lo -= 1
-            for t in range(lo, hi + 1):
-                occ2[(jj, t)] = net
-            S["m2"].append(Wire(net, "Metal2", jj, lo, jj, hi))
-            S["reasons"].setdefault(net, (S.get("m2_free") or f"Metal1 cannot complete {net} on the grid")
-                                    + f": vertical Metal2 at slot {jj}, tracks {lo}-{hi}")
+            for seg in _straight(run):
+                (j0, t0), (j1, t1) = seg[0], seg[-1]
+                if j0 == j1:
+                    lo, hi = sorted((t0, t1))
+                    if hi == lo + 1:        # M2.d area: a one-pitch Metal2 is too small, make it two
+                        if hi + 1 <= self.T - 1 and self.legal_m2(occ2, net, j0, hi + 1):
+                            hi += 1
+                        elif lo - 1 >= 1 and self.legal_m2(occ2, net, j0, lo - 1):
+                            lo -= 1
+                    t0, t1 = lo, hi
+                w = Wire(net, "Metal2", j0, t0, j1, t1)
+                for q in w.points():
+                    occ2[q] = net
+                S["m2"].append(w)
+                kind = "vertical" if j0 == j1 else "horizontal"
+                S["reasons"].setdefault(net, (S.get("m2_free") or f"Metal1 cannot complete {net} on the grid")
+                                        + f": {kind} Metal2 from slot {j0} track {t0} to slot {j1} track {t1}")
         return True
 
     def cross(self, S, straps, terms):
@@ -625,142 +652,6 @@ class _Router:
         down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
         return up or down
 
-    def negotiate(self, S, terms, order, allow_m2):
-        """Negotiated congestion (PathFinder): every net is routed ignoring the other nets'
-        wires but paying for sharing; the price of shared points grows each round (present
-        and history cost) until no two nets come within a slot of each other.  Fixed
-        metal (straps, pads, rails) is a hard blockage.  Returns None or the net at fault."""
-        fixed = dict(S["occ"])
-        pads = S["pads"]
-        hist = {}
-        J, T = self.J, self.T
-
-        def hard1(net, j, t):
-            if not (0 <= j <= J):
-                return False
-            if not (1 <= t <= T - 1):
-                return (t == 0 and net == "VSS") or (t == T and net == "VDD")
-            return all(fixed.get((j + dj, t), net) == net for dj in (-1, 0, 1))
-
-        def viaok(net, j, t):
-            return all(pads.get((j, tt), net) == net for tt in (t - 1, t + 1))
-
-        pres = 0.5
-        for rnd in range(NEGOTIATE_ROUNDS):
-            use1, use2 = {}, {}
-            routes = {}
-            for net in order:
-                if net not in terms:
-                    continue
-                tree = {(j, t, 1) for x in terms[net][:1] for j, t in x}
-                rest = [{(j, t, 1) for j, t in x} for x in terms[net][1:]]
-                path_all = []
-                while True:
-                    rest = [r for r in rest if not (r & tree)]
-                    if not rest:
-                        break
-                    targets = set().union(*rest)
-                    dist, parent, heap = {}, {}, []
-                    for p in sorted(tree):
-                        dist[p] = 0.0
-                        heap.append((0.0, p))
-                    heapq.heapify(heap)
-                    end = None
-                    while heap:
-                        d, p = heapq.heappop(heap)
-                        if d > dist.get(p, 1e9):
-                            continue
-                        if p in targets:
-                            end = p
-                            break
-                        j, t, L = p
-                        if L == 1:
-                            vc = 1.0 if j % 2 == 0 else 1.6
-                            cand = [((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0), ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)]
-                            if allow_m2 and 1 <= t <= T - 1 and viaok(net, j, t):
-                                cand.append(((j, t, 2), 5.0))
-                        else:
-                            cand = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1) if 1 <= tt <= T - 1]
-                            if viaok(net, j, t):
-                                cand.append(((j, t, 1), 5.0))
-                        for q, c in cand:
-                            qj, qt, qL = q
-                            if qL == 1:
-                                if not hard1(net, qj, qt):
-                                    continue
-                                share = sum(1 for dj in (-1, 0, 1) for o in use1.get((qj + dj, qt), ()) if o != net)
-                            else:
-                                share = sum(1 for dj in (-1, 0, 1) for dt in (-1, 0, 1)
-                                            for o in use2.get((qj + dj, qt + dt), ()) if o != net)
-                            nd = d + c * (1 + hist.get(q, 0.0)) + pres * share
-                            if nd < dist.get(q, 1e9):
-                                dist[q] = nd
-                                parent[q] = p
-                                heapq.heappush(heap, (nd, q))
-                    if end is None:
-                        return net
-                    path = [end]
-                    while path[-1] in parent:
-                        path.append(parent[path[-1]])
-                    path_all.append(path)
-                    for p in path:
-                        tree.add(p)
-                        if p[2] == 1 and 1 <= p[1] <= T - 1:
-                            use1.setdefault(p[:2], set()).add(net)
-                        elif p[2] == 2:
-                            use2.setdefault(p[:2], set()).add(net)
-                routes[net] = path_all
-            # conflicts: points of different nets within a slot (Metal1) or a slot and a track (Metal2)
-            over = set()
-            for (j, t), ns in use1.items():
-                for dj in (0, 1):
-                    o = use1.get((j + dj, t), set()) | ({fixed[(j + dj, t)]} if (j + dj, t) in fixed else set())
-                    if len(ns | o) > 1:
-                        over.add((j, t, 1))
-                        over.add((j + dj, t, 1))
-            for (j, t), ns in use2.items():
-                for dj in (-1, 0, 1):
-                    for dt in (-1, 0, 1):
-                        if len(ns | use2.get((j + dj, t + dt), set())) > 1:
-                            over.add((j, t, 2))
-            if not over:
-                self.commit_routes(S, routes)
-                return None
-            for q in over:
-                hist[q] = hist.get(q, 0.0) + 1.0
-            pres *= 1.6
-        return order[-1] if order else None
-
-    def commit_routes(self, S, routes):
-        for net, paths in routes.items():
-            for path in paths:
-                for a, b in zip(path, path[1:]):
-                    if a[2] == b[2] == 1 and a[0] == b[0]:
-                        S["vedges"].add((net, a[0], min(a[1], b[1])))
-                    if a[2] != b[2]:
-                        S["vias"].append(Via1(net, a[0], a[1]))
-                run = []
-                for p in path + [None]:
-                    if p is not None and p[2] == 1:
-                        S["occ"][p[:2]] = net
-                    if p is not None and p[2] == 2:
-                        run.append(p)
-                        continue
-                    if run:
-                        jj = run[0][0]
-                        lo, hi = min(x[1] for x in run), max(x[1] for x in run)
-                        if hi == lo + 1:    # M2.d area: a one-pitch Metal2 is too small, make it two
-                            if hi + 1 <= self.T - 1 and self.legal_m2(S["occ2"], net, jj, hi + 1):
-                                hi += 1
-                            elif lo - 1 >= 1 and self.legal_m2(S["occ2"], net, jj, lo - 1):
-                                lo -= 1
-                        for t in range(lo, hi + 1):
-                            S["occ2"][(jj, t)] = net
-                        S["m2"].append(Wire(net, "Metal2", jj, lo, jj, hi))
-                        S["reasons"].setdefault(net, f"Metal1 cannot complete {net} on the grid: vertical "
-                                                     f"Metal2 at slot {jj}, tracks {lo}-{hi}")
-                        run = []
-
     def pin_access(self, pin, occ, occ2):
         pts = []
         for (j, t), net in sorted(occ.items()):
@@ -774,8 +665,8 @@ class _Router:
                 pts.append((j, t))
         return pts
 
-    def attempt(self, straps, groups, pads, order, negotiate=False, m2_free=None):
-        S = {"m2_free": m2_free, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
+    def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False):
+        S = {"m2_free": m2_free, "m2_h": m2_h, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
         occ = S["occ"]
         for dc in straps:
             for t in range(dc.t0, dc.t1 + 1):
@@ -808,21 +699,10 @@ class _Router:
             if net in terms:
                 t = 0 if net == "VSS" else self.T
                 terms[net].insert(0, [(j, t) for j in range(self.J + 1)])
-        if negotiate:
-            base = {k: (dict(v) if isinstance(v, dict) else v) for k, v in S.items()}
-            bad = self.negotiate(S, terms, order, allow_m2=False)
-            if bad is not None:
-                S.clear()
-                S.update(base)
-                S["occ2"], S["vedges"], S["m2"], S["vias"], S["reasons"] = {}, set(), [], [], {}
-                bad = self.negotiate(S, terms, order, allow_m2=True)
-            if bad is not None:
-                return None, bad
-        else:
-            for net in order:
-                if net in terms and not self.route_net(net, terms[net], S):
-                    return None, net
-                self._done.add(net)
+        for net in order:
+            if net in terms and not self.route_net(net, terms[net], S):
+                return None, net
+            self._done.add(net)
         occ = S["occ"]
         pins = {}
         for p in self.ports:
@@ -860,48 +740,37 @@ class _Router:
                   sorted(nets, key=lambda x: (-width[x], x)),
                   sorted(nets, key=lambda x: (x in self.ports, width[x], x))][:NET_ORDERS]
         rng = random.Random(self.cell)          # deterministic: seeded by the cell name
-        for _ in range(SHUFFLES):
+        for _ in range(SHUFFLES * (4 if self.effort > 1 else 1)):
             o = list(orders[0])
             rng.shuffle(o)
             orders.append(o)
-        failed = []
-        for pads in assignments or [[]]:
-            for order in orders[:1]:
-                tried = set()
-                for _ in range(RIPUP_ROUNDS):       # rip-up: a net that fails is routed first next round
-                    tried.add(tuple(order))
-                    S, bad = self.attempt(straps, groups, pads, order)
-                    if S is not None:
-                        return self.build(S, straps)
-                    failed.append(bad)
-                    if isinstance(bad, tuple):
-                        break
-                    order = [bad] + [x for x in order if x != bad]
-                    if tuple(order) in tried:
-                        break
-        # Metal1 first could not route this placement: route again with Metal2 as an ordinary
-        # (dearer) layer for crossing the contact row, each use recorded with this reason
-        m1_fail = failed[0] if failed and not isinstance(failed[0], tuple) else None
-        if m1_fail is not None:
-            why = f"Metal1-first routing of this placement fails (net {m1_fail} blocked)"
-            for pads, order in [(p, o) for p in (assignments or [[]])[:M2_PADS] for o in orders]:
-                tried = set()
-                for _ in range(RIPUP_ROUNDS):
-                    tried.add(tuple(order))
-                    S, bad = self.attempt(straps, groups, pads, order, m2_free=why)
-                    if S is not None:
-                        return self.build(S, straps)
-                    failed.append(bad)
-                    if isinstance(bad, tuple):
-                        break
-                    order = [bad] + [x for x in order if x != bad]
-                    if tuple(order) in tried:
-                        break
-        for pads in (assignments or [[]])[:NEGOTIATE_PADS]:
-            S, bad = self.attempt(straps, groups, pads, orders[0], negotiate=True)
-            if S is not None:
-                return self.build(S, straps)
-            failed.append(bad)
+        # passes: Metal1 first (Metal2 only where Metal1 cannot complete a net); then, if that
+        # fails, Metal2 crossings of the contact row up front; then horizontal Metal2 pieces too
+        failed, why = [], None
+        pads_all = assignments or [[]]
+        wide = self.effort > 1
+        for mode, pad_sets, net_orders in (("m1", pads_all[:M1_PADS], orders[:1]),
+                                           ("m2", pads_all[:1], orders[:1]),
+                                           ("m2h", pads_all if wide else pads_all[:1], orders)):
+            for pads in pad_sets:
+                for order in net_orders:
+                    tried = set()
+                    for _ in range(RIPUP_ROUNDS):   # rip-up: the net that failed goes first next round
+                        tried.add(tuple(order))
+                        S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"))
+                        if S is not None:
+                            return self.build(S, straps)
+                        failed.append(bad)
+                        if isinstance(bad, tuple):
+                            break
+                        order = [bad] + [x for x in order if x != bad]
+                        if tuple(order) in tried:
+                            break
+            if why is None:
+                m1_fail = next((b for b in failed if not isinstance(b, tuple)), None)
+                if m1_fail is None:
+                    break           # only pin access failed: Metal2 would only cover more pins
+                why = f"Metal1-first routing of this placement fails (net {m1_fail} blocked)"
         pin_fail = [b[1] for b in failed if isinstance(b, tuple)]
         if pin_fail and len(pin_fail) == len(failed):
             p = max(sorted(set(pin_fail)), key=pin_fail.count)
@@ -961,6 +830,18 @@ class _Router:
         return st
 
 
+def _straight(pts):
+    """Split a path of grid points into straight pieces (a corner belongs to both)."""
+    segs, cur = [], [pts[0]]
+    for p in pts[1:]:
+        if len(cur) >= 2 and (cur[0][0] == cur[-1][0]) != (cur[-1][0] == p[0]):
+            segs.append(cur)
+            cur = [cur[-1]]
+        cur.append(p)
+    segs.append(cur)
+    return [c for c in segs if len(c) >= 2] or [[pts[0], pts[0]]]
+
+
 def _runs(xs):
     run = []
     for x in xs:
@@ -972,12 +853,11 @@ def _runs(xs):
         yield run
 
 
-def route(placement: Placement, template, circuit) -> Stick:
-    """Route a placement on the template's grid.
-
-    Raises PinAccessError / RouteError naming the cell and the pin or net."""
+def route(placement: Placement, template, circuit, effort: int = 1) -> Stick:
+    """Route a placement on the template's grid (effort 2: more gate contact sets and net
+    orders in the last pass).  Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]
-    return _Router(placement, template, ports).run()
+    return _Router(placement, template, ports, effort).run()
 
 
 # ================================================================ self-check
