@@ -122,6 +122,14 @@ def cmd_stick(args):
                   + (f", Metal2: {', '.join(m2)}" if m2 else ""), flush=True)
     if errors:
         raise MestickError(f"{len(errors)} cell(s) could not be placed: " + "; ".join(errors))
+    if not args.cells:
+        lines = [f"# Stick diagrams ({t.name})", "",
+                 "Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns + 1) gate "
+                 f"pitches ({t.gate_pitch} um) on the {t.site_width} um site grid.", "",
+                 "| cell | columns | sites | width um | Metal2 nets (reasons in CELL.txt) |", "|---|---:|---:|---:|---|"]
+        for name, ncols, sites, orders, routed, exh, sec, m2 in rows:
+            lines.append(f"| {name} | {ncols} | {sites} | {sites * t.site_width:.2f} | {', '.join(m2) or '-'} |")
+        write_atomic(rep / "README.md", "\n".join(lines) + "\n")
 
 
 # ---- characterize / liberty / clockquality (mestick/characterize.py, liberty.py, clockquality.py)
