@@ -47,6 +47,9 @@ smaller area, then the smaller tt leakage. Because the worst corner is
 minimized, no row of the table is more balanced at both corners than the
 chosen one (`check_table` refuses a table where one is).
 
+A combination the layout generator cannot lay out is kept in the table with
+its reason in the `layout` column and is never chosen (drive_ok = no).
+
 Drive promise: a _D cell's pull-up and pull-down currents (tt) are each at
 least DRIVE_MARGIN * D times those of the chosen _1 of its family.
 
@@ -121,6 +124,10 @@ SUBSTRATE = {"VSUBS", "SUB", "SUB!", "VSUB", "SUBSTRATE"}
 
 class SizingError(MestickError):
     pass
+
+
+class LayoutFailed(SizingError):
+    """The layout generator found no layout for a combination: recorded in the table, never chosen."""
 
 
 # ---------------------------------------------------------------- stages
@@ -445,7 +452,12 @@ def build_views(name: str, t, combo: dict, work: Path, layout: bool):
     write_atomic(files["cdl"], netlist.to_cdl(c))
     write_atomic(files["spice"], netlist.to_spice(m))
     if layout:
-        files["gds"], files["area"] = draw_layout(name, t, c, work)
+        try:
+            files["gds"], files["area"] = draw_layout(name, t, c, work)
+        except LayoutFailed:
+            raise
+        except MestickError as e:
+            raise LayoutFailed(str(e)) from None
     else:
         files["area"] = prelayout_area(t, c)
     return c, files
@@ -505,6 +517,7 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
         row[f"{corner}_ipu_ua"] = round(r["ipu"], 1)
         row[f"{corner}_ipd_ua"] = round(r["ipd"], 1)
     row["extracted"] = "yes" if layout else "no"
+    row["layout"] = "ok"
     row["seconds"] = round(time.time() - t0, 1)
     row["seconds_build"] = round(t_build, 1)
     return row
@@ -517,6 +530,8 @@ def worst(row) -> float:
 
 def drive_ok(row, ref) -> bool:
     """The drive promise against the family's chosen _1 row `ref` (None: this is the _1 itself)."""
+    if row.get("layout", "ok") != "ok":
+        return False
     if ref is None:
         return True
     d = drive_of(row["cell"])
@@ -586,7 +601,8 @@ def header_comment() -> list[str]:
     corners = ", ".join("{}={} {}V {}C".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items())
     return [f"# mestick sizing table: input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners {corners}",
             "# imb = |tplh - tphl| / mean; chosen (*) = min worst-corner imb among drive_ok rows "
-            "(then area, then tt leakage); see mestick/sizing.py"]
+            "(then area, then tt leakage); layout != ok: the generator found no layout (never chosen); "
+            "see mestick/sizing.py"]
 
 
 def write_table(path: Path, rows: list[dict]) -> None:
@@ -729,6 +745,13 @@ def _job(args):
             return name, key, row, None
     try:
         row = evaluate(name, tp, key, work, layout)
+    except LayoutFailed as e:
+        row = {"cell": name, "sizing": key}
+        for st, (n, p) in parse_key(key).items():
+            row[f"{st}.n"], row[f"{st}.p"] = n, p
+        row["extracted"] = "yes" if layout else "no"
+        row["layout"] = "none: " + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
+        return name, key, row, None
     except MestickError as e:
         return name, key, None, str(e)
     import json
@@ -750,6 +773,11 @@ def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[s
                 log(f"[{i}/{len(futs)}] {name} {key}: FAILED {err}", flush=True)
                 continue
             out.setdefault(name, []).append(row)
+            if row.get("layout", "ok") != "ok":
+                log(f"[{i}/{len(futs)}] {name} {key}: NO LAYOUT ({row['layout']})", flush=True)
+                if on_row:
+                    on_row(name, out)
+                continue
             log(f"[{i}/{len(futs)}] {name} {key}: imb tt {row['tt_imb']:.3f} ss {row['ss_imb']:.3f} "
                 f"({row['seconds']:.1f} s; {time.time() - t0:.0f} s total)", flush=True)
             if on_row:
@@ -876,13 +904,15 @@ def summary(names: list[str]) -> str:
             continue
         rows = read_table(p)
         secs += [float(r["seconds"]) for r in rows if r.get("seconds")]
+        nolay = sum(r.get("layout", "ok") != "ok" for r in rows)
         ch = next(r for r in rows if r.get("chosen") == "*")
         try:
             k = {c: kit_imbalance(n, c) for c in CORNERS}
             kit = (k["tt"]["kit"], f"{k['tt']['imb']:.3f}", f"{k['ss']['imb']:.3f}")
         except SizingError as e:
             kit = (str(e), "", "")
-        L.append(f"| {n} | {len(rows)} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
+        tried = f"{len(rows)}" + (f" ({nolay} without layout)" if nolay else "")
+        L.append(f"| {n} | {tried} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
                  f"| {float(ch['area_um2']):.2f} | {kit[0]} | {kit[1]} | {kit[2]} |")
     if secs:
         L += ["", f"{len(secs)} combinations; {sum(secs) / len(secs):.1f} s per combination on one job "

@@ -121,6 +121,15 @@ def test_drive_promise_against_the_family_x1():
         sizing.check_table(lie, ref)
 
 
+def test_a_row_without_layout_is_never_chosen():
+    rows = [_row("ZN=1n1p", 0.30, 0.30), {"cell": "CKINV_1", "sizing": "ZN=1n2p", "layout": "none: no routable placement"}]
+    assert sizing.choose(rows)["sizing"] == "ZN=1n1p" and rows[1]["drive_ok"] == "no"
+    bad = copy.deepcopy(rows)
+    bad[0]["chosen"], bad[1]["chosen"], bad[1]["drive_ok"] = "", "*", "yes"
+    with pytest.raises(sizing.TableError):
+        sizing.check_table(bad)
+
+
 def test_neighbour_is_one_finger_away():
     rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06), _row("ZN=2n3p", 0.04, 0.04)]
     ch = sizing.choose(rows)
