@@ -28,6 +28,8 @@ def show(r: dict, wall: float | None) -> None:
     print(f"LVS              {'match' if r['lvs_match'] else 'MISMATCH'}")
     if wall is not None:
         print(f"total minutes    {wall / 60:.2f} (flow + DRC + LVS + STA)")
+    if r.get("timing_standins"):
+        print(f"NOTE: {len(r['timing_standins'])} cells timed by stand-in Liberty: clock figures are not the library's")
     if r["placeholder"]:
         print("NOTE: placeholder views (our layouts/Liberty not built): figures are not the library's")
 

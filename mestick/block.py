@@ -207,6 +207,7 @@ def _run(cmd, log: Path, cwd: Path, env=None, label="") -> int:
 @dataclass
 class Result:
     placeholder: bool
+    timing_standins: list[str] = field(default_factory=list)
     flow_minutes: float = 0.0
     cells: dict[str, int] = field(default_factory=dict)
     area_um2: float = 0.0
@@ -468,7 +469,8 @@ def report_text(r: Result) -> str:
     L += [f"| {k} | {v} |" for k, v in r.clock.items()]
     L += [f"| cells (with taps and fill) | {sum(r.cells.values())} |", f"| design area (um^2) | {r.area_um2:.0f} |",
           f"| utilization (%) | {r.utilization:.0f} |", f"| DRC errors | {r.drc_errors} |",
-          f"| LVS | {'match' if r.lvs_match else 'MISMATCH'} |", f"| flow minutes | {r.flow_minutes:.1f} |", ""]
+          f"| LVS | {'match' if r.lvs_match else 'MISMATCH'} |", f"| flow minutes | {r.flow_minutes:.1f} |",
+          f"| cells timed by stand-in Liberty | {len(r.timing_standins)} |", ""]
     return "\n".join(L)
 
 
@@ -500,8 +502,11 @@ def run(t: Template, placeholder: bool = False, jobs: int | None = None, write_r
         shutil.rmtree(work)
     work.mkdir(parents=True)
     pdir = platform.generate(t, v, out=work / "platform" / platform.KIT_NAME)
-    r = Result(placeholder=v.placeholder)
+    r = Result(placeholder=v.placeholder, timing_standins=list(v.timing_standins))
     print(f"block: flow on {jobs} cores ({'PLACEHOLDER views' if v.placeholder else 'mestick views'})", flush=True)
+    if v.timing_standins:
+        print(f"block: our Liberty lacks {len(v.timing_standins)} cells ({', '.join(v.timing_standins)}): "
+              "they are timed by stand-in delays, so the clock figures are not the library's", flush=True)
     r.flow_minutes = flow(t, pdir, work, jobs)
     res = results_dir(work)
     final_v = res / "6_final.v"
@@ -534,7 +539,9 @@ def run(t: Template, placeholder: bool = False, jobs: int | None = None, write_r
     old = parse_report(REPORT.read_text()) if REPORT.exists() else {}
     print("\nclock report, committed (reports/block_clock.md) and this run:")
     print(side_by_side(old, new))
-    if write_report and not v.placeholder:
+    if write_report and (v.placeholder or v.timing_standins):
+        print("not writing reports/block_clock.md: stand-in layouts or timing in this run")
+    elif write_report:
         from .__main__ import write_atomic
         write_atomic(REPORT, report_text(r))
         print(f"wrote {REPORT}")
@@ -622,7 +629,8 @@ def main(argv=None) -> int:
         r = run(t, a.placeholder, a.jobs, a.write_report)
         print(f"\nblock: {sum(r.cells.values())} cells, {r.area_um2:.0f} um^2, {r.utilization:.0f}% utilization, "
               f"DRC {r.drc_errors}, LVS {'match' if r.lvs_match else 'MISMATCH'}, flow {r.flow_minutes:.1f} min"
-              + (" [PLACEHOLDER views]" if r.placeholder else ""))
+              + (" [PLACEHOLDER views]" if r.placeholder else "")
+              + (f" [{len(r.timing_standins)} cells with stand-in timing]" if r.timing_standins else ""))
         for p in r.problems:
             print(f"block: FAIL: {p}")
         return 1 if r.problems else 0

@@ -14,10 +14,11 @@ with our row and our cells added:
   cells_latch.v      Yosys latch mapping onto DLATP_1 / DLATN_1
   cells_clkgate.v    OpenROAD clock gates onto ICGP_1
 
-Our views come from build/<t>/{lef,lib,gds}. While they do not exist yet
-(`views(t)` says so), `placeholder_views` writes stand-ins (abstract boxes
-with pins, a Liberty of scalar delays) into build/<t>/placeholder/ so the
-platform and the flow can be exercised; a block run on them is marked as such.
+Our views come from build/<t>/{lef,lib,gds}. `views(t)` needs every cell's layout and
+our LEF; cells our typical Liberty lacks (CI characterizes a subset) are timed by a
+stand-in Liberty of scalar delays, and named. While layouts are missing,
+`placeholder_views` (--placeholder) puts abstract boxes with pins in their place in
+build/<t>/placeholder/ so the platform and the flow can be exercised; such a run is marked.
 
     python -m mestick.platform [--placeholder]
 """
@@ -26,7 +27,7 @@ from __future__ import annotations
 import os
 import shutil
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, MestickError
@@ -56,18 +57,35 @@ class Views:
     lef: Path
     libs: list[Path]
     gds: list[Path]
-    placeholder: bool
+    placeholder: bool                      # some layouts are stand-ins: DRC/LVS prove nothing
+    timing_standins: list[str] = field(default_factory=list)   # cells timed by stand-in Liberty
+
+
 
 
 def views(t: Template) -> Views | None:
-    """Our real LEF, Liberty and GDS in build/<t>/, or None while any is missing."""
+    """Our LEF and every cell's GDS from build/<t>/ (None while any is missing), with our typical
+    Liberty. Cells our Liberty does not hold yet (CI characterizes a subset) are timed by a
+    stand-in Liberty and named in timing_standins: geometry, DRC and LVS are all ours then,
+    the clock figures are not."""
     b = BUILD / t.name
     lef = b / "lef" / f"mestick_{t.name}.lef"
+    if not lef.exists() or missing_layouts(t):
+        return None
     libs = typical_libs(b / "lib")
-    gds = sorted((b / "gds").glob("*.gds"))
-    if lef.exists() and libs and gds and not missing_cells(t):
-        return Views(lef, libs, gds, placeholder=False)
-    return None
+    have = lib_cells(libs)
+    standins = [n for n in PLACEHOLDER_CELLS if n not in have]
+    if standins:
+        from .__main__ import write_atomic
+        p = BUILD / t.name / "placeholder" / "lib" / f"mestick_{t.name}_placeholder.lib"
+        write_atomic(p, _placeholder_liberty(t, standins))
+        libs = libs + [p]
+    gds = [b / "gds" / f"{n}.gds" for n in PLACEHOLDER_CELLS]
+    return Views(lef, libs, gds, placeholder=False, timing_standins=standins)
+
+
+def missing_layouts(t: Template) -> list[str]:
+    return [n for n in PLACEHOLDER_CELLS if not (BUILD / t.name / "gds" / f"{n}.gds").exists()]
 
 
 def lib_cells(libs: list[Path]) -> set[str]:
@@ -76,13 +94,6 @@ def lib_cells(libs: list[Path]) -> set[str]:
     for p in libs:
         out |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))
     return out
-
-
-def missing_cells(t: Template) -> list[str]:
-    """First-release cells without a layout in build/<t>/gds or a cell in our typical Liberty."""
-    b = BUILD / t.name
-    in_lib = lib_cells(typical_libs(b / "lib"))
-    return [n for n in PLACEHOLDER_CELLS if not (b / "gds" / f"{n}.gds").exists() or n not in in_lib]
 
 
 def typical_libs(folder: Path) -> list[Path]:
@@ -97,13 +108,9 @@ def missing_views(t: Template) -> list[str]:
     out = []
     if not (b / "lef" / f"mestick_{t.name}.lef").exists():
         out.append(f"build/{t.name}/lef/mestick_{t.name}.lef")
-    if not list((b / "lib").glob("*.lib")):
-        out.append(f"build/{t.name}/lib/*.lib")
-    if not list((b / "gds").glob("*.gds")):
-        out.append(f"build/{t.name}/gds/*.gds")
-    miss = missing_cells(t)
+    miss = missing_layouts(t)
     if miss:
-        out.append("layout or Liberty of " + ", ".join(miss))
+        out.append("layout of " + ", ".join(miss))
     return out
 
 
@@ -401,7 +408,7 @@ def placeholder_views(t: Template, progress=print) -> Views:
     if progress:
         progress(f"placeholder views in {root}: {len(real)} real layouts, {len(gds) - len(real)} stand-ins, "
                  f"Liberty: {len(PLACEHOLDER_CELLS) - len(missing)} cells ours, {len(missing)} stand-ins")
-    return Views(lef_path, libs, gds, placeholder=True)
+    return Views(lef_path, libs, gds, placeholder=True, timing_standins=missing)
 
 
 def main(argv=None) -> int:
