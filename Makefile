@@ -90,8 +90,10 @@ test: venv tools
 lef: layout
 	$(PY) -m mestick.lef --template $(TEMPLATE)
 
-# the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report
-block: lef liberty tools
+# the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report.
+# Timing from our typical Liberty as far as it is built (make liberty; CI builds a subset):
+# cells it lacks get stand-in delays, named in the output, and the clock report is not written.
+block: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
 
 # the damage case: a LEF pin moved one site off its shape must be caught (LEF check, router or LVS)
