@@ -50,6 +50,12 @@ Objects:
   pins: pin -> [(j, t)]      Metal1 access points of every input/output pin:
                              a point no other net's Metal1 uses, on a track.
   m2_reasons: net -> why     every Metal2 use carries its reason.
+  A Via1 sits on a Metal1 point of its net.  On the tracks next to the rails
+  (1 and tracks-1) its Metal1 landing must be 0.29 wide x 0.21 tall (V1.c1
+  endcaps left and right) and the via and landing move 5 nm off the track,
+  away from the rail (0.18 from the 0.28 rail, M1.b); elsewhere either way.
+  A Via1 on a one-contact strap with no other Metal1 of its net there needs
+  its landing grown to M1.d (0.09 um2) by the layout.
   Metal2 runs vertically (the kit's Metal2 direction); only when vertical
   Metal2 cannot complete a placement does the router use a horizontal Metal2
   piece (its reason says so).  Different nets' Metal2 keep 1 slot and 1 track
@@ -422,8 +428,9 @@ class _Router:
         return True
 
     def via_ok(self, S, net, j, t):
-        """A Via1 landing (0.21 tall) or a strap end (Cont + 0.05) right under or over another
-        net's gate pad (0.30 tall) would be 0.14-0.17 from it: keep them apart."""
+        """A Via1 landing (0.29 tall) or a strap end (Cont + 0.05) right under or over another
+        net's gate pad (0.30 tall) would be 0.14-0.17 from it: keep them apart.  No Via1 on the
+        tracks next to the rails unless drawn as the contract says (see the module docstring)."""
         return all(S["pads"].get((j, tt), net) == net for tt in (t - 1, t + 1))
 
     def search(self, occ, net, sources, targets=None):
@@ -899,6 +906,8 @@ def check(st: Stick, ports=None) -> None:
                                        for _, t in w.points()):
             raise StickCheckError(f"{cell}: Metal1 wire of {w.net} runs on a rail track")
     for v in st.vias:
+        if not 0 < v.t < T:
+            raise StickCheckError(f"{cell}: Via1 of {v.net} at slot {v.j} on a rail track")
         if m1.get((v.j, v.t)) != v.net or m2.get((v.j, v.t)) != v.net:
             raise StickCheckError(f"{cell}: Via1 of {v.net} at slot {v.j} track {v.t} lands on no {v.net} metal")
     for net in {w.net for w in st.wires if w.layer == "Metal2"}:
