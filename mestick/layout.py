@@ -195,6 +195,55 @@ def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int
     return out
 
 
+def widen_straps_for_narrow(stick: Stick, f: Frame, fw: dict) -> Stick:
+    """A finger narrower than its band (a keeper's 0.30) has room for contacts on one track
+    only, so the straps of its two slots must share a track.  Where the router gave them
+    disjoint spans, one strap runs on towards the other over grid points that are free by
+    the contract (no other net on the point, nor within one slot on its track)."""
+    import dataclasses
+    try:
+        occ = stick.metal1()
+    except Exception:                      # a stick that shorts is refused later, by the check
+        return stick
+    dcs = {(dc.row, dc.k): dc for dc in stick.diff_contacts}
+    changed = False
+
+    def span(dc):
+        s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+        band = f.band_tracks[dc.row]
+        t0 = min(band) if dc.t0 is None else dc.t0
+        t1 = max(band) if dc.t1 is None else dc.t1
+        return max(t0, min(band)), min(t1, max(band))
+
+    def free(net, j, t):
+        return all(occ.get((jj, t), net) == net for jj in (j - 1, j, j + 1))
+
+    for (row, i), w in sorted(fw.items()):
+        lo, hi = f.band[row]
+        if w == hi - lo or (row, i) not in dcs or (row, i + 1) not in dcs:
+            continue
+        a, b = dcs[row, i], dcs[row, i + 1]
+        (a0, a1), (b0, b1) = span(a), span(b)
+        if a0 <= b1 and b0 <= a1:
+            continue                                   # they share a track already
+        for mover, other in ((b, a), (a, b)):
+            m0, m1 = span(mover)
+            o0, o1 = span(other)
+            target = range(m0 - 1, o1 - 1, -1) if o1 < m0 else range(m1 + 1, o0 + 1)
+            pts = list(target)
+            if all(free(mover.net, 2 * mover.k, t) for t in pts):
+                for t in pts:
+                    occ[2 * mover.k, t] = mover.net
+                lo_t = min([mover.t0 if mover.t0 is not None else m0] + pts)
+                hi_t = max([mover.t1 if mover.t1 is not None else m1] + pts)
+                dcs[row, mover.k] = dataclasses.replace(mover, t0=lo_t, t1=hi_t)
+                changed = True
+                break
+    if not changed:
+        return stick
+    return dataclasses.replace(stick, diff_contacts=[dcs.get((dc.row, dc.k), dc) for dc in stick.diff_contacts])
+
+
 def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[int, int]]:
     """Activ y extent of each finger.  A full-band finger fills its band; a narrower one
     slides (5 nm steps) to where the straps of its two slots hold the most contacts,
@@ -235,7 +284,9 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
     if (pl.ncols + 1) * f.pitch > W:
         raise LayoutError(f"{stick.cell}: {pl.ncols} gate columns do not fit {stick.width_sites} sites")
     draw_frame(cl, f, W)
-    fy = _finger_ys(stick, f, _finger_widths(stick, f, circuit))
+    fw = _finger_widths(stick, f, circuit)
+    stick = widen_straps_for_narrow(stick, f, fw)
+    fy = _finger_ys(stick, f, fw)
     x = f.x
 
     # Activ and gate poly of every finger
