@@ -50,10 +50,13 @@ Objects:
   pins: pin -> [(j, t)]      Metal1 access points of every input/output pin:
                              a point no other net's Metal1 uses, on a track.
   m2_reasons: net -> why     every Metal2 use carries its reason.
-  A Via1 sits on a Metal1 point of its net.  On the tracks next to the rails
-  (1 and tracks-1) its Metal1 landing must be 0.29 wide x 0.21 tall (V1.c1
-  endcaps left and right) and the via and landing move 5 nm off the track,
-  away from the rail (0.18 from the 0.28 rail, M1.b); elsewhere either way.
+  A Via1 sits on a Metal1 point of its net.  Its Metal1 landing is 0.29 wide
+  x 0.21 tall (V1.c1 endcaps left and right): a 0.29 tall one comes within
+  0.15 of a strap end on the next slot and track.  On the tracks next to the
+  rails (1 and tracks-1) via and landing move 5 nm off the track, away from
+  the rail (0.18 from the 0.28 rail, M1.b).  Neither a Via1 nor a strap end
+  sits on the track right above or below a gate pad of another net, on the
+  pad's slot or the slots beside it (0.30 pad: 0.14-0.17 apart).
   A Via1 on a one-contact strap with no other Metal1 of its net there needs
   its landing grown to M1.d (0.09 um2) by the layout.
   Metal2 runs vertically (the kit's Metal2 direction); only when vertical
@@ -431,7 +434,7 @@ class _Router:
         """A Via1 landing (0.29 tall) or a strap end (Cont + 0.05) right under or over another
         net's gate pad (0.30 tall) would be 0.14-0.17 from it: keep them apart.  No Via1 on the
         tracks next to the rails unless drawn as the contract says (see the module docstring)."""
-        return all(S["pads"].get((j, tt), net) == net for tt in (t - 1, t + 1))
+        return all(S["pads"].get((jj, tt), net) == net for jj in (j - 1, j, j + 1) for tt in (t - 1, t + 1))
 
     def search(self, occ, net, sources, targets=None):
         """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
@@ -890,10 +893,11 @@ def check(st: Stick, ports=None) -> None:
         t0, t1 = strap_span(dc, st)
         ends += [(2 * dc.k, t0, dc.net, "strap"), (2 * dc.k, t1, dc.net, "strap")]
     for j, t, net, what in ends:
-        for tt in (t - 1, t + 1):
-            if pads.get((j, tt), net) != net:
-                raise StickCheckError(f"{cell}: {what} of {net} at slot {j} track {t} is under/over the gate pad "
-                                      f"of {pads[(j, tt)]}")
+        for jj in (j - 1, j, j + 1):
+            for tt in (t - 1, t + 1):
+                if pads.get((jj, tt), net) != net and not (what == "strap" and t in (0, T)):
+                    raise StickCheckError(f"{cell}: {what} of {net} at slot {j} track {t} is next to the gate "
+                                          f"pad of {pads[(jj, tt)]} at slot {jj} track {tt}")
     for j, net in poly.items():
         o = poly.get(j + 1)
         if o is not None and o != net:
