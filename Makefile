@@ -130,9 +130,10 @@ clockquality: netlists
 	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(NETLIST_DIR) --jobs $(JOBS)
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
-# redone when a source or the template changes (the stamp), so drc/lvs/xor do not redo it
+# redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it
 LAYOUT_STAMP := $(BUILD)/.layout-$(notdir $(basename $(TEMPLATE))).stamp
-$(LAYOUT_STAMP): $(wildcard mestick/*.py mestick/cells/*.py) $(TEMPLATE) | venv
+$(LAYOUT_STAMP): $(wildcard mestick/*.py mestick/cells/*.py) $(TEMPLATE) \
+  $(wildcard $(BUILD)/$(notdir $(basename $(TEMPLATE)))/sticks/*.json) | venv
 	$(PY) -m mestick.layout --template $(TEMPLATE) --jobs $(JOBS)
 	@touch $@
 layout: $(LAYOUT_STAMP)
