@@ -293,24 +293,28 @@ def needs_contact(pl: Placement, row: str, k: int, ports=()) -> bool:
     return any(d == net for kk, d in enumerate(diff) if kk != k)
 
 
-def strap_policy(row, k, net, tmpl) -> DiffContact:
+def strap_policy(row, k, net, tmpl, narrow=False) -> DiffContact:
     """Where a strap starts: one contact, N signal on the lowest N track (VSS: that track and the
     rail), P signal on the second P track (VDD: the top track and the rail).  Horizontal wires
     then have tracks 2, 4, 6 (and 7 between VDD straps) free; after routing every strap grows
     over the free band tracks of its slot (more contacts), see _Router.grow()."""
     T = tmpl.tracks
     if row == "n":
-        lo = min(tmpl.n_tracks)
+        lo = min(tmpl.n_tracks)         # N straps share track 1 anyway (VSS too)
         t0, t1 = (0, lo) if net == "VSS" else (lo, lo)
     else:
         p = sorted(tmpl.p_tracks)
-        t0, t1 = (p[-1], T) if net == "VDD" else (p[1], p[1])
+        if narrow:
+            t0, t1 = (p[-2], T) if net == "VDD" else (p[-2], p[-2])
+        else:
+            t0, t1 = (p[-1], T) if net == "VDD" else (p[1], p[1])
     return DiffContact(row, k, net, t0, t1)
 
 
 class _Router:
-    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1):
+    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1, widths=None):
         self.pl, self.tm, self.ports, self.effort = pl, tmpl, list(ports), effort
+        self.widths = widths or {}          # device -> finger width (um)
         self.n = pl.ncols
         self.J = 2 * self.n
         self.T = tmpl.tracks
@@ -332,10 +336,12 @@ class _Router:
 
     def straps(self):
         out = []
-        for row, diff in (("n", self.pl.n_diff), ("p", self.pl.p_diff)):
+        for row, diff, devs in (("n", self.pl.n_diff, self.pl.n_devs), ("p", self.pl.p_diff, self.pl.p_devs)):
+            full = self.tm.n_finger_w if row == "n" else self.tm.p_finger_w
+            narrow = {i for i, d in enumerate(devs) if d and self.widths.get(d, full) < full - 1e-6}
             for k, net in enumerate(diff):
                 if net and needs_contact(self.pl, row, k, self.ports):
-                    out.append(strap_policy(row, k, net, self.tm))
+                    out.append(strap_policy(row, k, net, self.tm, narrow=bool({k - 1, k} & narrow)))
         return out
 
     def groups(self, gates):
@@ -867,7 +873,8 @@ def route(placement: Placement, template, circuit, effort: int = 1) -> Stick:
     """Route a placement on the template's grid (effort 2: more gate contact sets and net
     orders in the last pass).  Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]
-    return _Router(placement, template, ports, effort).run()
+    widths = {d.name: d.finger_w for d in circuit.devices}
+    return _Router(placement, template, ports, effort, widths).run()
 
 
 # ================================================================ self-check
