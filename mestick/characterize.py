@@ -830,6 +830,12 @@ def leakage_states(sp: Spec):
     return states
 
 
+# Leakage is averaged over 4-5 us after the state is set at 0.5 ns: stacked internal nodes of the
+# latches (keeper, NAND) settle on leakage currents with time constants of hundreds of ns; 3 ns after
+# the edge they still carry tens of nA of charging current (measured on ICGP_1: 25 nA at 3 ns, 0.3 nA at 5 us).
+LEAK_FROM, LEAK_TO, LEAK_STEP = 4000.0, 5000.0, 10.0     # ns
+
+
 def leakage(ctx: Context) -> list[dict]:
     """Leakage power (pW) per state, with the kit's `when` (inputs and outputs)."""
     sp = ctx.spec
@@ -837,9 +843,9 @@ def leakage(ctx: Context) -> list[dict]:
     d = ctx.deck()
     for v, pre, outs in states:
         w = {p: Wave(pre[p], [(0.5, 0.05)] if pre[p] != v[p] else []) for p in sp.inputs}
-        meas = {"i": "avgi VDD 2.5 3.5"} | {o: f"at {o} 3.5" for o in outs}
+        meas = {"i": f"avgi VDD {LEAK_FROM} {LEAK_TO}"} | {o: f"at {o} {LEAK_TO}" for o in outs}
         d.add(Lane(w, CONSTRAINT_LOAD, meas))
-    res = d.run(3.5, TSTEP)
+    res = d.run(LEAK_TO, LEAK_STEP)
     merged = {}
     for (v, pre, outs), r in zip(states, res):
         for o, want in outs.items():
@@ -883,6 +889,16 @@ def area(netlist: Path, name: str, site: float, height: float, lef_dir: Path | N
 
 
 # ---------------------------------------------------------------- one cell, many cells
+def refresh_leakage(r: dict, netlists: Path) -> dict:
+    """Re-measure only the leakage of an existing result (the rest of the result is kept)."""
+    cn = corner(r["corner"])
+    f, ports = find_netlist(netlists, r["cell"])
+    sp = spec(r["cell"], ports)
+    if sp.kind != "physical" or re.search(r"sg13_lv_", f.read_text()):
+        r["leakage"] = leakage(Context(sp, f, ports, cn, cn.vdd))
+    return r
+
+
 def characterize_cell(name: str, netlists: Path, corner_name: str, site: float = 0.48, height: float = 3.36,
                       lef_dir: Path | None = None) -> dict:
     t0 = time.time()
