@@ -26,9 +26,15 @@
 4. Score: fewest columns first; then pin access (the stick router runs on
    each candidate; a placement with a pin that has no free access point, or
    a net it cannot complete, is rejected, not scored down); then the Metal1
-   area of the pin nets (smaller is better; ties by total wire length).
-   Candidates are routed in order of an estimate of wire length, at most
-   ROUTE_LIMIT per column count; the result counts what it scored.
+   area of the pin nets (smaller is better; ties by Metal2 use, then wire
+   length).  Candidates are routed in order of a cheap estimate (net spans in
+   slots plus 6 per gate pad, then breaks), at most ROUTE_LIMIT per column
+   count, stopping once ACCEPT_LIMIT of them route; if none routes, the
+   HARD_LIMIT best-estimated ones are routed again with more effort before
+   the search moves on to one more column.  The result counts every
+   candidate it scored and says whether the search was exhaustive (every
+   order enumerated and every order with fewer columns than the result
+   routed and rejected).
 """
 from __future__ import annotations
 
