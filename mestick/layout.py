@@ -196,7 +196,9 @@ def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int
 
 
 def widen_straps_for_narrow(stick: Stick, f: Frame, fw: dict) -> Stick:
-    """A finger narrower than its band (a keeper's 0.30) has room for contacts on one track
+    """Straps run on over free grid points where the drawn metal needs it.
+
+    A finger narrower than its band (a keeper's 0.30) has room for contacts on one track
     only, so the straps of its two slots must share a track.  Where the router gave them
     disjoint spans, one strap runs on towards the other over grid points that are free by
     the contract (no other net on the point, nor within one slot on its track)."""
@@ -237,6 +239,27 @@ def widen_straps_for_narrow(stick: Stick, f: Frame, fw: dict) -> Stick:
                 lo_t = min([mover.t0 if mover.t0 is not None else m0] + pts)
                 hi_t = max([mover.t1 if mover.t1 is not None else m1] + pts)
                 dcs[row, mover.k] = dataclasses.replace(mover, t0=lo_t, t1=hi_t)
+                changed = True
+                break
+    # M1.d 0.09: a strap over one track whose net has no other Metal1 next to it (a pin or a via
+    # landing on it) is 0.16 x 0.26 = 0.04; it runs on over the band where the grid is free
+    for key, dc in list(dcs.items()):
+        if dc.net in ("VDD", "VSS"):
+            continue
+        t0, t1 = span(dc)
+        j = 2 * dc.k
+        pts = {(j, t) for t in range(t0, t1 + 1)}
+        nbrs = {(jj, tt) for jj, tt in pts for jj, tt in ((jj - 1, tt), (jj + 1, tt))}
+        if t1 > t0 or any(occ.get(p) == dc.net for p in nbrs):
+            continue
+        for t in sorted(f.band_tracks[dc.row], key=lambda tt: abs(tt - t0)):
+            if t == t0:
+                continue
+            path = range(min(t, t0), max(t, t0) + 1)
+            if all(free(dc.net, j, tt) for tt in path):
+                for tt in path:
+                    occ[j, tt] = dc.net
+                dcs[key] = dataclasses.replace(dc, t0=min(path), t1=max(path))
                 changed = True
                 break
     if not changed:
@@ -383,15 +406,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
                     cl.add("GatPoly", _box(xg - POLY_W // 2, yc, xg + POLY_W // 2, ye), g)
 
     for v in stick.vias:
-        xc, yc = x(v.j), f.ty(v.t)
-        cl.add("Via1", _box(xc - V1 // 2, yc - V1 // 2, xc + V1 // 2, yc + V1 // 2), v.net)
-        # Metal1 landing: V1.c 0.01 on the sides, V1.c1 0.05 on the ends, ends along the
-        # Metal1 line through the via (horizontal wire: ends left/right; else up/down)
-        horiz = any(w.layer == "Metal1" and w.net == v.net and w.t0 == w.t1 == v.t and
-                    min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
-        ex, ey = (V1_M1_END, V1_M1_SIDE) if horiz else (V1_M1_SIDE, V1_M1_END)
-        cl.add("Metal1", _box(xc - V1 // 2 - ex, yc - V1 // 2 - ey, xc + V1 // 2 + ex, yc + V1 // 2 + ey), v.net)
-        cl.add("Metal2", _box(xc - M2_W // 2, yc - V1 // 2 - V1_M2_END, xc + M2_W // 2, yc + V1 // 2 + V1_M2_END), v.net)
+        place_via(cl, v, x(v.j), f.ty(v.t), stick)
 
     fill_notches(cl)
 
@@ -407,6 +422,54 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
     if check:
         check_connected(stick, cl)
+
+
+def _gap(a: db.Box, b: db.Box) -> float:
+    dx = max(0, max(a.left, b.left) - min(a.right, b.right))
+    dy = max(0, max(a.bottom, b.bottom) - min(a.top, b.top))
+    if dx and dy:
+        return (dx * dx + dy * dy) ** 0.5
+    return max(dx, dy) if (dx or dy) else 0
+
+
+M1_AREA = 90_000     # M1.d 0.09 um2, in nm2
+VIA_SHIFT = 20       # a via may sit up to 0.02 off its track point (5 nm steps) to clear its neighbours
+
+
+def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
+    """Via1 with its Metal1 landing (V1.c 0.01 on two sides, V1.c1 0.05 on the other two) and
+    Metal2 pad.  The landing is 0.21 x 0.29 on the grid point; its orientation, a shift of up to
+    0.02 off the track, and a stretch of its long side (for M1.d when the net's Metal1 there is
+    small) are chosen from the drawn neighbours so that other nets keep M1.b 0.18.  What cannot
+    be cleared is drawn anyway, centred, and the kit DRC reports it."""
+    others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != v.net]
+    mine = [b for n, lay, b in cl.conductors if lay == "Metal1" and n == v.net]
+    horiz = any(w.layer == "Metal1" and w.net == v.net and w.t0 == w.t1 == v.t and
+                min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
+    h = V1 // 2
+    best = None
+    for orient in ((True, False) if horiz else (False, True)):
+        for dy in sorted(range(-VIA_SHIFT, VIA_SHIFT + 1, 5), key=abs):
+            for stretch in range(0, 121, 10):
+                ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
+                land = _box(xc - h - ex, yc + dy - h - ey, xc + h + ex, yc + dy + h + ey)
+                clear = min((_gap(land, o) for o in others), default=1e9) >= M1_SPACE
+                if not clear:
+                    break                                      # stretching further only gets closer
+                piece = db.Region(mine + [land]).merged()
+                area = max((p.area() for p in piece.each() if p.bbox().overlaps(land)), default=0)
+                key = (area >= M1_AREA, -stretch, -abs(dy), orient == horiz)
+                if best is None or key > best[0]:
+                    best = (key, land, dy)
+                if area >= M1_AREA:
+                    break
+    if best is None:
+        ex, ey = (V1_M1_END, V1_M1_SIDE) if horiz else (V1_M1_SIDE, V1_M1_END)
+        best = (None, _box(xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey), 0)
+    _, land, dy = best
+    cl.add("Via1", _box(xc - h, yc + dy - h, xc + h, yc + dy + h), v.net)
+    cl.add("Metal1", land, v.net)
+    cl.add("Metal2", _box(xc - M2_W // 2, yc + dy - h - V1_M2_END, xc + M2_W // 2, yc + dy + h + V1_M2_END), v.net)
 
 
 NOTCH = {"Metal1": M1_SPACE, "GatPoly": 180, "Metal2": 210}   # M1.b, Gat.b, M2.b
