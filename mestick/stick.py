@@ -1120,21 +1120,21 @@ def render_svg(st: Stick) -> str:
     Wd, Ht = mx * 2 + sx * (ncol - 1) + 120, my * 2 + sy * T + 40
 
     def X(j):
-        return mx + j * sx
+        return round(mx + j * sx, 1)
 
     def Y(t):
-        return my + (T - t) * sy
+        return round(my + (T - t) * sy, 1)
 
     s = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{Wd}" height="{Ht}" font-family="monospace" font-size="10">',
          f'<title>{st.cell} stick diagram</title>', f'<rect width="{Wd}" height="{Ht}" fill="white"/>']
     for t in (0, T):
-        s.append(f'<rect x="{X(-0.6)}" y="{Y(t) - 5}" width="{sx * (ncol - 1 + 1.2)}" height="10" fill="#4477cc" opacity="0.6"/>')
+        s.append(f'<rect x="{X(-0.6)}" y="{Y(t) - 5}" width="{round(sx * (ncol - 1 + 1.2), 1)}" height="10" fill="#4477cc" opacity="0.6"/>')
         s.append(f'<text x="{X(ncol - 1) + 25}" y="{Y(t) + 4}">{"VDD" if t == T else "VSS"}</text>')
     for row, gates, diff, band in (("p", pl.p_gates, pl.p_diff, st.p_tracks), ("n", pl.n_gates, pl.n_diff, st.n_tracks)):
         lo, hi = min(band) - 0.4, max(band) + 0.4
         for i, g in enumerate(gates):
             if g:
-                s.append(f'<rect x="{X(2 * i) - 8}" y="{Y(hi)}" width="{sx * 2 + 16}" height="{(hi - lo) * sy}" '
+                s.append(f'<rect x="{X(2 * i) - 8}" y="{Y(hi)}" width="{sx * 2 + 16}" height="{round((hi - lo) * sy, 1)}" '
                          f'fill="{"#e8c860" if row == "p" else "#78c878"}" opacity="0.6"/>')
         for k, d in enumerate(diff):
             if d:
