@@ -97,7 +97,7 @@ PAD_TRIES = 4          # gate contact sets tried per placement
 NET_ORDERS = 1         # fixed net orders (by span); the last pass adds seeded shuffles
 RIPUP_ROUNDS = 3       # move-to-front rounds per net order
 SHUFFLES = 2           # extra net orders (seeded shuffles) for the Metal2 pass
-M1_PADS = 2            # gate contact sets tried in the Metal1-first pass
+M1_PADS = 1            # gate contact sets tried in the Metal1-first pass
 
 
 class PinAccessError(MestickError):
