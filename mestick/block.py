@@ -230,6 +230,12 @@ def flow(t: Template, platform_dir: Path, work: Path, jobs: int, verilog: Path |
                f"DESIGN_CONFIG={cfg}", f"NUM_CORES={jobs}"], work / "flow.log", work, env, "flow")
     minutes = (time.time() - t0) / 60
     if rc != 0:
+        grt = work / "logs" / "ihp-sg13g2" / DESIGN / "base" / "5_1_grt.log"
+        if grt.exists():
+            pins = sorted(set(re.findall(r"DRT-0073\] No access point for \S+?/(\S+) \((\S+)\)", grt.read_text())))
+            if pins:
+                raise BlockError("the router found no access point for " + ", ".join(f"{c}/{p}" for p, c in pins)
+                                 + f" (pin access: {grt})")
         tail = (work / "flow.log").read_text(errors="replace").splitlines()[-15:]
         raise BlockError("OpenROAD flow failed (build log " + str(work / "flow.log") + "):\n" + "\n".join(tail))
     return minutes
