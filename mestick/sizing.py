@@ -860,6 +860,10 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     bad = []
     for n, rows in picks.items():
         fresh = {r["sizing"]: r for r in got.get(n, [])}
+        lost = [k for k, r in fresh.items() if r.get("layout", "ok") != "ok"]
+        if lost:
+            bad += [f"{n}: the layout generator no longer lays out {k} ({fresh[k]['layout']})" for k in lost]
+            continue
         ch = fresh[rows[0]["sizing"]]
         for nb in rows[1:]:
             r = fresh[nb["sizing"]]
@@ -872,10 +876,13 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         from . import functional
         pex = work / "pex"
         pex.mkdir(parents=True, exist_ok=True)
+        laid = []
         for n, rows in picks.items():
             src = work / n / rows[0]["sizing"].replace(";", "_") / "pex" / f"{n}.spice"
-            shutil.copy(src, pex / f"{n}.spice")
-        res, _ = functional.run(list(picks), list(CORNERS), template_path, pex, work / "functional", jobs,
+            if src.is_file():
+                shutil.copy(src, pex / f"{n}.spice")
+                laid.append(n)
+        res, _ = functional.run(laid, list(CORNERS), template_path, pex, work / "functional", jobs,
                                 faults=False, log=log)
         for r in res:
             log(f"{r.cell} {r.corner}: post-layout functional {'pass' if r.ok else 'FAIL'} {r.detail}", flush=True)
