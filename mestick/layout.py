@@ -558,8 +558,8 @@ def check_connected(stick: Stick, cl: CellLayout) -> None:
 def tap_cell(cl: CellLayout, f: Frame, sites: int = 3) -> None:
     """TAP: ptap (Activ in pSD) under VSS, ntap (Activ in NWell, no pSD) under VDD.
 
-    The ptap stays inside the row, 0.105 from its edge (Act.b 0.21 to the tie of a flipped
-    row that shares VSS), so a flipped row keeps pSD.j 0.30 to its NFET gates.  The P band
+    The ptap and its pSD stay inside the row, the pSD 0.155 from its edge (pSD.b 0.31 to the
+    ptap pSD of a flipped row's TAP), so a flipped row keeps pSD.j 0.30 to its NFET gates.  The P band
     carries pSD like every cell (a neighbour's P+ Activ 0.105 from the edge needs pSD.c
     0.18 around it), with a closed hole over the ntap (pSD.d1 0.03): the pSD around the hole
     is 0.31 wide on every side (pSD.a), so TAPs may end a row and need not line up with
@@ -572,19 +572,22 @@ def tap_cell(cl: CellLayout, f: Frame, sites: int = 3) -> None:
     # between their pSD (0.32), and a neighbour's N+ Activ (0.105 in) sees pSD.d 0.18 (0.265)
     psd_inset = 160
     side = 310                                # pSD.a: the band pSD beside the ntap hole
-    edge = 105                                # Act.b/2 from the row edge
+    # the ptap's pSD starts pSD.b/2 = 0.155 above the row edge: the ptap pSD of a flipped row's
+    # TAP across VSS, lined up or staggered, is then 0.31 away, never a narrow neck (pSD.a)
+    psd_bottom = 155
     # the ntap sits 0.34 below the row edge: the pSD between it and the edge is 0.31 (pSD.a),
     # whatever a flipped row puts above the shared rail
-    ties = (("VSS", edge, True, psd_inset + 30), ("VDD", f.H - side - 30 - act_h, False, side + 30))
+    ties = (("VSS", psd_bottom + 30, True, psd_inset + 30), ("VDD", f.H - side - 30 - act_h, False, side + 30))
     for net, y0, ptap, inset in ties:
         act = _box(inset, y0, W - inset, y0 + act_h)
         cl.add("Activ", act)
         if ptap:
-            # pSD.c1 0.03 around the ptap, Cnt.g 0.09 around its contacts, from y = 0 (pSD.j to the flipped row)
+            # pSD.c1 0.03 around the ptap, Cnt.g 0.09 around its contacts
             # pSD.k: at least 0.25 um2
             pw = W - 2 * (inset - 30)
             ph = max(y0 + act_h + 30, -(-PSD_AREA // pw))
-            cl.add("pSD", _box(inset - 30, 0, W - inset + 30, ph + (-ph) % 5))
+            ph = max(ph, psd_bottom + -(-PSD_AREA // pw))
+            cl.add("pSD", _box(inset - 30, psd_bottom, W - inset + 30, ph + (-ph) % 5))
         else:
             band = db.Region(_box(0, f.nwell_edge, W, f.H)) - db.Region(act.enlarged(30, 30))
             for poly in band.merged().each():
