@@ -530,7 +530,7 @@ def worst(row) -> float:
 
 def drive_ok(row, ref) -> bool:
     """The drive promise against the family's chosen _1 row `ref` (None: this is the _1 itself)."""
-    if row.get("layout", "ok") != "ok":
+    if (row.get("layout") or "ok") != "ok":
         return False
     if ref is None:
         return True
@@ -741,6 +741,7 @@ def _job(args):
     if done.is_file():                       # a finished combination of an earlier, interrupted run
         import json
         row = json.loads(done.read_text())
+        row.setdefault("layout", "ok")
         if row.get("extracted") == ("yes" if layout else "no"):
             return name, key, row, None
     try:
@@ -773,7 +774,7 @@ def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[s
                 log(f"[{i}/{len(futs)}] {name} {key}: FAILED {err}", flush=True)
                 continue
             out.setdefault(name, []).append(row)
-            if row.get("layout", "ok") != "ok":
+            if (row.get("layout") or "ok") != "ok":
                 log(f"[{i}/{len(futs)}] {name} {key}: NO LAYOUT ({row['layout']})", flush=True)
                 if on_row:
                     on_row(name, out)
@@ -860,7 +861,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     bad = []
     for n, rows in picks.items():
         fresh = {r["sizing"]: r for r in got.get(n, [])}
-        lost = [k for k, r in fresh.items() if r.get("layout", "ok") != "ok"]
+        lost = [k for k, r in fresh.items() if (r.get("layout") or "ok") != "ok"]
         if lost:
             bad += [f"{n}: the layout generator no longer lays out {k} ({fresh[k]['layout']})" for k in lost]
             continue
@@ -911,7 +912,7 @@ def summary(names: list[str]) -> str:
             continue
         rows = read_table(p)
         secs += [float(r["seconds"]) for r in rows if r.get("seconds")]
-        nolay = sum(r.get("layout", "ok") != "ok" for r in rows)
+        nolay = sum((r.get("layout") or "ok") != "ok" for r in rows)
         ch = next(r for r in rows if r.get("chosen") == "*")
         try:
             k = {c: kit_imbalance(n, c) for c in CORNERS}
