@@ -136,24 +136,28 @@ def read_cell(gds: Path, name: str | None = None) -> CellView:
 VIA1_M1_PADS = ((0.145, 0.105), (0.105, 0.145))
 VIA1_M2_PADS = ((0.145, 0.100), (0.100, 0.145))
 M1_SPACE, M2_SPACE = 0.18, 0.21
+VIA1_HALF, V1_SPACE = 0.095, 0.22      # V1.a 0.19 cut, V1.b 0.22 to the cell's own cuts
 
 
 def pin_access(v: CellView) -> list[str]:
     """Signal pins the router cannot reach: no point of the pin's Metal1 takes a Via1 whose
-    Metal1 pad keeps M1.b from other nets' Metal1 and whose Metal2 pad keeps M2.b from
-    other nets' Metal2 (and the pin has no Metal2 of its own to land on)."""
+    Metal1 pad keeps M1.b from other nets' Metal1, whose Metal2 pad keeps M2.b from
+    other nets' Metal2 and whose cut keeps V1.b from the cell's cuts (and the pin has no
+    Metal2 of its own to land on). An approximation of the router's pin access (it ignores
+    neighbours and off-pin pads); the router in `make block` has the last word."""
     d = v.dbu
     problems = []
     for pin, r in sorted(v.pins.items()):
         if pin in SUPPLY_USE or pin in v.pins_m2:
             continue
         other1, other2 = v.metal1 - r, v.metal2
+        f3 = v.via1.sized(round((V1_SPACE + VIA1_HALF) / d) - 1)
         ok = False
         for (m1x, m1y) in VIA1_M1_PADS:
             for (m2x, m2y) in VIA1_M2_PADS:
                 f1 = other1.sized(round((M1_SPACE + m1x) / d) - 1, round((M1_SPACE + m1y) / d) - 1, 2)
                 f2 = other2.sized(round((M2_SPACE + m2x) / d) - 1, round((M2_SPACE + m2y) / d) - 1, 2)
-                if not (r - f1 - f2).is_empty():
+                if not (r - f1 - f2 - f3).is_empty():
                     ok = True
                     break
             if ok:
