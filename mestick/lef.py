@@ -409,7 +409,7 @@ def main(argv=None) -> int:
         text = write_lef(files, t, progress=lambda s: print(s, flush=True))
         access = [p for g in files for p in pin_access(read_cell(g))]
         for p in access:
-            print(f"pin access: {p}")
+            print(f"pin access (approximate; the router in `make block` decides): {p}")
         out = Path(a.out or BUILD / t.name / "lef" / f"mestick_{t.name}.lef")
         write_atomic(out, text)
         problems = check(text, gds_dir)
@@ -417,7 +417,7 @@ def main(argv=None) -> int:
             print(f"LEF vs layout: {p}")
         print(f"wrote {out} ({len(files)} cells){'' if not problems else f', {len(problems)} problem(s)'}"
               f"{'' if not access else f', {len(access)} pin(s) without access'}")
-        return 1 if problems or access else 0
+        return 1 if problems else 0
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
         return 2
