@@ -119,11 +119,15 @@ liberty-all:
 liberty-check: liberty
 	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
 
-# CI (make test): the typical corner on one cell of every kind of arc (combinational with `when`,
-# latch D/G->Q, clear, recovery/removal, min pulse width, clock gate with test enable), to stay in budget
+# The check on the Liberty already built (by the `liberty` stage); where none is, it builds the typical
+# corner of one cell of every kind of arc (combinational with `when`, latch D/G->Q, clear,
+# recovery/removal, min pulse width, clock gate with test enable), to stay in the CI budget.
+# Results whose inputs did not change are not simulated again (characterize.inputs_key).
 CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1 TIEHI DECAP4
-liberty-ci:
-	$(MAKE) --no-print-directory liberty-check CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C
+LIB_DIR = $(BUILD)/$(notdir $(basename $(TEMPLATE)))/lib
+liberty-ci: venv tools
+	@ls $(LIB_DIR)/*.lib >/dev/null 2>&1 || $(MAKE) --no-print-directory liberty CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C
+	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
 
 # clock-quality figures beside the kit's cells: reports/clock_quality.md
 clockquality: netlists

@@ -146,7 +146,8 @@ def cmd_characterize(args):
     out = Path(args.out or BUILD / t.name / "char")
     lef = BUILD / t.name / "lef"
     minutes = characterize.characterize(names, nl, _corners(args), out, jobs=args.jobs,
-                                        site=t.site_width, height=t.height, lef_dir=lef if lef.is_dir() else None)
+                                        site=t.site_width, height=t.height, lef_dir=lef if lef.is_dir() else None,
+                                        force=args.force)
     print(f"characterized {len(names)} cells x {len(_corners(args))} corner(s) in {minutes:.2f} min")
 
 
@@ -200,6 +201,7 @@ def main(argv=None):
     p.add_argument("--netlists", help="folder of the netlists (default: the pre-layout build/<t>/netlists)")
     p.add_argument("--out")
     p.add_argument("--jobs", type=int)
+    p.add_argument("--force", action="store_true", help="simulate again even where the inputs did not change")
     p.set_defaults(fn=cmd_characterize)
     p = sub.add_parser("liberty", help="write the Liberty files from the characterization results")
     p.add_argument("cells", nargs="*")

@@ -949,12 +949,35 @@ def result_path(out_dir: Path, corner_name: str, name: str) -> Path:
     return Path(out_dir) / corner_name / f"{name}.json"
 
 
+def inputs_key(name: str, netlists: Path, corner_name: str, site: float, height: float,
+               lef_dir: Path | None) -> str:
+    """What a result depends on: the netlist, this characterizer's source, the corner, the area source.
+    A result whose key matches is up to date and is not simulated again."""
+    import hashlib
+    h = hashlib.sha256()
+    f, _ = find_netlist(netlists, name)
+    h.update(f.read_bytes())
+    h.update(Path(__file__).read_bytes())
+    h.update(f"{corner_name} {site} {height}".encode())
+    h.update(str(area(f, name, site, height, lef_dir)).encode())
+    return h.hexdigest()[:16]
+
+
+def up_to_date(out_dir: Path, corner_name: str, name: str, key: str) -> bool:
+    p = result_path(out_dir, corner_name, name)
+    try:
+        return json.loads(p.read_text()).get("inputs") == key
+    except (OSError, ValueError):
+        return False
+
+
 def _work(job):
     name, netlists, corner_name, out_dir, site, height, lef_dir = job
     try:
         r = characterize_cell(name, netlists, corner_name, site, height, lef_dir)
     except MestickError as e:
         return name, corner_name, None, str(e)
+    r["inputs"] = inputs_key(name, netlists, corner_name, site, height, lef_dir)
     p = result_path(out_dir, corner_name, name)
     p.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=f".{p.name}.")
@@ -965,17 +988,27 @@ def _work(job):
 
 
 def characterize(names: list[str], netlists: Path, corners: list[str], out_dir: Path, jobs: int | None = None,
-                 site: float = 0.48, height: float = 3.36, lef_dir: Path | None = None, log=print) -> float:
-    """Characterize cells x corners in parallel (JOBS processes); returns wall minutes."""
+                 site: float = 0.48, height: float = 3.36, lef_dir: Path | None = None, log=print,
+                 force: bool = False) -> float:
+    """Characterize cells x corners in parallel (JOBS processes); returns wall minutes.
+    Results whose inputs (inputs_key) did not change are kept unless `force`."""
     import multiprocessing as mp
     for c in corners:
         corner(c)
     if not shutil.which("ngspice"):
         raise CharacterizeError("ngspice is not on PATH")
     jobs = jobs or int(os.environ.get("JOBS", os.cpu_count() or 1))
-    work = [(n, Path(netlists), c, Path(out_dir), site, height, lef_dir) for c in corners for n in names]
     for n in names:                       # fail early on a missing netlist, before any worker starts
         find_netlist(netlists, n)
+    work = []
+    for c in corners:
+        for n in names:
+            if not force and up_to_date(out_dir, c, n, inputs_key(n, Path(netlists), c, site, height, lef_dir)):
+                log(f"{c} {n}: up to date", flush=True)
+                continue
+            work.append((n, Path(netlists), c, Path(out_dir), site, height, lef_dir))
+    if not work:
+        return 0.0
     t0, done, errors = time.time(), 0, []
     with mp.get_context("fork").Pool(min(jobs, len(work)) or 1) as pool:
         for name, cn, secs, err in pool.imap_unordered(_work, work):
