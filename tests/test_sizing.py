@@ -179,8 +179,11 @@ def test_drive_currents_scale_with_fingers(tmp_path, tmpl):
     assert one["tt_ipd_ua"] < 0.8 * inv["tt_ipd_ua"]
 
 
-def test_committed_tables_pass_the_check():
-    """Acceptance: every committed table's chosen row is the most balanced (worst corner) of its table."""
+def test_committed_tables_pass_the_check(tmpl):
+    """Acceptance: every committed table is today's enumeration, and its chosen row is the most balanced
+    (worst corner) of its table."""
     tables = {p.stem: sizing.read_table(p) for p in sorted(sizing.TABLES.glob("*.csv"))}
     for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
+        want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
+        assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
         sizing.check_table(tables[name], sizing.family_ref(name, tables))
