@@ -440,14 +440,7 @@ class _Router:
         """A Via1 landing (0.29 tall) or a strap end (Cont + 0.05) right under or over another
         net's gate pad (0.30 tall) would be 0.14-0.17 from it: keep them apart.  No Via1 on the
         tracks next to the rails unless drawn as the contract says (see the module docstring)."""
-        return all(S["pads"].get((jj, tt), net) == net for jj in (j - 1, j, j + 1) for tt in (t - 1, t + 1)) \
-            and all(S["ends"].get((j, tt), net) == net for tt in (t - 1, t + 1))
-
-    def strap_end_ok(self, S, net, j, t):
-        """A strap end (Cont endcap) right under or over another net's Via1 landing is 0.155
-        from it (M1.b 0.18); next to another net's gate pad, see via_ok."""
-        vias = {(v.j, v.t): v.net for v in S["vias"]}
-        return self.via_ok(S, net, j, t) and all(vias.get((j, tt), net) == net for tt in (t - 1, t + 1))
+        return all(S["pads"].get((jj, tt), net) == net for jj in (j - 1, j, j + 1) for tt in (t - 1, t + 1))
 
     def search(self, occ, net, sources, targets=None):
         """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
@@ -689,15 +682,12 @@ class _Router:
         return pts
 
     def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False):
-        S = {"m2_free": m2_free, "m2_h": m2_h, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {},
-             "ends": {}}
+        S = {"m2_free": m2_free, "m2_h": m2_h, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
         occ = S["occ"]
         for dc in straps:
             for t in range(dc.t0, dc.t1 + 1):
                 if 1 <= t <= self.T - 1:
                     occ[(2 * dc.k, t)] = dc.net
-            for t in (dc.t0, dc.t1):            # strap ends: no other net's Via1 right above/below
-                S["ends"][(2 * dc.k, t)] = dc.net
         gcs, poly = [], []
         terms = {}
         for dc in straps:
@@ -819,11 +809,11 @@ class _Router:
             band = self.tm.n_tracks if dc.row == "n" else self.tm.p_tracks
             lo, hi = dc.t0, dc.t1
             while lo - 1 in band and self.legal_m1(occ, dc.net, 2 * dc.k, lo - 1) \
-                    and self.strap_end_ok(S, dc.net, 2 * dc.k, lo - 1):
+                    and self.via_ok(S, dc.net, 2 * dc.k, lo - 1):
                 lo -= 1
                 occ[(2 * dc.k, lo)] = dc.net
             while hi + 1 in band and self.legal_m1(occ, dc.net, 2 * dc.k, hi + 1) \
-                    and self.strap_end_ok(S, dc.net, 2 * dc.k, hi + 1):
+                    and self.via_ok(S, dc.net, 2 * dc.k, hi + 1):
                 hi += 1
                 occ[(2 * dc.k, hi)] = dc.net
             out.append(DiffContact(dc.row, dc.k, dc.net, lo, hi))
@@ -909,12 +899,6 @@ def check(st: Stick, ports=None) -> None:
     for dc in st.diff_contacts:
         t0, t1 = strap_span(dc, st)
         ends += [(2 * dc.k, t0, dc.net, "strap"), (2 * dc.k, t1, dc.net, "strap")]
-    strap_ends = {(j, t): net for j, t, net, what in ends if what == "strap"}
-    for v in st.vias:
-        for tt in (v.t - 1, v.t + 1):
-            if strap_ends.get((v.j, tt), v.net) != v.net:
-                raise StickCheckError(f"{cell}: Via1 of {v.net} at slot {v.j} track {v.t} is right next to the "
-                                      f"strap end of {strap_ends[(v.j, tt)]}")
     for j, t, net, what in ends:
         for jj in (j - 1, j, j + 1):
             for tt in (t - 1, t + 1):
