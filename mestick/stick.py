@@ -57,6 +57,10 @@ Objects:
   the rail (0.18 from the 0.28 rail, M1.b).  Neither a Via1 nor a strap end
   sits on the track right above or below a gate pad of another net, on the
   pad's slot or the slots beside it (0.30 pad: 0.14-0.17 apart).
+  A strap ends 0.13 past its end track (Cont 0.16 + M1.c1 0.05) wherever
+  another net's Via1 sits on the next track at its slot or the slots beside
+  it: then the 0.21 tall, 0.29 wide landing is 0.185 from it (M1.b 0.18);
+  a strap may run further only where nothing of another net is that near.
   A Via1 on a one-contact strap with no other Metal1 of its net there needs
   its landing grown to M1.d (0.09 um2) by the layout.
   Metal2 runs vertically (the kit's Metal2 direction); only when vertical
