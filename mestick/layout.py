@@ -64,6 +64,7 @@ PSD_EDGE_EXT = 80    # pSD past the left/right edge (pSD.c 0.18 - Activ edge gap
 NWELL_EDGE_EXT = 240 # NWell past the left/right edge (NW.c 0.31 - 0.105 = 0.205; kit uses 0.24)
 PSD_AREA = 250_000    # pSD.k 0.25 um2, in nm2
 GATE_PAD = 300       # compact gate pad, poly and Metal1: Cont 0.16 + 2 x 0.07 (Cnt.d; M1.d area 0.09)
+STRAP_VIA_END = CNT // 2 + M1_END   # 0.13: a strap end next to another net's via (contract)
 STRAP_EXT = M1_W // 2 + 80   # a strap may run 0.16 past its outer track: 0.42 - 0.16 - 0.08 = M1.b to the next track
 
 
@@ -104,6 +105,16 @@ class Frame:
             return self.H - self.rail_half if not upper else self.H + self.rail_half
         half = GATE_PAD // 2 if k == self.pc_track else M1_W // 2
         return self.ty(k) + (half if upper else -half)
+
+    def strap_tracks(self, row: str, net: str, t0, t1) -> tuple[int, int]:
+        band = self.band_tracks[row]
+        t0 = min(band) if t0 is None else t0
+        t1 = max(band) if t1 is None else t1
+        if net == "VSS" and row == "n":
+            t0 = 0
+        if net == "VDD" and row == "p":
+            t1 = self.t.tracks
+        return t0, t1
 
     def strap_span(self, row: str, net: str, t0, t1) -> tuple[int, int]:
         """y extent of a diffusion strap over tracks t0..t1: past the track lines as far as M1.b
@@ -195,6 +206,20 @@ def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int
     return out
 
 
+def strap_extent(stick: Stick, f: Frame, dc) -> tuple[int, int]:
+    """y extent of a diffusion strap: Frame.strap_span, and by the contract a strap ends 0.13
+    past its end track where another net's Via1 sits on the next track at its slot or the
+    slots beside it (0.185 from that via's 0.21 tall landing)."""
+    s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+    t0, t1 = f.strap_tracks(dc.row, dc.net, dc.t0, dc.t1)
+    near = {v.t for v in stick.vias if v.net != dc.net and abs(v.j - 2 * dc.k) <= 1}
+    if t1 + 1 in near and t1 < f.t.tracks:
+        s_hi = min(s_hi, f.ty(t1) + STRAP_VIA_END)
+    if t0 - 1 in near and t0 > 0:
+        s_lo = max(s_lo, f.ty(t0) - STRAP_VIA_END)
+    return s_lo, s_hi
+
+
 def widen_straps_for_narrow(stick: Stick, f: Frame, fw: dict) -> Stick:
     """Straps run on over free grid points where the drawn metal needs it.
 
@@ -273,7 +298,7 @@ def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[
     nearest the rail side on a tie."""
     windows = {}
     for dc in stick.diff_contacts:
-        s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+        s_lo, s_hi = strap_extent(stick, f, dc)
         windows[dc.row, dc.k] = (s_lo + M1_END, s_hi - M1_END)
     out = {}
     for (row, i), w in fw.items():
@@ -347,9 +372,14 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         ys = [fy[dc.row, i] for i in near]
         # contacts where every finger on the slot has Activ (a wider finger steps back, above)
         a_lo, a_hi = max(y[0] for y in ys), min(y[1] for y in ys)
-        s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+        s_lo, s_hi = strap_extent(stick, f, dc)
         xc = x(2 * dc.k)
         rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
+        if not rows:
+            # the 0.13 end beside a via leaves no contact inside the Activ (Cnt.c): keep the
+            # ordinary end, and the kit DRC names the via it comes too near
+            s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+            rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
         if not rows:
             raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
         for yb in rows:
@@ -448,7 +478,7 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
                 min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
     h = V1 // 2
     best = None
-    for orient in ((True, False) if horiz else (False, True)):
+    for orient in (True, False):                       # the contract's 0.29 wide x 0.21 tall first
         for dy in sorted(range(-VIA_SHIFT, VIA_SHIFT + 1, 5), key=abs):
             for stretch in range(0, 121, 10):
                 ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
@@ -458,7 +488,7 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
                     break                                      # stretching further only gets closer
                 piece = db.Region(mine + [land]).merged()
                 area = max((p.area() for p in piece.each() if p.bbox().overlaps(land)), default=0)
-                key = (area >= M1_AREA, -stretch, -abs(dy), orient == horiz)
+                key = (area >= M1_AREA, orient, -stretch, -abs(dy))
                 if best is None or key > best[0]:
                     best = (key, land, dy)
                 if area >= M1_AREA:
