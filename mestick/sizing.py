@@ -803,7 +803,7 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
             todo.append((name, str(template_path), key, str(work / name / key.replace(";", "_")), layout))
     log(f"sizing: {len(todo)} combinations of {len(names)} cells on {jobs} jobs", flush=True)
     t0 = time.time()
-    written = {}
+    written, failed = {}, []
 
     def flush(_name, tables):
         for name in sorted(tables, key=lambda n: (family(n), drive_of(n))):
@@ -812,8 +812,18 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
             one = f"{family(name)}_1"
             if drive_of(name) != 1 and one in want and one not in written:
                 continue                      # wait for the family's _1: it sets the drive reference
+            if drive_of(name) != 1 and one in written and written[one] is None:
+                written[name] = None
+                failed.append(f"{name}: no table for {one}, the drive reference")
+                continue
             rows = sorted(tables[name], key=lambda r: r["sizing"])
-            ch = choose(rows, family_ref(name, written))
+            try:
+                ch = choose(rows, family_ref(name, written))
+            except SizingError as e:
+                written[name] = None
+                failed.append(str(e))
+                log(f"sizing: {name}: NO TABLE: {e}", flush=True)
+                continue
             written[name] = rows
             write_table(table_path(name), rows)
             log(f"sizing: {name}: {len(rows)} combinations, chosen {ch['sizing']} "
@@ -821,12 +831,13 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
 
     tables, errors = run_rows(todo, jobs, log, on_row=flush)
     flush(None, tables)
+    errors += failed
     if errors:
         raise SizingError(f"{len(errors)} combinations failed; first: {errors[0]}")
     dt = time.time() - t0
     log(f"sizing: {len(todo)} combinations in {dt / 60:.1f} min "
         f"({dt * jobs / max(1, len(todo)):.1f} s per combination per job)", flush=True)
-    return written
+    return {k: v for k, v in written.items() if v is not None}
 
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
