@@ -332,6 +332,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
     if (pl.ncols + 1) * f.pitch > W:
         raise LayoutError(f"{stick.cell}: {pl.ncols} gate columns do not fit {stick.width_sites} sites")
     draw_frame(cl, f, W)
+    cl.frame = f
     fw = _finger_widths(stick, f, circuit)
     stick = widen_straps_for_narrow(stick, f, fw)
     fy = _finger_ys(stick, f, fw)
@@ -472,27 +473,32 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     0.02 off the track, and a stretch of its long side (for M1.d when the net's Metal1 there is
     small) are chosen from the drawn neighbours so that other nets keep M1.b 0.18.  What cannot
     be cleared is drawn anyway, centred, and the kit DRC reports it."""
+    h = V1 // 2
     others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != v.net]
+    # other nets' vias not drawn yet keep room for their own 0.29 x 0.21 landing
+    others += [_box(xo - h - V1_M1_END, yo - h - V1_M1_SIDE, xo + h + V1_M1_END, yo + h + V1_M1_SIDE)
+               for xo, yo in ((cl.frame.x(o.j), cl.frame.ty(o.t)) for o in stick.vias if o.net != v.net)]
     mine = [b for n, lay, b in cl.conductors if lay == "Metal1" and n == v.net]
     horiz = any(w.layer == "Metal1" and w.net == v.net and w.t0 == w.t1 == v.t and
                 min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
-    h = V1 // 2
     best = None
     for orient in (True, False):                       # the contract's 0.29 wide x 0.21 tall first
-        for dy in sorted(range(-VIA_SHIFT, VIA_SHIFT + 1, 5), key=abs):
-            for stretch in range(0, 121, 10):
-                ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
-                land = _box(xc - h - ex, yc + dy - h - ey, xc + h + ex, yc + dy + h + ey)
-                clear = min((_gap(land, o) for o in others), default=1e9) >= M1_SPACE
-                if not clear:
-                    break                                      # stretching further only gets closer
-                piece = db.Region(mine + [land]).merged()
-                area = max((p.area() for p in piece.each() if p.bbox().overlaps(land)), default=0)
-                key = (area >= M1_AREA, orient, -stretch, -abs(dy))
-                if best is None or key > best[0]:
-                    best = (key, land, dy)
-                if area >= M1_AREA:
-                    break
+        for dy in (0, 5, -5, 10, -10, 15, -15, 20, -20):
+            for grow_up, grow_dn in ((0, 0), (40, 0), (0, 40), (80, 0), (0, 80), (40, 40)):
+                for stretch in range(0, 121, 20):
+                    ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
+                    land = _box(xc - h - ex, yc + dy - h - ey - grow_dn, xc + h + ex, yc + dy + h + ey + grow_up)
+                    if min((_gap(land, o) for o in others), default=1e9) < M1_SPACE:
+                        break                                  # stretching further only gets closer
+                    piece = db.Region(mine + [land]).merged()
+                    area = max((p.area() for p in piece.each() if p.bbox().overlaps(land)), default=0)
+                    key = (area >= M1_AREA, orient, -(stretch + grow_up + grow_dn), -abs(dy))
+                    if best is None or key > best[0]:
+                        best = (key, land, dy)
+                    if area >= M1_AREA:
+                        break
+            if best is not None and best[0][0] and best[0][1] == orient:
+                break
     if best is None:
         ex, ey = (V1_M1_END, V1_M1_SIDE) if horiz else (V1_M1_SIDE, V1_M1_END)
         best = (None, _box(xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey), 0)
