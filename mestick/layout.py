@@ -485,13 +485,13 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     for orient in (True, False):                       # the contract's 0.29 wide x 0.21 tall first
         for dy in (0, 5, -5, 10, -10, 15, -15, 20, -20):
             for grow_up, grow_dn in ((0, 0), (40, 0), (0, 40), (80, 0), (0, 80), (40, 40)):
-                for stretch in range(0, 121, 20):
+                for stretch in range(0, 121, 10):
                     ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
                     land = _box(xc - h - ex, yc + dy - h - ey - grow_dn, xc + h + ex, yc + dy + h + ey + grow_up)
                     if min((_gap(land, o) for o in others), default=1e9) < M1_SPACE:
                         break                                  # stretching further only gets closer
-                    piece = db.Region(mine + [land]).merged()
-                    area = max((p.area() for p in piece.each() if p.bbox().overlaps(land)), default=0)
+                    piece = db.Region(mine + [land]).merged().interacting(db.Region(land))
+                    area = max((p.area() for p in piece.each()), default=0)
                     key = (area >= M1_AREA, orient, -(stretch + grow_up + grow_dn), -abs(dy))
                     if best is None or key > best[0]:
                         best = (key, land, dy)
