@@ -8,21 +8,21 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | CKINV_2 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_inv_2 | 7.26 | 0.89 |
 | CKINV_4 | 7 | 3.36 | 11.29 | 0 | match | sg13g2_inv_4 | 10.89 | 1.04 |
 | CKINV_8 | 12 | 5.76 | 19.35 | 0 | match | sg13g2_inv_8 | 18.14 | 1.07 |
-| CKBUF_1 | 5 | 2.40 | 8.06 | 4 (M1.b 4) | match | sg13g2_buf_1 | 7.26 | 1.11 |
-| CKBUF_2 | 6 | 2.88 | 9.68 | 8 (M1.b 8) | match | sg13g2_buf_2 | 9.07 | 1.07 |
+| CKBUF_1 | 5 | 2.40 | 8.06 | 2 (M1.b 2) | match | sg13g2_buf_1 | 7.26 | 1.11 |
+| CKBUF_2 | 6 | 2.88 | 9.68 | 4 (M1.b 4) | match | sg13g2_buf_2 | 9.07 | 1.07 |
 | CKBUF_4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_buf_4 | 14.52 | 0.89 |
 | CKBUF_8 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_buf_8 | 23.59 | 0.96 |
-| DLATP_1 | 9 | 4.32 | 14.52 | 3 (M1.b 3) | match | sg13g2_dlhq_1 | 30.84 | 0.47 |
-| DLATP_2 | 10 | 4.80 | 16.13 | 5 (M1.b 5) | match | sg13g2_dlhq_1 | 30.84 | 0.52 |
-| DLATN_1 | 9 | 4.32 | 14.52 | 3 (M1.b 2, M1.d 1) | match | sg13g2_dllrq_1 | 29.03 | 0.50 |
-| DLATRN_1 | 14 | 6.72 | 22.58 | 9 (M1.b 8, M1.d 1) | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
-| ICGP_1 | 13 | 6.24 | 20.97 | 5 (M1.b 4, M1.d 1) | match | sg13g2_lgcp_1 | 27.22 | 0.77 |
-| ICGP_2 | 14 | 6.72 | 22.58 | 13 (M1.b 13) | match | sg13g2_lgcp_1 | 27.22 | 0.83 |
-| ICGPT_1 | 14 | 6.72 | 22.58 | 6 (M1.b 5, M1.d 1) | match | sg13g2_slgcp_1 | 30.84 | 0.73 |
-| ICGN_1 | 15 | 7.20 | 24.19 | 13 (M1.b 11, M1.d 2) | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
-| CKMUX2_1 | 9 | 4.32 | 14.52 | 3 (M1.b 2, M1.d 1) | match | sg13g2_mux2_1 | 18.14 | 0.80 |
-| CKMUX2_2 | 10 | 4.80 | 16.13 | 3 (M1.b 2, M1.d 1) | match | sg13g2_mux2_2 | 19.96 | 0.81 |
-| CKNAND2_1 | 6 | 2.88 | 9.68 | 1 (M1.d 1) | match | sg13g2_nand2_1 | 7.26 | 1.33 |
+| DLATP_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.47 |
+| DLATP_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.52 |
+| DLATN_1 | 9 | 4.32 | 14.52 | 1 (M1.d 1) | match | sg13g2_dllrq_1 | 29.03 | 0.50 |
+| DLATRN_1 | 14 | 6.72 | 22.58 | 1 (M1.d 1) | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
+| ICGP_1 | 13 | 6.24 | 20.97 | 1 (M1.d 1) | match | sg13g2_lgcp_1 | 27.22 | 0.77 |
+| ICGP_2 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.83 |
+| ICGPT_1 | 14 | 6.72 | 22.58 | 1 (M1.d 1) | MISMATCH | sg13g2_slgcp_1 | 30.84 | 0.73 |
+| ICGN_1 | 15 | 7.20 | 24.19 | 4 (M1.b 2, M1.d 2) | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
+| CKMUX2_1 | 9 | 4.32 | 14.52 | 1 (M1.d 1) | match | sg13g2_mux2_1 | 18.14 | 0.80 |
+| CKMUX2_2 | 10 | 4.80 | 16.13 | 1 (M1.d 1) | match | sg13g2_mux2_2 | 19.96 | 0.81 |
+| CKNAND2_1 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_nand2_1 | 7.26 | 1.33 |
 | TIEHI | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tiehi | 7.26 | 0.67 |
 | TIELO | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tielo | 7.26 | 0.67 |
 | TAP | 3 | 1.44 | 4.84 | 0 | match | - |  |  |
@@ -31,32 +31,35 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | FILL4 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_fill_4 | 7.26 | 0.89 |
 | DECAP4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_decap_4 | 7.26 | 1.78 |
 
+17 cells are DRC-clean and 25 of 26 LVS-match (state of the sticks at 03:43 UTC).
+
 ## Where the remaining DRC errors are
 
-Every one of the 76 remaining markers (M1.b, M1.d) lies within 0.25 um of a Via1: the 0.21 x 0.29
-Metal1 landing a Via1 needs does not fit the grid contract's point model next to a 0.28 rail
-(track 1 / 7), next to a 0.30 gate pad on track 3 (j+-1), or diagonal to another net's strap end;
-and a via on a one-track strap leaves the net's Metal1 below M1.d 0.09 um2. The layout shifts,
-turns and stretches each landing within 0.02 um where the neighbours allow (`place_via`); what is
-left needs the router to keep vias off those points (shared note: /work/shared/notes/layout_for_router.md).
-Cells without Via1 are all DRC-clean.
+Every remaining marker (16 M1.b / M1.d in 9 cells) lies within 0.25 um of a Via1: the 0.29 x 0.21
+Metal1 landing a Via1 needs, or the M1.d area of a via on a one-track strap. The layout turns, shifts
+(up to 0.02 um) and stretches each landing where its drawn neighbours and the other nets' vias leave
+room (`place_via`), and ends straps 0.13 past their end track beside another net's via (GRID
+contract); what is left is a router matter (notes: /work/shared/notes/layout_for_router.md).
+ICGPT_1's LVS mismatch came with the sticks rewritten at 03:35 (the 03:25 sticks matched; the
+older generator gives the same mismatch on the new stick): the router's to look at.
 
 ## Abutment array
 
 `python -m mestick.signoff array`: every ordered pair of the 26 cells side by side (an Euler circuit
-of the complete digraph, 677 cells plus fillers), rows of TAP + cells + FILL1s with the TAPs exactly
-38.4 um (80 sites, the template's maximum) apart, three rows per block flipped in turn so both VDD
-and VSS are shared; 25 rows, 1274 cell instances, 9 kit DRC runs. The 13 DRC-clean cells
-alone (169 pairs): 0 errors. All 26: only the via markers above, repeated per instance; no marker
-from the abutment itself (pSD, NWell, Activ, poly, rails).
+of the complete digraph, 677 cells) in rows of TAP + cells + FILL1s with the TAPs exactly 38.4 um
+(80 sites, the template's maximum) apart, three rows per block flipped in turn so VDD and VSS are
+both shared: 25 rows, 1274 instances, 9 kit DRC runs. The DRC-clean cells alone (13 cells, 169
+pairs, both rails shared): 0 errors. All 26: only via markers (the cells' own, and landings on track
+1/7 of the flipped neighbour row next to the shared rail); none from pSD, NWell, Activ, poly or rails.
 
 ## Other checks
 
 * XOR (Activ, GatPoly, Metal1) against every sg13g2_stdcell cell of the same width: no cell equal.
-* Damaged copies, each with an undamaged control: CKINV_1 input Metal1 0.17 from its neighbour ->
-  DRC M1.b (caught); CKBUF_2 inner net n1 wire removed -> LVS mismatch (caught); ICGP_1 the only
-  gate contact of latch feedback node q removed -> LVS mismatch (caught); TAP without ntap / without
-  ptap -> LVS mismatch (caught).
-* bench/bench_layout.py: all 26 layouts drawn in 0.78 s. Sign-off one cell per kit run: 256 s wall on
-  8 jobs with the machine at load 43 (DRC 51-71 s, LVS 4-26 s per cell under that load; 12 s and
-  4 s on an idle machine); `make drc` batches 3-4 framed cells per kit run.
+* Damaged copies, each with an undamaged control that passes: CKINV_1 input Metal1 0.17 from its
+  neighbour -> DRC M1.b (caught); CKBUF_2 inner net n1 wire removed -> LVS mismatch (caught); ICGP_1
+  the only gate contact of latch feedback node q removed -> LVS mismatch (caught); TAP without ntap,
+  TAP without ptap -> LVS mismatch (caught).
+* bench/bench_layout.py: all 26 layouts drawn in 0.78 s. Sign-off with one kit run per cell: 256 s
+  wall on 8 jobs at load average 43 (DRC 51-71 s, LVS 4-26 s per cell under that load; about 12 s and
+  4 s idle). `make drc` batches the framed cells, several per kit run: 26 cells in 70-90 s, LVS 26
+  cells in about 60 s, the array 175 s, all on 8 jobs under the same load.
