@@ -40,8 +40,10 @@ Metal1 landing a Via1 needs, or the M1.d area of a via on a one-track strap. The
 (up to 0.02 um) and stretches each landing where its drawn neighbours and the other nets' vias leave
 room (`place_via`), and ends straps 0.13 past their end track beside another net's via (GRID
 contract); what is left is a router matter (notes: /work/shared/notes/layout_for_router.md).
-ICGPT_1's LVS mismatch came with the sticks rewritten at 03:35 (the 03:25 sticks matched; the
-older generator gives the same mismatch on the new stick): the router's to look at.
+LVS is not settled for the clock gates while their sticks and sizes move: at 03:50 UTC ICGPT_1
+matches and ICGP_2 does not (its 2-finger NAND stack MN6/MN7 extracts as one 0.74 finger each, the
+nand_n halves joined only by a horizontal Metal2 on track 1); the layout is deterministic (same GDS
+for any hash seed), so this is an open item for the router/layout pair, not noise.
 
 ## Abutment array
 
