@@ -77,4 +77,6 @@ through liberty-parser. `make liberty-check` (in `make test`, typical corner, th
 has OpenSTA read every Liberty and time a small circuit of our cells, re-simulates one arc per
 cell within 10 % (seed printed; `MESTICK_SEED` repeats it) and shows that a halved delay is caught.
 Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md`.
+A result is kept while its inputs (netlist, characterizer source, corner, area) are unchanged; `--force` simulates again.
 Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`.
+CPU time per cell at one corner (measured on a loaded 8-core machine): CKINV_1 17 s, CKMUX2_1 127 s, DLATP_1 240 s, ICGPT_1 459 s; all 26 cells about 47 CPU-min.
