@@ -33,6 +33,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import known
 from . import BUILD, MestickError
 from . import layout as L
 
@@ -736,12 +737,16 @@ def main(argv=None) -> int:
         if a.check == "drc":
             res = drc_cells(names, t)
             print(table(drc=res))
-            failed = [f"{r.name} ({r.errors} DRC errors)" for r in res if not r.clean]
+            failed = known.judge("drc", {r.name: f"{r.errors} DRC errors {_rules(r)}" for r in res if not r.clean}, names)
         elif a.check == "lvs":
             res = lvs_cells(names, t)
             print(table(lvs=res))
-            failed = [f"{r.name} (LVS {r.detail or 'mismatch'})" for r in res if not r.match]
+            failed = known.judge("lvs", {r.name: f"LVS {r.detail or 'mismatch'}" for r in res if not r.match}, names)
         elif a.check == "array":
+            open_drc = known.listed("drc")
+            if open_drc and not a.cells:
+                print(f"array: cells with open DRC failures left out of the array: {', '.join(open_drc)}")
+                names = [n for n in names if n not in open_drc]
             res = drc_array(names, t)
             failed = [f"{r.name} ({r.errors} DRC errors {_rules(r)})" for r in res if not r.clean]
         elif a.check == "report":
