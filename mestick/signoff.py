@@ -767,7 +767,10 @@ def main(argv=None) -> int:
         elif a.check == "damage":
             res = damage_cases(t, tuple(a.cells) or DAMAGE_CASES)
             failed = [f"damage case {r[0]} not caught" for r in res if not r[1]]
-        print(f"{a.check}: {'FAILED: ' + '; '.join(failed) if failed else 'clean'} ({time.time() - t0:.1f} s, {jobs()} jobs)")
+        opened = len(known.listed(a.check)) if a.check in ("drc", "lvs") else 0
+        verdict = ("FAILED: " + "; ".join(failed) if failed
+                   else f"no failure outside {known.PATH.name} ({opened} cells listed open)" if opened else "clean")
+        print(f"{a.check}: {verdict} ({time.time() - t0:.1f} s, {jobs()} jobs)")
         return 1 if failed else 0
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
