@@ -241,9 +241,6 @@ def main(argv=None) -> int:
                     errors.append((n, err))
                 print(f"[{i}/{len(names)}] {n}: {'FAILED ' + err if err else 'extracted'} ({dt:.1f} s; "
                       f"{time.time() - t0:.0f} s total)", flush=True)
-        # a cell whose kit LVS is an open, listed failure cannot be extracted (kpex runs LVS first)
-        from . import known
-        errors = known.judge("lvs", dict(errors), names)
         if errors:
             raise ExtractError(f"{len(errors)} of {len(names)} cells not extracted; first: {errors[0]}")
     except MestickError as e:

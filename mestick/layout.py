@@ -362,6 +362,7 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
             cl.add("GatPoly", _box(xc - POLY_W // 2, y0 - GAT_END, xc + POLY_W // 2, y1 + GAT_END), g)
 
     # diffusion contacts and their Metal1 straps
+    side_caps = []
     for dc in stick.diff_contacts:
         gates = pl.n_gates if dc.row == "n" else pl.p_gates
         diff = pl.n_diff if dc.row == "n" else pl.p_diff
@@ -377,10 +378,18 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         xc = x(2 * dc.k)
         rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
         if not rows:
-            # the 0.13 end beside a via leaves no contact inside the Activ (Cnt.c): keep the
-            # ordinary end, and the kit DRC names the via it comes too near
-            s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
-            rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
+            # the 0.13 end beside a via leaves no contact inside the Activ with its endcap below
+            # or above (Cnt.c, M1.c1): the strap ends flush with the end contact, and a 0.26 wide
+            # piece gives that contact its 0.05 endcaps left and right instead (drawn, and
+            # checked against the other nets, once the wires and vias are in: side_caps)
+            rows = contact_row(max(a_lo + CNT_ACT, s_lo), min(a_hi - CNT_ACT, s_hi))
+            if rows:
+                if rows[0] < s_lo + M1_END:
+                    s_lo = rows[0]
+                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[0], xc + CNT // 2 + M1_END, rows[0] + CNT)))
+                if rows[-1] + CNT > s_hi - M1_END:
+                    s_hi = rows[-1] + CNT
+                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[-1], xc + CNT // 2 + M1_END, rows[-1] + CNT)))
         if not rows:
             raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
         for yb in rows:
@@ -438,6 +447,12 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
 
     for v in stick.vias:
         place_via(cl, v, x(v.j), f.ty(v.t), stick)
+    for net, b in side_caps:
+        near = [o for n, lay, o in cl.conductors if lay == "Metal1" and n != net and _gap(b, o) < M1_SPACE]
+        if near:
+            raise LayoutError(f"{stick.cell}: net {net}: the end contact of its strap at x {b.center().x / 1000:.3f} "
+                              f"has no room for its side endcaps (M1.b to {len(near)} shape(s) of other nets)")
+        cl.add("Metal1", b, net)
 
     fill_notches(cl)
 
@@ -464,48 +479,72 @@ def _gap(a: db.Box, b: db.Box) -> float:
 
 
 M1_AREA = 90_000     # M1.d 0.09 um2, in nm2
-VIA_SHIFT = 20       # a via may sit up to 0.02 off its track point (5 nm steps) to clear its neighbours
+M2_SPACE = 210       # M2.b
+VIA_SHIFTS = (0, 5, -5, 10, -10, 15, -15, 20, -20, 25, -25, 30, -30, 40, -40, 50, -50)
+GROW_STEP = 10
+
+
+def _shift_order():
+    """(dx, dy) shifts of a via off its grid point, nearest first (5 nm steps, at most 0.05)."""
+    return sorted(((dx, dy) for dx in VIA_SHIFTS for dy in VIA_SHIFTS), key=lambda s: (abs(s[0]) + abs(s[1]), abs(s[1])))
 
 
 def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     """Via1 with its Metal1 landing (V1.c 0.01 on two sides, V1.c1 0.05 on the other two) and
-    Metal2 pad.  The landing is 0.21 x 0.29 on the grid point; its orientation, a shift of up to
-    0.02 off the track, and a stretch of its long side (for M1.d when the net's Metal1 there is
-    small) are chosen from the drawn neighbours so that other nets keep M1.b 0.18.  What cannot
-    be cleared is drawn anyway, centred, and the kit DRC reports it."""
+    Metal2 pad.  Tried in turn: the two orientations of the 0.29 x 0.21 landing, then shifts of
+    the via of up to 0.05 off its grid point (nearest first).  A placement must keep M1.b 0.18
+    from every other net's Metal1 (and from the room kept for the vias still to come, and half
+    of it from the cell's left and right edges) and M2.b 0.21 from other nets' Metal2; its
+    landing then grows side by side, 0.01 at a time, until the net's Metal1 there meets M1.d
+    0.09 um2.  A via no placement clears is refused here, naming the cell and the net, so no
+    layout with a known violation is written."""
     h = V1 // 2
+    W = stick.width_sites * cl.frame.site
     others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != v.net]
-    # other nets' vias not drawn yet keep room for their own 0.29 x 0.21 landing
     others += [_box(xo - h - V1_M1_END, yo - h - V1_M1_SIDE, xo + h + V1_M1_END, yo + h + V1_M1_SIDE)
-               for xo, yo in ((cl.frame.x(o.j), cl.frame.ty(o.t)) for o in stick.vias if o.net != v.net)]
+               for xo, yo in ((cl.frame.x(o.j), cl.frame.ty(o.t)) for o in stick.vias if o.net != v.net)
+               if (xo, yo) != (xc, yc)]
+    others_m2 = [b for n, lay, b in cl.conductors if lay == "Metal2" and n != v.net]
     mine = [b for n, lay, b in cl.conductors if lay == "Metal1" and n == v.net]
-    horiz = any(w.layer == "Metal1" and w.net == v.net and w.t0 == w.t1 == v.t and
-                min(w.j0, w.j1) <= v.j <= max(w.j0, w.j1) for w in stick.wires)
-    best = None
-    for orient in (True, False):                       # the contract's 0.29 wide x 0.21 tall first
-        for dy in (0, 5, -5, 10, -10, 15, -15, 20, -20):
-            for grow_up, grow_dn in ((0, 0), (40, 0), (0, 40), (80, 0), (0, 80), (40, 40)):
-                for stretch in range(0, 121, 10):
-                    ex, ey = (V1_M1_END + stretch, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END + stretch)
-                    land = _box(xc - h - ex, yc + dy - h - ey - grow_dn, xc + h + ex, yc + dy + h + ey + grow_up)
-                    if min((_gap(land, o) for o in others), default=1e9) < M1_SPACE:
-                        break                                  # stretching further only gets closer
-                    piece = db.Region(mine + [land]).merged().interacting(db.Region(land))
-                    area = max((p.area() for p in piece.each()), default=0)
-                    key = (area >= M1_AREA, orient, -(stretch + grow_up + grow_dn), -abs(dy))
-                    if best is None or key > best[0]:
-                        best = (key, land, dy)
-                    if area >= M1_AREA:
-                        break
-            if best is not None and best[0][0] and best[0][1] == orient:
-                break
-    if best is None:
-        ex, ey = (V1_M1_END, V1_M1_SIDE) if horiz else (V1_M1_SIDE, V1_M1_END)
-        best = (None, _box(xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey), 0)
-    _, land, dy = best
-    cl.add("Via1", _box(xc - h, yc + dy - h, xc + h, yc + dy + h), v.net)
-    cl.add("Metal1", land, v.net)
-    cl.add("Metal2", _box(xc - M2_W // 2, yc + dy - h - V1_M2_END, xc + M2_W // 2, yc + dy + h + V1_M2_END), v.net)
+    half_edge = M1_SPACE // 2
+
+    def clear(land):
+        if land.left < half_edge or land.right > W - half_edge:
+            return False
+        return all(_gap(land, o) >= M1_SPACE for o in others)
+
+    def area(land):
+        piece = db.Region(mine + [land]).merged().interacting(db.Region(land))
+        return max((p.area() for p in piece.each()), default=0)
+
+    fallback = None
+    for dx, dy in _shift_order():
+        cx, cy = xc + dx, yc + dy
+        pad = _box(cx - M2_W // 2, cy - h - V1_M2_END, cx + M2_W // 2, cy + h + V1_M2_END)
+        if any(_gap(pad, o) < M2_SPACE for o in others_m2):
+            continue
+        for orient in (True, False):
+            ex, ey = (V1_M1_END, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END)
+            land = _box(cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
+            if not land.contains(db.Point(xc, yc)) or not clear(land):
+                continue
+            grown = True
+            while area(land) < M1_AREA and grown:
+                grown = False
+                for d in ((-GROW_STEP, 0, 0, 0), (0, 0, GROW_STEP, 0), (0, -GROW_STEP, 0, 0), (0, 0, 0, GROW_STEP)):
+                    trial = db.Box(land.left + d[0], land.bottom + d[1], land.right + d[2], land.top + d[3])
+                    if clear(trial):
+                        land, grown = trial, True
+                        if area(land) >= M1_AREA:
+                            break
+            if area(land) >= M1_AREA:
+                cl.add("Via1", _box(cx - h, cy - h, cx + h, cy + h), v.net)
+                cl.add("Metal1", land, v.net)
+                cl.add("Metal2", pad, v.net)
+                return
+            fallback = fallback or (dx, dy)
+    why = "its landing cannot reach M1.d 0.09 um2" if fallback else "no landing keeps M1.b 0.18 / M2.b 0.21 to the other nets"
+    raise LayoutError(f"{stick.cell}: net {v.net}: Via1 at slot {v.j} track {v.t}: {why}")
 
 
 NOTCH = {"Metal1": M1_SPACE, "GatPoly": 180, "Metal2": 210}   # M1.b, Gat.b, M2.b

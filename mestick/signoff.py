@@ -33,7 +33,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import known
 from . import BUILD, MestickError
 from . import layout as L
 
@@ -737,16 +736,12 @@ def main(argv=None) -> int:
         if a.check == "drc":
             res = drc_cells(names, t)
             print(table(drc=res))
-            failed = known.judge("drc", {r.name: f"{r.errors} DRC errors {_rules(r)}" for r in res if not r.clean}, names)
+            failed = [f"{r.name} ({r.errors} DRC errors {_rules(r)})" for r in res if not r.clean]
         elif a.check == "lvs":
             res = lvs_cells(names, t)
             print(table(lvs=res))
-            failed = known.judge("lvs", {r.name: f"LVS {r.detail or 'mismatch'}" for r in res if not r.match}, names)
+            failed = [f"{r.name} (LVS {r.detail or 'mismatch'})" for r in res if not r.match]
         elif a.check == "array":
-            open_drc = known.listed("drc")
-            if open_drc and not a.cells:
-                print(f"array: cells with open DRC failures left out of the array: {', '.join(open_drc)}")
-                names = [n for n in names if n not in open_drc]
             res = drc_array(names, t)
             failed = [f"{r.name} ({r.errors} DRC errors {_rules(r)})" for r in res if not r.clean]
         elif a.check == "report":
@@ -767,9 +762,7 @@ def main(argv=None) -> int:
         elif a.check == "damage":
             res = damage_cases(t, tuple(a.cells) or DAMAGE_CASES)
             failed = [f"damage case {r[0]} not caught" for r in res if not r[1]]
-        opened = len(known.listed(a.check)) if a.check in ("drc", "lvs") else 0
-        verdict = ("FAILED: " + "; ".join(failed) if failed
-                   else f"no failure outside {known.PATH.name} ({opened} cells listed open)" if opened else "clean")
+        verdict = "FAILED: " + "; ".join(failed) if failed else "clean"
         print(f"{a.check}: {verdict} ({time.time() - t0:.1f} s, {jobs()} jobs)")
         return 1 if failed else 0
     except MestickError as e:

@@ -16,9 +16,9 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | DLATP_2 | 8 | 10 | 4.80 | G, Q, db, gn, m |
 | DLATN_1 | 7 | 9 | 4.32 | Q, db, g, m |
 | DLATRN_1 | 12 | 14 | 6.72 | Q, db, m, r |
-| ICGP_1 | 11 | 13 | 6.24 | GCLK, db, m, nb, q |
-| ICGP_2 | 12 | 14 | 6.72 | GCLK, ckb, db, m, nb, q |
-| ICGPT_1 | 12 | 14 | 6.72 | CLK, GCLK, ckb, db, m, nb, q |
+| ICGP_1 | 13 | 15 | 7.20 | GCLK, ckb, db, m, nand_n, q |
+| ICGP_2 | 13 | 15 | 7.20 | CLK, GCLK, db, m, nand_n, q |
+| ICGPT_1 | 13 | 15 | 7.20 | GCLK, ckb, db, m, nb, q |
 | ICGN_1 | 13 | 15 | 7.20 | GCLK, ckb, db, m, nb, q |
 | CKMUX2_1 | 7 | 9 | 4.32 | Z, i0b, i1b, sb, x |
 | CKMUX2_2 | 8 | 10 | 4.80 | i0b, i1b, sb, x |
