@@ -141,18 +141,26 @@ def _moves(row: _Row, rem, end):
     return out
 
 
-def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict):
-    """All orders with exactly ncols columns: lists of (p_move, n_move) per column."""
+def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = None):
+    """All orders with exactly ncols columns: lists of (p_move, n_move) per column.
+    If `keys` is given, the _key of every order is appended to it (same index)."""
     found, seen = [], set()
     nodes = 0
-
-    def dec(rem, ti):
-        r = list(rem)
-        r[ti] -= 1
-        return tuple(r)
-
-    pbound, nbound = {}, {}
+    pgate = [ft.gate for ft in P.types]
+    ngate = [ft.gate for ft in N.types]
+    pbound, nbound = {}, {}          # (rem, end) -> row lower bound
+    pmoves, nmoves = {}, {}          # (rem, end) -> the row's moves, None (a break) last
     dead = set()     # states from which no order completes in ncols columns
+    succ = {}        # (rem, move) -> rem after the move
+
+    def after(rem, m):
+        key = (rem, m[0])
+        r = succ.get(key)
+        if r is None:
+            r = list(rem)
+            r[m[0]] -= 1
+            r = succ[key] = tuple(r)
+        return r
 
     def dfs(col, prem, nrem, pend, nend, seq):
         nonlocal nodes
@@ -167,35 +175,45 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict):
                     seen.add(key)
                     seen.add(_mirror_key(key))
                     found.append(list(seq))
+                    if keys is not None:
+                        keys.append(key)
                 return True
             return False
         state = (col, prem, nrem, pend, nend)
         if state in dead:
             return False
-        bp = pbound.get((prem, pend))
+        pk, nk = (prem, pend), (nrem, nend)
+        bp = pbound.get(pk)
         if bp is None:
-            bp = pbound[(prem, pend)] = _row_bound(P.types, prem, pend)
-        bn = nbound.get((nrem, nend))
+            bp = pbound[pk] = _row_bound(P.types, prem, pend)
+        bn = nbound.get(nk)
         if bn is None:
-            bn = nbound[(nrem, nend)] = _row_bound(N.types, nrem, nend)
-        if col + max(bp, bn) > ncols:
+            bn = nbound[nk] = _row_bound(N.types, nrem, nend)
+        if col + (bp if bp > bn else bn) > ncols:
             dead.add(state)
             return False
+        pm = pmoves.get(pk)
+        if pm is None:
+            pm = pmoves[pk] = _moves(P, prem, pend) + [None]
+        nm = nmoves.get(nk)
+        if nm is None:
+            nm = nmoves[nk] = _moves(N, nrem, nend) + [None]
         any_ok = False
-        pm = _moves(P, prem, pend) + [None]
-        nm = _moves(N, nrem, nend) + [None]
         for a in pm:
+            ga = pgate[a[0]] if a is not None else None
+            prem2 = after(prem, a) if a is not None else prem
+            pend2 = a[2] if a is not None else None
             for b in nm:
-                if a is None and b is None:
-                    continue        # a column empty on both rows buys nothing
-                if a is not None and b is not None and P.types[a[0]].gate != N.types[b[0]].gate:
-                    continue        # split poly: no room for two gate contacts in a column
+                if b is None:
+                    if a is None:
+                        continue        # a column empty on both rows buys nothing
+                elif a is not None and ga != ngate[b[0]]:
+                    continue            # split poly: no room for two gate contacts in a column
                 seq.append((a, b))
-                any_ok |= dfs(col + 1,
-                              dec(prem, a[0]) if a else prem, dec(nrem, b[0]) if b else nrem,
-                              a[2] if a else None, b[2] if b else None, seq)
+                any_ok |= dfs(col + 1, prem2, after(nrem, b) if b is not None else nrem,
+                              pend2, b[2] if b is not None else None, seq)
                 seq.pop()
-                if stats.get("bounded"):
+                if "bounded" in stats:
                     return any_ok
         if not any_ok:
             dead.add(state)
@@ -346,20 +364,27 @@ class Result:
 
 def _estimate(pl: Placement) -> tuple:
     """Cheap pre-score: span of every net in columns, then breaks."""
+    return _estimate_key((pl.p_gates, pl.n_gates, pl.p_diff, pl.n_diff))
+
+
+def _estimate_key(key) -> tuple:
+    """_estimate of an order given as its _key (gates and diffusion per row): no Placement built."""
+    pg, ng, pd, nd = key
     where = {}
-    for row in ((pl.p_gates, pl.p_diff), (pl.n_gates, pl.n_diff)):
-        for i, g in enumerate(row[0]):
+    for gates, diff in ((pg, pd), (ng, nd)):
+        for i, g in enumerate(gates):
             if g:
                 where.setdefault(g, []).append(2 * i + 1)
-        for k, d in enumerate(row[1]):
+        for k, d in enumerate(diff):
             if d and d not in SUPPLIES:
                 where.setdefault(d, []).append(2 * k)
     span = sum(max(v) - min(v) for v in where.values())
-    breaks = sum(g is None for g in pl.p_gates) + sum(g is None for g in pl.n_gates)
+    breaks = sum(g is None for g in pg) + sum(g is None for g in ng)
     # pads: one per run of adjacent columns with one gate net; each blocks track 3 for crossings
-    cols = [p or n for p, n in zip(pl.p_gates, pl.n_gates)]
+    cols = [p or n for p, n in zip(pg, ng)]
     pads = sum(1 for i, g in enumerate(cols) if g and (i == 0 or cols[i - 1] != g))
-    return (span + 6 * pads, breaks, pl.order("p"), pl.order("n"), tuple(x or "" for x in pl.p_diff + pl.n_diff))
+    order = lambda gates: tuple(x if x is not None else "0" for x in gates)  # noqa: E731
+    return (span + 6 * pads, breaks, order(pg), order(ng), tuple(x or "" for x in pd + nd))
 
 
 def place(c: Circuit, template, progress=None) -> Result:
@@ -377,7 +402,8 @@ def place(c: Circuit, template, progress=None) -> Result:
     min_n = None
     for n in range(lo, hi + 1):
         stats = {}
-        seqs = _enumerate(P, N, n, stats)
+        keys = []
+        seqs = _enumerate(P, N, n, stats, keys)
         if stats.get("bounded"):
             exhaustive = False
         if not seqs:
@@ -385,8 +411,11 @@ def place(c: Circuit, template, progress=None) -> Result:
         if min_n is None:
             min_n = n
         n_orders += len(seqs)
-        pls = sorted((_placement(c.name, P, N, s) for s in seqs), key=_estimate)
-        if len(pls) > ROUTE_LIMIT:
+        # sort by the estimate; only the orders that will be routed become Placements
+        ranked = sorted(range(len(seqs)), key=lambda x: _estimate_key(keys[x]))
+        n_ranked = len(ranked)
+        pls = [_placement(c.name, P, N, seqs[x]) for x in ranked[:max(ROUTE_LIMIT, HARD_LIMIT)]]
+        if n_ranked > ROUTE_LIMIT:
             exhaustive = False
         best, accepted = None, 0
         for n_tried, pl in enumerate(pls[:ROUTE_LIMIT], 1):
@@ -403,7 +432,7 @@ def place(c: Circuit, template, progress=None) -> Result:
                 best = (score, st)
             accepted += 1
             if accepted >= ACCEPT_LIMIT:
-                if len(pls) > n_tried:
+                if n_ranked > n_tried:
                     exhaustive = False
                 break
         if best is None:        # nothing routed at this width: the best-estimated few, harder
@@ -418,7 +447,7 @@ def place(c: Circuit, template, progress=None) -> Result:
                 exhaustive = False
                 break
         if progress:
-            progress(c.name, n, len(pls), best is not None)
+            progress(c.name, n, n_ranked, best is not None)
         if best is not None:
             return Result(c.name, best[1], n, min_n, n_orders, n_routed, rejected, exhaustive, time.time() - t0)
         if min_n is not None and n >= min_n + EXTRA_COLUMNS:
