@@ -514,64 +514,97 @@ class _Router:
         occ, occ2 = S["occ"], S["occ2"]
         via = 2.0 if S.get("m2_free") else 5.0
         targets = set().union(*rest)
-        dist, parent, heap = {}, {}, []
-        for (j, t) in sorted(tree):
-            dist[(j, t, 1)] = 0.0
-            heap.append((0.0, (j, t, 1)))
-        heapq.heapify(heap)
-        end = None
         T, J, m2h = self.T, self.J, S.get("m2_h")
-        c1, c2, cv = {}, {}, {}          # legality does not change during one search: cache it
-
-        def ok1(j, t):
-            r = c1.get((j, t))
-            if r is None:
-                r = c1[(j, t)] = 0 < t < T and self.legal_m1(occ, net, j, t)
-            return r
-
-        def ok2(j, t):
-            r = c2.get((j, t))
-            if r is None:
-                r = c2[(j, t)] = 1 <= t <= T - 1 and 0 <= j <= J and self.legal_m2(occ2, net, j, t)
-            return r
-
-        def okv(j, t):
-            r = cv.get((j, t))
-            if r is None:
-                r = cv[(j, t)] = ok1(j, t) and ok2(j, t) and self.via_ok(S, net, j, t)
-            return r
-
+        # Node (j, t, L) is the integer ((j + 1) * 16 + t) * 2 + L - 1: the same order as the
+        # tuples (so the heap breaks ties as before), with a border of unusable points.
+        # Legality does not change during one search: which points each layer (and a via)
+        # may use comes from the other nets' Metal1 (1 slot), Metal2 (1 slot, 1 track) and
+        # gate pads (see via_ok); which points cost an exit step from exit_cost.
+        size = (J + 3) * 32
+        ok = bytearray(size)                # bit 0: Metal1 legal, bit 1: Metal2 legal, bit 2: via
+        for j in range(J + 1):
+            base = (j + 1) * 32
+            for t in range(1, T):
+                ok[base + 2 * t] = 1
+                ok[base + 2 * t + 1] = 2
+        for (j, t), o in occ.items():
+            if o != net:
+                for dj in (-1, 0, 1):
+                    if 0 <= t < 16 and -1 <= j + dj <= J + 1:
+                        ok[(j + dj + 1) * 32 + 2 * t] = 0
+        for (j, t), o in occ2.items():
+            if o != net:
+                for dj in (-1, 0, 1):
+                    for dt in (-1, 0, 1):
+                        if 0 <= t + dt < 16 and -1 <= j + dj <= J + 1:
+                            ok[(j + dj + 1) * 32 + 2 * (t + dt) + 1] = 0
+        novia = set()
+        for (j, t), o in S["pads"].items():
+            if o != net:
+                for dj in (-1, 0, 1):
+                    for dt in (-1, 1):
+                        novia.add((j + dj + 1) * 32 + 2 * (t + dt))
+        done = self._done
+        pen = {((qj + 1) * 32 + 2 * qt) for (qj, qt), o in self._exits.items()
+               if o != net and o not in done}
+        ec = self.EXIT_COST
+        tgt = {(j + 1) * 32 + 2 * t for j, t in targets}
+        dist = [1e9] * size
+        parent = {}
+        heap = []
+        for (j, t) in sorted(tree):
+            n = (j + 1) * 32 + 2 * t
+            dist[n] = 0.0
+            heap.append((0.0, n))
+        heapq.heapify(heap)
+        heappop, heappush = heapq.heappop, heapq.heappush
+        end = None
         while heap:
-            d, p = heapq.heappop(heap)
-            if d > dist.get(p, 1e9):
+            d, n = heappop(heap)
+            if d > dist[n]:
                 continue
-            j, t, L = p
-            if L == 1 and (j, t) in targets:
-                end = p
-                break
-            if L == 1:
-                vc = 1.0 if j % 2 == 0 else 1.6
-                moves = [(q, c) for q, c in (((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0),
-                                             ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)) if ok1(q[0], q[1])]
-                if okv(j, t):
-                    moves.append(((j, t, 2), via))
-            else:
-                moves = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1) if ok2(j, tt)]
-                if m2h:       # last resort: horizontal Metal2 (dear)
-                    moves += [((jj, t, 2), 2.5) for jj in (j - 1, j + 1) if ok2(jj, t)]
-                if okv(j, t):
-                    moves.append(((j, t, 1), via))
-            for q, c in moves:
-                nd = d + c + (self.exit_cost(net, q[:2]) if q[2] == 1 else 0.0)
-                if nd < dist.get(q, 1e9):
-                    dist[q] = nd
-                    parent[q] = p
-                    heapq.heappush(heap, (nd, q))
+            if not n & 1:                   # Metal1
+                if n in tgt:
+                    end = n
+                    break
+                vc = 1.0 if (n >> 5) & 1 else 1.6          # j even <=> j + 1 odd
+                for q, c in ((n - 32, 1.0), (n + 32, 1.0), (n - 2, vc), (n + 2, vc)):
+                    if ok[q] & 1:
+                        nd = d + c + (ec if q in pen else 0.0)
+                        if nd < dist[q]:
+                            dist[q] = nd
+                            parent[q] = n
+                            heappush(heap, (nd, q))
+                if ok[n] & 1 and ok[n + 1] & 2 and n not in novia:
+                    nd = d + via
+                    q = n + 1
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+            else:                           # Metal2
+                moves = ((n - 2, 1.2), (n + 2, 1.2), (n - 32, 2.5), (n + 32, 2.5)) if m2h \
+                    else ((n - 2, 1.2), (n + 2, 1.2))
+                for q, c in moves:
+                    if ok[q] & 2:
+                        nd = d + c
+                        if nd < dist[q]:
+                            dist[q] = nd
+                            parent[q] = n
+                            heappush(heap, (nd, q))
+                q = n - 1
+                if ok[q] & 1 and q not in novia:
+                    nd = d + via + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
         if end is None:
             return False
         path = [end]
         while path[-1] in parent:
             path.append(parent[path[-1]])
+        path = [((n >> 5) - 1, (n & 31) >> 1, (n & 1) + 1) for n in path]
         path.reverse()
         m1 = [(j, t) for j, t, L in path if L == 1]
         for a, b in zip(path, path[1:]):
