@@ -356,6 +356,7 @@ class Result:
     rejected: Counter = field(default_factory=Counter)   # reason -> count
     exhaustive: bool = True
     seconds: float = 0.0
+    pin_rejections: list = field(default_factory=list)   # (P order, N order, pin) rejected for pin access
 
     @property
     def candidates(self) -> int:
@@ -396,7 +397,7 @@ def place(c: Circuit, template, progress=None) -> Result:
     P, N = _rows(c)
     lo = max(_row_bound(P.types, P.counts, None), _row_bound(N.types, N.counts, None))
     hi = sum(P.counts) + sum(N.counts) + 2
-    rejected, first_err = Counter(), {}
+    rejected, first_err, pin_rej = Counter(), {}, []
     n_orders = n_routed = 0
     exhaustive = True
     min_n = None
@@ -426,6 +427,8 @@ def place(c: Circuit, template, progress=None) -> Result:
                 reason = e.reason if hasattr(e, "reason") else type(e).__name__
                 rejected[reason] += 1
                 first_err.setdefault(type(e).__name__, e)
+                if isinstance(e, PinAccessError):
+                    pin_rej.append((pl.order("p"), pl.order("n"), e.pin))
                 continue
             score = (pin_metal_area(st, c), len(st.m2_reasons), wire_length(st))
             if best is None or score < best[0]:
@@ -442,6 +445,8 @@ def place(c: Circuit, template, progress=None) -> Result:
                     st = route(pl, template, c, effort=2)
                 except (PinAccessError, RouteError) as e:
                     rejected[getattr(e, "reason", type(e).__name__)] += 1
+                    if isinstance(e, PinAccessError):
+                        pin_rej.append((pl.order("p"), pl.order("n"), e.pin))
                     continue
                 best = ((pin_metal_area(st, c), len(st.m2_reasons), wire_length(st)), st)
                 exhaustive = False
@@ -449,7 +454,8 @@ def place(c: Circuit, template, progress=None) -> Result:
         if progress:
             progress(c.name, n, n_ranked, best is not None)
         if best is not None:
-            return Result(c.name, best[1], n, min_n, n_orders, n_routed, rejected, exhaustive, time.time() - t0)
+            return Result(c.name, best[1], n, min_n, n_orders, n_routed, rejected, exhaustive,
+                          time.time() - t0, pin_rej)
         if min_n is not None and n >= min_n + EXTRA_COLUMNS:
             break
     err = first_err.get("PinAccessError") or first_err.get("RouteError")

@@ -33,21 +33,70 @@ def test_aoi31_consistent_break_free_path():
     assert r.ncols >= 8 and set(r.stick.pins) == {"ZN", "A0", "A1", "A2", "B0"}
 
 
-def test_mxt2_paper_order_rejected_and_a_pin_accessible_order_returned(tmpl):
-    """ASAP7 paper Fig. 5.  With our transmission-gate MXT2, the paper's order cannot be
-    consistent: the N order it forces puts ns0 under S0 (split poly), which this template
-    (one poly contact per column) rejects.  The search then returns an order whose every
-    pin has a free access point."""
+MXT2_PAPER = "S0,A,S0,ns0,B,0,0,ny".split(",")
+# The paper's order as our transmission-gate netlist can lay it out: A between the S0 columns
+# of the select inverter and the transmission gates, the two breaks moved in between.
+MXT2_P = "S0,A,0,S0,ns0,0,B,ny".split(",")
+MXT2_N = "S0,A,ns0,S0,0,B,0,ny".split(",")
+PIN_A_BLOCKED = ("MXT2: pin A has no free Metal1 access point (every point of its Metal1 has another "
+                 "net within one slot, or intra-cell Metal2 above and below)")
+
+
+def test_mxt2_paper_order_cannot_be_laid_out_as_printed(tmpl):
+    """ASAP7 paper Fig. 5(b): (S0,A,S0,ns0,B,0,0,ny) on both rows.  In a transmission-gate
+    MXT2 the N and P devices of a gate are complementary, so that consistent N order does not
+    share diffusion (EulerError names the row); the same order with the N transmission gates
+    swapped puts ns0 under S0 (split poly), which this template refuses (one poly contact per
+    column)."""
     c = case("mxt2")
-    paper = "S0,A,S0,ns0,B,0,0,ny".split(",")
-    with pytest.raises(euler.EulerError, match="N order"):
-        euler.placement_from_orders(c, paper, paper)
-    pl = euler.placement_from_orders(c, paper, "S0,A,ns0,S0,B,0,0,ny".split(","))
-    with pytest.raises(stick.RouteError, match="split poly"):
+    with pytest.raises(euler.EulerError, match=r"MXT2: the N order \(S0,A,S0,ns0,B,0,0,ny\) cannot be laid out"):
+        euler.placement_from_orders(c, MXT2_PAPER, MXT2_PAPER)
+    pl = euler.placement_from_orders(c, MXT2_PAPER, "S0,A,ns0,S0,B,0,0,ny".split(","))
+    with pytest.raises(stick.RouteError, match="MXT2: column 2 has split poly"):
         stick.route(pl, tmpl, c)
+
+
+def test_mxt2_order_with_blocked_input_a_is_rejected_for_pin_access(tmpl):
+    """The paper's Fig. 5(b) case on this template: input A sits between the S0 columns, S0 and
+    ns0 run over it on Metal1 and na's P and N straps are joined beside it, so no point of A's
+    Metal1 is free: the router rejects the order with the pin-access reason, naming A.  Every
+    finger orientation of that order is rejected, each time because of A."""
+    c = case("mxt2")
+    mine = [pl for pl in euler.orders(c, 8) if (pl.order("p"), pl.order("n")) in
+            ((tuple(MXT2_P), tuple(MXT2_N)), (tuple(MXT2_P[::-1]), tuple(MXT2_N[::-1])))]
+    assert len(mine) == 4
+    reasons = []
+    for pl in mine:
+        with pytest.raises((stick.PinAccessError, stick.RouteError)) as e:
+            stick.route(pl, tmpl, c)
+        assert "pin A " in str(e.value) or "net A " in str(e.value)
+        reasons.append(e.value)
+    # the orientation with B's N finger [nb|VSS] and ny's [VSS|Y]: the pure pin-access reason
+    pl = next(pl for pl in mine if pl.n_diff == ("ns0", "VSS", "na", "ny", "nb", "nb", "VSS", "VSS", "Y"))
+    with pytest.raises(stick.PinAccessError) as e:
+        stick.route(pl, tmpl, c)
+    assert e.value.pin == "A" and e.value.reason == "pin access" and str(e.value) == PIN_A_BLOCKED
+
+
+def test_mxt2_search_returns_a_pin_accessible_order(tmpl):
+    """The search rejects placements whose pin has no free access point (it says which) and
+    returns one where every pin has one: checked again here on the returned stick's metal."""
+    c = case("mxt2")
     r = euler.place(c, tmpl)
-    assert set(r.stick.pins) == {"Y", "A", "B", "S0"} and all(r.stick.pins.values())
-    stick.check(r.stick)
+    st = r.stick
+    stick.check(st)
+    assert r.ncols == r.min_ncols == 7 < len(MXT2_PAPER)
+    assert r.rejected["pin access"] >= 1 and r.pin_rejections
+    for p_order, n_order, pin in r.pin_rejections:
+        assert pin in ("A", "B")
+        with pytest.raises(stick.PinAccessError) as e:
+            stick.route(euler.placement_from_orders(c, p_order, n_order), tmpl, c)
+        assert e.value.pin == pin
+    assert set(st.pins) == {"Y", "A", "B", "S0"}
+    router = stick._Router(st.placement, tmpl, list(st.pins))
+    m1, m2 = st.metal1(), st.metal2()
+    for pin, pts in st.pins.items():
+        assert pts and set(pts) <= set(router.pin_access(pin, m1, m2)), pin
 
 
 def test_unplaceable_netlist_names_cell_and_pin(tmpl):
