@@ -162,13 +162,41 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
             r = succ[key] = tuple(r)
         return r
 
-    def dfs(col, prem, nrem, pend, nend, seq):
-        nonlocal nodes
+    pzero, nzero = tuple(0 for _ in P.counts), tuple(0 for _ in N.counts)
+    # joint bound: a column carries one gate net, so every gate net needs as many columns as
+    # it has fingers left on the row that has more of them
+    gates = sorted(set(pgate) | set(ngate))
+    gi = {g: k for k, g in enumerate(gates)}
+    pg_idx, ng_idx = [gi[g] for g in pgate], [gi[g] for g in ngate]
+    pvec, nvec, joint = {}, {}, {}
+
+    def per_gate(rem, idx, cache):
+        v = cache.get(rem)
+        if v is None:
+            v = [0] * len(gates)
+            for ti, n in enumerate(rem):
+                v[idx[ti]] += n
+            v = cache[rem] = v
+        return v
+
+    def joint_bound(prem, nrem):
+        key = (prem, nrem)
+        jb = joint.get(key)
+        if jb is None:
+            a, b = per_gate(prem, pg_idx, pvec), per_gate(nrem, ng_idx, nvec)
+            jb = joint[key] = sum(x if x > y else y for x, y in zip(a, b))
+        return jb
+    bounded = False
+
+    def visit(col, prem, nrem, pend, nend, seq):
+        """One DFS node: 1 if an order completes below it, 0 if none, None once bounded.
+        The checks that end a node at once are made here, before any call below."""
+        nonlocal nodes, bounded
         nodes += 1
         if nodes > NODE_LIMIT or len(found) >= ORDER_LIMIT:
-            stats["bounded"] = True
-            return False
-        if not any(prem) and not any(nrem):
+            stats["bounded"] = bounded = True
+            return 0
+        if prem == pzero and nrem == nzero:
             if col == ncols:
                 key = _key(P, N, seq)
                 if key not in seen:
@@ -177,11 +205,11 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
                     found.append(list(seq))
                     if keys is not None:
                         keys.append(key)
-                return True
-            return False
+                return 1
+            return 0
         state = (col, prem, nrem, pend, nend)
         if state in dead:
-            return False
+            return 0
         pk, nk = (prem, pend), (nrem, nend)
         bp = pbound.get(pk)
         if bp is None:
@@ -189,37 +217,62 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
         bn = nbound.get(nk)
         if bn is None:
             bn = nbound[nk] = _row_bound(N.types, nrem, nend)
-        if col + (bp if bp > bn else bn) > ncols:
+        if col + (bp if bp > bn else bn) > ncols or col + joint_bound(prem, nrem) > ncols:
             dead.add(state)
-            return False
+            return 0
         pm = pmoves.get(pk)
         if pm is None:
             pm = pmoves[pk] = _moves(P, prem, pend) + [None]
         nm = nmoves.get(nk)
         if nm is None:
             nm = nmoves[nk] = _moves(N, nrem, nend) + [None]
-        any_ok = False
+        any_ok = 0
+        col1 = col + 1
         for a in pm:
-            ga = pgate[a[0]] if a is not None else None
-            prem2 = after(prem, a) if a is not None else prem
-            pend2 = a[2] if a is not None else None
+            if a is not None:
+                ga, prem2, pend2 = pgate[a[0]], after(prem, a), a[2]
+            else:
+                ga, prem2, pend2 = None, prem, None
             for b in nm:
                 if b is None:
                     if a is None:
                         continue        # a column empty on both rows buys nothing
-                elif a is not None and ga != ngate[b[0]]:
-                    continue            # split poly: no room for two gate contacts in a column
+                    nrem2, nend2 = nrem, None
+                else:
+                    if a is not None and ga != ngate[b[0]]:
+                        continue        # split poly: no room for two gate contacts in a column
+                    nrem2, nend2 = after(nrem, b), b[2]
+                # a child that ends at once (dead, or over the bound) costs a node, not a call
+                if prem2 != pzero or nrem2 != nzero:
+                    child = (col1, prem2, nrem2, pend2, nend2)
+                    if child in dead:
+                        stop = True
+                    else:
+                        bp = pbound.get((prem2, pend2))
+                        if bp is None:
+                            bp = pbound[(prem2, pend2)] = _row_bound(P.types, prem2, pend2)
+                        bn = nbound.get((nrem2, nend2))
+                        if bn is None:
+                            bn = nbound[(nrem2, nend2)] = _row_bound(N.types, nrem2, nend2)
+                        stop = (col1 + (bp if bp > bn else bn) > ncols
+                                or col1 + joint_bound(prem2, nrem2) > ncols)
+                    if stop:
+                        nodes += 1
+                        if nodes > NODE_LIMIT or len(found) >= ORDER_LIMIT:
+                            stats["bounded"] = bounded = True
+                            return any_ok
+                        dead.add(child)
+                        continue
                 seq.append((a, b))
-                any_ok |= dfs(col + 1, prem2, after(nrem, b) if b is not None else nrem,
-                              pend2, b[2] if b is not None else None, seq)
+                any_ok |= visit(col1, prem2, nrem2, pend2, nend2, seq)
                 seq.pop()
-                if "bounded" in stats:
+                if bounded:
                     return any_ok
         if not any_ok:
             dead.add(state)
         return any_ok
 
-    dfs(0, P.counts, N.counts, None, None, [])
+    visit(0, P.counts, N.counts, None, None, [])
     stats["nodes"] = stats.get("nodes", 0) + nodes
     return found
 
