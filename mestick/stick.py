@@ -521,32 +521,34 @@ class _Router:
         # may use comes from the other nets' Metal1 (1 slot), Metal2 (1 slot, 1 track) and
         # gate pads (see via_ok); which points cost an exit step from exit_cost.
         size = (J + 3) * 32
-        ok = bytearray(size)                # bit 0: Metal1 legal, bit 1: Metal2 legal, bit 2: via
-        for j in range(J + 1):
-            base = (j + 1) * 32
-            for t in range(1, T):
-                ok[base + 2 * t] = 1
-                ok[base + 2 * t + 1] = 2
-        for (j, t), o in occ.items():
-            if o != net:
-                for dj in (-1, 0, 1):
-                    if 0 <= t < 16 and -1 <= j + dj <= J + 1:
-                        ok[(j + dj + 1) * 32 + 2 * t] = 0
+        base = self.__dict__.get("_m2_base")
+        if base is None:                    # bit 0: Metal1 legal, bit 1: Metal2 legal
+            base = bytearray(size)
+            for j in range(J + 1):
+                for t in range(1, T):
+                    base[(j + 1) * 32 + 2 * t] = 1
+                    base[(j + 1) * 32 + 2 * t + 1] = 2
+            self._m2_base = bytes(base)
+        ok = bytearray(base)
+        for i in [(j + 1) * 32 + 2 * t for (j, t), o in occ.items() if o != net]:
+            ok[i - 32] = ok[i] = ok[i + 32] = 0
         for (j, t), o in occ2.items():
             if o != net:
-                for dj in (-1, 0, 1):
-                    for dt in (-1, 0, 1):
-                        if 0 <= t + dt < 16 and -1 <= j + dj <= J + 1:
-                            ok[(j + dj + 1) * 32 + 2 * (t + dt) + 1] = 0
-        novia = set()
-        for (j, t), o in S["pads"].items():
-            if o != net:
-                for dj in (-1, 0, 1):
-                    for dt in (-1, 1):
-                        novia.add((j + dj + 1) * 32 + 2 * (t + dt))
+                i = (j + 1) * 32 + 2 * t + 1
+                ok[i - 34] = ok[i - 32] = ok[i - 30] = ok[i - 2] = ok[i] = ok[i + 2] = 0
+                ok[i + 30] = ok[i + 32] = ok[i + 34] = 0
+        # pads and exits are fixed for one attempt and the finished nets only grow: cache
         done = self._done
-        pen = {((qj + 1) * 32 + 2 * qt) for (qj, qt), o in self._exits.items()
-               if o != net and o not in done}
+        key = (S["pads"], self._exits, net, len(done))        # the objects themselves, kept alive
+        got = self.__dict__.get("_m2_fixed")
+        if got is not None and got[0][0] is key[0] and got[0][1] is key[1] and got[0][2:] == key[2:]:
+            novia, pen = got[1], got[2]
+        else:
+            novia = {(j + dj + 1) * 32 + 2 * (t + dt) for (j, t), o in S["pads"].items() if o != net
+                     for dj in (-1, 0, 1) for dt in (-1, 1)}
+            pen = {((qj + 1) * 32 + 2 * qt) for (qj, qt), o in self._exits.items()
+                   if o != net and o not in done}
+            self._m2_fixed = (key, novia, pen)
         ec = self.EXIT_COST
         tgt = {(j + 1) * 32 + 2 * t for j, t in targets}
         dist = [1e9] * size
@@ -568,13 +570,34 @@ class _Router:
                     end = n
                     break
                 vc = 1.0 if (n >> 5) & 1 else 1.6          # j even <=> j + 1 odd
-                for q, c in ((n - 32, 1.0), (n + 32, 1.0), (n - 2, vc), (n + 2, vc)):
-                    if ok[q] & 1:
-                        nd = d + c + (ec if q in pen else 0.0)
-                        if nd < dist[q]:
-                            dist[q] = nd
-                            parent[q] = n
-                            heappush(heap, (nd, q))
+                q = n - 32
+                if ok[q] & 1:
+                    nd = d + 1.0 + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 32
+                if ok[q] & 1:
+                    nd = d + 1.0 + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n - 2
+                if ok[q] & 1:
+                    nd = d + vc + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 2
+                if ok[q] & 1:
+                    nd = d + vc + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
                 if ok[n] & 1 and ok[n + 1] & 2 and n not in novia:
                     nd = d + via
                     q = n + 1
