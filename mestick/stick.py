@@ -823,6 +823,7 @@ class _Router:
         # passes: Metal1 first (Metal2 only where Metal1 cannot complete a net); then, if that
         # fails, Metal2 crossings of the contact row up front; then horizontal Metal2 pieces too
         failed, why = [], None
+        failed_before = _failed_attempts(self)
         pads_all = assignments or [[]]
         wide = self.effort > 1
         for mode, pad_sets, net_orders in (("m1", pads_all[:M1_PADS], orders[:1]),
@@ -833,7 +834,13 @@ class _Router:
                     tried = set()
                     for _ in range(RIPUP_ROUNDS):   # rip-up: the net that failed goes first next round
                         tried.add(tuple(order))
-                        S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"))
+                        key = (tuple(pads), tuple(order), why, mode == "m2h")
+                        if key in failed_before:        # the same attempt failed before: again
+                            S, bad = None, failed_before[key]
+                        else:
+                            S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"))
+                            if S is None:
+                                failed_before[key] = bad
                         if S is not None:
                             return self.build(S, straps)
                         failed.append(bad)
@@ -927,6 +934,22 @@ def _runs(xs):
         run.append(x)
     if run:
         yield run
+
+
+_FAILED = {}          # (placement, ports, widths, template id) -> (template, {attempt key: failing net or ("pin", p)})
+_FAILED_KEEP = 64     # placements remembered (effort 2 re-runs effort 1's attempts of the same one)
+
+
+def _failed_attempts(r: "_Router") -> dict:
+    """Attempts are deterministic: the failed ones of a placement are remembered (a few
+    placements back), so a second route() of it at more effort does not repeat them."""
+    key = (r.pl, tuple(r.ports), tuple(sorted(r.widths.items())), id(r.tm))
+    got = _FAILED.get(key)
+    if got is None or got[0] is not r.tm:      # the template is kept alive with its entry
+        if len(_FAILED) >= _FAILED_KEEP:
+            del _FAILED[next(iter(_FAILED))]
+        got = _FAILED[key] = (r.tm, {})
+    return got[1]
 
 
 def route(placement: Placement, template, circuit, effort: int = 1) -> Stick:
