@@ -127,6 +127,7 @@ class _Row:
     types: list
     counts: tuple
     devs: dict
+    memo: dict = field(default_factory=dict)    # caches the search keeps between column counts
 
 
 def _moves(row: _Row, rem, end):
@@ -148,10 +149,13 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
     nodes = 0
     pgate = [ft.gate for ft in P.types]
     ngate = [ft.gate for ft in N.types]
-    pbound, nbound = {}, {}          # (rem, end) -> row lower bound
-    pmoves, nmoves = {}, {}          # (rem, end) -> the row's moves, None (a break) last
+    # (rem, end) -> the row's lower bound / its moves, None (a break) last: they do not
+    # depend on ncols, so they live on the rows between column counts
+    pbound, nbound = P.memo.setdefault("bound", {}), N.memo.setdefault("bound", {})
+    pmoves, nmoves = P.memo.setdefault("moves", {}), N.memo.setdefault("moves", {})
     dead = set()     # states from which no order completes in ncols columns
-    succ = {}        # (rem, move) -> rem after the move
+    viable = {}      # state -> its children from which an order completes (once expanded)
+    succ = P.memo.setdefault("succ", {})    # (rem, type index) -> rem after the move (either row)
 
     def after(rem, m):
         key = (rem, m[0])
@@ -168,7 +172,7 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
     gates = sorted(set(pgate) | set(ngate))
     gi = {g: k for k, g in enumerate(gates)}
     pg_idx, ng_idx = [gi[g] for g in pgate], [gi[g] for g in ngate]
-    pvec, nvec, joint = {}, {}, {}
+    pvec, nvec, joint = (P.memo.setdefault(k, {}) for k in ("pvec", "nvec", "joint"))   # P and N come as a pair
 
     def per_gate(rem, idx, cache):
         v = cache.get(rem)
@@ -210,6 +214,15 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
         state = (col, prem, nrem, pend, nend)
         if state in dead:
             return 0
+        kids = viable.get(state)
+        if kids is not None:          # expanded before: only the children that complete
+            for a, b, prem2, nrem2, pend2, nend2 in kids:
+                seq.append((a, b))
+                visit(col + 1, prem2, nrem2, pend2, nend2, seq)
+                seq.pop()
+                if bounded:
+                    break
+            return 1
         pk, nk = (prem, pend), (nrem, nend)
         bp = pbound.get(pk)
         if bp is None:
@@ -228,6 +241,7 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
             nm = nmoves[nk] = _moves(N, nrem, nend) + [None]
         any_ok = 0
         col1 = col + 1
+        kids = []
         for a in pm:
             if a is not None:
                 ga, prem2, pend2 = pgate[a[0]], after(prem, a), a[2]
@@ -264,11 +278,16 @@ def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = No
                         dead.add(child)
                         continue
                 seq.append((a, b))
-                any_ok |= visit(col1, prem2, nrem2, pend2, nend2, seq)
+                ok = visit(col1, prem2, nrem2, pend2, nend2, seq)
                 seq.pop()
                 if bounded:
-                    return any_ok
-        if not any_ok:
+                    return any_ok | ok
+                if ok:
+                    any_ok = 1
+                    kids.append((a, b, prem2, nrem2, pend2, nend2))
+        if any_ok:
+            viable[state] = kids
+        else:
             dead.add(state)
         return any_ok
 
