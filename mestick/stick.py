@@ -449,6 +449,8 @@ class _Router:
     def search(self, occ, net, sources, targets=None):
         """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
         target, or (if no targets are given) the (dist, parent) maps of everything reachable."""
+        if targets is not None:
+            return self._search_to(occ, net, sources, targets)
         dist, parent = {}, {}
         heap = []
         for p in sorted(sources):
@@ -477,6 +479,60 @@ class _Router:
         if targets is not None:
             return None
         return dist, parent
+
+    def _search_to(self, occ, net, sources, targets):
+        """search() with targets, on integer points (j + 1) * 16 + t (the same order as the
+        (j, t) tuples, so the same ties and the same path) with a legality array."""
+        T, J = self.T, self.J
+        size = (J + 3) * 16
+        ok = bytearray(size)
+        for j in range(J + 1):
+            b = (j + 1) * 16
+            ok[b + 1:b + T] = b"\x01" * (T - 1)
+            if net == "VSS":
+                ok[b] = 1
+            if net == "VDD":
+                ok[b + T] = 1
+        for (j, t), o in occ.items():
+            if o != net and 0 < t < T:
+                i = (j + 1) * 16 + t
+                ok[i - 16] = ok[i] = ok[i + 16] = 0
+        for j in range(J + 1):              # the rails stay legal for their own net
+            if net == "VSS":
+                ok[(j + 1) * 16] = 1
+            if net == "VDD":
+                ok[(j + 1) * 16 + T] = 1
+        done = self._done
+        pen = {(qj + 1) * 16 + qt for (qj, qt), o in self._exits.items() if o != net and o not in done}
+        ec = self.EXIT_COST
+        tgt = {(j + 1) * 16 + t for j, t in targets}
+        dist = [1e9] * size
+        parent = {}
+        heap = []
+        for (j, t) in sorted(sources):
+            n = (j + 1) * 16 + t
+            dist[n] = 0.0
+            heap.append((0.0, n))
+        heapq.heapify(heap)
+        heappop, heappush = heapq.heappop, heapq.heappush
+        while heap:
+            d, n = heappop(heap)
+            if d > dist[n]:
+                continue
+            if n in tgt:
+                path = [n]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return [((x >> 4) - 1, x & 15) for x in path]
+            vc = 1.0 if (n >> 4) & 1 else 1.6      # vertical runs prefer diffusion slots (j even)
+            for q, c in ((n - 16, 1.0), (n + 16, 1.0), (n - 1, vc), (n + 1, vc)):
+                if ok[q]:
+                    nd = d + c + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+        return None
 
     EXIT_COST = 1.0
 
