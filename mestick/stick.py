@@ -662,15 +662,28 @@ class _Router:
                         parent[q] = n
                         heappush(heap, (nd, q))
             else:                           # Metal2
-                moves = ((n - 2, 1.2), (n + 2, 1.2), (n - 32, 2.5), (n + 32, 2.5)) if m2h \
-                    else ((n - 2, 1.2), (n + 2, 1.2))
-                for q, c in moves:
-                    if ok[q] & 2:
-                        nd = d + c
-                        if nd < dist[q]:
-                            dist[q] = nd
-                            parent[q] = n
-                            heappush(heap, (nd, q))
+                q = n - 2
+                if ok[q] & 2:
+                    nd = d + 1.2
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 2
+                if ok[q] & 2:
+                    nd = d + 1.2
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                if m2h:       # last resort: horizontal Metal2 (dear)
+                    for q in (n - 32, n + 32):
+                        if ok[q] & 2:
+                            nd = d + 2.5
+                            if nd < dist[q]:
+                                dist[q] = nd
+                                parent[q] = n
+                                heappush(heap, (nd, q))
                 q = n - 1
                 if ok[q] & 1 and q not in novia:
                     nd = d + via + (ec if q in pen else 0.0)
