@@ -15,14 +15,21 @@
    interchangeable, so the search branches over distinct finger types, not
    over fingers, and keeps one of each mirrored pair of orders.
 3. Bound (stated as the brief asks): depth-first branch-and-bound.  The lower
-   bound of a partial order is columns so far + max over rows of (fingers
-   left + trails needed to cover them - 1 (+1 if the row's open end cannot
-   continue any of them)); the trail count comes from the odd-degree nodes of
-   each component of the remaining diffusion graph (Euler's theorem).  The
-   search first finds the fewest columns C, then enumerates every order with
-   C columns (C+1, ... if none of them routes).  It is exhaustive unless it
-   visits NODE_LIMIT nodes in one column count or finds ORDER_LIMIT distinct
-   orders; then it stops there and the result says `exhaustive=False`.
+   bound of a partial order is columns so far + the larger of
+     - max over rows of (fingers left + trails needed to cover them - 1 (+1 if
+       the row's open end cannot continue any of them)); the trail count comes
+       from the odd-degree nodes of each component of the remaining diffusion
+       graph (Euler's theorem);
+     - the joint bound: a column carries one gate net, so the sum over gate
+       nets of max(P fingers left, N fingers left) with that gate.
+   A state (column, fingers left, open ends) that cannot complete is
+   remembered as dead; one that can remembers which of its children complete,
+   so a second visit walks only those (the DFS order of the orders found is
+   unchanged).  The search first finds the fewest columns C, then enumerates
+   every order with C columns (C+1, ... if none of them routes).  It is
+   exhaustive unless it visits NODE_LIMIT nodes in one column count or finds
+   ORDER_LIMIT distinct orders; then it stops there and the result says
+   `exhaustive=False`.
 4. Score: fewest columns first; then pin access (the stick router runs on
    each candidate; a placement with a pin that has no free access point, or
    a net it cannot complete, is rejected, not scored down); then the Metal1
