@@ -120,13 +120,7 @@ class Frame:
         """y extent of a diffusion strap over tracks t0..t1: past the track lines as far as M1.b
         allows towards the next track (a wire there, the rail, or a gate pad on the contact row),
         so the contacts fit with their M1.c1 endcaps; a supply strap runs into its rail."""
-        band = self.band_tracks[row]
-        t0 = min(band) if t0 is None else t0
-        t1 = max(band) if t1 is None else t1
-        if net == "VSS" and row == "n":
-            t0 = 0
-        if net == "VDD" and row == "p":
-            t1 = self.t.tracks
+        t0, t1 = self.strap_tracks(row, net, t0, t1)
         lo = 0 if t0 <= 0 else max(self.ty(t0) - STRAP_EXT, self._edge_on(t0 - 1, True) + M1_SPACE)
         hi = self.H if t1 >= self.t.tracks else min(self.ty(t1) + STRAP_EXT, self._edge_on(t1 + 1, False) - M1_SPACE)
         return lo, hi
