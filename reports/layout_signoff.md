@@ -8,20 +8,20 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | CKINV_2 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_inv_2 | 7.26 | 0.89 |
 | CKINV_4 | 7 | 3.36 | 11.29 | 0 | match | sg13g2_inv_4 | 10.89 | 1.04 |
 | CKINV_8 | 12 | 5.76 | 19.35 | 0 | match | sg13g2_inv_8 | 18.14 | 1.07 |
-| CKBUF_1 | 5 | 2.40 | 8.06 | 2 (M1.b 2) | match | sg13g2_buf_1 | 7.26 | 1.11 |
-| CKBUF_2 | 6 | 2.88 | 9.68 | 4 (M1.b 4) | match | sg13g2_buf_2 | 9.07 | 1.07 |
+| CKBUF_1 | 5 | 2.40 | 8.06 | 0 | match | sg13g2_buf_1 | 7.26 | 1.11 |
+| CKBUF_2 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_buf_2 | 9.07 | 1.07 |
 | CKBUF_4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_buf_4 | 14.52 | 0.89 |
 | CKBUF_8 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_buf_8 | 23.59 | 0.96 |
 | DLATP_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.47 |
 | DLATP_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.52 |
-| DLATN_1 | 9 | 4.32 | 14.52 | 1 (M1.d 1) | match | sg13g2_dllrq_1 | 29.03 | 0.50 |
-| DLATRN_1 | 14 | 6.72 | 22.58 | 1 (M1.d 1) | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
-| ICGP_1 | 13 | 6.24 | 20.97 | 1 (M1.d 1) | match | sg13g2_lgcp_1 | 27.22 | 0.77 |
-| ICGP_2 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.83 |
-| ICGPT_1 | 14 | 6.72 | 22.58 | 1 (M1.d 1) | MISMATCH | sg13g2_slgcp_1 | 30.84 | 0.73 |
-| ICGN_1 | 15 | 7.20 | 24.19 | 4 (M1.b 2, M1.d 2) | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
-| CKMUX2_1 | 9 | 4.32 | 14.52 | 1 (M1.d 1) | match | sg13g2_mux2_1 | 18.14 | 0.80 |
-| CKMUX2_2 | 10 | 4.80 | 16.13 | 1 (M1.d 1) | match | sg13g2_mux2_2 | 19.96 | 0.81 |
+| DLATN_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_dllrq_1 | 29.03 | 0.50 |
+| DLATRN_1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
+| ICGP_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
+| ICGP_2 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
+| ICGPT_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_slgcp_1 | 30.84 | 0.78 |
+| ICGN_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
+| CKMUX2_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_mux2_1 | 18.14 | 0.80 |
+| CKMUX2_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_2 | 19.96 | 0.81 |
 | CKNAND2_1 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_nand2_1 | 7.26 | 1.33 |
 | TIEHI | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tiehi | 7.26 | 0.67 |
 | TIELO | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tielo | 7.26 | 0.67 |
@@ -31,28 +31,24 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | FILL4 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_fill_4 | 7.26 | 0.89 |
 | DECAP4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_decap_4 | 7.26 | 1.78 |
 
-17 cells are DRC-clean and 25 of 26 LVS-match (state of the sticks at 03:43 UTC).
+26 of 26 cells DRC-clean and LVS-matched (2026-12-16, session 2).
 
-## Where the remaining DRC errors are
+## How the last via markers went
 
-Every remaining marker (16 M1.b / M1.d in 9 cells) lies within 0.25 um of a Via1: the 0.29 x 0.21
-Metal1 landing a Via1 needs, or the M1.d area of a via on a one-track strap. The layout turns, shifts
-(up to 0.02 um) and stretches each landing where its drawn neighbours and the other nets' vias leave
-room (`place_via`), and ends straps 0.13 past their end track beside another net's via (GRID
-contract); what is left is a router matter (notes: /work/shared/notes/layout_for_router.md).
-LVS is not settled for the clock gates while their sticks and sizes move: at 03:50 UTC ICGPT_1
-matches and ICGP_2 does not (its 2-finger NAND stack MN6/MN7 extracts as one 0.74 finger each, the
-nand_n halves joined only by a horizontal Metal2 on track 1); the layout is deterministic (same GDS
-for any hash seed), so this is an open item for the router/layout pair, not noise.
+The 16 M1.b / M1.d markers of session 1 (9 cells) were all at Via1 landings. `place_via` now tries
+both landing orientations and shifts of the via of up to 0.05 um off its grid point (nearest first),
+keeps M1.b from every other net (and half of it from the cell edges) and M2.b between pads, then
+grows the landing side by side until the net's Metal1 there meets M1.d; a strap end beside another
+net's via that leaves no room for a contact with its end-cap takes its M1.c1 end-caps left and right
+instead (0.26 wide over that contact). A via that still cannot be placed is refused by the
+generator, naming cell, net, slot and track; no layout with a known violation is written.
 
 ## Abutment array
 
 `python -m mestick.signoff array`: every ordered pair of the 26 cells side by side (an Euler circuit
-of the complete digraph, 677 cells) in rows of TAP + cells + FILL1s with the TAPs exactly 38.4 um
-(80 sites, the template's maximum) apart, three rows per block flipped in turn so VDD and VSS are
-both shared: 25 rows, 1274 instances, 9 kit DRC runs. The DRC-clean cells alone (13 cells, 169
-pairs, both rails shared): 0 errors. All 26: only via markers (the cells' own, and landings on track
-1/7 of the flipped neighbour row next to the shared rail); none from pSD, NWell, Activ, poly or rails.
+of the complete digraph) in rows of TAP + cells + FILL1s with the TAPs exactly 38.4 um apart (the
+template's maximum), three rows per block flipped in turn so VDD and VSS are both shared: 24 rows,
+1243 instances, 8 kit DRC runs, 0 errors.
 
 ## Other checks
 
@@ -61,7 +57,3 @@ pairs, both rails shared): 0 errors. All 26: only via markers (the cells' own, a
   neighbour -> DRC M1.b (caught); CKBUF_2 inner net n1 wire removed -> LVS mismatch (caught); ICGP_1
   the only gate contact of latch feedback node q removed -> LVS mismatch (caught); TAP without ntap,
   TAP without ptap -> LVS mismatch (caught).
-* bench/bench_layout.py: all 26 layouts drawn in 0.78 s. Sign-off with one kit run per cell: 256 s
-  wall on 8 jobs at load average 43 (DRC 51-71 s, LVS 4-26 s per cell under that load; about 12 s and
-  4 s idle). `make drc` batches the framed cells, several per kit run: 26 cells in 70-90 s, LVS 26
-  cells in about 60 s, the array 175 s, all on 8 jobs under the same load.
