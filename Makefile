@@ -149,7 +149,7 @@ drc: layout
 	@rc=0; \
 	$(PY) -m mestick.signoff --template $(TEMPLATE) drc || rc=1; \
 	$(PY) -m mestick.signoff --template $(TEMPLATE) array || rc=1; \
-	$(PY) -m mestick.signoff --template $(TEMPLATE) damage m1_spacing || rc=1; \
+	$(PY) -m mestick.signoff --template $(TEMPLATE) damage m1_spacing poly_spacing || rc=1; \
 	exit $$rc
 
 # kit LVS of every cell framed between TAPs against its framed CDL (read from the .lvsdb), and two damaged copies

@@ -5,7 +5,7 @@
     python -m mestick.signoff array            the abutment array (every pair, both orders, flipped rows)
     python -m mestick.signoff xor              no cell equals a kit cell (Activ, GatPoly, Metal1)
     python -m mestick.signoff damage [cases]   damaged copies the checks must catch (each with an
-                                               undamaged control): m1_spacing (DRC), inner_cut,
+                                               undamaged control): m1_spacing, poly_spacing (DRC), inner_cut,
                                                feedback_contact, tap_no_ntap, tap_no_ptap (LVS)
     python -m mestick.signoff report [cells]   framed DRC + LVS and the closing table -> reports/
 
@@ -492,11 +492,13 @@ def xor_check(names, t, progress=print, kit_gds: Path | None = None) -> list[tup
 
 
 # ------------------------------------------------------------------ damaged copies: the checks must catch them
-DAMAGE_CASES = ("m1_spacing", "inner_cut", "feedback_contact", "tap_no_ntap", "tap_no_ptap")
+DAMAGE_CASES = ("m1_spacing", "poly_spacing", "inner_cut", "feedback_contact", "tap_no_ntap", "tap_no_ptap")
 DAMAGE_DRC_CELL = "CKINV_1"
 DAMAGE_CUT_CELL = "CKBUF_2"
 DAMAGE_FEEDBACK_CELL, FEEDBACK_NETS = "ICGP_1", ("q", "m")
 M1_CUT = 170          # Metal1 space left by the damage: below M1.b 0.18
+DAMAGE_POLY_CELL = "CKNAND2_1"   # two gates of different inputs side by side
+POLY_CUT = 170        # GatPoly space left by the damage: below Gat.b 0.18
 
 
 def _label_point(ly: db.Layout, cell: db.Cell, text: str) -> db.Point:
@@ -507,6 +509,29 @@ def _label_point(ly: db.Layout, cell: db.Cell, text: str) -> db.Point:
     raise SignoffError(f"{cell.name}: no label {text}")
 
 
+def _widen_towards_neighbour(cell: db.Cell, li: int, mine: db.Polygon, cut: int, what: str) -> None:
+    """Insert a box that widens `mine` towards its nearest other polygon on the layer (side by
+    side in y) until the space left is `cut`."""
+    shapes = db.Region(cell.shapes(li)).merged()
+    pb = mine.bbox()
+    best = None
+    for o in (p.bbox() for p in shapes.each() if p.bbox() != pb):
+        lo, hi = max(o.bottom, pb.bottom), min(o.top, pb.top)
+        if lo >= hi:
+            continue                                               # not side by side in y
+        if o.left >= pb.right:
+            gap, box = o.left - pb.right, db.Box(pb.right, lo, o.left - cut, hi)
+        elif o.right <= pb.left:
+            gap, box = pb.left - o.right, db.Box(o.right + cut, lo, pb.left, hi)
+        else:
+            continue
+        if gap > cut and (best is None or gap < best[0]):
+            best = (gap, box)
+    if best is None:
+        raise SignoffError(f"{cell.name}: no {what} beside the one to damage")
+    cell.shapes(li).insert(best[1])
+
+
 def damage_m1_spacing(ly: db.Layout, name: str = DAMAGE_DRC_CELL) -> str:
     """Widen the Metal1 of the cell's first input pin towards its nearest other-net Metal1
     until the space is 0.17 (< M1.b 0.18).  Returns what was done."""
@@ -515,28 +540,24 @@ def damage_m1_spacing(ly: db.Layout, name: str = DAMAGE_DRC_CELL) -> str:
     cell = ly.cell(name)
     pin = cells.circuit(name, t).inputs[0]
     li = ly.layer(*L.LAYERS["Metal1"])
-    m1 = db.Region(cell.shapes(li)).merged()
     at = _label_point(ly, cell, pin)
-    mine = [p for p in m1.each() if p.inside(at) or p.bbox().contains(at)]
+    mine = [p for p in db.Region(cell.shapes(li)).merged().each() if p.inside(at) or p.bbox().contains(at)]
     if not mine:
         raise SignoffError(f"{name}: no Metal1 under the {pin} label")
-    pb = mine[0].bbox()
-    others = [p.bbox() for p in m1.each() if p.bbox() != pb]
-    best = None
-    for o in others:
-        if o.bottom < pb.top and o.top > pb.bottom:              # side by side in y
-            if o.left >= pb.right:
-                gap, box = o.left - pb.right, db.Box(pb.right, pb.bottom, o.left - M1_CUT, pb.top)
-            elif o.right <= pb.left:
-                gap, box = pb.left - o.right, db.Box(o.right + M1_CUT, pb.bottom, pb.left, pb.top)
-            else:
-                continue
-            if gap > M1_CUT and (best is None or gap < best[0]):
-                best = (gap, box)
-    if best is None:
-        raise SignoffError(f"{name}: no Metal1 beside the {pin} pad to damage towards")
-    cell.shapes(li).insert(best[1])
+    _widen_towards_neighbour(cell, li, mine[0], M1_CUT, "Metal1")
     return f"{name}: {pin} Metal1 widened to {M1_CUT / 1000} um from its neighbour"
+
+
+def damage_poly_spacing(ly: db.Layout, name: str = DAMAGE_POLY_CELL) -> str:
+    """Widen the leftmost GatPoly shape of the cell (its first gate) towards the gate of the
+    other input beside it until the space is 0.17 (< Gat.b 0.18).  Returns what was done."""
+    cell = ly.cell(name)
+    li = ly.layer(*L.LAYERS["GatPoly"])
+    polys = sorted(db.Region(cell.shapes(li)).merged().each(), key=lambda p: p.bbox().left)
+    if len(polys) < 2:
+        raise SignoffError(f"{name}: fewer than two GatPoly shapes to damage")
+    _widen_towards_neighbour(cell, li, polys[0], POLY_CUT, "GatPoly")
+    return f"{name}: first gate's GatPoly widened to {POLY_CUT / 1000} um from the next gate"
 
 
 def _stick_and_circuit(name: str, t):
@@ -620,17 +641,22 @@ def _tap_damage(tie: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
             f"undamaged {'match' if ctl.match else 'MISMATCH'} ({'caught' if caught else 'NOT caught'})")
 
 
-def _drc_damage(tpath: str, run_dir: str) -> tuple[str, bool, str]:
+DRC_DAMAGE = {"m1_spacing": (DAMAGE_DRC_CELL, damage_m1_spacing, "M1.b"),
+              "poly_spacing": (DAMAGE_POLY_CELL, damage_poly_spacing, "Gat.b")}
+
+
+def _drc_damage(case: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
+    name, damage, rule = DRC_DAMAGE[case]
     t = template(tpath)
-    ctl = drc_batch([DAMAGE_DRC_CELL], tpath, str(Path(run_dir) / "control"))[0]
-    ly = L.read_library({DAMAGE_DRC_CELL, "TAP"}, t)
-    what = damage_m1_spacing(ly)
-    fr = frame(ly, DAMAGE_DRC_CELL)
+    ctl = drc_batch([name], tpath, str(Path(run_dir) / "control"))[0]
+    ly = L.read_library({name, "TAP"}, t)
+    what = damage(ly)
+    fr = frame(ly, name)
     gds = _write(ly, Path(run_dir) / "damaged.gds")
     r = run_drc(gds, fr.name, Path(run_dir) / "run")
-    caught = r.rules.get("M1.b", 0) > 0 and ctl.clean
-    return "m1_spacing", caught, (f"{what}: DRC {r.errors} errors {_rules(r)}, undamaged {ctl.errors} "
-                                  f"({'caught' if caught else 'NOT caught'})")
+    caught = r.rules.get(rule, 0) > 0 and ctl.clean
+    return case, caught, (f"{what}: DRC {r.errors} errors {_rules(r)}, undamaged {ctl.errors} "
+                          f"({'caught' if caught else 'NOT caught'})")
 
 
 def damage_cases(t, which=DAMAGE_CASES, progress=print):
@@ -639,8 +665,8 @@ def damage_cases(t, which=DAMAGE_CASES, progress=print):
     with cf.ProcessPoolExecutor(min(jobs(), len(which))) as ex:
         futs = []
         for k in which:
-            if k == "m1_spacing":
-                futs.append(ex.submit(_drc_damage, str(t.path), str(wd / k)))
+            if k in DRC_DAMAGE:
+                futs.append(ex.submit(_drc_damage, k, str(t.path), str(wd / k)))
             elif k in ("tap_no_ntap", "tap_no_ptap"):
                 futs.append(ex.submit(_tap_damage, k[7:], str(t.path), str(wd / k)))
             else:
