@@ -112,6 +112,8 @@ def validate(t: Template) -> None:
          "NWell encloses the PMOS Activ by less than 0.31")
     need(round(t.nwell_edge - t.n_active_top, 3) >= R["pSD.j"], f"wells.nwell_edge = {t.nwell_edge}", "pSD.j",
          "pSD (at the NWell edge) closer than 0.30 to an NFET gate")
+    need(round(t.height - t.p_active_top, 3) >= R["pSD.i"], f"devices.p_active_top = {t.p_active_top}", "pSD.i",
+         "pSD (ending at the row edge) encloses the PFET gates by less than 0.30")
     for side, w, lo, hi in (("n", t.n_finger_w, t.n_active_bottom, t.n_active_top),
                             ("p", t.p_finger_w, t.p_active_bottom, t.p_active_top)):
         need(w >= R["Act.a"], f"devices.{side}_finger_w = {w}", "Act.a", "finger narrower than 0.15")

@@ -13,6 +13,12 @@ def test_committed_template_loads(tmpl):
     assert tmpl.free_tracks == list(range(1, 8))
 
 
+def test_seven_track_template_loads():
+    t7 = template.load(ROOT / "templates" / "sg13g2_7t.toml")
+    assert t7.height == pytest.approx(2.94) and t7.free_tracks == list(range(1, 7))
+    assert t7.site_width == 0.48 and t7.p_tracks == [4, 5, 6]
+
+
 BAD = [
     # (toml line to replace, replacement, rule the error must name)
     ("width = 0.28 ", "width = 0.40 ", "M1.e"),            # a rail that takes track 1
@@ -24,6 +30,7 @@ BAD = [
     ("max_spacing = 38.4", "max_spacing = 48.0", "LU.a"),
     ("n_finger_w = 0.74", "n_finger_w = 0.80", "template"),
     ("l = 0.13 ", "l = 0.133 ", "offgrid"),
+    ("p_active_top = 3.06", "p_active_top = 3.08", "pSD.i"),   # PFET gates 0.28 from the pSD edge
 ]
 
 
