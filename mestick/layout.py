@@ -474,6 +474,7 @@ def _gap(a: db.Box, b: db.Box) -> float:
 
 M1_AREA = 90_000     # M1.d 0.09 um2, in nm2
 M2_SPACE = 210       # M2.b
+V1_SPACE = 220       # V1.b
 VIA_SHIFTS = (0, 5, -5, 10, -10, 15, -15, 20, -20, 25, -25, 30, -30, 40, -40, 50, -50)
 GROW_STEP = 10
 
@@ -502,6 +503,10 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     mine = [b for n, lay, b in cl.conductors if lay == "Metal1" and n == v.net]
     half_edge = M1_SPACE // 2
 
+    cuts = [(n, b) for n, lay, b in cl.conductors if lay == "Via1"]
+    if any(n == v.net and _gap(_box(xc - h, yc - h, xc + h, yc + h), b) < V1_SPACE for n, b in cuts):
+        return          # a Via1 of the net is already there (a stick may name a point twice or its neighbour)
+
     def clear(land):
         if land.left < half_edge or land.right > W - half_edge:
             return False
@@ -515,7 +520,8 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     for dx, dy in _shift_order():
         cx, cy = xc + dx, yc + dy
         pad = _box(cx - M2_W // 2, cy - h - V1_M2_END, cx + M2_W // 2, cy + h + V1_M2_END)
-        if any(_gap(pad, o) < M2_SPACE for o in others_m2):
+        if any(_gap(pad, o) < M2_SPACE for o in others_m2) or \
+                any(_gap(_box(cx - h, cy - h, cx + h, cy + h), b) < V1_SPACE for _, b in cuts):
             continue
         for orient in (True, False):
             ex, ey = (V1_M1_END, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END)
@@ -561,6 +567,32 @@ def fill_notches(cl: CellLayout) -> None:
         for poly in extra.each():
             for b in db.Region(poly).decompose_trapezoids_to_region().each() if not poly.is_box() else [poly]:
                 cl.add(lay, b.bbox(), net)
+        if lay == "Metal1":
+            _bridge_corners(cl, net)
+
+
+def _bridge_corners(cl: CellLayout, net: str) -> None:
+    """Two Metal1 shapes of one net that face each other only across a corner, nearer than
+    M1.b (a via landing diagonally next to its own net's strap end): the closing leaves that
+    gap, so a 0.16 wide bridge joins them where it keeps M1.b to every other net."""
+    parts = [b for n, lay, b in cl.conductors if n == net and lay == "Metal1"]
+    region = db.Region(parts).merged()
+    others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != net]
+    for i, a in enumerate(parts):
+        for b in parts[i + 1:]:
+            dx = max(a.left, b.left) - min(a.right, b.right)
+            dy = max(a.bottom, b.bottom) - min(a.top, b.top)
+            if not (0 < dx and 0 < dy and _gap(a, b) < M1_SPACE):
+                continue
+            xl, xr = min(a.right, b.right), max(a.left, b.left)
+            yb, yt = min(a.top, b.top), max(a.bottom, b.bottom)
+            grow = max(0, (M1_W - (xr - xl)) // 2)
+            # it overlaps both shapes by a wire width, so the joins are no narrower than M1.a
+            lower, upper = (a, b) if a.top <= b.bottom else (b, a)
+            bridge = _box(xl - grow, max(lower.bottom, yb - M1_W), xr + grow, min(upper.top, yt + M1_W))
+            if not (db.Region(bridge) - region).is_empty() and all(_gap(bridge, o) >= M1_SPACE for o in others):
+                cl.add("Metal1", bridge, net)
+                region = (region + db.Region(bridge)).merged()
 
 
 # ------------------------------------------------------------------ connectivity
