@@ -60,7 +60,7 @@ def cmd_functional(args):
         if n not in cells.REGISTRY:
             raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
     corners = args.corners.split(",")
-    netdir = Path(args.netlist_dir or BUILD / t.name / "netlists")
+    netdir = Path(args.netlist_dir or BUILD / t.name / "netlists").resolve()   # ngspice runs in the work folder
     work = Path(args.out or BUILD / t.name / ("functional" if not args.netlist_dir else "functional_" + netdir.name))
     jobs = args.jobs or int(os.environ.get("JOBS") or os.cpu_count() or 1)
     t0 = time.time()
