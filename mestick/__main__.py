@@ -89,7 +89,7 @@ def _stick_one(job):
     except MestickError as e:
         return name, None, str(e)
     return name, (r.stick.to_text(), r.stick.to_svg(), r.stick.to_json(), r.ncols, r.stick.width_sites,
-                  r.routed, r.orders, r.exhaustive, r.seconds, sorted(r.stick.m2_reasons)), None
+                  r.routed, r.orders, r.exhaustive, r.seconds, sorted(r.stick.m2_reasons), r.strict), None
 
 
 def cmd_stick(args):
@@ -112,14 +112,18 @@ def cmd_stick(args):
                 if not err.startswith("no devices"):
                     errors.append(err)
                 continue
-            txt, svg, js, ncols, sites, routed, orders, exh, sec, m2 = res
+            txt, svg, js, ncols, sites, routed, orders, exh, sec, m2, strict = res
+            if not strict:
+                txt += ("note: no placement keeps every pin access point clear of other nets' gate pads; "
+                        "this one uses the plain Metal1 access rule\n")
             write_atomic(rep / f"{name}.txt", txt)
             write_atomic(rep / f"{name}.svg", svg)
             write_atomic(out / f"{name}.json", js)
             rows.append((name, ncols, sites, orders, routed, exh, sec, m2))
             print(f"[{i}/{len(names)}] {name}: {ncols} columns, {sites} sites, {routed} candidates scored "
                   f"({orders} orders{'' if exh else ', bounded'}), {sec:.2f} s"
-                  + (f", Metal2: {', '.join(m2)}" if m2 else ""), flush=True)
+                  + (f", Metal2: {', '.join(m2)}" if m2 else "")
+                  + ("" if strict else ", pin access: plain Metal1 rule (no gate-pad clearance)"), flush=True)
     if errors:
         raise MestickError(f"{len(errors)} cell(s) could not be placed: " + "; ".join(errors))
     if not args.cells:

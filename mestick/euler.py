@@ -338,6 +338,7 @@ class Result:
     rejected: Counter = field(default_factory=Counter)   # reason -> count
     exhaustive: bool = True
     seconds: float = 0.0
+    strict: bool = True             # access points clear of other nets' gate pads (see place)
 
     @property
     def candidates(self) -> int:
@@ -363,8 +364,23 @@ def _estimate(pl: Placement) -> tuple:
 
 
 def place(c: Circuit, template, progress=None) -> Result:
-    """Search, route, score: the best pin-accessible placement of c as a Stick."""
-    from .stick import PinAccessError, RouteError, route, pin_metal_area, wire_length
+    """Search, route, score: the best pin-accessible placement of c as a Stick.  Access points
+    keep a Via1 landing's room from other nets' gate pads (strict); a cell with no such
+    placement falls back to the plain Metal1 access rule (Result.strict False says so)."""
+    try:
+        return _place(c, template, progress, strict=True)
+    except EulerError:
+        r = _place(c, template, progress, strict=False)
+        r.strict = False
+        return r
+
+
+def _place(c: Circuit, template, progress=None, strict: bool = True) -> Result:
+    from .stick import PinAccessError, RouteError, pin_metal_area, wire_length
+    from .stick import route as _route
+
+    def route(pl, template, c, effort=1):
+        return _route(pl, template, c, effort, strict)
     t0 = time.time()
     if not c.devices:
         raise EulerError(f"{c.name}: no devices, nothing to place (TAP/FILL cells are drawn by the layout stage)")

@@ -445,8 +445,18 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
                     yc = b.center().y
                     cl.add("GatPoly", _box(xg - POLY_W // 2, yc, xg + POLY_W // 2, ye), g)
 
+    # two Via1 of one net on neighbouring slots of a track would be 0.065 apart (V1.b 0.22): the
+    # second is left out and a Metal2 bridge joins its Metal2 to the first one's
+    drawn = set()
     for v in stick.vias:
+        twin = next(((j, v.t) for j in (v.j - 1, v.j + 1) if (v.net, j, v.t) in drawn), None)
+        if twin is not None:
+            y = f.ty(v.t)
+            cl.add("Metal2", _box(min(x(v.j), x(twin[0])) - M2_W // 2, y - M2_W // 2,
+                                  max(x(v.j), x(twin[0])) + M2_W // 2, y + M2_W // 2), v.net)
+            continue
         place_via(cl, v, x(v.j), f.ty(v.t), stick)
+        drawn.add((v.net, v.j, v.t))
     for net, b in side_caps:
         near = [o for n, lay, o in cl.conductors if lay == "Metal1" and n != net and _gap(b, o) < M1_SPACE]
         if near:

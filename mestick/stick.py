@@ -316,8 +316,9 @@ def strap_policy(row, k, net, tmpl, narrow=False) -> DiffContact:
 
 
 class _Router:
-    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1, widths=None):
+    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1, widths=None, strict: bool = True):
         self.pl, self.tm, self.ports, self.effort = pl, tmpl, list(ports), effort
+        self.strict = strict                # access points keep a Via1 landing's room from gate pads
         self.widths = widths or {}          # device -> finger width (um)
         self.n = pl.ncols
         self.J = 2 * self.n
@@ -654,7 +655,7 @@ class _Router:
             if q in src:
                 continue
             occ[q] = pin
-            ok = bool(self.pin_access_at(pin, q, occ, S["occ2"]))
+            ok = bool(self.pin_access_at(pin, q, occ, S["occ2"], S))
             del occ[q]
             if ok:
                 path = [q]
@@ -664,20 +665,24 @@ class _Router:
                 return True
         return False
 
-    def pin_access_at(self, pin, q, occ, occ2):
+    def pin_access_at(self, pin, q, occ, occ2, S):
         j, t = q
         if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+            return False
+        if self.strict and not self.via_ok(S, pin, j, t):      # the router's Via1 lands here like ours
             return False
         up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
         down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
         return up or down
 
-    def pin_access(self, pin, occ, occ2):
+    def pin_access(self, pin, occ, occ2, S):
         pts = []
         for (j, t), net in sorted(occ.items()):
             if net != pin or not (1 <= t <= self.T - 1):
                 continue
             if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+                continue
+            if self.strict and not self.via_ok(S, pin, j, t):  # the router's Via1 lands here like ours
                 continue
             up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
             down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
@@ -685,7 +690,7 @@ class _Router:
                 pts.append((j, t))
         return pts
 
-    def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False):
+    def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False, early=()):
         S = {"m2_free": m2_free, "m2_h": m2_h, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
         occ = S["occ"]
         for dc in straps:
@@ -719,6 +724,19 @@ class _Router:
             if net in terms:
                 t = 0 if net == "VSS" else self.T
                 terms[net].insert(0, [(j, t) for j in range(self.J + 1)])
+        # pins that had no access point last time run on to a free point before the nets are routed
+        # (and keep other nets' Metal2 off the column above or below it: occ2 marks it as the pin's)
+        for p in early:
+            if not any(v == p for v in occ.values()):
+                continue
+            pts = self.pin_access(p, occ, S["occ2"], S)
+            if not pts and self.extend_pin(S, p):
+                pts = self.pin_access(p, occ, S["occ2"], S)
+            if pts:
+                j, t = pts[0]
+                up = all(self.legal_m2(S["occ2"], p, j, tt) for tt in range(t, self.T + 1))
+                for tt in (range(t, self.T + 1) if up else range(0, t + 1)):
+                    S["occ2"].setdefault((j, tt), p)
         for net in order:
             if net in terms and not self.route_net(net, terms[net], S):
                 return None, net
@@ -731,9 +749,9 @@ class _Router:
                                    f"diffusion or gate of the cell")
                 e.pin = p
                 raise e
-            pts = self.pin_access(p, occ, S["occ2"])
+            pts = self.pin_access(p, occ, S["occ2"], S)
             if not pts and self.extend_pin(S, p):
-                pts = self.pin_access(p, occ, S["occ2"])
+                pts = self.pin_access(p, occ, S["occ2"], S)
             if not pts:
                 return None, ("pin", p)
             pins[p] = pts
@@ -774,15 +792,19 @@ class _Router:
                                            ("m2h", pads_all if wide else pads_all[:1], orders)):
             for pads in pad_sets:
                 for order in net_orders:
-                    tried = set()
+                    tried, early = set(), []
                     for _ in range(RIPUP_ROUNDS):   # rip-up: the net that failed goes first next round
                         tried.add(tuple(order))
-                        S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"))
+                        S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"),
+                                              early=early)
                         if S is not None:
                             return self.build(S, straps)
                         failed.append(bad)
                         if isinstance(bad, tuple):
-                            break
+                            if bad[1] in early:
+                                break
+                            early.append(bad[1])    # next round: its access point first
+                            continue
                         order = [bad] + [x for x in order if x != bad]
                         if tuple(order) in tried:
                             break
@@ -873,12 +895,14 @@ def _runs(xs):
         yield run
 
 
-def route(placement: Placement, template, circuit, effort: int = 1) -> Stick:
+def route(placement: Placement, template, circuit, effort: int = 1, strict: bool = True) -> Stick:
     """Route a placement on the template's grid (effort 2: more gate contact sets and net
-    orders in the last pass).  Raises PinAccessError / RouteError naming the cell and the pin or net."""
+    orders in the last pass).  strict=False lets an access point sit beside another net's gate
+    pad on the next track (a block router's Via1 there needs an off-grid landing, often none).
+    Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]
     widths = {d.name: d.finger_w for d in circuit.devices}
-    return _Router(placement, template, ports, effort, widths).run()
+    return _Router(placement, template, ports, effort, widths, strict).run()
 
 
 # ================================================================ self-check
