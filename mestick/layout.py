@@ -63,6 +63,7 @@ V1_M2_SIDE, V1_M2_END = 5, 50      # M2.c / M2.c1
 PSD_EDGE_EXT = 80    # pSD past the left/right edge (pSD.c 0.18 - Activ edge gap 0.105, rounded up)
 NWELL_EDGE_EXT = 240 # NWell past the left/right edge (NW.c 0.31 - 0.105 = 0.205; kit uses 0.24)
 PSD_AREA = 250_000    # pSD.k 0.25 um2, in nm2
+PAD_TRIM = 20        # gate pad Metal1 step-back beside a pin stub via: 0.07 - 0.02 = Cont M1.c1 0.05
 GATE_PAD = 300       # compact gate pad, poly and Metal1: Cont 0.16 + 2 x 0.07 (Cnt.d; M1.d area 0.09)
 STRAP_VIA_END = CNT // 2 + M1_END   # 0.13: a strap end next to another net's via (contract)
 STRAP_EXT = M1_W // 2 + 80   # a strap may run 0.16 past its outer track: 0.42 - 0.16 - 0.08 = M1.b to the next track
@@ -406,7 +407,17 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         cl.add("GatPoly", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
         if gc not in omit_cont:
             cl.add("Cont", _box(xc - CNT // 2, yc - CNT // 2, xc + CNT // 2, yc + CNT // 2))
-        cl.add("Metal1", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
+        # a pin's Metal2-stub Via1 on the track above or below (one slot either side): the pad's
+        # Metal1 steps back PAD_TRIM on that side (Cont keeps its 0.05 M1.c1 endcap) so the
+        # via's 0.21 landing keeps M1.b 0.18
+        lo_y, hi_y = yc - pad, yc + pad
+        for v in stick.vias:
+            if v.net != gc.net and abs(v.j - jc) <= 1 and stick.m2_reasons.get(v.net, "").startswith("pin access"):
+                if v.t == gc.t - 1:
+                    lo_y += PAD_TRIM
+                elif v.t == gc.t + 1:
+                    hi_y -= PAD_TRIM
+        cl.add("Metal1", _box(xc - pad, lo_y, xc + pad, hi_y), gc.net)
         if abs(jc - (2 * gc.i + 1)) == 1:
             # pad on the slot next to its own gate: fill the 0.04 notch between pad and gate (Gat.b)
             cl.add("GatPoly", _box(xc, yc - pad, xg, yc + pad), gc.net)
@@ -476,6 +487,11 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         if region.is_empty():
             raise LayoutError(f"{stick.cell}: pin {pin} has no Metal1")
         cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
+        # a piece of the pin's Metal1 joined to the rest only through its Metal2 carries its own label
+        for poly in region.merged().each():
+            if not any(poly.inside(db.Point(x(j), f.ty(t))) for j, t in points):
+                box = next(db.Region(poly).decompose_trapezoids_to_region().each()).bbox()
+                cl.label("Metal1.text", pin, box.center().x, box.center().y)
     if check:
         check_connected(stick, cl)
 

@@ -756,7 +756,52 @@ class _Router:
                 return None, ("pin", p)
             pins[p] = pts
         S.update(gcs=gcs, poly=poly, pins=pins)
+        self.pin_stubs(S)
         return S, None
+
+    def pin_stubs(self, S):
+        """A pin whose every access point has another net's Metal2 two slots away gets a Metal2
+        stub: the Metal2 tracks of a block are 0.48 apart, the slots 0.255, so a block router's
+        Via1 there fits only on the slot itself, off its track grid, and routers do not find it.
+        The stub (Via1 on the access point, vertical Metal2 over two tracks: 0.2 x 1.13, M2.d)
+        runs where the column is free, inside the row (tracks 1..tracks-1: the flipped row's
+        stubs are its mirror), and the router reaches the pin on Metal2."""
+        occ2 = S["occ2"]
+        for p, pts in list(S["pins"].items()):
+            if any(w.net == p for w in S["m2"]):
+                continue                        # its Metal2 is part of the pin already
+            def near(j, t):
+                return any(occ2.get((j + dj, tt)) not in (None, p)
+                           for dj in (-2, 2) for tt in range(max(0, t - 2), min(self.T, t + 2) + 1))
+            if not all(near(j, t) for j, t in pts):
+                continue
+            for j, t in pts:
+                runs = []
+                if t + 2 <= self.T - 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t, t + 3)):
+                    runs.append((t, t + 2))
+                if t - 2 >= 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t - 2, t + 1)):
+                    runs.append((t - 2, t))
+                if 1 <= t - 1 and t + 1 <= self.T - 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t - 1, t + 2)):
+                    runs.append((t - 1, t + 1))
+                done = False
+                for lo, hi in runs:
+                    new = [(j, tt) for tt in range(lo, hi + 1) if occ2.get((j, tt)) != p]
+                    for q in new:
+                        occ2[q] = p
+                    others = {q: self.pin_access(q, S["occ"], occ2, S) for q in S["pins"] if q != p}
+                    if all(others.values()):   # every other pin keeps an access point
+                        S["pins"].update(others)
+                        S["m2"].append(Wire(p, "Metal2", j, lo, j, hi))
+                        S["vias"].append(Via1(p, j, t))
+                        S["reasons"][p] = (f"pin access: slot {j}: another net's Metal2 two slots from every "
+                                           f"access point leaves a block router's Via1 off its track grid; "
+                                           f"Metal2 stub from track {lo} to {hi}")
+                        done = True
+                        break
+                    for q in new:
+                        del occ2[q]
+                if done:
+                    break
 
     def run(self) -> Stick:
         gates = self.columns()
@@ -923,7 +968,9 @@ def check(st: Stick, ports=None) -> None:
             if o is not None and o != net:
                 raise StickCheckError(f"{cell}: Metal2 of {net} and {o} diagonal or end to end at slot {j} track {t}")
     pads = {(gc.slot, gc.t): gc.net for gc in st.gate_contacts}
-    ends = [(v.j, v.t, v.net, "Via1") for v in st.vias]
+    # a pin's Metal2 stub via may sit beside a gate pad: the layout trims that pad's Metal1 (PAD_TRIM)
+    ends = [(v.j, v.t, v.net, "Via1") for v in st.vias
+            if not st.m2_reasons.get(v.net, "").startswith("pin access")]
     for dc in st.diff_contacts:
         t0, t1 = strap_span(dc, st)
         ends += [(2 * dc.k, t0, dc.net, "strap"), (2 * dc.k, t1, dc.net, "strap")]
