@@ -63,6 +63,7 @@ V1_M2_SIDE, V1_M2_END = 5, 50      # M2.c / M2.c1
 PSD_EDGE_EXT = 80    # pSD past the left/right edge (pSD.c 0.18 - Activ edge gap 0.105, rounded up)
 NWELL_EDGE_EXT = 240 # NWell past the left/right edge (NW.c 0.31 - 0.105 = 0.205; kit uses 0.24)
 PSD_AREA = 250_000    # pSD.k 0.25 um2, in nm2
+PAD_TRIM = 20        # gate pad Metal1 step-back beside a pin stub via: 0.07 - 0.02 = Cont M1.c1 0.05
 GATE_PAD = 300       # compact gate pad, poly and Metal1: Cont 0.16 + 2 x 0.07 (Cnt.d; M1.d area 0.09)
 STRAP_VIA_END = CNT // 2 + M1_END   # 0.13: a strap end next to another net's via (contract)
 STRAP_EXT = M1_W // 2 + 80   # a strap may run 0.16 past its outer track: 0.42 - 0.16 - 0.08 = M1.b to the next track
@@ -400,7 +401,17 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         cl.add("GatPoly", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
         if gc not in omit_cont:
             cl.add("Cont", _box(xc - CNT // 2, yc - CNT // 2, xc + CNT // 2, yc + CNT // 2))
-        cl.add("Metal1", _box(xc - pad, yc - pad, xc + pad, yc + pad), gc.net)
+        # a pin's Metal2-stub Via1 on the track above or below (one slot either side): the pad's
+        # Metal1 steps back PAD_TRIM on that side (Cont keeps its 0.05 M1.c1 endcap) so the
+        # via's 0.21 landing keeps M1.b 0.18
+        lo_y, hi_y = yc - pad, yc + pad
+        for v in stick.vias:
+            if v.net != gc.net and abs(v.j - jc) <= 1 and stick.m2_reasons.get(v.net, "").startswith("pin access"):
+                if v.t == gc.t - 1:
+                    lo_y += PAD_TRIM
+                elif v.t == gc.t + 1:
+                    hi_y -= PAD_TRIM
+        cl.add("Metal1", _box(xc - pad, lo_y, xc + pad, hi_y), gc.net)
         if abs(jc - (2 * gc.i + 1)) == 1:
             # pad on the slot next to its own gate: fill the 0.04 notch between pad and gate (Gat.b)
             cl.add("GatPoly", _box(xc, yc - pad, xg, yc + pad), gc.net)
@@ -439,8 +450,18 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
                     yc = b.center().y
                     cl.add("GatPoly", _box(xg - POLY_W // 2, yc, xg + POLY_W // 2, ye), g)
 
+    # two Via1 of one net on neighbouring slots of a track would be 0.065 apart (V1.b 0.22): the
+    # second is left out and a Metal2 bridge joins its Metal2 to the first one's
+    drawn = set()
     for v in stick.vias:
+        twin = next(((j, v.t) for j in (v.j - 1, v.j + 1) if (v.net, j, v.t) in drawn), None)
+        if twin is not None:
+            y = f.ty(v.t)
+            cl.add("Metal2", _box(min(x(v.j), x(twin[0])) - M2_W // 2, y - M2_W // 2,
+                                  max(x(v.j), x(twin[0])) + M2_W // 2, y + M2_W // 2), v.net)
+            continue
         place_via(cl, v, x(v.j), f.ty(v.t), stick)
+        drawn.add((v.net, v.j, v.t))
     for net, b in side_caps:
         near = [o for n, lay, o in cl.conductors if lay == "Metal1" and n != net and _gap(b, o) < M1_SPACE]
         if near:
@@ -460,6 +481,11 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         if region.is_empty():
             raise LayoutError(f"{stick.cell}: pin {pin} has no Metal1")
         cl.cell.shapes(cl.li["Metal1.pin"]).insert(region.merged())
+        # a piece of the pin's Metal1 joined to the rest only through its Metal2 carries its own label
+        for poly in region.merged().each():
+            if not any(poly.inside(db.Point(x(j), f.ty(t))) for j, t in points):
+                box = next(db.Region(poly).decompose_trapezoids_to_region().each()).bbox()
+                cl.label("Metal1.text", pin, box.center().x, box.center().y)
     if check:
         check_connected(stick, cl)
 

@@ -316,8 +316,9 @@ def strap_policy(row, k, net, tmpl, narrow=False) -> DiffContact:
 
 
 class _Router:
-    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1, widths=None):
+    def __init__(self, pl: Placement, tmpl, ports: list[str], effort: int = 1, widths=None, strict: bool = True):
         self.pl, self.tm, self.ports, self.effort = pl, tmpl, list(ports), effort
+        self.strict = strict                # access points keep a Via1 landing's room from gate pads
         self.widths = widths or {}          # device -> finger width (um)
         self.n = pl.ncols
         self.J = 2 * self.n
@@ -779,7 +780,7 @@ class _Router:
             if q in src:
                 continue
             occ[q] = pin
-            ok = bool(self.pin_access_at(pin, q, occ, S["occ2"]))
+            ok = bool(self.pin_access_at(pin, q, occ, S["occ2"], S))
             del occ[q]
             if ok:
                 path = [q]
@@ -789,20 +790,24 @@ class _Router:
                 return True
         return False
 
-    def pin_access_at(self, pin, q, occ, occ2):
+    def pin_access_at(self, pin, q, occ, occ2, S):
         j, t = q
         if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+            return False
+        if self.strict and not self.via_ok(S, pin, j, t):      # the router's Via1 lands here like ours
             return False
         up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
         down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
         return up or down
 
-    def pin_access(self, pin, occ, occ2):
+    def pin_access(self, pin, occ, occ2, S):
         pts = []
         for (j, t), net in sorted(occ.items()):
             if net != pin or not (1 <= t <= self.T - 1):
                 continue
             if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
+                continue
+            if self.strict and not self.via_ok(S, pin, j, t):  # the router's Via1 lands here like ours
                 continue
             up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
             down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
@@ -810,7 +815,7 @@ class _Router:
                 pts.append((j, t))
         return pts
 
-    def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False):
+    def attempt(self, straps, groups, pads, order, m2_free=None, m2_h=False, early=()):
         S = {"m2_free": m2_free, "m2_h": m2_h, "occ": {}, "occ2": {}, "vedges": set(), "m2": [], "vias": [], "reasons": {}, "pads": {}}
         occ = S["occ"]
         for dc in straps:
@@ -844,6 +849,19 @@ class _Router:
             if net in terms:
                 t = 0 if net == "VSS" else self.T
                 terms[net].insert(0, [(j, t) for j in range(self.J + 1)])
+        # pins that had no access point last time run on to a free point before the nets are routed
+        # (and keep other nets' Metal2 off the column above or below it: occ2 marks it as the pin's)
+        for p in early:
+            if not any(v == p for v in occ.values()):
+                continue
+            pts = self.pin_access(p, occ, S["occ2"], S)
+            if not pts and self.extend_pin(S, p):
+                pts = self.pin_access(p, occ, S["occ2"], S)
+            if pts:
+                j, t = pts[0]
+                up = all(self.legal_m2(S["occ2"], p, j, tt) for tt in range(t, self.T + 1))
+                for tt in (range(t, self.T + 1) if up else range(0, t + 1)):
+                    S["occ2"].setdefault((j, tt), p)
         for net in order:
             if net in terms and not self.route_net(net, terms[net], S):
                 return None, net
@@ -856,14 +874,59 @@ class _Router:
                                    f"diffusion or gate of the cell")
                 e.pin = p
                 raise e
-            pts = self.pin_access(p, occ, S["occ2"])
+            pts = self.pin_access(p, occ, S["occ2"], S)
             if not pts and self.extend_pin(S, p):
-                pts = self.pin_access(p, occ, S["occ2"])
+                pts = self.pin_access(p, occ, S["occ2"], S)
             if not pts:
                 return None, ("pin", p)
             pins[p] = pts
         S.update(gcs=gcs, poly=poly, pins=pins)
+        self.pin_stubs(S)
         return S, None
+
+    def pin_stubs(self, S):
+        """A pin whose every access point has another net's Metal2 two slots away gets a Metal2
+        stub: the Metal2 tracks of a block are 0.48 apart, the slots 0.255, so a block router's
+        Via1 there fits only on the slot itself, off its track grid, and routers do not find it.
+        The stub (Via1 on the access point, vertical Metal2 over two tracks: 0.2 x 1.13, M2.d)
+        runs where the column is free, inside the row (tracks 1..tracks-1: the flipped row's
+        stubs are its mirror), and the router reaches the pin on Metal2."""
+        occ2 = S["occ2"]
+        for p, pts in list(S["pins"].items()):
+            if any(w.net == p for w in S["m2"]):
+                continue                        # its Metal2 is part of the pin already
+            def near(j, t):
+                return any(occ2.get((j + dj, tt)) not in (None, p)
+                           for dj in (-2, 2) for tt in range(max(0, t - 2), min(self.T, t + 2) + 1))
+            if not all(near(j, t) for j, t in pts):
+                continue
+            for j, t in pts:
+                runs = []
+                if t + 2 <= self.T - 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t, t + 3)):
+                    runs.append((t, t + 2))
+                if t - 2 >= 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t - 2, t + 1)):
+                    runs.append((t - 2, t))
+                if 1 <= t - 1 and t + 1 <= self.T - 1 and all(self.legal_m2(occ2, p, j, tt) for tt in range(t - 1, t + 2)):
+                    runs.append((t - 1, t + 1))
+                done = False
+                for lo, hi in runs:
+                    new = [(j, tt) for tt in range(lo, hi + 1) if occ2.get((j, tt)) != p]
+                    for q in new:
+                        occ2[q] = p
+                    others = {q: self.pin_access(q, S["occ"], occ2, S) for q in S["pins"] if q != p}
+                    if all(others.values()):   # every other pin keeps an access point
+                        S["pins"].update(others)
+                        S["m2"].append(Wire(p, "Metal2", j, lo, j, hi))
+                        S["vias"].append(Via1(p, j, t))
+                        S["reasons"][p] = (f"pin access: slot {j}: another net's Metal2 two slots from every "
+                                           f"access point leaves a block router's Via1 off its track grid; "
+                                           f"Metal2 stub from track {lo} to {hi}")
+                        done = True
+                        break
+                    for q in new:
+                        del occ2[q]
+                if done:
+                    break
 
     def run(self) -> Stick:
         gates = self.columns()
@@ -900,21 +963,25 @@ class _Router:
                                            ("m2h", pads_all if wide else pads_all[:1], orders)):
             for pads in pad_sets:
                 for order in net_orders:
-                    tried = set()
+                    tried, early = set(), []
                     for _ in range(RIPUP_ROUNDS):   # rip-up: the net that failed goes first next round
                         tried.add(tuple(order))
-                        key = (tuple(pads), tuple(order), why, mode == "m2h")
+                        key = (tuple(pads), tuple(order), why, mode == "m2h", tuple(early))
                         if key in failed_before:        # the same attempt failed before: again
                             S, bad = None, failed_before[key]
                         else:
-                            S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"))
+                            S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"),
+                                                  early=early)
                             if S is None:
                                 failed_before[key] = bad
                         if S is not None:
                             return self.build(S, straps)
                         failed.append(bad)
                         if isinstance(bad, tuple):
-                            break
+                            if bad[1] in early:
+                                break
+                            early.append(bad[1])    # next round: its access point first
+                            continue
                         order = [bad] + [x for x in order if x != bad]
                         if tuple(order) in tried:
                             break
@@ -1012,7 +1079,7 @@ _FAILED_KEEP = 64     # placements remembered (effort 2 re-runs effort 1's attem
 def _failed_attempts(r: "_Router") -> dict:
     """Attempts are deterministic: the failed ones of a placement are remembered (a few
     placements back), so a second route() of it at more effort does not repeat them."""
-    key = (r.pl, tuple(r.ports), tuple(sorted(r.widths.items())), id(r.tm))
+    key = (r.pl, tuple(r.ports), tuple(sorted(r.widths.items())), id(r.tm), r.strict)
     got = _FAILED.get(key)
     if got is None or got[0] is not r.tm:      # the template is kept alive with its entry
         if len(_FAILED) >= _FAILED_KEEP:
@@ -1021,12 +1088,14 @@ def _failed_attempts(r: "_Router") -> dict:
     return got[1]
 
 
-def route(placement: Placement, template, circuit, effort: int = 1) -> Stick:
+def route(placement: Placement, template, circuit, effort: int = 1, strict: bool = True) -> Stick:
     """Route a placement on the template's grid (effort 2: more gate contact sets and net
-    orders in the last pass).  Raises PinAccessError / RouteError naming the cell and the pin or net."""
+    orders in the last pass).  strict=False lets an access point sit beside another net's gate
+    pad on the next track (a block router's Via1 there needs an off-grid landing, often none).
+    Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]
     widths = {d.name: d.finger_w for d in circuit.devices}
-    return _Router(placement, template, ports, effort, widths).run()
+    return _Router(placement, template, ports, effort, widths, strict).run()
 
 
 # ================================================================ self-check
@@ -1047,7 +1116,9 @@ def check(st: Stick, ports=None) -> None:
             if o is not None and o != net:
                 raise StickCheckError(f"{cell}: Metal2 of {net} and {o} diagonal or end to end at slot {j} track {t}")
     pads = {(gc.slot, gc.t): gc.net for gc in st.gate_contacts}
-    ends = [(v.j, v.t, v.net, "Via1") for v in st.vias]
+    # a pin's Metal2 stub via may sit beside a gate pad: the layout trims that pad's Metal1 (PAD_TRIM)
+    ends = [(v.j, v.t, v.net, "Via1") for v in st.vias
+            if not st.m2_reasons.get(v.net, "").startswith("pin access")]
     for dc in st.diff_contacts:
         t0, t1 = strap_span(dc, st)
         ends += [(2 * dc.k, t0, dc.net, "strap"), (2 * dc.k, t1, dc.net, "strap")]
