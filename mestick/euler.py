@@ -60,6 +60,7 @@ ORDER_LIMIT = 5_000       # distinct orders kept per column count
 ROUTE_LIMIT = 30          # candidates routed per column count
 ACCEPT_LIMIT = 4          # routable candidates per column count before the scoring stops looking
 HARD_LIMIT = 8            # candidates routed again with more effort when none routes
+HARDEST_LIMIT = 2         # ... and then with the router's widest search (effort 3)
 EXTRA_COLUMNS = 3         # how far past the fewest columns the search goes when nothing routes
 
 
@@ -533,11 +534,14 @@ def _place(c: Circuit, template, progress=None, strict: bool = True) -> Result:
                 if n_ranked > n_tried:
                     exhaustive = False
                 break
-        if best is None:        # nothing routed at this width: the best-estimated few, harder
-            for pl in pls[:HARD_LIMIT]:
+        # nothing routed at this width: the best-estimated few, harder (effort 2), then the
+        # best-estimated of all with the router's widest search (effort 3)
+        hard = [(pl, 2) for pl in pls[:HARD_LIMIT]] + [(pl, 3) for pl in pls[:HARDEST_LIMIT]]
+        if best is None:
+            for pl, effort in hard:
                 n_routed += 1
                 try:
-                    st = route(pl, template, c, effort=2)
+                    st = route(pl, template, c, effort=effort)
                 except (PinAccessError, RouteError) as e:
                     rejected[getattr(e, "reason", type(e).__name__)] += 1
                     if isinstance(e, PinAccessError):

@@ -407,7 +407,7 @@ class _Router:
             return True
 
         def dfs(idx, choice):
-            if len(found) >= PAD_TRIES:
+            if len(found) >= PAD_TRIES * (2 if self.effort > 2 else 1):
                 return
             if idx == len(groups):
                 found.append(list(choice))
@@ -948,7 +948,7 @@ class _Router:
                   sorted(nets, key=lambda x: (-width[x], x)),
                   sorted(nets, key=lambda x: (x in self.ports, width[x], x))][:NET_ORDERS]
         rng = random.Random(self.cell)          # deterministic: seeded by the cell name
-        for _ in range(SHUFFLES * (4 if self.effort > 1 else 1)):
+        for _ in range(SHUFFLES * {1: 1, 2: 4}.get(self.effort, 8)):
             o = list(orders[0])
             rng.shuffle(o)
             orders.append(o)
@@ -1000,6 +1000,14 @@ class _Router:
             raise e
         names = [b[1] if isinstance(b, tuple) else b for b in failed]
         net = max(sorted(set(names)), key=names.count)
+        if net in pin_fail:
+            # the pin had no free access point; run out to one first, its own net could not be
+            # completed any more: the pin is what the placement cannot serve
+            e = PinAccessError(f"{self.cell}: pin {net} has no free Metal1 access point its net can "
+                               f"still reach (its Metal1 is boxed in by other nets; running it out "
+                               f"to a free point leaves net {net} unroutable)")
+            e.pin = net
+            raise e
         e = RouteError(f"{self.cell}: net {net} cannot be completed on the grid "
                        f"(tried {len(assignments)} gate contact sets x {len(orders)} net orders)")
         e.net = net
@@ -1090,7 +1098,7 @@ def _failed_attempts(r: "_Router") -> dict:
 
 def route(placement: Placement, template, circuit, effort: int = 1, strict: bool = True) -> Stick:
     """Route a placement on the template's grid (effort 2: more gate contact sets and net
-    orders in the last pass).  strict=False lets an access point sit beside another net's gate
+    orders in the last pass; effort 3: twice as many again of both).  strict=False lets an access point sit beside another net's gate
     pad on the next track (a block router's Via1 there needs an off-grid landing, often none).
     Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]

@@ -47,8 +47,9 @@ def test_blocked_pin_fails_the_pin_access_check(tmpl):
         stick.check(bad)
     r = stick._Router(st.placement, tmpl, [pin])
     occ2 = bad.metal2()
-    assert r.pin_access(pin, bad.metal1(), occ2) == [] or all(
-        p not in st.pins[pin] for p in r.pin_access(pin, bad.metal1(), occ2))
+    S = {"pads": {(gc.slot, gc.t): gc.net for gc in bad.gate_contacts}}
+    assert r.pin_access(pin, bad.metal1(), occ2, S) == [] or all(
+        p not in st.pins[pin] for p in r.pin_access(pin, bad.metal1(), occ2, S))
 
 
 def test_self_check_catches_a_broken_net(tmpl):
