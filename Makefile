@@ -54,7 +54,7 @@ postlayout: extract verilog
 	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --no-faults --jobs $(JOBS) \
 	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
-# discrete finger sizing, the whole enumeration: writes the committed tables sizing/<CELL>.csv
+# discrete finger sizing, the whole enumeration: writes the committed tables sizing/<template>/<CELL>.csv
 sizing: venv tools kpex-venv
 	$(PY) -m mestick.sizing --template $(TEMPLATE) --jobs $(JOBS)
 
@@ -65,7 +65,7 @@ sizing-check: venv tools kpex-venv
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist
 
-# Euler search + stick router: reports/sticks/<CELL>.{txt,svg} (committed), build/<t>/sticks/<CELL>.json
+# Euler search + stick router: reports/sticks/<t>/<CELL>.{txt,svg} (committed), build/<t>/sticks/<CELL>.json
 sticks: venv
 	$(PY) -m mestick --template $(TEMPLATE) stick --jobs $(JOBS)
 

@@ -101,7 +101,7 @@ def cmd_stick(args):
     for n in names:
         if n not in cells.REGISTRY:
             raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
-    rep = Path(args.reports or ROOT / "reports" / "sticks")
+    rep = Path(args.reports or ROOT / "reports" / "sticks" / t.name)
     out = Path(args.out or BUILD / t.name / "sticks")
     jobs = args.jobs or int(os.environ.get("JOBS") or os.cpu_count() or 1)
     errors, rows = [], []
@@ -196,7 +196,7 @@ def main(argv=None):
     p = sub.add_parser("stick", help="Euler search and stick router: stick diagrams of cells")
     p.add_argument("cells", nargs="*")
     p.add_argument("--jobs", type=int, help="parallel cells (default: $JOBS or nproc)")
-    p.add_argument("--reports", help="folder of the committed .txt/.svg (default reports/sticks)")
+    p.add_argument("--reports", help="folder of the committed .txt/.svg (default reports/sticks/<template name>)")
     p.add_argument("--out", help="folder of the .json the layout stage reads (default build/<t>/sticks)")
     p.set_defaults(fn=cmd_stick)
     p = sub.add_parser("characterize", help="ngspice characterization of cells (JSON per cell and corner)")

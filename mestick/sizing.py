@@ -53,7 +53,7 @@ its reason in the `layout` column and is never chosen (drive_ok = no).
 Drive promise: a _D cell's pull-up and pull-down currents (tt) are each at
 least DRIVE_MARGIN * D times those of the chosen _1 of its family.
 
-Tables: sizing/<CELL>.csv (committed), one row per combination, chosen row
+Tables: sizing/<template>/<CELL>.csv (committed), one row per combination, chosen row
 marked. `cells.build(name, t)` uses the chosen row of that table.
 
     python -m mestick.sizing [CELL ...] [--jobs N] [--prelayout]     # whole enumeration, writes tables
@@ -626,8 +626,16 @@ def read_table(path: Path) -> list[dict]:
     return list(csv.DictReader(lines))
 
 
+def tables_dir() -> Path:
+    """sizing/<template name>/: the tables of the row template in use (netlist.use_template)."""
+    from . import netlist
+    if netlist._TEMPLATE is None:
+        raise SizingError("no row template loaded (call netlist.use_template first)")
+    return TABLES / netlist._TEMPLATE.name
+
+
 def table_path(name: str) -> Path:
-    return TABLES / f"{name}.csv"
+    return tables_dir() / f"{name}.csv"
 
 
 def chosen(name: str) -> dict | None:
@@ -788,10 +796,11 @@ def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[s
 
 def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: bool = True,
                     work: Path | None = None, log=print) -> dict:
-    """The whole enumeration of `names`; writes sizing/<CELL>.csv as soon as a cell (and its family's
+    """The whole enumeration of `names`; writes sizing/<template>/<CELL>.csv as soon as a cell (and its family's
     _1) is complete; finished combinations of an interrupted run are reused. Returns {name: rows}."""
-    from . import cells, template
+    from . import cells, netlist, template
     t = template.load(template_path)
+    netlist.use_template(t)
     work = Path(work or BUILD / t.name / "sizing")
     todo, want = [], {}
     for name in sorted(names, key=lambda n: (drive_of(n), n)):      # the _1 of every family first
@@ -844,8 +853,9 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
     refuse if the neighbour is now more balanced than the chosen row; then the functional check (same
     vectors in ngspice and Icarus) on the chosen rows' extracted netlists at both corners."""
-    from . import template
+    from . import netlist, template
     t = template.load(template_path)
+    netlist.use_template(t)
     tables = {n: read_table(table_path(n)) for n in names}
     from . import cells
     for n in names:
@@ -948,9 +958,12 @@ def main(argv=None) -> int:
     ap.add_argument("--check", action="store_true", help="check the committed tables and rerun chosen + neighbour")
     ap.add_argument("--no-rerun", action="store_true", help="with --check: tables only")
     ap.add_argument("--strict", action="store_true", help="with --check: a logic cell without a table fails")
-    ap.add_argument("--summary", action="store_true", help="write sizing/SUMMARY.md from the tables")
+    ap.add_argument("--summary", action="store_true", help="write sizing/<template>/SUMMARY.md from the tables")
     args = ap.parse_args(argv)
     try:
+        from . import netlist
+        from .template import load
+        netlist.use_template(load(args.template))          # the tables live in sizing/<template name>/
         names = args.cells or logic_cells()
         for n in names:
             if family(n) not in ARCS:
@@ -958,7 +971,7 @@ def main(argv=None) -> int:
         if args.summary:
             from .__main__ import write_atomic
             text = summary(names)
-            write_atomic(TABLES / "SUMMARY.md", text)
+            write_atomic(tables_dir() / "SUMMARY.md", text)
             print(text)
         elif args.check:
             missing = [n for n in names if not table_path(n).is_file()]

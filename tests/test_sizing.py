@@ -31,7 +31,8 @@ def test_a_stale_table_is_refused(tmp_path, monkeypatch):
     for r in rows:
         r["extracted"] = "no"
     sizing.choose(rows)
-    sizing.write_table(tmp_path / "CKINV_1.csv", rows)
+    (tmp_path / "sg13g2_8t").mkdir()
+    sizing.write_table(tmp_path / "sg13g2_8t" / "CKINV_1.csv", rows)
     with pytest.raises(sizing.TableError, match="not the enumeration"):
         sizing.check(["CKINV_1"], str(sizing.ROOT / "templates" / "sg13g2_8t.toml"), 1, rerun=False)
 
@@ -182,7 +183,9 @@ def test_drive_currents_scale_with_fingers(tmp_path, tmpl):
 def test_committed_tables_pass_the_check(tmpl):
     """Acceptance: every committed table is today's enumeration, and its chosen row is the most balanced
     (worst corner) of its table."""
-    tables = {p.stem: sizing.read_table(p) for p in sorted(sizing.TABLES.glob("*.csv"))}
+    netlist.use_template(tmpl)
+    tables = {p.stem: sizing.read_table(p) for p in sorted(sizing.tables_dir().glob("*.csv"))}
+    assert tables
     for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
         want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
         assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
