@@ -26,7 +26,7 @@ def write_atomic(path: Path, text: str) -> None:
 def cmd_netlist(args):
     from . import cells, netlist, template
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     out = Path(args.out or BUILD / t.name / "netlists")
     for i, name in enumerate(names, 1):
         m = cells.build(name, t)
@@ -39,7 +39,7 @@ def cmd_netlist(args):
 def cmd_verilog(args):
     from . import cells, template, verilog
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     out = Path(args.out or BUILD / t.name / "verilog")
     circuits = []
     for i, name in enumerate(names, 1):
@@ -55,7 +55,7 @@ def cmd_functional(args):
     import time
     from . import cells, functional, template
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     for n in names:
         if n not in cells.REGISTRY:
             raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
@@ -97,18 +97,29 @@ def cmd_stick(args):
     from multiprocessing import Pool
     from . import ROOT, cells, template
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     for n in names:
         if n not in cells.REGISTRY:
             raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
     rep = Path(args.reports or ROOT / "reports" / "sticks" / t.name)
     out = Path(args.out or BUILD / t.name / "sticks")
     jobs = args.jobs or int(os.environ.get("JOBS") or os.cpu_count() or 1)
-    errors, rows = [], []
-    with Pool(min(jobs, len(names)) or 1) as pool:
-        for i, (name, res, err) in enumerate(pool.imap(_stick_one, [(n, str(t.path)) for n in names]), 1):
+    # the cells this template does not offer are placed too: each must still fail, with its reason
+    not_offered = dict(t.not_offered) if not args.cells else {}
+    errors, rows, refused = [], [], {}
+    todo = names + list(not_offered)
+    with Pool(min(jobs, len(todo)) or 1) as pool:
+        for i, (name, res, err) in enumerate(pool.imap(_stick_one, [(n, str(t.path)) for n in todo]), 1):
+            if name in not_offered:
+                if res is not None:
+                    errors.append(f"{name} places on {t.name} now: take it off [library] not_offered in {t.path.name}")
+                else:
+                    refused[name] = err
+                    print(f"[{i}/{len(todo)}] {name}: not offered on {t.name} ({not_offered[name]}); "
+                          f"the generator still says: {err}", flush=True)
+                continue
             if res is None:
-                print(f"[{i}/{len(names)}] {name}: {err}", flush=True)
+                print(f"[{i}/{len(todo)}] {name}: {err}", flush=True)
                 if not err.startswith("no devices"):
                     errors.append(err)
                 continue
@@ -120,7 +131,7 @@ def cmd_stick(args):
             write_atomic(rep / f"{name}.svg", svg)
             write_atomic(out / f"{name}.json", js)
             rows.append((name, ncols, sites, orders, routed, exh, sec, m2))
-            print(f"[{i}/{len(names)}] {name}: {ncols} columns, {sites} sites, {routed} candidates scored "
+            print(f"[{i}/{len(todo)}] {name}: {ncols} columns, {sites} sites, {routed} candidates scored "
                   f"({orders} orders{'' if exh else ', bounded'}), {sec:.2f} s"
                   + (f", Metal2: {', '.join(m2)}" if m2 else "")
                   + ("" if strict else ", pin access: plain Metal1 rule (no gate-pad clearance)"), flush=True)
@@ -133,6 +144,10 @@ def cmd_stick(args):
                  "| cell | columns | sites | width um | Metal2 nets (reasons in CELL.txt) |", "|---|---:|---:|---:|---|"]
         for name, ncols, sites, orders, routed, exh, sec, m2 in rows:
             lines.append(f"| {name} | {ncols} | {sites} | {sites * t.site_width:.2f} | {', '.join(m2) or '-'} |")
+        if refused:
+            lines += ["", f"Not offered on {t.name} ([library] not_offered in {t.path.name}); the generator's "
+                      "own words from this run:", ""]
+            lines += [f"* {n}: {not_offered[n]} -- `{refused[n]}`" for n in sorted(refused)]
         write_atomic(rep / "README.md", "\n".join(lines) + "\n")
 
 
@@ -145,7 +160,7 @@ def _corners(args):
 def cmd_characterize(args):
     from . import cells, characterize, template
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     nl = Path(args.netlists or BUILD / t.name / "netlists")
     out = Path(args.out or BUILD / t.name / "char")
     lef = BUILD / t.name / "lef"
@@ -158,7 +173,7 @@ def cmd_characterize(args):
 def cmd_liberty(args):
     from . import cells, liberty, template
     t = template.load(args.template)
-    names = args.cells or cells.names()
+    names = args.cells or cells.names(t)
     for c in _corners(args):
         p = liberty.write_liberty(Path(args.char or BUILD / t.name / "char"), Path(args.out or BUILD / t.name / "lib"),
                                   c, names, t.name)

@@ -231,7 +231,7 @@ def main(argv=None) -> int:
         for n in args.cells:
             if n not in cells.REGISTRY:
                 raise cells.UnknownCell(f"unknown cell {n!r}; known cells: {', '.join(cells.REGISTRY)}")
-        names = args.cells or [n for n in cells.names() if cells.circuit(n, t).devices]
+        names = args.cells or [n for n in cells.names(t) if cells.circuit(n, t).devices]
         errors, t0 = [], time.time()
         with ProcessPoolExecutor(max(1, args.jobs)) as ex:
             futs = [ex.submit(_library_job, (n, str(args.template), args.mode)) for n in names]

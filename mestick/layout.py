@@ -73,6 +73,11 @@ class LayoutError(MestickError):
     pass
 
 
+class SideCapError(LayoutError):
+    """A strap end contact has no room for its side end-caps; `strap` is its (row, slot)."""
+    strap = None
+
+
 def nm(v: float) -> int:
     n = int(round(v * 1000))
     if n % 5:
@@ -319,7 +324,8 @@ def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[
     return out
 
 
-def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=()) -> None:
+def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=(),
+               plain_ends=frozenset()) -> None:
     """Draw a stick.  check=False and omit_cont (contact objects drawn without their Cont)
     exist only to build the damaged copies the sign-off tests must catch."""
     pl = stick.placement
@@ -372,6 +378,9 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         s_lo, s_hi = strap_extent(stick, f, dc)
         xc = x(2 * dc.k)
         rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
+        if not rows and (dc.row, dc.k) in plain_ends:
+            s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+            rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
         if not rows:
             # the 0.13 end beside a via leaves no contact inside the Activ with its endcap below
             # or above (Cnt.c, M1.c1): the strap ends flush with the end contact, and a 0.26 wide
@@ -381,10 +390,10 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
             if rows:
                 if rows[0] < s_lo + M1_END:
                     s_lo = rows[0]
-                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[0], xc + CNT // 2 + M1_END, rows[0] + CNT)))
+                    side_caps.append(((dc.row, dc.k), dc.net, _box(xc - CNT // 2 - M1_END, rows[0], xc + CNT // 2 + M1_END, rows[0] + CNT)))
                 if rows[-1] + CNT > s_hi - M1_END:
                     s_hi = rows[-1] + CNT
-                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[-1], xc + CNT // 2 + M1_END, rows[-1] + CNT)))
+                    side_caps.append(((dc.row, dc.k), dc.net, _box(xc - CNT // 2 - M1_END, rows[-1], xc + CNT // 2 + M1_END, rows[-1] + CNT)))
         if not rows:
             raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
         for yb in rows:
@@ -462,11 +471,13 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
             continue
         place_via(cl, v, x(v.j), f.ty(v.t), stick)
         drawn.add((v.net, v.j, v.t))
-    for net, b in side_caps:
+    for strap, net, b in side_caps:
         near = [o for n, lay, o in cl.conductors if lay == "Metal1" and n != net and _gap(b, o) < M1_SPACE]
         if near:
-            raise LayoutError(f"{stick.cell}: net {net}: the end contact of its strap at x {b.center().x / 1000:.3f} "
-                              f"has no room for its side endcaps (M1.b to {len(near)} shape(s) of other nets)")
+            e = SideCapError(f"{stick.cell}: net {net}: the end contact of its strap at x {b.center().x / 1000:.3f} "
+                             f"has no room for its side endcaps (M1.b to {len(near)} shape(s) of other nets)")
+            e.strap = strap
+            raise e
         cl.add("Metal1", b, net)
 
     fill_notches(cl)
@@ -774,9 +785,19 @@ def build_physical(name: str, t: Template, ly: db.Layout | None = None) -> db.La
 
 def build_stick(stick: Stick, t: Template, circuit=None, ly: db.Layout | None = None, **damage) -> db.Layout:
     ly = ly or new_layout()
-    cl = CellLayout(ly, stick.cell)
-    draw_stick(cl, stick, Frame(t), circuit, **damage)
-    return ly
+    plain = set()
+    while True:
+        cl = CellLayout(ly, stick.cell)
+        try:
+            draw_stick(cl, stick, Frame(t), circuit, plain_ends=frozenset(plain), **damage)
+            return ly
+        except SideCapError as e:
+            # that strap keeps its ordinary end instead; the via beside it then has to move away
+            # (place_via), or is refused there
+            ly.delete_cell(cl.cell.cell_index())
+            if e.strap in plain:
+                raise
+            plain.add(e.strap)
 
 
 def gds_dir(t: Template) -> Path:
@@ -880,7 +901,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         t = T.load(a.template)
-        names = a.cells or cells.names()
+        names = a.cells or cells.names(t)
         for n in names:
             if n not in cells.REGISTRY and n not in PHYSICAL:
                 raise cells.UnknownCell(f"unknown cell {n!r}")

@@ -234,9 +234,9 @@ def template(path=None):
     return T.load(path or os.environ.get("TEMPLATE", "templates/sg13g2_8t.toml"))
 
 
-def library_names() -> list[str]:
+def library_names(t=None) -> list[str]:
     from . import cells
-    return cells.names()
+    return cells.names(t)
 
 
 def framed_names(names) -> list[str]:
@@ -756,7 +756,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         t = template(a.template)
-        names = a.cells or library_names()
+        names = a.cells or library_names(t)
         t0 = time.time()
         failed = []
         if a.check == "drc":

@@ -57,6 +57,7 @@ class Template:
     tap_max_spacing: float
     pin_layer: str
     tracks_openroad: dict
+    not_offered: tuple = ()     # ((cell, reason), ...): cells this height does not offer ([library])
 
     def track_y(self, k: int) -> float:
         return round(self.m1_track_offset + k * self.m1_pitch, 3)
@@ -81,6 +82,7 @@ def _flat(d: dict) -> dict:
         n_tracks=dv["n_tracks"], p_tracks=dv["p_tracks"],
         latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
         pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
+        not_offered=tuple(sorted(d.get("library", {}).get("not_offered", {}).items())),
     )
 
 

@@ -15,8 +15,12 @@ class UnknownCell(MestickError):
     pass
 
 
-def names() -> list[str]:
-    return list(REGISTRY)
+def names(template=None) -> list[str]:
+    """Every cell of the release; with a template, less the cells it does not offer (its
+    [library] not_offered table, each with the generator's reason; the stick stage checks that
+    each of them still cannot be placed there)."""
+    skip = dict(template.not_offered) if template is not None else {}
+    return [n for n in REGISTRY if n not in skip]
 
 
 def build(name: str, template, sizing: dict | None = None):

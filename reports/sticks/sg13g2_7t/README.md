@@ -1,0 +1,31 @@
+# Stick diagrams (sg13g2_7t)
+
+Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns + 1) gate pitches (0.51 um) on the 0.48 um site grid.
+
+| cell | columns | sites | width um | Metal2 nets (reasons in CELL.txt) |
+|---|---:|---:|---:|---|
+| CKINV_1 | 1 | 3 | 1.44 | - |
+| CKINV_2 | 2 | 4 | 1.92 | - |
+| CKINV_4 | 4 | 6 | 2.88 | - |
+| CKINV_8 | 8 | 10 | 4.80 | - |
+| CKBUF_1 | 2 | 4 | 1.92 | Z |
+| CKBUF_2 | 3 | 5 | 2.40 | Z |
+| CKBUF_4 | 5 | 7 | 3.36 | Z |
+| CKBUF_8 | 10 | 12 | 5.76 | Z |
+| DLATP_1 | 7 | 9 | 4.32 | D, Q, db, gn, m |
+| DLATP_2 | 8 | 10 | 4.80 | D, db, gn, m |
+| DLATN_1 | 7 | 9 | 4.32 | D, Q, db, g, m |
+| DLATRN_1 | 10 | 12 | 5.76 | D, Q, RN, db, gn, m, r |
+| ICGP_1 | 12 | 14 | 6.72 | CLK, GCLK, ckb, m, q |
+| ICGP_2 | 13 | 15 | 7.20 | CLK, ckb, db, kp_p, m, nb, q |
+| ICGN_1 | 11 | 13 | 6.24 | CLK, E, GCLK, ckb, db, m |
+| CKMUX2_1 | 9 | 11 | 5.28 | I0, I1, Z, i0b, i1b, sb |
+| CKMUX2_2 | 10 | 12 | 5.76 | I0, I1, S, Z, i0b, i1b, x |
+| CKNAND2_1 | 2 | 4 | 1.92 | - |
+| TIEHI | 1 | 3 | 1.44 | - |
+| TIELO | 1 | 3 | 1.44 | - |
+| DECAP4 | 6 | 8 | 3.84 | - |
+
+Not offered on sg13g2_7t ([library] not_offered in sg13g2_7t.toml); the generator's own words from this run:
+
+* ICGPT_1: the test-enable clock gate (15 columns) does not route on 3 PMOS tracks -- `ICGPT_1: no routable placement in 160 candidates: ICGPT_1: net CLK cannot be completed on the grid (tried 4 gate contact sets x 3 net orders)`
