@@ -84,6 +84,9 @@ pytest: venv tools kpex-venv
 # (block and block-damage are not in the list yet: the routed block does not reach every cell pin; see issue 7)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
   sizing-check liberty-ci clockquality
+# the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
+# XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
+STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout)
 test: venv tools
 	$(PY) -m mestick.stages $(STAGES)
 
