@@ -81,9 +81,9 @@ pytest: venv tools kpex-venv
 	$(PY) -m pytest -q tests
 
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
-# (block and block-damage are not in the list yet: the routed block does not reach every cell pin; see issue 7)
+# (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
-  sizing-check liberty-ci clockquality
+  sizing-check liberty-ci clockquality block block-damage
 test: venv tools
 	$(PY) -m mestick.stages $(STAGES)
 
@@ -97,8 +97,9 @@ lef: layout
 block: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
 
-# the damage case: a LEF pin moved one site off its shape must be caught (LEF check, router or LVS)
-block-damage: block
+# the damage case: a LEF pin moved one site off its shape must be caught (LEF check, router or LVS);
+# it compares with the last undamaged `make block` run (build/<t>/block/result.json), which it needs
+block-damage: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,

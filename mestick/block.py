@@ -334,23 +334,54 @@ def verilog_to_cdl_top(text: str, ports: dict[str, list[str]]) -> str:
     return (f".SUBCKT {name} {' '.join(decl)} VDD VSS\n" + "\n".join(lines) + "\n.ENDS\n")
 
 
+def top_labels_only(gds: Path, out: Path) -> Path:
+    """A copy of the merged GDS whose cells keep their geometry but not their own pin labels;
+    the block's port labels (top cell) stay.  In the flat extraction a cell's labels would name
+    the block's nets after cell pins (net `I0,clk_a` for port clk_a), and the kit's strict port
+    check (flag_missing_ports) compares port names with net names.  Geometry is untouched."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(DESIGN)
+    if top is None:
+        raise BlockError(f"{gds}: no top cell {DESIGN}")
+    for c in ly.each_cell():
+        if c.cell_index() == top.cell_index():
+            continue
+        for li in ly.layer_indexes():
+            shapes = c.shapes(li)
+            texts = [s for s in shapes.each(db.Shapes.STexts)]
+            for s in texts:
+                shapes.erase(s)
+    ly.write(str(out))
+    return out
+
+
 def lvs(gds: Path, cdl: Path, run_dir: Path) -> bool:
     """The kit's LVS in its default flat mode: our cells are tapless, so inside a cell the
     device bulks reach VDD/VSS only through the TAP cells of the block; a hierarchical
-    (deep) extraction sees them as separate nets in every cell and cannot match."""
+    (deep) extraction sees them as separate nets in every cell and cannot match.  Run on
+    top_labels_only(gds); a match needs the kit's own verdict (its strict port check
+    included) and a clean cross-reference."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    run_dir, gds, cdl = run_dir.resolve(), gds.resolve(), cdl.resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
-    _run([py, pdk / "libs.tech/klayout/tech/lvs/run_lvs.py", f"--layout={gds}", f"--netlist={cdl}",
-          f"--run_dir={run_dir}", f"--topcell={DESIGN}"], run_dir.with_suffix(".log"),
-         run_dir.parent, label="lvs")
+    run_dir.mkdir(parents=True)
+    layout = top_labels_only(gds, run_dir.parent / f"{run_dir.name}_{gds.name}")
+    log = run_dir.with_suffix(".log")
+    _run([py, pdk / "libs.tech/klayout/tech/lvs/run_lvs.py", f"--layout={layout}", f"--netlist={cdl}",
+          f"--run_dir={run_dir}", f"--topcell={DESIGN}"], log, run_dir.parent, label="lvs")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise BlockError(f"LVS wrote no .lvsdb; see {run_dir.with_suffix('.log')}")
+        raise BlockError(f"LVS wrote no .lvsdb; see {log}")
     ok, detail = lvsdb_verdict(dbs[0])
-    if not ok:
+    kit_ok = "Netlists match" in log.read_text(errors="replace") and "don't match" not in log.read_text(errors="replace")
+    if ok and not kit_ok:
+        detail = f"the kit reports a mismatch (its strict port check); see {log}"
+    if not (ok and kit_ok):
         print(f"  lvs: {detail}", flush=True)
-    return ok
+    return ok and kit_ok
 
 
 def lvsdb_verdict(path: Path) -> tuple[bool, str]:

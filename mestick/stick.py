@@ -665,24 +665,24 @@ class _Router:
                 return True
         return False
 
-    def pin_access_at(self, pin, q, occ, occ2, S):
+    def pin_access_at(self, pin, q, occ, occ2, S=None):
         j, t = q
         if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
             return False
-        if self.strict and not self.via_ok(S, pin, j, t):      # the router's Via1 lands here like ours
+        if self.strict and S is not None and not self.via_ok(S, pin, j, t):   # the router's Via1 lands here like ours
             return False
         up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
         down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
         return up or down
 
-    def pin_access(self, pin, occ, occ2, S):
+    def pin_access(self, pin, occ, occ2, S=None):
         pts = []
         for (j, t), net in sorted(occ.items()):
             if net != pin or not (1 <= t <= self.T - 1):
                 continue
             if any(occ.get((j + dj, t), pin) != pin for dj in (-1, 1)):
                 continue
-            if self.strict and not self.via_ok(S, pin, j, t):  # the router's Via1 lands here like ours
+            if self.strict and S is not None and not self.via_ok(S, pin, j, t):   # the router's Via1 lands here like ours
                 continue
             up = all(self.legal_m2(occ2, pin, j, tt) for tt in range(t, self.T + 1))
             down = all(self.legal_m2(occ2, pin, j, tt) for tt in range(0, t + 1))
