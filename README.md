@@ -60,7 +60,16 @@ generates the platform (our SITE, tracks from the template's `[openroad]` table,
 follow-pins of our rails at 6.72, TAP every `tap.max_spacing`, our FILL cells, the kit's
 cells dont_use), runs `make -f $FLOW_HOME/Makefile` on `block/clock_bank.v` into
 `build/sg13g2_8t/block/`, then the kit's `run_drc.py --no_density` and `run_lvs.py` (flat: the cells are tapless) on the merged GDS, and prints OpenSTA's insertion delay and skew of each
-gated clock beside the committed `reports/block_clock.md`. `--damage` moves a LEF pin one
+gated clock beside the committed `reports/block_clock.md`. LVS reads the merged GDS with the
+cells' own pin labels left out (the block's port labels stay): flat, they would name the block's
+nets after cell pins and fail the kit's strict port check; a match needs the kit's verdict.
+
+Pin access for the block router: the stick router keeps every pin access point clear of other
+nets' gate pads on the next track (a Via1 landing there is 0.165 from the pad; ICGPT_1 has no
+such placement and keeps the plain rule, said in its stick report), and a pin whose every access
+point has another net's Metal2 two slots away gets a Metal2 stub (Via1 + 0.2 x 1.13 vertical
+Metal2 inside the row; the LEF pin then has Metal2): the slots are 0.255 apart, the block's
+Metal2 tracks 0.48, and OpenROAD's pin access finds no Via1 off its track grid there. `--damage` moves a LEF pin one
 site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
 views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
 
