@@ -15,14 +15,21 @@
    interchangeable, so the search branches over distinct finger types, not
    over fingers, and keeps one of each mirrored pair of orders.
 3. Bound (stated as the brief asks): depth-first branch-and-bound.  The lower
-   bound of a partial order is columns so far + max over rows of (fingers
-   left + trails needed to cover them - 1 (+1 if the row's open end cannot
-   continue any of them)); the trail count comes from the odd-degree nodes of
-   each component of the remaining diffusion graph (Euler's theorem).  The
-   search first finds the fewest columns C, then enumerates every order with
-   C columns (C+1, ... if none of them routes).  It is exhaustive unless it
-   visits NODE_LIMIT nodes in one column count or finds ORDER_LIMIT distinct
-   orders; then it stops there and the result says `exhaustive=False`.
+   bound of a partial order is columns so far + the larger of
+     - max over rows of (fingers left + trails needed to cover them - 1 (+1 if
+       the row's open end cannot continue any of them)); the trail count comes
+       from the odd-degree nodes of each component of the remaining diffusion
+       graph (Euler's theorem);
+     - the joint bound: a column carries one gate net, so the sum over gate
+       nets of max(P fingers left, N fingers left) with that gate.
+   A state (column, fingers left, open ends) that cannot complete is
+   remembered as dead; one that can remembers which of its children complete,
+   so a second visit walks only those (the DFS order of the orders found is
+   unchanged).  The search first finds the fewest columns C, then enumerates
+   every order with C columns (C+1, ... if none of them routes).  It is
+   exhaustive unless it visits NODE_LIMIT nodes in one column count or finds
+   ORDER_LIMIT distinct orders; then it stops there and the result says
+   `exhaustive=False`.
 4. Score: fewest columns first; then pin access (the stick router runs on
    each candidate; a placement with a pin that has no free access point, or
    a net it cannot complete, is rejected, not scored down); then the Metal1
@@ -53,6 +60,7 @@ ORDER_LIMIT = 5_000       # distinct orders kept per column count
 ROUTE_LIMIT = 30          # candidates routed per column count
 ACCEPT_LIMIT = 4          # routable candidates per column count before the scoring stops looking
 HARD_LIMIT = 8            # candidates routed again with more effort when none routes
+HARDEST_LIMIT = 2         # ... and then with the router's widest search (effort 3)
 EXTRA_COLUMNS = 3         # how far past the fewest columns the search goes when nothing routes
 
 
@@ -127,6 +135,7 @@ class _Row:
     types: list
     counts: tuple
     devs: dict
+    memo: dict = field(default_factory=dict)    # caches the search keeps between column counts
 
 
 def _moves(row: _Row, rem, end):
@@ -141,67 +150,156 @@ def _moves(row: _Row, rem, end):
     return out
 
 
-def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict):
-    """All orders with exactly ncols columns: lists of (p_move, n_move) per column."""
+def _enumerate(P: _Row, N: _Row, ncols: int, stats: dict, keys: list | None = None):
+    """All orders with exactly ncols columns: lists of (p_move, n_move) per column.
+    If `keys` is given, the _key of every order is appended to it (same index)."""
     found, seen = [], set()
     nodes = 0
-
-    def dec(rem, ti):
-        r = list(rem)
-        r[ti] -= 1
-        return tuple(r)
-
-    pbound, nbound = {}, {}
+    pgate = [ft.gate for ft in P.types]
+    ngate = [ft.gate for ft in N.types]
+    # (rem, end) -> the row's lower bound / its moves, None (a break) last: they do not
+    # depend on ncols, so they live on the rows between column counts
+    pbound, nbound = P.memo.setdefault("bound", {}), N.memo.setdefault("bound", {})
+    pmoves, nmoves = P.memo.setdefault("moves", {}), N.memo.setdefault("moves", {})
     dead = set()     # states from which no order completes in ncols columns
+    viable = {}      # state -> its children from which an order completes (once expanded)
+    succ = P.memo.setdefault("succ", {})    # (rem, type index) -> rem after the move (either row)
 
-    def dfs(col, prem, nrem, pend, nend, seq):
-        nonlocal nodes
+    def after(rem, m):
+        key = (rem, m[0])
+        r = succ.get(key)
+        if r is None:
+            r = list(rem)
+            r[m[0]] -= 1
+            r = succ[key] = tuple(r)
+        return r
+
+    pzero, nzero = tuple(0 for _ in P.counts), tuple(0 for _ in N.counts)
+    # joint bound: a column carries one gate net, so every gate net needs as many columns as
+    # it has fingers left on the row that has more of them
+    gates = sorted(set(pgate) | set(ngate))
+    gi = {g: k for k, g in enumerate(gates)}
+    pg_idx, ng_idx = [gi[g] for g in pgate], [gi[g] for g in ngate]
+    pvec, nvec, joint = (P.memo.setdefault(k, {}) for k in ("pvec", "nvec", "joint"))   # P and N come as a pair
+
+    def per_gate(rem, idx, cache):
+        v = cache.get(rem)
+        if v is None:
+            v = [0] * len(gates)
+            for ti, n in enumerate(rem):
+                v[idx[ti]] += n
+            v = cache[rem] = v
+        return v
+
+    def joint_bound(prem, nrem):
+        key = (prem, nrem)
+        jb = joint.get(key)
+        if jb is None:
+            a, b = per_gate(prem, pg_idx, pvec), per_gate(nrem, ng_idx, nvec)
+            jb = joint[key] = sum(x if x > y else y for x, y in zip(a, b))
+        return jb
+    bounded = False
+
+    def visit(col, prem, nrem, pend, nend, seq):
+        """One DFS node: 1 if an order completes below it, 0 if none, None once bounded.
+        The checks that end a node at once are made here, before any call below."""
+        nonlocal nodes, bounded
         nodes += 1
         if nodes > NODE_LIMIT or len(found) >= ORDER_LIMIT:
-            stats["bounded"] = True
-            return False
-        if not any(prem) and not any(nrem):
+            stats["bounded"] = bounded = True
+            return 0
+        if prem == pzero and nrem == nzero:
             if col == ncols:
                 key = _key(P, N, seq)
                 if key not in seen:
                     seen.add(key)
                     seen.add(_mirror_key(key))
                     found.append(list(seq))
-                return True
-            return False
+                    if keys is not None:
+                        keys.append(key)
+                return 1
+            return 0
         state = (col, prem, nrem, pend, nend)
         if state in dead:
-            return False
-        bp = pbound.get((prem, pend))
-        if bp is None:
-            bp = pbound[(prem, pend)] = _row_bound(P.types, prem, pend)
-        bn = nbound.get((nrem, nend))
-        if bn is None:
-            bn = nbound[(nrem, nend)] = _row_bound(N.types, nrem, nend)
-        if col + max(bp, bn) > ncols:
-            dead.add(state)
-            return False
-        any_ok = False
-        pm = _moves(P, prem, pend) + [None]
-        nm = _moves(N, nrem, nend) + [None]
-        for a in pm:
-            for b in nm:
-                if a is None and b is None:
-                    continue        # a column empty on both rows buys nothing
-                if a is not None and b is not None and P.types[a[0]].gate != N.types[b[0]].gate:
-                    continue        # split poly: no room for two gate contacts in a column
+            return 0
+        kids = viable.get(state)
+        if kids is not None:          # expanded before: only the children that complete
+            for a, b, prem2, nrem2, pend2, nend2 in kids:
                 seq.append((a, b))
-                any_ok |= dfs(col + 1,
-                              dec(prem, a[0]) if a else prem, dec(nrem, b[0]) if b else nrem,
-                              a[2] if a else None, b[2] if b else None, seq)
+                visit(col + 1, prem2, nrem2, pend2, nend2, seq)
                 seq.pop()
-                if stats.get("bounded"):
-                    return any_ok
-        if not any_ok:
+                if bounded:
+                    break
+            return 1
+        pk, nk = (prem, pend), (nrem, nend)
+        bp = pbound.get(pk)
+        if bp is None:
+            bp = pbound[pk] = _row_bound(P.types, prem, pend)
+        bn = nbound.get(nk)
+        if bn is None:
+            bn = nbound[nk] = _row_bound(N.types, nrem, nend)
+        if col + (bp if bp > bn else bn) > ncols or col + joint_bound(prem, nrem) > ncols:
+            dead.add(state)
+            return 0
+        pm = pmoves.get(pk)
+        if pm is None:
+            pm = pmoves[pk] = _moves(P, prem, pend) + [None]
+        nm = nmoves.get(nk)
+        if nm is None:
+            nm = nmoves[nk] = _moves(N, nrem, nend) + [None]
+        any_ok = 0
+        col1 = col + 1
+        kids = []
+        for a in pm:
+            if a is not None:
+                ga, prem2, pend2 = pgate[a[0]], after(prem, a), a[2]
+            else:
+                ga, prem2, pend2 = None, prem, None
+            for b in nm:
+                if b is None:
+                    if a is None:
+                        continue        # a column empty on both rows buys nothing
+                    nrem2, nend2 = nrem, None
+                else:
+                    if a is not None and ga != ngate[b[0]]:
+                        continue        # split poly: no room for two gate contacts in a column
+                    nrem2, nend2 = after(nrem, b), b[2]
+                # a child that ends at once (dead, or over the bound) costs a node, not a call
+                if prem2 != pzero or nrem2 != nzero:
+                    child = (col1, prem2, nrem2, pend2, nend2)
+                    if child in dead:
+                        stop = True
+                    else:
+                        bp = pbound.get((prem2, pend2))
+                        if bp is None:
+                            bp = pbound[(prem2, pend2)] = _row_bound(P.types, prem2, pend2)
+                        bn = nbound.get((nrem2, nend2))
+                        if bn is None:
+                            bn = nbound[(nrem2, nend2)] = _row_bound(N.types, nrem2, nend2)
+                        stop = (col1 + (bp if bp > bn else bn) > ncols
+                                or col1 + joint_bound(prem2, nrem2) > ncols)
+                    if stop:
+                        nodes += 1
+                        if nodes > NODE_LIMIT or len(found) >= ORDER_LIMIT:
+                            stats["bounded"] = bounded = True
+                            return any_ok
+                        dead.add(child)
+                        continue
+                seq.append((a, b))
+                ok = visit(col1, prem2, nrem2, pend2, nend2, seq)
+                seq.pop()
+                if bounded:
+                    return any_ok | ok
+                if ok:
+                    any_ok = 1
+                    kids.append((a, b, prem2, nrem2, pend2, nend2))
+        if any_ok:
+            viable[state] = kids
+        else:
             dead.add(state)
         return any_ok
 
-    dfs(0, P.counts, N.counts, None, None, [])
+    visit(0, P.counts, N.counts, None, None, [])
     stats["nodes"] = stats.get("nodes", 0) + nodes
     return found
 
@@ -338,6 +436,7 @@ class Result:
     rejected: Counter = field(default_factory=Counter)   # reason -> count
     exhaustive: bool = True
     seconds: float = 0.0
+    pin_rejections: list = field(default_factory=list)   # (P order, N order, pin) rejected for pin access
     strict: bool = True             # access points clear of other nets' gate pads (see place)
 
     @property
@@ -347,20 +446,27 @@ class Result:
 
 def _estimate(pl: Placement) -> tuple:
     """Cheap pre-score: span of every net in columns, then breaks."""
+    return _estimate_key((pl.p_gates, pl.n_gates, pl.p_diff, pl.n_diff))
+
+
+def _estimate_key(key) -> tuple:
+    """_estimate of an order given as its _key (gates and diffusion per row): no Placement built."""
+    pg, ng, pd, nd = key
     where = {}
-    for row in ((pl.p_gates, pl.p_diff), (pl.n_gates, pl.n_diff)):
-        for i, g in enumerate(row[0]):
+    for gates, diff in ((pg, pd), (ng, nd)):
+        for i, g in enumerate(gates):
             if g:
                 where.setdefault(g, []).append(2 * i + 1)
-        for k, d in enumerate(row[1]):
+        for k, d in enumerate(diff):
             if d and d not in SUPPLIES:
                 where.setdefault(d, []).append(2 * k)
     span = sum(max(v) - min(v) for v in where.values())
-    breaks = sum(g is None for g in pl.p_gates) + sum(g is None for g in pl.n_gates)
+    breaks = sum(g is None for g in pg) + sum(g is None for g in ng)
     # pads: one per run of adjacent columns with one gate net; each blocks track 3 for crossings
-    cols = [p or n for p, n in zip(pl.p_gates, pl.n_gates)]
+    cols = [p or n for p, n in zip(pg, ng)]
     pads = sum(1 for i, g in enumerate(cols) if g and (i == 0 or cols[i - 1] != g))
-    return (span + 6 * pads, breaks, pl.order("p"), pl.order("n"), tuple(x or "" for x in pl.p_diff + pl.n_diff))
+    order = lambda gates: tuple(x if x is not None else "0" for x in gates)  # noqa: E731
+    return (span + 6 * pads, breaks, order(pg), order(ng), tuple(x or "" for x in pd + nd))
 
 
 def place(c: Circuit, template, progress=None) -> Result:
@@ -387,13 +493,14 @@ def _place(c: Circuit, template, progress=None, strict: bool = True) -> Result:
     P, N = _rows(c)
     lo = max(_row_bound(P.types, P.counts, None), _row_bound(N.types, N.counts, None))
     hi = sum(P.counts) + sum(N.counts) + 2
-    rejected, first_err = Counter(), {}
+    rejected, first_err, pin_rej = Counter(), {}, []
     n_orders = n_routed = 0
     exhaustive = True
     min_n = None
     for n in range(lo, hi + 1):
         stats = {}
-        seqs = _enumerate(P, N, n, stats)
+        keys = []
+        seqs = _enumerate(P, N, n, stats, keys)
         if stats.get("bounded"):
             exhaustive = False
         if not seqs:
@@ -401,8 +508,11 @@ def _place(c: Circuit, template, progress=None, strict: bool = True) -> Result:
         if min_n is None:
             min_n = n
         n_orders += len(seqs)
-        pls = sorted((_placement(c.name, P, N, s) for s in seqs), key=_estimate)
-        if len(pls) > ROUTE_LIMIT:
+        # sort by the estimate; only the orders that will be routed become Placements
+        ranked = sorted(range(len(seqs)), key=lambda x: _estimate_key(keys[x]))
+        n_ranked = len(ranked)
+        pls = [_placement(c.name, P, N, seqs[x]) for x in ranked[:max(ROUTE_LIMIT, HARD_LIMIT)]]
+        if n_ranked > ROUTE_LIMIT:
             exhaustive = False
         best, accepted = None, 0
         for n_tried, pl in enumerate(pls[:ROUTE_LIMIT], 1):
@@ -413,30 +523,38 @@ def _place(c: Circuit, template, progress=None, strict: bool = True) -> Result:
                 reason = e.reason if hasattr(e, "reason") else type(e).__name__
                 rejected[reason] += 1
                 first_err.setdefault(type(e).__name__, e)
+                if isinstance(e, PinAccessError):
+                    pin_rej.append((pl.order("p"), pl.order("n"), e.pin))
                 continue
             score = (pin_metal_area(st, c), len(st.m2_reasons), wire_length(st))
             if best is None or score < best[0]:
                 best = (score, st)
             accepted += 1
             if accepted >= ACCEPT_LIMIT:
-                if len(pls) > n_tried:
+                if n_ranked > n_tried:
                     exhaustive = False
                 break
-        if best is None:        # nothing routed at this width: the best-estimated few, harder
-            for pl in pls[:HARD_LIMIT]:
+        # nothing routed at this width: the best-estimated few, harder (effort 2), then the
+        # best-estimated of all with the router's widest search (effort 3)
+        hard = [(pl, 2) for pl in pls[:HARD_LIMIT]] + [(pl, 3) for pl in pls[:HARDEST_LIMIT]]
+        if best is None:
+            for pl, effort in hard:
                 n_routed += 1
                 try:
-                    st = route(pl, template, c, effort=2)
+                    st = route(pl, template, c, effort=effort)
                 except (PinAccessError, RouteError) as e:
                     rejected[getattr(e, "reason", type(e).__name__)] += 1
+                    if isinstance(e, PinAccessError):
+                        pin_rej.append((pl.order("p"), pl.order("n"), e.pin))
                     continue
                 best = ((pin_metal_area(st, c), len(st.m2_reasons), wire_length(st)), st)
                 exhaustive = False
                 break
         if progress:
-            progress(c.name, n, len(pls), best is not None)
+            progress(c.name, n, n_ranked, best is not None)
         if best is not None:
-            return Result(c.name, best[1], n, min_n, n_orders, n_routed, rejected, exhaustive, time.time() - t0)
+            return Result(c.name, best[1], n, min_n, n_orders, n_routed, rejected, exhaustive,
+                          time.time() - t0, pin_rej)
         if min_n is not None and n >= min_n + EXTRA_COLUMNS:
             break
     err = first_err.get("PinAccessError") or first_err.get("RouteError")

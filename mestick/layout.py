@@ -73,6 +73,11 @@ class LayoutError(MestickError):
     pass
 
 
+class SideCapError(LayoutError):
+    """A strap end contact has no room for its side end-caps; `strap` is its (row, slot)."""
+    strap = None
+
+
 def nm(v: float) -> int:
     n = int(round(v * 1000))
     if n % 5:
@@ -121,13 +126,7 @@ class Frame:
         """y extent of a diffusion strap over tracks t0..t1: past the track lines as far as M1.b
         allows towards the next track (a wire there, the rail, or a gate pad on the contact row),
         so the contacts fit with their M1.c1 endcaps; a supply strap runs into its rail."""
-        band = self.band_tracks[row]
-        t0 = min(band) if t0 is None else t0
-        t1 = max(band) if t1 is None else t1
-        if net == "VSS" and row == "n":
-            t0 = 0
-        if net == "VDD" and row == "p":
-            t1 = self.t.tracks
+        t0, t1 = self.strap_tracks(row, net, t0, t1)
         lo = 0 if t0 <= 0 else max(self.ty(t0) - STRAP_EXT, self._edge_on(t0 - 1, True) + M1_SPACE)
         hi = self.H if t1 >= self.t.tracks else min(self.ty(t1) + STRAP_EXT, self._edge_on(t1 + 1, False) - M1_SPACE)
         return lo, hi
@@ -325,7 +324,8 @@ def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[
     return out
 
 
-def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=()) -> None:
+def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=(),
+               plain_ends=frozenset()) -> None:
     """Draw a stick.  check=False and omit_cont (contact objects drawn without their Cont)
     exist only to build the damaged copies the sign-off tests must catch."""
     pl = stick.placement
@@ -378,6 +378,9 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
         s_lo, s_hi = strap_extent(stick, f, dc)
         xc = x(2 * dc.k)
         rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
+        if not rows and (dc.row, dc.k) in plain_ends:
+            s_lo, s_hi = f.strap_span(dc.row, dc.net, dc.t0, dc.t1)
+            rows = contact_row(max(a_lo + CNT_ACT, s_lo + M1_END), min(a_hi - CNT_ACT, s_hi - M1_END))
         if not rows:
             # the 0.13 end beside a via leaves no contact inside the Activ with its endcap below
             # or above (Cnt.c, M1.c1): the strap ends flush with the end contact, and a 0.26 wide
@@ -387,10 +390,10 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
             if rows:
                 if rows[0] < s_lo + M1_END:
                     s_lo = rows[0]
-                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[0], xc + CNT // 2 + M1_END, rows[0] + CNT)))
+                    side_caps.append(((dc.row, dc.k), dc.net, _box(xc - CNT // 2 - M1_END, rows[0], xc + CNT // 2 + M1_END, rows[0] + CNT)))
                 if rows[-1] + CNT > s_hi - M1_END:
                     s_hi = rows[-1] + CNT
-                    side_caps.append((dc.net, _box(xc - CNT // 2 - M1_END, rows[-1], xc + CNT // 2 + M1_END, rows[-1] + CNT)))
+                    side_caps.append(((dc.row, dc.k), dc.net, _box(xc - CNT // 2 - M1_END, rows[-1], xc + CNT // 2 + M1_END, rows[-1] + CNT)))
         if not rows:
             raise LayoutError(f"{stick.cell}: net {dc.net}: no room for a contact on {dc.row}-slot {dc.k}")
         for yb in rows:
@@ -468,11 +471,13 @@ def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool
             continue
         place_via(cl, v, x(v.j), f.ty(v.t), stick)
         drawn.add((v.net, v.j, v.t))
-    for net, b in side_caps:
+    for strap, net, b in side_caps:
         near = [o for n, lay, o in cl.conductors if lay == "Metal1" and n != net and _gap(b, o) < M1_SPACE]
         if near:
-            raise LayoutError(f"{stick.cell}: net {net}: the end contact of its strap at x {b.center().x / 1000:.3f} "
-                              f"has no room for its side endcaps (M1.b to {len(near)} shape(s) of other nets)")
+            e = SideCapError(f"{stick.cell}: net {net}: the end contact of its strap at x {b.center().x / 1000:.3f} "
+                             f"has no room for its side endcaps (M1.b to {len(near)} shape(s) of other nets)")
+            e.strap = strap
+            raise e
         cl.add("Metal1", b, net)
 
     fill_notches(cl)
@@ -506,6 +511,7 @@ def _gap(a: db.Box, b: db.Box) -> float:
 
 M1_AREA = 90_000     # M1.d 0.09 um2, in nm2
 M2_SPACE = 210       # M2.b
+V1_SPACE = 220       # V1.b
 VIA_SHIFTS = (0, 5, -5, 10, -10, 15, -15, 20, -20, 25, -25, 30, -30, 40, -40, 50, -50)
 GROW_STEP = 10
 
@@ -534,6 +540,10 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     mine = [b for n, lay, b in cl.conductors if lay == "Metal1" and n == v.net]
     half_edge = M1_SPACE // 2
 
+    cuts = [(n, b) for n, lay, b in cl.conductors if lay == "Via1"]
+    if any(n == v.net and _gap(_box(xc - h, yc - h, xc + h, yc + h), b) < V1_SPACE for n, b in cuts):
+        return          # a Via1 of the net is already there (a stick may name a point twice or its neighbour)
+
     def clear(land):
         if land.left < half_edge or land.right > W - half_edge:
             return False
@@ -547,7 +557,8 @@ def place_via(cl: CellLayout, v, xc: int, yc: int, stick) -> None:
     for dx, dy in _shift_order():
         cx, cy = xc + dx, yc + dy
         pad = _box(cx - M2_W // 2, cy - h - V1_M2_END, cx + M2_W // 2, cy + h + V1_M2_END)
-        if any(_gap(pad, o) < M2_SPACE for o in others_m2):
+        if any(_gap(pad, o) < M2_SPACE for o in others_m2) or \
+                any(_gap(_box(cx - h, cy - h, cx + h, cy + h), b) < V1_SPACE for _, b in cuts):
             continue
         for orient in (True, False):
             ex, ey = (V1_M1_END, V1_M1_SIDE) if orient else (V1_M1_SIDE, V1_M1_END)
@@ -593,6 +604,32 @@ def fill_notches(cl: CellLayout) -> None:
         for poly in extra.each():
             for b in db.Region(poly).decompose_trapezoids_to_region().each() if not poly.is_box() else [poly]:
                 cl.add(lay, b.bbox(), net)
+        if lay == "Metal1":
+            _bridge_corners(cl, net)
+
+
+def _bridge_corners(cl: CellLayout, net: str) -> None:
+    """Two Metal1 shapes of one net that face each other only across a corner, nearer than
+    M1.b (a via landing diagonally next to its own net's strap end): the closing leaves that
+    gap, so a 0.16 wide bridge joins them where it keeps M1.b to every other net."""
+    parts = [b for n, lay, b in cl.conductors if n == net and lay == "Metal1"]
+    region = db.Region(parts).merged()
+    others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != net]
+    for i, a in enumerate(parts):
+        for b in parts[i + 1:]:
+            dx = max(a.left, b.left) - min(a.right, b.right)
+            dy = max(a.bottom, b.bottom) - min(a.top, b.top)
+            if not (0 < dx and 0 < dy and _gap(a, b) < M1_SPACE):
+                continue
+            xl, xr = min(a.right, b.right), max(a.left, b.left)
+            yb, yt = min(a.top, b.top), max(a.bottom, b.bottom)
+            grow = max(0, (M1_W - (xr - xl)) // 2)
+            # it overlaps both shapes by a wire width, so the joins are no narrower than M1.a
+            lower, upper = (a, b) if a.top <= b.bottom else (b, a)
+            bridge = _box(xl - grow, max(lower.bottom, yb - M1_W), xr + grow, min(upper.top, yt + M1_W))
+            if not (db.Region(bridge) - region).is_empty() and all(_gap(bridge, o) >= M1_SPACE for o in others):
+                cl.add("Metal1", bridge, net)
+                region = (region + db.Region(bridge)).merged()
 
 
 # ------------------------------------------------------------------ connectivity
@@ -748,9 +785,19 @@ def build_physical(name: str, t: Template, ly: db.Layout | None = None) -> db.La
 
 def build_stick(stick: Stick, t: Template, circuit=None, ly: db.Layout | None = None, **damage) -> db.Layout:
     ly = ly or new_layout()
-    cl = CellLayout(ly, stick.cell)
-    draw_stick(cl, stick, Frame(t), circuit, **damage)
-    return ly
+    plain = set()
+    while True:
+        cl = CellLayout(ly, stick.cell)
+        try:
+            draw_stick(cl, stick, Frame(t), circuit, plain_ends=frozenset(plain), **damage)
+            return ly
+        except SideCapError as e:
+            # that strap keeps its ordinary end instead; the via beside it then has to move away
+            # (place_via), or is refused there
+            ly.delete_cell(cl.cell.cell_index())
+            if e.strap in plain:
+                raise
+            plain.add(e.strap)
 
 
 def gds_dir(t: Template) -> Path:
@@ -854,7 +901,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         t = T.load(a.template)
-        names = a.cells or cells.names()
+        names = a.cells or cells.names(t)
         for n in names:
             if n not in cells.REGISTRY and n not in PHYSICAL:
                 raise cells.UnknownCell(f"unknown cell {n!r}")

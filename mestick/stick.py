@@ -407,7 +407,7 @@ class _Router:
             return True
 
         def dfs(idx, choice):
-            if len(found) >= PAD_TRIES:
+            if len(found) >= PAD_TRIES * (2 if self.effort > 2 else 1):
                 return
             if idx == len(groups):
                 found.append(list(choice))
@@ -450,6 +450,8 @@ class _Router:
     def search(self, occ, net, sources, targets=None):
         """Shortest paths over legal Metal1 points from `sources`: the path to the nearest
         target, or (if no targets are given) the (dist, parent) maps of everything reachable."""
+        if targets is not None:
+            return self._search_to(occ, net, sources, targets)
         dist, parent = {}, {}
         heap = []
         for p in sorted(sources):
@@ -478,6 +480,60 @@ class _Router:
         if targets is not None:
             return None
         return dist, parent
+
+    def _search_to(self, occ, net, sources, targets):
+        """search() with targets, on integer points (j + 1) * 16 + t (the same order as the
+        (j, t) tuples, so the same ties and the same path) with a legality array."""
+        T, J = self.T, self.J
+        size = (J + 3) * 16
+        ok = bytearray(size)
+        for j in range(J + 1):
+            b = (j + 1) * 16
+            ok[b + 1:b + T] = b"\x01" * (T - 1)
+            if net == "VSS":
+                ok[b] = 1
+            if net == "VDD":
+                ok[b + T] = 1
+        for (j, t), o in occ.items():
+            if o != net and 0 < t < T:
+                i = (j + 1) * 16 + t
+                ok[i - 16] = ok[i] = ok[i + 16] = 0
+        for j in range(J + 1):              # the rails stay legal for their own net
+            if net == "VSS":
+                ok[(j + 1) * 16] = 1
+            if net == "VDD":
+                ok[(j + 1) * 16 + T] = 1
+        done = self._done
+        pen = {(qj + 1) * 16 + qt for (qj, qt), o in self._exits.items() if o != net and o not in done}
+        ec = self.EXIT_COST
+        tgt = {(j + 1) * 16 + t for j, t in targets}
+        dist = [1e9] * size
+        parent = {}
+        heap = []
+        for (j, t) in sorted(sources):
+            n = (j + 1) * 16 + t
+            dist[n] = 0.0
+            heap.append((0.0, n))
+        heapq.heapify(heap)
+        heappop, heappush = heapq.heappop, heapq.heappush
+        while heap:
+            d, n = heappop(heap)
+            if d > dist[n]:
+                continue
+            if n in tgt:
+                path = [n]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return [((x >> 4) - 1, x & 15) for x in path]
+            vc = 1.0 if (n >> 4) & 1 else 1.6      # vertical runs prefer diffusion slots (j even)
+            for q, c in ((n - 16, 1.0), (n + 16, 1.0), (n - 1, vc), (n + 1, vc)):
+                if ok[q]:
+                    nd = d + c + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+        return None
 
     EXIT_COST = 1.0
 
@@ -515,64 +571,133 @@ class _Router:
         occ, occ2 = S["occ"], S["occ2"]
         via = 2.0 if S.get("m2_free") else 5.0
         targets = set().union(*rest)
-        dist, parent, heap = {}, {}, []
-        for (j, t) in sorted(tree):
-            dist[(j, t, 1)] = 0.0
-            heap.append((0.0, (j, t, 1)))
-        heapq.heapify(heap)
-        end = None
         T, J, m2h = self.T, self.J, S.get("m2_h")
-        c1, c2, cv = {}, {}, {}          # legality does not change during one search: cache it
-
-        def ok1(j, t):
-            r = c1.get((j, t))
-            if r is None:
-                r = c1[(j, t)] = 0 < t < T and self.legal_m1(occ, net, j, t)
-            return r
-
-        def ok2(j, t):
-            r = c2.get((j, t))
-            if r is None:
-                r = c2[(j, t)] = 1 <= t <= T - 1 and 0 <= j <= J and self.legal_m2(occ2, net, j, t)
-            return r
-
-        def okv(j, t):
-            r = cv.get((j, t))
-            if r is None:
-                r = cv[(j, t)] = ok1(j, t) and ok2(j, t) and self.via_ok(S, net, j, t)
-            return r
-
+        # Node (j, t, L) is the integer ((j + 1) * 16 + t) * 2 + L - 1: the same order as the
+        # tuples (so the heap breaks ties as before), with a border of unusable points.
+        # Legality does not change during one search: which points each layer (and a via)
+        # may use comes from the other nets' Metal1 (1 slot), Metal2 (1 slot, 1 track) and
+        # gate pads (see via_ok); which points cost an exit step from exit_cost.
+        size = (J + 3) * 32
+        base = self.__dict__.get("_m2_base")
+        if base is None:                    # bit 0: Metal1 legal, bit 1: Metal2 legal
+            base = bytearray(size)
+            for j in range(J + 1):
+                for t in range(1, T):
+                    base[(j + 1) * 32 + 2 * t] = 1
+                    base[(j + 1) * 32 + 2 * t + 1] = 2
+            self._m2_base = bytes(base)
+        ok = bytearray(base)
+        for i in [(j + 1) * 32 + 2 * t for (j, t), o in occ.items() if o != net]:
+            ok[i - 32] = ok[i] = ok[i + 32] = 0
+        for (j, t), o in occ2.items():
+            if o != net:
+                i = (j + 1) * 32 + 2 * t + 1
+                ok[i - 34] = ok[i - 32] = ok[i - 30] = ok[i - 2] = ok[i] = ok[i + 2] = 0
+                ok[i + 30] = ok[i + 32] = ok[i + 34] = 0
+        # pads and exits are fixed for one attempt and the finished nets only grow: cache
+        done = self._done
+        key = (S["pads"], self._exits, net, len(done))        # the objects themselves, kept alive
+        got = self.__dict__.get("_m2_fixed")
+        if got is not None and got[0][0] is key[0] and got[0][1] is key[1] and got[0][2:] == key[2:]:
+            novia, pen = got[1], got[2]
+        else:
+            novia = {(j + dj + 1) * 32 + 2 * (t + dt) for (j, t), o in S["pads"].items() if o != net
+                     for dj in (-1, 0, 1) for dt in (-1, 1)}
+            pen = {((qj + 1) * 32 + 2 * qt) for (qj, qt), o in self._exits.items()
+                   if o != net and o not in done}
+            self._m2_fixed = (key, novia, pen)
+        ec = self.EXIT_COST
+        tgt = {(j + 1) * 32 + 2 * t for j, t in targets}
+        dist = [1e9] * size
+        parent = {}
+        heap = []
+        for (j, t) in sorted(tree):
+            n = (j + 1) * 32 + 2 * t
+            dist[n] = 0.0
+            heap.append((0.0, n))
+        heapq.heapify(heap)
+        heappop, heappush = heapq.heappop, heapq.heappush
+        end = None
         while heap:
-            d, p = heapq.heappop(heap)
-            if d > dist.get(p, 1e9):
+            d, n = heappop(heap)
+            if d > dist[n]:
                 continue
-            j, t, L = p
-            if L == 1 and (j, t) in targets:
-                end = p
-                break
-            if L == 1:
-                vc = 1.0 if j % 2 == 0 else 1.6
-                moves = [(q, c) for q, c in (((j - 1, t, 1), 1.0), ((j + 1, t, 1), 1.0),
-                                             ((j, t - 1, 1), vc), ((j, t + 1, 1), vc)) if ok1(q[0], q[1])]
-                if okv(j, t):
-                    moves.append(((j, t, 2), via))
-            else:
-                moves = [((j, tt, 2), 1.2) for tt in (t - 1, t + 1) if ok2(j, tt)]
+            if not n & 1:                   # Metal1
+                if n in tgt:
+                    end = n
+                    break
+                vc = 1.0 if (n >> 5) & 1 else 1.6          # j even <=> j + 1 odd
+                q = n - 32
+                if ok[q] & 1:
+                    nd = d + 1.0 + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 32
+                if ok[q] & 1:
+                    nd = d + 1.0 + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n - 2
+                if ok[q] & 1:
+                    nd = d + vc + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 2
+                if ok[q] & 1:
+                    nd = d + vc + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                if ok[n] & 1 and ok[n + 1] & 2 and n not in novia:
+                    nd = d + via
+                    q = n + 1
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+            else:                           # Metal2
+                q = n - 2
+                if ok[q] & 2:
+                    nd = d + 1.2
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
+                q = n + 2
+                if ok[q] & 2:
+                    nd = d + 1.2
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
                 if m2h:       # last resort: horizontal Metal2 (dear)
-                    moves += [((jj, t, 2), 2.5) for jj in (j - 1, j + 1) if ok2(jj, t)]
-                if okv(j, t):
-                    moves.append(((j, t, 1), via))
-            for q, c in moves:
-                nd = d + c + (self.exit_cost(net, q[:2]) if q[2] == 1 else 0.0)
-                if nd < dist.get(q, 1e9):
-                    dist[q] = nd
-                    parent[q] = p
-                    heapq.heappush(heap, (nd, q))
+                    for q in (n - 32, n + 32):
+                        if ok[q] & 2:
+                            nd = d + 2.5
+                            if nd < dist[q]:
+                                dist[q] = nd
+                                parent[q] = n
+                                heappush(heap, (nd, q))
+                q = n - 1
+                if ok[q] & 1 and q not in novia:
+                    nd = d + via + (ec if q in pen else 0.0)
+                    if nd < dist[q]:
+                        dist[q] = nd
+                        parent[q] = n
+                        heappush(heap, (nd, q))
         if end is None:
             return False
         path = [end]
         while path[-1] in parent:
             path.append(parent[path[-1]])
+        path = [((n >> 5) - 1, (n & 31) >> 1, (n & 1) + 1) for n in path]
         path.reverse()
         m1 = [(j, t) for j, t, L in path if L == 1]
         for a, b in zip(path, path[1:]):
@@ -823,13 +948,14 @@ class _Router:
                   sorted(nets, key=lambda x: (-width[x], x)),
                   sorted(nets, key=lambda x: (x in self.ports, width[x], x))][:NET_ORDERS]
         rng = random.Random(self.cell)          # deterministic: seeded by the cell name
-        for _ in range(SHUFFLES * (4 if self.effort > 1 else 1)):
+        for _ in range(SHUFFLES * {1: 1, 2: 4}.get(self.effort, 8)):
             o = list(orders[0])
             rng.shuffle(o)
             orders.append(o)
         # passes: Metal1 first (Metal2 only where Metal1 cannot complete a net); then, if that
         # fails, Metal2 crossings of the contact row up front; then horizontal Metal2 pieces too
         failed, why = [], None
+        failed_before = _failed_attempts(self)
         pads_all = assignments or [[]]
         wide = self.effort > 1
         for mode, pad_sets, net_orders in (("m1", pads_all[:M1_PADS], orders[:1]),
@@ -840,8 +966,14 @@ class _Router:
                     tried, early = set(), []
                     for _ in range(RIPUP_ROUNDS):   # rip-up: the net that failed goes first next round
                         tried.add(tuple(order))
-                        S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"),
-                                              early=early)
+                        key = (tuple(pads), tuple(order), why, mode == "m2h", tuple(early))
+                        if key in failed_before:        # the same attempt failed before: again
+                            S, bad = None, failed_before[key]
+                        else:
+                            S, bad = self.attempt(straps, groups, pads, order, m2_free=why, m2_h=(mode == "m2h"),
+                                                  early=early)
+                            if S is None:
+                                failed_before[key] = bad
                         if S is not None:
                             return self.build(S, straps)
                         failed.append(bad)
@@ -868,6 +1000,14 @@ class _Router:
             raise e
         names = [b[1] if isinstance(b, tuple) else b for b in failed]
         net = max(sorted(set(names)), key=names.count)
+        if net in pin_fail:
+            # the pin had no free access point; run out to one first, its own net could not be
+            # completed any more: the pin is what the placement cannot serve
+            e = PinAccessError(f"{self.cell}: pin {net} has no free Metal1 access point its net can "
+                               f"still reach (its Metal1 is boxed in by other nets; running it out "
+                               f"to a free point leaves net {net} unroutable)")
+            e.pin = net
+            raise e
         e = RouteError(f"{self.cell}: net {net} cannot be completed on the grid "
                        f"(tried {len(assignments)} gate contact sets x {len(orders)} net orders)")
         e.net = net
@@ -940,9 +1080,25 @@ def _runs(xs):
         yield run
 
 
+_FAILED = {}          # (placement, ports, widths, template id) -> (template, {attempt key: failing net or ("pin", p)})
+_FAILED_KEEP = 64     # placements remembered (effort 2 re-runs effort 1's attempts of the same one)
+
+
+def _failed_attempts(r: "_Router") -> dict:
+    """Attempts are deterministic: the failed ones of a placement are remembered (a few
+    placements back), so a second route() of it at more effort does not repeat them."""
+    key = (r.pl, tuple(r.ports), tuple(sorted(r.widths.items())), id(r.tm), r.strict)
+    got = _FAILED.get(key)
+    if got is None or got[0] is not r.tm:      # the template is kept alive with its entry
+        if len(_FAILED) >= _FAILED_KEEP:
+            del _FAILED[next(iter(_FAILED))]
+        got = _FAILED[key] = (r.tm, {})
+    return got[1]
+
+
 def route(placement: Placement, template, circuit, effort: int = 1, strict: bool = True) -> Stick:
     """Route a placement on the template's grid (effort 2: more gate contact sets and net
-    orders in the last pass).  strict=False lets an access point sit beside another net's gate
+    orders in the last pass; effort 3: twice as many again of both).  strict=False lets an access point sit beside another net's gate
     pad on the next track (a block router's Via1 there needs an off-grid landing, often none).
     Raises PinAccessError / RouteError naming the cell and the pin or net."""
     ports = [p for p in circuit.port_names if p not in SUPPLIES]

@@ -57,6 +57,7 @@ class Template:
     tap_max_spacing: float
     pin_layer: str
     tracks_openroad: dict
+    not_offered: tuple = ()     # ((cell, reason), ...): cells this height does not offer ([library])
 
     def track_y(self, k: int) -> float:
         return round(self.m1_track_offset + k * self.m1_pitch, 3)
@@ -81,6 +82,7 @@ def _flat(d: dict) -> dict:
         n_tracks=dv["n_tracks"], p_tracks=dv["p_tracks"],
         latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
         pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
+        not_offered=tuple(sorted(d.get("library", {}).get("not_offered", {}).items())),
     )
 
 
@@ -112,6 +114,8 @@ def validate(t: Template) -> None:
          "NWell encloses the PMOS Activ by less than 0.31")
     need(round(t.nwell_edge - t.n_active_top, 3) >= R["pSD.j"], f"wells.nwell_edge = {t.nwell_edge}", "pSD.j",
          "pSD (at the NWell edge) closer than 0.30 to an NFET gate")
+    need(round(t.height - t.p_active_top, 3) >= R["pSD.i"], f"devices.p_active_top = {t.p_active_top}", "pSD.i",
+         "pSD (ending at the row edge) encloses the PFET gates by less than 0.30")
     for side, w, lo, hi in (("n", t.n_finger_w, t.n_active_bottom, t.n_active_top),
                             ("p", t.p_finger_w, t.p_active_bottom, t.p_active_top)):
         need(w >= R["Act.a"], f"devices.{side}_finger_w = {w}", "Act.a", "finger narrower than 0.15")
