@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
-.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality
+.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
 
@@ -87,9 +87,11 @@ STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extra
 test: venv tools
 	$(PY) -m mestick.stages $(STAGES)
 
-# LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout)
+# LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout);
+# the committed lef/ must equal it byte for byte (`make views` refreshes it)
 lef: layout
 	$(PY) -m mestick.lef --template $(TEMPLATE)
+	@if [ -z "$(LEF_NO_COMMITTED)" ]; then $(PY) -m mestick.views --template $(TEMPLATE) lef; fi
 
 # the clock-bank block on our OpenROAD platform: flow, kit DRC and LVS, clock skew report.
 # Timing from our typical Liberty as far as it is built (make liberty; CI builds a subset):
@@ -103,36 +105,62 @@ block-damage: block
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default
-# CORNERS); `make liberty-all` runs all three. NETLIST_DIR picks the netlists (default pre-layout).
+# CORNERS); `make liberty-all` runs all three. NETLIST_DIR picks the netlists: by default the extracted
+# ones (build/<t>/pex, made by `make extract` when missing), then the pre-layout ones for the cells an
+# extractor has nothing to extract from (TAP, FILL: no devices); `mestick.views sources` checks that.
 CORNERS ?= typ_1p20V_25C
 CORNERS_ALL := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-NETLIST_DIR ?= $(BUILD)/$(notdir $(basename $(TEMPLATE)))/netlists
+TNAME := $(notdir $(basename $(TEMPLATE)))
+NETLIST_DIR ?= $(PEX_DIR):$(BUILD)/$(TNAME)/netlists
+LIB_OUT ?= $(BUILD)/$(TNAME)/lib
 characterize: netlists
+	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
 	$(PY) -m mestick --template $(TEMPLATE) characterize $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) --netlists $(NETLIST_DIR) --jobs $(JOBS)
 
 liberty: characterize
-	$(PY) -m mestick --template $(TEMPLATE) liberty $(CELLS) $(foreach c,$(CORNERS),--corner $(c))
+	$(PY) -m mestick --template $(TEMPLATE) liberty $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) --out $(LIB_OUT)
 
 liberty-all:
 	$(MAKE) liberty CORNERS="$(CORNERS_ALL)"
 
-# OpenSTA reads every Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved delay caught
-liberty-check: liberty
+# The committed views, refreshed in one command after any netlist or layout change: extract, the LEF,
+# all cells at the three corners from the extracted netlists (results whose inputs did not change are
+# kept), then lef/, lib/ and datasheets/ (one page and one SVG plot per cell). Commit what it changes.
+views: venv tools
+	$(MAKE) --no-print-directory extract lef LEF_NO_COMMITTED=1
+	$(MAKE) --no-print-directory characterize CELLS= CORNERS="$(CORNERS_ALL)"
+	$(PY) -m mestick.views --template $(TEMPLATE) sources $(foreach c,$(CORNERS_ALL),--corner $(c))
+	$(PY) -m mestick --template $(TEMPLATE) liberty $(foreach c,$(CORNERS_ALL),--corner $(c)) --out lib
+	mkdir -p lef && cp $(BUILD)/$(TNAME)/lef/mestick_$(TNAME).lef lef/
+	$(PY) -m mestick --template $(TEMPLATE) datasheet --out datasheets
+
+# OpenSTA reads every committed Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved
+# delay caught; a small circuit timed through every arc type
+liberty-check: venv tools
 	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
 
-# The check on the Liberty already built (by the `liberty` stage); where none is, it builds the typical
-# corner of one cell of every kind of arc (combinational with `when`, latch D/G->Q, clear,
-# recovery/removal, min pulse width, clock gate with test enable), to stay in the CI budget.
+# CI: the committed Liberty against a regenerated subset. CI cannot characterize everything at three
+# corners on 2 cores, so it characterizes CI_CELLS (one cell of every kind of arc: combinational with
+# `when`, latch D/G->Q, clear, recovery/removal, min pulse width, clock gate with test enable) at the
+# typical corner from the extracted netlists and compares them number by number with lib/ (within the
+# simulator's measured repeatability, mestick/views.py); the datasheets must equal the pages regenerated
+# from lib/; then the Liberty checks above on the committed lib/ (all cells, three corners).
 # Results whose inputs did not change are not simulated again (characterize.inputs_key).
 CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1 TIEHI DECAP4
-LIB_DIR = $(BUILD)/$(notdir $(basename $(TEMPLATE)))/lib
 liberty-ci: venv tools
-	@ls $(LIB_DIR)/*.lib >/dev/null 2>&1 || $(MAKE) --no-print-directory liberty CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C
-	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
+	@rc=0; \
+	$(MAKE) --no-print-directory liberty CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C LIB_OUT=$(BUILD)/$(TNAME)/lib-ci || rc=1; \
+	$(PY) -m mestick.views --template $(TEMPLATE) sources $(CI_CELLS) || rc=1; \
+	$(PY) -m mestick.views --template $(TEMPLATE) liberty $(CI_CELLS) --regenerated $(BUILD)/$(TNAME)/lib-ci || rc=1; \
+	$(PY) -m mestick --template $(TEMPLATE) datasheet --out $(BUILD)/$(TNAME)/datasheets && \
+	  $(PY) -m mestick.views --template $(TEMPLATE) datasheets --regenerated $(BUILD)/$(TNAME)/datasheets || rc=1; \
+	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py || rc=1; \
+	exit $$rc
 
-# clock-quality figures beside the kit's cells: reports/clock_quality.md
+# clock-quality figures beside the kit's cells (pre-layout, like the kit's netlists; and ours extracted): reports/clock_quality.md
 clockquality: netlists
-	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(NETLIST_DIR) --jobs $(JOBS)
+	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
+	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(BUILD)/$(TNAME)/netlists --extracted $(PEX_DIR) --jobs $(JOBS)
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
 # redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it

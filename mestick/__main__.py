@@ -161,11 +161,20 @@ def cmd_liberty(args):
         print(f"wrote {p}")
 
 
+def cmd_datasheet(args):
+    from . import datasheet, template
+    t = template.load(args.template)
+    paths = datasheet.write_datasheets(Path(args.lib), Path(args.lef or f"lef/mestick_{t.name}.lef"),
+                                       Path(args.clock_quality), Path(args.out), t.name, args.cells or None)
+    print(f"wrote {sum(p.suffix == '.md' for p in paths)} datasheet(s) into {args.out}")
+
+
 def cmd_clockquality(args):
     from . import clockquality, template
     t = template.load(args.template)
     nl = Path(args.netlists or BUILD / t.name / "netlists")
-    clockquality.main(nl, Path(args.out), cells=args.cells or None, jobs=args.jobs)
+    clockquality.main(nl, Path(args.out), cells=args.cells or None, jobs=args.jobs,
+                      extracted=Path(args.extracted) if args.extracted else None)
 
 
 def main(argv=None):
@@ -209,10 +218,18 @@ def main(argv=None):
     p.add_argument("--char")
     p.add_argument("--out")
     p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("datasheet", help="one Markdown page (and SVG plot) per cell from the committed views")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--lib", default="lib", help="folder of the Liberty files (default lib/)")
+    p.add_argument("--lef", help="the library LEF (default lef/mestick_<t>.lef)")
+    p.add_argument("--clock-quality", default="reports/clock_quality.md")
+    p.add_argument("--out", default="datasheets")
+    p.set_defaults(fn=cmd_datasheet)
     p = sub.add_parser("clockquality", help="clock-quality figures of our cells beside the kit's cells")
     p.add_argument("cells", nargs="*")
     p.add_argument("--netlists")
     p.add_argument("--out", default="reports/clock_quality.md")
+    p.add_argument("--extracted", help="folder of extracted netlists measured on the same bench too")
     p.add_argument("--jobs", type=int)
     p.set_defaults(fn=cmd_clockquality)
     args = ap.parse_args(argv)

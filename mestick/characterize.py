@@ -176,10 +176,14 @@ _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+[^\s=]+)*)", re.I)
 
 
 def find_netlist(folder: Path, name: str) -> tuple[Path, list[str]]:
-    """The netlist file of a cell in `folder` and its ports, read from the .subckt line."""
-    folder = Path(folder)
-    cands = [folder / f"{name}{ext}" for ext in (".spice", ".sp", ".cir", ".spi")]
-    cands += sorted(folder.glob(f"{name}*.spice")) + sorted(folder.glob(f"{name}*.cir"))
+    """The netlist file of a cell in `folder` and its ports, read from the .subckt line.
+    `folder` may list several folders separated by os.pathsep, searched in order (the extracted
+    netlists first, then the pre-layout ones for the cells an extractor has nothing to extract from)."""
+    folders = [Path(d) for d in str(folder).split(os.pathsep) if d]
+    cands = []
+    for d in folders:
+        cands += [d / f"{name}{ext}" for ext in (".spice", ".sp", ".cir", ".spi")]
+        cands += sorted(d.glob(f"{name}*.spice")) + sorted(d.glob(f"{name}*.cir"))
     for f in cands:
         if f.is_file():
             ports = subckt_ports(f, name)
@@ -951,12 +955,13 @@ def result_path(out_dir: Path, corner_name: str, name: str) -> Path:
 
 def inputs_key(name: str, netlists: Path, corner_name: str, site: float, height: float,
                lef_dir: Path | None) -> str:
-    """What a result depends on: the netlist, this characterizer's source, the corner, the area source.
+    """What a result depends on: the netlist (less comments), this characterizer's source, the corner, the area.
     A result whose key matches is up to date and is not simulated again."""
     import hashlib
     h = hashlib.sha256()
     f, _ = find_netlist(netlists, name)
-    h.update(f.read_bytes())
+    # the netlist without its comment lines: an extractor stamps the date into its header
+    h.update("\n".join(ln for ln in f.read_text().splitlines() if not ln.startswith("*")).encode())
     h.update(Path(__file__).read_bytes())
     h.update(f"{corner_name} {site} {height}".encode())
     h.update(str(area(f, name, site, height, lef_dir)).encode())

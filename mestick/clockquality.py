@@ -1,6 +1,8 @@
 """Clock-quality figures of our cells beside the nearest sg13g2_stdcell cell, one bench for both.
 
-    python -m mestick clockquality [CELLS...]  ->  reports/clock_quality.md
+    python -m mestick clockquality [CELLS...] [--extracted DIR]  ->  reports/clock_quality.md
+
+With --extracted, our extracted netlists are measured on the same bench too (a second table).
 
 The kit cell is simulated from the kit's own SPICE netlist
 (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice) through the same ngspice
@@ -132,10 +134,13 @@ def figures(netlist: Path, subckt: str, ports, pinmap, tie, cell):
 
 
 def cell_figures(job):
-    cell, netlists = job
+    cell, netlists, extracted = job
     try:
         f, ports = find_netlist(netlists, cell)
         ours = figures(f, cell, ports, {}, {}, cell)
+        if extracted is not None:
+            fx, xports = find_netlist(extracted, cell)
+            ours["extracted"] = figures(fx, cell, xports, {}, {}, cell)
         peer = PEERS[cell]
         kports = subckt_ports(KIT_SPICE, peer.kit)
         kit = figures(KIT_SPICE, peer.kit, kports, peer.pins, peer.tie, cell)
@@ -159,7 +164,7 @@ def report(rows, minutes: float) -> str:
            f"- supply: delay change per {VDD_STEP * 1000:.0f} mV step around {VDD_NOM:.2f} V, "
            f"(d({VDD_NOM - VDD_STEP:.2f} V) - d({VDD_NOM + VDD_STEP:.2f} V)) / 2 / d({VDD_NOM:.2f} V).", "",
            "Our cells are pre-layout (no wiring parasitics) and the kit's SPICE netlists are schematic-level too, "
-           "so the comparison is like for like; both will move once extracted netlists are used.", "",
+           "so the comparison is like for like.", "",
            "| cell | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit "
            "| supply %/50 mV ours | kit |",
            "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -170,11 +175,22 @@ def report(rows, minutes: float) -> str:
                    f"| {_pct(ours['rise_fall_pct'])} | {_pct(kit['rise_fall_pct'])} "
                    f"| {_pct(ours.get('path_pct'))} | {_pct(kit.get('path_pct'))} "
                    f"| {_pct(ours['supply_pct_per_50mV'])} | {_pct(kit['supply_pct_per_50mV'])} |")
+    if all("extracted" in ours for _, ours, _ in rows) and rows:
+        out += ["", "Our extracted cells (klayout-pex 2.5D, build/<t>/pex) on the same bench: what the Liberty "
+                "in lib/ is characterized from. The kit has no extracted netlists, so the table above stays "
+                "the like-for-like comparison.", "",
+                "| cell | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |", "|---|---|---|---|---|---|"]
+        for cell, ours, kit in rows:
+            x = ours["extracted"]
+            arc = next(iter(x["arcs"]))
+            o = x["arcs"][arc]
+            out.append(f"| {cell} | {arc} | {o['r']:.1f} / {o['f']:.1f} | {_pct(x['rise_fall_pct'])} "
+                       f"| {_pct(x.get('path_pct'))} | {_pct(x['supply_pct_per_50mV'])} |")
     out += ["", f"Run time: {minutes:.1f} min."]
     return "\n".join(out) + "\n"
 
 
-def main(netlists: Path, out: Path, cells=None, jobs=None, log=print):
+def main(netlists: Path, out: Path, cells=None, jobs=None, log=print, extracted: Path | None = None):
     import multiprocessing as mp
     names = [c for c in (cells or PEERS) if c in PEERS]
     missing = [c for c in (cells or []) if c not in PEERS]
@@ -187,7 +203,7 @@ def main(netlists: Path, out: Path, cells=None, jobs=None, log=print):
     jobs = jobs or int(os.environ.get("JOBS", os.cpu_count() or 1))
     rows, errors = {}, []
     with mp.get_context("fork").Pool(min(jobs, len(names))) as pool:
-        for i, (cell, ours, kit, err) in enumerate(pool.imap_unordered(cell_figures, [(c, netlists) for c in names]), 1):
+        for i, (cell, ours, kit, err) in enumerate(pool.imap_unordered(cell_figures, [(c, netlists, extracted) for c in names]), 1):
             log(f"[{i}/{len(names)}] {cell}: {'ok' if err is None else 'FAILED: ' + err}", flush=True)
             if err:
                 errors.append(err)

@@ -30,7 +30,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, MestickError
+from . import BUILD, ROOT, MestickError
 from .template import Template
 
 KIT_NAME = "ihp-sg13g2"
@@ -72,7 +72,7 @@ def views(t: Template) -> Views | None:
     lef = b / "lef" / f"mestick_{t.name}.lef"
     if not lef.exists() or missing_layouts(t):
         return None
-    libs = typical_libs(b / "lib")
+    libs = typical_libs(ROOT / "lib") or typical_libs(b / "lib")     # the committed views first
     have = lib_cells(libs)
     standins = [n for n in PLACEHOLDER_CELLS if n not in have]
     if standins:
@@ -398,7 +398,7 @@ def placeholder_views(t: Template, progress=print) -> Views:
         gds.append(p)
     lef_path = root / "lef" / f"mestick_{t.name}.lef"
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
-    libs = typical_libs(BUILD / t.name / "lib")
+    libs = typical_libs(ROOT / "lib") or typical_libs(BUILD / t.name / "lib")
     have = lib_cells(libs)
     missing = [n for n in PLACEHOLDER_CELLS if n not in have]
     if missing:

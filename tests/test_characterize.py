@@ -2,11 +2,12 @@
 
 Fast checks (always): the stimulus, the arc finder, the Liberty writer on a
 made-up result, OpenSTA reading it.
-Library checks (on build/<t>/lib/*.lib, made by `make liberty`): OpenSTA reads
+Library checks (on the committed lib/*.lib, made by `make views`): OpenSTA reads
 every Liberty without a warning about our cells; one arc per cell, picked at
-random with a printed seed, re-simulated within 10 % of its table; a Liberty
-with one delay halved must fail that same check. They skip when no Liberty was
-built, unless MESTICK_REQUIRE_LIB=1 (as `make liberty-check` sets).
+random with a printed seed, re-simulated (from the extracted netlist, as the
+table was) within 10 % of its table; a Liberty with one delay halved must fail
+that same check. They skip when there is no Liberty, unless MESTICK_REQUIRE_LIB=1
+(as `make liberty-check` and `make liberty-ci` set).
 """
 import copy
 import os
@@ -24,8 +25,9 @@ from mestick import MestickError
 
 ROOT = Path(__file__).resolve().parent.parent
 TNAME = "sg13g2_8t"
-LIBDIR = ROOT / "build" / TNAME / "lib"
-NETLISTS = ROOT / "build" / TNAME / "netlists"
+LIBDIR = ROOT / "lib"
+# as `make views` characterizes: the extracted netlists, the pre-layout ones for cells without devices
+NETLISTS = f"{ROOT / 'build' / TNAME / 'pex'}{os.pathsep}{ROOT / 'build' / TNAME / 'netlists'}"
 TOLERANCE = 0.10          # the issue's: one arc re-simulated within 10 % of its table
 
 
@@ -101,8 +103,8 @@ def _libs():
     libs = sorted(LIBDIR.glob(f"mestick_{TNAME}_*.lib"))
     if not libs:
         if os.environ.get("MESTICK_REQUIRE_LIB") == "1":
-            pytest.fail(f"no Liberty in {LIBDIR}: 'make liberty' did not build one")
-        pytest.skip(f"no Liberty in {LIBDIR} (make liberty)")
+            pytest.fail(f"no Liberty in {LIBDIR}: run 'make views' and commit lib/")
+        pytest.skip(f"no Liberty in {LIBDIR} (make views)")
     return libs
 
 

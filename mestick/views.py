@@ -1,0 +1,194 @@
+"""The committed library views and their checks against what the flow regenerates.
+
+    python -m mestick.views lef         committed lef/ equals the regenerated LEF, byte for byte
+    python -m mestick.views liberty     committed lib/ agrees with regenerated results (the cells given)
+    python -m mestick.views sources     every result was simulated from the extracted netlist
+    python -m mestick.views datasheets  committed datasheets/ equal the pages regenerated from lib/ and lef/
+
+`make views` writes lef/, lib/ and datasheets/ (after extract, characterize at the
+three corners from the extracted netlists, liberty); `make test` runs these checks.
+
+Liberty agreement. CI cannot re-characterize the whole library at three corners,
+so it regenerates a subset at the typical corner and compares it, number by
+number, with the committed Liberty. Every number must agree within
+REPEATABILITY, the simulator's own run-to-run spread, measured (see below), plus
+half a unit of the last digit the Liberty prints (%.6g): the committed and the
+regenerated values are both rounded once on the way into the file. Everything
+that is not a number (names, functions, structure) must be equal.
+
+Measured repeatability (2026-12-16, this machine, ngspice 45 from the image):
+the typical corner of CKNAND2_1, CKMUX2_1 and DLATRN_1 from the extracted
+netlists simulated three times (jobs 1, 2 and 3, with other characterizations
+loading all 8 cores) and once more after a fresh extraction: every number of
+every result JSON was bit-identical. ngspice is deterministic for one deck, one
+binary and one model file; REPEATABILITY is therefore zero and the tolerance is
+the rounding alone. A different binary or model file is a different simulator
+and shows up here, as it should.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+from . import MestickError
+
+REPEATABILITY = 0.0            # relative run-to-run spread of one ngspice result (measured, see above)
+PRINT_DIGITS = 6               # the Liberty prints numbers with %.6g (mestick.liberty._num)
+_NUM = re.compile(r"(?<![\w.])([-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
+
+
+class ViewsError(MestickError):
+    pass
+
+
+def _tol(a: float, b: float) -> float:
+    """Allowed |a - b|: the repeatability plus half a unit in the 6th significant digit of each value
+    (rounded values of one true number differ by at most the sum of their two rounding steps)."""
+    def half_ulp(x):
+        if x == 0:
+            return 0.0
+        e = int(f"{abs(x):.{PRINT_DIGITS - 1}e}".split("e")[1])
+        return 0.5 * 10.0 ** (e - PRINT_DIGITS + 1)
+    return REPEATABILITY * max(abs(a), abs(b)) + half_ulp(a) + half_ulp(b)
+
+
+def compare_text(committed: str, regenerated: str, where: str) -> list[str]:
+    """Differences between two texts of the same writer: words equal, numbers within _tol."""
+    ca, ra = committed.splitlines(), regenerated.splitlines()
+    if len(ca) != len(ra):
+        return [f"{where}: {len(ca)} lines committed, {len(ra)} regenerated"]
+    out = []
+    for n, (x, y) in enumerate(zip(ca, ra), 1):
+        if x == y:
+            continue
+        xs, ys = _NUM.split(x), _NUM.split(y)
+        if len(xs) != len(ys) or any(xs[k] != ys[k] for k in range(0, len(xs), 2)):
+            out.append(f"{where} line {n}: committed '{x.strip()}' regenerated '{y.strip()}'")
+            continue
+        for k in range(1, len(xs), 2):
+            a, b = float(xs[k]), float(ys[k])
+            if abs(a - b) > _tol(a, b):
+                out.append(f"{where} line {n}: committed {xs[k]} regenerated {ys[k]} "
+                           f"({(b / a - 1) * 100 if a else float('inf'):+.4f} %): '{x.strip()}'")
+                break
+    return out
+
+
+def cell_texts(lib_path: Path) -> tuple[str, dict[str, str]]:
+    """The library's own attributes and templates (text before the first cell) and each cell's group text."""
+    from .liberty import read_liberty
+    lib = read_liberty(lib_path)
+    cells = {str(c.args[0]).strip('"'): str(c) for c in lib.get_groups("cell")}
+    head = lib.__class__(lib.group_name, args=lib.args, attributes=lib.attributes,
+                         groups=[g for g in lib.groups if g.group_name != "cell"])
+    return str(head), cells
+
+
+def compare_liberty(committed: Path, regenerated: Path, cells: list[str] | None = None) -> list[str]:
+    """Every cell of `regenerated` (or only `cells`) against the same cell of `committed`."""
+    if not Path(committed).is_file():
+        return [f"no committed Liberty {committed} (make views)"]
+    ch, cc = cell_texts(committed)
+    rh, rc = cell_texts(regenerated)
+    out = compare_text(ch, rh, f"{Path(committed).name} header")
+    for n in cells or sorted(rc):
+        if n not in rc:
+            out.append(f"{n}: not in the regenerated {Path(regenerated).name}")
+        elif n not in cc:
+            out.append(f"{n}: not in the committed {Path(committed).name}")
+        else:
+            out += compare_text(cc[n], rc[n], f"{Path(committed).name} {n}")
+    return out
+
+
+def compare_bytes(committed: Path, regenerated: Path) -> list[str]:
+    if not Path(committed).is_file():
+        return [f"no committed {committed} (make views)"]
+    if not Path(regenerated).is_file():
+        return [f"no regenerated {regenerated}"]
+    a, b = Path(committed).read_bytes(), Path(regenerated).read_bytes()
+    if a == b:
+        return []
+    al, bl = a.decode().splitlines(), b.decode().splitlines()
+    n = next((i for i, (x, y) in enumerate(zip(al, bl)) if x != y), min(len(al), len(bl)))
+    x = al[n] if n < len(al) else "<end>"
+    y = bl[n] if n < len(bl) else "<end>"
+    return [f"{committed} differs from the regenerated {regenerated} at line {n + 1}: "
+            f"committed '{x.strip()}', regenerated '{y.strip()}'"]
+
+
+def check_sources(char_dir: Path, pex_dir: Path, corners: list[str], names: list[str]) -> list[str]:
+    """Every result of a cell with transistors must come from its extracted netlist in `pex_dir`."""
+    from .characterize import result_path
+    bad = []
+    for c in corners:
+        for n in names:
+            p = result_path(char_dir, c, n)
+            if not p.is_file():
+                bad.append(f"{c} {n}: no characterization result ({p})")
+                continue
+            r = json.loads(p.read_text())
+            src = Path(r["netlist"])
+            if re.search(r"sg13_lv_", src.read_text() if src.is_file() else "x sg13_lv_") and \
+                    src.resolve().parent != Path(pex_dir).resolve():
+                bad.append(f"{c} {n}: characterized from {src}, not from the extracted netlist in {pex_dir}")
+    return bad
+
+
+def main(argv=None) -> int:
+    import argparse
+
+    from . import BUILD, template
+    ap = argparse.ArgumentParser(prog="mestick.views")
+    ap.add_argument("what", choices=("lef", "liberty", "sources", "datasheets"))
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--template", default="templates/sg13g2_8t.toml")
+    ap.add_argument("--corner", action="append")
+    ap.add_argument("--regenerated", help="folder of the regenerated Liberty (liberty) or pages (datasheets)")
+    a = ap.parse_args(argv)
+    try:
+        t = template.load(a.template)
+        b = BUILD / t.name
+        corners = a.corner or ["typ_1p20V_25C"]
+        if a.what == "lef":
+            name = f"mestick_{t.name}.lef"
+            bad = compare_bytes(Path("lef") / name, b / "lef" / name)
+            ok = "committed LEF equals the regenerated one byte for byte"
+        elif a.what == "liberty":
+            from .liberty import library_name
+            bad = []
+            for c in corners:
+                name = f"{library_name(t.name, c)}.lib"
+                reg = Path(a.regenerated or b / "lib") / name
+                if not reg.is_file():
+                    raise ViewsError(f"no regenerated Liberty {reg}")
+                bad += compare_liberty(Path("lib") / name, reg, a.cells or None)
+            ok = (f"committed Liberty agrees with the regenerated {', '.join(a.cells) or 'cells'} at "
+                  f"{', '.join(corners)} (repeatability {REPEATABILITY:g} + %.{PRINT_DIGITS}g rounding)")
+        elif a.what == "sources":
+            from . import cells
+            bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names())
+            ok = f"every result at {', '.join(corners)} comes from the extracted netlists"
+        else:
+            reg = Path(a.regenerated or b / "datasheets")
+            bad = []
+            committed = sorted(Path("datasheets").glob("*"))
+            if not committed:
+                bad.append("no committed datasheets/ (make views)")
+            names = {p.name for p in committed} | {p.name for p in reg.glob("*")}
+            for n in sorted(names):
+                bad += compare_bytes(Path("datasheets") / n, reg / n)
+            ok = f"committed datasheets equal the {len(names)} regenerated files"
+        for x in bad:
+            print(f"views: {x}")
+        print(f"views {a.what}: " + (ok if not bad else f"{len(bad)} difference(s); `make views` refreshes them"))
+        return 1 if bad else 0
+    except MestickError as e:
+        print(f"mestick.views: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

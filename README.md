@@ -30,6 +30,8 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/sizing.py`, `sizing/` | discrete finger sizing: every stated combination laid out, extracted and simulated at tt and ss; one committed table per cell (`sizing/<CELL>.csv`, chosen row marked `*`), `sizing/SUMMARY.md`; `make sizing` (whole enumeration), `make sizing-check` (CI: chosen row + one neighbour rerun, post-layout functional check) |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
+| `lef/`, `lib/`, `datasheets/` | the committed views: library LEF, Liberty at three corners, one datasheet per cell (`make views`; `mestick/views.py` checks them) |
+| `mestick/characterize.py`, `mestick/liberty.py`, `mestick/datasheet.py` | our ngspice characterizer, the Liberty writer (liberty-parser), the datasheet pages |
 | `mestick/lef.py` | LEF from the cells' GDS and the template (SITE, MACROs, Metal1.pin pins, OBS) and the LEF-vs-layout check |
 | `mestick/platform.py` | an OpenROAD-flow-scripts platform generated into `build/<t>/platform/` from a copy of the kit's ihp-sg13g2 |
 | `mestick/block.py`, `block/` | the clock-bank block (every first-release cell): flow, kit DRC and LVS, clock skew report |
@@ -69,14 +71,25 @@ Characterization and Liberty (`make characterize`, `make liberty`, `make liberty
 ngspice characterizer (`mestick/characterize.py`: 7x7 slew x load NLDM delay, transition and
 internal-energy tables, leakage per state, pin capacitance, latch and clock-gate setup/hold,
 recovery/removal and min pulse width by bisection, max_capacitance/max_transition) into
-`build/sg13g2_8t/char/<corner>/<CELL>.json`, cells in parallel (`--jobs`, `JOBS`); `--netlists`
-takes a folder of extracted netlists instead of the pre-layout ones (ports matched by name).
+`build/sg13g2_8t/char/<corner>/<CELL>.json`, cells in parallel (`--jobs`, `JOBS`). The make targets
+characterize the extracted netlists (`build/sg13g2_8t/pex`, `make extract`), and the pre-layout ones
+only for cells without devices (TAP, FILL); `--netlists` takes any folder, or several joined by `:`
+searched in order (ports matched by name).
 `.venv/bin/python -m mestick liberty [--corner C]` writes
-`build/sg13g2_8t/lib/mestick_sg13g2_8t_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`
-through liberty-parser. `make liberty-check` (in `make test`, typical corner, the `CI_CELLS` set)
-has OpenSTA read every Liberty and time a small circuit of our cells, re-simulates one arc per
-cell within 10 % (seed printed; `MESTICK_SEED` repeats it) and shows that a halved delay is caught.
+`mestick_sg13g2_8t_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` through liberty-parser.
+A result is kept while its inputs (netlist less comments, characterizer source, corner, area) are unchanged; `--force` simulates again.
+
+Committed views (`make views`, one command after any netlist or layout change): extraction, the
+LEF, all cells at the three corners from the extracted netlists (unchanged results kept), then
+`lef/mestick_sg13g2_8t.lef`, `lib/mestick_sg13g2_8t_<corner>.lib` and `datasheets/<CELL>.md`
+(+ `<CELL>.svg`, delay against load; `mestick/datasheet.py`, from the committed lib/, lef/ and
+`reports/clock_quality.md`). Commit what it changes. `make test` checks them (`mestick/views.py`):
+`make lef` fails unless the committed LEF equals the regenerated one byte for byte; `make liberty-ci`
+characterizes `CI_CELLS` (one cell of every arc kind) at the typical corner and compares them number
+by number with lib/ (tolerance: the simulator's measured repeatability plus the Liberty's %.6g
+rounding, stated in `mestick/views.py`), checks that the datasheets equal the pages regenerated from
+lib/, then has OpenSTA read every committed Liberty and time a small circuit of our cells,
+re-simulates one arc per cell and corner within 10 % (seed printed; `MESTICK_SEED` repeats it) and
+shows that a halved delay is caught. The block flow times with the committed typical Liberty.
 Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md`.
-A result is kept while its inputs (netlist, characterizer source, corner, area) are unchanged; `--force` simulates again.
 Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`.
-CPU time per cell at one corner (measured on a loaded 8-core machine): CKINV_1 17 s, CKMUX2_1 127 s, DLATP_1 240 s, ICGPT_1 459 s; all 26 cells about 47 CPU-min.
