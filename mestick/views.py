@@ -16,14 +16,18 @@ half a unit of the last digit the Liberty prints (%.6g): the committed and the
 regenerated values are both rounded once on the way into the file. Everything
 that is not a number (names, functions, structure) must be equal.
 
-Measured repeatability (2026-12-16, this machine, ngspice 45 from the image):
-the typical corner of CKNAND2_1, CKMUX2_1 and DLATRN_1 from the extracted
-netlists simulated three times (jobs 1, 2 and 3, with other characterizations
-loading all 8 cores) and once more after a fresh extraction: every number of
-every result JSON was bit-identical. ngspice is deterministic for one deck, one
-binary and one model file; REPEATABILITY is therefore zero and the tolerance is
-the rounding alone. A different binary or model file is a different simulator
-and shows up here, as it should.
+Measured repeatability (2026-12-16, on the 8-core Xeon of the build machine, ngspice-45 with
+KLU, loaded by other simulations throughout): the typical corner of CKNAND2_1,
+CKMUX2_1 and DLATRN_1 from the extracted netlists characterized with 1 and with
+3 parallel jobs (CKNAND2_1 and CKMUX2_1 also with 2), and DLATRN_1 once more
+from a fresh extraction whose internal nets came out numbered differently
+(kpex does not number them the same way every run): every number of every
+result (delay, slew, energy, constraint, capacitance, leakage tables) was
+bit-identical. ngspice is deterministic for one deck, one binary and one model
+file, and the net names do not change its result; REPEATABILITY is therefore
+zero and the tolerance is the rounding alone. A different ngspice binary, model
+file or CPU that rounds differently is a different simulator: it shows up here
+as a failure to look at, not something to widen the tolerance for.
 """
 from __future__ import annotations
 
