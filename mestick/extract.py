@@ -69,6 +69,40 @@ def subckt_ports(text: str, cell: str | None = None) -> list[str]:
     raise ExtractError(f"no .SUBCKT {cell or ''} line found".replace("  ", " "))
 
 
+def number_nets(text: str) -> str:
+    """A canonical form of a kpex netlist: internal nets renumbered, coupling capacitors sorted.
+
+    kpex numbers internal nets (\\$N) differently from run to run and writes its
+    capacitors sorted by those numbers, so two extractions of one layout differ
+    in names and line order while the circuit is the same; the characterizer's
+    cache (characterize.inputs_key) would take each as a new netlist. Here the
+    nets are numbered in the order they first appear (the device lines come in
+    a stable order; continuation lines are joined, as kpex wraps lines by the
+    length of the names), then the Cext lines are sorted by their two nets (each
+    line with its nets in order) and value, and renumbered."""
+    names: dict[str, str] = {}
+
+    def sub(m):
+        return names.setdefault(m.group(0), f"\\${len(names) + 1}")
+    text = re.sub(r"\n\+\s*", " ", text)          # continuation lines joined (kpex wraps by name length)
+    lines = re.sub(r"\\\$\d+", sub, text).split("\n")
+
+    def key(net):
+        m = re.fullmatch(r"\\\$(\d+)", net)
+        return (0, int(m.group(1)), "") if m else (1, 0, net)
+    caps = [i for i, ln in enumerate(lines) if re.match(r"Cext_\d+\s", ln)]
+    if caps:
+        rows = []
+        for i in caps:
+            _, a, b, *rest = lines[i].split()
+            a, b = sorted((a, b), key=key)
+            rows.append((key(a), key(b), rest, a, b))
+        rows.sort(key=lambda r: (r[0], r[1], r[2]))
+        for k, (i, (_, _, rest, a, b)) in enumerate(zip(caps, rows), 1):
+            lines[i] = " ".join([f"Cext_{k}", a, b, *rest])
+    return "\n".join(lines)
+
+
 def reorder_ports(text: str, cell: str, order: list[str]) -> str:
     """Rewrite the .SUBCKT line of `cell` to port order `order` (same set of names, nothing else changes)."""
     have = subckt_ports(text, cell)
@@ -180,6 +214,7 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, mode: str = "CC", port_o
             text = re.sub(rf"^(\.(?:SUBCKT|ENDS))\s+{re.escape(top)}\b", rf"\1 {cell}", text, flags=re.M | re.I)
         if port_order:
             text = reorder_ports(text, cell, port_order)
+        text = number_nets(text)
         part = out.with_name(f".{out.name}.part")
         part.write_text(text)
         os.replace(part, out)

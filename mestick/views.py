@@ -10,24 +10,29 @@ three corners from the extracted netlists, liberty); `make test` runs these chec
 
 Liberty agreement. CI cannot re-characterize the whole library at three corners,
 so it regenerates a subset at the typical corner and compares it, number by
-number, with the committed Liberty. Every number must agree within
-REPEATABILITY, the simulator's own run-to-run spread, measured (see below), plus
-half a unit of the last digit the Liberty prints (%.6g): the committed and the
-regenerated values are both rounded once on the way into the file. Everything
+number, with the committed Liberty. Every number must agree within the
+simulator's own repeatability for its kind (REPEATABILITY, measured, below) plus
+half a unit of the last digit the Liberty prints (%.6g) on each side. Everything
 that is not a number (names, functions, structure) must be equal.
 
-Measured repeatability (2026-12-16, on the 8-core Xeon of the build machine, ngspice-45 with
-KLU, loaded by other simulations throughout): the typical corner of CKNAND2_1,
-CKMUX2_1 and DLATRN_1 from the extracted netlists characterized with 1 and with
-3 parallel jobs (CKNAND2_1 and CKMUX2_1 also with 2), and DLATRN_1 once more
-from a fresh extraction whose internal nets came out numbered differently
-(kpex does not number them the same way every run): every number of every
-result (delay, slew, energy, constraint, capacitance, leakage tables) was
-bit-identical. ngspice is deterministic for one deck, one binary and one model
-file, and the net names do not change its result; REPEATABILITY is therefore
-zero and the tolerance is the rounding alone. A different ngspice binary, model
-file or CPU that rounds differently is a different simulator: it shows up here
-as a failure to look at, not something to widen the tolerance for.
+Measured repeatability (2026-12-16, 8-core Xeon, ngspice-45 with KLU, machine
+loaded by other simulations):
+  * the same deck: CKNAND2_1, CKMUX2_1 and DLATRN_1 (typical corner, extracted)
+    characterized with 1, 2 and 3 parallel jobs, and DLATRN_1 from a second
+    extraction that only renamed nets: every number bit-identical
+    (bench/bench_repeatability.py repeats it);
+  * an equivalent deck: kpex writes one layout's netlist with its internal nets
+    numbered differently from run to run, its capacitors in another order and,
+    now and then (ICGP_1: once in 24 extractions), its devices in another order.
+    mestick.extract.number_nets makes names and capacitor order canonical, not
+    the device order. All 26 cells x 3 corners characterized from the raw and
+    from the canonical netlists (one reordering each) differed by at most:
+    cell_rise/cell_fall 0.0001 ns, rise/fall_transition 0.0003 ns (the 0.1 ps
+    steps of the measurement), rise/fall_power 0.000398 pJ (3.8 % of a small
+    energy), leakage 5.2e-7 relative; constraints, capacitances, areas and
+    limits not at all.
+CI extracts afresh, so its decks are equivalent, not always the same:
+REPEATABILITY is the equivalent-deck spread, by kind, no wider.
 """
 from __future__ import annotations
 
@@ -38,7 +43,14 @@ from pathlib import Path
 
 from . import MestickError
 
-REPEATABILITY = 0.0            # relative run-to-run spread of one ngspice result (measured, see above)
+# run-to-run spread of an equivalent deck, by the Liberty attribute or table a number is in
+# (measured, see above): (absolute, relative); kinds not listed: (0, 0)
+REPEATABILITY = {
+    "cell_rise": (0.0001, 0.0), "cell_fall": (0.0001, 0.0),                 # ns
+    "rise_transition": (0.0003, 0.0), "fall_transition": (0.0003, 0.0),     # ns
+    "rise_power": (0.0004, 0.0), "fall_power": (0.0004, 0.0),               # pJ
+    "value": (0.0, 1e-6), "cell_leakage_power": (0.0, 1e-6),                # pW (leakage)
+}
 PRINT_DIGITS = 6               # the Liberty prints numbers with %.6g (mestick.liberty._num)
 _NUM = re.compile(r"(?<![\w.])([-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
 
@@ -47,34 +59,45 @@ class ViewsError(MestickError):
     pass
 
 
-def _tol(a: float, b: float) -> float:
-    """Allowed |a - b|: the repeatability plus half a unit in the 6th significant digit of each value
-    (rounded values of one true number differ by at most the sum of their two rounding steps)."""
+def _tol(a: float, b: float, kind: str = "") -> float:
+    """Allowed |a - b| for a number of `kind`: the repeatability of that kind plus half a unit in the
+    6th significant digit of each value (both went through %.6g once)."""
     def half_ulp(x):
         if x == 0:
             return 0.0
         e = int(f"{abs(x):.{PRINT_DIGITS - 1}e}".split("e")[1])
         return 0.5 * 10.0 ** (e - PRINT_DIGITS + 1)
-    return REPEATABILITY * max(abs(a), abs(b)) + half_ulp(a) + half_ulp(b)
+    ab, rel = REPEATABILITY.get(kind, (0.0, 0.0))
+    return ab + rel * max(abs(a), abs(b)) + half_ulp(a) + half_ulp(b)
+
+
+_GROUP = re.compile(r"\s*(\w+)\s*\(.*\{\s*$")
+_ATTR = re.compile(r"\s*(\w+)\s*:")
 
 
 def compare_text(committed: str, regenerated: str, where: str) -> list[str]:
-    """Differences between two texts of the same writer: words equal, numbers within _tol."""
+    """Differences between two texts of the same writer: words equal, numbers within _tol of their kind
+    (the attribute on the line, else the group the line is in: a table's rows)."""
     ca, ra = committed.splitlines(), regenerated.splitlines()
     if len(ca) != len(ra):
         return [f"{where}: {len(ca)} lines committed, {len(ra)} regenerated"]
-    out = []
+    out, group = [], ""
     for n, (x, y) in enumerate(zip(ca, ra), 1):
+        m = _GROUP.match(x)
+        if m:
+            group = m.group(1)
         if x == y:
             continue
+        m = _ATTR.match(x)
+        kind = m.group(1) if m else group
         xs, ys = _NUM.split(x), _NUM.split(y)
         if len(xs) != len(ys) or any(xs[k] != ys[k] for k in range(0, len(xs), 2)):
             out.append(f"{where} line {n}: committed '{x.strip()}' regenerated '{y.strip()}'")
             continue
         for k in range(1, len(xs), 2):
             a, b = float(xs[k]), float(ys[k])
-            if abs(a - b) > _tol(a, b):
-                out.append(f"{where} line {n}: committed {xs[k]} regenerated {ys[k]} "
+            if abs(a - b) > _tol(a, b, kind):
+                out.append(f"{where} line {n} ({kind}): committed {xs[k]} regenerated {ys[k]} "
                            f"({(b / a - 1) * 100 if a else float('inf'):+.4f} %): '{x.strip()}'")
                 break
     return out
@@ -170,7 +193,7 @@ def main(argv=None) -> int:
                     raise ViewsError(f"no regenerated Liberty {reg}")
                 bad += compare_liberty(Path("lib") / name, reg, a.cells or None)
             ok = (f"committed Liberty agrees with the regenerated {', '.join(a.cells) or 'cells'} at "
-                  f"{', '.join(corners)} (repeatability {REPEATABILITY:g} + %.{PRINT_DIGITS}g rounding)")
+                  f"{', '.join(corners)} (within the measured repeatability + %.{PRINT_DIGITS}g rounding)")
         elif a.what == "sources":
             from . import cells
             bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names())

@@ -52,3 +52,16 @@ def test_port_order_must_be_the_same_set():
     assert extract.reorder_ports(text, "X", ["Y", "A", "VDD", "VSS"]).splitlines()[0] == ".SUBCKT X Y A VDD VSS"
     with pytest.raises(extract.ExtractError, match="not the cell's ports"):
         extract.reorder_ports(text, "X", ["Z", "A", "VDD", "VSS"])
+
+
+def test_number_nets_gives_one_text_for_two_numberings_of_one_circuit():
+    from mestick.extract import number_nets
+    a = ("*** Date: 1\n.SUBCKT C Z A VDD VSS\nX$1 Z \\$7 VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07\n"
+         "X$2 \\$7 A VSS VSS sg13_lv_nmos w=1e-06\n+ l=1.3e-07\nCext_1 \\$7 A 0.1f\nCext_2 \\$7 Z 0.2f\n"
+         "Cext_3 A Z 0.3f\n.ENDS C\n")
+    b = ("*** Date: 2\n.SUBCKT C Z A VDD VSS\nX$1 Z \\$12 VSS VSS sg13_lv_nmos w=1e-06\n+ l=1.3e-07\n"
+         "X$2 \\$12 A VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07\nCext_1 A Z 0.3f\nCext_2 Z \\$12 0.2f\n"
+         "Cext_3 A \\$12 0.1f\n.ENDS C\n")
+    na, nb = number_nets(a), number_nets(b)
+    assert na.split("\n")[1:] == nb.split("\n")[1:]
+    assert "Cext_1 \\$1 A 0.1f" in na and "\\$7" not in na

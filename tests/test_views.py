@@ -21,10 +21,13 @@ def test_liberty_compare_passes_rounding_and_catches_a_changed_delay(tmp_path):
     r2["arcs"][0]["cell_rise"][2][3] *= 1 + 1e-9          # below the printed digits: the same file
     b.write_text(_lib_text(r2))
     assert views.compare_liberty(a, b) == []
-    r2["arcs"][0]["cell_rise"][2][3] *= 1.0001             # one part in 10^4: a different simulation
+    r2["arcs"][0]["cell_rise"][2][3] += 0.00005            # 0.05 ps: within the delay's repeatability
+    b.write_text(_lib_text(r2))
+    assert views.compare_liberty(a, b) == []
+    r2["arcs"][0]["cell_rise"][2][3] = 0.33 * 1.01         # 1 %: a different simulation
     b.write_text(_lib_text(r2))
     bad = views.compare_liberty(a, b)
-    assert bad and all("CKINV_1" in x and "regenerated 0.330033" in x for x in bad), bad
+    assert bad and all("CKINV_1" in x and "regenerated 0.3333" in x for x in bad), bad
 
 
 def test_liberty_compare_catches_a_changed_word_and_a_missing_cell(tmp_path):
@@ -37,11 +40,20 @@ def test_liberty_compare_catches_a_changed_word_and_a_missing_cell(tmp_path):
     assert views.compare_liberty(a, b), "a changed timing_sense passed"
 
 
-def test_tolerance_is_the_rounding_of_both_values():
-    assert views.REPEATABILITY == 0.0
-    assert views._tol(0.123456, 0.123457) == pytest.approx(1e-6)
-    assert views._tol(1234.56, 1234.57) == pytest.approx(0.01)
+def test_tolerance_is_the_measured_repeatability_of_the_kind_plus_rounding():
+    assert views._tol(0.123456, 0.123457) == pytest.approx(1e-6)           # a kind that repeats exactly
+    assert views._tol(1234.56, 1234.57, "capacitance") == pytest.approx(0.01)
     assert views._tol(0.0, 0.0) == 0.0
+    assert views._tol(0.1, 0.1, "cell_rise") == pytest.approx(0.0001 + 1e-6)
+    assert views._tol(0.1, 0.1, "rise_constraint") == pytest.approx(1e-6)   # constraints repeat exactly
+
+
+def test_compare_text_takes_the_kind_from_the_table_group():
+    head = "cell_rise (t) {\n  values ( \\\n"
+    a = head + '    "0.1000, 0.2000" \\\n  );\n}\n'
+    b = head + '    "0.1001, 0.2000" \\\n  );\n}\n'
+    assert views.compare_text(a, b, "x") == []
+    assert views.compare_text(a.replace("cell_rise", "rise_constraint"), b.replace("cell_rise", "rise_constraint"), "x")
 
 
 LEF = """MACRO DLATP_1

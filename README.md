@@ -92,4 +92,12 @@ lib/, then has OpenSTA read every committed Liberty and time a small circuit of 
 re-simulates one arc per cell and corner within 10 % (seed printed; `MESTICK_SEED` repeats it) and
 shows that a halved delay is caught. The block flow times with the committed typical Liberty.
 Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md`.
-Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`.
+Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`;
+its run-to-run repeatability: `.venv/bin/python bench/bench_repeatability.py [cells]`.
+Extracted netlists are written in a canonical form (`extract.number_nets`: nets renumbered,
+capacitors sorted), so a re-extraction of an unchanged layout is (nearly always) not re-characterized.
+Measured 2026-12-16 (8-core machine shared with two other sessions): all 26 cells x 3 corners from the
+extracted netlists in 27.0 min wall at JOBS=3 (typ 24.4, slow 30.8, fast 23.2 CPU-min); the CI subset
+at typical 10.4 CPU-min (ICGPT_1 alone 6 min), so about 6 min on 2 cores; the Liberty checks on the
+committed lib/ (78 re-simulated arcs, OpenSTA) 25 s; `make clockquality` 0.6 min.
+Latch G->Q rise/fall mismatch, its cause and the fix not yet made: `reports/latch_balance.md`.

@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 94.4 / 96.5 | 133.6 / 138.8 | 69.1 / 69.1 | 67.9 / 62.5 | 104.4 / 101.6 | 45.3 / 44.3 |
+| I -> Z | combinational | 94.4 / 96.5 | 133.6 / 138.8 | 69.1 / 69.1 | 67.9 / 62.6 | 104.4 / 101.6 | 45.3 / 44.3 |
 
 ## Leakage
 

@@ -37,7 +37,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
 | D -> Q | combinational | 152.5 / 166.6 | 228.6 / 248.6 | 110.1 / 115.3 | 88.5 / 89.2 | 136.8 / 142.0 | 60.4 / 61.1 |
-| G -> Q | rising_edge | 133.7 / 166.3 | 198.3 / 247.0 | 97.2 / 116.7 | 88.1 / 89.5 | 136.2 / 142.4 | 60.2 / 61.0 |
+| G -> Q | rising_edge | 133.7 / 166.3 | 198.3 / 247.0 | 97.2 / 116.7 | 88.1 / 89.4 | 136.2 / 142.4 | 60.2 / 61.0 |
 
 ## Constraints
 
