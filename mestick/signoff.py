@@ -133,8 +133,27 @@ def count_lyrdb(path: Path) -> tuple[int, dict[str, int], list]:
     return sum(rules.values()), rules, markers
 
 
+DRC_CRASH_RERUNS = 2   # KLayout itself sometimes dies (signal 11) mid-deck on the array's top cells
+
+
 def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
-    """The kit's full DRC deck on one top cell; errors counted from the .lyrdb."""
+    """The kit's full DRC deck on one top cell; errors counted from the .lyrdb.  A run that dies
+    without a complete report (KLayout crashing, exit != 0 and no markers) is run again, said so
+    on the console, at most DRC_CRASH_RERUNS times; a run with markers is never rerun."""
+    for attempt in range(DRC_CRASH_RERUNS + 1):
+        try:
+            return _run_drc_once(gds, topcell, run_dir)
+        except DrcCrash as e:
+            if attempt == DRC_CRASH_RERUNS:
+                raise SignoffError(str(e)) from None
+            print(f"DRC {topcell}: {e}; run again ({attempt + 1}/{DRC_CRASH_RERUNS})", flush=True)
+
+
+class DrcCrash(MestickError):
+    pass
+
+
+def _run_drc_once(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     exe = kit_python()
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -146,7 +165,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     res = DrcResult(topcell, seconds=time.time() - t0)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise SignoffError(f"{topcell}: run_drc.py wrote no .lyrdb (exit {p.returncode}); see {run_dir}/run_drc.stdout")
+        raise DrcCrash(f"{topcell}: run_drc.py wrote no .lyrdb (exit {p.returncode}); see {run_dir}/run_drc.stdout")
     total, rules, markers = 0, {}, []
     for f in dbs:
         n, r, m = count_lyrdb(f)
@@ -156,7 +175,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
             rules[k] = rules.get(k, 0) + v
     res.errors, res.rules, res.markers, res.report = total, rules, markers, str(dbs[-1])
     if total == 0 and p.returncode != 0:
-        raise SignoffError(f"{topcell}: run_drc.py exited {p.returncode} with an empty report; see {run_dir}/run_drc.stdout")
+        raise DrcCrash(f"{topcell}: run_drc.py exited {p.returncode} with an empty report; see {run_dir}/run_drc.stdout")
     return res
 
 
