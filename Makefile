@@ -129,7 +129,7 @@ liberty-all:
 
 # The committed views, refreshed in one command after any netlist or layout change: extract, the LEF,
 # all cells at the three corners from the extracted netlists (results whose inputs did not change are
-# kept), then lef/, lib/, reports/clock_quality.md and datasheets/ (one page and one SVG plot per cell).
+# kept), then lef/, lib/, reports/clock_quality.md and datasheets/<t>/ (one page and one SVG plot per cell).
 # Commit what it changes.
 views: venv tools
 	$(MAKE) --no-print-directory extract lef LEF_NO_COMMITTED=1
@@ -138,7 +138,7 @@ views: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) liberty $(foreach c,$(CORNERS_ALL),--corner $(c)) --out lib
 	mkdir -p lef && cp $(BUILD)/$(TNAME)/lef/mestick_$(TNAME).lef lef/
 	$(MAKE) --no-print-directory clockquality
-	$(PY) -m mestick --template $(TEMPLATE) datasheet --out datasheets
+	$(PY) -m mestick --template $(TEMPLATE) datasheet --out datasheets/$(TNAME)
 
 # OpenSTA reads every committed Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved
 # delay caught; a small circuit timed through every arc type

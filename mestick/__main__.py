@@ -183,9 +183,10 @@ def cmd_liberty(args):
 def cmd_datasheet(args):
     from . import datasheet, template
     t = template.load(args.template)
+    out = Path(args.out or f"datasheets/{t.name}")
     paths = datasheet.write_datasheets(Path(args.lib), Path(args.lef or f"lef/mestick_{t.name}.lef"),
-                                       Path(args.clock_quality), Path(args.out), t.name, args.cells or None)
-    print(f"wrote {sum(p.suffix == '.md' for p in paths)} datasheet(s) into {args.out}")
+                                       Path(args.clock_quality), out, t.name, args.cells or None)
+    print(f"wrote {sum(p.suffix == '.md' for p in paths)} datasheet(s) into {out}")
 
 
 def cmd_clockquality(args):
@@ -242,7 +243,7 @@ def main(argv=None):
     p.add_argument("--lib", default="lib", help="folder of the Liberty files (default lib/)")
     p.add_argument("--lef", help="the library LEF (default lef/mestick_<t>.lef)")
     p.add_argument("--clock-quality", default="reports/clock_quality.md")
-    p.add_argument("--out", default="datasheets")
+    p.add_argument("--out", help="folder of the pages (default datasheets/<t>)")
     p.set_defaults(fn=cmd_datasheet)
     p = sub.add_parser("clockquality", help="clock-quality figures of our cells beside the kit's cells")
     p.add_argument("cells", nargs="*")

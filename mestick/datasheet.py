@@ -1,6 +1,6 @@
 """One datasheet page per cell, from the committed views.
 
-    python -m mestick datasheet [CELLS...]  ->  datasheets/<CELL>.md and datasheets/<CELL>.svg
+    python -m mestick datasheet [CELLS...]  ->  datasheets/<t>/<CELL>.md and <CELL>.svg
 
 Everything on a page is read from files the repository commits, so a page is a
 pure function of them (and `make test` regenerates the pages and compares):

@@ -72,7 +72,7 @@ def views(t: Template) -> Views | None:
     lef = b / "lef" / f"mestick_{t.name}.lef"
     if not lef.exists() or missing_layouts(t):
         return None
-    libs = typical_libs(ROOT / "lib") or typical_libs(b / "lib")     # the committed views first
+    libs = committed_libs(t) or typical_libs(b / "lib")     # the committed views first
     have = lib_cells(libs)
     standins = [n for n in PLACEHOLDER_CELLS if n not in have]
     if standins:
@@ -94,6 +94,11 @@ def lib_cells(libs: list[Path]) -> set[str]:
     for p in libs:
         out |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))
     return out
+
+
+def committed_libs(t: Template) -> list[Path]:
+    """The committed typical Liberty of this template's library (lib/, written by `make views`)."""
+    return [p for p in typical_libs(ROOT / "lib") if p.name.startswith(f"mestick_{t.name}_")]
 
 
 def typical_libs(folder: Path) -> list[Path]:
@@ -398,7 +403,7 @@ def placeholder_views(t: Template, progress=print) -> Views:
         gds.append(p)
     lef_path = root / "lef" / f"mestick_{t.name}.lef"
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
-    libs = typical_libs(ROOT / "lib") or typical_libs(BUILD / t.name / "lib")
+    libs = committed_libs(t) or typical_libs(BUILD / t.name / "lib")
     have = lib_cells(libs)
     missing = [n for n in PLACEHOLDER_CELLS if n not in have]
     if missing:

@@ -3,7 +3,7 @@
     python -m mestick.views lef         committed lef/ equals the regenerated LEF, byte for byte
     python -m mestick.views liberty     committed lib/ agrees with regenerated results (the cells given)
     python -m mestick.views sources     every result was simulated from the extracted netlist
-    python -m mestick.views datasheets  committed datasheets/ equal the pages regenerated from lib/ and lef/
+    python -m mestick.views datasheets  committed datasheets/<t>/ equal the pages regenerated from lib/ and lef/
 
 `make views` writes lef/, lib/ and datasheets/ (after extract, characterize at the
 three corners from the extracted netlists, liberty); `make test` runs these checks.
@@ -196,17 +196,17 @@ def main(argv=None) -> int:
                   f"{', '.join(corners)} (within the measured repeatability + %.{PRINT_DIGITS}g rounding)")
         elif a.what == "sources":
             from . import cells
-            bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names())
+            bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names(t))
             ok = f"every result at {', '.join(corners)} comes from the extracted netlists"
         else:
             reg = Path(a.regenerated or b / "datasheets")
             bad = []
-            committed = sorted(Path("datasheets").glob("*"))
+            committed = sorted((Path("datasheets") / t.name).glob("*"))
             if not committed:
                 bad.append("no committed datasheets/ (make views)")
             names = {p.name for p in committed} | {p.name for p in reg.glob("*")}
             for n in sorted(names):
-                bad += compare_bytes(Path("datasheets") / n, reg / n)
+                bad += compare_bytes(Path("datasheets") / t.name / n, reg / n)
             ok = f"committed datasheets equal the {len(names)} regenerated files"
         for x in bad:
             print(f"views: {x}")

@@ -30,7 +30,7 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/sizing.py`, `sizing/` | discrete finger sizing: every stated combination laid out, extracted and simulated at tt and ss; one committed table per cell (`sizing/<template>/<CELL>.csv`, chosen row marked `*`), `sizing/<template>/SUMMARY.md`; `make sizing` (whole enumeration), `make sizing-check` (CI: chosen row + one neighbour rerun, post-layout functional check) |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
-| `lef/`, `lib/`, `datasheets/` | the committed views: library LEF, Liberty at three corners, one datasheet per cell (`make views`; `mestick/views.py` checks them) |
+| `lef/`, `lib/`, `datasheets/<t>/` | the committed views: library LEF, Liberty at three corners, one datasheet per cell (`make views`; `mestick/views.py` checks them) |
 | `mestick/characterize.py`, `mestick/liberty.py`, `mestick/datasheet.py` | our ngspice characterizer, the Liberty writer (liberty-parser), the datasheet pages |
 | `mestick/lef.py` | LEF from the cells' GDS and the template (SITE, MACROs, Metal1.pin pins, OBS) and the LEF-vs-layout check |
 | `mestick/platform.py` | an OpenROAD-flow-scripts platform generated into `build/<t>/platform/` from a copy of the kit's ihp-sg13g2 |
@@ -90,7 +90,7 @@ A result is kept while its inputs (netlist less comments, characterizer source, 
 
 Committed views (`make views`, one command after any netlist or layout change): extraction, the
 LEF, all cells at the three corners from the extracted netlists (unchanged results kept), then
-`lef/mestick_sg13g2_8t.lef`, `lib/mestick_sg13g2_8t_<corner>.lib` and `datasheets/<CELL>.md`
+`lef/mestick_sg13g2_8t.lef`, `lib/mestick_sg13g2_8t_<corner>.lib` and `datasheets/sg13g2_8t/<CELL>.md`
 (+ `<CELL>.svg`, delay against load; `mestick/datasheet.py`, from the committed lib/, lef/ and
 `reports/clock_quality.md`). Commit what it changes. `make test` checks them (`mestick/views.py`):
 `make lef` fails unless the committed LEF equals the regenerated one byte for byte; `make liberty-ci`
