@@ -5,7 +5,7 @@ G->Q rise/fall mismatch of about 20 % where the kit's dlhq_1 has 2 %.
 
 ## Figures (typical corner, input slew 96.6 ps, load 23.4 fF, delays 50-50 %, ps rise / fall)
 
-From the extracted netlists (our characterization, lib/mestick_sg13g2_8t_typ_1p20V_25C.lib):
+From the extracted netlists (our characterization, before the layouts of main were merged on 2026-12-16; the refreshed extracted G->Q figures are in reports/clock_quality.md: DLATP_1 22.7 %, DLATP_2 25.4 %, DLATN_1 2.2 %, DLATRN_1 25.9 %; the cause is the same):
 
 | cell | D->Q (sizing arc) | imb | G->Q (clock arc) | imb |
 |---|---|---|---|---|

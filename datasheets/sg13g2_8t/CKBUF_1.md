@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 9.07 | 8.64 | 9.54 | 2507.4 | - |
+| I | input | 9.29 | 8.86 | 9.76 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 111.7 / 112.3 | 162.5 / 169.3 | 77.9 / 78.0 | 123.9 / 111.4 | 190.8 / 183.3 | 80.4 / 77.8 |
+| I -> Z | combinational | 111.9 / 112.6 | 162.9 / 169.7 | 78.1 / 78.2 | 123.9 / 111.4 | 190.8 / 183.4 | 80.5 / 77.9 |
 
 ## Leakage
 
@@ -54,7 +54,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 111.7 / 112.3 | 0.5 | – | 7.1 |
+| I->Z | 111.9 / 112.5 | 0.5 | – | 7.1 |
 
 ## Delay against load
 

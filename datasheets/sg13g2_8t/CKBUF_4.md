@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 4.73 | 4.51 | 4.95 | 2507.4 | - |
+| I | input | 4.75 | 4.53 | 4.98 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 124.5 / 124.7 | 182.0 / 178.4 | 92.6 / 89.9 | 58.9 / 53.5 | 91.6 / 84.0 | 40.8 / 36.3 |
+| I -> Z | combinational | 125.1 / 125.2 | 183.0 / 179.4 | 93.0 / 90.3 | 59.3 / 53.8 | 92.2 / 84.5 | 41.0 / 36.6 |
 
 ## Leakage
 
@@ -54,7 +54,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 124.5 / 124.6 | 0.1 | – | 6.9 |
+| I->Z | 125.1 / 125.2 | 0.1 | – | 6.9 |
 
 ## Delay against load
 

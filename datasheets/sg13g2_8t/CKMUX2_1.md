@@ -33,9 +33,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I0 | input | 4.69 | 4.47 | 4.91 | 2507.4 | - |
-| I1 | input | 4.81 | 4.59 | 5.03 | 2507.4 | - |
-| S | input | 9.92 | 9.48 | 10.36 | 2507.4 | - |
+| I0 | input | 5.00 | 4.79 | 5.23 | 2507.4 | - |
+| I1 | input | 4.98 | 4.76 | 5.20 | 2507.4 | - |
+| S | input | 10.20 | 9.76 | 10.65 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -44,10 +44,10 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I0 -> Z | combinational | 166.1 / 173.2 | 249.9 / 262.1 | 117.7 / 119.9 | 132.1 / 124.3 | 204.0 / 201.9 | 87.1 / 85.7 |
-| I1 -> Z | combinational | 163.3 / 175.2 | 245.3 / 265.6 | 116.2 / 121.0 | 131.9 / 124.6 | 203.7 / 202.3 | 86.9 / 85.9 |
-| S -> Z when !I0&I1 | combinational | 142.5 / 153.8 | 211.8 / 232.2 | 101.8 / 107.1 | 131.5 / 123.7 | 203.1 / 201.2 | 86.7 / 85.6 |
-| S -> Z when I0&!I1 | combinational | 169.4 / 182.2 | 253.2 / 275.2 | 118.2 / 127.8 | 132.3 / 124.7 | 204.2 / 202.6 | 87.0 / 85.8 |
+| I0 -> Z | combinational | 167.6 / 174.9 | 252.4 / 264.8 | 118.7 / 121.0 | 132.8 / 125.1 | 205.0 / 203.4 | 87.5 / 86.2 |
+| I1 -> Z | combinational | 164.7 / 176.7 | 247.6 / 268.0 | 117.1 / 122.0 | 132.6 / 125.4 | 204.7 / 203.5 | 87.4 / 86.4 |
+| S -> Z when !I0&I1 | combinational | 143.6 / 155.4 | 213.8 / 234.8 | 102.7 / 108.1 | 132.2 / 124.6 | 204.1 / 202.4 | 87.1 / 86.1 |
+| S -> Z when I0&!I1 | combinational | 170.6 / 183.6 | 255.2 / 277.5 | 119.0 / 128.8 | 132.9 / 125.3 | 205.2 / 203.7 | 87.5 / 86.3 |
 
 ## Leakage
 
@@ -65,7 +65,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I0->Z | 166.1 / 173.2 | 4.2 | 0.2 | 7.4 |
+| I0->Z | 167.6 / 174.9 | 4.3 | 0.3 | 7.4 |
 
 ## Delay against load
 

@@ -33,9 +33,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I0 | input | 4.68 | 4.48 | 4.94 | 2507.4 | - |
-| I1 | input | 4.68 | 4.47 | 4.94 | 2507.4 | - |
-| S | input | 9.89 | 9.48 | 10.40 | 2507.4 | - |
+| I0 | input | 4.98 | 4.78 | 5.24 | 2507.4 | - |
+| I1 | input | 4.93 | 4.72 | 5.19 | 2507.4 | - |
+| S | input | 10.17 | 9.75 | 10.68 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -44,10 +44,10 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I0 -> Z | combinational | 157.2 / 166.9 | 236.8 / 249.3 | 112.8 / 115.4 | 86.5 / 87.2 | 134.1 / 138.5 | 59.1 / 59.5 |
-| I1 -> Z | combinational | 154.3 / 169.2 | 232.0 / 253.1 | 111.1 / 116.7 | 86.2 / 87.5 | 133.5 / 139.1 | 58.9 / 59.7 |
-| S -> Z when !I0&I1 | combinational | 136.4 / 151.6 | 203.4 / 225.5 | 99.2 / 105.4 | 85.7 / 86.7 | 132.7 / 137.8 | 58.5 / 59.2 |
-| S -> Z when I0&!I1 | combinational | 158.3 / 174.3 | 236.5 / 259.6 | 111.7 / 122.1 | 86.6 / 87.5 | 134.3 / 139.3 | 59.0 / 59.5 |
+| I0 -> Z | combinational | 157.6 / 167.4 | 237.5 / 250.1 | 113.1 / 115.7 | 86.6 / 87.1 | 134.1 / 138.7 | 59.1 / 59.5 |
+| I1 -> Z | combinational | 154.9 / 169.8 | 233.0 / 254.0 | 111.5 / 117.1 | 86.2 / 87.6 | 133.6 / 139.1 | 58.9 / 59.7 |
+| S -> Z when !I0&I1 | combinational | 136.5 / 151.9 | 203.6 / 225.9 | 99.2 / 105.6 | 85.7 / 86.7 | 132.8 / 137.9 | 58.5 / 59.2 |
+| S -> Z when I0&!I1 | combinational | 158.4 / 174.5 | 236.7 / 259.9 | 111.8 / 122.2 | 86.7 / 87.6 | 134.3 / 139.3 | 59.0 / 59.6 |
 
 ## Leakage
 
@@ -65,7 +65,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I0->Z | 157.2 / 166.9 | 6.0 | 0.2 | 7.7 |
+| I0->Z | 157.6 / 167.4 | 6.0 | 0.1 | 7.7 |
 
 ## Delay against load
 

@@ -29,8 +29,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| A1 | input | 6.37 | 6.07 | 6.70 | 2507.4 | - |
-| A2 | input | 6.32 | 6.00 | 6.66 | 2507.4 | - |
+| A1 | input | 6.57 | 6.28 | 6.91 | 2507.4 | - |
+| A2 | input | 6.19 | 5.88 | 6.53 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -39,8 +39,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| A1 -> ZN | combinational | 98.8 / 91.4 | 139.4 / 133.5 | 72.2 / 70.0 | 133.1 / 111.9 | 201.0 / 177.8 | 91.9 / 85.0 |
-| A2 -> ZN | combinational | 106.3 / 97.7 | 150.6 / 145.0 | 77.2 / 72.4 | 142.3 / 109.5 | 215.2 / 177.6 | 98.3 / 81.0 |
+| A1 -> ZN | combinational | 98.2 / 90.9 | 138.2 / 132.4 | 71.9 / 69.7 | 131.2 / 110.9 | 197.8 / 175.5 | 90.9 / 84.5 |
+| A2 -> ZN | combinational | 105.0 / 96.1 | 148.4 / 142.4 | 76.4 / 71.3 | 140.4 / 108.6 | 211.6 / 175.4 | 97.2 / 80.6 |
 
 ## Leakage
 
@@ -58,7 +58,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| A1->ZN | 98.8 / 91.4 | 7.7 | – | 6.4 |
+| A1->ZN | 98.1 / 90.9 | 7.6 | – | 6.4 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.79 | 4.58 | 5.03 | 2507.4 | - |
-| GN | input (clock) | 7.31 | 7.05 | 7.61 | 2507.4 | - |
+| D | input | 5.00 | 4.76 | 5.21 | 2507.4 | - |
+| GN | input (clock) | 7.84 | 7.54 | 8.11 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 165.9 / 173.1 | 248.8 / 262.1 | 117.6 / 120.1 | 141.2 / 132.0 | 217.5 / 214.8 | 92.8 / 91.2 |
-| GN -> Q | falling_edge | 159.2 / 156.7 | 237.8 / 236.8 | 109.7 / 108.5 | 141.8 / 132.1 | 218.4 / 214.9 | 93.1 / 91.5 |
+| D -> Q | combinational | 164.2 / 171.6 | 246.0 / 259.3 | 116.6 / 119.1 | 138.3 / 129.2 | 213.0 / 210.0 | 91.0 / 89.2 |
+| GN -> Q | falling_edge | 157.9 / 154.5 | 235.7 / 233.4 | 108.8 / 107.1 | 138.6 / 129.2 | 213.6 / 210.1 | 91.1 / 89.5 |
 
 ## Constraints
 
@@ -45,15 +45,15 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | GN | setup_rising | 78.1 / 101.6 | 132.8 / 156.2 | 54.7 / 70.3 |
+| D | GN | setup_rising | 85.9 / 101.6 | 140.6 / 156.2 | 54.7 / 62.5 |
 | D | GN | hold_rising | -39.1 / -62.5 | -70.3 / -93.8 | -31.2 / -39.1 |
-| GN | GN | min_pulse_width | - / 82.0 | - / 123.1 | - / 52.7 |
+| GN | GN | min_pulse_width | - / 76.2 | - / 117.2 | - / 52.7 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 235.0 | 1571.7 | 325.6 | !D&!GN&!Q: 216.3, !D&GN&!Q: 220.8, !D&GN&Q: 262.0, D&!GN&Q: 193.0, D&GN&!Q: 321.4, D&GN&Q: 196.6 |
+| 234.6 | 1571.8 | 325.2 | !D&!GN&!Q: 216.3, !D&GN&!Q: 219.0, !D&GN&Q: 262.5, D&!GN&Q: 193.0, D&GN&!Q: 319.6, D&GN&Q: 197.1 |
 
 ## Clock quality
 
@@ -65,7 +65,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| GN->Q | 159.2 / 156.6 | 1.7 | – | 7.4 |
+| GN->Q | 157.9 / 154.5 | 2.2 | – | 7.4 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.78 | 4.58 | 5.03 | 2507.4 | - |
-| G | input (clock) | 7.32 | 6.76 | 7.68 | 2507.4 | - |
+| D | input | 5.00 | 4.79 | 5.22 | 2507.4 | - |
+| G | input (clock) | 7.72 | 7.42 | 8.06 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 163.5 / 174.6 | 244.7 / 264.5 | 116.2 / 120.9 | 141.0 / 132.1 | 217.3 / 214.5 | 92.8 / 91.2 |
-| G -> Q | rising_edge | 141.5 / 177.2 | 209.6 / 267.5 | 100.2 / 124.4 | 140.8 / 132.9 | 216.9 / 216.0 | 92.8 / 91.7 |
+| D -> Q | combinational | 162.4 / 173.2 | 243.2 / 262.2 | 115.6 / 120.0 | 137.6 / 129.1 | 212.0 / 209.7 | 90.6 / 89.2 |
+| G -> Q | rising_edge | 139.2 / 174.8 | 205.8 / 263.8 | 98.8 / 122.6 | 137.6 / 129.4 | 212.1 / 210.2 | 90.8 / 89.2 |
 
 ## Constraints
 
@@ -45,15 +45,15 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 93.8 / 85.9 | 156.2 / 132.8 | 70.3 / 54.7 |
-| D | G | hold_falling | -54.7 / -46.9 | -93.8 / -70.3 | -39.1 / -31.2 |
+| D | G | setup_falling | 93.8 / 85.9 | 148.4 / 140.6 | 62.5 / 54.7 |
+| D | G | hold_falling | -54.7 / -46.9 | -93.8 / -78.1 | -39.1 / -31.2 |
 | G | G | min_pulse_width | 76.2 / - | 117.2 / - | 52.7 / - |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 227.3 | 1421.6 | 336.9 | !D&!G&!Q: 200.1, !D&!G&Q: 252.2, !D&G&!Q: 234.6, D&!G&!Q: 302.1, D&!G&Q: 188.2, D&G&Q: 186.7 |
+| 227.5 | 1421.6 | 337.1 | !D&!G&!Q: 201.5, !D&!G&Q: 251.3, !D&G&!Q: 234.6, D&!G&!Q: 303.5, D&!G&Q: 187.3, D&G&Q: 186.7 |
 
 ## Clock quality
 
@@ -65,7 +65,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 141.5 / 177.2 | 22.4 | – | 7.3 |
+| G->Q | 139.2 / 174.9 | 22.7 | – | 7.3 |
 
 ## Delay against load
 

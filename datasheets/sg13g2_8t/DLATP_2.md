@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.58 | 4.37 | 4.83 | 2507.4 | - |
-| G | input (clock) | 8.11 | 7.80 | 8.47 | 2507.4 | - |
+| D | input | 5.00 | 4.77 | 5.23 | 2507.4 | - |
+| G | input (clock) | 7.43 | 6.83 | 7.77 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 152.5 / 166.6 | 228.6 / 248.6 | 110.1 / 115.3 | 88.5 / 89.2 | 136.8 / 142.0 | 60.4 / 61.1 |
-| G -> Q | rising_edge | 133.7 / 166.3 | 198.3 / 247.0 | 97.2 / 116.7 | 88.1 / 89.4 | 136.2 / 142.4 | 60.2 / 61.0 |
+| D -> Q | combinational | 152.5 / 167.0 | 228.4 / 249.2 | 110.1 / 115.6 | 88.8 / 89.5 | 137.3 / 142.4 | 60.6 / 61.2 |
+| G -> Q | rising_edge | 130.8 / 168.8 | 193.3 / 250.9 | 95.4 / 118.5 | 88.2 / 89.7 | 136.4 / 142.9 | 60.2 / 61.2 |
 
 ## Constraints
 
@@ -45,15 +45,15 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 93.8 / 101.6 | 156.2 / 156.2 | 70.3 / 62.5 |
-| D | G | hold_falling | -62.5 / -54.7 | -101.6 / -93.8 | -39.1 / -39.1 |
+| D | G | setup_falling | 101.6 / 93.8 | 156.2 / 148.4 | 70.3 / 62.5 |
+| D | G | hold_falling | -62.5 / -54.7 | -101.6 / -85.9 | -39.1 / -31.2 |
 | G | G | min_pulse_width | 82.0 / - | 128.9 / - | 58.6 / - |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 295.9 | 1783.7 | 463.8 | !D&!G&!Q: 291.8, !D&!G&Q: 297.7, !D&G&!Q: 325.1, D&!G&!Q: 393.8, D&!G&Q: 233.8, D&G&Q: 233.2 |
+| 295.7 | 1783.8 | 463.6 | !D&!G&!Q: 290.5, !D&!G&Q: 298.4, !D&G&!Q: 325.1, D&!G&!Q: 392.5, D&!G&Q: 234.4, D&G&Q: 233.2 |
 
 ## Clock quality
 
@@ -65,7 +65,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 133.7 / 166.4 | 21.8 | – | 7.6 |
+| G->Q | 130.8 / 168.9 | 25.4 | – | 7.6 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 15.24 | 14.57 | 15.95 | 2507.4 | - |
-| E | input | 4.72 | 4.50 | 4.94 | 2507.4 | - |
+| CLK | input (clock) | 15.41 | 14.73 | 16.17 | 2507.4 | - |
+| E | input | 5.03 | 4.81 | 5.26 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 142.5 / 149.3 | 209.6 / 226.9 | 103.2 / 100.7 | 126.6 / 117.9 | 195.2 / 192.8 | 82.6 / 81.5 |
+| CLK -> GCLK | combinational | 142.8 / 149.8 | 210.2 / 227.6 | 103.4 / 100.9 | 126.8 / 118.0 | 195.4 / 192.8 | 82.6 / 81.5 |
 
 ## Constraints
 
@@ -45,7 +45,7 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
 | E | CLK | setup_falling | 132.8 / 70.3 | 203.1 / 101.6 | 93.8 / 46.9 |
-| E | CLK | hold_falling | -78.1 / -15.6 | -125.0 / -31.2 | -54.7 / -15.6 |
+| E | CLK | hold_falling | -78.1 / -23.4 | -125.0 / -31.2 | -54.7 / -15.6 |
 
 ## Leakage
 

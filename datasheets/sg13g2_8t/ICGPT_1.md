@@ -26,9 +26,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.15 | 13.53 | 14.77 | 2507.4 | - |
-| E | input | 4.61 | 4.37 | 4.85 | 2507.4 | - |
-| TE | input | 2.80 | 2.70 | 2.91 | 2507.4 | - |
+| CLK | input (clock) | 14.11 | 13.58 | 14.73 | 2507.4 | - |
+| E | input | 4.84 | 4.64 | 5.09 | 2507.4 | - |
+| TE | input | 3.02 | 2.94 | 3.12 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -45,10 +45,10 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 125.0 / 132.8 | 195.3 / 203.1 | 85.9 / 93.8 |
-| E | CLK | hold_rising | -54.7 / -109.4 | -93.8 / -171.9 | -39.1 / -70.3 |
-| TE | CLK | setup_rising | 117.2 / 125.0 | 187.5 / 195.3 | 78.1 / 85.9 |
-| TE | CLK | hold_rising | -46.9 / -101.6 | -85.9 / -164.1 | -31.2 / -70.3 |
+| E | CLK | setup_rising | 125.0 / 140.6 | 203.1 / 210.9 | 85.9 / 93.8 |
+| E | CLK | hold_rising | -54.7 / -117.2 | -93.8 / -171.9 | -39.1 / -70.3 |
+| TE | CLK | setup_rising | 117.2 / 132.8 | 195.3 / 203.1 | 78.1 / 85.9 |
+| TE | CLK | hold_rising | -54.7 / -109.4 | -85.9 / -164.1 | -39.1 / -70.3 |
 
 ## Leakage
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 17.06 | 16.37 | 17.81 | 2507.4 | - |
-| E | input | 4.70 | 4.48 | 4.93 | 2507.4 | - |
+| CLK | input (clock) | 17.21 | 16.55 | 17.94 | 2507.4 | - |
+| E | input | 4.99 | 4.79 | 5.22 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 133.6 / 117.5 | 198.2 / 176.3 | 95.2 / 82.0 | 126.9 / 111.8 | 195.8 / 183.7 | 83.0 / 78.1 |
+| CLK -> GCLK | combinational | 132.2 / 116.4 | 195.8 / 174.6 | 94.2 / 81.2 | 126.2 / 111.1 | 194.6 / 182.8 | 82.5 / 77.7 |
 
 ## Constraints
 
@@ -44,14 +44,14 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 125.0 / 85.9 | 195.3 / 125.0 | 85.9 / 62.5 |
-| E | CLK | hold_rising | -46.9 / -62.5 | -85.9 / -101.6 | -31.2 / -39.1 |
+| E | CLK | setup_rising | 117.2 / 78.1 | 195.3 / 117.2 | 85.9 / 54.7 |
+| E | CLK | hold_rising | -46.9 / -62.5 | -78.1 / -93.8 | -31.2 / -39.1 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 488.7 | 2936.6 | 788.0 | !CLK&!E&!GCLK: 424.3, !CLK&E&!GCLK: 424.9, CLK&!E&!GCLK: 404.8, CLK&!E&GCLK: 619.2, CLK&E&!GCLK: 505.4, CLK&E&GCLK: 553.8 |
+| 488.7 | 2936.6 | 787.9 | !CLK&!E&!GCLK: 424.3, !CLK&E&!GCLK: 424.9, CLK&!E&!GCLK: 404.7, CLK&!E&GCLK: 619.3, CLK&E&!GCLK: 505.2, CLK&E&GCLK: 553.9 |
 
 ## Clock quality
 
@@ -63,7 +63,7 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 133.6 / 117.5 | 12.9 | – | 7.1 |
+| CLK->GCLK | 132.2 / 116.4 | 12.7 | – | 7.1 |
 
 ## Delay against load
 

@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
 | CLK | input (clock) | 13.85 | 13.30 | 14.50 | 2507.4 | - |
-| E | input | 5.02 | 4.81 | 5.26 | 2507.4 | - |
+| E | input | 5.21 | 5.00 | 5.45 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 108.2 / 118.2 | 157.2 / 171.0 | 79.4 / 85.7 | 72.8 / 68.6 | 112.3 / 110.6 | 49.2 / 47.6 |
+| CLK -> GCLK | combinational | 108.2 / 118.2 | 157.2 / 171.0 | 79.4 / 85.7 | 72.8 / 68.6 | 112.3 / 110.7 | 49.2 / 47.6 |
 
 ## Constraints
 
@@ -44,14 +44,14 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 117.2 / 78.1 | 187.5 / 117.2 | 78.1 / 54.7 |
+| E | CLK | setup_rising | 117.2 / 78.1 | 187.5 / 125.0 | 78.1 / 54.7 |
 | E | CLK | hold_rising | -54.7 / -62.5 | -85.9 / -93.8 | -39.1 / -39.1 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 498.7 | 2977.8 | 830.4 | !CLK&!E&!GCLK: 460.8, !CLK&E&!GCLK: 488.4, CLK&!E&!GCLK: 468.3, CLK&!E&GCLK: 535.5, CLK&E&!GCLK: 568.8, CLK&E&GCLK: 470.1 |
+| 498.7 | 2977.8 | 830.4 | !CLK&!E&!GCLK: 460.8, !CLK&E&!GCLK: 488.4, CLK&!E&!GCLK: 468.3, CLK&!E&GCLK: 535.6, CLK&E&!GCLK: 568.8, CLK&E&GCLK: 470.1 |
 
 ## Clock quality
 
