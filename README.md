@@ -14,13 +14,15 @@ make          # installs what is missing (the Python 3.11 venv .venv with Hdl21)
 make test     # builds, then runs every check and prints a table of stages with minutes
 ```
 
-`.ci/run` calls exactly `make test`.
+`.ci/run` calls exactly `make test`. Its stage table gives wall and CPU minutes per stage; a stage
+`target@sg13g2_7t` is the same target on the 7-track template.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `templates/sg13g2_8t.toml` | the 8-track row template, each value with the kit rule it comes from |
+| `templates/sg13g2_8t.toml` | the 8-track row template (first release), each value with the kit rule it comes from |
+| `templates/sg13g2_7t.toml` | the 7-track row template (2.94 um): the same sources build it (`make <target> TEMPLATE=templates/sg13g2_7t.toml`); cells it does not offer are listed in its `[library]` table with the reason, and `make sticks` checks they still do not place |
 | `mestick/template.py` | reads and validates a template |
 | `mestick/netlist.py` | cell-building helpers (Hdl21), flat `Circuit`, SPICE and CDL export |
 | `mestick/cells/*.py` | the cells, one file per family |
