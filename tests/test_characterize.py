@@ -172,6 +172,13 @@ def recheck(lib, corner, chosen):
 
 
 def test_one_arc_per_cell_resimulates_within_10_percent_and_a_halved_delay_is_caught():
+    # the committed Liberty comes from the extracted netlists: re-simulate those, never the
+    # pre-layout ones (liberty-ci runs this test after the extract stage, with MESTICK_REQUIRE_LIB=1)
+    pex = ROOT / "build" / TNAME / "pex"
+    if not any(pex.glob("*.spice")):
+        if os.environ.get("MESTICK_REQUIRE_LIB") == "1":
+            pytest.fail(f"no extracted netlists in {pex} (make extract)")
+        pytest.skip(f"no extracted netlists in {pex} yet: liberty-ci runs this after make extract")
     seed = int(os.environ.get("MESTICK_SEED", time.time_ns() % 100000))
     print(f"\nre-simulation seed: {seed} (MESTICK_SEED={seed} repeats it)")
     for path in _libs():
