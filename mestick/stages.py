@@ -22,7 +22,8 @@ def _cpu() -> float:
 
 def main(stages: list[str]) -> int:
     rows, bad = [], 0
-    jobs = os.environ.get("JOBS", str(os.cpu_count() or 1))
+    cores = len(os.sched_getaffinity(0))      # the cores this run may use (nproc), not the machine's
+    jobs = os.environ.get("JOBS", str(cores))
     for st in stages:
         print(f"==== stage {st} ====", flush=True)
         t0, c0 = time.time(), _cpu()
@@ -37,7 +38,7 @@ def main(stages: list[str]) -> int:
     for st, dt, rc, cpu in rows:
         print(f"{st:<24}{dt / 60:>9.2f}{cpu / 60:>9.2f}  {'ok' if rc == 0 else 'FAILED'}")
     print(f"{'total':<24}{sum(r[1] for r in rows) / 60:>9.2f}{sum(r[3] for r in rows) / 60:>9.2f}  "
-          f"({jobs} jobs, {os.cpu_count()} cores)")
+          f"({jobs} jobs, {cores} of {os.cpu_count()} cores)")
     return 1 if bad else 0
 
 

@@ -55,26 +55,42 @@ def test_mxt2_paper_order_cannot_be_laid_out_as_printed(tmpl):
         stick.route(pl, tmpl, c)
 
 
+def _route_without(pl, tmpl, c, drop):
+    """Route a placement as if the pins in `drop` were internal nets (no access point asked)."""
+    ports = [p for p in c.port_names if p not in stick.SUPPLIES and p not in drop]
+    return stick._Router(pl, tmpl, ports, 1, {d.name: d.finger_w for d in c.devices}, True).run()
+
+
 def test_mxt2_order_with_blocked_input_a_is_rejected_for_pin_access(tmpl):
     """The paper's Fig. 5(b) case on this template: input A sits between the S0 columns, S0 and
     ns0 run over it on Metal1 and na's P and N straps are joined beside it, so no point of A's
-    Metal1 is free: the router rejects the order with the pin-access reason, naming A.  Every
-    finger orientation of that order is rejected (A's pin access or a net crowded out beside it)."""
+    Metal1 is free.  Of the four finger orientations of that order, two are rejected for pin
+    access naming A, and they route once A asks for no access point (so A's access is the whole
+    reason); the other two cannot be routed even with A internal (a RouteError naming a net is
+    the true reason there, not pin access)."""
     c = case("mxt2")
     mine = [pl for pl in euler.orders(c, 8) if (pl.order("p"), pl.order("n")) in
             ((tuple(MXT2_P), tuple(MXT2_N)), (tuple(MXT2_P[::-1]), tuple(MXT2_N[::-1])))]
     assert len(mine) == 4
-    reasons = []
+    kinds = []
     for pl in mine:
         with pytest.raises((stick.PinAccessError, stick.RouteError)) as e:
             stick.route(pl, tmpl, c)
-        reasons.append(e.value)
-    assert any(getattr(r, "pin", None) == "A" for r in reasons)
+        if isinstance(e.value, stick.PinAccessError):
+            assert e.value.pin == "A" and e.value.reason == "pin access"
+            assert str(e.value).startswith(PIN_A_BLOCKED)
+            _route_without(pl, tmpl, c, ["A"])          # A's access point is what fails
+            kinds.append("A")
+        else:
+            with pytest.raises(stick.RouteError):
+                _route_without(pl, tmpl, c, ["A"])      # fails without A's access point too
+            kinds.append("route")
+    assert sorted(kinds) == ["A", "A", "route", "route"]
     # the orientation with B's N finger [nb|VSS] and ny's [VSS|Y]: the pure pin-access reason
     pl = next(pl for pl in mine if pl.n_diff == ("ns0", "VSS", "na", "ny", "nb", "nb", "VSS", "VSS", "Y"))
     with pytest.raises(stick.PinAccessError) as e:
         stick.route(pl, tmpl, c)
-    assert e.value.pin == "A" and e.value.reason == "pin access" and str(e.value).startswith(PIN_A_BLOCKED)
+    assert e.value.pin == "A"
 
 
 def test_mxt2_search_returns_a_pin_accessible_order(tmpl):
