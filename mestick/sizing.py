@@ -851,8 +851,8 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
     """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
-    refuse if the neighbour is now more balanced than the chosen row; then the functional check (same
-    vectors in ngspice and Icarus) on the chosen rows' extracted netlists at both corners."""
+    refuse if the neighbour is now more balanced than the chosen row; and the library cell must be the
+    chosen row (same CDL), whose extracted netlist `make postlayout` checks at both corners."""
     from . import netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
@@ -893,23 +893,16 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
                 bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}) now beats the chosen "
                            f"{ch['sizing']} ({worst(ch):.4f}): rerun `make sizing`")
         log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}", flush=True)
-    if layout:
-        # post-layout functional check on the chosen rows' extracted netlists (the library's sizing)
-        from . import functional
-        pex = work / "pex"
-        pex.mkdir(parents=True, exist_ok=True)
-        laid = []
-        for n, rows in picks.items():
-            src = work / n / rows[0]["sizing"].replace(";", "_") / "pex" / f"{n}.spice"
-            if src.is_file():
-                shutil.copy(src, pex / f"{n}.spice")
-                laid.append(n)
-        res, _ = functional.run(laid, list(CORNERS), template_path, pex, work / "functional", jobs,
-                                faults=False, log=log)
-        for r in res:
-            log(f"{r.cell} {r.corner}: post-layout functional {'pass' if r.ok else 'FAIL'} {r.detail}", flush=True)
-        bad += [f"{r.cell} {r.corner}: extracted netlist does not match its Verilog model ({r.detail})"
-                for r in res if not r.ok]
+    # the library is built from the chosen rows: the chosen row's netlist, as this rerun laid it out,
+    # must be the library cell's own (cells.build without a sizing takes the chosen row). The
+    # post-layout functional check of those very netlists, at both CI corners, is `make postlayout`
+    # (a stage before this one), so it is not simulated a second time here.
+    from . import netlist as _netlist
+    for n, rows in picks.items():
+        cdl = work / n / rows[0]["sizing"].replace(";", "_") / f"{n}.cdl"
+        if not cdl.is_file() or cdl.read_text() != _netlist.to_cdl(cells.circuit(n, t)):
+            bad.append(f"{n}: the library cell is not built from its chosen row {rows[0]['sizing']} "
+                       f"(its CDL differs from the rerun's {cdl})")
     if bad:
         raise SizingError("; ".join(bad))
 
