@@ -11,6 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
+.PHONY: clockquality-ci
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
@@ -83,7 +84,7 @@ pytest: venv tools kpex-venv
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
-  sizing-check liberty-ci clockquality block block-damage
+  sizing-check liberty-ci clockquality-ci block block-damage
 # the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
 # XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
 STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout)
@@ -167,6 +168,18 @@ liberty-ci: venv tools
 clockquality: netlists
 	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
 	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(BUILD)/$(TNAME)/netlists --extracted $(PEX_DIR) --jobs $(JOBS)
+
+# CI: the clock-quality bench re-run on CQ_CI_CELLS (the CI cells that have a kit peer: one of every
+# clock family's arcs), pre-layout, extracted and kit, into build/<t>/; every row must agree with the
+# committed report (mestick.views clockquality: delays within the measured repeatability). `make views`
+# writes the whole report (every cell, 33 CPU-min).
+CQ_CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1
+clockquality-ci: netlists
+	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
+	$(PY) -m mestick --template $(TEMPLATE) clockquality $(CQ_CI_CELLS) --netlists $(BUILD)/$(TNAME)/netlists \
+	  --extracted $(PEX_DIR) --jobs $(JOBS) --out $(BUILD)/$(TNAME)/clock_quality_ci.md
+	$(PY) -m mestick.views --template $(TEMPLATE) clockquality --regenerated $(BUILD)/$(TNAME)/clock_quality_ci.md \
+	  --committed reports/clock_quality.md
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
 # redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it

@@ -4,6 +4,9 @@
     python -m mestick.views liberty     committed lib/ agrees with regenerated results (the cells given)
     python -m mestick.views sources     every result was simulated from the extracted netlist
     python -m mestick.views datasheets  committed datasheets/<t>/ equal the pages regenerated from lib/ and lef/
+    python -m mestick.views clockquality --regenerated F --committed R
+                                        every row of a regenerated clock-quality report (a subset of cells)
+                                        agrees with the same row of the committed report R
 
 `make views` writes lef/, lib/ and datasheets/ (after extract, characterize at the
 three corners from the extracted netlists, liberty); `make test` runs these checks.
@@ -164,16 +167,67 @@ def check_sources(char_dir: Path, pex_dir: Path, corners: list[str], names: list
     return bad
 
 
+CQ_DELAY_TOL = 2 * REPEATABILITY["cell_rise"][0] * 1000 + 0.1   # ps: two delays' spread + 0.05 rounding each
+CQ_PCT_ROUND = 0.1                                                  # two figures printed to 0.1 %
+
+
+def _cq_rows(text: str) -> dict:
+    """{(table index, cell): [cells of the row]} of a clock-quality report's tables."""
+    rows, table = {}, -1
+    for line in text.splitlines():
+        if line.startswith("| cell |"):
+            table += 1
+        elif line.startswith("| ") and not line.startswith("|---") and table >= 0:
+            cols = [c.strip() for c in line.strip().strip("|").split("|")]
+            rows[(table, cols[0])] = cols
+    return rows
+
+
+def compare_clockquality(committed: Path, regenerated: Path) -> list[str]:
+    """Every row of `regenerated` against the committed row of the same cell and table. Delays (ps)
+    within the measured delay repeatability of both delays plus the 0.1 ps print rounding; figures in %
+    (derived from delays of at least the row's smallest delay d) within 100 * CQ_DELAY_TOL / d plus
+    their print rounding; every word equal."""
+    if not Path(committed).is_file():
+        return [f"no committed {committed} (make views)"]
+    com, reg = _cq_rows(Path(committed).read_text()), _cq_rows(Path(regenerated).read_text())
+    if not reg:
+        return [f"{regenerated} has no rows"]
+    out = []
+    for key, cols in reg.items():
+        if key not in com:
+            out.append(f"{key[1]}: no row in table {key[0] + 1} of the committed {committed}")
+            continue
+        old = com[key]
+        delays = [float(x) for c in cols for x in re.findall(r"\d+\.\d+", c) if " / " in c]
+        dmin = min(delays) if delays else 1.0
+        for n, (a, b) in enumerate(zip(old, cols)):
+            pair = " / " in a
+            xa, xb = _NUM.split(a), _NUM.split(b)
+            if len(old) != len(cols) or len(xa) != len(xb) or any(xa[k] != xb[k] for k in range(0, len(xa), 2)):
+                out.append(f"{key[1]} table {key[0] + 1}: committed '{a}' regenerated '{b}'")
+                continue
+            tol = CQ_DELAY_TOL if pair else 100 * CQ_DELAY_TOL / dmin + CQ_PCT_ROUND
+            for k in range(1, len(xa), 2):
+                if n > 0 and abs(float(xa[k]) - float(xb[k])) > tol:
+                    out.append(f"{key[1]} table {key[0] + 1} column {n + 1}: committed {a} regenerated {b} "
+                               f"(allowed {tol:.2f})")
+                    break
+    return out
+
+
 def main(argv=None) -> int:
     import argparse
 
     from . import BUILD, template
     ap = argparse.ArgumentParser(prog="mestick.views")
-    ap.add_argument("what", choices=("lef", "liberty", "sources", "datasheets"))
+    ap.add_argument("what", choices=("lef", "liberty", "sources", "datasheets", "clockquality"))
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--template", default="templates/sg13g2_8t.toml")
     ap.add_argument("--corner", action="append")
-    ap.add_argument("--regenerated", help="folder of the regenerated Liberty (liberty) or pages (datasheets)")
+    ap.add_argument("--regenerated", help="folder of the regenerated Liberty (liberty) or pages (datasheets); "
+                    "the regenerated report (clockquality)")
+    ap.add_argument("--committed", help="clockquality: the committed report")
     a = ap.parse_args(argv)
     try:
         t = template.load(a.template)
@@ -194,6 +248,12 @@ def main(argv=None) -> int:
                 bad += compare_liberty(Path("lib") / name, reg, a.cells or None)
             ok = (f"committed Liberty agrees with the regenerated {', '.join(a.cells) or 'cells'} at "
                   f"{', '.join(corners)} (within the measured repeatability + %.{PRINT_DIGITS}g rounding)")
+        elif a.what == "clockquality":
+            if not (a.regenerated and a.committed):
+                raise ViewsError("clockquality needs --regenerated and --committed")
+            bad = compare_clockquality(Path(a.committed), Path(a.regenerated))
+            ok = (f"the committed {a.committed} agrees with the regenerated rows of {a.regenerated} "
+                  f"(delays within {CQ_DELAY_TOL:.1f} ps)")
         elif a.what == "sources":
             from . import cells
             bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names(t))

@@ -3,7 +3,7 @@ import copy
 
 import pytest
 
-from mestick import block, datasheet, views
+from mestick import ROOT, block, datasheet, views
 from mestick import liberty as L
 
 from test_characterize import TNAME, _fake_result
@@ -101,3 +101,25 @@ def test_datasheet_page_and_plot_from_a_liberty(tmp_path):
 def test_datasheet_refuses_a_missing_typical_liberty(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no typical Liberty"):
         datasheet.write_datasheets(tmp_path, tmp_path / "x.lef", tmp_path / "x.md", tmp_path / "o", TNAME)
+
+
+def test_clockquality_rows_compared_with_the_committed_report(tmp_path):
+    """make clockquality-ci: a regenerated subset agrees with the committed report; a delay moved by
+    more than the measured repeatability, or a changed kit cell, is caught."""
+    from mestick.views import compare_clockquality
+    committed = ROOT / "reports" / "clock_quality.md"
+    text = committed.read_text()
+    keep = [l for l in text.splitlines() if not l.startswith("| CKINV_") or l.startswith("| CKINV_1 ")]
+    sub = tmp_path / "sub.md"
+    sub.write_text("\n".join(keep) + "\n")
+    assert compare_clockquality(committed, sub) == []
+    row = next(l for l in keep if l.startswith("| CKINV_1 "))
+    cols = row.split("|")
+    r, f = (float(x) for x in cols[3].split("/"))
+    moved = tmp_path / "moved.md"
+    moved.write_text(sub.read_text().replace(row, row.replace(cols[3], f" {r:.1f} / {f + 0.5:.1f} "), 1))
+    bad = compare_clockquality(committed, moved)
+    assert bad and "CKINV_1 table 1 column 3" in bad[0]
+    other = tmp_path / "kit.md"
+    other.write_text(sub.read_text().replace("| sg13g2_inv_1 |", "| sg13g2_inv_2 |", 1))
+    assert any("sg13g2_inv_2" in b for b in compare_clockquality(committed, other))

@@ -102,7 +102,7 @@ rounding, stated in `mestick/views.py`), checks that the datasheets equal the pa
 lib/, then has OpenSTA read every committed Liberty and time a small circuit of our cells,
 re-simulates one arc per cell and corner within 10 % (seed printed; `MESTICK_SEED` repeats it) and
 shows that a halved delay is caught. The block flow times with the committed typical Liberty.
-Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md`.
+Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md` (all cells, part of `make views`); CI runs `make clockquality-ci`: the bench on the CI cells with a kit peer (pre-layout, extracted, kit), every row compared with the committed report (delays within the measured repeatability, `mestick/views.py`).
 Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`;
 its run-to-run repeatability: `.venv/bin/python bench/bench_repeatability.py [cells]`.
 Extracted netlists are written in a canonical form (`extract.number_nets`: nets renumbered,
