@@ -11,6 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
+.PHONY: compare
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
@@ -86,7 +87,8 @@ STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extra
   sizing-check liberty-ci clockquality block block-damage
 # the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
 # XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
-STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout)
+STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout \
+  lef liberty-ci block block-damage)
 test: venv tools
 	$(PY) -m mestick.stages $(STAGES)
 
@@ -107,6 +109,15 @@ block: lef tools
 block-damage: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
 
+# the block three ways (reports/block_compare.md): the routed 8-track and 7-track blocks (`make block`
+# on each template, run here if they have not been) and the same design on the kit's sg13g2_stdcell
+# cells on the kit's own ORFS platform, routed here; OpenSTA measures all three alike (mestick/compare.py).
+# Not in `make test`: the kit-cell flow is about 2.5 min wall on 2 cores.
+compare: venv tools
+	@test -f $(BUILD)/sg13g2_8t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_8t.toml
+	@test -f $(BUILD)/sg13g2_7t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_7t.toml
+	$(PY) -m mestick.compare --jobs $(JOBS)
+
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default
 # CORNERS); `make liberty-all` runs all three. NETLIST_DIR picks the netlists: by default the extracted
@@ -115,6 +126,10 @@ block-damage: lef tools
 CORNERS ?= typ_1p20V_25C
 CORNERS_ALL := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TNAME := $(notdir $(basename $(TEMPLATE)))
+# the clock-quality report of this height (the datasheets read it): the 8-track one keeps its first name
+CQ_REPORT := $(if $(filter sg13g2_8t,$(TNAME)),reports/clock_quality.md,reports/clock_quality_$(TNAME).md)
+# cells this height does not offer (templates' [library] not_offered) drop out of cell lists
+NOT_OFFERED = $(shell $(PY) -c 'import sys; from mestick import template; print(" ".join(n for n, _ in template.load(sys.argv[1]).not_offered))' $(TEMPLATE))
 NETLIST_DIR ?= $(PEX_DIR):$(BUILD)/$(TNAME)/netlists
 LIB_OUT ?= $(BUILD)/$(TNAME)/lib
 characterize: netlists
@@ -138,12 +153,12 @@ views: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) liberty $(foreach c,$(CORNERS_ALL),--corner $(c)) --out lib
 	mkdir -p lef && cp $(BUILD)/$(TNAME)/lef/mestick_$(TNAME).lef lef/
 	$(MAKE) --no-print-directory clockquality
-	$(PY) -m mestick --template $(TEMPLATE) datasheet --out datasheets/$(TNAME)
+	$(PY) -m mestick --template $(TEMPLATE) datasheet --clock-quality $(CQ_REPORT) --out datasheets/$(TNAME)
 
 # OpenSTA reads every committed Liberty; one arc per cell re-simulated within 10 % (printed seed); a halved
 # delay caught; a small circuit timed through every arc type
 liberty-check: venv tools
-	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py
+	MESTICK_REQUIRE_LIB=1 MESTICK_TNAME=$(TNAME) $(PY) -m pytest -q -s tests/test_characterize.py
 
 # CI: the committed Liberty against a regenerated subset. CI cannot characterize everything at three
 # corners on 2 cores, so it characterizes CI_CELLS (one cell of every kind of arc: combinational with
@@ -152,21 +167,23 @@ liberty-check: venv tools
 # simulator's measured repeatability, mestick/views.py); the datasheets must equal the pages regenerated
 # from lib/; then the Liberty checks above on the committed lib/ (all cells, three corners).
 # Results whose inputs did not change are not simulated again (characterize.inputs_key).
+# (a height that does not offer ICGPT_1 checks ICGP_1 for the clock-gate arcs instead)
 CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1 TIEHI DECAP4
+CI_CELLS_T = $(filter-out $(NOT_OFFERED),$(CI_CELLS)) $(if $(filter ICGPT_1,$(NOT_OFFERED)),ICGP_1)
 liberty-ci: venv tools
 	@rc=0; \
-	$(MAKE) --no-print-directory liberty CELLS="$(CI_CELLS)" CORNERS=typ_1p20V_25C LIB_OUT=$(BUILD)/$(TNAME)/lib-ci || rc=1; \
-	$(PY) -m mestick.views --template $(TEMPLATE) sources $(CI_CELLS) || rc=1; \
-	$(PY) -m mestick.views --template $(TEMPLATE) liberty $(CI_CELLS) --regenerated $(BUILD)/$(TNAME)/lib-ci || rc=1; \
-	$(PY) -m mestick --template $(TEMPLATE) datasheet --out $(BUILD)/$(TNAME)/datasheets && \
+	$(MAKE) --no-print-directory liberty CELLS="$(CI_CELLS_T)" CORNERS=typ_1p20V_25C LIB_OUT=$(BUILD)/$(TNAME)/lib-ci || rc=1; \
+	$(PY) -m mestick.views --template $(TEMPLATE) sources $(CI_CELLS_T) || rc=1; \
+	$(PY) -m mestick.views --template $(TEMPLATE) liberty $(CI_CELLS_T) --regenerated $(BUILD)/$(TNAME)/lib-ci || rc=1; \
+	$(PY) -m mestick --template $(TEMPLATE) datasheet --clock-quality $(CQ_REPORT) --out $(BUILD)/$(TNAME)/datasheets && \
 	  $(PY) -m mestick.views --template $(TEMPLATE) datasheets --regenerated $(BUILD)/$(TNAME)/datasheets || rc=1; \
-	MESTICK_REQUIRE_LIB=1 $(PY) -m pytest -q -s tests/test_characterize.py || rc=1; \
+	MESTICK_REQUIRE_LIB=1 MESTICK_TNAME=$(TNAME) $(PY) -m pytest -q -s tests/test_characterize.py || rc=1; \
 	exit $$rc
 
 # clock-quality figures beside the kit's cells (pre-layout, like the kit's netlists; and ours extracted): reports/clock_quality.md
 clockquality: netlists
 	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
-	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(BUILD)/$(TNAME)/netlists --extracted $(PEX_DIR) --jobs $(JOBS)
+	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(BUILD)/$(TNAME)/netlists --extracted $(PEX_DIR) --jobs $(JOBS) --out $(CQ_REPORT)
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
 # redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it

@@ -74,18 +74,24 @@ def views(t: Template) -> Views | None:
         return None
     libs = committed_libs(t) or typical_libs(b / "lib")     # the committed views first
     have = lib_cells(libs)
-    standins = [n for n in PLACEHOLDER_CELLS if n not in have]
+    standins = [n for n in offered(t) if n not in have]
     if standins:
         from .__main__ import write_atomic
         p = BUILD / t.name / "placeholder" / "lib" / f"mestick_{t.name}_placeholder.lib"
         write_atomic(p, _placeholder_liberty(t, standins))
         libs = libs + [p]
-    gds = [b / "gds" / f"{n}.gds" for n in PLACEHOLDER_CELLS]
+    gds = [b / "gds" / f"{n}.gds" for n in offered(t)]
     return Views(lef, libs, gds, placeholder=False, timing_standins=standins)
 
 
+def offered(t: Template) -> list[str]:
+    """The library cells of this template: all but those its [library] not_offered names."""
+    gone = {n for n, _ in t.not_offered}
+    return [n for n in PLACEHOLDER_CELLS if n not in gone]
+
+
 def missing_layouts(t: Template) -> list[str]:
-    return [n for n in PLACEHOLDER_CELLS if not (BUILD / t.name / "gds" / f"{n}.gds").exists()]
+    return [n for n in offered(t) if not (BUILD / t.name / "gds" / f"{n}.gds").exists()]
 
 
 def lib_cells(libs: list[Path]) -> set[str]:
@@ -394,6 +400,8 @@ def placeholder_views(t: Template, progress=print) -> Views:
     (root / "gds").mkdir(parents=True, exist_ok=True)
     gds, real = [], []
     for name, (sites, pins) in PLACEHOLDER_CELLS.items():
+        if name not in offered(t):
+            continue
         if (real_dir / f"{name}.gds").exists():
             gds.append(real_dir / f"{name}.gds")
             real.append(name)
@@ -405,14 +413,14 @@ def placeholder_views(t: Template, progress=print) -> Views:
     write_atomic(lef_path, lef.write_lef(gds, t, progress=None))
     libs = committed_libs(t) or typical_libs(BUILD / t.name / "lib")
     have = lib_cells(libs)
-    missing = [n for n in PLACEHOLDER_CELLS if n not in have]
+    missing = [n for n in offered(t) if n not in have]
     if missing:
         lib_path = root / "lib" / f"mestick_{t.name}_placeholder.lib"
         write_atomic(lib_path, _placeholder_liberty(t, missing))
         libs = libs + [lib_path]
     if progress:
         progress(f"placeholder views in {root}: {len(real)} real layouts, {len(gds) - len(real)} stand-ins, "
-                 f"Liberty: {len(PLACEHOLDER_CELLS) - len(missing)} cells ours, {len(missing)} stand-ins")
+                 f"Liberty: {len(offered(t)) - len(missing)} cells ours, {len(missing)} stand-ins")
     return Views(lef_path, libs, gds, placeholder=True, timing_standins=missing)
 
 

@@ -24,7 +24,8 @@ from mestick import liberty as L
 from mestick import MestickError
 
 ROOT = Path(__file__).resolve().parent.parent
-TNAME = "sg13g2_8t"
+# the library under test: MESTICK_TNAME (make liberty-check / liberty-ci pass the template's name)
+TNAME = os.environ.get("MESTICK_TNAME", "sg13g2_8t")
 LIBDIR = ROOT / "lib"
 # as `make views` characterizes: the extracted netlists, the pre-layout ones for cells without devices
 NETLISTS = f"{ROOT / 'build' / TNAME / 'pex'}{os.pathsep}{ROOT / 'build' / TNAME / 'netlists'}"

@@ -68,6 +68,20 @@ gated clock beside the committed `reports/block_clock.md`. LVS reads the merged 
 cells' own pin labels left out (the block's port labels stay): flat, they would name the block's
 nets after cell pins and fail the kit's strict port check; a match needs the kit's verdict.
 
+The 7-track block (`make block TEMPLATE=templates/sg13g2_7t.toml`): the same flow, die and core on the
+7-track platform (`build/sg13g2_7t/block/`), timed with the committed `lib/mestick_sg13g2_7t_typ_*.lib`;
+a cell the template does not offer is replaced as `mestick.block.SUBSTITUTES` says (ICGPT_1 -> ICGP_1: its
+TE is tied low in the block), the design written to `block/clock_bank_sg13g2_7t.v`, the report to
+`reports/block_clock_sg13g2_7t.md`. Its clock-quality report is `reports/clock_quality_sg13g2_7t.md`.
+
+The block three ways (`make compare`, `mestick/compare.py`): the design mapped onto the nearest
+sg13g2_stdcell cells (`block/clock_bank_kit.v`, mapping and its compromises in `compare.KIT_MAP`,
+`KIT_NOTES`) routed on the kit's own ORFS platform, unmodified, with the same die, core, SDC and
+settings (`build/kit/block/`); then OpenSTA on each routed block (cell area, core area, utilization,
+detailed-route wirelength, insertion delay and skew per gated clock, `report_power` at a stated
+activity) into `reports/block_compare.md`. It routes the two mestick blocks first if `make block`
+has not. Not in `make test`.
+
 Pin access for the block router: the stick router keeps every pin access point clear of other
 nets' gate pads on the next track (a Via1 landing there is 0.165 from the pad; ICGPT_1 has no
 such placement and keeps the plain rule, said in its stick report), and a pin whose every access
