@@ -112,11 +112,11 @@ block-damage: lef tools
 # the block three ways (reports/block_compare.md): the routed 8-track and 7-track blocks (`make block`
 # on each template, run here if they have not been) and the same design on the kit's sg13g2_stdcell
 # cells on the kit's own ORFS platform, routed here; OpenSTA measures all three alike (mestick/compare.py).
-# Not in `make test`: the kit-cell flow is about 2.5 min wall on 2 cores.
+# With the kit's DRC and LVS of the kit-cell block. Not in `make test` (CPU minutes in reports/block_compare.md).
 compare: venv tools
 	@test -f $(BUILD)/sg13g2_8t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_8t.toml
 	@test -f $(BUILD)/sg13g2_7t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_7t.toml
-	$(PY) -m mestick.compare --jobs $(JOBS)
+	$(PY) -m mestick.compare --kit-drc --jobs $(JOBS)
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default

@@ -15,7 +15,7 @@ measures every routed block the same way (typical Liberty, the routed SPEF):
 
 and writes reports/block_compare.md.
 
-    python -m mestick.compare [--kit-only] [--no-kit-flow] [--jobs N]
+    python -m mestick.compare [--kit-only] [--no-kit-flow] [--kit-drc] [--jobs N]
 """
 from __future__ import annotations
 
@@ -141,6 +141,29 @@ def kit_flow(jobs: int) -> float:
     return (time.time() - t0) / 60
 
 
+def kit_cdl(out: Path) -> Path:
+    """The routed kit block as CDL: the kit's sg13g2_stdcell.cdl plus the top from the routed Verilog
+    and, for the physical-only cells the Verilog leaves out (fill, filler decaps), the DEF."""
+    from . import platform
+    lib = (platform.flow_home() / "platforms" / platform.KIT_NAME / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    ports = {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT\s+(\S+)\s+(.*)$", lib, re.M | re.I)}
+    res = block.results_dir(KIT_WORK)
+    top = block.verilog_to_cdl_top((res / "6_final.v").read_text(), ports)
+    have = {ln.split()[0][1:] for ln in top.splitlines() if ln.startswith("X")}
+    comp = (res / "6_final.def").read_text().split("COMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
+    extra = []
+    for name, cell in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", comp, re.M):
+        name = name.replace("\\", "")
+        if name in have:
+            continue
+        if set(ports.get(cell, ["?"])) != {"VDD", "VSS"}:
+            raise CompareError(f"{name} ({cell}) is in the kit block's DEF but not in its routed Verilog")
+        extra.append(f"X{name} {' '.join(ports[cell])} {cell}")
+    top = top.replace("\n.ENDS\n", "\n" + "\n".join(extra) + "\n.ENDS\n") if extra else top
+    out.write_text(lib + "\n" + top)
+    return out
+
+
 # ---------------------------------------------------------------- measuring a routed block
 STA_TCL = """read_db {odb}
 {libs}
@@ -232,10 +255,21 @@ def measure(name: str, work: Path, libs: list[Path], gated: dict[str, str]) -> F
         r = json.loads(rj.read_text())
         fg.drc = str(r.get("drc_errors"))
         fg.lvs = {True: "match", False: "MISMATCH"}.get(r.get("lvs_match"), "-")
+    elif (work / "drc_result.json").exists():    # the kit block (--kit-drc)
+        import json
+        r = json.loads((work / "drc_result.json").read_text())
+        fg.drc = str(r.get("drc_errors"))
+        fg.lvs = {True: "match", False: "MISMATCH"}.get(r.get("lvs_match"), "not run")
     return fg
 
 
-def report(figs: list[Figures], kit_minutes: float | None) -> str:
+def _cpu_minutes() -> float:
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60
+
+
+def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]]) -> str:
     cols = [f.name for f in figs]
     L = ["# clock_bank three ways: 8-track, 7-track and the kit's cells", "",
          "Written by `make compare` (`python -m mestick.compare`) from the routed blocks of `make block` on each "
@@ -270,8 +304,9 @@ def report(figs: list[Figures], kit_minutes: float | None) -> str:
     L += [f"- kit: {n}" for n in KIT_NOTES]
     L.append("- the timing and power come from two characterizations: ours (our ngspice characterizer on the "
              "extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.")
-    if kit_minutes is not None:
-        L += ["", f"Kit-cell flow: {kit_minutes:.1f} min wall in this run."]
+    if kit_minutes:
+        L += ["", "This run (`make compare`, shared machine): " + "; ".join(
+            f"{k} {w:.1f} min wall, {c:.1f} CPU min" for k, (w, c) in kit_minutes.items()) + "."]
     return "\n".join(L) + "\n"
 
 
@@ -282,12 +317,26 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--no-kit-flow", action="store_true", help="measure the kit block already routed")
     ap.add_argument("--kit-only", action="store_true", help="route and measure the kit block only, no report")
+    ap.add_argument("--kit-drc", action="store_true", help="also the kit's DRC and LVS of the kit block's merged GDS")
     a = ap.parse_args(argv)
     jobs = a.jobs or os.cpu_count() or 1
     try:
-        kit_minutes = None
+        import time
+        kit_minutes: dict[str, tuple[float, float]] = {}
         if not a.no_kit_flow:
-            kit_minutes = kit_flow(jobs)
+            c0 = _cpu_minutes()
+            kit_minutes["kit-cell flow"] = (kit_flow(jobs), _cpu_minutes() - c0)
+        if a.kit_drc:
+            import json
+            t0, c0 = time.time(), _cpu_minutes()
+            n, rules = block.drc(block.results_dir(KIT_WORK) / "6_final.gds", KIT_WORK / "drc", jobs)
+            (KIT_WORK / "drc_result.json").write_text(json.dumps({"drc_errors": n, "drc_rules": rules}))
+            print(f"kit block DRC: {n} errors " + ", ".join(f"{k}:{v}" for k, v in sorted(rules.items())))
+            ok = block.lvs(block.results_dir(KIT_WORK) / "6_final.gds", kit_cdl(KIT_WORK / "clock_bank_kit.cdl"),
+                           KIT_WORK / "lvs")
+            (KIT_WORK / "drc_result.json").write_text(json.dumps({"drc_errors": n, "drc_rules": rules, "lvs_match": ok}))
+            print(f"kit block LVS: {'match' if ok else 'MISMATCH'}")
+            kit_minutes["kit DRC + LVS"] = ((time.time() - t0) / 60, _cpu_minutes() - c0)
         fh = platform.flow_home() / "platforms" / platform.KIT_NAME
         kit = measure("kit sg13g2_stdcell", KIT_WORK, [fh / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"],
                       KIT_GATED_CLOCKS)
