@@ -1,0 +1,53 @@
+# Clock quality: mestick cells beside the nearest sg13g2_stdcell cell
+
+Written by `python -m mestick clockquality` (mestick/clockquality.py). One bench for both cells: our pre-layout SPICE netlist and the kit's own SPICE netlist (libs.ref/sg13g2_stdcell/spice), ngspice, mos_tt, 25 C, ideal linear input ramp 96.6 ps (10-90 %), 23.4 fF load, delays 50-50 %.
+
+- rise/fall: |t_rise - t_fall| / mean of the clock arc (delays in ps: rise / fall);
+- paths: CKMUX2 I0->Z versus I1->Z, |d(I0) - d(I1)| / mean (d = mean of rise and fall);
+- supply: delay change per 50 mV step around 1.20 V, (d(1.15 V) - d(1.25 V)) / 2 / d(1.20 V).
+
+Our cells are pre-layout (no wiring parasitics) and the kit's SPICE netlists are schematic-level too, so the comparison is like for like.
+
+| cell | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CKINV_1 | I->ZN | 115.2 / 92.1 | sg13g2_inv_1 | 105.5 / 92.6 | 22.3 | 13.0 | – | – | 6.1 | 6.0 |
+| CKINV_2 | I->ZN | 76.3 / 64.9 | sg13g2_inv_2 | 71.3 / 65.3 | 16.2 | 8.8 | – | – | 5.3 | 5.2 |
+| CKINV_4 | I->ZN | 56.9 / 49.9 | sg13g2_inv_4 | 53.7 / 50.4 | 13.1 | 6.5 | – | – | 5.6 | 5.7 |
+| CKINV_8 | I->ZN | 44.2 / 39.3 | sg13g2_inv_8 | 41.8 / 39.9 | 11.7 | 4.6 | – | – | 6.7 | 6.8 |
+| CKBUF_1 | I->Z | 135.4 / 121.6 | sg13g2_buf_1 | 133.0 / 126.2 | 10.8 | 5.2 | – | – | 7.0 | 6.8 |
+| CKBUF_2 | I->Z | 106.4 / 107.9 | sg13g2_buf_2 | 107.4 / 109.4 | 1.5 | 1.8 | – | – | 6.5 | 6.5 |
+| CKBUF_4 | I->Z | 103.8 / 116.8 | sg13g2_buf_4 | 104.7 / 95.3 | 11.8 | 9.5 | – | – | 6.6 | 6.4 |
+| CKBUF_8 | I->Z | 90.0 / 102.8 | sg13g2_buf_8 | 79.4 / 86.0 | 13.2 | 8.0 | – | – | 6.4 | 6.2 |
+| CKNAND2_1 | A1->ZN | 118.1 / 141.4 | sg13g2_nand2_1 | 108.3 / 142.8 | 18.0 | 27.5 | – | – | 7.0 | 7.0 |
+| CKMUX2_1 | I0->Z | 174.3 / 176.4 | sg13g2_mux2_1 | 165.0 / 186.0 | 1.2 | 12.0 | 0.2 | 0.1 | 7.4 | 7.4 |
+| CKMUX2_2 | I0->Z | 148.6 / 165.4 | sg13g2_mux2_2 | 146.2 / 178.0 | 10.7 | 19.6 | 0.2 | 0.1 | 7.6 | 7.6 |
+| DLATP_1 | G->Q | 150.1 / 160.9 | sg13g2_dlhq_1 | 233.2 / 228.5 | 6.9 | 2.0 | – | – | 7.5 | 7.8 |
+| DLATP_2 | G->Q | 124.8 / 149.5 | sg13g2_dlhq_1 | 233.2 / 228.5 | 18.0 | 2.0 | – | – | 7.6 | 7.8 |
+| DLATN_1 | GN->Q | 168.8 / 148.9 | sg13g2_dllrq_1 | 291.0 / 232.1 | 12.6 | 22.5 | – | – | 7.3 | 7.8 |
+| DLATRN_1 | G->Q | 245.3 / 163.2 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 40.2 | 5.4 | – | – | 7.7 | 7.9 |
+| ICGP_1 | CLK->GCLK | 156.9 / 126.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 21.3 | 13.9 | – | – | 7.0 | 7.2 |
+| ICGP_2 | CLK->GCLK | 133.2 / 112.5 | sg13g2_lgcp_1 | 159.8 / 139.1 | 16.8 | 13.9 | – | – | 7.0 | 7.2 |
+
+Our extracted cells (klayout-pex 2.5D, build/<t>/pex) on the same bench: what the Liberty in lib/ is characterized from. The kit has no extracted netlists, so the table above stays the like-for-like comparison.
+
+| cell | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
+|---|---|---|---|---|---|
+| CKINV_1 | I->ZN | 116.3 / 92.9 | 22.4 | – | 6.1 |
+| CKINV_2 | I->ZN | 77.9 / 66.1 | 16.4 | – | 5.4 |
+| CKINV_4 | I->ZN | 59.1 / 51.8 | 13.2 | – | 5.5 |
+| CKINV_8 | I->ZN | 47.2 / 41.9 | 12.0 | – | 6.6 |
+| CKBUF_1 | I->Z | 140.8 / 127.9 | 9.6 | – | 6.9 |
+| CKBUF_2 | I->Z | 114.7 / 118.5 | 3.2 | – | 6.6 |
+| CKBUF_4 | I->Z | 117.5 / 134.6 | 13.5 | – | 6.9 |
+| CKBUF_8 | I->Z | 104.4 / 121.3 | 15.0 | – | 6.8 |
+| CKNAND2_1 | A1->ZN | 118.9 / 142.4 | 18.0 | – | 7.0 |
+| CKMUX2_1 | I0->Z | 187.0 / 192.5 | 2.9 | 1.1 | 7.6 |
+| CKMUX2_2 | I0->Z | 165.7 / 187.4 | 12.3 | 0.8 | 7.9 |
+| DLATP_1 | G->Q | 160.4 / 177.2 | 10.0 | – | 7.5 |
+| DLATP_2 | G->Q | 139.0 / 170.3 | 20.2 | – | 7.8 |
+| DLATN_1 | GN->Q | 186.4 / 160.3 | 15.1 | – | 7.3 |
+| DLATRN_1 | G->Q | 260.3 / 180.2 | 36.4 | – | 7.7 |
+| ICGP_1 | CLK->GCLK | 162.7 / 131.5 | 21.2 | – | 7.1 |
+| ICGP_2 | CLK->GCLK | 146.4 / 123.4 | 17.1 | – | 7.2 |
+
+Run time: 13.8 min.
