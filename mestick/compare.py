@@ -263,18 +263,33 @@ def measure(name: str, work: Path, libs: list[Path], gated: dict[str, str]) -> F
     return fg
 
 
+def clock_pin_power(libs: list[Path]) -> tuple[int, int]:
+    """(cells with internal_power on a latch-enable / clock-gate clock pin, cells with such a pin)."""
+    have = total = 0
+    for lib in libs:
+        text = lib.read_text()
+        for cell in re.split(r"\n\s*cell\s*\(", text)[1:]:
+            pins = re.findall(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)(?=\bpin\s*\(|\Z)", cell, re.S)
+            clk = [body for name, body in pins if name in ("G", "GN", "GATE", "GATE_N", "CLK")]
+            if clk:
+                total += 1
+                have += any("internal_power" in b for b in clk)
+    return have, total
+
+
 def _cpu_minutes() -> float:
     import resource
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (r.ru_utime + r.ru_stime) / 60
 
 
-def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]]) -> str:
+def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]], pin_power: dict[str, tuple[int, int]]) -> str:
     cols = [f.name for f in figs]
     L = ["# clock_bank three ways: 8-track, 7-track and the kit's cells", "",
          "Written by `make compare` (`python -m mestick.compare`) from the routed blocks of `make block` on each "
          "template and of the kit-cell version on the kit's own ihp-sg13g2 ORFS platform (unmodified). Same design "
-         "(block/clock_bank.v), die 147.84 um square, core 100.8 um square, SDC and flow settings; OpenSTA on the "
+         "(block/clock_bank.v), die 147.84 um square, core box 100.8 um square (core area below: the rows the "
+         "floorplan fits in it, 2.94, 3.36 or 3.78 um high), SDC and flow settings; OpenSTA on the "
          "routed SPEF with each library's typical Liberty.", "",
          "| quantity | " + " | ".join(cols) + " |", "|---|" + "---:|" * len(cols)]
 
@@ -298,6 +313,11 @@ def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]]) -> 
           "Insertion delay: min..max over the gated clock's sinks (rise and fall), from clk_a; skew: the largest "
           "of report_clock_latency's. g0..g3 are the clock-gate cells, g4 the discrete latch+NAND gate, g5 the "
           "mux of g0/g1.", "",
+          "Power caveat: clock-pin internal power (energy drawn when a latch enable or a gate's CLK toggles "
+          "without the output switching) is in the Liberty of " + ", ".join(
+              f"{k}: {h} of {n} cells with a latch-enable or clock pin" for k, (h, n) in pin_power.items()) + ". Where it is "
+          "missing, report_power counts only output-switching energy for those cells, so the sequential "
+          "(and clock-gate) power of that column is low by an unknown amount: compare totals with care.", "",
           "Substitutions:", ""]
     for c, (s, why) in block.SUBSTITUTES.items():
         L.append(f"- sg13g2_7t does not offer {c}: {s} instead ({why}).")
@@ -343,7 +363,7 @@ def main(argv=None) -> int:
         if a.kit_only:
             print(kit)
             return 0
-        figs = []
+        figs, all_libs = [], []
         for tp in TEMPLATES:
             t = template.load(tp)
             work = BUILD / t.name / "block"
@@ -354,9 +374,18 @@ def main(argv=None) -> int:
                                    f"(run `make block TEMPLATE={tp}` first)")
             figs.append(measure(f"mestick {t.name}", work,
                                 libs, block.GATED_CLOCKS))
+            all_libs.append(libs)
         figs.append(kit)
+        all_libs.append([fh / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"])
         from .__main__ import write_atomic
-        write_atomic(REPORT, report(figs, kit_minutes))
+        import json
+        mfile = KIT_WORK / "minutes.json"
+        if kit_minutes:
+            mfile.write_text(json.dumps(kit_minutes))
+        elif mfile.exists():
+            kit_minutes = {k: tuple(v) for k, v in json.loads(mfile.read_text()).items()}
+        pin_power = {f.name: clock_pin_power(l) for f, l in zip(figs, all_libs)}
+        write_atomic(REPORT, report(figs, kit_minutes, pin_power))
         print(REPORT.read_text())
         return 0
     except MestickError as e:
