@@ -80,7 +80,10 @@ sg13g2_stdcell cells (`block/clock_bank_kit.v`, mapping and its compromises in `
 settings (`build/kit/block/`); then OpenSTA on each routed block (cell area, core area, utilization,
 detailed-route wirelength, insertion delay and skew per gated clock, `report_power` at a stated
 activity) into `reports/block_compare.md`. It routes the two mestick blocks first if `make block`
-has not. Not in `make test`.
+has not. Not in `make test`. Measured 2026-12-16 (shared machine, load ~25 on 8 cores, JOBS=2): the 7t block
+flow 12.1 min wall, kit DRC 0, LVS match; the kit-cell flow 12.8 min wall / 7.9 CPU min, its DRC + LVS
+12.9 min wall / 6.4 CPU min (DRC 0, LVS match). The committed 7t views hold the typical corner only so
+far (`make views TEMPLATE=templates/sg13g2_7t.toml` adds slow and fast).
 
 Pin access for the block router: the stick router keeps every pin access point clear of other
 nets' gate pads on the next track (a Via1 landing there is 0.165 from the pad; ICGPT_1 has no
