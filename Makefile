@@ -55,12 +55,14 @@ postlayout: extract verilog
 	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
 # discrete finger sizing, the whole enumeration: writes the committed tables sizing/<template>/<CELL>.csv
+# (CELLS="A B" for some cells only), then sizing/<template>/SUMMARY.md from every table
 sizing: venv tools kpex-venv
-	$(PY) -m mestick.sizing --template $(TEMPLATE) --jobs $(JOBS)
+	$(PY) -m mestick.sizing --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
+	$(PY) -m mestick.sizing --template $(TEMPLATE) --summary > /dev/null
 
 # CI: the committed tables pass the choice check; the chosen row and one neighbour per cell are rerun
 sizing-check: venv tools kpex-venv
-	$(PY) -m mestick.sizing --check --template $(TEMPLATE) --jobs $(JOBS)
+	$(PY) -m mestick.sizing --check --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
 
 netlists: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) netlist

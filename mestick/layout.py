@@ -604,31 +604,37 @@ def fill_notches(cl: CellLayout) -> None:
         for poly in extra.each():
             for b in db.Region(poly).decompose_trapezoids_to_region().each() if not poly.is_box() else [poly]:
                 cl.add(lay, b.bbox(), net)
-        if lay == "Metal1":
-            _bridge_corners(cl, net)
+        if lay in CORNER_RULES:
+            _bridge_corners(cl, net, lay)
 
 
-def _bridge_corners(cl: CellLayout, net: str) -> None:
-    """Two Metal1 shapes of one net that face each other only across a corner, nearer than
-    M1.b (a via landing diagonally next to its own net's strap end): the closing leaves that
-    gap, so a 0.16 wide bridge joins them where it keeps M1.b to every other net."""
-    parts = [b for n, lay, b in cl.conductors if n == net and lay == "Metal1"]
+CORNER_RULES = {"Metal1": (M1_W, M1_SPACE), "Metal2": (M2_W, M2_SPACE)}   # (wire width, M1.b / M2.b)
+
+
+def _bridge_corners(cl: CellLayout, net: str, lay: str = "Metal1") -> None:
+    """Two shapes of one net on one layer that face each other only across a corner, nearer than
+    the spacing rule (a via landing diagonally next to its own net's strap end on Metal1; a
+    horizontal Metal2 piece ending diagonally next to its own net's vertical Metal2): the closing
+    leaves that gap, so a bridge one wire wide (0.16 Metal1, 0.20 Metal2) joins them where it keeps
+    M1.b / M2.b to every other net."""
+    width, space = CORNER_RULES[lay]
+    parts = [b for n, la, b in cl.conductors if n == net and la == lay]
     region = db.Region(parts).merged()
-    others = [b for n, lay, b in cl.conductors if lay == "Metal1" and n != net]
+    others = [b for n, la, b in cl.conductors if la == lay and n != net]
     for i, a in enumerate(parts):
         for b in parts[i + 1:]:
             dx = max(a.left, b.left) - min(a.right, b.right)
             dy = max(a.bottom, b.bottom) - min(a.top, b.top)
-            if not (0 < dx and 0 < dy and _gap(a, b) < M1_SPACE):
+            if not (0 < dx and 0 < dy and _gap(a, b) < space):
                 continue
             xl, xr = min(a.right, b.right), max(a.left, b.left)
             yb, yt = min(a.top, b.top), max(a.bottom, b.bottom)
-            grow = max(0, (M1_W - (xr - xl)) // 2)
-            # it overlaps both shapes by a wire width, so the joins are no narrower than M1.a
+            grow = -(-max(0, width - (xr - xl)) // 10) * 5     # half the shortfall, up to the 5 nm grid
+            # it overlaps both shapes by a wire width, so the joins are no narrower than the wire
             lower, upper = (a, b) if a.top <= b.bottom else (b, a)
-            bridge = _box(xl - grow, max(lower.bottom, yb - M1_W), xr + grow, min(upper.top, yt + M1_W))
-            if not (db.Region(bridge) - region).is_empty() and all(_gap(bridge, o) >= M1_SPACE for o in others):
-                cl.add("Metal1", bridge, net)
+            bridge = _box(xl - grow, max(lower.bottom, yb - width), xr + grow, min(upper.top, yt + width))
+            if not (db.Region(bridge) - region).is_empty() and all(_gap(bridge, o) >= space for o in others):
+                cl.add(lay, bridge, net)
                 region = (region + db.Region(bridge)).merged()
 
 

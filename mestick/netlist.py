@@ -138,6 +138,13 @@ def use_template(t: Template) -> None:
     _TEMPLATE = t
 
 
+def row_template() -> Template:
+    """The row template the cells are being built for (use_template)."""
+    if _TEMPLATE is None:
+        raise NetlistError("no row template loaded (call netlist.use_template first)")
+    return _TEMPLATE
+
+
 def _mos(m, kind, d, g, s, fingers, w, name):
     if _TEMPLATE is None:
         raise NetlistError("no row template loaded (call netlist.use_template first)")

@@ -37,6 +37,11 @@ kit's Liberty), input capacitance (charge into the input over its rising edge /
 VDD), leakage (mean supply power of the two static states), output stage
 pull-up/pull-down current (output held at the opposite rail), and area.
 
+Latches (rule L, LATCH_DATA): the arc is the clock arc G->Q (GN->Q on DLATN), the
+enable opening onto a data value set while the latch was shut, not D->Q with the
+latch held open: a clock latch is timed from its enable, and D->Q balance said
+nothing of it (reports/latch_balance.md).
+
 Conditions of the balance metric: input ramp 20 %-80 % = SLEW_2080 (96.6 ps,
 a point of the kit's Liberty index), load LOAD_FF[D] (points of the kit's
 index too). imbalance = |tplh - tphl| / mean(tplh, tphl).
@@ -101,19 +106,27 @@ ARCS = {
     "CKBUF": ("I", "Z", False, {}),
     "CKNAND2": ("A1", "ZN", True, {"A2": 1}),
     "CKMUX2": ("I0", "Z", False, {"I1": 0, "S": 0}),
-    "DLATP": ("D", "Q", False, {"G": 1}),
-    "DLATN": ("D", "Q", False, {"GN": 0}),
-    "DLATRN": ("D", "Q", False, {"G": 1, "RN": 1}),
+    "DLATP": ("G", "Q", False, {}),
+    "DLATN": ("GN", "Q", False, {}),
+    "DLATRN": ("G", "Q", False, {"RN": 1}),
     "ICGP": ("CLK", "GCLK", False, {"E": 1}),
     "ICGPT": ("CLK", "GCLK", False, {"E": 1, "TE": 0}),
     "ICGN": ("CLK", "GCLK", False, {"E": 1}),
 }
+# Latches are balanced on their clock arc, not on D->Q (rule L): a clock latch's timing-critical
+# path is the enable opening (G->Q; GN->Q on DLATN), and a latch balanced with the latch held open
+# can still be 20 % off there (reports/latch_balance.md). The bench of a latch family opens the latch
+# with D already set: the enable opens at T, 3T, 5T (shuts 0.6 T later); the data pin changes only
+# while the latch is shut (rises at 2.5T, falls at 4.5T), so Q rises on the opening at 3T and falls
+# on the opening at 5T, and both delays are measured from that enable edge.
+# family -> (data pin, the enable level that opens the latch)
+LATCH_DATA = {"DLATP": ("D", 1), "DLATN": ("D", 0), "DLATRN": ("D", 1)}
 # the kit's nearest cell and its arc, for the closing comparison (read from its Liberty)
 KIT_NEAREST = {
     "CKINV": ("sg13g2_inv_{d}", "A", "Y"), "CKBUF": ("sg13g2_buf_{d}", "A", "X"),
     "CKNAND2": ("sg13g2_nand2_{d}", "A", "Y"), "CKMUX2": ("sg13g2_mux2_{d}", "A0", "X"),
-    "DLATP": ("sg13g2_dlhq_1", "D", "Q"), "DLATN": ("sg13g2_dlhq_1", "D", "Q"),   # the kit has no low-enable latch
-    "DLATRN": ("sg13g2_dlhrq_1", "D", "Q"), "ICGP": ("sg13g2_lgcp_1", "CLK", "GCLK"),
+    "DLATP": ("sg13g2_dlhq_1", "GATE", "Q"), "DLATN": ("sg13g2_dllrq_1", "GATE_N", "Q"),
+    "DLATRN": ("sg13g2_dlhrq_1", "GATE", "Q"), "ICGP": ("sg13g2_lgcp_1", "CLK", "GCLK"),
     "ICGPT": ("sg13g2_lgcp_1", "CLK", "GCLK"), "ICGN": ("sg13g2_lgcp_1", "CLK", "GCLK"),
 }
 
@@ -363,41 +376,63 @@ def drive_lines(c, vdd: float) -> list[str]:
 def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
     """The measurement deck of one cell at one corner (ports read from the netlist's .subckt line)."""
     inp, out, inverting, side = ARCS[family(cell)]
+    latch = LATCH_DATA.get(family(cell))
     cn = CORNERS[corner]
     vdd = cn["vdd"]
     ports = _ports(Path(netlist).read_text(), cell)
     ramp = SLEW_2080 / 0.6 * 1e-3          # ns, 0-100 % of a linear ramp
     T = T_EDGE * 1.0
-    pts = ["0 0"]
-    for k in range(1, 5):                  # rise at T, fall at 2T, rise at 3T (measured), fall at 4T (measured)
-        lo, hi = (0, vdd) if k % 2 else (vdd, 0)
-        pts += [f"{k * T:.4f}n {lo}", f"{k * T + ramp:.4f}n {hi}"]
-    pwl = "PWL(" + " ".join(pts) + ")"
-    rise_win, fall_win = 3 * T - 0.05, 4 * T - 0.05      # windows that open just before the measured edges
-    # windows of settled output states, within the measured cycle
-    hi_state, lo_state = (4 * T - 0.3, 4 * T - 0.05), (5 * T - 0.3, 5 * T - 0.05)
-    if inverting:
-        hi_state, lo_state = lo_state, hi_state
     h = vdd / 2
+
+    def pwl(edges, start):
+        """A PWL source starting at level `start` (0/1) and toggling at the times `edges` (ns)."""
+        pts, lv = [f"0 {start * vdd}"], start
+        for e in edges:
+            pts += [f"{e:.4f}n {lv * vdd}", f"{e + ramp:.4f}n {(1 - lv) * vdd}"]
+            lv = 1 - lv
+        return "PWL(" + " ".join(pts) + ")"
+
+    extra = []
+    if latch is None:
+        # rise at T, fall at 2T, rise at 3T (measured), fall at 4T (measured)
+        vin = pwl([k * T for k in range(1, 5)], 0)
+        rise_win, fall_win = 3 * T - 0.05, 4 * T - 0.05      # windows that open just before the measured edges
+        # windows of settled output states, within the measured cycle
+        hi_state, lo_state = (4 * T - 0.3, 4 * T - 0.05), (5 * T - 0.3, 5 * T - 0.05)
+        if inverting:
+            hi_state, lo_state = lo_state, hi_state
+        # measured edges: input rises at 3T, falls at 4T; an inverting arc answers the other way
+        up_win = fall_win if inverting else rise_win       # window of the output's rise
+        dn_win = rise_win if inverting else fall_win       # window of the output's fall
+        up_in = "fall" if inverting else "rise"            # the input edge that makes the output rise
+        dn_in = "rise" if inverting else "fall"
+        q_win, tstop = rise_win, 5 * T
+    else:
+        # rule L (ARCS note): the enable opens at T, 3T, 5T for 0.6 T, D set while shut; Q rises at 3T, falls at 5T
+        data, open_lv = latch
+        vin = pwl([e * T for k in (1, 3, 5) for e in (k, k + 0.6)], 1 - open_lv)
+        extra.append(f"VD_{data} s_{data} 0 {pwl([2.5 * T, 4.5 * T], 0)}")
+        side = {**side, data: None}
+        up_win, dn_win = 3 * T - 0.05, 5 * T - 0.05
+        up_in = dn_in = "rise" if open_lv else "fall"      # the opening edge of the enable
+        # settled states, the latch shut (0.6 ns after the enable shut, D steady): Q high, then Q low
+        hi_state, lo_state = (4.5 * T - 0.3, 4.5 * T - 0.05), (6.5 * T - 0.3, 6.5 * T - 0.05)
+        q_win, tstop = up_win, 7 * T
     L = [f"* mestick sizing bench {cell} ({corner}: {cn['lib']}, {vdd} V, {cn['temp']} C)",
          f".lib cornerMOSlv.lib {cn['lib']}", f".include {Path(netlist).resolve()}", f".temp {cn['temp']}",
-         f"VDDM vddm 0 {vdd}", f"VIN in 0 {pwl}"]
+         f"VDDM vddm 0 {vdd}", f"VIN in 0 {vin}", *extra]
     for p, v in side.items():
-        L.append(f"VS_{p} s_{p} 0 {v * vdd}")
+        if v is not None:
+            L.append(f"VS_{p} s_{p} 0 {v * vdd}")
     L += [f"XDUT {_conn(ports, cell, inp, out, side, 'vddm', 'in', 'out')} {cell}",
           f"CL out 0 {load_ff}f",
           *drive_lines(circuit, vdd),
-          f".tran 5p {5 * T:.3f}n"]        # max step 5 ps: delays agree with 1 ps steps within 0.02 ps
-    # measured edges: input rises at 3T, falls at 4T; an inverting arc answers the other way
-    up_win = fall_win if inverting else rise_win       # window of the output's rise
-    dn_win = rise_win if inverting else fall_win       # window of the output's fall
-    up_in = "fall" if inverting else "rise"            # the input edge that makes the output rise
-    dn_in = "rise" if inverting else "fall"
+          f".tran 5p {tstop:.3f}n"]        # max step 5 ps: delays agree with 1 ps steps within 0.02 ps
     L += [f".meas tran tplh trig v(in) val={h} {up_in}=1 td={up_win}n targ v(out) val={h} rise=1 td={up_win}n",
           f".meas tran tphl trig v(in) val={h} {dn_in}=1 td={dn_win}n targ v(out) val={h} fall=1 td={dn_win}n",
           f".meas tran tr trig v(out) val={0.2 * vdd} rise=1 td={up_win}n targ v(out) val={0.8 * vdd} rise=1 td={up_win}n",
           f".meas tran tf trig v(out) val={0.8 * vdd} fall=1 td={dn_win}n targ v(out) val={0.2 * vdd} fall=1 td={dn_win}n",
-          f".meas tran qin integ i(VIN) from={rise_win}n to={rise_win + 0.6}n",
+          f".meas tran qin integ i(VIN) from={q_win}n to={q_win + 0.6}n",
           f".meas tran ihi avg i(VDDM) from={hi_state[0]}n to={hi_state[1]}n",
           f".meas tran ilo avg i(VDDM) from={lo_state[0]}n to={lo_state[1]}n",
           f".meas tran ipu avg i(VSP) from={hi_state[0]}n to={hi_state[1]}n",

@@ -44,10 +44,23 @@ def test_cell_pins_and_exports(name, tmpl):
     assert f"module {name} (" in verilog.model(c)
 
 
-@pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 12, 16), ("ICGP_1", 16, 20),
+@pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 14, 18), ("ICGP_1", 16, 20),
                                         ("ICGPT_1", 16, 20), ("ICGN_1", 16, 20), ("CKMUX2_1", 10, 14)])
 def test_transistor_counts_stay_compact(name, lo, hi, tmpl):
     assert lo <= len(cells.circuit(name, tmpl).devices) <= hi
+
+
+@pytest.mark.parametrize("name,en", [("DLATP_1", "G"), ("DLATP_2", "G"), ("DLATRN_1", "G")])
+def test_latch_pass_gate_and_keeper_see_two_local_phases(name, en, tmpl):
+    """reports/latch_balance.md: the enable pin drives only the clock inverter; the TG and the
+    keeper get gn = ~G and gb = ~gn, one inverter apart."""
+    c = cells.circuit(name, tmpl)
+    assert {d.kind for d in c.devices if d.g == en} == {"n", "p"} and \
+        {d.d for d in c.devices if d.g == en} == {"gn"}
+    tg = [d for d in c.devices if {d.d, d.s} == {"db", "m"}]
+    assert {(d.kind, d.g) for d in tg} == {("n", "gb"), ("p", "gn")}
+    keeper = [d for d in c.devices if {d.d, d.s} & {"kp_p", "kp_n"} and d.g in ("gn", "gb")]
+    assert {(d.kind, d.g) for d in keeper} == {("n", "gn"), ("p", "gb")}
 
 
 def test_latch_specify_has_setup_and_hold(tmpl):

@@ -15,6 +15,22 @@ def test_stages_of_a_buffer_and_a_latch(tmpl):
     assert [s.name for s in sizing.sized_stages(lat)] == ["Q"]
 
 
+def test_latches_are_balanced_on_their_clock_arc(tmpl):
+    """Rule L: the latch bench opens the enable onto a data value set while shut, and measures from it."""
+    from pathlib import Path
+    for name, en, edge in (("DLATP_1", "G", "rise"), ("DLATN_1", "GN", "fall")):
+        c = cells.circuit(name, tmpl, sizing={})
+        text = netlist.to_spice(cells.build(name, tmpl, sizing={}))
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            nl = Path(d) / f"{name}.spice"
+            nl.write_text(text)
+            deck = sizing.deck(name, nl, "tt", 23.4, c)
+        assert sizing.ARCS[sizing.family(name)][0] == en
+        assert "VD_D s_D 0 PWL(" in deck                              # the data pin moves, while shut
+        assert f"trig v(in) val=0.6 {edge}=1" in deck                  # delays from the opening edge
+
+
 def test_clock_gate_driver_is_a_simple_gate(tmpl):
     icg = cells.circuit("ICGP_1", tmpl, sizing={})
     st = sizing.sized_stages(icg)

@@ -12,10 +12,10 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | CKBUF_2 | 4 | 6 | 2.88 | I, Z |
 | CKBUF_4 | 6 | 8 | 3.84 | Z |
 | CKBUF_8 | 12 | 14 | 6.72 | - |
-| DLATP_1 | 7 | 9 | 4.32 | D, Q, db, gn, m |
-| DLATP_2 | 8 | 10 | 4.80 | D, G, Q, db, gn |
+| DLATP_1 | 9 | 11 | 5.28 | D, Q, db, gb, m |
+| DLATP_2 | 9 | 11 | 5.28 | D, G, Q, db, gb, gn |
 | DLATN_1 | 7 | 9 | 4.32 | D, GN, Q, db, g |
-| DLATRN_1 | 11 | 13 | 6.24 | D, G, Q, db, gn, m, r |
+| DLATRN_1 | 13 | 15 | 7.20 | D, G, Q, RN, db, gn, m |
 | ICGP_1 | 13 | 15 | 7.20 | E, GCLK, ckb, db, m, nand_n, q |
 | ICGP_2 | 13 | 15 | 7.20 | CLK, E, GCLK, db, m, nand_n, q |
 | ICGPT_1 | 13 | 15 | 7.20 | E, GCLK, TE, ckb, db, m, nb, q |
