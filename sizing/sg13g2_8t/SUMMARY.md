@@ -12,16 +12,16 @@ Balance metric |tplh - tphl| / mean at input ramp 20-80 96.6 ps and load {1: 23.
 | CKBUF_2 | 12 | Z=2n2p;n1=2n2p | 0.009 | 0.037 | 9.68 | sg13g2_buf_2 | 0.021 | 0.022 |
 | CKBUF_4 | 32 | Z=5n4p;n1=1n1p | 0.018 | 0.029 | 12.90 | sg13g2_buf_4 | 0.133 | 0.139 |
 | CKBUF_8 | 76 | Z=9n8p;n1=3n3p | 0.001 | 0.001 | 22.58 | sg13g2_buf_8 | 0.017 | 0.012 |
-| DLATP_1 | 2 | Q=1n1p | 0.057 | 0.070 | 16.13 | sg13g2_dlhq_1 | 0.117 | 0.111 |
-| DLATP_2 | 3 | Q=2n2p | 0.077 | 0.082 | 16.13 | sg13g2_dlhq_1 | 0.132 | 0.118 |
-| DLATN_1 | 2 | Q=1n1p | 0.036 | 0.047 | 16.13 | sg13g2_dlhq_1 | 0.117 | 0.111 |
-| DLATRN_1 | 3 | Q=1n2p | 0.102 | 0.114 | 22.58 | sg13g2_dlhrq_1 | 0.131 | 0.124 |
-| ICGP_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n2p | 0.130 | 0.109 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| ICGP_2 | 12 (8 without layout) | GCLK=2n2p;nb=2n1p | 0.081 | 0.082 | 24.19 | sg13g2_lgcp_1 | 0.141 | 0.137 |
-| ICGPT_1 | 8 (7 without layout) | GCLK=1n1p;nb=2n1p | 0.066 | 0.072 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| ICGN_1 | 8 (7 without layout) | GCLK=1n1p;nb=1n2p | 0.002 | 0.052 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
+| DLATP_1 | 2 | Q=1n1p | 0.014 | 0.019 | 17.74 | sg13g2_dlhq_1 | 0.002 | 0.019 |
+| DLATP_2 | 3 | Q=2n2p | 0.053 | 0.051 | 17.74 | sg13g2_dlhq_1 | 0.028 | 0.006 |
+| DLATN_1 | 2 | Q=1n1p | 0.022 | 0.015 | 14.52 | sg13g2_dllrq_1 | 0.225 | 0.225 |
+| DLATRN_1 | 3 (1 without layout) | Q=1n2p | 0.086 | 0.090 | 24.19 | sg13g2_dlhrq_1 | 0.033 | 0.019 |
+| ICGP_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n2p | 0.130 | 0.106 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
+| ICGP_2 | 12 (7 without layout) | GCLK=2n2p;nb=2n1p | 0.081 | 0.082 | 24.19 | sg13g2_lgcp_1 | 0.141 | 0.137 |
+| ICGPT_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n1p | 0.066 | 0.072 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
+| ICGN_1 | 8 (5 without layout) | GCLK=1n1p;nb=1n2p | 0.006 | 0.042 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
 | CKMUX2_1 | 2 | Z=1n1p | 0.039 | 0.046 | 17.74 | sg13g2_mux2_1 | 0.112 | 0.118 |
 | CKMUX2_2 | 3 | Z=2n2p | 0.055 | 0.056 | 17.74 | sg13g2_mux2_2 | 0.151 | 0.155 |
 | CKNAND2_1 | 2 | ZN=2n1p | 0.076 | 0.046 | 9.68 | sg13g2_nand2_1 | 0.245 | 0.316 |
 
-186 combinations; 62.0 s per combination on one job (layout + extraction + two corners), 192.1 CPU-minutes in all.
+190 combinations; 58.7 s per combination on one job (layout + extraction + two corners), 185.9 CPU-minutes in all.
