@@ -12,10 +12,10 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | CKBUF_2 | 3 | 5 | 2.40 | Z |
 | CKBUF_4 | 5 | 7 | 3.36 | Z |
 | CKBUF_8 | 10 | 12 | 5.76 | Z |
-| DLATP_1 | 7 | 9 | 4.32 | D, Q, db, gn, m |
-| DLATP_2 | 8 | 10 | 4.80 | D, db, gn, m |
+| DLATP_1 | 9 | 11 | 5.28 | D, Q, db, gb, m |
+| DLATP_2 | 9 | 11 | 5.28 | D, G, Q, db, gb, gn, m |
 | DLATN_1 | 7 | 9 | 4.32 | D, Q, db, g, m |
-| DLATRN_1 | 10 | 12 | 5.76 | D, Q, RN, db, gn, m, r |
+| DLATRN_1 | 11 | 13 | 6.24 | D, G, Q, RN, db, gb, gn, m |
 | ICGP_1 | 12 | 14 | 6.72 | CLK, GCLK, ckb, m, q |
 | ICGP_2 | 13 | 15 | 7.20 | CLK, ckb, db, kp_p, m, nb, q |
 | ICGN_1 | 11 | 13 | 6.24 | CLK, E, GCLK, ckb, db, m |
