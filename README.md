@@ -111,4 +111,4 @@ Measured 2026-12-16 (8-core machine shared with two other sessions): all 26 cell
 extracted netlists in 27.0 min wall at JOBS=3 (typ 24.4, slow 30.8, fast 23.2 CPU-min); the CI subset
 at typical 10.4 CPU-min (ICGPT_1 alone 6 min), so about 6 min on 2 cores; the Liberty checks on the
 committed lib/ (78 re-simulated arcs, OpenSTA) 25 s; `make clockquality` 0.6 min.
-Latch G->Q rise/fall mismatch, its cause and the fix not yet made: `reports/latch_balance.md`.
+Latch G->Q rise/fall mismatch, its cause and the fix (two-phase local clock; sizing rule L balances latches on G->Q): `reports/latch_balance.md`.

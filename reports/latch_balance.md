@@ -1,7 +1,41 @@
-# Latch G->Q rise/fall imbalance: why, and what would fix it
+# Latch G->Q rise/fall imbalance: why, and the fix (made 2026-12-16)
 
-Issue 6 follow-up. reports/clock_quality.md shows DLATP_1 and DLATRN_1 with a
+Issue 6 follow-up. reports/clock_quality.md showed DLATP_1 and DLATRN_1 with a
 G->Q rise/fall mismatch of about 20 % where the kit's dlhq_1 has 2 %.
+
+## The fix and its measured figures
+
+mestick/cells/latches.py now makes both clock phases locally, as the kit's
+latches do: gn = ~G, gb = ~gn; the pass gate is on (gb, gn), the keeper on
+(gn, gb) (DLATP_1, DLATP_2, DLATRN_1; DLATN_1 unchanged, it was balanced).
+Two transistors more per latch: DLATP_1 4.32 -> 5.28 um, DLATP_2 4.80 -> 5.28 um,
+DLATRN_1 6.24 -> 7.20 um on 8 tracks (7 tracks: 4.32 / 4.80 / 5.76 -> 5.28 / 5.28 / 6.24).
+DLATRN_1 changes two series orders, same function: its NOR pull-up has m at the
+rail and r at Q, and its keeper has its clock devices at the rails on 8 tracks
+(at m on 7 tracks): the only orders the stick router completes with the extra
+inverter (latches.DLATRN_KEEPER_AT_RAILS).
+
+Sizing now balances latches on the clock arc (mestick/sizing.py rule L, LATCH_DATA):
+the bench opens the enable onto a D set while shut, delays from the opening edge.
+Post-extraction (kpex 2.5D CC), input ramp 96.6 ps 20-80, load 23.4 / 39.0 fF,
+sizing/sg13g2_8t/*.csv; chosen rows unchanged (Q=1n1p, 2n2p, 1n1p, 1n2p):
+
+| cell | chosen | G->Q imb tt | ss | other rows (worst corner) | kit cell, Liberty tt / ss |
+|---|---|---|---|---|---|
+| DLATP_1 | Q=1n1p | 1.4 % | 1.9 % | 1n2p 23.0 % | dlhq_1 0.2 % / 1.9 % |
+| DLATP_2 | Q=2n2p | 5.3 % | 5.1 % | 2n1p 21.4 %, 2n3p 17.5 % | dlhq_1 2.8 % / 0.6 % |
+| DLATN_1 | Q=1n1p | 2.2 % | 1.5 % | 1n2p 28.1 % | dllrq_1 22.5 % / 22.5 % |
+| DLATRN_1 | Q=1n2p | 8.6 % | 9.0 % | 1n1p 25.7 %, 1n3p no layout | dlhrq_1 3.3 % / 1.9 % |
+
+Pre-layout clockquality bench (typ, ramp 96.6 ps 10-90, 23.4 fF):
+DLATP_1 178.0 / 183.9 ps (3.2 %), DLATP_2 162.9 / 174.2 (6.7 %), DLATN_1 143.1 / 144.4 (0.9 %),
+DLATRN_1 206.2 / 220.8 (6.9 %); kit dlhq_1 233.2 / 228.5 (2.0 %), dlhrq_1 254.7 / 241.3 (5.4 %).
+The same bench on the extracted netlists is in reports/clock_quality.md once `make views` has been rerun (it was not finished at this commit).
+
+Sign-off of the change: 8t and 7t make drc (cells, array, damage), lvs, xor clean;
+functional pass (tt, ss) on both; the sizing tables pass `sizing --check --no-rerun`.
+
+## Before the fix (history)
 
 ## Figures (typical corner, input slew 96.6 ps, load 23.4 fF, delays 50-50 %, ps rise / fall)
 
