@@ -30,10 +30,13 @@ sizing/sg13g2_8t/*.csv; chosen rows unchanged (Q=1n1p, 2n2p, 1n1p, 1n2p):
 Pre-layout clockquality bench (typ, ramp 96.6 ps 10-90, 23.4 fF):
 DLATP_1 178.0 / 183.9 ps (3.2 %), DLATP_2 162.9 / 174.2 (6.7 %), DLATN_1 143.1 / 144.4 (0.9 %),
 DLATRN_1 206.2 / 220.8 (6.9 %); kit dlhq_1 233.2 / 228.5 (2.0 %), dlhrq_1 254.7 / 241.3 (5.4 %).
-The same bench on the extracted netlists is in reports/clock_quality.md once `make views` has been rerun (it was not finished at this commit).
+The same bench on the extracted netlists (reports/clock_quality.md, `make clockquality`; before the fix
+22.7 / 25.4 / 2.2 / 25.9 %): DLATP_1 197.8 / 201.0 ps (1.6 %), DLATP_2 189.4 / 200.4 (5.7 %),
+DLATN_1 157.9 / 154.5 (2.2 %), DLATRN_1 237.0 / 259.4 (9.0 %). Still faster than the kit's latches.
 
 Sign-off of the change: 8t and 7t make drc (cells, array, damage), lvs, xor clean;
-functional pass (tt, ss) on both; the sizing tables pass `sizing --check --no-rerun`.
+functional pass (tt, ss) on both, pre-layout and on the extracted netlists (7t: make postlayout; 8t: the four latches);
+the sizing tables pass `sizing --check --no-rerun`.
 
 ## Before the fix (history)
 
