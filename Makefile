@@ -11,6 +11,8 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
+# clkswitch: see its target
+.PHONY: clkswitch
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
@@ -83,7 +85,7 @@ pytest: venv tools kpex-venv
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
-  sizing-check liberty-ci clockquality block block-damage
+  sizing-check liberty-ci clockquality block block-damage clkswitch
 # the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
 # XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
 STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout)
@@ -106,6 +108,17 @@ block: lef tools
 # it compares with the last undamaged `make block` run (build/<t>/block/result.json), which it needs
 block-damage: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
+
+# the glitch-free clock switch macro CLKSWITCH (mestick/macros/clkswitch.py): committed sources, ORFS
+# flow on our platform, kit DRC (--no_density) and LVS, the abstract LEF and timing model against lef/ and
+# lib/, kpex extraction, the Icarus check of its Verilog model, then the glitch bench (mestick/glitch.py)
+# on the extracted macro at CLKSWITCH_CORNERS and its damage case (a plain CKMUX2_1, which must fail)
+CLKSWITCH_CORNERS ?= tt
+clkswitch: lef tools kpex-venv
+	@ls $(PEX_DIR)/CKMUX2_1.spice >/dev/null 2>&1 || $(PY) -m mestick.extract --template $(TEMPLATE) CKMUX2_1
+	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --jobs $(JOBS)
+	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --model-check
+	$(PY) -m mestick.glitch --template $(TEMPLATE) --corners $(CLKSWITCH_CORNERS) --jobs $(JOBS)
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default

@@ -218,6 +218,70 @@ def extract_macro(t: Template, name: str, gds: Path, cdl: Path, work: Path) -> P
                            port_order=mod.OUTPUTS + mod.INPUTS + ["VDD", "VSS"], keep=work / "kpex")
 
 
+def model_check(t: Template, mod, workdir: Path, step_ps: int = 10, model: str | None = None) -> tuple[int, int]:
+    """Icarus: the behavioural model against the schematic (our cells' Verilog models, zero delay) under
+    the glitch bench's stimulus (mestick.glitch: the two clocks, S toggled at every phase); Z sampled
+    every step_ps ($strobe: after the time step settles) from the bench's ANALYSE_FROM_NS on. Returns (samples, mismatches).
+    `model`: another model text in place of the committed one (the tests' damaged model)."""
+    import subprocess
+    from . import cells, glitch, verilog
+    from .__main__ import write_atomic
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MacroError(f"required tool '{tool}' is not on PATH")
+    workdir.mkdir(parents=True, exist_ok=True)
+    used = sorted({c for c, _, _ in mod.INSTANCES})
+    lib = workdir / "cells.v"
+    write_atomic(lib, verilog.library([cells.circuit(n, t) for n in used]))
+    tend = glitch.toggle_times()[-1] + glitch.SWITCH_NS
+    s_edges = []
+    prev = 0.0
+    for i, tk in enumerate(glitch.toggle_times()):
+        s_edges.append(f"    #{tk - prev:.3f} S = {1 - i % 2};")
+        prev = tk
+    tb = f"""`timescale 1ns/1ps
+module tb;
+  reg I0 = 0, I1 = 0, S = 0;
+  wire Z;
+  {mod.NAME} dut (.Z(Z), .I0(I0), .I1(I1), .S(S));
+  // 50 % points as in the bench (ramp midpoints)
+  initial begin #({glitch.RAMP / 2:.3f}); forever #({glitch.PERIODS[0] / 2:.6f}) I0 = ~I0; end
+  initial begin #({glitch.I1_DELAY + glitch.RAMP / 2:.3f}); forever #({glitch.PERIODS[1] / 2:.6f}) I1 = ~I1; end
+  initial begin
+{chr(10).join(s_edges)}
+  end
+  initial begin
+    #({glitch.ANALYSE_FROM_NS:.3f});
+    while ($realtime < {tend:.3f}) begin $strobe("%b", Z); #({step_ps / 1000:.3f}); end
+    $finish;
+  end
+endmodule
+"""
+    (workdir / "tb.v").write_text(tb)
+    model_file = SOURCES / mod.NAME / f"{mod.NAME}_model.v"
+    if model is not None:
+        model_file = workdir / f"{mod.NAME}_model_given.v"
+        model_file.write_text(model)
+    outs = {}
+    for tag, files in (("schematic", [lib, SOURCES / mod.NAME / f"{mod.NAME}.v"]),
+                       ("model", [model_file])):
+        exe = workdir / f"{tag}.vvp"
+        r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(workdir / "tb.v"), *map(str, files)],
+                           capture_output=True, text=True)
+        if r.returncode:
+            raise MacroError(f"iverilog ({tag}): {r.stderr.strip()[:400]}")
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+        outs[tag] = [ln for ln in r.stdout.splitlines() if ln in ("0", "1", "x", "z")]
+    a, b = outs["schematic"], outs["model"]
+    if not a or len(a) != len(b):
+        raise MacroError(f"Icarus runs gave {len(a)} and {len(b)} samples")
+    # the schematic has no reset: its latches start unknown; the unknowns must be gone before S first moves
+    lead = next((i for i, x in enumerate(a) if x in "01"), len(a))
+    if glitch.ANALYSE_FROM_NS + lead * step_ps / 1000 >= glitch.toggle_times()[0]:
+        raise MacroError(f"the schematic's Z is still unknown at the first toggle of S")
+    return len(a) - lead, sum(x != y for x, y in zip(a[lead:], b[lead:]))
+
+
 def main(argv=None) -> int:
     import argparse
     from . import template
@@ -229,6 +293,7 @@ def main(argv=None) -> int:
     ap.add_argument("--sources-only", action="store_true", help="write macros/<M>/ and stop")
     ap.add_argument("--write-views", action="store_true", help="write lef/<M>.lef and lib/<M>_typ*.lib")
     ap.add_argument("--no-extract", action="store_true")
+    ap.add_argument("--model-check", action="store_true", help="only the Icarus check of the model")
     a = ap.parse_args(argv)
     try:
         t = template.load(a.template)
@@ -237,6 +302,10 @@ def main(argv=None) -> int:
             check_sources(mod, write=True)
             print(f"wrote {SOURCES / mod.NAME}")
             return 0
+        if a.model_check:
+            n, bad = model_check(t, mod, BUILD / t.name / "macro" / f"{mod.NAME}_model")
+            print(f"macro {mod.NAME}: model against schematic (Icarus): {n} samples, {bad} differ")
+            return 1 if bad else 0
         fig = run(t, mod, a.jobs, a.write_views, not a.no_extract)
         print(json.dumps(fig, indent=1, sort_keys=True))
         for p in fig["problems"]:

@@ -58,7 +58,7 @@ INSTANCES = [
 # CTS is pointed at a net with one sink, which it skips: the clock paths stay the schematic's
 CTS_NET = "zi"
 
-# the clocks the bench and the SDC use: unrelated periods (ratio the golden ratio), 50 % duty
+# the SDC's clocks (timing constraints; the glitch bench runs its own, faster ones)
 PERIOD_I0 = 2.0
 PERIOD_I1 = 3.236068
 
