@@ -1,7 +1,7 @@
 """Glitch bench of a clock switch: ngspice on its extracted netlist, two unrelated clocks, the
 select toggled at many relative phases; every output pulse measured.
 
-    python -m mestick.glitch [--corners tt,ss] [--netlist FILE] [--damage]
+    python -m mestick.glitch [--corners tt,ss] [--netlist FILE] [--no-damage]
 
 Stimulus: I0 of period 1.0 ns, I1 of 1.618034 ns (ratio the golden ratio, so their relative
 phase never repeats), 50 % duty at VDD/2, 40 ps ramps; Z loaded with 10 fF. S starts at 0 and
@@ -34,7 +34,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import BUILD, ROOT, MestickError
+from . import BUILD, MestickError
 from .functional import CORNERS, SUBSTRATE, _run_ngspice
 
 PERIODS = (1.0, 1.618034)       # I0, I1 (ns): 1 GHz and 1 GHz / golden ratio
@@ -48,7 +48,6 @@ SWITCH_NS = 12.0                # between toggles
 SETTLE_NS = 12.0                # before the first toggle
 STEADY_NS = 4.0                 # the reference window before each toggle
 ANALYSE_FROM_NS = 6.0          # the circuit has no reset: its first cycles are not measured
-REPORT = ROOT / "reports" / "clock_switch.md"
 
 
 class GlitchError(MestickError):
@@ -238,7 +237,7 @@ def _job(args):
 
 def report_text(results: list[dict], damage: list[dict]) -> str:
     L = ["# CLKSWITCH: glitch bench on the extracted macro", "",
-         "Written by `make clkswitch` (`python -m mestick.glitch --write-report`). The metric is stated in",
+         "Written by `make clkswitch` (`python -m mestick.glitch`) into build/<t>/glitch/report.md. The metric is stated in",
          "`mestick/glitch.py`: every pulse of Z at VDD/2 (high and low) after the first "
          f"{ANALYSE_FROM_NS:g} ns is at least the",
          "shortest pulse Z has while S is held (the shorter input half-period as the macro reproduces it);",
@@ -266,7 +265,6 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt")
     ap.add_argument("--netlist", help="default: build/<t>/macro/CLKSWITCH/CLKSWITCH.spice")
     ap.add_argument("--no-damage", action="store_true")
-    ap.add_argument("--write-report", action="store_true")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or 2))
     a = ap.parse_args(argv)
     try:
@@ -299,10 +297,9 @@ def main(argv=None) -> int:
             rc |= not caught
         (BUILD / t.name / "glitch").mkdir(parents=True, exist_ok=True)
         (BUILD / t.name / "glitch" / "result.json").write_text(json.dumps(out, indent=1))
-        if a.write_report:
-            from .__main__ import write_atomic
-            write_atomic(REPORT, report_text(results, damage))
-            print(f"wrote {REPORT}")
+        rep = BUILD / t.name / "glitch" / "report.md"
+        rep.write_text(report_text(results, damage))
+        print(f"wrote {rep} (the table of reports/clock_switch.md)")
         return 1 if rc else 0
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)

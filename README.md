@@ -37,6 +37,9 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/lef.py` | LEF from the cells' GDS and the template (SITE, MACROs, Metal1.pin pins, OBS) and the LEF-vs-layout check |
 | `mestick/platform.py` | an OpenROAD-flow-scripts platform generated into `build/<t>/platform/` from a copy of the kit's ihp-sg13g2 |
 | `mestick/block.py`, `block/` | the clock-bank block (every first-release cell): flow, kit DRC and LVS, clock skew report |
+| `mestick/macros/*.py`, `macros/<M>/` | macros tiled from our cells, one file per family (`clkswitch.py`: CLKSWITCH, the glitch-free clock switch); committed schematic Verilog, behavioural model, SDC |
+| `mestick/macro.py` | a macro's place and route (the block's flow and sign-off), abstract LEF and timing model (`lef/<M>.lef`, `lib/<M>_typ_1p20V_25C.lib`), kpex extraction, Icarus model check |
+| `mestick/glitch.py` | the clock-switch glitch bench on the extracted macro (`make clkswitch`; `reports/clock_switch.md`) |
 | `tests/cases/` | inputs the project writes; `tests/fixtures/`: files taken from elsewhere |
 | `bench/` | benchmark scripts that print figures |
 | `build/` | everything generated (ignored: GDS, extraction, waveforms, routed results) |
@@ -76,6 +79,17 @@ Metal2 inside the row; the LEF pin then has Metal2): the slots are 0.255 apart, 
 Metal2 tracks 0.48, and OpenROAD's pin access finds no Via1 off its track grid there. `--damage` moves a LEF pin one
 site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
 views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
+
+Clock switch (`make clkswitch`, a stage of `make test`): CLKSWITCH (I0, I1, S -> Z, pins as CKMUX2)
+is the classic cross-coupled switch, each side's enable taken through two falling-edge flip-flops
+(DLATP + DLATN) of its own clock, gated by a CKNAND2, Z = NAND of the two gated clocks through a CKBUF_4
+(schematic in `mestick/macros/clkswitch.py`). `python -m mestick.macro CLKSWITCH` places and routes it
+with ORFS on our platform (4 rows inside a Metal1/Metal2 power ring, which is its VDD/VSS pins), runs the
+kit's DRC and LVS as the block does, compares ORFS's abstract LEF and OpenSTA timing model with the
+committed `lef/CLKSWITCH.lef` and `lib/CLKSWITCH_typ_1p20V_25C.lib` (`--write-views` refreshes them) and
+extracts it with kpex; `--model-check` runs the behavioural model against the schematic in Icarus.
+`python -m mestick.glitch [--corners tt,ss]` runs the transistor bench; its metric is
+stated at the top of `mestick/glitch.py`, its figures in `reports/clock_switch.md`.
 
 Characterization and Liberty (`make characterize`, `make liberty`, `make liberty-all`):
 `.venv/bin/python -m mestick characterize [cells] [--corner C ...|all] [--netlists DIR]` runs our own
