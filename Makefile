@@ -111,8 +111,9 @@ block-damage: lef tools
 
 # the glitch-free clock switch macro CLKSWITCH (mestick/macros/clkswitch.py): committed sources, ORFS
 # flow on our platform, kit DRC (--no_density) and LVS, the abstract LEF and timing model against lef/ and
-# lib/, kpex extraction, the Icarus check of its Verilog model, then the glitch bench (mestick/glitch.py)
-# on the extracted macro at CLKSWITCH_CORNERS and its damage case (a plain CKMUX2_1, which must fail)
+# lib/, kpex extraction (all skipped when their inputs are unchanged since the last passing run), the Icarus
+# check of its Verilog model, then the glitch bench (mestick/glitch.py: independent ngspice runs, JOBS at a
+# time) on the extracted macro at CLKSWITCH_CORNERS and its damage case (a plain CKMUX2_1, which must fail)
 CLKSWITCH_CORNERS ?= tt
 clkswitch: lef tools kpex-venv
 	@ls $(PEX_DIR)/CKMUX2_1.spice >/dev/null 2>&1 || $(PY) -m mestick.extract --template $(TEMPLATE) CKMUX2_1

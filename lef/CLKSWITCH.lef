@@ -14,23 +14,23 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  16.7 0 16.9 0.72 ;
+        RECT  19.58 26.16 19.78 26.88 ;
     END
   END I0
   PIN I1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-        RECT  46.32 12.92 47.04 13.12 ;
+      LAYER Metal2 ;
+        RECT  30.14 0 30.34 0.72 ;
     END
   END I1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal2 ;
-        RECT  22.46 0 22.66 0.72 ;
+      LAYER Metal3 ;
+        RECT  0 12.92 0.72 13.12 ;
     END
   END S
   PIN Z
@@ -61,13 +61,13 @@ MACRO CLKSWITCH
   END VSS
   OBS
     LAYER Metal1 ;
-     RECT  3.92 0 47.04 22.96 ;
+     RECT  0 0 47.04 26.88 ;
     LAYER Metal2 ;
-     RECT  3.92 0 47.04 22.96 ;
+     RECT  0 0 47.04 26.88 ;
     LAYER Metal3 ;
-     RECT  3.92 0 47.04 22.96 ;
+     RECT  0 0 47.04 26.88 ;
     LAYER Metal4 ;
-     RECT  3.92 0 47.04 22.96 ;
+     RECT  0 0 47.04 26.88 ;
   END
 END CLKSWITCH
 END LIBRARY

@@ -141,6 +141,11 @@ def run(t: Template, mod, jobs: int, write_views: bool = False, extract: bool = 
     if v.placeholder or v.timing_standins:
         raise MacroError("the macro needs every cell's layout and our committed typical Liberty")
     work = BUILD / t.name / "macro" / name
+    digest = inputs_digest(t, mod, v)
+    done = up_to_date(work, name, digest, extract)
+    if done is not None:
+        print(f"macro {name}: inputs unchanged since the last passing run ({work / 'result.json'}): not rebuilt")
+        return done
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     pdir = platform.generate(t, v, out=work / "platform" / platform.KIT_NAME)
@@ -148,8 +153,16 @@ def run(t: Template, mod, jobs: int, write_views: bool = False, extract: bool = 
     (pdir / "pdn.tcl").write_text(macro_pdn_tcl(t, kit_pdn))
     (pdir / "tapcell.tcl").write_text(macro_tapcell_tcl(t))
     src = SOURCES / name
+    extra = ""
+    for var, attr in (("IO_CONSTRAINTS", "IO_CONSTRAINTS"), ("PRE_IO_PLACEMENT_TCL", "IO_CONSTRAINTS"),
+                      ("PRE_GLOBAL_ROUTE_TCL", "ROUTE_TCL")):
+        text = getattr(mod, attr, None)
+        if text:
+            f = work / f"{attr.lower()}.tcl"
+            f.write_text(text)
+            extra += f"export {var} = {f}\n"
     cfg = block.config_mk(t, pdir, work, verilog=src / f"{name}.v", design=name, sdc=src / "constraint.sdc",
-                          area=mod.AREA, cts_net=mod.CTS_NET)
+                          area=mod.AREA, cts_net=mod.CTS_NET, extra=extra)
     fig: dict = {"macro": name}
     t0 = time.time()
     block.flow(t, pdir, work, jobs, config=cfg, design=name)
@@ -194,8 +207,52 @@ def run(t: Template, mod, jobs: int, write_views: bool = False, extract: bool = 
         fig["extracted"] = str(extract_macro(t, name, gds, cdl, work))
         fig["extract minutes"] = round((time.time() - t1) / 60, 2)
     fig["problems"] = problems
+    fig["inputs"] = digest
     (work / "result.json").write_text(json.dumps(fig, indent=1, sort_keys=True))
     return fig
+
+
+def inputs_digest(t: Template, mod, v) -> str:
+    """sha256 over everything the flow, sign-off and extraction read: the macro's sources and family
+    module, the mestick modules of those stages, the template, our LEF, Liberty and cell GDS."""
+    import hashlib
+    import inspect
+    h = hashlib.sha256()
+    files = [Path(inspect.getfile(mod)), Path(t.path) if getattr(t, "path", None) else None,
+             *(ROOT / "mestick" / f"{m}.py" for m in ("macro", "block", "platform", "extract")),
+             v.lef, *v.libs, *v.gds]
+    for f in files:
+        if f is None:
+            continue
+        h.update(str(f).encode() + b"\0" + Path(f).read_bytes() + b"\0")
+    for p, text in sorted(source_files(mod).items()):
+        h.update(str(p).encode() + b"\0" + text.encode() + b"\0")
+    h.update(t.name.encode())
+    return h.hexdigest()
+
+
+def up_to_date(work: Path, name: str, digest: str, extract: bool) -> dict | None:
+    """The last run's figures if it passed on the same inputs (and extracted, when asked) and the
+    committed views still equal what it generated; else None."""
+    try:
+        fig = json.loads((work / "result.json").read_text())
+    except (OSError, ValueError):
+        return None
+    if fig.get("inputs") != digest or fig.get("problems") or (extract and not fig.get("extracted")):
+        return None
+    if extract and not Path(fig["extracted"]).is_file():
+        return None
+    res = results_dir_of(work, name)
+    for committed, new in ((ROOT / "lef" / f"{name}.lef", res / f"{name}.lef"),
+                           (ROOT / "lib" / f"{name}_{TYP}.lib", res / f"{name}_typ.lib")):
+        if not new.exists() or not committed.exists() or committed.read_text() != canonical_view(new.read_text()):
+            return None
+    return fig
+
+
+def results_dir_of(work: Path, name: str) -> Path:
+    from . import block
+    return block.results_dir(work, name)
 
 
 def canonical_view(text: str) -> str:
