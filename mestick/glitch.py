@@ -23,7 +23,7 @@ across VDD/2 breaks either). Function: in every steady window Z runs at the peri
 clock S selects (within 1 %).
 
 The damage case (in `make clkswitch` unless --no-damage): the same bench on a plain CKMUX2_1
-(extracted) in place of the switch, its first DAMAGE_CHUNKS run(s) only, must fail.
+(extracted) in place of the switch, on its first DAMAGE_TOGGLES toggles only, must fail.
 """
 from __future__ import annotations
 
@@ -52,19 +52,21 @@ SWITCH_NS = 12.0                # between toggles
 SETTLE_NS = 12.0                # before the first toggle
 STEADY_NS = 4.0                 # the reference window before each toggle
 ANALYSE_FROM_NS = 6.0          # the circuit has no reset: its first cycles are not measured
-CHUNK = 8                       # toggles per ngspice run; the runs are independent (JOBS in parallel)
-DAMAGE_CHUNKS = 1               # the damage case runs the first chunk(s) only: it must fail there already
+CHUNK = 16                      # toggles per ngspice run; the runs are independent (JOBS in parallel)
+DAMAGE_TOGGLES = 8              # the damage case runs the first toggles only: it must fail there already
 
 
 class GlitchError(MestickError):
     pass
 
 
-def toggle_times(chunk: int | None = None) -> list[float]:
+def toggle_times(chunk: int | None = None, count: int | None = None) -> list[float]:
     """S edge times (50 % point): toggle k leaves clock k % 2 at phase (k//2 + 0.5)/PHASES.
     chunk=None: all 2 x PHASES toggles in one stimulus (the Icarus model check); chunk=c: toggles
-    c*CHUNK .. (c+1)*CHUNK-1 on a stimulus of their own (S starts at 0, as CHUNK is even)."""
+    c*CHUNK .. (c+1)*CHUNK-1 on a stimulus of their own (S starts at 0, as CHUNK is even);
+    count: only the first `count` of them (the damage case)."""
     ks = range(2 * PHASES) if chunk is None else range(chunk * CHUNK, (chunk + 1) * CHUNK)
+    ks = ks[:count] if count else ks
     out = []
     for j, k in enumerate(ks):
         old = k % 2
@@ -134,6 +136,14 @@ def schmitt_edges(t, v, lo, hi) -> int:
     return n
 
 
+def rest_window(t: list[float], z: list[float], vdd: float, tag: str = "") -> tuple[list[float], list[float]]:
+    """t, z from ANALYSE_FROM_NS on, both ends moved to samples where Z rests at a rail (< 0.1 or > 0.9 VDD)."""
+    rail = [i for i, x in enumerate(t) if x >= ANALYSE_FROM_NS and (z[i] < 0.1 * vdd or z[i] > 0.9 * vdd)]
+    if not rail:
+        raise GlitchError(f"{tag}Z never rests at a rail")
+    return t[rail[0]:rail[-1] + 1], z[rail[0]:rail[-1] + 1]
+
+
 def analyse(segments: list[tuple[list[float], list[float], list[float]]], vdd: float) -> dict:
     """segments: (time ns, v(Z), S toggle times) of each independent run. The reference is the
     shortest steady pulse over all runs; every pulse of every run is checked against it."""
@@ -143,8 +153,9 @@ def analyse(segments: list[tuple[list[float], list[float], list[float]]], vdd: f
     runts = sch_total = half_total = 0
     for run, (t, z, toggles) in enumerate(segments):
         tag = f"run {run}: " if len(segments) > 1 else ""
-        i0 = next(i for i, x in enumerate(t) if x >= ANALYSE_FROM_NS)
-        t, z = t[i0:], z[i0:]
+        # from ANALYSE_FROM_NS to the end of the run, both ends moved to where Z rests at a rail, so an
+        # edge cut by the end of the run is not read as a runt (edges inside are all read)
+        t, z = rest_window(t, z, vdd, tag)
         xs = crossings(t, z, vdd / 2)
         mine = [(a, b, s, run) for (a, s), (b, _) in zip(xs, xs[1:])]
         pulses += mine
@@ -257,10 +268,10 @@ def _children_cpu() -> float:
 
 
 def _sim_job(args):
-    netlist, corner, rundir, chunk = args
+    netlist, corner, rundir, chunk, count = args
     try:
-        t, z, cpu = simulate(Path(netlist), corner, Path(rundir), toggle_times(chunk))
-        return dict(ok=True, t=t, z=z, cpu=cpu, chunk=chunk)
+        t, z, cpu = simulate(Path(netlist), corner, Path(rundir), toggle_times(chunk, count))
+        return dict(ok=True, t=t, z=z, cpu=cpu, chunk=chunk, count=count)
     except MestickError as e:
         return dict(ok=False, error=str(e), chunk=chunk)
 
@@ -274,7 +285,7 @@ def evaluate(netlist: Path, corner: str, runs: list[dict]) -> dict:
     if bad:
         return dict(base, ok=False, problems=[f"error: run {r['chunk']}: {r['error']}" for r in bad])
     try:
-        res = analyse([(r["t"], r["z"], toggle_times(r["chunk"])) for r in runs], CORNERS[corner]["vdd"])
+        res = analyse([(r["t"], r["z"], toggle_times(r["chunk"], r["count"])) for r in runs], CORNERS[corner]["vdd"])
     except GlitchError as e:
         return dict(base, ok=False, problems=[f"error: {e}"])
     res.update(base, cpu_seconds=round(sum(r["cpu"] for r in runs), 1))
@@ -291,7 +302,7 @@ def report_text(results: list[dict], damage: list[dict], cpu_min: float = 0.0) -
          f"Stimulus: I0 {PERIODS[0]} ns, I1 {PERIODS[1]} ns (golden ratio), 50 % duty, {RAMP * 1000:.0f} ps ramps, "
          f"Z {CLOAD * 1e15:.0f} fF; S toggled {2 * PHASES} times ({PHASES} phases of the old clock per direction), "
          f"{CHUNK} toggles per independent ngspice run after {SETTLE_NS:g} ns of settling; the damage case runs "
-         f"the first {DAMAGE_CHUNKS * CHUNK} toggles. All runs: {cpu_min:.2f} CPU-min.", "",
+         f"the first {DAMAGE_TOGGLES} toggles. All runs: {cpu_min:.2f} CPU-min.", "",
          "| corner | netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch, high/low (ps) | "
          "margin (ps) | switch latency (ns) | new-clock phase bins | sim CPU s |", "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results + damage:
@@ -328,18 +339,18 @@ def main(argv=None) -> int:
         mux = BUILD / t.name / "pex" / "CKMUX2_1.spice"
         gdir = BUILD / t.name / "glitch"
         shutil.rmtree(gdir, ignore_errors=True)
-        benches = [(net, c, gdir / f"{net.stem}_{c}", chunks()) for c in corners]
+        benches = [(net, c, gdir / f"{net.stem}_{c}", chunks(), None) for c in corners]
         if not a.no_damage:
             if not mux.is_file():
                 raise GlitchError(f"no extracted {mux} for the damage case: run `python -m mestick.extract CKMUX2_1`")
-            benches.append((mux, "tt", gdir / "damage_CKMUX2_1_tt", DAMAGE_CHUNKS))
-        jobs = [(str(n), c, str(d / f"run{k}"), k) for n, c, d, nk in benches for k in range(nk)]
+            benches.append((mux, "tt", gdir / "damage_CKMUX2_1_tt", 1, DAMAGE_TOGGLES))
+        jobs = [(str(n), c, str(d / f"run{k}"), k, cnt) for n, c, d, nk, cnt in benches for k in range(nk)]
         t0 = time.time()
         with ProcessPoolExecutor(max(1, a.jobs)) as ex:
             runs = list(ex.map(_sim_job, jobs))
         wall = time.time() - t0
         out, i = [], 0
-        for n, c, d, nk in benches:
+        for n, c, d, nk, _ in benches:
             out.append(evaluate(n, c, runs[i:i + nk]))
             i += nk
         results, damage = out[:len(corners)], out[len(corners):]

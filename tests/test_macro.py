@@ -63,6 +63,43 @@ def test_toggles_cover_every_phase_of_the_old_clock():
     assert all(b - a > glitch.STEADY_NS for a, b in zip(tg, tg[1:]))
 
 
+def test_runs_split_the_toggles_and_cover_every_phase():
+    runs = [glitch.toggle_times(c) for c in range(glitch.chunks())]
+    assert sum(map(len, runs)) == 2 * glitch.PHASES and glitch.CHUNK % 2 == 0
+    for c, tg in enumerate(runs):
+        for j, t in enumerate(tg):
+            k = c * glitch.CHUNK + j
+            assert glitch.phase(t, k % 2) == pytest.approx((k // 2 + 0.5) / glitch.PHASES, abs=1e-9)
+        assert tg[0] - glitch.STEADY_NS >= glitch.ANALYSE_FROM_NS
+    assert len(glitch.toggle_times(0, glitch.DAMAGE_TOGGLES)) == glitch.DAMAGE_TOGGLES
+
+
+def _square(tend, per, cut_at=None, dip_at=None):
+    """Z as a 0/1.2 V square wave of period per (ns), 10 ps samples, 40 ps edges."""
+    t, z = [], []
+    for i in range(int(tend * 100) + 1):
+        x = i / 100
+        ph = (x % per) / per
+        v = 1.2 if 0.02 < ph < 0.5 else 0.0
+        if dip_at is not None and abs(x - dip_at) < 0.015:
+            v = 0.5                       # a dip across VDD/2 that a Schmitt reading does not see
+        t.append(x)
+        z.append(v)
+    if cut_at is not None:                # the run ends in the middle of an edge
+        t.append(t[-1] + 0.005)
+        z.append(0.55)
+    return t, z
+
+
+def test_an_edge_cut_by_the_end_of_a_run_is_no_runt_but_a_dip_inside_is():
+    t, z = _square(30.0, glitch.PERIODS[0], cut_at=True)
+    t, z = glitch.rest_window(t, z, 1.2)
+    assert t[0] >= glitch.ANALYSE_FROM_NS and z[-1] < 0.12
+    assert glitch.schmitt_edges(t, z, 0.24, 0.96) == len(glitch.crossings(t, z, 0.6))
+    t, z = glitch.rest_window(*_square(30.0, glitch.PERIODS[0], dip_at=20.25), 1.2)
+    assert glitch.schmitt_edges(t, z, 0.24, 0.96) != len(glitch.crossings(t, z, 0.6))
+
+
 def test_crossings_and_schmitt():
     t = [0, 1, 2, 3, 4, 5, 6]
     v = [0, 1.2, 1.2, 0.5, 0.7, 0, 0]        # a dip below VDD/2 and back: 4 crossings, 2 Schmitt edges

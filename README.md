@@ -84,11 +84,15 @@ Clock switch (`make clkswitch`, a stage of `make test`): CLKSWITCH (I0, I1, S ->
 is the classic cross-coupled switch, each side's enable taken through two falling-edge flip-flops
 (DLATP + DLATN) of its own clock, gated by a CKNAND2, Z = NAND of the two gated clocks through a CKBUF_4
 (schematic in `mestick/macros/clkswitch.py`). `python -m mestick.macro CLKSWITCH` places and routes it
-with ORFS on our platform (4 rows inside a Metal1/Metal2 power ring, which is its VDD/VSS pins), runs the
+with ORFS on our platform (4 rows inside a Metal1/Metal2 power ring, which is its VDD/VSS pins; S pinned
+on the left edge away from the clock path, Z on the right, and an OpenROAD non-default rule giving the
+S-derived and clock nets twice the spacing), runs the
 kit's DRC and LVS as the block does, compares ORFS's abstract LEF and OpenSTA timing model with the
 committed `lef/CLKSWITCH.lef` and `lib/CLKSWITCH_typ_1p20V_25C.lib` (`--write-views` refreshes them) and
-extracts it with kpex; `--model-check` runs the behavioural model against the schematic in Icarus.
-`python -m mestick.glitch [--corners tt,ss]` runs the transistor bench; its metric is
+extracts it with kpex (all skipped when its inputs are unchanged since the last passing run);
+`--model-check` runs the behavioural model against the schematic in Icarus.
+`python -m mestick.glitch [--corners tt,ss] [--jobs N]` runs the transistor bench as independent ngspice
+runs of 16 toggles each, in parallel; its metric is
 stated at the top of `mestick/glitch.py`, its figures in `reports/clock_switch.md`.
 
 Characterization and Liberty (`make characterize`, `make liberty`, `make liberty-all`):
