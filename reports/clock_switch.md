@@ -20,38 +20,59 @@ the two gated clocks, then CKBUF_4. 19 cells (4 DLATP_1, 4 DLATN_1, 5 CKNAND2_1,
 | Icarus: behavioural model = schematic (our cells' models) | 39125 samples, 0 differ; a model on the rising edge differs (test) |
 | ORFS flow | 1.9 min (unloaded) to 4.2 min (loaded) |
 
-## Glitch bench (`mestick/glitch.py`, metric stated there)
+## Keeping S off the clock path (the fix of the first layout's failure)
+
+The first layout put the S pin on the bottom edge beside the I0 gate (u_g0); the S route ran past
+u_g0 and u_or and an S edge shortened an I0 high phase by 0.5 ps (0.27 fF from S into g0n, see the
+git history of this file). Now (`mestick/macros/clkswitch.py`, IO_CONSTRAINTS and ROUTE_TCL):
+S is pinned on the left edge (its logic, u_sinv/u_d0nand, is placed there), I0 on the top, I1 on the
+bottom, Z on the right; an OpenROAD non-default rule (`create_ndr -spacing *2`, `assign_ndr`) routes
+S, sn, d0n, d1n and g0n, g1n, zi, Z at twice the minimum spacing. Coupling in the kpex netlist,
+the clock-path nets found from the devices (Z's driver, its input, the NAND on zi):
+
+| aggressor -> victim | first layout | now |
+|---|---|---|
+| S -> g0n / zi | 0.27 / 0.17 fF | < 0.005 fF (none extracted) |
+| sn -> g0n, g1n, zi, Z | - | < 0.005 fF (none extracted) |
+| remaining on the clock path | | en0 -> g0n 0.12 fF, en1 -> g1n 0.12 fF (change only while their gate's clock is low) |
+
+Same macro size, cells and netlist; kit DRC 0, LVS match, views regenerated (LEF pins moved).
+
+## Glitch bench (`mestick/glitch.py`, metric stated there, unchanged)
 
 I0 1.0 ns, I1 1.618034 ns (golden ratio), 50 % duty, 40 ps ramps, Z 10 fF, mos_tt 1.2 V 25 C,
-reltol 1e-4; S toggled 32 times: every 1/16 of the old clock's period per direction, 16 of 16
-phase bins of the new clock hit. The metric: every pulse of Z at VDD/2 (high and low) at least the
-shortest pulse Z has while S is held and the switch is done (the reference); every pulse swings fully;
-a 0.2/0.8 VDD Schmitt reading sees the same edges as the VDD/2 reading.
+reltol 1e-4 (largest step 10 ps, as before); S toggled 32 times, every 1/16 of the old clock's period
+per direction. The 32 toggles are two independent ngspice runs of 16 (each from power-up, 12 ns settle),
+run in parallel; the reference is taken over both. Measured 2026-12-16 10:08 UTC, load ~10-14:
 
-| netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch high/low (ps) | switch latency (ns) | runts | sim |
+| netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch high/low (ps) | switch latency (ns) | runts | sim CPU s |
 |---|---|---|---|---|---|---|---|
-| CLKSWITCH extracted | **FAIL** (2 of 508 pulses short by 0.24 and 0.50 ps) | 497.93 | 497.43 (high, 203.2 ns) | 497.43 / 500.87 | 4.05..6.56 | 0 | 384 s |
-| damage: CKMUX2_1 extracted | fails as it must (21 short pulses, 2 runts) | 491.76 | 61.89 | 61.89 / 64.33 | - | 2 | 142 s |
+| CLKSWITCH extracted (new layout) | **pass** (0 of 521 pulses short) | 497.61 | 497.61 (a steady pulse) | 497.83 / 500.97 | 4.05..6.56 | 0 | 375 |
+| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses, 1 runt, Schmitt differs) | 492.20 | 61.89 | 61.89 / 378.24 | - | 1 | 5 |
 
-The switch itself does what it should: no runt, no pulse that is part of a phase, the low pulse at a
-switch is at least a whole low phase of the new clock (500.87 ps shortest). The two short pulses
-are whole high phases of I0 shortened while an edge of S is in flight: S toggles at phase 0.03
-(during the Z rise) and 0.53 (during the Z fall) of I0.
+The margin at the switches is thin: the shortest high pulse around a switch is 0.22 ps above the
+reference; the steady I0 pulses themselves scatter by 4.8 ps (coupling from the other clock's
+latches into Z/zi, e.g. 0.29 fF from u_s1a_m's internal node into Z), and that scatter is inside the
+reference. New-clock phase bins are now counted per direction (I1: 10 of 16, I0: 11 of 16); the
+old-clock coverage is exact (16 phases per direction).
 
-Not numerical: the first 16 ns re-simulated at reltol 1e-6 with a 1 ps step give the pulse at
-11.2 ns 497.67 ps with the S edge and 498.40 ps without it (the same deck with S held); the pulses
-before the S edge agree to 0.01 ps between the two decks. The aggressor, from kpex's netlist mapped to schematic nets through
-its LVS cross-reference: the S route couples 0.269 fF into g0n (the I0 gate's output, driven by a
-CKNAND2_1); also I1 couples 0.264 fF into Z and s1b_m 0.265 fF into zi, which is why the steady
-pulses of I0 scatter by ~1 ps with the phase of I1 (that scatter is inside the reference).
+Not used: a larger ngspice step limit (40 ps) cut the CPU by only 9 % and moved pulse widths by up to
+1.3 ps: kept at 10 ps.
+
+## CPU of `make clkswitch`
+
+| run | wall | CPU |
+|---|---|---|
+| before (one 396 ns run + 400 ns damage run, macro rebuilt every time) | 15.2 min | 17.4 CPU-min |
+| now, macro inputs unchanged (flow/DRC/LVS/extraction skipped: digest in build/.../result.json) | 2.45 min | 6.4 CPU-min (bench 6.2, damage 0.1) |
+| now, macro rebuilt (measured separately: flow 1.8 min, DRC 2.2, LVS 0.1, extraction 2.2) | ~9 min | ~13 CPU-min |
+
+The layout stamp no longer depends on mestick/macro.py and mestick/glitch.py, so editing them does
+not re-run the cells' layout.
 
 ## What is missing
 
-- The bench fails by 0.5 ps: the fix is in the layout, not the metric. Keep S and its nets away from
-  g0n/g1n/zi (routing spacing or a shield for the S net, or the S inverter placed at the pin), or
-  drive the gate outputs harder, then rerun. Not done before the deadline.
+- 6.4 CPU-min against the 6 aimed for: the bench simulates 408 ns of a 147-device extracted netlist
+  at reltol 1e-4; what is left to cut would cut coverage or accuracy.
 - The ss corner (`make clkswitch CLKSWITCH_CORNERS=tt,ss`) has not been run.
-- CPU: the `clkswitch` stage took 15.2 min wall, 17.4 CPU-min on the loaded machine (flow 4.2,
-  DRC 1.9, extraction 2.2, glitch bench ~6.4 + damage 2.4 CPU-min; the layout stage also re-ran because
-  mestick/*.py changed). That is well over the 6 CPU-min aim; the bench's 400 ns at reltol 1e-4 is the
-  largest part.
+- The switch margin is 0.22 ps: a larger Z driver or stronger clock-path gates were not tried.
