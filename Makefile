@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
-.PHONY: clockquality-ci compare
+.PHONY: clockquality-ci compare clkswitch
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
@@ -86,7 +86,7 @@ pytest: venv tools kpex-venv
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
-  sizing-check liberty-ci clockquality-ci block block-damage
+  sizing-check liberty-ci clockquality-ci block block-damage clkswitch
 # the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
 # XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
 STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout \
@@ -119,6 +119,18 @@ compare: venv tools
 	@test -f $(BUILD)/sg13g2_8t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_8t.toml
 	@test -f $(BUILD)/sg13g2_7t/block/result.json || $(MAKE) --no-print-directory block TEMPLATE=templates/sg13g2_7t.toml
 	$(PY) -m mestick.compare --kit-drc --jobs $(JOBS)
+
+# the glitch-free clock switch macro CLKSWITCH (mestick/macros/clkswitch.py): committed sources, ORFS
+# flow on our platform, kit DRC (--no_density) and LVS, the abstract LEF and timing model against lef/ and
+# lib/, kpex extraction (all skipped when their inputs are unchanged since the last passing run), the Icarus
+# check of its Verilog model, then the glitch bench (mestick/glitch.py: independent ngspice runs, JOBS at a
+# time) on the extracted macro at CLKSWITCH_CORNERS and its damage case (a plain CKMUX2_1, which must fail)
+CLKSWITCH_CORNERS ?= tt
+clkswitch: lef tools kpex-venv
+	@ls $(PEX_DIR)/CKMUX2_1.spice >/dev/null 2>&1 || $(PY) -m mestick.extract --template $(TEMPLATE) CKMUX2_1
+	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --jobs $(JOBS)
+	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --model-check
+	$(PY) -m mestick.glitch --template $(TEMPLATE) --corners $(CLKSWITCH_CORNERS) --jobs $(JOBS)
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default
@@ -202,7 +214,8 @@ clockquality-ci: netlists
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
 # redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it
 LAYOUT_STAMP := $(BUILD)/.layout-$(notdir $(basename $(TEMPLATE))).stamp
-$(LAYOUT_STAMP): $(wildcard mestick/*.py mestick/cells/*.py) $(TEMPLATE) \
+# (the macro and its glitch bench, read by no cell stage, do not make the cells' layout out of date)
+$(LAYOUT_STAMP): $(filter-out mestick/macro.py mestick/glitch.py,$(wildcard mestick/*.py mestick/cells/*.py)) $(TEMPLATE) \
   $(wildcard $(BUILD)/$(notdir $(basename $(TEMPLATE)))/sticks/*.json) | venv
 	$(PY) -m mestick.layout --template $(TEMPLATE) --jobs $(JOBS)
 	@touch $@
