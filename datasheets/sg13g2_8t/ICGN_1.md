@@ -26,7 +26,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 15.41 | 14.73 | 16.17 | 2507.4 | - |
+| CLK | input (clock) | 15.42 | 14.75 | 16.17 | 2507.4 | - |
 | E | input | 5.03 | 4.81 | 5.26 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 142.8 / 149.8 | 210.2 / 227.6 | 103.4 / 100.9 | 126.8 / 118.0 | 195.4 / 192.8 | 82.6 / 81.5 |
+| CLK -> GCLK | combinational | 142.8 / 149.8 | 210.2 / 227.7 | 103.4 / 101.0 | 126.7 / 118.0 | 195.3 / 192.8 | 82.6 / 81.6 |
 
 ## Constraints
 

@@ -26,9 +26,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.11 | 13.58 | 14.73 | 2507.4 | - |
-| E | input | 4.84 | 4.64 | 5.09 | 2507.4 | - |
-| TE | input | 3.02 | 2.94 | 3.12 | 2507.4 | - |
+| CLK | input (clock) | 14.16 | 13.58 | 14.73 | 2507.4 | - |
+| E | input | 4.86 | 4.64 | 5.09 | 2507.4 | - |
+| TE | input | 3.03 | 2.94 | 3.12 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -37,7 +37,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 123.7 / 131.2 | 182.1 / 195.2 | 87.2 / 93.4 | 125.6 / 113.7 | 193.7 / 186.7 | 82.3 / 79.0 |
+| CLK -> GCLK | combinational | 123.7 / 131.2 | 182.1 / 195.2 | 87.2 / 93.4 | 125.7 / 113.7 | 193.6 / 186.7 | 82.3 / 79.0 |
 
 ## Constraints
 
@@ -46,7 +46,7 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
 | E | CLK | setup_rising | 125.0 / 140.6 | 203.1 / 210.9 | 85.9 / 93.8 |
-| E | CLK | hold_rising | -54.7 / -117.2 | -93.8 / -171.9 | -39.1 / -70.3 |
+| E | CLK | hold_rising | -54.7 / -117.2 | -93.8 / -179.7 | -39.1 / -70.3 |
 | TE | CLK | setup_rising | 117.2 / 132.8 | 195.3 / 203.1 | 78.1 / 85.9 |
 | TE | CLK | hold_rising | -54.7 / -109.4 | -85.9 / -164.1 | -39.1 / -70.3 |
 

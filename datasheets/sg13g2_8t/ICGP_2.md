@@ -26,7 +26,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 13.85 | 13.30 | 14.50 | 2507.4 | - |
+| CLK | input (clock) | 13.86 | 13.30 | 14.50 | 2507.4 | - |
 | E | input | 5.21 | 5.00 | 5.45 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 108.2 / 118.2 | 157.2 / 171.0 | 79.4 / 85.7 | 72.8 / 68.6 | 112.3 / 110.7 | 49.2 / 47.6 |
+| CLK -> GCLK | combinational | 108.2 / 118.2 | 157.2 / 171.0 | 79.4 / 85.7 | 72.9 / 68.6 | 112.3 / 110.7 | 49.2 / 47.6 |
 
 ## Constraints
 
