@@ -14,7 +14,7 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  19.58 26.16 19.78 26.88 ;
+        RECT  17.66 26.16 17.86 26.88 ;
     END
   END I0
   PIN I1
@@ -22,7 +22,7 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  30.14 0 30.34 0.72 ;
+        RECT  28.22 0 28.42 0.72 ;
     END
   END I1
   PIN S

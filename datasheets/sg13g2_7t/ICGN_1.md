@@ -24,7 +24,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|
-| CLK | input (clock) | 10.89 | 2507.4 | - |
+| CLK | input (clock) | 10.90 | 2507.4 | - |
 | E | input | 4.18 | 2507.4 | - |
 | GCLK | output | - | 2507.4 | 300 |
 
@@ -34,7 +34,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | slew typ |
 |---|---|---|---|
-| CLK -> GCLK | combinational | 148.2 / 183.6 | 172.3 / 125.9 |
+| CLK -> GCLK | combinational | 148.2 / 183.6 | 172.4 / 125.9 |
 
 ## Constraints
 
