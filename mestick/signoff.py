@@ -24,6 +24,7 @@ import concurrent.futures as cf
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -153,15 +154,38 @@ class DrcCrash(MestickError):
     pass
 
 
+DRC_HANG_S = 1800   # no run of the kit deck here takes over 3 min; one still running after 30 is hung
+
+
+def _run_bounded(cmd: list[str], seconds: float) -> subprocess.CompletedProcess:
+    """Run cmd in its own process group; past `seconds` the whole group (run_drc.py and the KLayout
+    it started) is killed and returncode is None."""
+    p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        out, err = p.communicate(timeout=seconds)
+        return subprocess.CompletedProcess(cmd, p.returncode, out, err)
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        out, err = p.communicate()
+        return subprocess.CompletedProcess(cmd, None, out, err)
+
+
 def _run_drc_once(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     exe = kit_python()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     t0 = time.time()
-    cmd = [exe, str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    # one KLayout thread per run (run_drc.py's --density_thr sets the deck's `threads`, by default every
+    # core): our pool runs JOBS decks at once, and KLayout 0.30.8 in deep mode with 8 threads each died
+    # with signal 11 (in free()) on 2 or 3 of the 17 array blocks of a CI run
+    cmd = [exe, str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density",
+           "--density_thr=1"]
+    p = _run_bounded(cmd, DRC_HANG_S)
     (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
+    if p.returncode is None:
+        raise DrcCrash(f"{topcell}: run_drc.py still running after {DRC_HANG_S / 60:.0f} min (a hung KLayout; "
+                       f"the array's blocks take about 2); see {run_dir}/run_drc.stdout")
     res = DrcResult(topcell, seconds=time.time() - t0)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

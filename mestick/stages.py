@@ -3,12 +3,15 @@
     python -m mestick.stages pytest drc lvs ... drc@sg13g2_7t ...
 A stage `target@name` runs the target on templates/<name>.toml (TEMPLATE=...).
 Every stage runs even if an earlier one failed (so the table is whole);
-the exit code is non-zero if any failed.
+the exit code is non-zero if any failed.  Each stage header carries the minutes since the
+start, and a SIGTERM/SIGINT (a CI time limit) prints the table so far, the stage that was
+running marked `stopped`, before the run ends: the tail of a stopped log tells where the time went.
 """
 from __future__ import annotations
 
 import os
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -20,26 +23,47 @@ def _cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def table(rows, jobs: str, cores: int) -> str:
+    out = ["", "==== stage times ====", f"{'stage':<24}{'minutes':>9}{'CPU min':>9}  result"]
+    for st, dt, rc, cpu in rows:
+        res = "ok" if rc == 0 else ("stopped" if rc is None else "FAILED")
+        out.append(f"{st:<24}{dt / 60:>9.2f}{cpu / 60:>9.2f}  {res}")
+    out.append(f"{'total':<24}{sum(r[1] for r in rows) / 60:>9.2f}{sum(r[3] for r in rows) / 60:>9.2f}  "
+               f"({jobs} jobs, {cores} of {os.cpu_count()} cores)")
+    return "\n".join(out)
+
+
 def main(stages: list[str]) -> int:
-    rows, bad = [], 0
+    rows: list = []
     cores = len(os.sched_getaffinity(0))      # the cores this run may use (nproc), not the machine's
     jobs = os.environ.get("JOBS", str(cores))
+    start = time.time()
+    current: dict = {}
+
+    def stopped(signum, _frame):
+        if current:
+            # the running stage's CPU is not counted: its children have not been reaped
+            rows.append((current["st"], time.time() - current["t0"], None, 0.0))
+        print(f"\n==== {signal.Signals(signum).name} after {(time.time() - start) / 60:.1f} min ====", flush=True)
+        print(table(rows, jobs, cores), flush=True)
+        if current.get("p"):
+            current["p"].terminate()
+        os._exit(128 + signum)
+
+    signal.signal(signal.SIGTERM, stopped)
+    signal.signal(signal.SIGINT, stopped)
     for st in stages:
-        print(f"==== stage {st} ====", flush=True)
+        print(f"==== stage {st} (at {(time.time() - start) / 60:.1f} min) ====", flush=True)
         t0, c0 = time.time(), _cpu()
         target, _, tmpl = st.partition("@")
         extra = [f"TEMPLATE=templates/{tmpl}.toml"] if tmpl else []
-        rc = subprocess.call(["make", "--no-print-directory", target, f"JOBS={jobs}"] + extra)
-        dt = time.time() - t0
-        rows.append((st, dt, rc, _cpu() - c0))
-        bad += rc != 0
-    print("\n==== stage times ====")
-    print(f"{'stage':<24}{'minutes':>9}{'CPU min':>9}  result")
-    for st, dt, rc, cpu in rows:
-        print(f"{st:<24}{dt / 60:>9.2f}{cpu / 60:>9.2f}  {'ok' if rc == 0 else 'FAILED'}")
-    print(f"{'total':<24}{sum(r[1] for r in rows) / 60:>9.2f}{sum(r[3] for r in rows) / 60:>9.2f}  "
-          f"({jobs} jobs, {cores} of {os.cpu_count()} cores)")
-    return 1 if bad else 0
+        p = subprocess.Popen(["make", "--no-print-directory", target, f"JOBS={jobs}"] + extra)
+        current.update(st=st, t0=t0, p=p)
+        rc = p.wait()
+        current.clear()
+        rows.append((st, time.time() - t0, rc, _cpu() - c0))
+    print(table(rows, jobs, cores), flush=True)
+    return 1 if any(r[2] != 0 for r in rows) else 0
 
 
 if __name__ == "__main__":
