@@ -45,11 +45,10 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import MestickError
+from . import MestickError, spice_run_dir
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 
 
 class CharacterizeError(MestickError):
@@ -329,7 +328,7 @@ class Deck:
     def run(self, tstop: float, tstep: float = 0.002) -> list[dict]:
         deck, keys = self.text(tstop, tstep)
         with tempfile.TemporaryDirectory(prefix="mestick_ng_") as d:
-            shutil.copy(SPICEINIT, Path(d) / ".spiceinit")
+            spice_run_dir(Path(d))
             (Path(d) / "deck.sp").write_text(deck)
             env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
             p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)

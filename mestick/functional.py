@@ -37,7 +37,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import MestickError
+from . import MestickError, spice_run_dir
 from .verilog import function_of, model
 
 STEP = 1.0          # ns per vector
@@ -181,7 +181,7 @@ def _pwl(values: list[int], vdd: float) -> str:
 
 def _run_ngspice(deck: str, rundir: Path, timeout=300) -> str:
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", rundir / ".spiceinit")
+    spice_run_dir(rundir)
     (rundir / "bench.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")   # parallel by cell, not by thread
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,

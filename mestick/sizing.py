@@ -82,7 +82,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import BUILD, ROOT, MestickError
+from . import BUILD, ROOT, MestickError, spice_run_dir
 
 TABLES = ROOT / "sizing"
 
@@ -452,7 +452,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", rundir / ".spiceinit")
+    spice_run_dir(rundir)
     (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,

@@ -1,6 +1,7 @@
 """The functional check itself: the shared stimulus, port-order reading, and the two damage cases
 (which must fail). The full 26 cells x 2 corners run is the `functional` make stage."""
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -76,3 +77,13 @@ def test_cli_unknown_cell(capsys):
     from mestick.__main__ import main
     assert main(["functional", "NOPE_1"]) == 2
     assert "unknown cell 'NOPE_1'" in capsys.readouterr().err
+
+
+def test_spice_run_dir_keeps_the_kit_init_and_one_thread(tmp_path):
+    """Every bench runs beside the kit's .spiceinit (its OSDI models) with one ngspice thread."""
+    import os
+    from mestick import spice_run_dir
+    kit = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    text = (spice_run_dir(tmp_path / "run") / ".spiceinit").read_text()
+    assert text.startswith(kit.rstrip("\n"))
+    assert text.rstrip().endswith("set num_threads=1")
