@@ -12,7 +12,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout drc lvs xor
 .PHONY: clockquality-ci compare clkswitch
-.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage characterize liberty liberty-all liberty-check liberty-ci clockquality views
+.PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage block-damage-routed characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
 
@@ -80,8 +80,9 @@ verilog: venv tools
 functional: netlists
 	$(PY) -m mestick --template $(TEMPLATE) functional --jobs $(JOBS)
 
+# (tests/test_characterize.py runs in liberty-ci and liberty-check, on each height's committed lib/)
 pytest: venv tools kpex-venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --ignore=tests/test_characterize.py
 
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
@@ -106,10 +107,14 @@ lef: layout
 block: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
 
-# the damage case: a LEF pin moved one site off its shape must be caught (LEF check, router or LVS);
-# it compares with the last undamaged `make block` run (build/<t>/block/result.json), which it needs
+# the damage case: a LEF pin moved one site off its shape must be caught by the LEF-vs-layout check (CI);
+# `make block-damage-routed` also routes a small bank on the damaged LEF and shows the router or the
+# block's LVS catch it too (3-5 min per height on 2 cores, not in CI). Both need the last undamaged
+# `make block` run (build/<t>/block/result.json) to be clean.
 block-damage: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
+block-damage-routed: lef tools
+	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage --routed
 
 # the block three ways (reports/block_compare.md): the routed 8-track and 7-track blocks (`make block`
 # on each template, run here if they have not been) and the same design on the kit's sg13g2_stdcell

@@ -300,7 +300,8 @@ def drc(gds: Path, run_dir: Path, jobs: int, design: str = DESIGN) -> tuple[int,
     py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     shutil.rmtree(run_dir, ignore_errors=True)
     rc = _run([py, pdk / "libs.tech/klayout/tech/drc/run_drc.py", f"--path={gds}", f"--run_dir={run_dir}",
-               "--no_density", f"--mp={jobs}", f"--topcell={design}"], run_dir.with_suffix(".log"), run_dir.parent,
+               "--no_density", f"--mp={jobs}", "--density_thr=1", f"--topcell={design}"],   # JOBS decks, 1 thread each
+              run_dir.with_suffix(".log"), run_dir.parent,
               label="drc")
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
@@ -668,9 +669,10 @@ def move_pin(lef_text: str, cell: str, pin: str, dx: float) -> str:
     return head + sep + macro[:p0] + moved + macro[p1:] + sep2 + tail
 
 
-def damage(t: Template, jobs: int | None = None, per_group: int = 4) -> str:
-    """Move DLATP_1's D pin one site right in the LEF only, route a small bank, and say what caught it:
-    'lef-check', 'router', 'lvs' (each a pass for the check) or raise BlockError if nothing did."""
+def damage(t: Template, jobs: int | None = None, per_group: int = 4, routed: bool = False) -> str:
+    """Move DLATP_1's D pin one site right in the LEF only and say what caught it: 'lef-check' (the
+    check the CI issue names for this damage), or, with `routed` (or if the LEF check missed it), route
+    a small bank on the damaged LEF: 'router' or 'lvs'. Raises BlockError if nothing caught it."""
     from . import lef, platform
     import json
     jobs = jobs or os.cpu_count() or 1
@@ -692,6 +694,8 @@ def damage(t: Template, jobs: int | None = None, per_group: int = 4) -> str:
     bad.write_text(move_pin(v.lef.read_text(), DAMAGE_CELL, DAMAGE_PIN, t.site_width))
     caught = [p for p in lef.check(bad.read_text(), v.gds[0].parent) if p.startswith(f"{DAMAGE_CELL}: LEF pin {DAMAGE_PIN}")]
     print(f"damage: LEF-vs-layout check: {'caught: ' + caught[0] if caught else 'NOT caught'}", flush=True)
+    if caught and not routed:
+        return "lef-check"
     src = work / "clock_bank_small.v"
     src.write_text(clock_bank_verilog(per_group=per_group, missing=not_offered(t)))
     pdir = platform.generate(t, platform.Views(bad, v.libs, v.gds, False), out=work / "platform" / platform.KIT_NAME)
@@ -717,11 +721,13 @@ def main(argv=None) -> int:
     ap.add_argument("--write-report", action="store_true", help="commit-ready reports/block_clock.md")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--damage", action="store_true", help="run the damaged-LEF case instead")
+    ap.add_argument("--routed", action="store_true",
+                    help="with --damage: also route the damaged block and run LVS on it (the layers behind the LEF check)")
     a = ap.parse_args(argv)
     try:
         t = template.load(a.template)
         if a.damage:
-            print(f"damage: caught by {damage(t, a.jobs)}")
+            print(f"damage: caught by {damage(t, a.jobs, routed=a.routed)}")
             return 0
         write_sources(t)
         r = run(t, a.placeholder, a.jobs, a.write_report)

@@ -991,6 +991,13 @@ def _work(job):
     return name, corner_name, r["seconds"], None
 
 
+def _weight(name: str, netlists: Path) -> int:
+    """A cost guess for scheduling: transistors, times 10 for cells with constraints to bisect."""
+    f, ports = find_netlist(netlists, name)
+    devices = len(re.findall(r"sg13_lv_[np]mos", f.read_text()))
+    return devices * (10 if spec(name, ports).kind in ("latch", "icg") else 1)
+
+
 def characterize(names: list[str], netlists: Path, corners: list[str], out_dir: Path, jobs: int | None = None,
                  site: float = 0.48, height: float = 3.36, lef_dir: Path | None = None, log=print,
                  force: bool = False) -> float:
@@ -1013,6 +1020,9 @@ def characterize(names: list[str], netlists: Path, corners: list[str], out_dir: 
             work.append((n, Path(netlists), c, Path(out_dir), site, height, lef_dir))
     if not work:
         return 0.0
+    # longest first (a sequential cell's constraint bisection takes 10-50x a gate's tables): the pool
+    # then ends within about one short cell of the busiest worker, not a latch started last
+    work.sort(key=lambda w: -_weight(w[0], w[1]))
     t0, done, errors = time.time(), 0, []
     with mp.get_context("fork").Pool(min(jobs, len(work)) or 1) as pool:
         for name, cn, secs, err in pool.imap_unordered(_work, work):
