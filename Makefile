@@ -82,7 +82,7 @@ functional: netlists
 
 # (tests/test_characterize.py runs in liberty-ci and liberty-check, on each height's committed lib/)
 pytest: venv tools kpex-venv
-	$(PY) -m pytest -q tests --ignore=tests/test_characterize.py
+	$(PY) -m pytest -q -n $(JOBS) tests --ignore=tests/test_characterize.py
 
 # every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
