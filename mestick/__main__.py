@@ -168,6 +168,9 @@ def cmd_characterize(args):
                                         site=t.site_width, height=t.height, lef_dir=lef if lef.is_dir() else None,
                                         force=args.force)
     print(f"characterized {len(names)} cells x {len(_corners(args))} corner(s) in {minutes:.2f} min")
+    from . import pinpower
+    minutes = pinpower.characterize(names, nl, _corners(args), out, jobs=args.jobs, force=args.force)
+    print(f"input-pin power of {len(names)} cells x {len(_corners(args))} corner(s) in {minutes:.2f} min")
 
 
 def cmd_liberty(args):

@@ -69,6 +69,19 @@ POWER_WORDS = ("clk_a at 250 MHz (2 transitions per 4 ns period) through the roo
                "activity through latches and gates; typical corner (1.2 V, 25 C), routed SPEF")
 
 
+# how the two characterizations put energy on input pins, and what OpenSTA makes of it (Power.cc: every
+# internal_power group of an input pin is added, each weighted by the probability of its `when`, 1 without one)
+PIN_POWER_WORDS = (
+    "Ours (mestick/pinpower.py) is measured while every output holds (latch: the enable toggles with D = Q; "
+    "clock gate: CLK toggles with E (and TE) low; every other input pin likewise in each state where it cannot "
+    "switch an output): the energy drawn from VDD over each edge's window less the leakage over it, the arcs' "
+    "rules; one group per such state, named in a `when`, none without one, so OpenSTA weighs each by the "
+    "probability of its state and never adds it to an arc's energy. The kit's clock pins differ: sg13g2_lgcp_1 and "
+    "sg13g2_slgcp_1 CLK carry one group without a `when` (counted on every clock edge, also on those whose GCLK "
+    "edge the CLK->GCLK arc already counts), and its latches' GATE a `when` group plus one without a `when` "
+    "(OpenSTA adds both).")
+
+
 class CompareError(MestickError):
     pass
 
@@ -313,11 +326,13 @@ def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]], pin
           "Insertion delay: min..max over the gated clock's sinks (rise and fall), from clk_a; skew: the largest "
           "of report_clock_latency's. g0..g3 are the clock-gate cells, g4 the discrete latch+NAND gate, g5 the "
           "mux of g0/g1.", "",
-          "Power caveat: clock-pin internal power (energy drawn when a latch enable or a gate's CLK toggles "
-          "without the output switching) is in the Liberty of " + ", ".join(
-              f"{k}: {h} of {n} cells with a latch-enable or clock pin" for k, (h, n) in pin_power.items()) + ". Where it is "
-          "missing, report_power counts only output-switching energy for those cells, so the sequential "
-          "(and clock-gate) power of that column is low by an unknown amount: compare totals with care.", "",
+          "Clock-pin internal power (energy drawn when a latch enable or a gate's CLK toggles without the output "
+          "switching) is in the Liberty of " + ", ".join(
+              f"{k}: {h} of {n} cells with a latch-enable or clock pin" for k, (h, n) in pin_power.items()) + "."
+          + ("" if all(h == n for h, n in pin_power.values()) else
+             " Where it is missing, report_power counts only output-switching energy for those cells, so the "
+             "sequential (and clock-gate) power of that column is low by an unknown amount: compare totals with care.")
+          + " " + PIN_POWER_WORDS, "",
           "Substitutions:", ""]
     for c, (s, why) in block.SUBSTITUTES.items():
         L.append(f"- sg13g2_7t does not offer {c}: {s} instead ({why}).")
@@ -368,10 +383,14 @@ def main(argv=None) -> int:
             t = template.load(tp)
             work = BUILD / t.name / "block"
             pdir = work / "platform" / platform.KIT_NAME
-            libs = sorted((pdir / "lib").glob("mestick_*.lib"))
-            if not libs:
+            if not sorted((pdir / "lib").glob("mestick_*.lib")):
                 raise CompareError(f"{t.name}: no routed block with our Liberty in {work} "
                                    f"(run `make block TEMPLATE={tp}` first)")
+            # measured with the committed typical Liberty (lib/), as the kit block with the kit's: the
+            # platform's copy is the one the block was routed with, which may predate lib/
+            libs = platform.committed_libs(t)
+            if not libs:
+                raise CompareError(f"{t.name}: no committed typical Liberty in lib/ (make views)")
             figs.append(measure(f"mestick {t.name}", work,
                                 libs, block.GATED_CLOCKS))
             all_libs.append(libs)

@@ -2,7 +2,9 @@
 
     python -m mestick liberty [--corner ...]   ->  build/<t>/lib/mestick_<t>_<corner>.lib
 
-The results are the JSON files of `mestick characterize` (build/<t>/char/<corner>/<CELL>.json).
+The results are the JSON files of `mestick characterize` (build/<t>/char/<corner>/<CELL>.json, and
+<CELL>.pinpower.json: the input pins' internal power, mestick/pinpower.py, written on the input pin
+with a 1-D table against its transition, one group per `when`).
 The Liberty is built as a tree of liberty-parser `Group`/`Attribute` objects and
 printed by that library, so the syntax (groups, complex attributes, quoted
 tables) is the library's, not string templates of ours. What liberty-parser
@@ -21,7 +23,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from . import MestickError
+from . import MestickError, pinpower
 from .characterize import (CONSTRAINT_LOAD, CORNERS, INDEX_CONSTRAINT, INDEX_LOAD, INDEX_SLEW,
                            MAX_TRANSITION, SLEW_HIGH, SLEW_LOW, result_path, spec)
 
@@ -34,6 +36,7 @@ DELAY_TEMPLATE = "delay_template_7x7"
 POWER_TEMPLATE = "energy_template_7x7"
 CONSTRAINT_TEMPLATE = "constraint_template_4x4"
 MPW_TEMPLATE = "mpw_constraint_template_4"
+PIN_POWER_TEMPLATE = "pin_energy_template_7"      # input-pin internal power (mestick/pinpower.py)
 
 
 def library_name(template_name: str, corner_name: str) -> str:
@@ -106,6 +109,8 @@ def _templates(corner, tname):
                 ("index_1", [_row(INDEX_CONSTRAINT)]), ("index_2", [_row(INDEX_CONSTRAINT)])]),
         _group("lu_table_template", [MPW_TEMPLATE],
                [("variable_1", "constrained_pin_transition"), ("index_1", [_row(INDEX_CONSTRAINT)])]),
+        _group("power_lut_template", [PIN_POWER_TEMPLATE],
+               [("variable_1", "input_transition_time"), ("index_1", [_row(INDEX_SLEW)])]),
     ]
 
 
@@ -214,6 +219,12 @@ def cell_group(r: dict) -> Group:
                     if k in c:
                         tg.append(_table(k, CONSTRAINT_TEMPLATE, INDEX_CONSTRAINT, c[k], INDEX_CONSTRAINT))
             pg.append(_group("timing", [], [("related_pin", _q(c["related"])), ("timing_type", c["type"])], tg))
+        for g in r.get("pin_power", []):          # the pin toggles, no output switches (mestick/pinpower.py)
+            if g["pin"] != p:
+                continue
+            ia = [("when", _q(g["when"]))] if g["when"] else []
+            pg.append(_group("internal_power", [], ia,
+                             [_table(k, PIN_POWER_TEMPLATE, INDEX_SLEW, g[k]) for k in ("rise_power", "fall_power")]))
         groups.append(_group("pin", [p], pa, pg))
     return _group("cell", [r["cell"]], attrs, groups)
 
@@ -242,7 +253,9 @@ def load_results(char_dir: Path, corner: str, names: list[str]) -> list[dict]:
         p = result_path(char_dir, corner, n)
         if not p.is_file():
             raise LibertyError(f"no characterization of {n} at {corner} ({p}); run 'mestick characterize' first")
-        out.append(json.loads(p.read_text()))
+        r = json.loads(p.read_text())
+        r["pin_power"] = pinpower.load(char_dir, corner, n)["pins"]
+        out.append(r)
     return out
 
 

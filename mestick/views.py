@@ -150,12 +150,13 @@ def compare_bytes(committed: Path, regenerated: Path) -> list[str]:
 
 
 def check_sources(char_dir: Path, pex_dir: Path, corners: list[str], names: list[str]) -> list[str]:
-    """Every result of a cell with transistors must come from its extracted netlist in `pex_dir`."""
+    """Every result of a cell with transistors (arcs and the rest; input-pin power) must come from its
+    extracted netlist in `pex_dir`."""
+    from . import pinpower
     from .characterize import result_path
     bad = []
     for c in corners:
-        for n in names:
-            p = result_path(char_dir, c, n)
+        for n, p in [(n, f(char_dir, c, n)) for n in names for f in (result_path, pinpower.result_path)]:
             if not p.is_file():
                 bad.append(f"{c} {n}: no characterization result ({p})")
                 continue

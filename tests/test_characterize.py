@@ -61,6 +61,17 @@ def test_missing_netlist_is_one_clear_error(tmp_path):
         C.find_netlist(tmp_path, "CKINV_1")
 
 
+def test_quiet_states_toggle_clock_pins_with_the_output_held():
+    from mestick import pinpower as P
+    latch = P.quiet_states(C.spec("DLATP_1", ["D", "G", "Q", "VDD", "VSS"]))
+    assert [w for w, *_ in latch["G"]] == ["!D&!Q", "D&Q"]             # G toggles while D = Q
+    assert [w for w, *_ in latch["D"]] == ["!G&!Q", "!G&Q"]            # D toggles while shut
+    icg = P.quiet_states(C.spec("ICGPT_1", ["CLK", "E", "TE", "GCLK", "VDD", "VSS"]))
+    assert [w for w, *_ in icg["CLK"]] == ["!E&!TE"]                  # the clock runs, the gate is off
+    assert P.quiet_states(C.spec("CKINV_1", ["I", "ZN", "VDD", "VSS"])) == {}
+    assert [w for w, *_ in P.quiet_states(C.spec("CKNAND2_1", ["A1", "A2", "ZN", "VDD", "VSS"]))["A1"]] == ["!A2"]
+
+
 def _fake_result(cell="CKINV_1", ports=("ZN", "I", "VDD", "VSS")):
     t = [[0.01 * (i + 1) + 0.1 * j for j in range(7)] for i in range(7)]
     arc = {"pin": "ZN", "related": "I", "type": "combinational", "sense": "negative_unate", "when": None,
@@ -94,7 +105,11 @@ def _sta_read(path: Path) -> str:
 @pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
 def test_opensta_reads_a_written_liberty_silently(tmp_path):
     p = tmp_path / "x.lib"
-    p.write_text(L.to_text(L.build_library([_fake_result()], "typ_1p20V_25C", TNAME)))
+    r = _fake_result()
+    r["pin_power"] = [{"pin": "I", "when": "", "rise_power": [0.001 * k for k in range(7)],
+                       "fall_power": [0.002 * k for k in range(7)]}]       # input-pin internal power
+    p.write_text(L.to_text(L.build_library([r], "typ_1p20V_25C", TNAME)))
+    assert "pin_energy_template_7" in p.read_text().split("cell (")[1]
     out = _sta_read(p)
     assert "Warning" not in out and "Error" not in out, out
 
@@ -107,6 +122,31 @@ def _libs():
             pytest.fail(f"no Liberty in {LIBDIR}: run 'make views' and commit lib/")
         pytest.skip(f"no Liberty in {LIBDIR} (make views)")
     return libs
+
+
+def test_clock_pins_of_latches_and_clock_gates_carry_positive_internal_power():
+    """Every latch enable and clock-gate CLK of the committed typical Liberty has internal_power (measured
+    while the output holds, mestick/pinpower.py) whose energy per transition (the mean of rise and fall,
+    as OpenSTA takes it) is positive at every slew; DLATP_1 pin G and ICGP_1 pin CLK are among them."""
+    typ = [p for p in _libs() if _corner_of(p) == "typ_1p20V_25C"]
+    if not typ:
+        pytest.skip("no typical Liberty")
+    lib = L.read_liberty(typ[0])
+    seen = set()
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("clock")) != "true":
+                continue
+            groups = pin.get_groups("internal_power")
+            assert groups, f"{name} pin {pin.args[0]}: no internal_power"
+            for g in groups:
+                rows = {k: [float(x) for x in str(getattr(v, "value", v)).split(",")]
+                        for k in ("rise_power", "fall_power") for v in g.get_groups(k)[0]["values"]}
+                mean = [(a + b) / 2 for a, b in zip(rows["rise_power"], rows["fall_power"])]
+                assert len(mean) == len(C.INDEX_SLEW) and min(mean) > 0, f"{name} pin {pin.args[0]}: {rows}"
+            seen.add(f"{name}.{pin.args[0]}")
+    assert {"DLATP_1.G", "ICGP_1.CLK"} <= seen, seen
 
 
 def _corner_of(path: Path) -> str:

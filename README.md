@@ -117,7 +117,10 @@ Characterization and Liberty (`make characterize`, `make liberty`, `make liberty
 ngspice characterizer (`mestick/characterize.py`: 7x7 slew x load NLDM delay, transition and
 internal-energy tables, leakage per state, pin capacitance, latch and clock-gate setup/hold,
 recovery/removal and min pulse width by bisection, max_capacitance/max_transition) into
-`build/sg13g2_8t/char/<corner>/<CELL>.json`, cells in parallel (`--jobs`, `JOBS`). The make targets
+`build/sg13g2_8t/char/<corner>/<CELL>.json`, cells in parallel (`--jobs`, `JOBS`); then the input pins'
+internal power (`mestick/pinpower.py`: the energy of an input toggling while no output switches, e.g. a
+latch enable with D = Q, a gate's CLK with E low; one `internal_power` group per such state on the input
+pin, named in a `when`, a 1-D table against the pin's transition) into `<CELL>.pinpower.json`, cached on its own. The make targets
 characterize the extracted netlists (`build/sg13g2_8t/pex`, `make extract`), and the pre-layout ones
 only for cells without devices (TAP, FILL); `--netlists` takes any folder, or several joined by `:`
 searched in order (ports matched by name).
