@@ -5,7 +5,7 @@
 Everything on a page is read from files the repository commits, so a page is a
 pure function of them (and `make test` regenerates the pages and compares):
   * the Liberty of the three corners (lib/mestick_<t>_<corner>.lib): function,
-    delays, output slews, constraints, pin capacitances, leakage, area, limits;
+    delays, output slews, constraints, pin capacitances, input-pin internal power, leakage, area, limits;
   * the LEF (lef/mestick_<t>.lef): width and height;
   * reports/clock_quality.md: the cell's clock-quality row beside its kit cell.
 Figures are quoted at one stated table point (REF_SLEW, REF_LOAD, the second
@@ -74,6 +74,12 @@ def read_cells(lib_path: Path) -> dict[str, dict]:
                     if g:
                         tr["tables"][k] = _rows(g[0])
                 d["timing"].append(tr)
+            if d["pins"][name].get("direction") == "input":
+                for g in p.get_groups("internal_power"):      # input-pin internal power (1-D tables)
+                    d.setdefault("pin_power", []).append(
+                        {"pin": name, "when": _s(g["when"]) if g["when"] is not None else "",
+                         **{k: _rows(g.get_groups(k)[0])[0] for k in ("rise_power", "fall_power")
+                            if g.get_groups(k)}})
         out[_s(c.args[0])] = d
     return out
 
@@ -289,6 +295,22 @@ def page(name: str, per_corner: dict[str, dict], size: tuple[float, float] | Non
                     return _ps(r[CREF] if isinstance(r, list) else r)
                 vals.append(f"{pt('rise_constraint')} / {pt('fall_constraint')}")
             o.append(f"| {t['pin']} | {t['related']} | {t['type']} | " + " | ".join(vals) + " |")
+        o.append("")
+    pp = typ.get("pin_power", [])
+    if pp:
+        o += ["## Input-pin internal power", "",
+              f"Energy per edge of the input while no output switches (in the state the `when` names; "
+              f"mestick/pinpower.py), at input slew {REF_SLEW * 1000:g} ps; fJ, rise / fall of the input. "
+              "OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.", "",
+              "| pin | when | " + " | ".join(SHORT[c] for c in corners) + " |", "|---" * (2 + len(corners)) + "|"]
+        for g in pp:
+            vals = []
+            for c in corners:
+                a = next((x for x in per_corner[c].get("pin_power", [])
+                          if x["pin"] == g["pin"] and x["when"] == g["when"]), None)
+                vals.append(" / ".join(f"{a[k][REF_I] * 1000:.2f}" if a and k in a else "-"
+                                       for k in ("rise_power", "fall_power")))
+            o.append(f"| {g['pin']} | {g['when'] or 'any'} | " + " | ".join(vals) + " |")
         o.append("")
     o += ["## Leakage", "", "| " + " | ".join(f"{SHORT[c]} mean (pW)" for c in corners) + " | typ states (pW) |",
           "|---" * (len(corners) + 1) + "|",

@@ -49,6 +49,19 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 | S -> Z when !I0&I1 | combinational | 143.6 / 155.4 | 213.8 / 234.8 | 102.7 / 108.1 | 132.2 / 124.6 | 204.1 / 202.4 | 87.1 / 86.1 |
 | S -> Z when I0&!I1 | combinational | 170.6 / 183.6 | 255.2 / 277.5 | 119.0 / 128.8 | 132.9 / 125.3 | 205.2 / 203.7 | 87.5 / 86.3 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| I0 | !I1&S | -0.69 / 7.31 | -0.26 / 5.78 | -0.99 / 9.41 |
+| I0 | I1&S | -1.10 / 7.73 | -0.60 / 6.11 | -1.49 / 9.91 |
+| I1 | !I0&!S | -0.82 / 6.84 | -0.46 / 5.45 | -1.03 / 8.80 |
+| I1 | I0&!S | -0.99 / 7.01 | -0.60 / 5.59 | -1.24 / 9.01 |
+| S | !I0&!I1 | -2.05 / 11.57 | -1.42 / 9.12 | -2.60 / 14.72 |
+| S | I0&I1 | -2.03 / 11.18 | -1.41 / 8.84 | -2.60 / 14.20 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

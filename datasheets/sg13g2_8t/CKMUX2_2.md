@@ -49,6 +49,19 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 | S -> Z when !I0&I1 | combinational | 136.5 / 151.9 | 203.6 / 225.9 | 99.2 / 105.6 | 85.7 / 86.7 | 132.8 / 137.9 | 58.5 / 59.2 |
 | S -> Z when I0&!I1 | combinational | 158.4 / 174.5 | 236.7 / 259.9 | 111.8 / 122.2 | 86.7 / 87.6 | 134.3 / 139.3 | 59.0 / 59.6 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| I0 | !I1&S | -0.72 / 7.30 | -0.29 / 5.75 | -1.02 / 9.40 |
+| I0 | I1&S | -1.14 / 7.72 | -0.62 / 6.08 | -1.52 / 9.91 |
+| I1 | !I0&!S | -0.84 / 6.84 | -0.47 / 5.42 | -1.05 / 8.79 |
+| I1 | I0&!S | -0.95 / 6.94 | -0.56 / 5.50 | -1.18 / 8.92 |
+| S | !I0&!I1 | -2.15 / 11.57 | -1.50 / 9.08 | -2.72 / 14.72 |
+| S | I0&I1 | -2.19 / 11.24 | -1.53 / 8.84 | -2.79 / 14.26 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

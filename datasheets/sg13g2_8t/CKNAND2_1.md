@@ -42,6 +42,15 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 | A1 -> ZN | combinational | 98.2 / 90.9 | 138.2 / 132.4 | 71.9 / 69.7 | 131.2 / 110.9 | 197.8 / 175.5 | 90.9 / 84.5 |
 | A2 -> ZN | combinational | 105.0 / 96.1 | 148.4 / 142.4 | 76.4 / 71.3 | 140.4 / 108.6 | 211.6 / 175.4 | 97.2 / 80.6 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| A1 | !A2 | -3.12 / 4.55 | -2.32 / 3.52 | -3.94 / 5.77 |
+| A2 | !A1 | -3.08 / 3.14 | -2.35 / 2.43 | -3.91 / 4.02 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

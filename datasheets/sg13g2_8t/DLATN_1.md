@@ -49,6 +49,17 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | D | GN | hold_rising | -39.1 / -62.5 | -70.3 / -93.8 | -31.2 / -39.1 |
 | GN | GN | min_pulse_width | - / 76.2 | - / 117.2 | - / 52.7 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | GN&!Q | -1.76 / 7.73 | -1.21 / 6.15 | -2.13 / 9.85 |
+| D | GN&Q | -1.82 / 7.79 | -1.26 / 6.20 | -2.20 / 9.93 |
+| GN | !D&!Q | -2.83 / 10.12 | -1.97 / 7.95 | -3.55 / 12.94 |
+| GN | D&Q | -1.54 / 9.24 | -1.01 / 7.28 | -1.89 / 11.81 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

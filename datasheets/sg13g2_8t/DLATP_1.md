@@ -49,6 +49,17 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | D | G | hold_falling | 0.0 / -31.2 | -7.8 / -54.7 | 0.0 / -23.4 |
 | G | G | min_pulse_width | 87.9 / - | 140.6 / - | 64.4 / - |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!Q | -0.79 / 6.94 | -0.40 / 5.56 | -0.94 / 8.97 |
+| D | !G&Q | -1.00 / 7.15 | -0.56 / 5.73 | -1.19 / 9.22 |
+| G | !D&!Q | 8.70 / 14.32 | 7.12 / 11.50 | 10.85 / 17.93 |
+| G | D&Q | 7.77 / 14.96 | 6.41 / 12.00 | 9.66 / 18.73 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

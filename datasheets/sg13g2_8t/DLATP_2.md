@@ -49,6 +49,17 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | D | G | hold_falling | -7.8 / -46.9 | -15.6 / -70.3 | -7.8 / -23.4 |
 | G | G | min_pulse_width | 105.5 / - | 164.1 / - | 70.3 / - |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!Q | -1.08 / 7.05 | -0.64 / 5.61 | -1.34 / 9.01 |
+| D | !G&Q | -1.12 / 7.09 | -0.66 / 5.64 | -1.39 / 9.06 |
+| G | !D&!Q | 8.68 / 15.40 | 7.11 / 12.35 | 10.75 / 19.13 |
+| G | D&Q | 7.95 / 15.84 | 6.56 / 12.68 | 9.79 / 19.67 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

@@ -54,6 +54,24 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | RN | G | recovery_falling | -85.9 / - | -140.6 / - | -54.7 / - |
 | RN | G | removal_falling | 257.8 / - | 390.6 / - | 171.9 / - |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!RN&!Q | -0.57 / 6.98 | -0.29 / 5.53 | -0.79 / 8.95 |
+| D | !G&RN&!Q | -0.57 / 6.98 | -0.29 / 5.53 | -0.79 / 8.95 |
+| D | !G&RN&Q | -0.73 / 7.14 | -0.42 / 5.66 | -0.99 / 9.15 |
+| D | G&!RN&!Q | 9.16 / 14.50 | 7.34 / 11.47 | 11.33 / 18.30 |
+| G | !D&!RN&!Q | 7.86 / 14.66 | 6.36 / 11.67 | 9.72 / 18.37 |
+| G | !D&RN&!Q | 7.86 / 14.66 | 6.36 / 11.67 | 9.72 / 18.37 |
+| G | D&!RN&!Q | 16.46 / 21.48 | 13.16 / 17.06 | 20.51 / 26.86 |
+| G | D&RN&Q | 6.76 / 15.36 | 5.56 / 12.26 | 8.39 / 19.17 |
+| RN | !D&!G&!Q | 1.44 / 9.84 | 1.50 / 7.75 | 1.60 / 12.51 |
+| RN | !D&G&!Q | 1.44 / 9.85 | 1.50 / 7.76 | 1.60 / 12.52 |
+| RN | D&!G&!Q | 1.44 / 9.84 | 1.50 / 7.75 | 1.60 / 12.51 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

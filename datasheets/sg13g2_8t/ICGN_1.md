@@ -47,6 +47,16 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | E | CLK | setup_falling | 132.8 / 70.3 | 203.1 / 101.6 | 93.8 / 46.9 |
 | E | CLK | hold_falling | -78.1 / -23.4 | -125.0 / -31.2 | -54.7 / -15.6 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -7.17 / 15.63 | -5.35 / 12.40 | -9.08 / 20.12 |
+| E | !CLK | -0.53 / 7.73 | -0.21 / 6.21 | -0.72 / 9.88 |
+| E | CLK | 9.02 / 24.33 | 7.55 / 19.26 | 11.00 / 30.65 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

@@ -50,6 +50,22 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | TE | CLK | setup_rising | 117.2 / 132.8 | 195.3 / 203.1 | 78.1 / 85.9 |
 | TE | CLK | hold_rising | -54.7 / -109.4 | -85.9 / -164.1 | -39.1 / -70.3 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E&!TE | -6.05 / 14.21 | -4.29 / 11.09 | -7.72 / 18.21 |
+| E | !CLK&!TE | 14.43 / 25.20 | 11.69 / 19.94 | 17.82 / 31.53 |
+| E | !CLK&TE | -2.79 / 2.93 | -2.08 / 2.28 | -3.63 / 3.78 |
+| E | CLK&!TE | -0.97 / 11.65 | -0.41 / 9.27 | -1.45 / 14.51 |
+| E | CLK&TE | -2.76 / 2.94 | -2.05 / 2.29 | -3.60 / 3.79 |
+| TE | !CLK&!E | 14.11 / 22.66 | 11.34 / 18.00 | 17.51 / 28.37 |
+| TE | !CLK&E | -0.56 / 0.56 | -0.46 / 0.47 | -0.65 / 0.67 |
+| TE | CLK&!E | -1.33 / 9.13 | -0.80 / 7.32 | -1.76 / 11.47 |
+| TE | CLK&E | -0.50 / 0.55 | -0.40 / 0.47 | -0.59 / 0.65 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

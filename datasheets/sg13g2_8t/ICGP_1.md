@@ -47,6 +47,16 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | E | CLK | setup_rising | 117.2 / 78.1 | 195.3 / 117.2 | 85.9 / 54.7 |
 | E | CLK | hold_rising | -46.9 / -62.5 | -78.1 / -93.8 | -31.2 / -39.1 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -8.92 / 17.34 | -6.58 / 13.61 | -11.41 / 22.41 |
+| E | !CLK | 13.31 / 23.72 | 10.68 / 18.76 | 16.58 / 29.91 |
+| E | CLK | -1.72 / 7.73 | -1.17 / 6.18 | -2.14 / 9.93 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |

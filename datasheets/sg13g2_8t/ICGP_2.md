@@ -47,6 +47,16 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 | E | CLK | setup_rising | 117.2 / 78.1 | 187.5 / 125.0 | 78.1 / 54.7 |
 | E | CLK | hold_rising | -54.7 / -62.5 | -85.9 / -93.8 | -39.1 / -39.1 |
 
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -6.32 / 13.81 | -4.53 / 10.75 | -8.03 / 17.63 |
+| E | !CLK | 14.12 / 20.86 | 11.37 / 16.57 | 17.54 / 26.14 |
+| E | CLK | -1.71 / 8.20 | -1.12 / 6.54 | -2.15 / 10.39 |
+
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
