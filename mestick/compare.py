@@ -76,7 +76,9 @@ PIN_POWER_WORDS = (
     "clock gate: CLK toggles with E (and TE) low; every other input pin likewise in each state where it cannot "
     "switch an output): the energy drawn from VDD over each edge's window less the leakage over it, the arcs' "
     "rules; one group per such state, named in a `when`, none without one, so OpenSTA weighs each by the "
-    "probability of its state and never adds it to an arc's energy. The kit's clock pins differ: sg13g2_lgcp_1 and "
+    "probability of its state and never adds it to an arc's energy. OpenSTA takes that probability with the "
+    "pins independent: a latch's `D&Q` and `!D&!Q` weigh 0.25 each (duties 0.5), though D equals Q nearly "
+    "always at this activity, so it counts about half of our latches' enable energy. The kit's clock pins differ: sg13g2_lgcp_1 and "
     "sg13g2_slgcp_1 CLK carry one group without a `when` (counted on every clock edge, also on those whose GCLK "
     "edge the CLK->GCLK arc already counts), and its latches' GATE a `when` group plus one without a `when` "
     "(OpenSTA adds both).")
@@ -319,6 +321,7 @@ def report(figs: list[Figures], kit_minutes: dict[str, tuple[float, float]], pin
         row(f"{g} skew (ns)", [f.clock.get(f"{g} skew (ns)", "-") for f in figs])
     for k in ("clock", "sequential", "internal", "switching", "leakage", "total"):
         row(f"power {k} (mW)", [f"{f.power_mw[k]:.4f}" if k != "leakage" else f"{f.power_mw[k]:.6f}" for f in figs])
+    row("power total vs kit", [f"{f.power_mw['total'] / figs[-1].power_mw['total']:.2f}" for f in figs])
     row("kit DRC errors (merged GDS)", [f.drc for f in figs])
     row("kit LVS", [f.lvs for f in figs])
     L += ["", f"Power activity: {POWER_WORDS}. OpenSTA's groups: clock = the clock-network cells (buffers, "

@@ -5,29 +5,30 @@ Written by `make compare` (`python -m mestick.compare`) from the routed blocks o
 | quantity | mestick sg13g2_8t | mestick sg13g2_7t | kit sg13g2_stdcell |
 |---|---:|---:|---:|
 | instances (no filler) | 381 | 391 | 302 |
-| cell area (um^2) | 4840 | 4176 | 7704 |
-| cell area vs kit | 0.63 | 0.54 | 1.00 |
+| cell area (um^2) | 5163 | 4402 | 7704 |
+| cell area vs kit | 0.67 | 0.57 | 1.00 |
 | core area (um^2) | 10161 | 10076 | 9526 |
-| utilization (%) | 47.6 | 41.4 | 80.9 |
-| wirelength (um) | 4215 | 4030 | 6267 |
-| g0 insertion delay (ns) | 1.185..1.290 | 1.188..1.280 | 0.924..0.996 |
-| g0 skew (ns) | 0.079 | 0.092 | 0.029 |
-| g1 insertion delay (ns) | 1.090..1.196 | 1.069..1.174 | 0.951..1.025 |
-| g1 skew (ns) | 0.082 | 0.106 | 0.029 |
-| g2 insertion delay (ns) | 1.010..1.105 | 1.007..1.122 | 0.876..0.933 |
-| g2 skew (ns) | 0.074 | 0.100 | 0.028 |
-| g3 insertion delay (ns) | 1.040..1.147 | 1.001..1.173 | 0.810..1.186 |
-| g3 skew (ns) | 0.080 | 0.100 | 0.325 |
-| g4 insertion delay (ns) | 0.966..1.295 | 1.007..1.435 | 0.816..1.382 |
-| g4 skew (ns) | 0.326 | 0.428 | 0.567 |
-| g5 insertion delay (ns) | 1.707..1.810 | 1.637..1.756 | 1.317..1.364 |
-| g5 skew (ns) | 0.076 | 0.096 | 0.029 |
-| power clock (mW) | 0.6532 | 0.5228 | 0.3386 |
-| power sequential (mW) | 0.1154 | 0.0956 | 1.1716 |
-| power internal (mW) | 0.2721 | 0.2098 | 1.2924 |
-| power switching (mW) | 0.4987 | 0.4106 | 0.2278 |
-| power leakage (mW) | 0.000076 | 0.000059 | 0.000187 |
-| power total (mW) | 0.7709 | 0.6205 | 1.5204 |
+| utilization (%) | 50.8 | 43.7 | 80.9 |
+| wirelength (um) | 4328 | 4030 | 6267 |
+| g0 insertion delay (ns) | 1.182..1.272 | 1.167..1.234 | 0.924..0.996 |
+| g0 skew (ns) | 0.067 | 0.067 | 0.029 |
+| g1 insertion delay (ns) | 1.074..1.168 | 1.092..1.173 | 0.951..1.025 |
+| g1 skew (ns) | 0.062 | 0.075 | 0.029 |
+| g2 insertion delay (ns) | 0.990..1.081 | 1.013..1.099 | 0.876..0.933 |
+| g2 skew (ns) | 0.063 | 0.065 | 0.028 |
+| g3 insertion delay (ns) | 1.022..1.123 | 0.983..1.152 | 0.810..1.186 |
+| g3 skew (ns) | 0.066 | 0.075 | 0.325 |
+| g4 insertion delay (ns) | 0.961..1.284 | 0.996..1.391 | 0.816..1.382 |
+| g4 skew (ns) | 0.316 | 0.395 | 0.567 |
+| g5 insertion delay (ns) | 1.728..1.816 | 1.600..1.679 | 1.317..1.364 |
+| g5 skew (ns) | 0.062 | 0.070 | 0.029 |
+| power clock (mW) | 0.5989 | 0.4626 | 0.3386 |
+| power sequential (mW) | 0.3912 | 0.3357 | 1.1716 |
+| power internal (mW) | 0.5551 | 0.4560 | 1.2924 |
+| power switching (mW) | 0.4375 | 0.3442 | 0.2278 |
+| power leakage (mW) | 0.000086 | 0.000067 | 0.000187 |
+| power total (mW) | 0.9926 | 0.8003 | 1.5204 |
+| power total vs kit | 0.65 | 0.53 | 1.00 |
 | kit DRC errors (merged GDS) | 0 | 0 | 0 |
 | kit LVS | match | match | match |
 
@@ -35,7 +36,7 @@ Power activity: clk_a at 250 MHz (2 transitions per 4 ns period) through the roo
 
 Insertion delay: min..max over the gated clock's sinks (rise and fall), from clk_a; skew: the largest of report_clock_latency's. g0..g3 are the clock-gate cells, g4 the discrete latch+NAND gate, g5 the mux of g0/g1.
 
-Power caveat: clock-pin internal power (energy drawn when a latch enable or a gate's CLK toggles without the output switching) is in the Liberty of mestick sg13g2_8t: 0 of 8 cells with a latch-enable or clock pin, mestick sg13g2_7t: 0 of 7 cells with a latch-enable or clock pin, kit sg13g2_stdcell: 16 of 16 cells with a latch-enable or clock pin. Where it is missing, report_power counts only output-switching energy for those cells, so the sequential (and clock-gate) power of that column is low by an unknown amount: compare totals with care.
+Clock-pin internal power (energy drawn when a latch enable or a gate's CLK toggles without the output switching) is in the Liberty of mestick sg13g2_8t: 8 of 8 cells with a latch-enable or clock pin, mestick sg13g2_7t: 7 of 7 cells with a latch-enable or clock pin, kit sg13g2_stdcell: 16 of 16 cells with a latch-enable or clock pin. Ours (mestick/pinpower.py) is measured while every output holds (latch: the enable toggles with D = Q; clock gate: CLK toggles with E (and TE) low; every other input pin likewise in each state where it cannot switch an output): the energy drawn from VDD over each edge's window less the leakage over it, the arcs' rules; one group per such state, named in a `when`, none without one, so OpenSTA weighs each by the probability of its state and never adds it to an arc's energy. OpenSTA takes that probability with the pins independent: a latch's `D&Q` and `!D&!Q` weigh 0.25 each (duties 0.5), though D equals Q nearly always at this activity, so it counts about half of our latches' enable energy. The kit's clock pins differ: sg13g2_lgcp_1 and sg13g2_slgcp_1 CLK carry one group without a `when` (counted on every clock edge, also on those whose GCLK edge the CLK->GCLK arc already counts), and its latches' GATE a `when` group plus one without a `when` (OpenSTA adds both).
 
 Substitutions:
 
@@ -45,4 +46,4 @@ Substitutions:
 - kit: ICGN_1 (GCLK = CLK | !E) has no kit cell: sg13g2_dlhq_1 (E latched while CLK is high) + sg13g2_nand2b_1 (GCLK = !(!CLK & Q)).
 - the timing and power come from two characterizations: ours (our ngspice characterizer on the extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.
 
-This run (`make compare`, shared machine): kit-cell flow 12.8 min wall, 7.9 CPU min; kit DRC + LVS 12.9 min wall, 6.4 CPU min.
+This run (`make compare`, shared machine): kit-cell flow 15.7 min wall, 10.1 CPU min; kit DRC + LVS 4.2 min wall, 4.5 CPU min.
