@@ -18,29 +18,31 @@ Function: `Z = I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 3.94 | 2507.4 | - |
-| Z | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 3.94 | 3.77 | 4.13 | 2507.4 | - |
+| Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> Z | combinational | 117.6 / 134.6 | 63.6 / 60.8 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> Z | combinational | 117.6 / 134.6 | 169.9 / 194.0 | 87.7 / 96.4 | 63.6 / 60.8 | 98.4 / 95.4 | 43.4 / 41.2 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 266.6 | !I&!Z: 333.4, I&Z: 199.7 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 266.6 | 1370.8 | 482.8 | !I&!Z: 333.4, I&Z: 199.7 |
 
 ## Clock quality
 

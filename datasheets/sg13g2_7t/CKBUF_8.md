@@ -18,29 +18,31 @@ Function: `Z = I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 7.58 | 2507.4 | - |
-| Z | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 7.58 | 7.23 | 7.96 | 2507.4 | - |
+| Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> Z | combinational | 104.4 / 121.3 | 45.5 / 47.9 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> Z | combinational | 104.4 / 121.3 | 148.9 / 172.5 | 79.0 / 87.8 | 45.5 / 47.9 | 70.5 / 74.6 | 31.8 / 32.4 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 533.1 | !I&!Z: 666.9, I&Z: 399.4 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 533.1 | 2741.4 | 965.7 | !I&!Z: 666.9, I&Z: 399.4 |
 
 ## Clock quality
 

@@ -18,29 +18,31 @@ Function: `ZN = !I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 3.78 | 2507.4 | - |
-| ZN | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 3.78 | 3.60 | 3.98 | 2507.4 | - |
+| ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> ZN | combinational | 116.3 / 92.9 | 171.0 / 110.2 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> ZN | combinational | 116.3 / 92.9 | 166.1 / 133.9 | 83.4 / 71.2 | 171.0 / 110.2 | 260.7 / 176.8 | 115.3 / 82.0 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 43.2 | !I&ZN: 37.8, I&!ZN: 48.6 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 43.2 | 272.4 | 46.6 | !I&ZN: 37.8, I&!ZN: 48.6 |
 
 ## Clock quality
 

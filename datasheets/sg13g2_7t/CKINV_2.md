@@ -18,29 +18,31 @@ Function: `ZN = !I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 7.42 | 2507.4 | - |
-| ZN | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 7.42 | 7.08 | 7.80 | 2507.4 | - |
+| ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> ZN | combinational | 78.0 / 66.1 | 94.8 / 63.9 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> ZN | combinational | 78.0 / 66.1 | 105.9 / 89.0 | 59.1 / 52.5 | 94.8 / 63.9 | 137.5 / 94.9 | 69.4 / 52.2 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 86.4 | !I&ZN: 75.5, I&!ZN: 97.3 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 86.4 | 544.6 | 93.2 | !I&ZN: 75.5, I&!ZN: 97.3 |
 
 ## Clock quality
 

@@ -18,29 +18,31 @@ Function: `ZN = !I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 14.76 | 2507.4 | - |
-| ZN | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 14.76 | 14.05 | 15.55 | 2507.4 | - |
+| ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> ZN | combinational | 59.1 / 51.8 | 60.7 / 43.8 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> ZN | combinational | 59.1 / 51.8 | 76.4 / 67.1 | 44.3 / 40.0 | 60.7 / 43.8 | 81.0 / 57.9 | 49.2 / 39.5 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 172.8 | !I&ZN: 151.1, I&!ZN: 194.5 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 172.8 | 1089.3 | 186.4 | !I&ZN: 151.1, I&!ZN: 194.5 |
 
 ## Clock quality
 

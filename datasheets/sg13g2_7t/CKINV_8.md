@@ -18,29 +18,31 @@ Function: `ZN = !I`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I | input | 29.54 | 2507.4 | - |
-| ZN | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I | input | 29.54 | 28.12 | 31.21 | 2507.4 | - |
+| ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I -> ZN | combinational | 47.2 / 41.9 | 45.5 / 35.2 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I -> ZN | combinational | 47.2 / 41.9 | 61.6 / 55.2 | 34.3 / 31.4 | 45.5 / 35.2 | 54.9 / 41.4 | 39.2 / 31.7 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 345.6 | !I&ZN: 302.1, I&!ZN: 389.1 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 345.6 | 2178.5 | 372.8 | !I&ZN: 302.1, I&!ZN: 389.1 |
 
 ## Clock quality
 

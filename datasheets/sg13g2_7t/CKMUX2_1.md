@@ -24,34 +24,49 @@ Function: `Z = (I0&!S)|(I1&S)`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I0 | input | 4.00 | 2507.4 | - |
-| I1 | input | 4.33 | 2507.4 | - |
-| S | input | 7.83 | 2507.4 | - |
-| Z | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I0 | input | 4.00 | 3.81 | 4.18 | 2507.4 | - |
+| I1 | input | 4.33 | 4.14 | 4.51 | 2507.4 | - |
+| S | input | 7.83 | 7.45 | 8.19 | 2507.4 | - |
+| Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I0 -> Z | combinational | 187.0 / 192.5 | 177.4 / 129.5 |
-| I1 -> Z | combinational | 182.2 / 192.9 | 176.9 / 129.2 |
-| S -> Z when !I0&I1 | combinational | 162.6 / 167.0 | 176.8 / 128.6 |
-| S -> Z when I0&!I1 | combinational | 197.0 / 190.9 | 177.5 / 129.1 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I0 -> Z | combinational | 187.0 / 192.5 | 283.1 / 293.4 | 130.2 / 132.1 | 177.4 / 129.5 | 273.2 / 209.5 | 115.6 / 88.8 |
+| I1 -> Z | combinational | 182.2 / 192.9 | 275.2 / 294.4 | 127.4 / 132.3 | 176.9 / 129.2 | 272.5 / 209.1 | 115.2 / 88.7 |
+| S -> Z when !I0&I1 | combinational | 162.6 / 167.0 | 243.9 / 254.7 | 113.8 / 115.4 | 176.8 / 128.6 | 272.2 / 208.5 | 115.2 / 88.3 |
+| S -> Z when I0&!I1 | combinational | 197.0 / 190.9 | 296.0 / 291.2 | 136.2 / 131.7 | 177.5 / 129.1 | 273.4 / 209.0 | 115.5 / 88.5 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| I0 | !I1&S | -0.40 / 6.08 | -0.14 / 4.81 | -0.61 / 7.75 |
+| I0 | I1&S | -0.57 / 6.24 | -0.27 / 4.94 | -0.81 / 7.95 |
+| I1 | !I0&!S | -0.66 / 5.90 | -0.41 / 4.72 | -0.84 / 7.49 |
+| I1 | I0&!S | -0.83 / 6.08 | -0.55 / 4.86 | -1.06 / 7.71 |
+| S | !I0&!I1 | -0.70 / 8.36 | -0.45 / 6.56 | -0.97 / 10.63 |
+| S | I0&I1 | -1.21 / 8.81 | -0.86 / 6.92 | -1.60 / 11.17 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 235.8 | !I0&!I1&!S&!Z: 207.5, !I0&!I1&S&!Z: 218.3, !I0&I1&!S&!Z: 285.5, !I0&I1&S&Z: 241.0, I0&!I1&!S&Z: 255.4, I0&!I1&S&!Z: 295.4, I0&I1&!S&Z: 199.5, I0&I1&S&Z: 184.1 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 235.8 | 1525.2 | 329.0 | !I0&!I1&!S&!Z: 207.5, !I0&!I1&S&!Z: 218.3, !I0&I1&!S&!Z: 285.5, !I0&I1&S&Z: 241.0, I0&!I1&!S&Z: 255.4, I0&!I1&S&!Z: 295.4, I0&I1&!S&Z: 199.5, I0&I1&S&Z: 184.1 |
 
 ## Clock quality
 

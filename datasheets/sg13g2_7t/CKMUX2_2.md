@@ -24,34 +24,49 @@ Function: `Z = (I0&!S)|(I1&S)`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| I0 | input | 3.99 | 2507.4 | - |
-| I1 | input | 4.20 | 2507.4 | - |
-| S | input | 8.69 | 2507.4 | - |
-| Z | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| I0 | input | 3.99 | 3.81 | 4.18 | 2507.4 | - |
+| I1 | input | 4.20 | 4.02 | 4.39 | 2507.4 | - |
+| S | input | 8.69 | 8.33 | 9.07 | 2507.4 | - |
+| Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| I0 -> Z | combinational | 165.7 / 187.4 | 106.3 / 95.4 |
-| I1 -> Z | combinational | 161.8 / 188.6 | 105.6 / 95.4 |
-| S -> Z when !I0&I1 | combinational | 146.4 / 171.2 | 105.4 / 94.9 |
-| S -> Z when I0&!I1 | combinational | 171.7 / 182.7 | 106.4 / 95.2 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| I0 -> Z | combinational | 165.7 / 187.4 | 250.3 / 282.9 | 117.7 / 128.1 | 106.3 / 95.4 | 164.3 / 151.5 | 71.3 / 64.6 |
+| I1 -> Z | combinational | 161.8 / 188.6 | 244.0 / 284.9 | 115.4 / 128.8 | 105.6 / 95.4 | 163.3 / 151.5 | 70.8 / 64.6 |
+| S -> Z when !I0&I1 | combinational | 146.4 / 171.2 | 219.6 / 258.6 | 105.1 / 117.0 | 105.4 / 94.9 | 163.0 / 150.8 | 70.8 / 64.3 |
+| S -> Z when I0&!I1 | combinational | 171.7 / 182.7 | 257.0 / 275.6 | 120.6 / 125.4 | 106.4 / 95.2 | 164.6 / 151.7 | 71.2 / 64.4 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| I0 | !I1&S | -1.08 / 6.61 | -0.71 / 5.30 | -1.33 / 8.35 |
+| I0 | I1&S | -1.25 / 6.78 | -0.85 / 5.44 | -1.53 / 8.56 |
+| I1 | !I0&!S | -0.08 / 5.40 | 0.13 / 4.29 | -0.16 / 6.93 |
+| I1 | I0&!S | -0.20 / 5.52 | 0.04 / 4.38 | -0.30 / 7.08 |
+| S | !I0&!I1 | -1.84 / 8.96 | -1.32 / 7.08 | -2.27 / 11.34 |
+| S | I0&I1 | -1.48 / 8.52 | -1.03 / 6.72 | -1.86 / 10.82 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 291.7 | !I0&!I1&!S&!Z: 281.4, !I0&!I1&S&!Z: 292.2, !I0&I1&!S&!Z: 359.4, !I0&I1&S&Z: 278.7, I0&!I1&!S&Z: 293.1, I0&!I1&S&!Z: 369.3, I0&I1&!S&Z: 237.3, I0&I1&S&Z: 221.8 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 291.7 | 1799.7 | 438.1 | !I0&!I1&!S&!Z: 281.4, !I0&!I1&S&!Z: 292.2, !I0&I1&!S&!Z: 359.4, !I0&I1&S&Z: 278.7, I0&!I1&!S&Z: 293.1, I0&!I1&S&!Z: 369.3, I0&I1&!S&Z: 237.3, I0&I1&S&Z: 221.8 |
 
 ## Clock quality
 

@@ -20,31 +20,42 @@ Function: `ZN = !(A1&A2)`
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| A1 | input | 3.85 | 2507.4 | - |
-| A2 | input | 3.69 | 2507.4 | - |
-| ZN | output | - | 2507.4 | 180 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| A1 | input | 3.85 | 3.68 | 4.05 | 2507.4 | - |
+| A2 | input | 3.69 | 3.52 | 3.89 | 2507.4 | - |
+| ZN | output | - | - | - | 2507.4 | 180 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| A1 -> ZN | combinational | 118.9 / 142.4 | 174.6 / 203.0 |
-| A2 -> ZN | combinational | 122.9 / 146.2 | 180.6 / 202.7 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| A1 -> ZN | combinational | 118.9 / 142.4 | 170.0 / 218.1 | 85.0 / 104.8 | 174.6 / 203.0 | 266.5 / 332.1 | 117.0 / 146.9 |
+| A2 -> ZN | combinational | 122.9 / 146.2 | 175.8 / 225.7 | 87.7 / 105.6 | 180.6 / 202.7 | 275.0 / 332.1 | 121.6 / 145.8 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| A1 | !A2 | -2.40 / 2.88 | -1.82 / 2.21 | -3.06 / 3.65 |
+| A2 | !A1 | -2.20 / 2.23 | -1.69 / 1.72 | -2.83 / 2.86 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 53.0 | !A1&!A2&ZN: 41.4, !A1&A2&ZN: 37.8, A1&!A2&ZN: 35.4, A1&A2&!ZN: 97.3 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 53.0 | 279.8 | 76.3 | !A1&!A2&ZN: 41.4, !A1&A2&ZN: 37.8, A1&!A2&ZN: 35.4, A1&A2&!ZN: 97.3 |
 
 ## Clock quality
 

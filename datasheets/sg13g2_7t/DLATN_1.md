@@ -17,41 +17,54 @@ Area: 12.7008 um^2 (4.32 x 2.94 um, 9 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| D | input | 4.18 | 2507.4 | - |
-| GN | input (clock) | 6.31 | 2507.4 | - |
-| Q | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| D | input | 4.18 | 4.00 | 4.38 | 2507.4 | - |
+| GN | input (clock) | 6.31 | 6.08 | 6.57 | 2507.4 | - |
+| Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| D -> Q | combinational | 181.1 / 182.0 | 185.3 / 131.9 |
-| GN -> Q | falling_edge | 186.4 / 160.2 | 186.2 / 131.3 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| D -> Q | combinational | 181.1 / 182.0 | 271.7 / 275.3 | 126.3 / 126.2 | 185.3 / 131.9 | 284.9 / 213.4 | 120.7 / 90.8 |
+| GN -> Q | falling_edge | 186.4 / 160.2 | 278.1 / 242.2 | 128.4 / 111.2 | 186.2 / 131.3 | 286.1 / 212.8 | 121.2 / 90.6 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| D | GN | setup_rising | 78.1 / 117.2 |
-| D | GN | hold_rising | -39.1 / -70.3 |
-| GN | GN | min_pulse_width | - / 93.8 |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| D | GN | setup_rising | 78.1 / 117.2 | 125.0 / 187.5 | 54.7 / 78.1 |
+| D | GN | hold_rising | -39.1 / -70.3 | -62.5 / -109.4 | -23.4 / -46.9 |
+| GN | GN | min_pulse_width | - / 93.8 | - / 140.6 | - / 64.4 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | GN&!Q | -0.45 / 5.92 | -0.15 / 4.70 | -0.59 / 7.59 |
+| D | GN&Q | -0.76 / 6.21 | -0.40 / 4.94 | -0.96 / 7.95 |
+| GN | !D&!Q | -1.41 / 8.47 | -0.91 / 6.70 | -1.77 / 10.79 |
+| GN | D&Q | -1.18 / 8.20 | -0.78 / 6.49 | -1.45 / 10.47 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 189.4 | !D&!GN&!Q: 173.8, !D&GN&!Q: 179.3, !D&GN&Q: 212.3, D&!GN&Q: 159.5, D&GN&!Q: 256.4, D&GN&Q: 155.4 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 189.4 | 1191.5 | 270.5 | !D&!GN&!Q: 173.8, !D&GN&!Q: 179.3, !D&GN&Q: 212.3, D&!GN&Q: 159.5, D&GN&!Q: 256.4, D&GN&Q: 155.4 |
 
 ## Clock quality
 

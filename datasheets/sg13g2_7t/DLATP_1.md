@@ -17,41 +17,54 @@ Area: 15.5232 um^2 (5.28 x 2.94 um, 11 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| D | input | 4.17 | 2507.4 | - |
-| G | input (clock) | 3.89 | 2507.4 | - |
-| Q | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| D | input | 4.17 | 3.99 | 4.36 | 2507.4 | - |
+| G | input (clock) | 3.89 | 3.70 | 4.07 | 2507.4 | - |
+| Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| D -> Q | combinational | 180.6 / 182.9 | 185.3 / 132.0 |
-| G -> Q | rising_edge | 219.7 / 199.7 | 186.1 / 131.6 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| D -> Q | combinational | 180.6 / 182.9 | 270.9 / 276.8 | 126.0 / 126.7 | 185.3 / 132.0 | 284.8 / 213.6 | 120.8 / 91.0 |
+| G -> Q | rising_edge | 219.7 / 199.7 | 332.3 / 303.2 | 151.8 / 139.2 | 186.1 / 131.6 | 286.0 / 213.2 | 121.2 / 90.5 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| D | G | setup_falling | 23.4 / 78.1 |
-| D | G | hold_falling | 7.8 / -39.1 |
-| G | G | min_pulse_width | 93.8 / - |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| D | G | setup_falling | 23.4 / 78.1 | 39.1 / 132.8 | 23.4 / 54.7 |
+| D | G | hold_falling | 7.8 / -39.1 | 7.8 / -70.3 | 7.8 / -23.4 |
+| G | G | min_pulse_width | 93.8 / - | 140.6 / - | 64.4 / - |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!Q | 0.14 / 5.35 | 0.32 / 4.25 | 0.10 / 6.87 |
+| D | !G&Q | -0.24 / 5.72 | 0.01 / 4.55 | -0.35 / 7.32 |
+| G | !D&!Q | 7.32 / 12.32 | 5.99 / 9.87 | 9.03 / 15.35 |
+| G | D&Q | 7.09 / 12.48 | 5.80 / 9.98 | 8.74 / 15.55 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 250.2 | !D&!G&!Q: 241.5, !D&!G&Q: 282.6, !D&G&!Q: 222.4, D&!G&!Q: 319.5, D&!G&Q: 226.8, D&G&Q: 208.2 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 250.2 | 1420.8 | 417.9 | !D&!G&!Q: 241.5, !D&!G&Q: 282.6, !D&G&!Q: 222.4, D&!G&!Q: 319.5, D&!G&Q: 226.8, D&G&Q: 208.2 |
 
 ## Clock quality
 
@@ -59,11 +72,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 150.1 / 160.9 | sg13g2_dlhq_1 | 233.2 / 228.5 | 6.9 | 2.0 | – | – | 7.5 | 7.8 |
+| G->Q | 196.3 / 181.3 | sg13g2_dlhq_1 | 233.2 / 228.5 | 8.0 | 2.0 | – | – | 7.5 | 7.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 160.4 / 177.2 | 10.0 | – | 7.5 |
+| G->Q | 219.7 / 199.7 | 9.6 | – | 7.6 |
 
 ## Delay against load
 

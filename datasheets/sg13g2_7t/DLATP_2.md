@@ -17,41 +17,54 @@ Area: 15.5232 um^2 (5.28 x 2.94 um, 11 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| D | input | 4.18 | 2507.4 | - |
-| G | input (clock) | 4.13 | 2507.4 | - |
-| Q | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| D | input | 4.18 | 4.00 | 4.38 | 2507.4 | - |
+| G | input (clock) | 4.13 | 3.97 | 4.33 | 2507.4 | - |
+| Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| D -> Q | combinational | 157.5 / 177.7 | 109.2 / 95.1 |
-| G -> Q | rising_edge | 195.8 / 202.7 | 109.5 / 95.0 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| D -> Q | combinational | 157.5 / 177.7 | 235.2 / 265.9 | 112.6 / 122.7 | 109.2 / 95.1 | 168.1 / 150.9 | 73.0 / 64.8 |
+| G -> Q | rising_edge | 195.8 / 202.7 | 295.6 / 304.9 | 137.9 / 140.3 | 109.5 / 95.0 | 168.6 / 150.7 | 73.0 / 64.6 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| D | G | setup_falling | 31.2 / 85.9 |
-| D | G | hold_falling | 0.0 / -46.9 |
-| G | G | min_pulse_width | 105.5 / - |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| D | G | setup_falling | 31.2 / 85.9 | 54.7 / 140.6 | 23.4 / 54.7 |
+| D | G | hold_falling | 0.0 / -46.9 | -7.8 / -78.1 | 0.0 / -31.2 |
+| G | G | min_pulse_width | 105.5 / - | 164.1 / - | 70.3 / - |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!Q | -0.51 / 5.87 | -0.27 / 4.71 | -0.64 / 7.45 |
+| D | !G&Q | -0.81 / 6.17 | -0.50 / 4.96 | -0.99 / 7.82 |
+| G | !D&!Q | 7.25 / 12.86 | 5.93 / 10.30 | 8.93 / 16.00 |
+| G | D&Q | 7.24 / 12.89 | 5.92 / 10.31 | 8.91 / 16.04 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 305.9 | !D&!G&!Q: 314.0, !D&!G&Q: 321.4, !D&G&!Q: 296.3, D&!G&!Q: 392.0, D&!G&Q: 265.5, D&G&Q: 245.9 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 305.9 | 1695.4 | 526.8 | !D&!G&!Q: 314.0, !D&!G&Q: 321.4, !D&G&!Q: 296.3, D&!G&!Q: 392.0, D&!G&Q: 265.5, D&G&Q: 245.9 |
 
 ## Clock quality
 
@@ -59,11 +72,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 124.8 / 149.5 | sg13g2_dlhq_1 | 233.2 / 228.5 | 18.0 | 2.0 | – | – | 7.6 | 7.8 |
+| G->Q | 168.3 / 173.6 | sg13g2_dlhq_1 | 233.2 / 228.5 | 3.1 | 2.0 | – | – | 7.7 | 7.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 139.0 / 170.3 | 20.2 | – | 7.8 |
+| G->Q | 195.9 / 202.7 | 3.4 | – | 7.8 |
 
 ## Delay against load
 

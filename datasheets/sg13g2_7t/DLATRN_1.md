@@ -18,45 +18,65 @@ Area: 18.3456 um^2 (6.24 x 2.94 um, 13 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| D | input | 4.18 | 2507.4 | - |
-| G | input (clock) | 4.22 | 2507.4 | - |
-| RN | input | 4.00 | 2507.4 | - |
-| Q | output | - | 2507.4 | 180 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| D | input | 4.18 | 4.00 | 4.37 | 2507.4 | - |
+| G | input (clock) | 4.22 | 4.04 | 4.40 | 2507.4 | - |
+| RN | input | 4.00 | 3.83 | 4.19 | 2507.4 | - |
+| Q | output | - | - | - | 2507.4 | 180 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| D -> Q | combinational | 287.7 / 189.9 | 375.3 / 138.9 |
-| G -> Q | rising_edge | 330.0 / 212.2 | 375.8 / 139.3 |
-| RN -> Q | clear | - / 134.8 | - / 122.3 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| D -> Q | combinational | 287.7 / 189.9 | 439.6 / 288.1 | 192.4 / 131.4 | 375.3 / 138.9 | 577.1 / 224.4 | 241.4 / 96.3 |
+| G -> Q | rising_edge | 330.0 / 212.2 | 506.1 / 323.4 | 220.8 / 147.7 | 375.8 / 139.3 | 578.4 / 225.0 | 241.9 / 96.4 |
+| RN -> Q | clear | - / 134.8 | - / 200.6 | - / 95.8 | - / 122.3 | - / 200.2 | - / 85.4 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| D | G | setup_falling | 54.7 / 78.1 |
-| D | G | hold_falling | 0.0 / -39.1 |
-| G | G | min_pulse_width | 93.8 / - |
-| RN | G | recovery_falling | 15.6 / - |
-| RN | G | removal_falling | 125.0 / - |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| D | G | setup_falling | 54.7 / 78.1 | 93.8 / 125.0 | 39.1 / 54.7 |
+| D | G | hold_falling | 0.0 / -39.1 | 0.0 / -70.3 | 7.8 / -23.4 |
+| G | G | min_pulse_width | 93.8 / - | 146.5 / - | 64.4 / - |
+| RN | G | recovery_falling | 15.6 / - | 23.4 / - | 7.8 / - |
+| RN | G | removal_falling | 125.0 / - | 187.5 / - | 85.9 / - |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| D | !G&!RN&!Q | -0.44 / 5.80 | -0.21 / 4.63 | -0.55 / 7.37 |
+| D | !G&RN&!Q | -0.44 / 5.80 | -0.21 / 4.63 | -0.54 / 7.37 |
+| D | !G&RN&Q | -0.74 / 6.11 | -0.45 / 4.88 | -0.91 / 7.74 |
+| D | G&!RN&!Q | 3.67 / 10.82 | 3.00 / 8.59 | 4.59 / 13.59 |
+| G | !D&!RN&!Q | 7.39 / 13.17 | 6.04 / 10.52 | 9.11 / 16.38 |
+| G | !D&RN&!Q | 7.44 / 13.14 | 6.08 / 10.49 | 9.16 / 16.34 |
+| G | D&!RN&!Q | 11.28 / 18.79 | 9.10 / 14.97 | 14.05 / 23.35 |
+| G | D&RN&Q | 7.38 / 13.22 | 6.06 / 10.57 | 9.09 / 16.43 |
+| RN | !D&!G&!Q | 0.20 / 7.33 | 0.39 / 5.76 | 0.18 / 9.38 |
+| RN | !D&G&!Q | -0.03 / 7.56 | 0.20 / 5.95 | -0.11 / 9.66 |
+| RN | D&!G&!Q | 0.20 / 7.33 | 0.39 / 5.76 | 0.18 / 9.38 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 304.7 | !D&!G&!RN&!Q: 265.3, !D&!G&RN&!Q: 280.6, !D&!G&RN&Q: 369.9, !D&G&!RN&!Q: 248.5, !D&G&RN&!Q: 262.8, D&!G&!RN&!Q: 343.3, D&!G&RN&!Q: 358.9, D&!G&RN&Q: 314.0, D&G&!RN&!Q: 309.6, D&G&RN&Q: 294.6 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 304.7 | 1763.5 | 521.5 | !D&!G&!RN&!Q: 265.3, !D&!G&RN&!Q: 280.6, !D&!G&RN&Q: 369.9, !D&G&!RN&!Q: 248.5, !D&G&RN&!Q: 262.8, D&!G&!RN&!Q: 343.3, D&!G&RN&!Q: 358.9, D&!G&RN&Q: 314.0, D&G&!RN&!Q: 309.6, D&G&RN&Q: 294.6 |
 
 ## Clock quality
 
@@ -64,11 +84,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 245.3 / 163.2 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 40.2 | 5.4 | – | – | 7.7 | 7.9 |
+| G->Q | 301.0 / 186.5 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 47.0 | 5.4 | – | – | 7.7 | 7.9 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 260.3 / 180.2 | 36.4 | – | 7.7 |
+| G->Q | 329.9 / 212.1 | 43.5 | – | 7.7 |
 
 ## Delay against load
 

@@ -13,11 +13,13 @@ No logic function (physical cell).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 0.0 | any: 0.0 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 0.0 | 0.0 | 0.0 | any: 0.0 |

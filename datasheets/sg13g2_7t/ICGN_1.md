@@ -17,39 +17,51 @@ Area: 18.3456 um^2 (6.24 x 2.94 um, 13 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| CLK | input (clock) | 10.90 | 2507.4 | - |
-| E | input | 4.18 | 2507.4 | - |
-| GCLK | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| CLK | input (clock) | 10.90 | 10.47 | 11.41 | 2507.4 | - |
+| E | input | 4.18 | 4.01 | 4.38 | 2507.4 | - |
+| GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| CLK -> GCLK | combinational | 148.2 / 183.6 | 172.4 / 125.9 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| CLK -> GCLK | combinational | 148.2 / 183.6 | 217.4 / 279.4 | 103.9 / 123.8 | 172.4 / 125.9 | 265.3 / 204.1 | 111.4 / 86.6 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| E | CLK | setup_falling | 101.6 / 70.3 |
-| E | CLK | hold_falling | -62.5 / -23.4 |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| E | CLK | setup_falling | 101.6 / 70.3 | 156.2 / 109.4 | 70.3 / 46.9 |
+| E | CLK | hold_falling | -62.5 / -23.4 | -93.8 / -31.2 | -39.1 / -15.6 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -3.18 / 10.16 | -2.35 / 8.04 | -3.97 / 12.91 |
+| E | !CLK | -0.02 / 5.55 | 0.18 / 4.40 | -0.10 / 7.13 |
+| E | CLK | 6.45 / 17.99 | 5.41 / 14.15 | 7.84 / 22.81 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 303.1 | !CLK&!E&GCLK: 297.6, !CLK&!E&!GCLK: 358.2, !CLK&E&GCLK: 375.7, !CLK&E&!GCLK: 302.3, CLK&!E&GCLK: 260.4, CLK&E&GCLK: 224.3 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 303.1 | 1680.6 | 508.5 | !CLK&!E&GCLK: 297.6, !CLK&!E&!GCLK: 358.2, !CLK&E&GCLK: 375.7, !CLK&E&!GCLK: 302.3, CLK&!E&GCLK: 260.4, CLK&E&GCLK: 224.3 |
 
 ## Delay against load
 

@@ -17,39 +17,51 @@ Area: 19.7568 um^2 (6.72 x 2.94 um, 14 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| CLK | input (clock) | 10.63 | 2507.4 | - |
-| E | input | 4.10 | 2507.4 | - |
-| GCLK | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| CLK | input (clock) | 10.63 | 10.25 | 11.10 | 2507.4 | - |
+| E | input | 4.10 | 3.93 | 4.30 | 2507.4 | - |
+| GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| CLK -> GCLK | combinational | 162.7 / 131.5 | 175.2 / 113.3 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| CLK -> GCLK | combinational | 162.7 / 131.5 | 243.3 / 195.3 | 114.4 / 93.5 | 175.2 / 113.3 | 269.7 / 185.7 | 113.8 / 78.8 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| E | CLK | setup_rising | 101.6 / 85.9 |
-| E | CLK | hold_rising | -46.9 / -70.3 |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| E | CLK | setup_rising | 101.6 / 85.9 | 164.1 / 125.0 | 70.3 / 62.5 |
+| E | CLK | hold_rising | -46.9 / -70.3 | -70.3 / -101.6 | -31.2 / -39.1 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -4.05 / 11.17 | -2.93 / 8.78 | -5.18 / 14.15 |
+| E | !CLK | 10.48 / 16.44 | 8.42 / 13.07 | 13.03 / 20.60 |
+| E | CLK | -1.24 / 6.47 | -0.84 / 5.19 | -1.52 / 8.19 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 321.7 | !CLK&!E&!GCLK: 289.1, !CLK&E&!GCLK: 295.5, CLK&!E&!GCLK: 289.7, CLK&!E&GCLK: 373.1, CLK&E&!GCLK: 366.7, CLK&E&GCLK: 316.2 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 321.7 | 1860.0 | 527.9 | !CLK&!E&!GCLK: 289.1, !CLK&E&!GCLK: 295.5, CLK&!E&!GCLK: 289.7, CLK&!E&GCLK: 373.1, CLK&E&!GCLK: 366.7, CLK&E&GCLK: 316.2 |
 
 ## Clock quality
 

@@ -17,39 +17,51 @@ Area: 21.168 um^2 (7.2 x 2.94 um, 15 sites).
 | corner | models | VDD (V) | T (C) |
 |---|---|---|---|
 | typ_1p20V_25C | mos_tt | 1.2 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
 
 Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 ## Pins
 
-| pin | direction | C typ (fF) | max transition (ps) | max load (fF) |
-|---|---|---|---|---|
-| CLK | input (clock) | 10.93 | 2507.4 | - |
-| E | input | 3.86 | 2507.4 | - |
-| GCLK | output | - | 2507.4 | 300 |
+| pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
+|---|---|---|---|---|---|---|
+| CLK | input (clock) | 10.93 | 10.52 | 11.36 | 2507.4 | - |
+| E | input | 3.86 | 3.68 | 4.05 | 2507.4 | - |
+| GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
 
 At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %; ps, rise / fall of the output.
 
-| arc | type | delay typ | slew typ |
-|---|---|---|---|
-| CLK -> GCLK | combinational | 146.4 / 123.4 | 103.0 / 70.6 |
+| arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
+|---|---|---|---|---|---|---|---|
+| CLK -> GCLK | combinational | 146.4 / 123.4 | 218.9 / 178.8 | 106.1 / 89.0 | 103.0 / 70.6 | 159.1 / 113.5 | 68.8 / 48.8 |
 
 ## Constraints
 
 Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin (min pulse width: the pulse on the pin).
 
-| pin | related | type | typ |
-|---|---|---|---|
-| E | CLK | setup_rising | 101.6 / 78.1 |
-| E | CLK | hold_rising | -39.1 / -62.5 |
+| pin | related | type | typ | slow | fast |
+|---|---|---|---|---|---|
+| E | CLK | setup_rising | 101.6 / 78.1 | 164.1 / 125.0 | 70.3 / 54.7 |
+| E | CLK | hold_rising | -39.1 / -62.5 | -70.3 / -93.8 | -31.2 / -39.1 |
+
+## Input-pin internal power
+
+Energy per edge of the input while no output switches (in the state the `when` names; mestick/pinpower.py), at input slew 96.6 ps; fJ, rise / fall of the input. OpenSTA counts it on every toggle of the pin in that state, weighted by the state's probability.
+
+| pin | when | typ | slow | fast |
+|---|---|---|---|---|
+| CLK | !E | -4.43 / 11.46 | -3.24 / 9.02 | -5.63 / 14.60 |
+| E | !CLK | 10.17 / 16.23 | 8.18 / 12.90 | 12.68 / 20.39 |
+| E | CLK | -0.99 / 6.36 | -0.64 / 5.10 | -1.22 / 8.09 |
 
 ## Leakage
 
-| typ mean (pW) | typ states (pW) |
-|---|---|
-| 384.0 | !CLK&!E&!GCLK: 363.0, !CLK&E&!GCLK: 369.4, CLK&!E&!GCLK: 363.6, CLK&!E&GCLK: 412.1, CLK&E&!GCLK: 440.6, CLK&E&GCLK: 355.2 |
+| typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
+|---|---|---|---|
+| 384.0 | 2182.1 | 651.7 | !CLK&!E&!GCLK: 363.0, !CLK&E&!GCLK: 369.4, CLK&!E&!GCLK: 363.6, CLK&!E&GCLK: 412.1, CLK&E&!GCLK: 440.6, CLK&E&GCLK: 355.2 |
 
 ## Clock quality
 
