@@ -85,8 +85,9 @@ detailed-route wirelength, insertion delay and skew per gated clock, `report_pow
 activity) into `reports/block_compare.md`. It routes the two mestick blocks first if `make block`
 has not. Not in `make test`. Measured 2026-12-16 (shared machine, load ~25 on 8 cores, JOBS=2): the 7t block
 flow 12.1 min wall, kit DRC 0, LVS match; the kit-cell flow 12.8 min wall / 7.9 CPU min, its DRC + LVS
-12.9 min wall / 6.4 CPU min (DRC 0, LVS match). The committed 7t views hold the typical corner only so
-far (`make views TEMPLATE=templates/sg13g2_7t.toml` adds slow and fast).
+12.9 min wall / 6.4 CPU min (DRC 0, LVS match). The committed 7t views hold the three corners, like the 8t ones.
+The power rows count the input pins' internal power of both libraries; how each is counted by OpenSTA
+(and why ours weighs a latch enable by 0.5, the kit's by 1.25) is said under the table.
 
 Pin access for the block router: the stick router keeps every pin access point clear of other
 nets' gate pads on the next track (a Via1 landing there is 0.165 from the pad; ICGPT_1 has no
@@ -149,4 +150,8 @@ Measured 2026-12-16 (8-core machine shared with two other sessions): all 26 cell
 extracted netlists in 27.0 min wall at JOBS=3 (typ 24.4, slow 30.8, fast 23.2 CPU-min); the CI subset
 at typical 10.4 CPU-min (ICGPT_1 alone 6 min), so about 6 min on 2 cores; the Liberty checks on the
 committed lib/ (78 re-simulated arcs, OpenSTA) 25 s; `make clockquality` 0.6 min.
+Input-pin internal power (`mestick/pinpower.py`), measured 2026-12-16 on a loaded machine (load ~20 on 8
+cores, JOBS=3): 8t all cells x 3 corners 25.2 min wall, 23.4 CPU-min; 7t 16.5 min wall, 17.9 CPU-min.
+It adds to the CI subset's cold run about 13 min wall on 3 loaded cores (ICGPT_1 5.7, DLATRN_1 5.4 min:
+13 and 11 quiet states of 7 slews each). The 7t slow and fast corners (every cell) 77 min wall, 111 CPU-min.
 Latch G->Q rise/fall mismatch, its cause and the fix (two-phase local clock; sizing rule L balances latches on G->Q): `reports/latch_balance.md`.
