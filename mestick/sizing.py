@@ -443,6 +443,8 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
     return "\n".join(L) + "\n"
 
 
+NGSPICE_THREADS = "set num_threads=1"     # appended to the kit's .spiceinit in each bench folder (simulate)
+
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "ipu", "ipd", "vhi", "vlo")
 
@@ -452,7 +454,12 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", rundir / ".spiceinit")
+    # the kit's .spiceinit, plus one OpenMP thread: ngspice loads devices on `num_threads` threads (2 unless
+    # set, whatever OMP_NUM_THREADS says); on a shared machine the second thread waits at every iteration's
+    # barrier and the run took up to 15x the CPU of one thread. The figures are the same to every printed digit
+    # (checked on 72 bench decks, reports/sizing_speed.md).
+    init = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (rundir / ".spiceinit").write_text(init.rstrip("\n") + "\n" + NGSPICE_THREADS + "\n")
     (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
@@ -773,9 +780,15 @@ def kit_imbalance(name: str, corner: str) -> dict:
 
 
 # ---------------------------------------------------------------- runs
-def logic_cells() -> list[str]:
+def logic_cells(t=None, log=None) -> list[str]:
+    """The cells with a clock arc (ARCS); with a template `t`, less the cells it does not offer
+    (each named with the template's reason through `log`)."""
     from . import cells
-    return [n for n in cells.names() if family(n) in ARCS]
+    if t is not None and log is not None:
+        for n, why in t.not_offered:
+            if family(n) in ARCS:
+                log(f"sizing: {n} skipped: {t.name} does not offer it ({why})", flush=True)
+    return [n for n in cells.names(t) if family(n) in ARCS]
 
 
 def _job(args):
@@ -942,7 +955,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         raise SizingError("; ".join(bad))
 
 
-def summary(names: list[str]) -> str:
+def summary(names: list[str], not_offered=()) -> str:
     """The closing table: per cell, combinations tried, the chosen one, its imbalance at both corners,
     and the kit's nearest cell's imbalance at the same slew and load from its Liberty."""
     L = ["# Sizing summary", "",
@@ -971,6 +984,9 @@ def summary(names: list[str]) -> str:
         tried = f"{len(rows)}" + (f" ({nolay} without layout)" if nolay else "")
         L.append(f"| {n} | {tried} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
                  f"| {float(ch['area_um2']):.2f} | {kit[0]} | {kit[1]} | {kit[2]} |")
+    for n, why in not_offered:
+        if family(n) in ARCS:
+            L.append(f"| {n} | not offered on this template: {why} | | | | | | | |")
     if secs:
         L += ["", f"{len(secs)} combinations; {sum(secs) / len(secs):.1f} s per combination on one job "
                   f"(layout + extraction + two corners), {sum(secs) / 60:.1f} CPU-minutes in all."]
@@ -991,14 +1007,19 @@ def main(argv=None) -> int:
     try:
         from . import netlist
         from .template import load
-        netlist.use_template(load(args.template))          # the tables live in sizing/<template name>/
-        names = args.cells or logic_cells()
+        t = load(args.template)
+        netlist.use_template(t)          # the tables live in sizing/<template name>/
+        names = args.cells or logic_cells(t, print)
+        off = {n: why for n, why in t.not_offered}
+        for n in names:
+            if n in off:
+                raise SizingError(f"{n}: {t.name} does not offer it ({off[n]})")
         for n in names:
             if family(n) not in ARCS:
                 raise SizingError(f"{n}: no clock arc known for sizing (families: {', '.join(ARCS)})")
         if args.summary:
             from .__main__ import write_atomic
-            text = summary(names)
+            text = summary(names, () if args.cells else t.not_offered)
             write_atomic(tables_dir() / "SUMMARY.md", text)
             print(text)
         elif args.check:

@@ -170,6 +170,19 @@ def test_bench_measures_a_prelayout_inverter(tmp_path):
         assert 20 < r[f"{c}_tplh_ps"] < 400 and 20 < r[f"{c}_tphl_ps"] < 400
         assert 0 <= r[f"{c}_imb"] < 1 and r[f"{c}_cin_ff"] > 0.5 and r[f"{c}_ipd_ua"] > 50
     assert r["ss_tphl_ps"] > r["tt_tphl_ps"]          # the slow corner is slower
+    for c in sizing.CORNERS:                          # ngspice on one thread (the kit's .spiceinit kept)
+        init = (tmp_path / "w" / c / ".spiceinit").read_text()
+        assert init.rstrip().endswith(sizing.NGSPICE_THREADS) and "osdi" in init
+
+
+def test_a_height_enumerates_only_the_cells_it_offers():
+    from mestick import template
+    t7 = template.load(str(sizing.ROOT / "templates" / "sg13g2_7t.toml"))
+    said = []
+    names = sizing.logic_cells(t7, lambda *a, **k: said.append(a[0]))
+    assert "ICGPT_1" not in names and "ICGP_1" in names
+    assert any("ICGPT_1" in s and "does not offer" in s for s in said)
+    assert "ICGPT_1" in sizing.logic_cells()
 
 
 def test_bench_reads_ports_from_the_subckt_line(tmp_path, tmpl):
