@@ -212,11 +212,11 @@ clockquality-ci: netlists
 	  --committed $(CQ_REPORT)
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
-# redone when a source, the template or a stick changes (the stamp), so drc/lvs/xor do not redo it
+# redone when a source, the template, a stick or a sizing table (the chosen rows) changes (the stamp), so drc/lvs/xor do not redo it
 LAYOUT_STAMP := $(BUILD)/.layout-$(notdir $(basename $(TEMPLATE))).stamp
 # (the macro and its glitch bench, read by no cell stage, do not make the cells' layout out of date)
 $(LAYOUT_STAMP): $(filter-out mestick/macro.py mestick/glitch.py,$(wildcard mestick/*.py mestick/cells/*.py)) $(TEMPLATE) \
-  $(wildcard $(BUILD)/$(notdir $(basename $(TEMPLATE)))/sticks/*.json) | venv
+  $(wildcard $(BUILD)/$(notdir $(basename $(TEMPLATE)))/sticks/*.json) $(wildcard sizing/$(TNAME)/*.csv) | venv
 	$(PY) -m mestick.layout --template $(TEMPLATE) --jobs $(JOBS)
 	@touch $@
 layout: $(LAYOUT_STAMP)
