@@ -29,7 +29,7 @@ make test     # builds, then runs every check and prints a table of stages with 
 | `mestick/verilog.py` | Verilog models of the cells (`specify`: path delays, `$setup`/`$hold` on latches and clock gates) |
 | `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss, plus the two damage cases |
 | `mestick/extract.py` | parasitic extraction: klayout-pex 2.5D in its own Python 3.12 venv (`make kpex-venv`), tapless cells framed between TAPs, LVS-matched only (`make extract`, `make postlayout`) |
-| `mestick/sizing.py`, `sizing/` | discrete finger sizing: every stated combination laid out, extracted and simulated at tt and ss; one committed table per cell (`sizing/<template>/<CELL>.csv`, chosen row marked `*`), `sizing/<template>/SUMMARY.md`; `make sizing` (whole enumeration), `make sizing-check` (CI: chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist) |
+| `mestick/sizing.py`, `sizing/` | discrete finger sizing: every stated combination laid out, extracted and simulated at tt and ss; one committed table per cell (`sizing/<template>/<CELL>.csv`, chosen row marked `*`), `sizing/<template>/SUMMARY.md`; `make sizing` (whole enumeration), `make sizing-check` (CI: chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase), figures in `reports/sizing_speed.md` |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
 | `lef/`, `lib/`, `datasheets/<t>/` | the committed views: library LEF, Liberty at three corners, one datasheet per cell (`make views`; `mestick/views.py` checks them) |

@@ -1,0 +1,59 @@
+# Sizing enumeration: where the time goes, and the 7-track tables
+
+Measured 2026-12-16 on the shared 8-core machine (cores 5-7, JOBS=3; load average 12-40 from the
+other sessions), `bench/bench_sizing.py --jobs 3 --sample 2` (2 combinations of each of the 19 cells,
+extrapolated to the 213 combinations of the 8t enumeration). The bench now prints CPU seconds per
+phase (the process and its finished children: kpex, KLayout's LVS, ngspice) beside wall seconds.
+
+## Where the time went
+
+One combination = netlist + layout (Euler search, stick route, klayout.db), kpex 2.5D extraction
+(its own Python, then the kit's LVS in KLayout, then the 2.5D engine) and two ngspice benches (tt, ss).
+
+Uncontended, one ngspice bench needs 0.4-1.0 CPU-s (1032 timepoints; netlist loading 0.2-0.6 s).
+On the loaded machine the same deck took 5-15 CPU-s, with the same iterations and timepoints, and
+~5600 voluntary context switches instead of 1-2: ngspice loads devices on `num_threads` OpenMP
+threads, 2 unless set (whatever OMP_NUM_THREADS says), and when the second thread is descheduled the
+first waits at each iteration's barrier. The old figure "58.7 s per combination" was mostly that.
+
+Change (commit d83a62e): `sizing.simulate` writes the kit's `.spiceinit` into each bench folder and
+appends `set num_threads=1`. Nothing else changed: same deck, same extractor and settings, same
+timestep. Checks that the figures stay the same:
+- 72 bench decks (36 combinations x 2 corners) run again with one thread: all eleven `.meas`
+  values equal to every printed digit (7 significant digits);
+- A/B of the whole bench (fresh layout and extraction each time): the 72 benches of the old run and
+  the new run give identical `.meas` values;
+- 7t `make sizing-check`: the rerun chosen rows (one thread) repeat the table rows (partly made with
+  two threads) to the 4 printed digits of imbalance.
+
+## Bench, before and after (same machine, same hour, load ~12-13)
+
+| | job-min (wall, summed) | 3 jobs | CPU-min | CPU-s / combination | sim CPU-s / combination | on 8 free cores |
+|---|---|---|---|---|---|---|
+| before (ngspice default threads) | 79.5 | 26.5 min | 71.8 | 20.2 | 2.7-23.6 | 9.0 min |
+| after (`set num_threads=1`) | 44.8 | 14.9 min | 44.1 | 12.4 | 0.4-1.6 | 5.5 min |
+
+The first "before" run (14:12, load ~40): 173.5 job-minutes, ~57.8 min on 3 jobs. After the change
+the CPU goes to extraction (7-16 CPU-s, most of it the kit's LVS deck that kpex runs: ~4 s KLayout
+start and deck load + ~6 s run for a small cell) and, for clock gates and latches, to the layout
+search (2-16 CPU-s; a combination without layout costs the whole 160-candidate search).
+Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the issue's target is 15).
+
+## Whole enumerations measured
+
+- 7t (`make sizing TEMPLATE=templates/sg13g2_7t.toml JOBS=3`): 205 combinations of 18 cells. First
+  26 in 9 min with the old ngspice setting, then (restarted with the change, 19 finished rows reused)
+  the rest in 16.1 min wall, 47.4 CPU-min. `seconds` in the 7t tables: the first rows' figures are
+  wall seconds under the old setting.
+- 8t rerun: see the helper's report (the committed 8t tables were made with an older layout
+  generator; a fresh row differs from them, e.g. CKMUX2_1 Z=1n1p area 17.74 -> 14.52 um2, by the
+  same amount with the old and the new ngspice setting).
+
+## The 7-track tables (sizing/sg13g2_7t/)
+
+ICGPT_1 is not offered on 7t (skipped, reason printed and in SUMMARY.md). ICGP_2 (12 combinations)
+and ICGN_1 (8) have no table: the layout generator lays out none of their combinations on 3 PMOS
+tracks, so none can be chosen; those two cells keep their cell file's sizing. The 7t PMOS finger is
+0.98 um (1.40 on 8t), so rule R2's "one PMOS finger carries about one NMOS finger's current" does
+not hold there: CKINV_1 lies between 1n1p (0.198) and 1n2p (0.204), DLATRN_1 keeps 0.42 (its other two
+rows do not lay out). The rules are unchanged here; a 7t-specific p range is a question for the lead.
