@@ -9,9 +9,9 @@ Balance metric |tplh - tphl| / mean at input ramp 20-80 96.6 ps and load {1: 23.
 | CKINV_4 | 8 | ZN=5n5p | 0.030 | 0.048 | 11.29 | sg13g2_inv_4 | 0.064 | 0.051 |
 | CKINV_8 | 19 | ZN=10n9p | 0.016 | 0.009 | 19.35 | sg13g2_inv_8 | 0.058 | 0.048 |
 | CKBUF_1 | 8 | Z=1n1p;n1=2n2p | 0.002 | 0.035 | 8.06 | sg13g2_buf_1 | 0.049 | 0.046 |
-| CKBUF_2 | 12 | Z=2n2p;n1=2n2p | 0.009 | 0.037 | 9.68 | sg13g2_buf_2 | 0.021 | 0.022 |
+| CKBUF_2 | 12 | Z=2n2p;n1=2n2p | 0.011 | 0.037 | 9.68 | sg13g2_buf_2 | 0.021 | 0.022 |
 | CKBUF_4 | 32 | Z=5n4p;n1=1n1p | 0.018 | 0.029 | 12.90 | sg13g2_buf_4 | 0.133 | 0.139 |
-| CKBUF_8 | 76 | Z=9n8p;n1=3n3p | 0.001 | 0.001 | 22.58 | sg13g2_buf_8 | 0.017 | 0.012 |
+| CKBUF_8 | 76 | Z=9n8p;n1=3n3p | 0.000 | 0.001 | 22.58 | sg13g2_buf_8 | 0.017 | 0.012 |
 | DLATP_1 | 2 | Q=1n1p | 0.014 | 0.019 | 17.74 | sg13g2_dlhq_1 | 0.002 | 0.019 |
 | DLATP_2 | 3 | Q=2n2p | 0.053 | 0.051 | 17.74 | sg13g2_dlhq_1 | 0.028 | 0.006 |
 | DLATN_1 | 2 | Q=1n1p | 0.022 | 0.015 | 14.52 | sg13g2_dllrq_1 | 0.225 | 0.225 |
@@ -20,8 +20,8 @@ Balance metric |tplh - tphl| / mean at input ramp 20-80 96.6 ps and load {1: 23.
 | ICGP_2 | 12 (7 without layout) | GCLK=2n2p;nb=2n1p | 0.081 | 0.082 | 24.19 | sg13g2_lgcp_1 | 0.141 | 0.137 |
 | ICGPT_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n1p | 0.066 | 0.072 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
 | ICGN_1 | 8 (5 without layout) | GCLK=1n1p;nb=1n2p | 0.006 | 0.042 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| CKMUX2_1 | 2 | Z=1n1p | 0.039 | 0.046 | 17.74 | sg13g2_mux2_1 | 0.112 | 0.118 |
-| CKMUX2_2 | 3 | Z=2n2p | 0.055 | 0.056 | 17.74 | sg13g2_mux2_2 | 0.151 | 0.155 |
-| CKNAND2_1 | 2 | ZN=2n1p | 0.076 | 0.046 | 9.68 | sg13g2_nand2_1 | 0.245 | 0.316 |
+| CKMUX2_1 | 2 | Z=1n1p | 0.037 | 0.045 | 14.52 | sg13g2_mux2_1 | 0.112 | 0.118 |
+| CKMUX2_2 | 3 | Z=2n2p | 0.054 | 0.053 | 16.13 | sg13g2_mux2_2 | 0.151 | 0.155 |
+| CKNAND2_1 | 2 | ZN=2n1p | 0.075 | 0.046 | 9.68 | sg13g2_nand2_1 | 0.245 | 0.316 |
 
-190 combinations; 58.7 s per combination on one job (layout + extraction + two corners), 185.9 CPU-minutes in all.
+190 combinations; 11.2 s per combination on one job (layout + extraction + two corners), 35.3 CPU-minutes in all.
