@@ -45,9 +45,13 @@ Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the i
   26 in 9 min with the old ngspice setting, then (restarted with the change, 19 finished rows reused)
   the rest in 16.1 min wall, 47.4 CPU-min. `seconds` in the 7t tables: the first rows' figures are
   wall seconds under the old setting.
-- 8t rerun: see the helper's report (the committed 8t tables were made with an older layout
-  generator; a fresh row differs from them, e.g. CKMUX2_1 Z=1n1p area 17.74 -> 14.52 um2, by the
-  same amount with the old and the new ngspice setting).
+- 8t (`make sizing JOBS=3`, after the change): 213 combinations in 18.9 min wall, 54.1 CPU-min
+  (15.2 CPU-s per combination: about 6.8 min on 8 free cores). Every chosen row is the one committed
+  before; the figures moved because the committed tables predate the current layout generator (e.g.
+  CKMUX2_1 Z=1n1p area 17.74 -> 14.52 um2, tt tplh 183.39 -> 177.67 ps), and the old ngspice setting
+  gives the very same new values on today's layouts (A/B above). `make sizing-check` (8t) on the new
+  tables: passes, 2.7 min wall, 7.5 CPU-min.
+- 7t `make sizing-check`: passes (ICGP_2, ICGN_1 reported without table), 2.2 min wall, 5.9 CPU-min.
 
 ## The 7-track tables (sizing/sg13g2_7t/)
 
