@@ -523,8 +523,31 @@ def prelayout_area(t, c) -> float:
     return round(math.ceil(cols * t.gate_pitch / t.site_width) * t.site_width * t.height, 4)
 
 
-def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = True) -> dict:
-    """Everything for one combination: netlist, layout, extraction, both corners. Returns a table row."""
+def cells_circuit(name, t):
+    from . import cells
+    return cells.circuit(name, t)
+
+
+def same_layout(a: Path, b: Path, cell: str) -> bool:
+    """The two GDS files hold the same geometry under `cell` (KLayout's LayoutDiff: every layer, shape
+    and instance; text and properties too)."""
+    import klayout.db as kdb
+    la, lb = kdb.Layout(), kdb.Layout()
+    la.read(str(a))
+    lb.read(str(b))
+    ca, cb = la.cell(cell), lb.cell(cell)
+    if ca is None or cb is None:
+        return False
+    return kdb.LayoutDiff().compare(ca, cb, kdb.LayoutDiff.SmartCellMapping)
+
+
+def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = True,
+             library: Path | None = None) -> dict:
+    """Everything for one combination: netlist, layout, extraction, both corners. Returns a table row.
+    `library`: the build folder of this template's library (build/<t>); when the combination's layout
+    is the library cell's own (same geometry as <library>/gds/<name>.gds) and the same CDL, the
+    extracted netlist the extract stage made of it (<library>/pex/<name>.spice) is simulated instead
+    of extracting the same layout again; the row says which (extracted: library)."""
     from . import template
     t0 = time.time()
     t = template.load(template_path)
@@ -534,7 +557,18 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
     work.mkdir(parents=True)
     c, files = build_views(name, t, combo, work, layout)
     nl = files["spice"]
-    if layout:
+    reused = False
+    if layout and library is not None:
+        from . import netlist as _netlist
+        lib_gds, lib_pex = Path(library) / "gds" / f"{name}.gds", Path(library) / "pex" / f"{name}.spice"
+        reused = (lib_gds.is_file() and lib_pex.is_file()
+                  and files["cdl"].read_text() == _netlist.to_cdl(cells_circuit(name, t))
+                  and same_layout(files["gds"], lib_gds, name))
+        if reused:
+            nl = work / "pex" / f"{name}.spice"
+            nl.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(lib_pex, nl)
+    if layout and not reused:
         from . import extract
         nl = extract.extract(name, files["gds"], files["cdl"], work / "pex" / f"{name}.spice",
                              port_order=c.port_names, frame=None if t.tap_diffusion else t)
@@ -554,6 +588,8 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
         row[f"{corner}_ipu_ua"] = round(r["ipu"], 1)
         row[f"{corner}_ipd_ua"] = round(r["ipd"], 1)
     row["extracted"] = "yes" if layout else "no"
+    if reused:
+        row["pex"] = "library"           # only in sizing-check's rows, never in a committed table
     row["layout"] = "ok"
     row["seconds"] = round(time.time() - t0, 1)
     row["seconds_build"] = round(t_build, 1)
@@ -787,7 +823,7 @@ def logic_cells(t=None, log=None) -> list[str]:
 
 
 def _job(args):
-    name, tp, key, work, layout = args
+    name, tp, key, work, layout, *library = args
     done = Path(work) / "row.json"
     if done.is_file():                       # a finished combination of an earlier, interrupted run
         import json
@@ -796,7 +832,7 @@ def _job(args):
         if row.get("extracted") == ("yes" if layout else "no"):
             return name, key, row, None
     try:
-        row = evaluate(name, tp, key, work, layout)
+        row = evaluate(name, tp, key, work, layout, library[0] if library else None)
     except LayoutFailed as e:
         row = {"cell": name, "sizing": key}
         for st, (n, p) in parse_key(key).items():
@@ -917,8 +953,11 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     layout = all(r.get("extracted") == "yes" for rows in picks.values() for r in rows)
     work = BUILD / t.name / "sizing_check"
     shutil.rmtree(work, ignore_errors=True)          # a real rerun: no finished rows are reused
-    todo = [(n, str(template_path), r["sizing"], str(work / n / r["sizing"].replace(";", "_")), layout)
-            for n, rows in picks.items() for r in rows]
+    # the chosen row is the library cell: when its layout is the layout stage's, the extract stage's
+    # netlist of it is simulated (evaluate(library=...)); the neighbour is laid out and extracted afresh
+    todo = [(n, str(template_path), r["sizing"], str(work / n / r["sizing"].replace(";", "_")), layout,
+             str(BUILD / t.name) if i == 0 else None)
+            for n, rows in picks.items() for i, r in enumerate(rows)]
     got, errors = run_rows(todo, jobs, log)
     if errors:
         raise SizingError(f"{len(errors)} reruns failed; first: {errors[0]}")
@@ -935,7 +974,9 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
             if worst(r) < worst(ch):
                 bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}) now beats the chosen "
                            f"{ch['sizing']} ({worst(ch):.4f}): rerun `make sizing`")
-        log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}", flush=True)
+        log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}"
+            + (" (the library cell's layout: its extracted netlist simulated)" if ch.get("pex") == "library" else ""),
+            flush=True)
     # the library is built from the chosen rows: the chosen row's netlist, as this rerun laid it out,
     # must be the library cell's own (cells.build without a sizing takes the chosen row). The
     # post-layout functional check of those very netlists, at both CI corners, is `make postlayout`

@@ -219,3 +219,23 @@ def test_committed_tables_pass_the_check(tmpl):
         want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
         assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
         sizing.check_table(tables[name], sizing.family_ref(name, tables))
+
+
+def test_same_layout_sees_one_moved_shape(tmp_path):
+    """sizing-check simulates the extract stage's netlist of the chosen row only when the rerun's layout
+    is the library cell's geometry; one shape moved by 5 nm is another layout."""
+    import klayout.db as kdb
+
+    def gds(name, dx):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell("CELL")
+        c.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 160, 480))
+        c.shapes(ly.layer(1, 0)).insert(kdb.Box(dx, 0, dx + 300, 200))
+        p = tmp_path / name
+        ly.write(str(p))
+        return p
+    a, b, moved = gds("a.gds", 0), gds("b.gds", 0), gds("m.gds", 5)
+    assert sizing.same_layout(a, b, "CELL")
+    assert not sizing.same_layout(a, moved, "CELL")
+    assert not sizing.same_layout(a, b, "OTHER")
