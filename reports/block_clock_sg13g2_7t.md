@@ -6,28 +6,28 @@ ICGPT_1 is not offered on sg13g2_7t: the block uses ICGP_1 (TE is tied low in th
 
 | quantity | value |
 |---|---|
-| g0 insertion delay (ns) | 1.188..1.280 |
-| g0 skew (ns) | 0.092 |
-| g1 insertion delay (ns) | 1.069..1.174 |
-| g1 skew (ns) | 0.106 |
-| g2 insertion delay (ns) | 1.007..1.122 |
-| g2 skew (ns) | 0.100 |
-| g3 insertion delay (ns) | 1.001..1.173 |
-| g3 skew (ns) | 0.100 |
-| g4 insertion delay (ns) | 1.007..1.435 |
-| g4 skew (ns) | 0.428 |
-| g5 insertion delay (ns) | 1.637..1.756 |
-| g5 skew (ns) | 0.096 |
-| g0 setup skew (ns) | 0.041 |
-| g1 setup skew (ns) | 0.046 |
-| g2 setup skew (ns) | 0.044 |
-| g3 setup skew (ns) | 0.042 |
-| g4 setup skew (ns) | 0.039 |
-| g5 setup skew (ns) | 0.040 |
-| cells (with taps and fill) | 1612 |
-| design area (um^2) | 4085 |
-| utilization (%) | 41 |
+| g0 insertion delay (ns) | 1.081..1.216 |
+| g0 skew (ns) | 0.087 |
+| g1 insertion delay (ns) | 1.029..1.137 |
+| g1 skew (ns) | 0.095 |
+| g2 insertion delay (ns) | 1.009..1.154 |
+| g2 skew (ns) | 0.092 |
+| g3 insertion delay (ns) | 1.013..1.174 |
+| g3 skew (ns) | 0.087 |
+| g4 insertion delay (ns) | 0.950..1.373 |
+| g4 skew (ns) | 0.423 |
+| g5 insertion delay (ns) | 1.564..1.746 |
+| g5 skew (ns) | 0.088 |
+| g0 setup skew (ns) | -0.051 |
+| g1 setup skew (ns) | -0.057 |
+| g2 setup skew (ns) | -0.053 |
+| g3 setup skew (ns) | -0.050 |
+| g4 setup skew (ns) | -0.053 |
+| g5 setup skew (ns) | -0.050 |
+| cells (with taps and fill) | 1573 |
+| design area (um^2) | 4358 |
+| utilization (%) | 43 |
 | DRC errors | 0 |
 | LVS | match |
-| flow minutes | 12.1 |
+| flow minutes | 4.1 |
 | cells timed by stand-in Liberty | 0 |

@@ -5,30 +5,30 @@ Written by `make compare` (`python -m mestick.compare`) from the routed blocks o
 | quantity | mestick sg13g2_8t | mestick sg13g2_7t | kit sg13g2_stdcell |
 |---|---:|---:|---:|
 | instances (no filler) | 381 | 391 | 302 |
-| cell area (um^2) | 5163 | 4402 | 7704 |
-| cell area vs kit | 0.67 | 0.57 | 1.00 |
+| cell area (um^2) | 5163 | 4448 | 7704 |
+| cell area vs kit | 0.67 | 0.58 | 1.00 |
 | core area (um^2) | 10161 | 10076 | 9526 |
-| utilization (%) | 50.8 | 43.7 | 80.9 |
-| wirelength (um) | 4328 | 4030 | 6267 |
-| g0 insertion delay (ns) | 1.182..1.272 | 1.167..1.234 | 0.924..0.996 |
-| g0 skew (ns) | 0.067 | 0.067 | 0.029 |
-| g1 insertion delay (ns) | 1.074..1.168 | 1.092..1.173 | 0.951..1.025 |
-| g1 skew (ns) | 0.062 | 0.075 | 0.029 |
-| g2 insertion delay (ns) | 0.990..1.081 | 1.013..1.099 | 0.876..0.933 |
-| g2 skew (ns) | 0.063 | 0.065 | 0.028 |
-| g3 insertion delay (ns) | 1.022..1.123 | 0.983..1.152 | 0.810..1.186 |
-| g3 skew (ns) | 0.066 | 0.075 | 0.325 |
-| g4 insertion delay (ns) | 0.961..1.284 | 0.996..1.391 | 0.816..1.382 |
-| g4 skew (ns) | 0.316 | 0.395 | 0.567 |
-| g5 insertion delay (ns) | 1.728..1.816 | 1.600..1.679 | 1.317..1.364 |
-| g5 skew (ns) | 0.062 | 0.070 | 0.029 |
-| power clock (mW) | 0.5989 | 0.4626 | 0.3386 |
-| power sequential (mW) | 0.3912 | 0.3357 | 1.1716 |
-| power internal (mW) | 0.5551 | 0.4560 | 1.2924 |
-| power switching (mW) | 0.4375 | 0.3442 | 0.2278 |
-| power leakage (mW) | 0.000086 | 0.000067 | 0.000187 |
-| power total (mW) | 0.9926 | 0.8003 | 1.5204 |
-| power total vs kit | 0.65 | 0.53 | 1.00 |
+| utilization (%) | 50.8 | 44.1 | 80.9 |
+| wirelength (um) | 4328 | 3859 | 6267 |
+| g0 insertion delay (ns) | 1.182..1.272 | 1.081..1.216 | 0.924..0.996 |
+| g0 skew (ns) | 0.067 | 0.087 | 0.029 |
+| g1 insertion delay (ns) | 1.074..1.168 | 1.029..1.137 | 0.951..1.025 |
+| g1 skew (ns) | 0.062 | 0.095 | 0.029 |
+| g2 insertion delay (ns) | 0.990..1.081 | 1.009..1.154 | 0.876..0.933 |
+| g2 skew (ns) | 0.063 | 0.092 | 0.028 |
+| g3 insertion delay (ns) | 1.022..1.123 | 1.013..1.174 | 0.810..1.186 |
+| g3 skew (ns) | 0.066 | 0.087 | 0.325 |
+| g4 insertion delay (ns) | 0.961..1.284 | 0.950..1.373 | 0.816..1.382 |
+| g4 skew (ns) | 0.316 | 0.423 | 0.567 |
+| g5 insertion delay (ns) | 1.728..1.816 | 1.564..1.746 | 1.317..1.364 |
+| g5 skew (ns) | 0.062 | 0.088 | 0.029 |
+| power clock (mW) | 0.5989 | 0.4940 | 0.3386 |
+| power sequential (mW) | 0.3912 | 0.3358 | 1.1716 |
+| power internal (mW) | 0.5551 | 0.4699 | 1.2924 |
+| power switching (mW) | 0.4375 | 0.3619 | 0.2278 |
+| power leakage (mW) | 0.000086 | 0.000068 | 0.000187 |
+| power total (mW) | 0.9926 | 0.8319 | 1.5204 |
+| power total vs kit | 0.65 | 0.55 | 1.00 |
 | kit DRC errors (merged GDS) | 0 | 0 | 0 |
 | kit LVS | match | match | match |
 
@@ -46,4 +46,4 @@ Substitutions:
 - kit: ICGN_1 (GCLK = CLK | !E) has no kit cell: sg13g2_dlhq_1 (E latched while CLK is high) + sg13g2_nand2b_1 (GCLK = !(!CLK & Q)).
 - the timing and power come from two characterizations: ours (our ngspice characterizer on the extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.
 
-This run (`make compare`, shared machine): kit-cell flow 15.7 min wall, 10.1 CPU min; kit DRC + LVS 4.2 min wall, 4.5 CPU min.
+This run (`make compare`, shared machine): kit-cell flow 3.2 min wall, 9.5 CPU min; kit DRC + LVS 1.8 min wall, 5.0 CPU min.
