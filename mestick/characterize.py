@@ -982,13 +982,17 @@ def _work(job):
     except MestickError as e:
         return name, corner_name, None, str(e)
     r["inputs"] = inputs_key(name, netlists, corner_name, site, height, lef_dir)
-    p = result_path(out_dir, corner_name, name)
+    write_result(result_path(out_dir, corner_name, name), r)
+    return name, corner_name, r["seconds"], None
+
+
+def write_result(p: Path, r: dict) -> None:
+    """Write a result JSON atomically (a temporary file beside it, then rename): never half a file."""
     p.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=f".{p.name}.")
     with os.fdopen(fd, "w") as fh:
         json.dump(r, fh, indent=1)
     os.replace(tmp, p)
-    return name, corner_name, r["seconds"], None
 
 
 def _weight(name: str, netlists: Path) -> int:

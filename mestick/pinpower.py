@@ -39,7 +39,6 @@ import hashlib
 import json
 import os
 import re
-import tempfile
 import time
 from pathlib import Path
 
@@ -196,12 +195,7 @@ def _work(job):
     except MestickError as e:
         return name, corner_name, None, str(e)
     r["inputs"] = inputs_key(name, netlists, corner_name)
-    p = result_path(out_dir, corner_name, name)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=f".{p.name}.")
-    with os.fdopen(fd, "w") as fh:
-        json.dump(r, fh, indent=1)
-    os.replace(tmp, p)
+    C.write_result(result_path(out_dir, corner_name, name), r)
     return name, corner_name, r["seconds"], None
 
 
