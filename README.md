@@ -15,7 +15,25 @@ make test     # builds, then runs every check and prints a table of stages with 
 ```
 
 `.ci/run` calls exactly `make test`. Its stage table gives wall and CPU minutes per stage; a stage
-`target@sg13g2_7t` is the same target on the 7-track template.
+`target@sg13g2_7t` is the same target on the 7-track template. Each stage header says the minutes
+since the start, and a SIGTERM (a CI time limit) prints the table so far before the run ends.
+
+CI time (2 cores: `CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone; figures in the
+closing notes). What it took to fit, none of it a skipped check:
+- every ngspice runs one thread (`mestick.spice_run_dir`: the kit's `.spiceinit` plus
+  `set num_threads=1`). ngspice otherwise loads devices on two OpenMP threads whatever
+  OMP_NUM_THREADS says, and their spin-waits collapse when JOBS simulations share JOBS cores: a
+  latch bench took 1.0 s alone and 216 s as one of eight on two cores (`bench/bench_ngspice_threads.py`).
+  Waves are bit for bit the same.
+- every kit DRC deck runs one KLayout thread (`--density_thr=1`; our pool runs JOBS decks): KLayout
+  0.30.8 with 8 threads per deck died with signal 11 on 2-3 of the 17 array blocks of a CI run. A deck
+  still running after 30 min is killed and rerun (at most twice), said on the console.
+- the characterizer starts the longest cells first; `make pytest` runs on JOBS workers (pytest-xdist)
+  and leaves `tests/test_characterize.py` to liberty-ci, which runs it on each height's lib/;
+  sizing-check simulates the extract stage's netlist of the chosen row when the rerun's layout is the
+  library cell's geometry (KLayout LayoutDiff; the neighbour is still laid out and extracted);
+  block-damage stops at the check the CI issue names for it (LEF-vs-layout): `make block-damage-routed`
+  also routes the damaged block and shows the router or LVS catch it (3-5 min a height, not in CI).
 
 ## Layout of the repository
 
@@ -150,8 +168,8 @@ Measured 2026-12-16 (8-core machine shared with two other sessions): all 26 cell
 extracted netlists in 27.0 min wall at JOBS=3 (typ 24.4, slow 30.8, fast 23.2 CPU-min); the CI subset
 at typical 10.4 CPU-min (ICGPT_1 alone 6 min), so about 6 min on 2 cores; the Liberty checks on the
 committed lib/ (78 re-simulated arcs, OpenSTA) 25 s; `make clockquality` 0.6 min.
-Input-pin internal power (`mestick/pinpower.py`), measured 2026-12-16 on a loaded machine (load ~20 on 8
-cores, JOBS=3): 8t all cells x 3 corners 25.2 min wall, 23.4 CPU-min; 7t 16.5 min wall, 17.9 CPU-min.
-It adds to the CI subset's cold run about 13 min wall on 3 loaded cores (ICGPT_1 5.7, DLATRN_1 5.4 min:
-13 and 11 quiet states of 7 slews each). The 7t slow and fast corners (every cell) 77 min wall, 111 CPU-min.
+Input-pin internal power (`mestick/pinpower.py`): with ngspice on one thread, the CI subset at typical
+takes 1.6 min on 2 cores (ICGPT_1 80 s, DLATRN_1 55 s: 13 and 11 quiet states of 7 slews each); eight
+7t cells x 3 corners 0.34 min on 6 cores. (The figures measured before that fix, on a loaded machine:
+8t all cells x 3 corners 25.2 min wall; 7t slow and fast corners of every cell 77 min wall, 111 CPU-min.)
 Latch G->Q rise/fall mismatch, its cause and the fix (two-phase local clock; sizing rule L balances latches on G->Q): `reports/latch_balance.md`.
