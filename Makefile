@@ -84,7 +84,8 @@ functional: netlists
 pytest: venv tools kpex-venv
 	$(PY) -m pytest -q -n $(JOBS) tests --ignore=tests/test_characterize.py
 
-# every stage of the sign-off, timed (mestick/stages.py prints the table); each builds what it needs
+# every stage of the sign-off, timed (mestick/stages.py prints the table, then the damage table of
+# mestick/damage.py: a damage case a stage must catch that is missed or not run fails the run); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
   sizing-check liberty-ci clockquality-ci block block-damage clkswitch
@@ -93,7 +94,7 @@ STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extra
 STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout \
   lef liberty-ci block block-damage)
 test: venv tools
-	$(PY) -m mestick.stages $(STAGES)
+	MESTICK_TEMPLATE=$(TNAME) $(PY) -m mestick.stages $(STAGES)
 
 # LEF of every cell layout in build/<t>/gds/ into build/<t>/lef/ (and checked against the layout);
 # the committed lef/ must equal it byte for byte (`make views` refreshes it)

@@ -694,6 +694,9 @@ def damage(t: Template, jobs: int | None = None, per_group: int = 4, routed: boo
     bad.write_text(move_pin(v.lef.read_text(), DAMAGE_CELL, DAMAGE_PIN, t.site_width))
     caught = [p for p in lef.check(bad.read_text(), v.gds[0].parent) if p.startswith(f"{DAMAGE_CELL}: LEF pin {DAMAGE_PIN}")]
     print(f"damage: LEF-vs-layout check: {'caught: ' + caught[0] if caught else 'NOT caught'}", flush=True)
+    from . import damage as ledger
+    ledger.record("LEF pin moved", "LEF-vs-layout check", bool(caught), t.name,
+                  f"{DAMAGE_CELL}/{DAMAGE_PIN} one site right in the LEF only")
     if caught and not routed:
         return "lef-check"
     src = work / "clock_bank_small.v"

@@ -37,7 +37,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import MestickError, spice_run_dir
+from . import MestickError, damage, spice_run_dir
 from .verilog import function_of, model
 
 STEP = 1.0          # ns per vector
@@ -368,9 +368,11 @@ def check(circuit, netlist: Path, corner: str, rundir: Path) -> Result:
 
 # ---------------------------------------------------------------- faults
 # Damaged copies that the check must refuse: (cell, net a, net b, what must catch it)
+# (each is caught by the one comparison of ngspice's waves with the Verilog model; the last field is
+# the check's name in the CI issue's damage list)
 FAULTS = [
-    ("DLATP_1", "D", "G", "D and G swapped: must fail the Verilog comparison"),
-    ("CKMUX2_1", "S", "I1", "S and I1 swapped: must fail simulation"),
+    ("DLATP_1", "D", "G", "D and G swapped: must fail the Verilog comparison", "Verilog compare"),
+    ("CKMUX2_1", "S", "I1", "S and I1 swapped: must fail simulation", "simulation"),
 ]
 
 
@@ -411,7 +413,7 @@ def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: i
         for c in corners:
             todo.append((name, c, str(template_path), str(nl), str(workdir / c / name), False))
     if faults:
-        for cell, a, b, _why in FAULTS:
+        for cell, a, b, _why, _check in FAULTS:
             src = netlist_dir / f"{cell}.spice"
             bad = damaged_netlist(src, a, b, workdir / "faults" / f"{cell}_{a}_{b}.spice")
             todo.append((cell, "tt", str(template_path), str(bad), str(workdir / "faults" / f"{cell}_{a}_{b}"), True))
@@ -422,6 +424,8 @@ def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: i
             if is_fault:
                 verdict = "caught" if caught(r) else "NOT CAUGHT"
                 fault_results.append(r)
+                f = next(f for f in FAULTS if f[0] == r.cell)
+                damage.record(f"{f[0]} {f[1]}<->{f[2]}", f[4], caught(r), Path(template_path).stem, r.detail)
             else:
                 verdict = "pass" if r.ok else "FAIL"
                 results.append(r)
@@ -455,7 +459,7 @@ def report(results, fault_results, corners, seconds) -> str:
                                      for r in rs))
         out.append(f"| {n} | " + " | ".join("pass" if r.ok else "FAIL" for r in rs) + f" | {'; '.join(details)} |")
     out += ["", "| damage case | result | detail |", "|---|---|---|"]
-    for (cell, a, b, why), r in zip(FAULTS, sorted(fault_results, key=lambda r: [f[0] for f in FAULTS].index(r.cell))):
+    for (cell, a, b, _why, _check), r in zip(FAULTS, sorted(fault_results, key=lambda r: [f[0] for f in FAULTS].index(r.cell))):
         out.append(f"| {cell}: {a}<->{b} | {'caught' if caught(r) else 'NOT CAUGHT'} | {r.detail} |")
     out += ["", f"Wall time: {seconds:.1f} s", ""]
     return "\n".join(out)

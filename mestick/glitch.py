@@ -38,6 +38,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import BUILD, MestickError
+from . import damage as ledger
 from .functional import CORNERS, SUBSTRATE, _run_ngspice
 
 PERIODS = (1.0, 1.618034)       # I0, I1 (ns): 1 GHz and 1 GHz / golden ratio
@@ -365,6 +366,8 @@ def main(argv=None) -> int:
             print(json.dumps(r, indent=1))
             caught = not r["ok"] and not any(p.startswith("error:") for p in r["problems"])
             print(f"glitch damage ({r.get('subckt', r['netlist'])}): {'caught' if caught else 'NOT CAUGHT'}")
+            ledger.record("CKMUX2_1 in place of CLKSWITCH", "glitch bench", caught, t.name,
+                          "; ".join(r["problems"][:2]))
             rc |= not caught
         gdir.mkdir(parents=True, exist_ok=True)
         (gdir / "result.json").write_text(json.dumps(out, indent=1))

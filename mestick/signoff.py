@@ -34,7 +34,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import BUILD, MestickError
+from . import BUILD, MestickError, damage
 from . import layout as L
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -702,25 +702,26 @@ def _drc_damage(case: str, tpath: str, run_dir: str) -> tuple[str, bool, str]:
                           f"({'caught' if caught else 'NOT caught'})")
 
 
-def damage_cases(t, which=DAMAGE_CASES, progress=print):
+def damage_cases(t, which=DAMAGE_CASES):
+    """Build and check the damaged copies in parallel; each verdict goes to the damage ledger."""
     wd = work_dir(t, "damage")
     out = []
     with cf.ProcessPoolExecutor(min(jobs(), len(which))) as ex:
-        futs = []
+        futs = {}
         for k in which:
             if k in DRC_DAMAGE:
-                futs.append(ex.submit(_drc_damage, k, str(t.path), str(wd / k)))
+                futs[ex.submit(_drc_damage, k, str(t.path), str(wd / k))] = k
             elif k in ("tap_no_ntap", "tap_no_ptap"):
-                futs.append(ex.submit(_tap_damage, k[7:], str(t.path), str(wd / k)))
+                futs[ex.submit(_tap_damage, k[7:], str(t.path), str(wd / k))] = k
             else:
-                futs.append(ex.submit(_lvs_damage, k, str(t.path), str(wd / k)))
+                futs[ex.submit(_lvs_damage, k, str(t.path), str(wd / k))] = k
         for fu in cf.as_completed(futs):
             try:
                 r = fu.result()
             except MestickError as e:
-                r = ("?", False, f"damage case could not be built: {e}")
+                r = (futs[fu], False, f"damage case could not be built: {e}")
             out.append(r)
-            progress(f"damage {r[0]}: {r[2]}", flush=True)
+            damage.record(r[0], "DRC" if r[0] in DRC_DAMAGE else "LVS", r[1], t.name, r[2])
     return out
 
 

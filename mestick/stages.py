@@ -6,6 +6,8 @@ Every stage runs even if an earlier one failed (so the table is whole);
 the exit code is non-zero if any failed.  Each stage header carries the minutes since the
 start, and a SIGTERM/SIGINT (a CI time limit) prints the table so far, the stage that was
 running marked `stopped`, before the run ends: the tail of a stopped log tells where the time went.
+After the stage table comes the damage table (mestick/damage.py): every damage case the stages run
+must report caught, by the check the CI issue names, or the run fails.
 """
 from __future__ import annotations
 
@@ -15,6 +17,9 @@ import signal
 import subprocess
 import sys
 import time
+from pathlib import Path
+
+from . import damage
 
 
 def _cpu() -> float:
@@ -50,6 +55,10 @@ def main(stages: list[str]) -> int:
             current["p"].terminate()
         os._exit(128 + signum)
 
+    ledger = Path("build/damage.jsonl").resolve()
+    ledger.parent.mkdir(parents=True, exist_ok=True)
+    ledger.write_text("")
+    os.environ[damage.LEDGER_ENV] = str(ledger)
     signal.signal(signal.SIGTERM, stopped)
     signal.signal(signal.SIGINT, stopped)
     for st in stages:
@@ -63,7 +72,12 @@ def main(stages: list[str]) -> int:
         current.clear()
         rows.append((st, time.time() - t0, rc, _cpu() - c0))
     print(table(rows, jobs, cores), flush=True)
-    return 1 if any(r[2] != 0 for r in rows) else 0
+    default = os.environ.get("MESTICK_TEMPLATE", damage.DEFAULT)        # the template of a stage without @
+    run = [(st, tg, tm or default) for st, (tg, _, tm) in ((st, st.partition("@")) for st in stages)]
+    dmg = damage.verdicts(run, damage.read(ledger))
+    if dmg:
+        print(damage.table(dmg), flush=True)
+    return 1 if any(r[2] != 0 for r in rows) or any(d[3] != "caught" for d in dmg) else 0
 
 
 if __name__ == "__main__":

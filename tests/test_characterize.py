@@ -21,7 +21,7 @@ import pytest
 
 from mestick import characterize as C
 from mestick import liberty as L
-from mestick import MestickError
+from mestick import MestickError, damage
 
 ROOT = Path(__file__).resolve().parent.parent
 # the library under test: MESTICK_TNAME (make liberty-check / liberty-ci pass the template's name)
@@ -242,6 +242,8 @@ def test_one_arc_per_cell_resimulates_within_10_percent_and_a_halved_delay_is_ca
                 vals[i].value = ", ".join(f"{x:.6g}" for x in row)
                 break
         bad = recheck(damaged, corner, [((cell, pin, related, when, key), i, j)])
+        damage.record("Liberty delay halved", "re-simulation", bool(bad), TNAME,
+                      f"{path.name}: {cell} {related}->{pin} {key} [{i}][{j}]")
         assert bad, f"{path.name}: a halved {cell} {key} delay was not caught"
         print(f"  damage caught: {bad[0][0]} halved to {bad[0][1]:.5f} ns, simulation says {bad[0][2]:.5f} ns")
 

@@ -1,7 +1,7 @@
 """Generalized Euler path search (mestick/euler.py) on netlists the project writes (tests/cases)."""
 import pytest
 
-from mestick import cells, euler, netlist, stick
+from mestick import cells, damage, euler, netlist, stick
 from conftest import CASES
 
 
@@ -91,6 +91,7 @@ def test_mxt2_order_with_blocked_input_a_is_rejected_for_pin_access(tmpl):
     with pytest.raises(stick.PinAccessError) as e:
         stick.route(pl, tmpl, c)
     assert e.value.pin == "A"
+    damage.record("MXT2 order with pin A blocked", "pin access", e.value.pin == "A", tmpl.name, str(e.value)[:120])
 
 
 def test_mxt2_search_returns_a_pin_accessible_order(tmpl):

@@ -44,8 +44,8 @@ def test_port_order_read_from_subckt_line(tmpl, tmp_path):
     assert r.ok, r.detail
 
 
-@pytest.mark.parametrize("cell,a,b,why", functional.FAULTS)
-def test_damage_case_is_caught(cell, a, b, why, tmpl, tmp_path):
+@pytest.mark.parametrize("cell,a,b,why,check", functional.FAULTS)
+def test_damage_case_is_caught(cell, a, b, why, check, tmpl, tmp_path):
     good = _export(cell, tmpl, tmp_path)
     bad = functional.damaged_netlist(good, a, b, tmp_path / f"{cell}_{a}_{b}.spice")
     assert functional.subckt_ports(bad.read_text(), cell)[1] != functional.subckt_ports(good.read_text(), cell)[1]

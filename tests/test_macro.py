@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from mestick import glitch, macro
+from mestick import damage, glitch, macro
 from mestick.macros import clkswitch, get
 from conftest import ROOT
 
@@ -113,4 +113,6 @@ def test_model_equals_schematic_and_a_damaged_model_is_caught(tmpl, tmp_path):
     assert n > 10000 and bad == 0
     damaged = clkswitch.model_verilog().replace("negedge I0", "posedge I0")
     n, bad = macro.model_check(tmpl, clkswitch, tmp_path / "bad", model=damaged)
+    damage.record("CLKSWITCH model posedge I0", "Icarus model check", bad > 0, tmpl.name,
+                  f"{bad} of {n} samples differ from the schematic")
     assert bad > 0

@@ -17,6 +17,12 @@ make test     # builds, then runs every check and prints a table of stages with 
 `.ci/run` calls exactly `make test`. Its stage table gives wall and CPU minutes per stage; a stage
 `target@sg13g2_7t` is the same target on the 7-track template. Each stage header says the minutes
 since the start, and a SIGTERM (a CI time limit) prints the table so far before the run ends.
+After it comes the damage table: each damaged copy of the CI issue's list (spacing cut, inner node
+cut, ICGP_1 feedback contact, TAP ties, swapped pins on DLATP_1 and CKMUX2_1, a stick order onto a
+blocked pin, a moved LEF pin, a halved Liberty delay, CKMUX2_1 in place of the clock switch, a
+damaged CLKSWITCH model) with the check that caught it, per height. Every damage check writes its
+verdict to a ledger (`mestick/damage.py`, `build/damage.jsonl`); a case not caught, or not run, fails
+`make test`.
 
 CI time (2 cores: `CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone; figures in the
 closing notes). What it took to fit, none of it a skipped check:

@@ -53,6 +53,13 @@ Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the i
   tables: passes, 2.7 min wall, 7.5 CPU-min.
 - 7t `make sizing-check`: passes (ICGP_2, ICGN_1 reported without table), 2.2 min wall, 5.9 CPU-min.
 
+- 8t on 8 cores (2026-12-16 17:23, `make sizing JOBS=8` on a clean clone, the machine otherwise
+  running a 4-job sign-off subset for part of the time): 213 combinations in **5.5 min wall**
+  (6.2 min with the venvs' check), 32.0 CPU-min, 12.3 s per combination per job. The issue's target
+  is 15 min on 8 cores. Every measured column of all 19 tables (delays, slews, imbalance, input
+  capacitance, leakage, drive currents, area) came out equal to the committed tables, digit for
+  digit; only the `seconds` columns differ, and every chosen row is the same.
+
 ## The 7-track tables (sizing/sg13g2_7t/)
 
 ICGPT_1 is not offered on 7t (skipped, reason printed and in SUMMARY.md). ICGP_2 (12 combinations)
