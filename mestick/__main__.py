@@ -66,7 +66,9 @@ def cmd_functional(args):
     t0 = time.time()
     res, faults = functional.run(names, corners, args.template, netdir, work, jobs, faults=not args.no_faults)
     dt = time.time() - t0
-    text = functional.report(res, faults, corners, dt)
+    title = (f"Post-layout functional check (netlists in {netdir})" if args.netlist_dir
+             else "Pre-layout functional check")
+    text = functional.report(res, faults, corners, dt, title)
     write_atomic(work / "report.md", text)
     print(text)
     bad = [f"{r.cell}/{r.corner}" for r in res if not r.ok]

@@ -445,10 +445,10 @@ def _job_tagged(args):
     return _job(tuple(a)), is_fault
 
 
-def report(results, fault_results, corners, seconds) -> str:
+def report(results, fault_results, corners, seconds, title="Pre-layout functional check") -> str:
     by = {(r.cell, r.corner): r for r in results}
     cells_ = list(dict.fromkeys(r.cell for r in results))
-    out = ["# Pre-layout functional check", "",
+    out = [f"# {title}", "",
            f"Corners: " + ", ".join(f"{c} ({CORNERS[c]['lib']}, {CORNERS[c]['vdd']} V, {CORNERS[c]['temp']} C)"
                                    for c in corners), "",
            "| cell | " + " | ".join(corners) + " | check |",
