@@ -45,17 +45,27 @@ def main(stages: list[str]) -> int:
     start = time.time()
     current: dict = {}
 
+    default = os.environ.get("MESTICK_TEMPLATE", damage.DEFAULT)        # the template of a stage without @
+    ledger = Path("build/damage.jsonl").resolve()
+
+    def damage_table(done: list[str]) -> list:
+        run = [(st, tg, tm or default) for st, (tg, _, tm) in ((st, st.partition("@")) for st in done)]
+        dmg = damage.verdicts(run, damage.read(ledger))
+        if dmg:
+            print(damage.table(dmg), flush=True)
+        return dmg
+
     def stopped(signum, _frame):
         if current:
             # the running stage's CPU is not counted: its children have not been reaped
             rows.append((current["st"], time.time() - current["t0"], None, 0.0))
         print(f"\n==== {signal.Signals(signum).name} after {(time.time() - start) / 60:.1f} min ====", flush=True)
         print(table(rows, jobs, cores), flush=True)
+        damage_table([r[0] for r in rows])
         if current.get("p"):
             current["p"].terminate()
         os._exit(128 + signum)
 
-    ledger = Path("build/damage.jsonl").resolve()
     ledger.parent.mkdir(parents=True, exist_ok=True)
     ledger.write_text("")
     os.environ[damage.LEDGER_ENV] = str(ledger)
@@ -72,11 +82,7 @@ def main(stages: list[str]) -> int:
         current.clear()
         rows.append((st, time.time() - t0, rc, _cpu() - c0))
     print(table(rows, jobs, cores), flush=True)
-    default = os.environ.get("MESTICK_TEMPLATE", damage.DEFAULT)        # the template of a stage without @
-    run = [(st, tg, tm or default) for st, (tg, _, tm) in ((st, st.partition("@")) for st in stages)]
-    dmg = damage.verdicts(run, damage.read(ledger))
-    if dmg:
-        print(damage.table(dmg), flush=True)
+    dmg = damage_table(stages)
     return 1 if any(r[2] != 0 for r in rows) or any(d[3] != "caught" for d in dmg) else 0
 
 
