@@ -28,6 +28,39 @@ def _cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def descendants(pid: int) -> list[int]:
+    """Every process below pid (children, their children, ...), read from /proc: the kit's DRC and
+    the flow start theirs in sessions of their own, which a signal to one process group misses."""
+    parent: dict[int, int] = {}
+    for d in os.listdir("/proc"):
+        if d.isdigit():
+            try:
+                with open(f"/proc/{d}/stat") as f:
+                    parent[int(d)] = int(f.read().rsplit(")", 1)[1].split()[1])
+            except (OSError, ValueError, IndexError):
+                pass
+    out, todo = [], [pid]
+    while todo:
+        me = todo.pop()
+        kids = [c for c, p in parent.items() if p == me]
+        out += kids
+        todo += kids
+    return out
+
+
+def stop_tree(p: subprocess.Popen) -> None:
+    """End a stage's make and everything it started (a stopped run leaves no sign-off running)."""
+    procs = descendants(p.pid) + [p.pid]
+    for sig in (signal.SIGTERM, signal.SIGKILL):
+        for pid in procs:
+            try:
+                os.kill(pid, sig)
+            except ProcessLookupError:
+                pass
+        if sig == signal.SIGTERM:
+            time.sleep(2)
+
+
 def table(rows, jobs: str, cores: int) -> str:
     out = ["", "==== stage times ====", f"{'stage':<24}{'minutes':>9}{'CPU min':>9}  result"]
     for st, dt, rc, cpu in rows:
@@ -63,7 +96,7 @@ def main(stages: list[str]) -> int:
         print(table(rows, jobs, cores), flush=True)
         damage_table([r[0] for r in rows])
         if current.get("p"):
-            current["p"].terminate()
+            stop_tree(current["p"])
         os._exit(128 + signum)
 
     ledger.parent.mkdir(parents=True, exist_ok=True)
