@@ -26,7 +26,7 @@ verdict to a ledger (`mestick/damage.py`, `build/damage.jsonl`); a case not caug
 
 CI time (2 cores: `CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone; figures in the
 closing notes). Measured 2026-12-16 on clean clones, an 8-core run and a 2-core run side by side on
-one 8-core machine: 8 cores 26-33 min (77-94 CPU-min), 2 cores 34-39 min (59-67 CPU-min), every
+one 8-core machine: 8 cores 26-33 min (77-94 CPU-min), 2 cores 34-42 min (59-74 CPU-min), every
 stage ok and 23 of 23 damage cases caught. What it took to fit, none of it a skipped check:
 - every ngspice runs one thread (`mestick.spice_run_dir`: the kit's `.spiceinit` plus
   `set num_threads=1`). ngspice otherwise loads devices on two OpenMP threads whatever
