@@ -45,10 +45,7 @@ def deck(cell: str, tmp: Path) -> str:
 def run_copies(text: str, tmp: Path, copies: int, one_thread: bool) -> list[tuple[float, float, str]]:
     procs = []
     for k in range(copies):
-        d = spice_run_dir(tmp / f"{'one' if one_thread else 'default'}{k}")
-        if not one_thread:
-            init = d / ".spiceinit"
-            init.write_text(init.read_text().replace("set num_threads=1", ""))
+        d = spice_run_dir(tmp / f"{'one' if one_thread else 'default'}{k}", one_thread)
         (d / "bench.sp").write_text(text)
         env = dict(os.environ, PDK="ihp-sg13g2")
         procs.append((d, time.time(), subprocess.Popen(["ngspice", "-b", "bench.sp"], cwd=d, env=env,

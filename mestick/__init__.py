@@ -9,9 +9,12 @@ class MestickError(Exception):
     """A user-facing error: printed as one clear line, never a traceback."""
 
 
-def spice_run_dir(rundir: Path) -> Path:
+ONE_THREAD = "set num_threads=1"
+
+
+def spice_run_dir(rundir: Path, one_thread: bool = True) -> Path:
     """Make `rundir` ready for `ngspice -b`: the kit's .spiceinit (OSDI models, source path) beside the
-    deck, plus `set num_threads=1`.  ngspice runs its device loads on OpenMP threads (two here, whatever
+    deck, plus ONE_THREAD (`one_thread=False` only for bench/bench_ngspice_threads.py's comparison).  ngspice runs its device loads on OpenMP threads (two here, whatever
     OMP_NUM_THREADS says), whose spin-waits collapse when our pools run JOBS simulations on JOBS cores:
     one small bench took 1.0 s alone and 216 s as one of eight on two cores, 6 s with one thread each.
     Waves come out bit for bit the same (checked on a latch bench)."""
@@ -19,6 +22,6 @@ def spice_run_dir(rundir: Path) -> Path:
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(kit.read_text().rstrip("\n") +
-                                       "\n\n* mestick: one thread per ngspice; parallel by cell\nset num_threads=1\n")
+    extra = f"\n\n* mestick: one thread per ngspice; parallel by cell\n{ONE_THREAD}\n" if one_thread else "\n"
+    (rundir / ".spiceinit").write_text(kit.read_text().rstrip("\n") + extra)
     return rundir

@@ -411,21 +411,22 @@ def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: i
         if not nl.exists():
             raise FunctionalError(f"{name}: no netlist {nl} (run `python -m mestick netlist` first)")
         for c in corners:
-            todo.append((name, c, str(template_path), str(nl), str(workdir / c / name), False))
+            todo.append((name, c, str(template_path), str(nl), str(workdir / c / name), None))
     if faults:
-        for cell, a, b, _why, _check in FAULTS:
+        for f in FAULTS:
+            cell, a, b, _why, _check = f
             src = netlist_dir / f"{cell}.spice"
             bad = damaged_netlist(src, a, b, workdir / "faults" / f"{cell}_{a}_{b}.spice")
-            todo.append((cell, "tt", str(template_path), str(bad), str(workdir / "faults" / f"{cell}_{a}_{b}"), True))
+            todo.append((cell, "tt", str(template_path), str(bad), str(workdir / "faults" / f"{cell}_{a}_{b}"), f))
     results, fault_results = [], []
     with mp.Pool(max(1, jobs)) as pool:
-        for i, (r, is_fault) in enumerate(pool.imap_unordered(_job_tagged, todo), 1):
-            tag = "fault " if is_fault else ""
-            if is_fault:
+        for i, (r, fault) in enumerate(pool.imap_unordered(_job_tagged, todo), 1):
+            tag = "fault " if fault else ""
+            if fault:
                 verdict = "caught" if caught(r) else "NOT CAUGHT"
                 fault_results.append(r)
-                f = next(f for f in FAULTS if f[0] == r.cell)
-                damage.record(f"{f[0]} {f[1]}<->{f[2]}", f[4], caught(r), Path(template_path).stem, r.detail)
+                cell, a, b, _why, check_name = fault
+                damage.record(f"{cell} {a}<->{b}", check_name, caught(r), Path(template_path).stem, r.detail)
             else:
                 verdict = "pass" if r.ok else "FAIL"
                 results.append(r)
@@ -441,8 +442,8 @@ def caught(r: Result) -> bool:
 
 
 def _job_tagged(args):
-    *a, is_fault = args
-    return _job(tuple(a)), is_fault
+    *a, fault = args
+    return _job(tuple(a)), fault
 
 
 def report(results, fault_results, corners, seconds, title="Pre-layout functional check") -> str:

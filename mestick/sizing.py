@@ -443,8 +443,6 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
     return "\n".join(L) + "\n"
 
 
-NGSPICE_THREADS = "set num_threads=1"     # appended to the kit's .spiceinit in each bench folder (simulate)
-
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "ipu", "ipd", "vhi", "vlo")
 
@@ -523,11 +521,6 @@ def prelayout_area(t, c) -> float:
     return round(math.ceil(cols * t.gate_pitch / t.site_width) * t.site_width * t.height, 4)
 
 
-def cells_circuit(name, t):
-    from . import cells
-    return cells.circuit(name, t)
-
-
 def same_layout(a: Path, b: Path, cell: str) -> bool:
     """The two GDS files hold the same geometry under `cell` (KLayout's LayoutDiff: every layer, shape
     and instance; text and properties too)."""
@@ -559,10 +552,10 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
     nl = files["spice"]
     reused = False
     if layout and library is not None:
-        from . import netlist as _netlist
+        from . import cells, netlist as _netlist
         lib_gds, lib_pex = Path(library) / "gds" / f"{name}.gds", Path(library) / "pex" / f"{name}.spice"
         reused = (lib_gds.is_file() and lib_pex.is_file()
-                  and files["cdl"].read_text() == _netlist.to_cdl(cells_circuit(name, t))
+                  and files["cdl"].read_text() == _netlist.to_cdl(cells.circuit(name, t))
                   and same_layout(files["gds"], lib_gds, name))
         if reused:
             nl = work / "pex" / f"{name}.spice"

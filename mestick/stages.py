@@ -17,9 +17,7 @@ import signal
 import subprocess
 import sys
 import time
-from pathlib import Path
-
-from . import damage
+from . import BUILD, damage
 
 
 def _cpu() -> float:
@@ -79,7 +77,7 @@ def main(stages: list[str]) -> int:
     current: dict = {}
 
     default = os.environ.get("MESTICK_TEMPLATE", damage.DEFAULT)        # the template of a stage without @
-    ledger = Path("build/damage.jsonl").resolve()
+    ledger = BUILD / "damage.jsonl"
 
     def damage_table(done: list[str]) -> list:
         run = [(st, tg, tm or default) for st, (tg, _, tm) in ((st, st.partition("@")) for st in done)]

@@ -1,6 +1,4 @@
 """The damage suite's ledger (mestick/damage.py) and the stage runner's verdict on it."""
-import json
-
 from mestick import damage
 
 
@@ -56,4 +54,3 @@ def test_the_ci_issue_damage_list_is_expected_of_make_test():
     for case in ("m1_spacing", "poly_spacing", "inner_cut", "feedback_contact", "LEF pin moved",
                  "Liberty delay halved", "MXT2 order with pin A blocked", "DLATP_1 D<->G", "CKMUX2_1 S<->I1"):
         assert case in asked, case
-    json.dumps(damage.EXPECTED)

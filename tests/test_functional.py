@@ -44,8 +44,9 @@ def test_port_order_read_from_subckt_line(tmpl, tmp_path):
     assert r.ok, r.detail
 
 
-@pytest.mark.parametrize("cell,a,b,why,check", functional.FAULTS)
-def test_damage_case_is_caught(cell, a, b, why, check, tmpl, tmp_path):
+@pytest.mark.parametrize("fault", functional.FAULTS, ids=lambda f: f"{f[0]}_{f[1]}_{f[2]}")
+def test_damage_case_is_caught(fault, tmpl, tmp_path):
+    cell, a, b, why, _check = fault
     good = _export(cell, tmpl, tmp_path)
     bad = functional.damaged_netlist(good, a, b, tmp_path / f"{cell}_{a}_{b}.spice")
     assert functional.subckt_ports(bad.read_text(), cell)[1] != functional.subckt_ports(good.read_text(), cell)[1]
@@ -82,8 +83,9 @@ def test_cli_unknown_cell(capsys):
 def test_spice_run_dir_keeps_the_kit_init_and_one_thread(tmp_path):
     """Every bench runs beside the kit's .spiceinit (its OSDI models) with one ngspice thread."""
     import os
-    from mestick import spice_run_dir
+    from mestick import ONE_THREAD, spice_run_dir
     kit = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     text = (spice_run_dir(tmp_path / "run") / ".spiceinit").read_text()
     assert text.startswith(kit.rstrip("\n"))
-    assert text.rstrip().endswith("set num_threads=1")
+    assert text.rstrip().endswith(ONE_THREAD)
+    assert ONE_THREAD not in (spice_run_dir(tmp_path / "default", one_thread=False) / ".spiceinit").read_text()

@@ -4,7 +4,7 @@ import copy
 
 import pytest
 
-from mestick import cells, netlist, sizing
+from mestick import ONE_THREAD, cells, netlist, sizing
 
 
 def test_stages_of_a_buffer_and_a_latch(tmpl):
@@ -172,7 +172,7 @@ def test_bench_measures_a_prelayout_inverter(tmp_path):
     assert r["ss_tphl_ps"] > r["tt_tphl_ps"]          # the slow corner is slower
     for c in sizing.CORNERS:                          # ngspice on one thread (the kit's .spiceinit kept)
         init = (tmp_path / "w" / c / ".spiceinit").read_text()
-        assert init.rstrip().endswith(sizing.NGSPICE_THREADS) and "osdi" in init
+        assert init.rstrip().endswith(ONE_THREAD) and "osdi" in init
 
 
 def test_a_height_enumerates_only_the_cells_it_offers():
