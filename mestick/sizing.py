@@ -81,6 +81,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
+from typing import NamedTuple
 
 from . import BUILD, ROOT, MestickError, spice_run_dir
 
@@ -249,25 +250,42 @@ def fingers_of(c, st: Stage) -> tuple[int, int]:
     return max(nf[x] for x in st.n), max(nf[x] for x in st.p)
 
 
+class Size(NamedTuple):
+    """One stage's size: finger counts of its N and P networks and, when not the cell file's
+    (the full band), the finger width of each network (um; every finger of a network alike)."""
+    n: int
+    p: int
+    wn: float | None = None
+    wp: float | None = None
+
+
+def as_size(v) -> Size:
+    return v if isinstance(v, Size) else Size(*v)
+
+
 def resize(m, sizing: dict) -> None:
-    """Give the stages named in `sizing` ({stage: (n, p)}) their finger counts, in the Hdl21 module `m`."""
+    """Give the stages named in `sizing` ({stage: Size or (n, p[, wn, wp])}) their finger counts and
+    widths, in the Hdl21 module `m`. A width of None keeps the device's own finger width."""
     from ihp_hdl21 import IhpMosParams
     from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
     from hdl21.prefix import n as NANO
     from . import netlist
     c = netlist.to_circuit(m)
     by_name = {s.name: s for s in stages(c)}
-    for st_name, (n, p) in sizing.items():
+    for st_name, size in sizing.items():
+        n, p, wn, wp = as_size(size)
         st = by_name.get(st_name)
         if st is None:
             raise SizingError(f"{m.name}: no stage {st_name!r} to size; stages: {', '.join(by_name)}")
-        for count, devs in ((n, st.n), (p, st.p)):
+        for count, width, devs in ((n, wn, st.n), (p, wp, st.p)):
             if int(count) != count or count < 1:
                 raise SizingError(f"{m.name}: stage {st_name}: finger count {count} is not a positive integer")
+            if width is not None and not (0 < width and abs(width / 0.005 - round(width / 0.005)) < 1e-6):
+                raise SizingError(f"{m.name}: stage {st_name}: finger width {width} is not on the 5 nm grid")
             for dn in devs:
                 inst = m.instances[dn]
                 pr = inst.of.params
-                fw_nm = round(float(pr.w) * 1e9 / int(pr.ng))
+                fw_nm = round(float(pr.w) * 1e9 / int(pr.ng)) if width is None else round(width * 1000)
                 prim = LV_NMOS if dn in st.n else LV_PMOS
                 inst.of = prim(IhpMosParams(w=fw_nm * int(count) * NANO, l=pr.l, ng=int(count), m=1))
 
@@ -284,36 +302,95 @@ def family(name: str) -> str:
     return re.sub(r"_\d+$", "", name)
 
 
-def combinations(name: str, c) -> list[dict]:
-    """Every combination the rules R1-R3 allow, as {stage: (n, p)} (output stage first)."""
+# Rule R4 (finger widths): every finger of a network has one width, from the template's set
+# (Template.finger_widths, widest = the full band first). A network takes a narrower width only where it
+# has few fingers: the N network at its smallest count (a narrower finger goes below the smallest whole
+# finger), the P network where it has at most NARROW_MAX fingers per series device (above that, one
+# finger more or fewer is already a step of a third or less). A size with a narrower width is kept only
+# when its P:N current-path width ratio (P width per series device over N width per series device) lies
+# in PN_RATIO: it brackets both the kit's own clock-path ratio (1.12 / 0.74 = 1.51) and this row's
+# one-finger balance (1.40 / 0.74 = 1.89), where rise and fall meet. Full-band sizes are R2's and R3's
+# as before.
+NARROW_MAX = 2
+PN_RATIO = (1.1, 2.3)
+
+
+def _network(counts, widths, narrow):
+    """(count, width or None for the full band) options of one network; narrow(i, count) says where
+    the narrower widths are offered."""
+    out = []
+    for i, k in enumerate(counts):
+        out.append((k, None))
+        if narrow(i, k):
+            out += [(k, w) for w in widths[1:]]
+    return out
+
+
+def _keep(n, wn, p, wp, sn, sp, t) -> bool:
+    if wn is None and wp is None:
+        return True
+    en = n * (wn or t.n_finger_w) / sn
+    ep = p * (wp or t.p_finger_w) / sp
+    return PN_RATIO[0] - 1e-9 <= ep / en <= PN_RATIO[1] + 1e-9
+
+
+def combinations(name: str, c, t=None) -> list[dict]:
+    """Every combination the rules R1-R4 allow, as {stage: Size} (output stage first)."""
+    from . import netlist
+    t = t or netlist.row_template()
+    wn_set, wp_set = t.finger_widths("n"), t.finger_widths("p")
     d = drive_of(name)
     st = sized_stages(c)
     o = st[0]
     sn, sp = series_depth(c, o, "n"), series_depth(c, o, "p")
     out_opts = []
-    for n in range(d * sn, (d + d // 4) * sn + 1, sn):
+    for n, wn in _network(range(d * sn, (d + d // 4) * sn + 1, sn), wn_set, lambda i, k: i == 0):
         p0 = max(1, round(n * sp / sn))
-        out_opts += [(n, p) for p in range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)]
+        ps = range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)
+        out_opts += [Size(n, p, wn, wp) for p, wp in _network(ps, wp_set, lambda i, k: k <= NARROW_MAX * sp)
+                     if _keep(n, wn, p, wp, sn, sp, t)]
     opts = [out_opts]
     for s_ in st[1:]:
         lo = max(1, round(d / 4))
         dn, dp = series_depth(c, s_, "n"), series_depth(c, s_, "p")
-        opts.append([(n * dn, p * dp) for n in (lo, lo + 1) for p in (lo, lo + 1)])
+        opts.append([Size(n * dn, p * dp, wn, wp)
+                     for n, wn in _network((lo, lo + 1), wn_set, lambda i, k: i == 0)
+                     for p, wp in _network((lo, lo + 1), wp_set, lambda i, k: k <= NARROW_MAX)
+                     if _keep(n * dn, wn, p * dp, wp, dn, dp, t)])
     return [{s.name: v for s, v in zip(st, combo)} for combo in product(*opts)]
 
 
+def _w(w) -> str:
+    return "" if w is None else f"{w:.2f}w"
+
+
+def size_columns(combo: dict, t) -> dict:
+    """The table columns of a combination: per stage its N and P finger counts and widths (um)."""
+    out = {}
+    for st, v in combo.items():
+        v = as_size(v)
+        out[f"{st}.n"], out[f"{st}.p"] = v.n, v.p
+        out[f"{st}.wn"], out[f"{st}.wp"] = v.wn or t.n_finger_w, v.wp or t.p_finger_w
+    return out
+
+
 def combo_key(combo: dict) -> str:
-    return ";".join(f"{k}={n}n{p}p" for k, (n, p) in combo.items())
+    """`stage=<n>n[<wn>w]<p>p[<wp>w];...`: counts, and a width only where it is not the full band."""
+    return ";".join(f"{k}={v.n}n{_w(v.wn)}{v.p}p{_w(v.wp)}" for k, v in ((k, as_size(v)) for k, v in combo.items()))
+
+
+_KEY = re.compile(r"(\d+)n(?:(\d+\.\d+)w)?(\d+)p(?:(\d+\.\d+)w)?")
 
 
 def parse_key(key: str) -> dict:
     out = {}
     for part in key.split(";"):
         k, v = part.split("=")
-        m = re.fullmatch(r"(\d+)n(\d+)p", v)
+        m = _KEY.fullmatch(v)
         if not m:
             raise SizingError(f"bad sizing key {key!r}")
-        out[k] = (int(m.group(1)), int(m.group(2)))
+        out[k] = Size(int(m.group(1)), int(m.group(3)), float(m.group(2)) if m.group(2) else None,
+                      float(m.group(4)) if m.group(4) else None)
     return out
 
 
@@ -566,9 +643,7 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
         nl = extract.extract(name, files["gds"], files["cdl"], work / "pex" / f"{name}.spice",
                              port_order=c.port_names, frame=None if t.tap_diffusion else t)
     t_build = time.time() - t0
-    row = {"cell": name, "sizing": key}
-    for st, (n, p) in combo.items():
-        row[f"{st}.n"], row[f"{st}.p"] = n, p
+    row = {"cell": name, "sizing": key, **size_columns(combo, t)}
     row["area_um2"] = files["area"]
     load = LOAD_FF.get(drive_of(name)) or LOAD_FF[1] * drive_of(name)
     for corner in CORNERS:
@@ -651,15 +726,25 @@ def check_table(rows: list[dict], ref=None) -> dict:
     return ch
 
 
-def neighbour(rows: list[dict], chosen: dict) -> dict | None:
-    """The best drive-keeping row one finger away from the chosen one (in one network of one stage)."""
+def neighbour(rows: list[dict], chosen: dict, t=None) -> dict | None:
+    """The best in-specification (else drive-keeping) row one step from the chosen one: one finger more
+    or fewer, or the next finger width of the template's set, in one network of one stage."""
+    from . import netlist
+    t = t or netlist.row_template()
     a = parse_key(chosen["sizing"])
+
+    def steps(x: Size, y: Size) -> int:
+        iw = {k: {w: i for i, w in enumerate(t.finger_widths(k))} for k in "np"}
+        return (abs(x.n - y.n) + abs(x.p - y.p)
+                + abs(iw["n"][x.wn or t.n_finger_w] - iw["n"][y.wn or t.n_finger_w])
+                + abs(iw["p"][x.wp or t.p_finger_w] - iw["p"][y.wp or t.p_finger_w]))
 
     def dist(r):
         b = parse_key(r["sizing"])
-        return sum(abs(x - y) for k in a for x, y in zip(a[k], b.get(k, a[k])))
+        return sum(steps(a[k], b.get(k, a[k])) for k in a)
     near = [r for r in rows if r is not chosen and dist(r) == 1 and r["drive_ok"] == "yes"]
-    return min(near, key=_rank) if near else None
+    spec = [r for r in near if r.get("in_spec") == "yes"]
+    return min(spec or near, key=_rank) if near else None
 
 
 # ---------------------------------------------------------------- tables
@@ -827,9 +912,8 @@ def _job(args):
     try:
         row = evaluate(name, tp, key, work, layout, library[0] if library else None)
     except LayoutFailed as e:
-        row = {"cell": name, "sizing": key}
-        for st, (n, p) in parse_key(key).items():
-            row[f"{st}.n"], row[f"{st}.p"] = n, p
+        from . import template
+        row = {"cell": name, "sizing": key, **size_columns(parse_key(key), template.load(tp))}
         row["extracted"] = "yes" if layout else "no"
         row["layout"] = "none: " + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
         return name, key, row, None

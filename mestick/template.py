@@ -16,7 +16,7 @@ GRID = 0.005  # manufacturing grid (offgrid table)
 # Kit rule values (um), from libs.tech/klayout/tech/drc/docs/{main,extra}_rules.md
 RULES = {
     "Act.a": 0.15, "Act.b": 0.21, "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18,
-    "Cnt.a": 0.16, "Cnt.e": 0.14, "Cnt.f": 0.11, "M1.a": 0.16, "M1.b": 0.18,
+    "Cnt.a": 0.16, "Cnt.c": 0.07, "Cnt.e": 0.14, "Cnt.f": 0.11, "M1.a": 0.16, "M1.b": 0.18,
     "M1.e": 0.22, "M1.e_width": 0.30, "NW.c": 0.31, "NW.d": 0.31,
     "pSD.i": 0.30, "pSD.j": 0.30, "LU.a": 20.0,
 }
@@ -58,6 +58,13 @@ class Template:
     pin_layer: str
     tracks_openroad: dict
     not_offered: tuple = ()     # ((cell, reason), ...): cells this height does not offer ([library])
+    n_finger_widths: tuple = ()  # the finger widths the sizing may give an NMOS network, widest first
+    p_finger_widths: tuple = ()  # the same for a PMOS network (default: the full band alone)
+
+    def finger_widths(self, kind: str) -> tuple:
+        """The discrete finger widths of an `kind` ('n'/'p') network, widest (the full band) first."""
+        ws = self.n_finger_widths if kind == "n" else self.p_finger_widths
+        return ws or ((self.n_finger_w if kind == "n" else self.p_finger_w),)
 
     def track_y(self, k: int) -> float:
         return round(self.m1_track_offset + k * self.m1_pitch, 3)
@@ -83,6 +90,7 @@ def _flat(d: dict) -> dict:
         latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
         pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
         not_offered=tuple(sorted(d.get("library", {}).get("not_offered", {}).items())),
+        n_finger_widths=tuple(dv.get("n_finger_widths", ())), p_finger_widths=tuple(dv.get("p_finger_widths", ())),
     )
 
 
@@ -121,6 +129,19 @@ def validate(t: Template) -> None:
         need(w >= R["Act.a"], f"devices.{side}_finger_w = {w}", "Act.a", "finger narrower than 0.15")
         need(w <= round(hi - lo, 3) + 1e-9, f"devices.{side}_finger_w = {w}", "template",
              f"does not fit the {side.upper()} band {lo}..{hi}")
+    for side, ws, full in (("n", t.n_finger_widths, t.n_finger_w), ("p", t.p_finger_widths, t.p_finger_w)):
+        if not ws:
+            continue
+        need(ws[0] == full, f"devices.{side}_finger_widths = {list(ws)}", "template",
+             f"must start with the full band {full}")
+        need(list(ws) == sorted(set(ws), reverse=True), f"devices.{side}_finger_widths = {list(ws)}", "template",
+             "must be distinct, widest first")
+        for w in ws:
+            need(abs(w / GRID - round(w / GRID)) < 1e-6, f"devices.{side}_finger_widths: {w}", "offgrid",
+                 "not on the 5 nm grid")
+            # a finger must hold a diffusion contact: Cnt.a 0.16 with Cnt.c 0.07 of Activ either side
+            need(w >= R["Cnt.a"] + 2 * R["Cnt.c"] - 1e-9, f"devices.{side}_finger_widths: {w}", "Cnt.c",
+                 "narrower than a contact with its Activ enclosure (0.30)")
     need(t.gate_pitch >= R["Gat.a"] + 2 * R["Cnt.f"] + R["Cnt.a"] - 1e-9, f"devices.gate_pitch = {t.gate_pitch}",
          "Cnt.f", "no room for a diffusion contact between two gates")
     half = round(R["Cnt.a"] / 2 + R["Cnt.e"], 3)
