@@ -55,14 +55,18 @@ postlayout: extract verilog
 	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --no-faults --jobs $(JOBS) \
 	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
-# discrete finger sizing, the whole enumeration: writes the committed tables sizing/<template>/<CELL>.csv
+# discrete finger sizing, the whole enumeration: first the budgets (sizing/KIT.csv: the kit peers extracted
+# and simulated on our sizing bench), then the committed tables sizing/<template>/<CELL>.csv
 # (CELLS="A B" for some cells only), then sizing/<template>/SUMMARY.md from every table
 sizing: venv tools kpex-venv
+	$(PY) -m mestick.kitpeer --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
 	$(PY) -m mestick.sizing --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
 	$(PY) -m mestick.sizing --template $(TEMPLATE) --summary > /dev/null
 
-# CI: the committed tables pass the choice check; the chosen row and one neighbour per cell are rerun
+# CI: the budgets are measured again (kit peers extracted and simulated; within kitpeer.KIT_TOL of
+# sizing/KIT.csv); the committed tables pass the choice check; the chosen row and one neighbour per cell are rerun
 sizing-check: venv tools kpex-venv
+	$(PY) -m mestick.kitpeer --check --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
 	$(PY) -m mestick.sizing --check --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)
 
 netlists: venv tools

@@ -62,6 +62,8 @@ PEERS = {
     "ICGP_1": _p("sg13g2_lgcp_1", {"CLK": "CLK", "E": "GATE", "GCLK": "GCLK"}),
     "ICGP_2": _p("sg13g2_lgcp_1", {"CLK": "CLK", "E": "GATE", "GCLK": "GCLK"}),
     "ICGPT_1": _p("sg13g2_lgcp_1", {"CLK": "CLK", "E": "GATE", "GCLK": "GCLK"}),
+    # the kit has no negative-edge gate: its one clock gate is the nearest (CLK->GCLK with E = 1)
+    "ICGN_1": _p("sg13g2_lgcp_1", {"CLK": "CLK", "E": "GATE", "GCLK": "GCLK"}),
 }
 
 

@@ -24,6 +24,12 @@ Enumeration (the pruning rules, all of them):
       carries about the current of one NMOS finger (0.74 um) in this process
       (295 vs 290 uA at tt), so balance lies near equal network currents and k
       fingers either side brackets it.
+  R2s On a template with narrower finger widths (R4), a series stack (s_n > 1) may also take D
+      fingers per device, below the range of R2: half a unit of pull-down per device, the kit's own
+      choice for its nand2_1 (0.74 um in series), which its clock-pin budget (below) may need.
+  R1c When R1 gives no driver stage, the one inverter whose input is the clock pin (a latch's first
+      clock-phase inverter) keeps its cell-file finger counts and takes the narrower widths of R4
+      (not enumerated where the template has the full band alone): it loads the clock net.
   R3  An enumerated driver stage (buffers, the NAND2/NOR2 of clock gates): with
       lo = max(1, round(D/4)) (stage effort ~4 into the output stage), n in
       {lo s_n, (lo + 1) s_n} and p in {lo s_p, (lo + 1) s_p}, s_n and s_p its
@@ -197,7 +203,8 @@ def output_stage(c) -> Stage:
 
 
 def sized_stages(c) -> list[Stage]:
-    """The stages the enumeration varies (rule R1): the output stage, and its driver if both are inverters."""
+    """The stages the enumeration varies (rules R1, R1c): the output stage, its driver if both are
+    inverters, else the clock pin's inverter (clock_stage)."""
     o = output_stage(c)
     chosen = [o]
     if o.is_inverter:
@@ -205,7 +212,23 @@ def sized_stages(c) -> list[Stage]:
         drv = [s for s in stages(c) if g in s.nets and s.name != o.name]
         if len(drv) == 1 and is_simple_gate(c, drv[0], g):
             chosen.append(drv[0])
+    if len(chosen) == 1:
+        ck = clock_stage(c)
+        if ck is not None and ck.name != o.name:
+            chosen.append(ck)
     return chosen
+
+
+def clock_stage(c) -> Stage | None:
+    """Rule R1c: the one inverter whose input is the cell's clock pin (ARCS), e.g. a latch's first
+    clock-phase inverter; None when there is no such single inverter."""
+    fam = family(c.name)
+    if fam not in ARCS:
+        return None
+    pin = ARCS[fam][0]
+    dev = {d.name: d for d in c.devices}
+    inv = [s for s in stages(c) if s.is_inverter and dev[s.n[0]].g == pin and dev[s.p[0]].g == pin]
+    return inv[0] if len(inv) == 1 else None
 
 
 def is_simple_gate(c, st: Stage, out: str) -> bool:
@@ -344,20 +367,38 @@ def combinations(name: str, c, t=None) -> list[dict]:
     o = st[0]
     sn, sp = series_depth(c, o, "n"), series_depth(c, o, "p")
     out_opts = []
-    for n, wn in _network(range(d * sn, (d + d // 4) * sn + 1, sn), wn_set, lambda i, k: i == 0):
+    counts = list(range(d * sn, (d + d // 4) * sn + 1, sn))
+    if sn > 1 and len(wp_set) > 1:
+        counts.insert(0, d)              # R2s: a series stack of D fingers per device (the kit's nand2_1)
+    for n, wn in _network(counts, wn_set, lambda i, k: i == 0):
         p0 = max(1, round(n * sp / sn))
         ps = range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)
         out_opts += [Size(n, p, wn, wp) for p, wp in _network(ps, wp_set, lambda i, k: k <= NARROW_MAX * sp)
                      if _keep(n, wn, p, wp, sn, sp, t)]
-    opts = [out_opts]
+    opts = [(o, out_opts)]
     for s_ in st[1:]:
+        if not _is_driver(c, o, s_):
+            # R1c: the clock pin's inverter keeps its cell-file finger counts and takes the narrower
+            # widths (R4); with only the full band it has one option and is not enumerated
+            n0, p0 = fingers_of(c, s_)
+            ck = [Size(n0, p0, wn, wp) for _, wn in _network((n0,), wn_set, lambda i, k: True)
+                  for _, wp in _network((p0,), wp_set, lambda i, k: k <= NARROW_MAX) if _keep(n0, wn, p0, wp, 1, 1, t)]
+            if len(ck) > 1:
+                opts.append((s_, ck))
+            continue
         lo = max(1, round(d / 4))
         dn, dp = series_depth(c, s_, "n"), series_depth(c, s_, "p")
-        opts.append([Size(n * dn, p * dp, wn, wp)
-                     for n, wn in _network((lo, lo + 1), wn_set, lambda i, k: i == 0)
-                     for p, wp in _network((lo, lo + 1), wp_set, lambda i, k: k <= NARROW_MAX)
-                     if _keep(n * dn, wn, p * dp, wp, dn, dp, t)])
-    return [{s.name: v for s, v in zip(st, combo)} for combo in product(*opts)]
+        opts.append((s_, [Size(n * dn, p * dp, wn, wp)
+                          for n, wn in _network((lo, lo + 1), wn_set, lambda i, k: i == 0)
+                          for p, wp in _network((lo, lo + 1), wp_set, lambda i, k: k <= NARROW_MAX)
+                          if _keep(n * dn, wn, p * dp, wp, dn, dp, t)]))
+    return [{s_.name: v for (s_, _), v in zip(opts, combo)} for combo in product(*(o_ for _, o_ in opts))]
+
+
+def _is_driver(c, o: Stage, s_: Stage) -> bool:
+    """`s_` drives the output stage's gate (rule R1's driver), as opposed to R1c's clock inverter."""
+    dev = {d.name: d for d in c.devices}
+    return dev[o.n[0]].g in s_.nets
 
 
 def _w(w) -> str:
@@ -407,20 +448,25 @@ def _ports(text: str, cell: str) -> list[str]:
     return subckt_ports(text, cell)
 
 
-def _conn(ports, cell, inp, out, side, vdd_net, in_net, out_net):
+def _conn(ports, cell, inp, out, side, vdd_net, in_net, out_net, rename=None, tie=None):
+    """The DUT's connections, port by port. `rename` maps a netlist port to our pin name (a kit
+    peer's A -> I, ...); `tie` holds the netlist ports that are not ours at a level (s_tie_<port>)."""
     conn = []
     for p in ports:
-        up = p.upper()
+        q = (rename or {}).get(p, p)
+        up = q.upper()
         if up == "VDD":
             conn.append(vdd_net)
         elif up == "VSS" or up in SUBSTRATE:
             conn.append("0")
-        elif p == inp:
+        elif q == inp:
             conn.append(in_net)
-        elif p == out:
+        elif q == out:
             conn.append(out_net)
-        elif p in side:
-            conn.append(f"s_{p}")
+        elif q in side:
+            conn.append(f"s_{q}")
+        elif p in (tie or {}):
+            conn.append(f"s_tie_{p}")
         else:
             raise SizingError(f"{cell}: port {p} has no connection in the sizing bench")
     return " ".join(conn)
@@ -450,13 +496,18 @@ def drive_lines(c, vdd: float) -> list[str]:
     return L
 
 
-def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
-    """The measurement deck of one cell at one corner (ports read from the netlist's .subckt line)."""
+def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit, subckt: str | None = None,
+         pins: dict | None = None, tie: dict | None = None) -> str:
+    """The measurement deck of one cell at one corner (ports read from the netlist's .subckt line).
+    A kit peer runs on the bench of our `cell`: `subckt` its name, `pins` our pin -> its pin, `tie`
+    its pins we lack held at a level (0/1); with no `circuit`, the drive currents are not measured."""
     inp, out, inverting, side = ARCS[family(cell)]
+    subckt = subckt or cell
     latch = LATCH_DATA.get(family(cell))
     cn = CORNERS[corner]
     vdd = cn["vdd"]
-    ports = _ports(Path(netlist).read_text(), cell)
+    ports = _ports(Path(netlist).read_text(), subckt)
+    rename = {v: k for k, v in (pins or {}).items()}
     ramp = SLEW_2080 / 0.6 * 1e-3          # ns, 0-100 % of a linear ramp
     T = T_EDGE * 1.0
     h = vdd / 2
@@ -484,6 +535,7 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
         up_in = "fall" if inverting else "rise"            # the input edge that makes the output rise
         dn_in = "rise" if inverting else "fall"
         q_win, tstop = rise_win, 5 * T
+        e_win, cycles = (3 * T - 0.05, 5 * T - 0.05), 1          # one input period: a rise and a fall
     else:
         # rule L (ARCS note): the enable opens at T, 3T, 5T for 0.6 T, D set while shut; Q rises at 3T, falls at 5T
         data, open_lv = latch
@@ -495,15 +547,24 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
         # settled states, the latch shut (0.6 ns after the enable shut, D steady): Q high, then Q low
         hi_state, lo_state = (4.5 * T - 0.3, 4.5 * T - 0.05), (6.5 * T - 0.3, 6.5 * T - 0.05)
         q_win, tstop = up_win, 7 * T
+        e_win, cycles = (2.5 * T - 0.05, 6.5 * T - 0.05), 2      # two enable periods: D and Q up, then down
     L = [f"* mestick sizing bench {cell} ({corner}: {cn['lib']}, {vdd} V, {cn['temp']} C)",
          f".lib cornerMOSlv.lib {cn['lib']}", f".include {Path(netlist).resolve()}", f".temp {cn['temp']}",
          f"VDDM vddm 0 {vdd}", f"VIN in 0 {vin}", *extra]
     for p, v in side.items():
         if v is not None:
             L.append(f"VS_{p} s_{p} 0 {v * vdd}")
-    L += [f"XDUT {_conn(ports, cell, inp, out, side, 'vddm', 'in', 'out')} {cell}",
+    for p, v in (tie or {}).items():
+        L.append(f"VT_{p} s_tie_{p} 0 {v * vdd}")
+    # energy per cycle drawn from the supply and from every input source (the cell's own; the drive
+    # networks' sources below are not the cell): power of each source, integrated over e_win
+    sources = [("VDDM", "vddm"), ("VIN", "in")] + ([(f"VD_{latch[0]}", f"s_{latch[0]}")] if latch else []) \
+        + [(f"VS_{p}", f"s_{p}") for p, v in side.items() if v is not None] \
+        + [(f"VT_{p}", f"s_tie_{p}") for p in (tie or {})]
+    L.append("BPWR pwr 0 V=" + " + ".join(f"(-v({n}) * i({v}))" for v, n in sources))
+    L += [f"XDUT {_conn(ports, cell, inp, out, side, 'vddm', 'in', 'out', rename, tie)} {subckt}",
           f"CL out 0 {load_ff}f",
-          *drive_lines(circuit, vdd),
+          *(drive_lines(circuit, vdd) if circuit is not None else []),
           f".tran 5p {tstop:.3f}n"]        # max step 5 ps: delays agree with 1 ps steps within 0.02 ps
     L += [f".meas tran tplh trig v(in) val={h} {up_in}=1 td={up_win}n targ v(out) val={h} rise=1 td={up_win}n",
           f".meas tran tphl trig v(in) val={h} {dn_in}=1 td={dn_win}n targ v(out) val={h} fall=1 td={dn_win}n",
@@ -512,8 +573,9 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
           f".meas tran qin integ i(VIN) from={q_win}n to={q_win + 0.6}n",
           f".meas tran ihi avg i(VDDM) from={hi_state[0]}n to={hi_state[1]}n",
           f".meas tran ilo avg i(VDDM) from={lo_state[0]}n to={lo_state[1]}n",
-          f".meas tran ipu avg i(VSP) from={hi_state[0]}n to={hi_state[1]}n",
-          f".meas tran ipd avg i(VSN) from={lo_state[0]}n to={lo_state[1]}n",
+          f".meas tran epc integ v(pwr) from={e_win[0]}n to={e_win[1]}n",
+          *([f".meas tran ipu avg i(VSP) from={hi_state[0]}n to={hi_state[1]}n",
+             f".meas tran ipd avg i(VSN) from={lo_state[0]}n to={lo_state[1]}n"] if circuit is not None else []),
           f".meas tran vhi avg v(out) from={hi_state[0]}n to={hi_state[1]}n",
           f".meas tran vlo avg v(out) from={lo_state[0]}n to={lo_state[1]}n",
           ".end"]
@@ -521,23 +583,29 @@ def deck(cell: str, netlist: Path, corner: str, load_ff: float, circuit) -> str:
 
 
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "ipu", "ipd", "vhi", "vlo")
+NAMES = ("tplh", "tphl", "tr", "tf", "qin", "ihi", "ilo", "epc", "vhi", "vlo")
 
 
-def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path, circuit) -> dict:
-    """Run the bench; returns the figures in ps, fF, nW, uA (raises SizingError if a measure failed)."""
+def cycles(cell: str) -> int:
+    """Clock periods in the bench's energy window (deck: e_win)."""
+    return 2 if family(cell) in LATCH_DATA else 1
+
+
+def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path, circuit, **peer) -> dict:
+    """Run the bench; returns the figures in ps, fF, fJ, nW, uA (raises SizingError if a measure failed).
+    `peer`: a kit cell on our cell's bench (deck's subckt, pins, tie)."""
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     rundir.mkdir(parents=True, exist_ok=True)
     spice_run_dir(rundir)           # the kit .spiceinit + one ngspice thread (reports/sizing_speed.md)
-    (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit))
+    (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit, **peer))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
                        timeout=600)
     log = p.stdout + p.stderr
     (rundir / "ngspice.log").write_text(log)
     got = {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}
-    missing = [k for k in NAMES if k not in got]
+    missing = [k for k in NAMES + (("ipu", "ipd") if circuit is not None else ()) if k not in got]
     if p.returncode != 0 or missing:
         raise SizingError(f"{cell} {corner}: ngspice bench failed (no {', '.join(missing) or 'exit 0'}), "
                           f"see {rundir / 'ngspice.log'}")
@@ -548,7 +616,9 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
     r = dict(tplh=got["tplh"] * 1e12, tphl=got["tphl"] * 1e12, tr=got["tr"] * 1e12, tf=got["tf"] * 1e12,
              cin=abs(got["qin"]) / vdd * 1e15,
              leak=vdd * (abs(got["ihi"]) + abs(got["ilo"])) / 2 * 1e9,
-             ipu=abs(got["ipu"]) * 1e6, ipd=abs(got["ipd"]) * 1e6)
+             energy=got["epc"] / cycles(cell) * 1e15)
+    if circuit is not None:
+        r.update(ipu=abs(got["ipu"]) * 1e6, ipd=abs(got["ipd"]) * 1e6)
     r["imb"] = abs(r["tplh"] - r["tphl"]) / ((r["tplh"] + r["tphl"]) / 2)
     return r
 
@@ -652,6 +722,7 @@ def evaluate(name: str, template_path: str, key: str, work: str, layout: bool = 
             row[f"{corner}_{k}_ps"] = round(r[k], 2)
         row[f"{corner}_imb"] = round(r["imb"], 4)
         row[f"{corner}_cin_ff"] = round(r["cin"], 3)
+        row[f"{corner}_energy_fj"] = round(r["energy"], 3)
         row[f"{corner}_leak_nw"] = round(r["leak"], 4)
         row[f"{corner}_ipu_ua"] = round(r["ipu"], 1)
         row[f"{corner}_ipd_ua"] = round(r["ipd"], 1)
@@ -680,29 +751,88 @@ def drive_ok(row, ref) -> bool:
 
 
 def _rank(row):
-    return (worst(row), float(row["area_um2"]), float(row["tt_leak_nw"]))
+    """Among rows alike in specification: the most balanced (worst corner), then the smaller area, then
+    the smaller tt energy per cycle (tables from before the energy column: tt leakage)."""
+    third = row.get("tt_energy_fj") or row.get("tt_leak_nw")
+    return (worst(row), float(row["area_um2"]), float(third))
 
 
-def choose(rows: list[dict], ref=None) -> dict:
-    """Mark the chosen row (rule in the module doc) and each row's drive_ok; returns the chosen row."""
+# ---------------------------------------------------------------- the specification
+# A row is in specification when it keeps the drive promise (drive_ok) AND, at every sizing corner,
+# its clock-pin capacitance is at most its kit peer's and its slower edge (max of tplh, tphl) is no
+# slower than the kit peer's slower edge, both measured on this very bench (mestick/kitpeer.py:
+# sizing/<t>/KIT.csv; the peer is the nearest kit cell, clockquality.PEERS). A clock cell that loads
+# the clock net more than the kit's loses however balanced it is; the delay bound keeps the budget
+# from being met by a cell too small to drive its load. The chosen row is the most balanced
+# in-specification row (then area, then energy: _rank). A cell with no row in specification keeps the
+# row NEAREST to it: among drive-keeping rows, the smallest worst excess over the budgets
+# (max over corners and figures of ours / kit - 1), then _rank; it is listed in reports/unmet.md.
+SPEC_FIGURES = ("cin_ff", "delay_ps")
+
+
+def _figure(row, corner, fig) -> float:
+    if fig == "delay_ps":
+        return max(float(row[f"{corner}_tplh_ps"]), float(row[f"{corner}_tphl_ps"]))
+    return float(row[f"{corner}_{fig}"])
+
+
+def excess(row, kit) -> float:
+    """The worst ratio over the budgets less 1 (<= 0: every figure within its budget)."""
+    return max(_figure(row, c, f) / _figure(kit, c, f) - 1 for c in CORNERS for f in SPEC_FIGURES)
+
+
+def spec(row, ref, kit) -> tuple[bool, str]:
+    """(in specification, why not) of a row; `kit` the cell's KIT.csv row (None: drive promise only)."""
+    if (row.get("layout") or "ok") != "ok":
+        return False, "no layout"
+    if not drive_ok(row, ref):
+        return False, "drive promise"
+    if kit is None:
+        return True, ""
+    why = []
+    for c in CORNERS:
+        for f in SPEC_FIGURES:
+            a, b = _figure(row, c, f), _figure(kit, c, f)
+            if a > b:
+                why.append(f"{c} {f.split('_')[0]} {a:g} > {b:g}")
+    return not why, " ".join(why)
+
+
+def choose(rows: list[dict], ref=None, kit=None) -> dict:
+    """Mark each row's drive_ok and in_spec (with its reason) and the chosen row (rule above)."""
     for r in rows:
         r["drive_ok"] = "yes" if drive_ok(r, ref) else "no"
+        ok, why = spec(r, ref, kit)
+        r["in_spec"], r["spec_reason"] = ("yes" if ok else "no"), why
         r["chosen"] = ""
-    ok = [r for r in rows if r["drive_ok"] == "yes"]
-    if not ok:
-        raise SizingError(f"{rows[0]['cell'] if rows else '?'}: no combination keeps the drive promise")
-    best = min(ok, key=_rank)
+    best = _pick(rows, kit)
     best["chosen"] = "*"
     return best
+
+
+def _pick(rows, kit) -> dict:
+    ok = [r for r in rows if r["in_spec"] == "yes"]
+    if ok:
+        return min(ok, key=_rank)
+    drive = [r for r in rows if r["drive_ok"] == "yes"]
+    if not drive:
+        raise SizingError(f"{rows[0]['cell'] if rows else '?'}: no combination keeps the drive promise")
+    return min(drive, key=lambda r: (excess(r, kit), _rank(r)))
+
+
+def nearest_only(rows) -> bool:
+    """The table has no row in specification: its chosen row is the nearest one."""
+    return not any(r.get("in_spec") == "yes" for r in rows)
 
 
 class TableError(SizingError):
     pass
 
 
-def check_table(rows: list[dict], ref=None) -> dict:
-    """Refuse a table whose chosen row is not the most balanced (worst corner) among drive-keeping rows,
-    or is beaten at both corners by another row. Returns the chosen row."""
+def check_table(rows: list[dict], ref=None, kit=None) -> dict:
+    """Refuse a table whose drive_ok or in_spec flags do not match its rows' own figures, or whose
+    chosen row is not the most balanced in-specification row (the nearest row when none is), or is
+    beaten at both corners by another in-specification row. Returns the chosen row."""
     if not rows:
         raise TableError("empty sizing table")
     cell = rows[0]["cell"]
@@ -713,16 +843,26 @@ def check_table(rows: list[dict], ref=None) -> dict:
     for r in rows:
         if r.get("drive_ok") != ("yes" if drive_ok(r, ref) else "no"):
             raise TableError(f"{cell}: row {r['sizing']}: drive_ok does not match its currents")
+        ok, why = spec(r, ref, kit)
+        if r.get("in_spec") != ("yes" if ok else "no"):
+            raise TableError(f"{cell}: row {r['sizing']}: in_spec {r.get('in_spec')!r} does not match its figures "
+                             f"against the budgets ({why or 'all within'})")
     if ch["drive_ok"] != "yes":
         raise TableError(f"{cell}: chosen row {ch['sizing']} does not keep the drive promise")
+    want = _pick(rows, kit)
+    if want is not ch:
+        if want["in_spec"] == "yes":
+            raise TableError(f"{cell}: chosen row {ch['sizing']} (worst-corner imbalance {worst(ch):.4f}, in_spec "
+                             f"{ch['in_spec']}) is not the most balanced in-specification row: {want['sizing']} "
+                             f"has {worst(want):.4f}")
+        raise TableError(f"{cell}: no row is in specification and the chosen row {ch['sizing']} is not the nearest "
+                         f"to it: {want['sizing']} exceeds its budgets by {excess(want, kit):.1%}")
     for r in rows:
-        if r is ch or r["drive_ok"] != "yes":
+        if r is ch or r.get("in_spec") != "yes":
             continue
-        if _rank(r) < _rank(ch):
-            raise TableError(f"{cell}: chosen row {ch['sizing']} (worst-corner imbalance {worst(ch):.4f}) is not "
-                             f"the most balanced: {r['sizing']} has {worst(r):.4f}")
         if all(float(r[f"{c}_imb"]) < float(ch[f"{c}_imb"]) for c in CORNERS):
-            raise TableError(f"{cell}: {r['sizing']} is more balanced than the chosen row at every corner")
+            raise TableError(f"{cell}: {r['sizing']} is in specification and more balanced than the chosen row "
+                             f"at every corner")
     return ch
 
 
@@ -748,21 +888,28 @@ def neighbour(rows: list[dict], chosen: dict, t=None) -> dict | None:
 
 
 # ---------------------------------------------------------------- tables
-def header_comment() -> list[str]:
+def header_comment(kit=None) -> list[str]:
     corners = ", ".join("{}={} {}V {}C".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items())
-    return [f"# mestick sizing table: input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners {corners}",
-            "# imb = |tplh - tphl| / mean; chosen (*) = min worst-corner imb among drive_ok rows "
-            "(then area, then tt leakage); layout != ok: the generator found no layout (never chosen); "
-            "see mestick/sizing.py"]
+    L = [f"# mestick sizing table: input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners {corners}",
+         "# imb = |tplh - tphl| / mean; energy per clock cycle from VDD and the inputs; in_spec = drive_ok and, "
+         "at every corner, clock-pin cin <= the kit peer's and max(tplh, tphl) <= the kit peer's (same bench); "
+         "chosen (*) = min worst-corner imb among in_spec rows (then area, then tt energy), or, with no row "
+         "in_spec, the drive_ok row nearest to it (smallest worst ratio over the budgets); layout != ok: the "
+         "generator found no layout (never chosen); see mestick/sizing.py"]
+    if kit is not None:
+        L.append(f"# budgets from sizing/KIT.csv, kit peer {kit['kit']}: " + "; ".join(
+            f"{c} cin <= {kit[f'{c}_cin_ff']} fF, max(tplh, tphl) <= {_figure(kit, c, 'delay_ps'):g} ps"
+            for c in CORNERS))
+    return L
 
 
-def write_table(path: Path, rows: list[dict]) -> None:
+def write_table(path: Path, rows: list[dict], kit=None) -> None:
     from .__main__ import write_atomic
     cols = list(rows[0])
     for r in rows:
         cols += [k for k in r if k not in cols]
     buf = io.StringIO()
-    buf.write("\n".join(header_comment()) + "\n")
+    buf.write("\n".join(header_comment(kit)) + "\n")
     w = csv.DictWriter(buf, fieldnames=cols, lineterminator="\n")
     w.writeheader()
     for r in rows:
@@ -811,81 +958,6 @@ def family_ref(name: str, tables: dict) -> dict | None:
     if rows is None:
         return None
     return next(r for r in rows if r.get("chosen") == "*")
-
-
-# ---------------------------------------------------------------- the kit's nearest cell
-KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-
-
-def _block(text: str, head: str, start: int = 0) -> tuple[int, int]:
-    """(start, end) of the brace block opened by the first `head` at or after `start`; (-1, -1) if none."""
-    i = text.find(head, start)
-    if i < 0:
-        return -1, -1
-    j = text.index("{", i)
-    depth = 0
-    for k in range(j, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return i, k + 1
-    raise SizingError(f"unbalanced braces after {head!r}")
-
-
-def _table(block: str, kind: str, slew_ns: float, load_pf: float) -> float:
-    i, j = _block(block, f"{kind} (")
-    if i < 0:
-        raise SizingError(f"no {kind} table")
-    t = block[i:j]
-    idx = [[float(x) for x in re.search(rf'index_{k} \("([^"]*)"\)', t).group(1).split(",")] for k in (1, 2)]
-    vals = re.search(r"values \((.*?)\);", t, re.S).group(1)
-    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', vals)]
-    return _interp2(idx[0], idx[1], rows, slew_ns, load_pf)
-
-
-def _interp1(xs, x):
-    """(i, f): x lies at xs[i] + f * (xs[i+1] - xs[i]); extrapolation is refused."""
-    if not xs[0] - 1e-12 <= x <= xs[-1] + 1e-12:
-        raise SizingError(f"{x} is outside the kit's index {xs[0]}..{xs[-1]}")
-    for i in range(len(xs) - 1):
-        if x <= xs[i + 1] + 1e-12:
-            return i, (x - xs[i]) / (xs[i + 1] - xs[i])
-    return len(xs) - 2, 1.0
-
-
-def _interp2(i1, i2, rows, x1, x2) -> float:
-    """Bilinear interpolation in a Liberty table (exact on its grid points)."""
-    a, fa = _interp1(i1, x1)
-    b, fb = _interp1(i2, x2)
-    v0 = rows[a][b] + fb * (rows[a][b + 1] - rows[a][b])
-    v1 = rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])
-    return v0 + fa * (v1 - v0)
-
-
-def kit_imbalance(name: str, corner: str) -> dict:
-    """The kit's nearest cell at the same conditions, from its Liberty: {kit, tplh, tphl (ps), imb}."""
-    kit, pin_in, pin_out = KIT_NEAREST[family(name)]
-    d = drive_of(name)
-    kit = kit.format(d=d)
-    text = (pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner]).read_text()
-    ci, cj = _block(text, f"cell ({kit})")
-    if ci < 0:
-        raise SizingError(f"no cell {kit} in the kit's {KIT_LIBS[corner]}")
-    cell_text = text[ci:cj]
-    pi, pj = _block(cell_text, f"pin ({pin_out})")
-    pin_text = cell_text[pi:pj]
-    pos = 0
-    while True:
-        ti, tj = _block(pin_text, "timing ()", pos)
-        if ti < 0:
-            raise SizingError(f"{kit}: no timing arc {pin_in} -> {pin_out}")
-        tb = pin_text[ti:tj]
-        if f'related_pin : "{pin_in}"' in tb and "cell_rise" in tb:
-            break
-        pos = tj
-    load = (LOAD_FF.get(d) or LOAD_FF[1] * d) / 1000
-    rise = _table(tb, "cell_rise", SLEW_2080 / 1000, load) * 1000
-    fall = _table(tb, "cell_fall", SLEW_2080 / 1000, load) * 1000
-    return {"kit": kit, "tplh": rise, "tphl": fall, "imb": abs(rise - fall) / ((rise + fall) / 2)}
 
 
 # ---------------------------------------------------------------- runs
@@ -954,9 +1026,10 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
                     work: Path | None = None, log=print) -> dict:
     """The whole enumeration of `names`; writes sizing/<template>/<CELL>.csv as soon as a cell (and its family's
     _1) is complete; finished combinations of an interrupted run are reused. Returns {name: rows}."""
-    from . import cells, netlist, template
+    from . import cells, kitpeer, netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
+    kit = kitpeer.read(t)                    # the budgets: `python -m mestick.kitpeer` (make sizing runs it first)
     work = Path(work or BUILD / t.name / "sizing")
     todo, want = [], {}
     for name in sorted(names, key=lambda n: (drive_of(n), n)):      # the _1 of every family first
@@ -983,16 +1056,18 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
                 continue
             rows = sorted(tables[name], key=lambda r: r["sizing"])
             try:
-                ch = choose(rows, family_ref(name, written))
+                ch = choose(rows, family_ref(name, written), kit.get(name))
             except SizingError as e:
                 written[name] = None
                 failed.append(str(e))
                 log(f"sizing: {name}: NO TABLE: {e}", flush=True)
                 continue
             written[name] = rows
-            write_table(table_path(name), rows)
+            write_table(table_path(name), rows, kit.get(name))
             log(f"sizing: {name}: {len(rows)} combinations, chosen {ch['sizing']} "
-                f"(imb tt {ch['tt_imb']:.3f}, ss {ch['ss_imb']:.3f}) -> {table_path(name)}", flush=True)
+                f"({'in specification' if ch['in_spec'] == 'yes' else 'NEAREST, none in specification'}; "
+                f"imb tt {ch['tt_imb']:.3f}, ss {ch['ss_imb']:.3f}; cin tt {ch['tt_cin_ff']} fF) -> {table_path(name)}",
+                flush=True)
 
     tables, errors = run_rows(todo, jobs, log, on_row=flush)
     flush(None, tables)
@@ -1009,10 +1084,11 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
     refuse if the neighbour is now more balanced than the chosen row; and the library cell must be the
     chosen row (same CDL), whose extracted netlist `make postlayout` checks at both corners."""
-    from . import netlist, template
+    from . import kitpeer, netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
     tables = {n: read_table(table_path(n)) for n in names}
+    kit = kitpeer.read(t)
     from . import cells
     for n in names:
         want = {combo_key(c) for c in combinations(n, cells.circuit(n, t, sizing={}))}
@@ -1022,9 +1098,10 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
                              f"({len(have - want)} extra, {len(want - have)} missing rows): rerun `make sizing`")
     picks = {}
     for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
-        ch = check_table(tables[n], family_ref(n, tables))
+        ch = check_table(tables[n], family_ref(n, tables), kit.get(n))
         picks[n] = [ch] + [r for r in [neighbour(tables[n], ch)] if r]
-        log(f"{n}: table ok, chosen {ch['sizing']} worst-corner imbalance {worst(ch):.4f}", flush=True)
+        log(f"{n}: table ok, chosen {ch['sizing']} ({'in specification' if ch['in_spec'] == 'yes' else 'nearest'}) "
+            f"worst-corner imbalance {worst(ch):.4f}", flush=True)
     if not rerun:
         return
     layout = all(r.get("extracted") == "yes" for rows in picks.values() for r in rows)
@@ -1046,11 +1123,18 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
             bad += [f"{n}: the layout generator no longer lays out {k} ({fresh[k]['layout']})" for k in lost]
             continue
         ch = fresh[rows[0]["sizing"]]
+        ref = family_ref(n, tables)
+        ch_ok = spec(ch, ref, kit.get(n))[0]
+        if ch_ok != (rows[0]["in_spec"] == "yes"):
+            bad.append(f"{n}: the chosen {ch['sizing']} is {'now' if ch_ok else 'no longer'} in specification "
+                       f"when rerun ({spec(ch, ref, kit.get(n))[1] or 'all within'}): rerun `make sizing`")
         for nb in rows[1:]:
             r = fresh[nb["sizing"]]
-            if worst(r) < worst(ch):
-                bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}) now beats the chosen "
-                           f"{ch['sizing']} ({worst(ch):.4f}): rerun `make sizing`")
+            nb_ok = spec(r, ref, kit.get(n))[0]
+            if ((nb_ok and not ch_ok) or (nb_ok and ch_ok and worst(r) < worst(ch))
+                    or (not nb_ok and not ch_ok and kit.get(n) and excess(r, kit[n]) < excess(ch, kit[n]))):
+                bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}, in_spec {nb_ok}) now beats the chosen "
+                           f"{ch['sizing']} ({worst(ch):.4f}, in_spec {ch_ok}): rerun `make sizing`")
         log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}"
             + (" (the library cell's layout: its extracted netlist simulated)" if ch.get("pex") == "library" else ""),
             flush=True)
@@ -1069,37 +1153,44 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
 
 
 def summary(names: list[str], not_offered=()) -> str:
-    """The closing table: per cell, combinations tried, the chosen one, its imbalance at both corners,
-    and the kit's nearest cell's imbalance at the same slew and load from its Liberty."""
+    """The closing table: per cell, combinations tried, the chosen one and whether it is in
+    specification, beside its kit peer on the same bench (sizing/KIT.csv)."""
+    from . import kitpeer
+    kit = kitpeer.read()
     L = ["# Sizing summary", "",
-         f"Balance metric |tplh - tphl| / mean at input ramp 20-80 {SLEW_2080} ps and load {LOAD_FF} fF "
-         "(by drive); post-extraction (kpex 2.5D CC); corners " +
+         f"Post-extraction (kpex 2.5D CC), input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners " +
          ", ".join("{} ({} {} V {} C)".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items()) +
-         ". Kit cell imbalance from its Liberty (typ 1.20 V 25 C / slow 1.08 V 125 C), same slew and load "
-         "(the kit's tables were made with an active input driver, ours with a linear ramp).", "",
-         "| cell | combinations | chosen | imb tt | imb ss | area um2 | kit cell | kit imb tt | kit imb ss |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         ". imb = |tplh - tphl| / mean; delay = max(tplh, tphl); cin = clock-pin capacitance; energy per clock "
+         "cycle from VDD and the inputs. The kit peer is the nearest sg13g2_stdcell cell, extracted by the same "
+         "kpex run from the kit's GDS and simulated on the same bench (mestick/kitpeer.py, sizing/KIT.csv). "
+         "spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both "
+         "corners, and the drive promise); nearest = no row is within them, the row nearest to them "
+         "(reports/unmet.md lists it).", "",
+         "| cell | combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit "
+         "| cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     secs = []
     for n in names:
         p = table_path(n)
         if not p.is_file():
-            L.append(f"| {n} | no table yet | | | | | | | |")
+            L.append(f"| {n} | no table yet | | | | | | | | | |")
             continue
         rows = read_table(p)
         secs += [float(r["seconds"]) for r in rows if r.get("seconds")]
         nolay = sum((r.get("layout") or "ok") != "ok" for r in rows)
         ch = next(r for r in rows if r.get("chosen") == "*")
-        try:
-            k = {c: kit_imbalance(n, c) for c in CORNERS}
-            kit = (k["tt"]["kit"], f"{k['tt']['imb']:.3f}", f"{k['ss']['imb']:.3f}")
-        except SizingError as e:
-            kit = (str(e), "", "")
+        k = kit[n]
         tried = f"{len(rows)}" + (f" ({nolay} without layout)" if nolay else "")
-        L.append(f"| {n} | {tried} | {ch['sizing']} | {float(ch['tt_imb']):.3f} | {float(ch['ss_imb']):.3f} "
-                 f"| {float(ch['area_um2']):.2f} | {kit[0]} | {kit[1]} | {kit[2]} |")
+        L.append(f"| {n} | {tried} | {ch['sizing']} | {'in' if ch.get('in_spec') == 'yes' else 'nearest'} "
+                 f"| {float(ch['tt_imb']):.3f} / {float(ch['ss_imb']):.3f} "
+                 f"| {float(k['tt_imb']):.3f} / {float(k['ss_imb']):.3f} "
+                 f"| {_figure(ch, 'tt', 'delay_ps'):.1f} / {_figure(k, 'tt', 'delay_ps'):.1f} "
+                 f"| {float(ch['tt_cin_ff']):.2f} / {float(k['tt_cin_ff']):.2f} "
+                 f"| {float(ch['tt_energy_fj']):.1f} / {float(k['tt_energy_fj']):.1f} "
+                 f"| {float(ch['area_um2']):.2f} / {float(k['area_um2']):.2f} | {k['kit']} |")
     for n, why in not_offered:
         if family(n) in ARCS:
-            L.append(f"| {n} | not offered on this template: {why} | | | | | | | |")
+            L.append(f"| {n} | not offered on this template: {why} | | | | | | | | | |")
     if secs:
         L += ["", f"{len(secs)} combinations; {sum(secs) / len(secs):.1f} s per combination on one job "
                   f"(layout + extraction + two corners), {sum(secs) / 60:.1f} CPU-minutes in all."]
