@@ -1081,14 +1081,15 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
 
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
-    """CI: every table is consistent (check_table); rerun the chosen row and one neighbour per cell and
-    refuse if the neighbour is now more balanced than the chosen row; and the library cell must be the
-    chosen row (same CDL), whose extracted netlist `make postlayout` checks at both corners."""
+    """CI: every table is today's enumeration and consistent with the budgets of sizing/KIT.csv
+    (check_table); rerun the chosen row and one neighbour per cell and refuse if the chosen row's
+    specification flag no longer holds or the neighbour now beats it (in specification and more
+    balanced; or, with none in specification, nearer to it); and the library cell must be the chosen
+    row (same CDL), whose extracted netlist `make postlayout` checks at both corners."""
     from . import kitpeer, netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
     tables = {n: read_table(table_path(n)) for n in names}
-    kit = kitpeer.read(t)
     from . import cells
     for n in names:
         want = {combo_key(c) for c in combinations(n, cells.circuit(n, t, sizing={}))}
@@ -1096,6 +1097,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         if want != have:
             raise TableError(f"{n}: the table is not the enumeration the rules give now "
                              f"({len(have - want)} extra, {len(want - have)} missing rows): rerun `make sizing`")
+    kit = kitpeer.read(t)
     picks = {}
     for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
         ch = check_table(tables[n], family_ref(n, tables), kit.get(n))

@@ -4,15 +4,16 @@ import copy
 
 import pytest
 
-from mestick import ONE_THREAD, cells, netlist, sizing
+from mestick import ONE_THREAD, cells, kitpeer, netlist, sizing
 
 
 def test_stages_of_a_buffer_and_a_latch(tmpl):
     buf = cells.circuit("CKBUF_4", tmpl, sizing={})
     assert [s.name for s in sizing.sized_stages(buf)] == ["Z", "n1"]
     lat = cells.circuit("DLATP_1", tmpl, sizing={})
-    # only the output inverter: the keeper and the pass gate keep the cell file's sizes (rule R1)
-    assert [s.name for s in sizing.sized_stages(lat)] == ["Q"]
+    # the output inverter, and the clock pin's inverter (rule R1c): the keeper and the pass gate keep
+    # the cell file's sizes (rule R1)
+    assert [s.name for s in sizing.sized_stages(lat)] == ["Q", "gn"]
 
 
 def test_latches_are_balanced_on_their_clock_arc(tmpl):
@@ -73,8 +74,9 @@ def test_series_depth_sets_the_finger_range(tmpl):
     nand = cells.circuit("CKNAND2_1", tmpl, sizing={})
     o = sizing.output_stage(nand)
     assert (sizing.series_depth(nand, o, "n"), sizing.series_depth(nand, o, "p")) == (2, 1)
-    # a NAND2_1 pull-down is two devices in series: two fingers each make one unit of drive
-    assert {c["ZN"][0] for c in sizing.combinations("CKNAND2_1", nand)} == {2}
+    # a NAND2_1 pull-down is two devices in series: two fingers each make one unit of drive; with the
+    # 8-track's narrower widths, one finger each too (R2s: the kit's nand2_1)
+    assert {c["ZN"][0] for c in sizing.combinations("CKNAND2_1", nand)} == {1, 2}
     nor = cells.circuit("DLATRN_1", tmpl, sizing={})
     assert sizing.series_depth(nor, sizing.output_stage(nor), "p") == 2
 
@@ -87,23 +89,163 @@ def test_resize_refuses_bad_input(tmpl):
 
 
 def test_enumeration_rules(tmpl):
+    lo, hi = sizing.PN_RATIO
     for name in ("CKINV_1", "CKINV_8", "CKBUF_8"):
         d = sizing.drive_of(name)
         combos = sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))
         assert len({sizing.combo_key(c) for c in combos}) == len(combos)
         out = next(iter(combos[0]))
         for c in combos:
-            n, p = c[out]
+            n, p, wn, wp = c[out]
             assert d <= n <= d + d // 4                                      # R2 (inverters: depth 1)
             assert max(1, n - sizing.p_spread(n)) <= p <= n + sizing.p_spread(n)
+            assert wn in (None,) + tmpl.n_finger_widths[1:] and wp in (None,) + tmpl.p_finger_widths[1:]
+            if wn is not None:
+                assert n == d                                                # R4: N narrower at its smallest count
+            if wp is not None:
+                assert p <= sizing.NARROW_MAX                                # R4: P narrower where it has few fingers
+            if wn is not None or wp is not None:                             # R4: the P:N width ratio
+                ratio = p * (wp or tmpl.p_finger_w) / (n * (wn or tmpl.n_finger_w))
+                assert lo - 1e-9 <= ratio <= hi + 1e-9
             assert sizing.parse_key(sizing.combo_key(c)) == c
     assert [sizing.combo_key(c) for c in sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))] \
-        == ["ZN=1n1p", "ZN=1n2p"]
+        == ["ZN=1n1p", "ZN=1n1p1.12w", "ZN=1n1p0.84w", "ZN=1n2p", "ZN=1n2p0.84w", "ZN=1n0.55w1p1.12w",
+            "ZN=1n0.55w1p0.84w"]
 
 
-def _row(key, tt, ss, area=5.0, ipu=300.0, ipd=300.0, cell="CKINV_1"):
-    return {"cell": cell, "sizing": key, "area_um2": area, "tt_imb": tt, "ss_imb": ss, "tt_leak_nw": 0.1,
-            "tt_ipu_ua": ipu, "tt_ipd_ua": ipd}
+def test_a_template_with_the_full_band_alone_enumerates_counts_only():
+    """The 7-track template offers no narrower width: its enumeration is R1-R3's alone (no width in a key,
+    no R1c clock stage, no R2s stack)."""
+    from mestick import template
+    t7 = template.load(str(sizing.ROOT / "templates" / "sg13g2_7t.toml"))
+    netlist.use_template(t7)
+    try:
+        for name in ("CKINV_1", "DLATP_1", "CKNAND2_1", "CKBUF_1"):
+            keys = [sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, t7, sizing={}), t7)]
+            assert keys and not any("w" in k for k in keys)
+        assert {sizing.combo_key(c) for c in sizing.combinations(
+            "DLATP_1", cells.circuit("DLATP_1", t7, sizing={}), t7)} == {"Q=1n1p", "Q=1n2p"}
+        assert {c["ZN"][0] for c in sizing.combinations(
+            "CKNAND2_1", cells.circuit("CKNAND2_1", t7, sizing={}), t7)} == {2}
+    finally:
+        netlist.use_template(template.load(str(sizing.ROOT / "templates" / "sg13g2_8t.toml")))
+
+
+def test_latch_clock_inverter_takes_the_narrower_widths(tmpl):
+    """R1c: with no driver stage, the clock pin's inverter keeps its counts and takes R4's widths."""
+    c = cells.circuit("DLATP_1", tmpl, sizing={})
+    assert [s.name for s in sizing.sized_stages(c)] == ["Q", "gn"]
+    gn = {v["gn"] for v in sizing.combinations("DLATP_1", c)}
+    assert {(s.n, s.p) for s in gn} == {(1, 1)} and len(gn) > 1
+    assert sizing.Size(1, 1, None, 0.84) in gn
+    built = cells.circuit("DLATP_1", tmpl, sizing={"Q": sizing.Size(1, 1), "gn": sizing.Size(1, 1, 0.55, 0.84)})
+    dv = {(d.g, d.kind): d for d in built.devices if d.g == "G"}
+    assert dv["G", "n"].finger_w == 0.55 and dv["G", "p"].finger_w == 0.84
+
+
+def test_resize_sets_narrow_widths_and_refuses_off_grid(tmpl):
+    c = cells.circuit("CKBUF_1", tmpl, sizing=sizing.parse_key("Z=1n1p1.12w;n1=1n0.55w1p0.84w"))
+    dv = {(d.g, d.kind): d for d in c.devices}
+    assert (dv["I", "n"].finger_w, dv["I", "p"].finger_w) == (0.55, 0.84)
+    assert (dv["n1", "n"].finger_w, dv["n1", "p"].finger_w) == (tmpl.n_finger_w, 1.12)
+    with pytest.raises(sizing.SizingError, match="5 nm grid"):
+        cells.build("CKINV_1", tmpl, sizing={"ZN": sizing.Size(1, 1, 0.553, None)})
+    with pytest.raises(sizing.SizingError, match="bad sizing key"):
+        sizing.parse_key("ZN=1n.5w1p")
+
+
+def _row(key, tt, ss, area=5.0, ipu=300.0, ipd=300.0, cell="CKINV_1", cin=4.0, delay=100.0, energy=40.0):
+    r = {"cell": cell, "sizing": key, "area_um2": area, "tt_imb": tt, "ss_imb": ss, "tt_leak_nw": 0.1,
+         "tt_ipu_ua": ipu, "tt_ipd_ua": ipd, "tt_energy_fj": energy}
+    for c in sizing.CORNERS:
+        r.update({f"{c}_cin_ff": cin, f"{c}_tplh_ps": delay, f"{c}_tphl_ps": delay * 0.95})
+    return r
+
+
+KIT = {"cell": "CKINV_1", "kit": "sg13g2_inv_1", **{f"{c}_{k}": v for c in sizing.CORNERS
+                                                    for k, v in (("cin_ff", 4.0), ("tplh_ps", 100.0), ("tphl_ps", 90.0))}}
+
+
+def test_spec_takes_the_most_balanced_row_within_the_budgets():
+    rows = [_row("ZN=1n1p", 0.01, 0.01, cin=4.5),                 # the most balanced, but loads the clock more
+            _row("ZN=1n1p1.12w", 0.10, 0.10, cin=3.9),
+            _row("ZN=1n0.55w1p0.84w", 0.05, 0.05, cin=3.0, delay=130.0)]   # light, but slower than the kit
+    ch = sizing.choose(rows, None, KIT)
+    assert ch["sizing"] == "ZN=1n1p1.12w"
+    assert [r["in_spec"] for r in rows] == ["no", "yes", "no"]
+    assert "cin 4.5 > 4" in rows[0]["spec_reason"] and "delay 130 > 100" in rows[2]["spec_reason"]
+    assert sizing.check_table(rows, None, KIT) is ch
+    bad = copy.deepcopy(rows)                                      # the balanced row chosen over the budget
+    bad[0]["chosen"], bad[1]["chosen"] = "*", ""
+    with pytest.raises(sizing.TableError, match="not the most balanced in-specification row"):
+        sizing.check_table(bad, None, KIT)
+
+
+@pytest.mark.parametrize("cin, inside", [(4.0, True), (4.001, False), (3.999, True)])
+def test_spec_capacitance_budget_edge(cin, inside):
+    """A row at the budget is in specification, one just past it is not, on each side of the flag: a table
+    that flags a row over the budget in_spec, or one within it not in_spec, is refused."""
+    rows = [_row("ZN=1n1p", 0.01, 0.01, cin=cin), _row("ZN=1n1p1.12w", 0.10, 0.10, cin=3.5)]
+    sizing.choose(rows, None, KIT)
+    assert rows[0]["in_spec"] == ("yes" if inside else "no")
+    assert rows[0]["chosen"] == ("*" if inside else "")
+    lie = copy.deepcopy(rows)
+    lie[0]["in_spec"] = "no" if inside else "yes"
+    with pytest.raises(sizing.TableError, match="in_spec .* does not match its figures"):
+        sizing.check_table(lie, None, KIT)
+
+
+@pytest.mark.parametrize("delay, inside", [(100.0, True), (100.01, False)])
+def test_spec_delay_budget_edge(delay, inside):
+    rows = [_row("ZN=1n1p", 0.01, 0.01, delay=delay)]
+    sizing.choose(rows, None, KIT)
+    assert rows[0]["in_spec"] == ("yes" if inside else "no")
+
+
+def test_no_row_in_spec_keeps_the_nearest():
+    rows = [_row("ZN=1n1p", 0.01, 0.01, cin=6.0),               # 50 % over
+            _row("ZN=1n1p1.12w", 0.20, 0.20, cin=4.4),          # 10 % over: the nearest
+            _row("ZN=1n2p", 0.02, 0.02, cin=4.2, delay=125.0)]  # 25 % over on delay
+    ch = sizing.choose(rows, None, KIT)
+    assert ch["sizing"] == "ZN=1n1p1.12w" and sizing.nearest_only(rows)
+    assert sizing.excess(ch, KIT) == pytest.approx(0.1)
+    bad = copy.deepcopy(rows)
+    bad[0]["chosen"], bad[1]["chosen"] = "*", ""
+    with pytest.raises(sizing.TableError, match="not the nearest"):
+        sizing.check_table(bad, None, KIT)
+
+
+def test_energy_per_cycle_grows_by_the_load_charge(tmp_path, tmpl):
+    """The bench's energy per cycle: one more load C adds C * VDD^2 per cycle (charged once from VDD)."""
+    m = cells.build("CKINV_1", tmpl, sizing={})
+    nl = tmp_path / "CKINV_1.spice"
+    nl.write_text(netlist.to_spice(m))
+    c = netlist.to_circuit(m)
+    a = sizing.simulate("CKINV_1", nl, "tt", 23.4, tmp_path / "a", c)
+    b = sizing.simulate("CKINV_1", nl, "tt", 46.8, tmp_path / "b", c)
+    vdd = sizing.CORNERS["tt"]["vdd"]
+    assert b["energy"] - a["energy"] == pytest.approx(23.4 * vdd ** 2, rel=0.03)
+    assert a["energy"] > 23.4 * vdd ** 2                 # the load's own share is a part of it
+
+
+def test_kit_budgets_compare_within_the_tolerance():
+    """sizing-check measures the kit peers again: a figure just inside KIT_TOL passes, just past it (either
+    way) and a halved one fail."""
+    row = {"cell": "CKINV_1", "kit": "sg13g2_inv_1", "area_um2": "5.4432"}
+    for c in sizing.CORNERS:
+        row.update({f"{c}_{k}": "100.0" for k in kitpeer.FIGURES})
+    base = {"CKINV_1": row}
+
+    def moved(k, f):
+        r = dict(row)
+        r[k] = str(float(r[k]) * f)
+        return {"CKINV_1": r}
+    tol = kitpeer.KIT_TOL
+    assert kitpeer.compare(base, moved("tt_cin_ff", 1 + 0.9 * tol)) == []
+    assert kitpeer.compare(base, moved("tt_cin_ff", 1 + 1.1 * tol))
+    assert kitpeer.compare(base, moved("ss_energy_fj", 1 - 1.1 * tol))
+    assert kitpeer.compare(base, moved("tt_tphl_ps", 0.5))
+    assert kitpeer.compare(base, {"CKINV_1": dict(row, kit="sg13g2_inv_2")})
 
 
 def test_choice_minimizes_the_worst_corner():
@@ -218,7 +360,7 @@ def test_committed_tables_pass_the_check(tmpl):
     for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
         want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
         assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
-        sizing.check_table(tables[name], sizing.family_ref(name, tables))
+        sizing.check_table(tables[name], sizing.family_ref(name, tables), kitpeer.read().get(name))
 
 
 def test_same_layout_sees_one_moved_shape(tmp_path):

@@ -31,7 +31,22 @@ BAD = [
     ("n_finger_w = 0.74", "n_finger_w = 0.80", "template"),
     ("l = 0.13 ", "l = 0.133 ", "offgrid"),
     ("p_active_top = 3.06", "p_active_top = 3.08", "pSD.i"),   # PFET gates 0.28 from the pSD edge
+    # the sizing's finger widths: a contact with its Activ enclosure needs 0.30 (just past: 0.295)
+    ("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 1.12, 0.295]", "Cnt.c"),
+    ("n_finger_widths = [0.74, 0.55]", "n_finger_widths = [0.74, 0.553]", "offgrid"),
+    ("n_finger_widths = [0.74, 0.55]", "n_finger_widths = [0.55, 0.74]", "template"),   # the full band first
+    ("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 0.84, 1.12]", "template"),
 ]
+
+
+def test_finger_width_at_the_contact_limit_is_accepted(tmp_path):
+    """0.30, the contact and its enclosure exactly, is the narrowest width a template may offer."""
+    text = (ROOT / "templates" / "sg13g2_8t.toml").read_text()
+    p = tmp_path / "t.toml"
+    p.write_text(text.replace("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 1.12, 0.30]"))
+    assert template.load(p).finger_widths("p") == (1.40, 1.12, 0.30)
+    t7 = template.load(ROOT / "templates" / "sg13g2_7t.toml")           # no list: the full band alone
+    assert t7.finger_widths("n") == (t7.n_finger_w,) and t7.finger_widths("p") == (t7.p_finger_w,)
 
 
 @pytest.mark.parametrize("old,new,rule", BAD)
