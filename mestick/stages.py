@@ -7,7 +7,8 @@ the exit code is non-zero if any failed.  Each stage header carries the minutes 
 start, and a SIGTERM/SIGINT (a CI time limit) prints the table so far, the stage that was
 running marked `stopped`, before the run ends: the tail of a stopped log tells where the time went.
 After the stage table comes the damage table (mestick/damage.py): every damage case the stages run
-must report caught, by the check the CI issue names, or the run fails.
+must report caught, by the check the CI issue names, or the run fails. Last comes the one list of
+figures not yet met (reports/unmet.md, mestick/unmet.py), printed as committed.
 """
 from __future__ import annotations
 
@@ -17,7 +18,14 @@ import signal
 import subprocess
 import sys
 import time
-from . import BUILD, damage
+from . import BUILD, ROOT, damage
+
+
+def unmet_list() -> str:
+    """The committed list of figures not yet met, to print at the end of a run."""
+    p = ROOT / "reports" / "unmet.md"
+    body = p.read_text().rstrip("\n") if p.is_file() else "(no list: run `python -m mestick.unmet`)"
+    return f"\n==== figures not yet met (reports/unmet.md) ====\n{body}"
 
 
 def _cpu() -> float:
@@ -93,6 +101,7 @@ def main(stages: list[str]) -> int:
         print(f"\n==== {signal.Signals(signum).name} after {(time.time() - start) / 60:.1f} min ====", flush=True)
         print(table(rows, jobs, cores), flush=True)
         damage_table([r[0] for r in rows])
+        print(unmet_list(), flush=True)
         if current.get("p"):
             stop_tree(current["p"])
         os._exit(128 + signum)
@@ -114,6 +123,7 @@ def main(stages: list[str]) -> int:
         rows.append((st, time.time() - t0, rc, _cpu() - c0))
     print(table(rows, jobs, cores), flush=True)
     dmg = damage_table(stages)
+    print(unmet_list(), flush=True)
     return 1 if any(r[2] != 0 for r in rows) or any(d[3] != "caught" for d in dmg) else 0
 
 

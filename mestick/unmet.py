@@ -1,0 +1,166 @@
+"""The one list of figures not yet met: reports/unmet.md.
+
+Every target an issue sets that the library does not reach yet is a row here: the figure, its goal and
+the issue that asked for it, the value measured, and the command that measures it. The list is
+written from committed sources only (the sizing tables sizing/<t>/<CELL>.csv and their budgets
+sizing/KIT.csv, reports/block_compare.md), so CI regenerates it and refuses a committed list that
+differs (`python -m mestick.unmet --check`); `make test` prints it at the end of every run.
+
+    python -m mestick.unmet [--check]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import ROOT, MestickError
+
+OUT = ROOT / "reports" / "unmet.md"
+TEMPLATE = ROOT / "templates" / "sg13g2_8t.toml"     # the clock-power issue's targets are the 8-track's
+ENERGY_GOAL = 0.8          # the library's goal: energy per cycle at most 0.8x the kit peer's
+IMB_LIMIT = 0.05           # worst-corner imbalance at most 5 %, or at most the kit peer's
+ISSUE = "clock-power issue (#14)"
+SIZING_CMD = "make sizing (tables), make sizing-check (reruns the chosen row)"
+BLOCK_CMD = "make compare"
+
+
+class UnmetError(MestickError):
+    pass
+
+
+def cell_targets(n: str, ch: dict, k: dict) -> tuple[list, float]:
+    """The unmet rows of one cell's chosen sizing row `ch` against its kit peer's row `k` (KIT.csv), and
+    its worst-corner energy ratio (for the library's goal)."""
+    from . import sizing
+    out, peer = [], k["kit"]
+    if ch.get("in_spec") != "yes":
+        out.append((f"{n}: a sizing row in specification", f"cin and delay <= {peer}'s, drive promise ({ISSUE})",
+                    f"none; nearest {ch['sizing']} ({ch.get('spec_reason', '')})", SIZING_CMD))
+    ratio = {}
+    for fig, label in (("cin_ff", "clock-pin capacitance (fF)"), ("delay_ps", "delay max(tplh, tphl) (ps)"),
+                       ("energy_fj", "energy per cycle (fJ)")):
+        worst = max(sizing.CORNERS, key=lambda c: sizing._figure(ch, c, fig) / sizing._figure(k, c, fig))
+        a, b = sizing._figure(ch, worst, fig), sizing._figure(k, worst, fig)
+        ratio[fig] = a / b
+        if a > b:
+            out.append((f"{n}: {label}, {worst}", f"<= {peer}'s ({ISSUE})", f"{a:g} vs {b:g} ({a / b:.2f}x)",
+                        SIZING_CMD))
+    area, karea = float(ch["area_um2"]), float(k["area_um2"])
+    if area > karea:
+        out.append((f"{n}: area (um2)", f"<= {peer}'s ({ISSUE})", f"{area:g} vs {karea:g} ({area / karea:.2f}x)",
+                    SIZING_CMD))
+    imb, kimb = sizing.worst(ch), max(float(k[f"{c}_imb"]) for c in sizing.CORNERS)
+    if imb > IMB_LIMIT and imb > kimb:
+        out.append((f"{n}: worst-corner imbalance", f"<= {IMB_LIMIT:.0%} or <= {peer}'s {kimb:.3f} ({ISSUE})",
+                    f"{imb:.3f}", SIZING_CMD))
+    return out, ratio["energy_fj"]
+
+
+def cell_rows(t) -> list[tuple[str, str, str, str]]:
+    """(figure, goal, measured, command) for every cell target of the clock-power issue not met."""
+    from . import kitpeer, netlist, sizing
+    netlist.use_template(t)
+    kit = kitpeer.read(t)
+    out, energy = [], []
+    for n in sizing.logic_cells(t):
+        p = sizing.table_path(n)
+        if not p.is_file():
+            out.append((f"{n}: sizing table", "a table on the spec rule", "none", SIZING_CMD))
+            continue
+        ch = next(r for r in sizing.read_table(p) if r.get("chosen") == "*")
+        rows, e = cell_targets(n, ch, kit[n])
+        out += rows
+        energy.append((n, e))
+    miss = [(n, r) for n, r in energy if r > ENERGY_GOAL]
+    if miss:
+        worst_n, worst_r = max(miss, key=lambda x: x[1])
+        out.append((f"energy per cycle at most {ENERGY_GOAL}x the kit peer's (the library's goal)",
+                    f"every clock cell ({ISSUE})",
+                    f"{len(energy) - len(miss)} of {len(energy)} cells; worst {worst_n} {worst_r:.2f}x",
+                    SIZING_CMD))
+    return out
+
+
+def block_figures(text: str) -> dict:
+    """{quantity: [8t, 7t, kit]} of reports/block_compare.md's table."""
+    rows = {}
+    for ln in text.splitlines():
+        m = re.match(r"^\| ([^|]+?) \| ([^|]*) \| ([^|]*) \| ([^|]*) \|$", ln)
+        if m and not m.group(1).startswith("---") and m.group(1) != "quantity":
+            rows[m.group(1)] = [m.group(k).strip() for k in (2, 3, 4)]
+    return rows
+
+
+def block_rows(path: Path) -> list[tuple[str, str, str, str]]:
+    """The block targets: the 8-track block's clock-network power and gated-clock skew at most the
+    kit-cell block's (the cell-gated clocks g0-g3 and g5; g4 is a discrete gate in all three)."""
+    if not path.is_file():
+        raise UnmetError(f"no {path}: run `make compare`")
+    f = block_figures(path.read_text())
+    out = []
+    try:
+        ours, kit = float(f["power clock (mW)"][0]), float(f["power clock (mW)"][2])
+        if ours > kit:
+            out.append(("8-track block: clock-network power (mW)", f"<= the kit-cell block's ({ISSUE})",
+                        f"{ours:g} vs {kit:g} ({ours / kit:.2f}x)", BLOCK_CMD))
+        over = []
+        for g in ("g0", "g1", "g2", "g3", "g5"):
+            a, b = float(f[f"{g} skew (ns)"][0]), float(f[f"{g} skew (ns)"][2])
+            if a > b:
+                over.append(f"{g} {a:g} vs {b:g}")
+        if over:
+            out.append(("8-track block: gated-clock skew per gated clock (ns)", f"<= the kit-cell block's ({ISSUE})",
+                        "; ".join(over), BLOCK_CMD))
+    except (KeyError, ValueError) as e:
+        raise UnmetError(f"{path}: no figure {e} in its table") from None
+    return out
+
+
+def render(rows) -> str:
+    L = ["# Figures not yet met", "",
+         "The one list of targets the library does not reach yet (mestick/unmet.py writes it from the "
+         "committed sizing tables, sizing/KIT.csv and reports/block_compare.md; `make test` prints it at the "
+         "end of every run and CI refuses a stale copy). No release is cut while it has a row.", ""]
+    if not rows:
+        return "\n".join(L + ["None."]) + "\n"
+    L += ["| figure | goal (asked in) | measured | measured by |", "|---|---|---|---|"]
+    L += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    return "\n".join(L) + "\n"
+
+
+def generate() -> str:
+    from . import template
+    t = template.load(TEMPLATE)
+    return render(cell_rows(t) + block_rows(ROOT / "reports" / "block_compare.md"))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m mestick.unmet", description=__doc__.splitlines()[0])
+    ap.add_argument("--check", action="store_true", help="refuse a committed list that differs from a fresh one")
+    ap.add_argument("--print", action="store_true", help="print the committed list")
+    args = ap.parse_args(argv)
+    try:
+        if args.print:
+            print(f"\n==== figures not yet met ({OUT.relative_to(ROOT)}) ====")
+            print(OUT.read_text() if OUT.is_file() else "(no list: run `python -m mestick.unmet`)")
+            return 0
+        text = generate()
+        if args.check:
+            have = OUT.read_text() if OUT.is_file() else ""
+            if have != text:
+                raise UnmetError(f"{OUT.relative_to(ROOT)} is stale: run `python -m mestick.unmet` and commit it")
+            print(f"{OUT.relative_to(ROOT)}: up to date ({text.count(chr(10) + '| ') - 1} rows)")
+        else:
+            from .__main__ import write_atomic
+            write_atomic(OUT, text)
+            print(text)
+    except MestickError as e:
+        print(f"mestick: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+"""The one list of figures not yet met (reports/unmet.md): regenerated from the committed sources it
+equals the committed list; a stale copy is refused; a target met drops its row, one just missed keeps it."""
+import pytest
+
+from mestick import unmet
+
+
+def test_committed_list_is_current():
+    assert unmet.OUT.read_text() == unmet.generate(), "reports/unmet.md is stale: run python -m mestick.unmet"
+
+
+def test_a_stale_list_is_refused(tmp_path, monkeypatch):
+    stale = tmp_path / "unmet.md"
+    stale.write_text(unmet.generate().replace("| ", "|  ", 1))
+    monkeypatch.setattr(unmet, "OUT", stale)
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    assert unmet.main(["--check"]) == 2
+
+
+def _block(tmp_path, ours, kit, skew_ours="0.028", skew_kit="0.029"):
+    rows = ["| quantity | a | b | c |", "|---|---:|---:|---:|", f"| power clock (mW) | {ours} | 0.5 | {kit} |"]
+    rows += [f"| {g} skew (ns) | {skew_ours} | 0.09 | {skew_kit} |" for g in ("g0", "g1", "g2", "g3", "g5")]
+    p = tmp_path / "block_compare.md"
+    p.write_text("\n".join(rows) + "\n")
+    return p
+
+
+@pytest.mark.parametrize("ours, kit, listed", [("0.3386", "0.3386", False), ("0.3387", "0.3386", True),
+                                               ("0.3385", "0.3386", False)])
+def test_block_clock_power_row_at_its_limit(tmp_path, ours, kit, listed):
+    got = unmet.block_rows(_block(tmp_path, ours, kit))
+    assert any("clock-network power" in r[0] for r in got) == listed
+
+
+@pytest.mark.parametrize("ours, listed", [("0.029", False), ("0.030", True)])
+def test_block_skew_row_at_its_limit(tmp_path, ours, listed):
+    got = unmet.block_rows(_block(tmp_path, "0.1", "0.3", skew_ours=ours))
+    assert any("skew" in r[0] for r in got) == listed
+
+
+def test_missing_block_report_is_a_clear_error(tmp_path):
+    with pytest.raises(unmet.UnmetError, match="make compare"):
+        unmet.block_rows(tmp_path / "nope.md")
+
+
+def _pair(**ours):
+    from mestick import sizing
+    base = {"area_um2": "5.0", "sizing": "ZN=1n1p", "in_spec": "yes"}
+    for c in sizing.CORNERS:
+        base.update({f"{c}_cin_ff": "4.0", f"{c}_tplh_ps": "100", f"{c}_tphl_ps": "100", f"{c}_energy_fj": "40",
+                     f"{c}_imb": "0.04"})
+    kit = dict(base, kit="sg13g2_inv_1")
+    return dict(base, **ours), kit
+
+
+@pytest.mark.parametrize("field, value, listed", [
+    ("tt_cin_ff", "4.0", False), ("tt_cin_ff", "4.001", True), ("ss_cin_ff", "4.001", True),
+    ("tt_energy_fj", "40.01", True), ("ss_tphl_ps", "100.01", True), ("area_um2", "5.001", True),
+    ("area_um2", "4.999", False), ("ss_imb", "0.05", False), ("ss_imb", "0.0501", True)])
+def test_cell_target_at_its_limit(field, value, listed):
+    """Each cell target, at its limit (met: no row) and just past it (a row), on each corner."""
+    ch, kit = _pair(**{field: value})
+    rows, _ = unmet.cell_targets("CKINV_1", ch, kit)
+    assert bool(rows) == listed
+
+
+def test_imbalance_within_the_kits_own_is_met():
+    ch, kit = _pair(ss_imb="0.08")
+    kit["ss_imb"] = "0.09"
+    assert unmet.cell_targets("CKINV_1", ch, kit)[0] == []
+
+
+def test_no_row_in_spec_is_listed():
+    ch, kit = _pair(in_spec="no", spec_reason="tt cin 5 > 4")
+    rows, _ = unmet.cell_targets("CKINV_1", ch, kit)
+    assert any("in specification" in r[0] and "nearest ZN=1n1p" in r[2] for r in rows)
