@@ -204,17 +204,19 @@ liberty-ci: venv tools
 	MESTICK_REQUIRE_LIB=1 MESTICK_TNAME=$(TNAME) $(PY) -m pytest -q -s tests/test_characterize.py || rc=1; \
 	exit $$rc
 
-# clock-quality figures beside the kit's cells (pre-layout, like the kit's netlists; and ours extracted): reports/clock_quality.md
-clockquality: netlists
+# clock-quality figures beside the kit's cells (pre-layout, like the kit's netlists; and ours extracted): reports/clock_quality.md;
+# its clock-power table (clock-pin capacitance, energy per cycle) has our extracted netlists beside the kit
+# peers' (mestick.kitpeer.extract_peer into build/kit/pex: the same kpex run, measurement only)
+clockquality: netlists kpex-venv
 	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
 	$(PY) -m mestick --template $(TEMPLATE) clockquality --netlists $(BUILD)/$(TNAME)/netlists --extracted $(PEX_DIR) --jobs $(JOBS) --out $(CQ_REPORT)
 
 # CI: the clock-quality bench re-run on CQ_CI_CELLS (the CI cells that have a kit peer: one of every
 # clock family's arcs), pre-layout, extracted and kit, into build/<t>/; every row must agree with the
-# committed report (mestick.views clockquality: delays within the measured repeatability). `make views`
-# writes the whole report (every cell, 33 CPU-min).
+# committed report (mestick.views clockquality: delays, clock-pin capacitances and energies within the
+# measured repeatability). `make views` writes the whole report (every cell, 33 CPU-min).
 CQ_CI_CELLS ?= CKINV_1 CKBUF_2 CKNAND2_1 CKMUX2_1 DLATRN_1 ICGPT_1
-clockquality-ci: netlists
+clockquality-ci: netlists kpex-venv
 	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
 	$(PY) -m mestick --template $(TEMPLATE) clockquality $(CQ_CI_CELLS) --netlists $(BUILD)/$(TNAME)/netlists \
 	  --extracted $(PEX_DIR) --jobs $(JOBS) --out $(BUILD)/$(TNAME)/clock_quality_ci.md

@@ -199,7 +199,8 @@ def cmd_clockquality(args):
     t = template.load(args.template)
     nl = Path(args.netlists or BUILD / t.name / "netlists")
     clockquality.main(nl, Path(args.out), cells=args.cells or None, jobs=args.jobs,
-                      extracted=Path(args.extracted) if args.extracted else None)
+                      extracted=Path(args.extracted) if args.extracted else None,
+                      kit_pex=Path(args.kit_pex) if args.kit_pex else None)
 
 
 def main(argv=None):
@@ -254,7 +255,10 @@ def main(argv=None):
     p.add_argument("cells", nargs="*")
     p.add_argument("--netlists")
     p.add_argument("--out", default="reports/clock_quality.md")
-    p.add_argument("--extracted", help="folder of extracted netlists measured on the same bench too")
+    p.add_argument("--extracted", help="folder of extracted netlists measured on the same bench too "
+                   "(and their clock power beside the kit peers' extracted netlists)")
+    p.add_argument("--kit-pex", help="folder of the kit peers' extracted netlists (default build/kit/pex; "
+                   "mestick.kitpeer.extract_peer makes those missing)")
     p.add_argument("--jobs", type=int)
     p.set_defaults(fn=cmd_clockquality)
     args = ap.parse_args(argv)

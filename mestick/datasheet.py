@@ -7,7 +7,8 @@ pure function of them (and `make test` regenerates the pages and compares):
   * the Liberty of the three corners (lib/mestick_<t>_<corner>.lib): function,
     delays, output slews, constraints, pin capacitances, input-pin internal power, leakage, area, limits;
   * the LEF (lef/mestick_<t>.lef): width and height;
-  * reports/clock_quality.md: the cell's clock-quality row beside its kit cell.
+  * reports/clock_quality.md: the cell's clock-quality row beside its kit cell, and its clock-power row
+    (clock-pin capacitance and energy per cycle, ours beside the kit cell's, both extracted).
 Figures are quoted at one stated table point (REF_SLEW, REF_LOAD, the second
 index entries) and the plot is the delay of the cell's main arc against the
 load at that input slew, rise and fall, at the three corners.
@@ -316,11 +317,22 @@ def page(name: str, per_corner: dict[str, dict], size: tuple[float, float] | Non
           "|---" * (len(corners) + 1) + "|",
           "| " + " | ".join(f"{per_corner[c]['leakage']:.1f}" for c in corners) + " | "
           + (", ".join(f"{w or 'any'}: {v:.1f}" for w, v in typ["leakages"]) or "-") + " |", ""]
-    mine = [(head, rows[name]) for head, rows in cq if name in rows]
+    from .clockquality import POWER_COLUMNS
+    power_head = [h for h, _ in POWER_COLUMNS]
+    mine = [(head, rows[name]) for head, rows in cq if name in rows and head != power_head]
     if mine:
         o += ["## Clock quality", "", "Same ngspice bench for every row (reports/clock_quality.md): the pre-layout "
               "netlist beside the nearest kit cell's SPICE netlist, then the extracted netlist.", ""]
         for head, row in mine:
+            o += ["| " + " | ".join(head[1:]) + " |", "|---" * (len(head) - 1) + "|",
+                  "| " + " | ".join(row[1:]) + " |", ""]
+    power = [(head, rows[name]) for head, rows in cq if name in rows and head == power_head]
+    if power:
+        o += ["## Clock power", "", "Clock-pin capacitance and energy per clock cycle on the clock-quality bench "
+              "(reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D "
+              "toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the "
+              "same kpex 2.5D run, so both carry wiring; ratio = ours / kit.", ""]
+        for head, row in power:
             o += ["| " + " | ".join(head[1:]) + " |", "|---" * (len(head) - 1) + "|",
                   "| " + " | ".join(row[1:]) + " |", ""]
     if has_plot:

@@ -6,7 +6,8 @@
     python -m mestick.views datasheets  committed datasheets/<t>/ equal the pages regenerated from lib/ and lef/
     python -m mestick.views clockquality --regenerated F --committed R
                                         every row of a regenerated clock-quality report (a subset of cells)
-                                        agrees with the same row of the committed report R
+                                        agrees with the same row of the committed report R (delays, and
+                                        the clock-power table's capacitances and energies: CQ_* below)
 
 `make views` writes lef/, lib/ and datasheets/ (after extract, characterize at the
 three corners from the extracted netlists, liberty); `make test` runs these checks.
@@ -170,6 +171,20 @@ def check_sources(char_dir: Path, pex_dir: Path, corners: list[str], names: list
 
 CQ_DELAY_TOL = 2 * REPEATABILITY["cell_rise"][0] * 1000 + 0.1   # ps: two delays' spread + 0.05 rounding each
 CQ_PCT_ROUND = 0.1                                                  # two figures printed to 0.1 %
+# The clock-power table (mestick.clockquality.POWER_COLUMNS): clock-pin capacitance (fF) and energy per
+# cycle (fJ), ours and the kit peer's, both extracted. Measured repeatability (2026-12-17, ngspice-45,
+# bench/bench_clockpower_repeatability.py): every cell with a kit peer (19 of ours, 8-track template, the
+# sizing of commit 165c4ee; 15 kit peers) on 13 equivalent decks each (the extracted netlist as written
+# and 12 copies with their device lines in another order, seeded shuffles, seed 20261217: the one
+# freedom extract.number_nets leaves): the widest spread (max - min) relative to the figure was 2.3e-4
+# for cin (CKINV_2's kit peer; at most 0.0043 fF, CKINV_8's) and 9.8e-5 for the energy (0.0065 fJ,
+# CKINV_8's kit peer); the same deck repeats bit for bit.
+# Allowed: twice that spread, rounded up, relative to the larger figure (as CQ_DELAY_TOL takes two
+# delays' spread), plus half a unit of the last printed digit of each figure. A ratio (ours / kit) may
+# move by what its two figures may, relatively, plus its own rounding.
+CQ_CIN_REL = 5e-4
+CQ_ENERGY_REL = 2e-4
+CQ_REL = {"cin": CQ_CIN_REL, "energy": CQ_ENERGY_REL}
 
 
 def _cq_rows(text: str) -> dict:
@@ -184,6 +199,57 @@ def _cq_rows(text: str) -> dict:
     return rows
 
 
+def _cq_heads(text: str) -> list[list[str]]:
+    """The header row of each table of a clock-quality report, in file order."""
+    return [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in text.splitlines()
+            if ln.startswith("| cell |")]
+
+
+def _half_unit(printed: str) -> float:
+    """Half a unit of the last digit of a printed decimal number."""
+    d = len(printed.split(".")[1]) if "." in printed else 0
+    return 0.5 * 10.0 ** -d
+
+
+def cq_power_tol(kind: str, a: str, b: str) -> float:
+    """Allowed |a - b| of two printed figures of a clock-power column of `kind` (cin, energy)."""
+    return CQ_REL[kind] * max(abs(float(a)), abs(float(b))) + _half_unit(a) + _half_unit(b)
+
+
+def _compare_power_row(cell: str, table: int, old: list[str], new: list[str]) -> list[str]:
+    """One clock-power row against the committed one, column by column (clockquality.POWER_COLUMNS)."""
+    from .clockquality import POWER_COLUMNS
+    if len(old) != len(POWER_COLUMNS) or len(new) != len(POWER_COLUMNS):
+        return [f"{cell} table {table + 1}: committed '{' | '.join(old)}' regenerated '{' | '.join(new)}'"]
+    out = []
+    for n, ((head, kind), a, b) in enumerate(zip(POWER_COLUMNS, old, new)):
+        where = f"{cell} table {table + 1} column {n + 1} ({head}{'' if kind is None else ', ' + kind})"
+        if kind is None:
+            if a != b:
+                out.append(f"{where}: committed '{a}' regenerated '{b}'")
+            continue
+        try:
+            x, y = float(a), float(b)
+        except ValueError:
+            out.append(f"{where}: committed '{a}' regenerated '{b}' (not a number)")
+            continue
+        if kind.endswith("_ratio"):
+            fig = kind[:-len("_ratio")]
+            try:                                 # the two figures the ratio is made of: the columns before it
+                (o1, o2), (k1, k2) = (old[n - 2], new[n - 2]), (old[n - 1], new[n - 1])
+                rel = (cq_power_tol(fig, o1, o2) / min(float(o1), float(o2))
+                       + cq_power_tol(fig, k1, k2) / min(float(k1), float(k2)))
+            except (ValueError, ZeroDivisionError):
+                out.append(f"{where}: the figures of the ratio are not numbers")
+                continue
+            tol = max(abs(x), abs(y)) * rel + _half_unit(a) + _half_unit(b)
+        else:
+            tol = cq_power_tol(kind, a, b)
+        if abs(x - y) > tol + 1e-12:
+            out.append(f"{where}: committed {a} regenerated {b} (allowed {tol:.4g})")
+    return out
+
+
 def compare_clockquality(committed: Path, regenerated: Path) -> list[str]:
     """Every row of `regenerated` against the committed row of the same cell and table. Delays (ps)
     within the measured delay repeatability of both delays plus the 0.1 ps print rounding; figures in %
@@ -191,15 +257,25 @@ def compare_clockquality(committed: Path, regenerated: Path) -> list[str]:
     their print rounding; every word equal."""
     if not Path(committed).is_file():
         return [f"no committed {committed} (make views)"]
-    com, reg = _cq_rows(Path(committed).read_text()), _cq_rows(Path(regenerated).read_text())
+    ctext, rtext = Path(committed).read_text(), Path(regenerated).read_text()
+    com, reg = _cq_rows(ctext), _cq_rows(rtext)
     if not reg:
         return [f"{regenerated} has no rows"]
+    from .clockquality import POWER_COLUMNS
+    power_head = [h for h, _ in POWER_COLUMNS]
+    cheads, rheads = _cq_heads(ctext), _cq_heads(rtext)
     out = []
+    for n, h in enumerate(rheads):
+        if n < len(cheads) and cheads[n] != h:
+            out.append(f"table {n + 1}: committed header '{' | '.join(cheads[n])}', regenerated '{' | '.join(h)}'")
     for key, cols in reg.items():
         if key not in com:
             out.append(f"{key[1]}: no row in table {key[0] + 1} of the committed {committed}")
             continue
         old = com[key]
+        if rheads[key[0]] == power_head or (key[0] < len(cheads) and cheads[key[0]] == power_head):
+            out += _compare_power_row(key[1], key[0], old, cols)
+            continue
         delays = [float(x) for c in cols for x in re.findall(r"\d+\.\d+", c) if " / " in c]
         dmin = min(delays) if delays else 1.0
         for n, (a, b) in enumerate(zip(old, cols)):
@@ -254,7 +330,8 @@ def main(argv=None) -> int:
                 raise ViewsError("clockquality needs --regenerated and --committed")
             bad = compare_clockquality(Path(a.committed), Path(a.regenerated))
             ok = (f"the committed {a.committed} agrees with the regenerated rows of {a.regenerated} "
-                  f"(delays within {CQ_DELAY_TOL:.1f} ps)")
+                  f"(delays within {CQ_DELAY_TOL:.1f} ps; clock-pin capacitance within {CQ_CIN_REL:.2%}, "
+                  f"energy per cycle within {CQ_ENERGY_REL:.2%}, each + print rounding)")
         elif a.what == "sources":
             from . import cells
             bad = check_sources(b / "char", b / "pex", corners, a.cells or cells.names(t))

@@ -123,3 +123,97 @@ def test_clockquality_rows_compared_with_the_committed_report(tmp_path):
     other = tmp_path / "kit.md"
     other.write_text(sub.read_text().replace("| sg13g2_inv_1 |", "| sg13g2_inv_2 |", 1))
     assert any("sg13g2_inv_2" in b for b in compare_clockquality(committed, other))
+
+
+def _cq_report(tmp_path, name, power=True, **change):
+    """A clock-quality report written by clockquality.report from made-up figures (two cells); `change`:
+    {cell: {figure: value}} of the clock-power figures."""
+    from mestick import clockquality as Q
+
+    def side(r, f, cin, energy, clock):
+        return {"arcs": {"x": {"r": r, "f": f}}, "rise_fall_pct": 1.0, "supply_pct_per_50mV": 6.0,
+                **({"power": {"cin_ff": cin, "energy_fj": energy, "clock": clock}} if power else {})}
+    rows = []
+    for cell, clock, o, k in (("ICGP_1", "CLK", (17.183, 66.54), (6.766, 69.60)),
+                              ("CKBUF_8", "I", (13.698, 131.56), (12.303, 118.69))):
+        ours = side(120.0, 110.0, *o, clock)
+        ours["power"] = {**ours.get("power", {}), **change.get(cell, {})}
+        ours["extracted"] = side(125.0, 115.0, 0, 0, clock)
+        rows.append((cell, ours, side(150.0, 140.0, *k, clock)))
+    if not power:
+        for _, ours, _ in rows:
+            ours.pop("power")
+    p = tmp_path / name
+    p.write_text(Q.report(rows, 0.1))
+    return p
+
+
+def test_clockquality_power_rows_within_the_measured_repeatability(tmp_path):
+    """The clock-power table (clock-pin capacitance, energy per cycle, ours and the kit's): a figure just
+    inside the tolerance (views.CQ_CIN_REL / CQ_ENERGY_REL plus print rounding) passes, one print unit
+    further is refused, so is a doubled figure, a damaged ratio and a missing table."""
+    from mestick.views import compare_clockquality, cq_power_tol
+    reg = _cq_report(tmp_path, "reg.md")
+    text = reg.read_text()
+    assert "| cell | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |" in text
+    assert "| ICGP_1 | CLK | sg13g2_lgcp_1 | 17.183 | 6.766 | 2.540 | 66.54 | 69.60 | 0.956 |" in text
+    assert "same kpex 2.5D (CC) run as ours" in text and "both sides carry wiring" in text
+    assert compare_clockquality(reg, reg) == []
+    # the tolerance: 5e-4 of the cin, 2e-4 of the energy, + half a printed unit of each figure
+    assert cq_power_tol("cin", "17.183", "17.174") == pytest.approx(5e-4 * 17.183 + 0.001)
+    assert cq_power_tol("energy", "131.56", "131.53") == pytest.approx(2e-4 * 131.56 + 0.01)
+
+    def committed(name, cell, fig, value):
+        c = tmp_path / name
+        c.write_text(_cq_report(tmp_path, "tmp.md", **{cell: {fig: value}}).read_text())
+        return compare_clockquality(c, reg)
+    # cin 17.183: allowed 0.0096 fF; energy 131.56: allowed 0.0363 fJ (the ratio moves within its own)
+    assert committed("c1.md", "ICGP_1", "cin_ff", 17.174) == []                 # 0.009 fF: inside
+    bad = committed("c2.md", "ICGP_1", "cin_ff", 17.173)                        # 0.010 fF: just past
+    assert len(bad) == 1 and "ICGP_1 table 3 column 4 (cin fF ours, cin)" in bad[0], bad
+    assert committed("c3.md", "CKBUF_8", "energy_fj", 131.53) == []             # 0.03 fJ: inside
+    bad = committed("c4.md", "CKBUF_8", "energy_fj", 131.52)                    # 0.04 fJ: just past
+    assert len(bad) == 1 and "CKBUF_8 table 3 column 7 (energy fJ/cycle ours, energy)" in bad[0], bad
+    bad = committed("c5.md", "CKBUF_8", "energy_fj", 2 * 131.56)                # doubled: figure and ratio
+    assert any("column 7" in b for b in bad) and any("column 9" in b for b in bad), bad
+    bad = committed("c6.md", "ICGP_1", "cin_ff", 2 * 17.183)
+    assert any("column 4" in b for b in bad) and any("column 6" in b for b in bad), bad
+    # a ratio damaged alone (its figures unchanged): refused
+    row = next(ln for ln in text.splitlines() if ln.startswith("| ICGP_1 | CLK |"))
+    dam = tmp_path / "ratio.md"
+    dam.write_text(text.replace(row, row.replace("| 2.540 |", "| 2.545 |")))
+    bad = compare_clockquality(dam, reg)
+    assert len(bad) == 1 and "column 6 (ratio, cin_ratio)" in bad[0], bad
+    # a kit cell changed; the committed report without the clock-power table
+    dam.write_text(text.replace("| ICGP_1 | CLK | sg13g2_lgcp_1 |", "| ICGP_1 | CLK | sg13g2_dlhq_1 |"))
+    assert any("sg13g2_dlhq_1" in b for b in compare_clockquality(dam, reg))
+    old = _cq_report(tmp_path, "old.md", power=False)
+    assert "clock pin" not in old.read_text()
+    bad = compare_clockquality(old, reg)
+    assert sorted(bad) == sorted(f"{c}: no row in table 3 of the committed {old}" for c in ("ICGP_1", "CKBUF_8"))
+
+
+def test_datasheet_has_a_clock_power_section_only_with_the_table(tmp_path):
+    (tmp_path / f"mestick_{TNAME}_typ_1p20V_25C.lib").write_text(_lib_text(_fake_result()))
+    lef = tmp_path / "x.lef"
+    lef.write_text("MACRO CKINV_1\n  SIZE 1.44 BY 3.36 ;\nEND CKINV_1\n")
+    from mestick import clockquality as Q
+    cq = tmp_path / "cq.md"
+    rows = [("CKINV_1", {"arcs": {"I->ZN": {"r": 92.8, "f": 94.5}}, "rise_fall_pct": 1.8, "supply_pct_per_50mV": 5.9,
+                         "extracted": {"arcs": {"I->ZN": {"r": 93.0, "f": 95.0}}, "rise_fall_pct": 2.1,
+                                       "supply_pct_per_50mV": 5.9},
+                         "power": {"cin_ff": 4.576, "energy_fj": 39.93, "clock": "I"}},
+             {"arcs": {"A->Y": {"r": 105.5, "f": 92.6}}, "rise_fall_pct": 13.0, "supply_pct_per_50mV": 6.0,
+              "power": {"cin_ff": 4.097, "energy_fj": 39.34, "clock": "I"}})]
+    cq.write_text(Q.report(rows, 0.1))
+    datasheet.write_datasheets(tmp_path, lef, cq, tmp_path / "ds", TNAME)
+    md = (tmp_path / "ds" / "CKINV_1.md").read_text()
+    assert "## Clock quality" in md and "## Clock power" in md
+    assert "| I | sg13g2_inv_1 | 4.576 | 4.097 | 1.117 | 39.93 | 39.34 | 1.015 |" in md
+    assert md.index("## Clock quality") < md.index("## Clock power") < md.index("## Delay against load")
+    for _, ours, kit in rows:
+        ours.pop("power"), kit.pop("power")
+    cq.write_text(Q.report(rows, 0.1))
+    datasheet.write_datasheets(tmp_path, lef, cq, tmp_path / "ds2", TNAME)
+    md2 = (tmp_path / "ds2" / "CKINV_1.md").read_text()
+    assert "## Clock quality" in md2 and "Clock power" not in md2

@@ -169,7 +169,7 @@ rounding, stated in `mestick/views.py`), checks that the datasheets equal the pa
 lib/, then has OpenSTA read every committed Liberty and time a small circuit of our cells,
 re-simulates one arc per cell and corner within 10 % (seed printed; `MESTICK_SEED` repeats it) and
 shows that a halved delay is caught. The block flow times with the committed typical Liberty.
-Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md` (all cells, part of `make views`); CI runs `make clockquality-ci`: the bench on the CI cells with a kit peer (pre-layout, extracted, kit), every row compared with the committed report (delays within the measured repeatability, `mestick/views.py`).
+Clock quality beside the kit's cells: `make clockquality` -> `reports/clock_quality.md` (all cells, part of `make views`); CI runs `make clockquality-ci`: the bench on the CI cells with a kit peer (pre-layout, extracted, kit), every row compared with the committed report (delays within the measured repeatability, `mestick/views.py`). Its clock-power table (and each datasheet's `Clock power` row): clock-pin capacitance and energy per clock cycle of our extracted cell beside the kit peer's extracted netlist (`mestick/kitpeer.py`: the kit cell through the same kpex run, measurement only), on the same bench, definitions in `mestick/clockquality.py`; compared within twice the spread measured on equivalent decks (cin 0.05 %, energy 0.02 %, plus print rounding; `bench/bench_clockpower_repeatability.py`).
 Figures of the characterizer itself: `.venv/bin/python bench/bench_characterize.py [cells]`;
 its run-to-run repeatability: `.venv/bin/python bench/bench_repeatability.py [cells]`.
 Extracted netlists are written in a canonical form (`extract.number_nets`: nets renumbered,
