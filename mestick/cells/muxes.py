@@ -7,15 +7,25 @@ both paths I0->Z and I1->Z see the same stages (matched clock delay):
                                            +-- x --|>o-- Z
       I1 --|>o-- i1b --[ TG en=S enb=sb ]--+
       S  --|>o-- sb
+
+I0 and I1 are clock pins: their input inverters take the row template's narrowest finger widths
+(Template.finger_widths; the full band where the template offers no other), so each clock input
+loads its net no more than the kit's mux does; the output stage, sized by the sizing, drives Z.
 """
-from ..netlist import cell, inverter, tgate
+from ..netlist import cell, inverter, row_template, tgate
+
+
+def clock_input(m, a, y):
+    """An input inverter on a clock pin: the narrowest N and P fingers the template offers."""
+    t = row_template()
+    inverter(m, a=a, y=y, wn=t.finger_widths("n")[-1], wp=t.finger_widths("p")[-1])
 
 
 def CKMUX2(drive: int):
     m = cell(f"CKMUX2_{drive}", inputs=["I0", "I1", "S"], outputs=["Z"])
     inverter(m, a="S", y="sb")
-    inverter(m, a="I0", y="i0b")
-    inverter(m, a="I1", y="i1b")
+    clock_input(m, "I0", "i0b")
+    clock_input(m, "I1", "i1b")
     tgate(m, a="i0b", y="x", en="sb", enb="S")
     tgate(m, a="i1b", y="x", en="S", enb="sb")
     inverter(m, a="x", y="Z", n=drive, p=drive)
