@@ -19,9 +19,11 @@ the keeper switch one inverter apart, and G->Q fall (m rising through the
 NMOS alone, against the keeper's NMOS still on) came one inverter late: 22-26 %
 rise/fall mismatch. From gb and gn, the TG and keeper see a complementary pair
 made by the cell, a single inverter apart, as in the kit's latches.
-DLATN keeps its one clock inverter: its pair (GN, g = ~GN) already gives a
-balanced GN->Q (1.6 % extracted) with GN on the pass PMOS, which passes the
-rising m that is the slow edge of DLATP.
+DLATN makes its pair the same way (g = ~GN, gnb = ~g): with GN itself on the
+pass PMOS and the keeper, its clock pin loaded three gates (7.8 fF in the
+8-track Liberty against the kit's ~3.7 fF) and the leaf buffers of a gated
+clock that drive it spread apart (reports/block_compare.md); now GN drives
+one inverter, sized like the others' (sizing rule R1c).
 """
 from ..netlist import cell, inverter, nmos, pmos, row_template, tgate
 
@@ -71,7 +73,8 @@ def DLATP(drive: int):
 def DLATN(drive: int):
     m = cell(f"DLATN_{drive}", inputs=["D", "GN"], outputs=["Q"])
     inverter(m, a="GN", y="g")                             # g = ~GN: open while GN = 0
-    tg_latch(m, d="D", q="Q", en="g", enb="GN", out=drive)
+    inverter(m, a="g", y="gnb")                            # gnb = GN, made here: GN drives one inverter only
+    tg_latch(m, d="D", q="Q", en="g", enb="gnb", out=drive)
     return m
 
 
