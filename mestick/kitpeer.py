@@ -216,10 +216,10 @@ def main(argv=None) -> int:
                 raise KitPeerError(f"{len(bad)} kit budget figures differ from {table_path(t)}: " + "; ".join(bad[:5]))
             print(f"kitpeer: {len(rows)} kit peers measured again, every figure within {KIT_TOL:.1%} of {table_path(t)}")
         else:
-            if args.cells and table_path(t).is_file():       # some cells: merge into the committed table
+            if table_path(t).is_file():      # one table for every height: merge into the committed one
                 old = read(t)
                 old.update({r["cell"]: r for r in rows})
-                rows = [old[n] for n in sizing.logic_cells(t) if n in old]
+                rows = [old[n] for n in sizing.logic_cells() if n in old]
             print(f"kitpeer: wrote {write(t, rows)}")
     except MestickError as e:
         print(f"mestick: error: {e}", file=sys.stderr)
