@@ -770,6 +770,17 @@ def _rank(row):
 SPEC_FIGURES = ("cin_ff", "delay_ps")
 
 
+def budgets(t) -> dict:
+    """{cell: KIT.csv row}: the budgets of the specification on template `t`. A template that offers the
+    full band alone (the 7-track today) has none: no finger width there can reach the kit's input
+    capacitance, so its rows are in specification by the drive promise alone, and the choice is the most
+    balanced drive-keeping row, as before the widths (the 7-track's own widths are a later issue's)."""
+    from . import kitpeer
+    if len(t.finger_widths("n")) == 1 and len(t.finger_widths("p")) == 1:
+        return {}
+    return kitpeer.read(t)
+
+
 def _figure(row, corner, fig) -> float:
     if fig == "delay_ps":
         return max(float(row[f"{corner}_tplh_ps"]), float(row[f"{corner}_tphl_ps"]))
@@ -896,7 +907,10 @@ def header_comment(kit=None) -> list[str]:
          "chosen (*) = min worst-corner imb among in_spec rows (then area, then tt energy), or, with no row "
          "in_spec, the drive_ok row nearest to it (smallest worst ratio over the budgets); layout != ok: the "
          "generator found no layout (never chosen); see mestick/sizing.py"]
-    if kit is not None:
+    if kit is None:
+        L.append("# no budgets on this template (it offers the full finger band alone: sizing.budgets); "
+                 "in_spec = drive_ok")
+    else:
         L.append(f"# budgets from sizing/KIT.csv, kit peer {kit['kit']}: " + "; ".join(
             f"{c} cin <= {kit[f'{c}_cin_ff']} fF, max(tplh, tphl) <= {_figure(kit, c, 'delay_ps'):g} ps"
             for c in CORNERS))
@@ -1029,7 +1043,7 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
     from . import cells, kitpeer, netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
-    kit = kitpeer.read(t)                    # the budgets: `python -m mestick.kitpeer` (make sizing runs it first)
+    kit = budgets(t)                         # the budgets: `python -m mestick.kitpeer` (make sizing runs it first)
     work = Path(work or BUILD / t.name / "sizing")
     todo, want = [], {}
     for name in sorted(names, key=lambda n: (drive_of(n), n)):      # the _1 of every family first
@@ -1065,7 +1079,7 @@ def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: boo
             written[name] = rows
             write_table(table_path(name), rows, kit.get(name))
             log(f"sizing: {name}: {len(rows)} combinations, chosen {ch['sizing']} "
-                f"({'in specification' if ch['in_spec'] == 'yes' else 'NEAREST, none in specification'}; "
+                f"({'no budgets' if not kit else 'in specification' if ch['in_spec'] == 'yes' else 'NEAREST, none in specification'}; "
                 f"imb tt {ch['tt_imb']:.3f}, ss {ch['ss_imb']:.3f}; cin tt {ch['tt_cin_ff']} fF) -> {table_path(name)}",
                 flush=True)
 
@@ -1097,7 +1111,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
         if want != have:
             raise TableError(f"{n}: the table is not the enumeration the rules give now "
                              f"({len(have - want)} extra, {len(want - have)} missing rows): rerun `make sizing`")
-    kit = kitpeer.read(t)
+    kit = budgets(t)
     picks = {}
     for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
         ch = check_table(tables[n], family_ref(n, tables), kit.get(n))
@@ -1157,8 +1171,9 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
 def summary(names: list[str], not_offered=()) -> str:
     """The closing table: per cell, combinations tried, the chosen one and whether it is in
     specification, beside its kit peer on the same bench (sizing/KIT.csv)."""
-    from . import kitpeer
+    from . import kitpeer, netlist
     kit = kitpeer.read()
+    applied = bool(budgets(netlist.row_template()))
     L = ["# Sizing summary", "",
          f"Post-extraction (kpex 2.5D CC), input ramp 20-80 {SLEW_2080} ps, load {LOAD_FF} fF by drive, corners " +
          ", ".join("{} ({} {} V {} C)".format(k, v["lib"], v["vdd"], v["temp"]) for k, v in CORNERS.items()) +
@@ -1167,7 +1182,8 @@ def summary(names: list[str], not_offered=()) -> str:
          "kpex run from the kit's GDS and simulated on the same bench (mestick/kitpeer.py, sizing/KIT.csv). "
          "spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both "
          "corners, and the drive promise); nearest = no row is within them, the row nearest to them "
-         "(reports/unmet.md lists it).", "",
+         "(reports/unmet.md lists it); no budgets = this template offers the full finger band alone, so the "
+         "budgets are not applied (sizing.budgets): the most balanced drive-keeping row.", "",
          "| cell | combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit "
          "| cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -1183,7 +1199,8 @@ def summary(names: list[str], not_offered=()) -> str:
         ch = next(r for r in rows if r.get("chosen") == "*")
         k = kit[n]
         tried = f"{len(rows)}" + (f" ({nolay} without layout)" if nolay else "")
-        L.append(f"| {n} | {tried} | {ch['sizing']} | {'in' if ch.get('in_spec') == 'yes' else 'nearest'} "
+        spec_col = ('in' if ch.get('in_spec') == 'yes' else 'nearest') if applied else 'no budgets'
+        L.append(f"| {n} | {tried} | {ch['sizing']} | {spec_col} "
                  f"| {float(ch['tt_imb']):.3f} / {float(ch['ss_imb']):.3f} "
                  f"| {float(k['tt_imb']):.3f} / {float(k['ss_imb']):.3f} "
                  f"| {_figure(ch, 'tt', 'delay_ps'):.1f} / {_figure(k, 'tt', 'delay_ps'):.1f} "

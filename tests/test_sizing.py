@@ -131,6 +131,12 @@ def test_a_template_with_the_full_band_alone_enumerates_counts_only():
         netlist.use_template(template.load(str(sizing.ROOT / "templates" / "sg13g2_8t.toml")))
 
 
+def test_budgets_apply_where_the_template_offers_narrower_widths(tmpl):
+    from mestick import template
+    assert sizing.budgets(tmpl)["CKINV_1"]["kit"] == "sg13g2_inv_1"
+    assert sizing.budgets(template.load(str(sizing.ROOT / "templates" / "sg13g2_7t.toml"))) == {}
+
+
 def test_latch_clock_inverter_takes_the_narrower_widths(tmpl):
     """R1c: with no driver stage, the clock pin's inverter keeps its counts and takes R4's widths."""
     c = cells.circuit("DLATP_1", tmpl, sizing={})
@@ -360,7 +366,7 @@ def test_committed_tables_pass_the_check(tmpl):
     for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
         want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
         assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
-        sizing.check_table(tables[name], sizing.family_ref(name, tables), kitpeer.read().get(name))
+        sizing.check_table(tables[name], sizing.family_ref(name, tables), sizing.budgets(tmpl).get(name))
 
 
 def test_same_layout_sees_one_moved_shape(tmp_path):
