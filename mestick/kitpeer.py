@@ -145,7 +145,7 @@ def write(t, rows: list[dict], path: Path | None = None) -> Path:
     return path
 
 
-def read(t, path: Path | None = None) -> dict:
+def read(t=None, path: Path | None = None) -> dict:
     """{cell: row} of the committed budgets (KitPeerError when there is none)."""
     path = Path(path or table_path(t))
     if not path.is_file():
