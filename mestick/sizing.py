@@ -326,9 +326,11 @@ def family(name: str) -> str:
 
 
 # Rule R4 (finger widths): every finger of a network has one width, from the template's set
-# (Template.finger_widths, widest = the full band first). A network takes a narrower width only where it
-# has few fingers: the N network at its smallest count (a narrower finger goes below the smallest whole
-# finger), the P network where it has at most NARROW_MAX fingers per series device (above that, one
+# (Template.finger_widths, widest = the full band first). The N network takes a narrower width only at
+# its smallest count (a narrower finger goes below the smallest whole finger; above it the drive promise
+# holds the N width); the output stage's P network takes every width at every count (the kit's own
+# clock P:N, 1.12 : 0.74, needs it: inv_4 is 4 x 1.12 / 4 x 0.74); a driver's (R3) or the clock
+# inverter's (R1c) P network where it has at most NARROW_MAX fingers per series device (above that, one
 # finger more or fewer is already a step of a third or less). A size with a narrower width is kept only
 # when its P:N current-path width ratio (P width per series device over N width per series device) lies
 # in PN_RATIO: it brackets both the kit's own clock-path ratio (1.12 / 0.74 = 1.51) and this row's
@@ -373,7 +375,7 @@ def combinations(name: str, c, t=None) -> list[dict]:
     for n, wn in _network(counts, wn_set, lambda i, k: i == 0):
         p0 = max(1, round(n * sp / sn))
         ps = range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)
-        out_opts += [Size(n, p, wn, wp) for p, wp in _network(ps, wp_set, lambda i, k: k <= NARROW_MAX * sp)
+        out_opts += [Size(n, p, wn, wp) for p, wp in _network(ps, wp_set, lambda i, k: True)
                      if _keep(n, wn, p, wp, sn, sp, t)]
     opts = [(o, out_opts)]
     for s_ in st[1:]:

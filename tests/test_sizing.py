@@ -102,8 +102,6 @@ def test_enumeration_rules(tmpl):
             assert wn in (None,) + tmpl.n_finger_widths[1:] and wp in (None,) + tmpl.p_finger_widths[1:]
             if wn is not None:
                 assert n == d                                                # R4: N narrower at its smallest count
-            if wp is not None:
-                assert p <= sizing.NARROW_MAX                                # R4: P narrower where it has few fingers
             if wn is not None or wp is not None:                             # R4: the P:N width ratio
                 ratio = p * (wp or tmpl.p_finger_w) / (n * (wn or tmpl.n_finger_w))
                 assert lo - 1e-9 <= ratio <= hi + 1e-9
