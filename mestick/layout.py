@@ -202,6 +202,12 @@ def _finger_widths(stick: Stick, f: Frame, circuit) -> dict[tuple[str, int], int
             if w > hi - lo:
                 raise LayoutError(f"{stick.cell}: device {names[i]} finger width {w / 1000} um does not fit the "
                                   f"{row.upper()} band ({(hi - lo) / 1000} um)")
+            if w < CNT + 2 * CNT_ACT:
+                # every finger's diffusion is contacted on a side, and the straps' contacts sit inside
+                # the Activ of every finger on their slot (the template's finger widths obey the same)
+                raise LayoutError(f"{stick.cell}: device {names[i]} finger width {w / 1000} um is narrower than a "
+                                  f"diffusion contact with its Activ enclosure ({(CNT + 2 * CNT_ACT) / 1000} um: "
+                                  f"Cnt.a 0.16 + 2 x Cnt.c 0.07)")
             out[row, i] = w
     return out
 
