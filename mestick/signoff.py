@@ -299,10 +299,12 @@ def _write(ly: db.Layout, path: Path) -> Path:
 ROW_GAP = 10_000   # nm between frames in a DRC batch: farther than any rule's reach
 
 
-def drc_batch(names: list[str], tpath: str, run_dir: str) -> list[DrcResult]:
-    """Frames of several cells in one GDS, one kit DRC run; each marker is given to the frame it lies in."""
+def drc_batch(names: list[str], tpath: str, run_dir: str, ly: db.Layout | None = None) -> list[DrcResult]:
+    """Frames of several cells in one GDS, one kit DRC run; each marker is given to the frame it lies in.
+    `ly`: a layout already holding the cells and the TAP (e.g. cells drawn at a sizing that is not the
+    library's); by default they are read from the library's GDS."""
     t = template(tpath)
-    ly = L.read_library(set(names) | {"TAP"}, t)
+    ly = ly if ly is not None else L.read_library(set(names) | {"TAP"}, t)
     top = ly.create_cell("DRC_BATCH")
     spans = []
     y = 0
@@ -362,18 +364,26 @@ def cell_cdl(name: str, t) -> str:
     return netlist.to_cdl(cells.circuit(name, t))
 
 
-def lvs_one(name: str, tpath: str, run_dir: str, ly_builder=None) -> LvsResult:
-    """LVS of one cell framed (see lvs_frame); `ly_builder(t)` may supply a (damaged) layout."""
-    from . import cells
+def lvs_one(name: str, tpath: str, run_dir: str, ly_builder=None, circuit=None) -> LvsResult:
+    """LVS of one cell framed (see lvs_frame); `ly_builder(t)` may supply a (damaged) layout, and
+    `circuit` (a netlist.Circuit named `name`) the schematic it is compared with, when that is not the
+    library cell's (a sizing other than the chosen row)."""
+    from . import cells, netlist
     t = template(tpath)
     rd = Path(run_dir)
-    has_devices = bool(cells.circuit(name, t).devices) if name in cells.REGISTRY else False
+    if circuit is not None and circuit.name != name:
+        raise SignoffError(f"lvs_one({name}): the schematic given is {circuit.name}")
+    if circuit is None and name in cells.REGISTRY:
+        has_devices = bool(cells.circuit(name, t).devices)
+    else:
+        has_devices = circuit is not None and bool(circuit.devices)
     seq, schematic = lvs_frame(name, has_devices)
     ly = ly_builder(t) if ly_builder is not None else L.read_library(set(seq), t)
     fr = frame(ly, name, seq=seq)
     gds = _write(ly, rd / f"FRAME_{name}.gds")
     cdl = rd / f"FRAME_{name}.cdl"
-    cdl.write_text(framed_cdl(cell_cdl(schematic, t), schematic, fr.name))
+    text = netlist.to_cdl(circuit) if circuit is not None and schematic == name else cell_cdl(schematic, t)
+    cdl.write_text(framed_cdl(text, schematic, fr.name))
     r = run_lvs(gds, fr.name, cdl, rd / "run")
     r.name = name
     return r
