@@ -1004,6 +1004,9 @@ def _job(args):
         row = {"cell": name, "sizing": key, **size_columns(parse_key(key), template.load(tp))}
         row["extracted"] = "yes" if layout else "no"
         row["layout"] = "none: " + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
+        import json
+        Path(work).mkdir(parents=True, exist_ok=True)
+        (Path(work) / "row.json").write_text(json.dumps(row))   # a rerun need not search it again
         return name, key, row, None
     except MestickError as e:
         return name, key, None, str(e)
