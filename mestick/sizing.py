@@ -1,12 +1,13 @@
-"""Discrete finger sizing: enumerate, build, extract, simulate, keep the most balanced.
+"""Discrete finger sizing: enumerate, build, extract, simulate, keep the most balanced row in
+specification.
 
-On the 8-track row every finger is as wide as its band (template n_finger_w,
-p_finger_w), so a network's size is a finger count. A *stage* is a
-channel-connected component of the flat netlist (devices joined through
-source/drain, supplies excluded); its *N network* and *P network* are its NMOS
-and PMOS devices. Sizing a stage to (n, p) gives every device of its N network
-n fingers and every device of its P network p fingers, each finger keeping its
-width: devices in series share diffusion, so neighbours always get equal width.
+A network's size is a finger count and one finger width from the template's discrete set
+(Template.finger_widths: the full band first, n_finger_w / p_finger_w, then the narrower widths the
+template offers). A *stage* is a channel-connected component of the flat netlist (devices joined
+through source/drain, supplies excluded); its *N network* and *P network* are its NMOS and PMOS
+devices. Sizing a stage to Size(n, p, wn, wp) gives every device of its N network n fingers of width
+wn and every device of its P network p fingers of width wp (None: the full band): devices in series
+share diffusion, so neighbours always get equal width.
 
 Enumeration (the pruning rules, all of them):
   R1  Only the output stage (the stage that drives an output port) and, when
@@ -305,6 +306,12 @@ def resize(m, sizing: dict) -> None:
                 raise SizingError(f"{m.name}: stage {st_name}: finger count {count} is not a positive integer")
             if width is not None and not (0 < width and abs(width / 0.005 - round(width / 0.005)) < 1e-6):
                 raise SizingError(f"{m.name}: stage {st_name}: finger width {width} is not on the 5 nm grid")
+            if width is not None:
+                t = netlist.row_template()
+                band = t.n_finger_w if devs is st.n else t.p_finger_w
+                if not 0.30 - 1e-9 <= width <= band + 1e-9:
+                    raise SizingError(f"{m.name}: stage {st_name}: finger width {width} is outside 0.30 (a contact "
+                                      f"and its Activ enclosure, Cnt.c) .. {band} (the template's band)")
             for dn in devs:
                 inst = m.instances[dn]
                 pr = inst.of.params

@@ -156,6 +156,14 @@ def test_resize_sets_narrow_widths_and_refuses_off_grid(tmpl):
         cells.build("CKINV_1", tmpl, sizing={"ZN": sizing.Size(1, 1, 0.553, None)})
     with pytest.raises(sizing.SizingError, match="bad sizing key"):
         sizing.parse_key("ZN=1n.5w1p")
+    # the width limits, just past each: a contact and its enclosure (0.30), the band (N 0.74, P 1.40)
+    for wn, wp, ok in ((0.30, None, True), (0.295, None, False), (None, 1.40, True), (None, 1.405, False),
+                       (0.74, None, True), (0.745, None, False)):
+        if ok:
+            cells.build("CKINV_1", tmpl, sizing={"ZN": sizing.Size(1, 1, wn, wp)})
+        else:
+            with pytest.raises(sizing.SizingError, match="outside 0.30"):
+                cells.build("CKINV_1", tmpl, sizing={"ZN": sizing.Size(1, 1, wn, wp)})
 
 
 def _row(key, tt, ss, area=5.0, ipu=300.0, ipd=300.0, cell="CKINV_1", cin=4.0, delay=100.0, energy=40.0):
