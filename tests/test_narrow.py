@@ -76,7 +76,18 @@ def test_narrow_fingers_pass_kit_drc_and_lvs(tname, tmp_path):
 
 
 def draw(name, t, combo):
-    c = cells.circuit(name, t, sizing=combo)
+    """Lay out `name` at `combo`. The widths are set on the flat circuit itself, past sizing.resize (which
+    refuses them first, tested in tests/test_sizing.py), so the generator's own refusal is what is tested."""
+    import dataclasses
+    counts = {k: sizing.Size(v.n, v.p) for k, v in combo.items()}
+    c = cells.circuit(name, t, sizing=counts)
+    stage = {d: k for k, st in ((s_.name, s_) for s_ in sizing.stages(c)) for d in st.n + st.p}
+    devs = []
+    for d in c.devices:
+        v = combo.get(stage.get(d.name))
+        w = v and (v.wn if d.kind == "n" else v.wp)
+        devs.append(dataclasses.replace(d, w=round(w * d.nf, 4)) if w else d)
+    c = dataclasses.replace(c, devices=devs)
     return L.build_stick(euler.place(c, t).stick, t, c)
 
 
