@@ -1,5 +1,10 @@
 # Latch G->Q rise/fall imbalance: why, and the fix (made 2026-12-16)
 
+A record of that change, with the figures of its day. Since 2026-12-17 (the clock-power issue) DLATN_1
+makes its two phases locally too (its GN pin drove the pass PMOS, the keeper and an inverter: the
+largest latch-enable load of the library), and the 8-track latches are sized within the kit's
+clock-pin budget: today's figures are in sizing/<t>/SUMMARY.md and reports/clock_quality.md.
+
 Issue 6 follow-up. reports/clock_quality.md showed DLATP_1 and DLATRN_1 with a
 G->Q rise/fall mismatch of about 20 % where the kit's dlhq_1 has 2 %.
 
