@@ -1,27 +1,27 @@
 # Sizing summary
 
-Balance metric |tplh - tphl| / mean at input ramp 20-80 96.6 ps and load {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0} fF (by drive); post-extraction (kpex 2.5D CC); corners tt (mos_tt 1.2 V 25 C), ss (mos_ss 1.08 V 125 C). Kit cell imbalance from its Liberty (typ 1.20 V 25 C / slow 1.08 V 125 C), same slew and load (the kit's tables were made with an active input driver, ours with a linear ramp).
+Post-extraction (kpex 2.5D CC), input ramp 20-80 96.6 ps, load {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0} fF by drive, corners tt (mos_tt 1.2 V 25 C), ss (mos_ss 1.08 V 125 C). imb = |tplh - tphl| / mean; delay = max(tplh, tphl); cin = clock-pin capacitance; energy per clock cycle from VDD and the inputs. The kit peer is the nearest sg13g2_stdcell cell, extracted by the same kpex run from the kit's GDS and simulated on the same bench (mestick/kitpeer.py, sizing/KIT.csv). spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both corners, and the drive promise); nearest = no row is within them, the row nearest to them (reports/unmet.md lists it); no budgets = this template offers the full finger band alone, so the budgets are not applied (sizing.budgets): the most balanced drive-keeping row.
 
-| cell | combinations | chosen | imb tt | imb ss | area um2 | kit cell | kit imb tt | kit imb ss |
-|---|---|---|---|---|---|---|---|---|
-| CKINV_1 | 2 | ZN=1n1p | 0.021 | 0.051 | 4.84 | sg13g2_inv_1 | 0.078 | 0.060 |
-| CKINV_2 | 3 | ZN=2n2p | 0.023 | 0.050 | 6.45 | sg13g2_inv_2 | 0.073 | 0.056 |
-| CKINV_4 | 8 | ZN=5n5p | 0.030 | 0.048 | 11.29 | sg13g2_inv_4 | 0.064 | 0.051 |
-| CKINV_8 | 19 | ZN=10n9p | 0.016 | 0.009 | 19.35 | sg13g2_inv_8 | 0.058 | 0.048 |
-| CKBUF_1 | 8 | Z=1n1p;n1=2n2p | 0.002 | 0.035 | 8.06 | sg13g2_buf_1 | 0.049 | 0.046 |
-| CKBUF_2 | 12 | Z=2n2p;n1=2n2p | 0.011 | 0.037 | 9.68 | sg13g2_buf_2 | 0.021 | 0.022 |
-| CKBUF_4 | 32 | Z=5n4p;n1=1n1p | 0.018 | 0.029 | 12.90 | sg13g2_buf_4 | 0.133 | 0.139 |
-| CKBUF_8 | 76 | Z=9n8p;n1=3n3p | 0.000 | 0.001 | 22.58 | sg13g2_buf_8 | 0.017 | 0.012 |
-| DLATP_1 | 2 | Q=1n1p | 0.014 | 0.019 | 17.74 | sg13g2_dlhq_1 | 0.002 | 0.019 |
-| DLATP_2 | 3 | Q=2n2p | 0.053 | 0.051 | 17.74 | sg13g2_dlhq_1 | 0.028 | 0.006 |
-| DLATN_1 | 2 | Q=1n1p | 0.022 | 0.015 | 14.52 | sg13g2_dllrq_1 | 0.225 | 0.225 |
-| DLATRN_1 | 3 (1 without layout) | Q=1n2p | 0.086 | 0.090 | 24.19 | sg13g2_dlhrq_1 | 0.033 | 0.019 |
-| ICGP_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n2p | 0.130 | 0.106 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| ICGP_2 | 12 (7 without layout) | GCLK=2n2p;nb=2n1p | 0.081 | 0.082 | 24.19 | sg13g2_lgcp_1 | 0.141 | 0.137 |
-| ICGPT_1 | 8 (5 without layout) | GCLK=1n1p;nb=2n1p | 0.066 | 0.072 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| ICGN_1 | 8 (5 without layout) | GCLK=1n1p;nb=1n2p | 0.006 | 0.042 | 24.19 | sg13g2_lgcp_1 | 0.123 | 0.132 |
-| CKMUX2_1 | 2 | Z=1n1p | 0.037 | 0.045 | 14.52 | sg13g2_mux2_1 | 0.112 | 0.118 |
-| CKMUX2_2 | 3 | Z=2n2p | 0.054 | 0.053 | 16.13 | sg13g2_mux2_2 | 0.151 | 0.155 |
-| CKNAND2_1 | 2 | ZN=2n1p | 0.075 | 0.046 | 9.68 | sg13g2_nand2_1 | 0.245 | 0.316 |
+| cell | combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit | cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CKINV_1 | 7 | ZN=1n1p1.12w | in | 0.114 / 0.102 | 0.114 / 0.102 | 117.0 / 117.1 | 4.08 / 4.10 | 39.2 / 39.2 | 4.84 / 5.44 | sg13g2_inv_1 |
+| CKINV_2 | 11 | ZN=2n2p1.12w | in | 0.102 / 0.095 | 0.102 / 0.095 | 105.0 / 105.2 | 8.03 / 8.06 | 65.7 / 65.9 | 6.45 / 7.26 | sg13g2_inv_2 |
+| CKINV_4 | 26 | ZN=4n4p1.12w | in | 0.091 / 0.087 | 0.091 / 0.088 | 95.9 / 96.2 | 15.97 / 16.20 | 112.1 / 112.7 | 9.68 / 10.89 | sg13g2_inv_4 |
+| CKINV_8 | 58 | ZN=8n8p1.12w | in | 0.080 / 0.080 | 0.080 / 0.080 | 88.4 / 88.5 | 31.86 / 32.07 | 192.3 / 192.9 | 16.13 / 18.14 | sg13g2_inv_8 |
+| CKBUF_1 | 77 | Z=1n1p;n1=1n0.55w1p0.84w | nearest | 0.071 / 0.089 | 0.040 / 0.030 | 147.9 / 149.5 | 3.36 / 3.31 | 49.2 / 48.1 | 6.45 / 7.26 | sg13g2_buf_1 |
+| CKBUF_2 | 121 | Z=2n2p;n1=1n0.55w1p1.12w | in | 0.002 / 0.001 | 0.000 / 0.006 | 149.5 / 151.6 | 3.82 / 3.85 | 82.2 / 80.8 | 8.06 / 9.07 | sg13g2_buf_2 |
+| CKBUF_4 | 286 | Z=4n4p;n1=1n2p0.84w | in | 0.034 / 0.042 | 0.108 / 0.119 | 157.3 / 161.6 | 5.41 / 5.42 | 141.6 / 137.0 | 12.90 / 14.52 | sg13g2_buf_4 |
+| CKBUF_8 | 464 | Z=8n9p1.12w;n1=2n2p | nearest | 0.012 / 0.009 | 0.041 / 0.046 | 150.5 / 139.8 | 9.19 / 12.30 | 243.7 / 243.9 | 20.97 / 23.59 | sg13g2_buf_8 |
+| DLATP_1 | 35 | Q=1n1p;gn=1n1p0.84w | in | 0.014 / 0.020 | 0.008 / 0.021 | 208.7 / 275.7 | 3.69 / 3.76 | 53.4 / 58.2 | 17.74 / 30.84 | sg13g2_dlhq_1 |
+| DLATP_2 | 55 | Q=2n3p0.84w;gn=1n1p0.84w | in | 0.028 / 0.026 | 0.021 / 0.003 | 224.3 / 316.9 | 3.71 / 3.76 | 70.3 / 69.5 | 20.97 / 30.84 | sg13g2_dlhq_1 |
+| DLATN_1 | 35 | Q=1n1p0.84w;g=1n0.55w1p0.84w | in | 0.045 / 0.034 | 0.236 / 0.235 | 247.5 / 339.6 | 3.28 / 3.66 | 52.3 / 55.8 | 17.74 / 29.03 | sg13g2_dllrq_1 |
+| DLATRN_1 | 55 (20 without layout) | Q=1n2p1.12w;gn=1n0.55w1p0.84w | in | 0.040 / 0.040 | 0.004 / 0.009 | 261.8 / 290.1 | 3.27 / 3.70 | 58.3 / 57.2 | 22.58 / 27.22 | sg13g2_dlhrq_1 |
+| ICGP_1 | 77 (53 without layout) | GCLK=1n2p0.84w;nb=2n0.55w1p0.84w | nearest | 0.209 / 0.220 | 0.112 / 0.138 | 160.9 / 169.9 | 12.14 / 6.73 | 60.6 / 68.9 | 24.19 / 27.22 | sg13g2_lgcp_1 |
+| ICGP_2 | 121 (52 without layout) | GCLK=2n3p1.12w;nb=2n0.55w1p0.84w | nearest | 0.233 / 0.234 | 0.133 / 0.144 | 185.2 / 213.3 | 12.88 / 6.73 | 97.5 / 91.6 | 27.42 / 27.22 | sg13g2_lgcp_1 |
+| ICGPT_1 | 77 (29 without layout) | GCLK=1n0.55w1p0.84w;nb=2n0.55w1p0.84w | nearest | 0.001 / 0.006 | 0.112 / 0.138 | 167.4 / 169.9 | 12.38 / 6.73 | 56.7 / 68.9 | 24.19 / 27.22 | sg13g2_lgcp_1 |
+| ICGN_1 | 77 (42 without layout) | GCLK=1n1p;nb=1n0.55w2p0.84w | nearest | 0.063 / 0.102 | 0.112 / 0.138 | 167.0 / 169.9 | 12.99 / 6.73 | 63.9 / 68.9 | 24.19 / 27.22 | sg13g2_lgcp_1 |
+| CKMUX2_1 | 7 | Z=1n1p1.12w | nearest | 0.027 / 0.026 | 0.118 / 0.131 | 208.3 / 206.7 | 3.53 / 3.97 | 57.4 / 54.1 | 14.52 / 18.14 | sg13g2_mux2_1 |
+| CKMUX2_2 | 11 | Z=2n2p1.12w | in | 0.061 / 0.054 | 0.172 / 0.178 | 226.9 / 229.3 | 3.53 / 3.94 | 88.2 / 85.0 | 16.13 / 19.96 | sg13g2_mux2_2 |
+| CKNAND2_1 | 8 | ZN=1n1p0.84w | in | 0.055 / 0.113 | 0.248 / 0.327 | 150.9 / 153.8 | 3.66 / 4.23 | 39.6 / 40.6 | 6.45 / 7.26 | sg13g2_nand2_1 |
 
-190 combinations; 11.2 s per combination on one job (layout + extraction + two corners), 35.3 CPU-minutes in all.
+1412 combinations; 9.2 s per combination on one job (layout + extraction + two corners), 217.1 CPU-minutes in all.
