@@ -1,5 +1,23 @@
 # Sizing enumeration: where the time goes, and the 7-track tables
 
+## 2026-12-17: the finger widths (clock-power issue)
+
+With the 8-track template's narrower finger widths (N 0.74 / 0.55, P 1.40 / 1.12 / 0.84; sizing rules
+R1c, R2s, R4) the 8-track enumeration grew from 213 to 1608 combinations. Measured on this machine
+(8 cores shared with other runs of the session): a first pass of 984 combinations (the output stage's
+P narrower only at two fingers or fewer) took 55.4 min wall on 5 jobs (16.9 s per combination per
+job, the latch and clock-gate layouts the slowest); the final rule added 624 combinations, and the
+second `make sizing JOBS=7`, reusing every finished combination, took 31.7 min. 217 CPU-minutes over
+the 1412 combinations that lay out (9.2 s each on one job: layout, kpex, two corners); a combination
+without layout costs the whole layout search (160 candidates), 20-60 s for a clock gate, and since
+2026-12-17 is kept in its run folder too, so a rerun does not search it again. CI still reruns only
+the chosen row and one neighbour per cell (`make sizing-check`), plus the kit peers (13 extractions).
+
+The 7-track tables were rerun on the same bench (205 combinations, 2 jobs beside the 8-track run):
+every chosen row the same.
+
+## Before the widths (2026-12-16)
+
 Measured 2026-12-16 on the shared 8-core machine (cores 5-7, JOBS=3; load average 12-40 from the
 other sessions), `bench/bench_sizing.py --jobs 3 --sample 2` (2 combinations of each of the 19 cells,
 extrapolated to the 213 combinations of the 8t enumeration). The bench now prints CPU seconds per
