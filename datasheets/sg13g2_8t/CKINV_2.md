@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 9.08 | 8.57 | 9.54 | 2507.4 | - |
+| I | input | 8.01 | 7.66 | 8.46 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> ZN | combinational | 65.6 / 67.4 | 86.7 / 91.2 | 49.8 / 53.5 | 73.7 / 64.6 | 102.8 / 96.4 | 57.1 / 52.4 |
+| I -> ZN | combinational | 72.9 / 66.6 | 98.0 / 89.8 | 55.5 / 52.8 | 86.1 / 64.3 | 123.1 / 95.6 | 64.2 / 52.4 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 111.2 | 719.7 | 127.4 | !I&ZN: 92.9, I&!ZN: 129.5 |
+| 94.8 | 603.6 | 104.6 | !I&ZN: 81.3, I&!ZN: 108.2 |
 
 ## Clock quality
 
@@ -50,11 +50,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->ZN | 64.3 / 66.0 | sg13g2_inv_2 | 71.3 / 65.3 | 2.7 | 8.8 | – | – | 5.1 | 5.2 |
+| I->ZN | 71.3 / 65.3 | sg13g2_inv_2 | 71.3 / 65.3 | 8.8 | 8.8 | – | – | 5.2 | 5.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->ZN | 65.6 / 67.4 | 2.6 | – | 5.2 |
+| I->ZN | 72.9 / 66.6 | 9.0 | – | 5.3 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_inv_2 | 8.029 | 8.066 | 0.995 | 43.00 | 43.22 | 0.995 |
 
 ## Delay against load
 

@@ -33,9 +33,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I0 | input | 5.00 | 4.79 | 5.23 | 2507.4 | - |
-| I1 | input | 4.98 | 4.76 | 5.20 | 2507.4 | - |
-| S | input | 10.20 | 9.76 | 10.65 | 2507.4 | - |
+| I0 | input | 3.53 | 3.39 | 3.68 | 2507.4 | - |
+| I1 | input | 3.56 | 3.42 | 3.71 | 2507.4 | - |
+| S | input | 10.52 | 10.10 | 10.98 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -44,10 +44,10 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I0 -> Z | combinational | 167.6 / 174.9 | 252.4 / 264.8 | 118.7 / 121.0 | 132.8 / 125.1 | 205.0 / 203.4 | 87.5 / 86.2 |
-| I1 -> Z | combinational | 164.7 / 176.7 | 247.6 / 268.0 | 117.1 / 122.0 | 132.6 / 125.4 | 204.7 / 203.5 | 87.4 / 86.4 |
-| S -> Z when !I0&I1 | combinational | 143.6 / 155.4 | 213.8 / 234.8 | 102.7 / 108.1 | 132.2 / 124.6 | 204.1 / 202.4 | 87.1 / 86.1 |
-| S -> Z when I0&!I1 | combinational | 170.6 / 183.6 | 255.2 / 277.5 | 119.0 / 128.8 | 132.9 / 125.3 | 205.2 / 203.7 | 87.5 / 86.3 |
+| I0 -> Z | combinational | 192.4 / 198.2 | 292.5 / 300.8 | 135.2 / 136.6 | 161.8 / 130.9 | 249.6 / 211.6 | 106.1 / 89.9 |
+| I1 -> Z | combinational | 191.5 / 201.4 | 291.3 / 306.0 | 134.8 / 138.5 | 161.7 / 131.3 | 249.5 / 212.2 | 106.1 / 90.1 |
+| S -> Z when !I0&I1 | combinational | 163.7 / 168.6 | 246.7 / 257.0 | 115.5 / 115.9 | 161.1 / 130.2 | 248.6 / 210.7 | 105.7 / 89.6 |
+| S -> Z when I0&!I1 | combinational | 189.6 / 197.7 | 286.4 / 300.7 | 131.1 / 136.5 | 161.8 / 131.3 | 249.6 / 212.4 | 106.1 / 90.1 |
 
 ## Input-pin internal power
 
@@ -55,18 +55,18 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| I0 | !I1&S | -0.69 / 7.31 | -0.26 / 5.78 | -0.99 / 9.41 |
-| I0 | I1&S | -1.10 / 7.73 | -0.60 / 6.11 | -1.49 / 9.91 |
-| I1 | !I0&!S | -0.82 / 6.84 | -0.46 / 5.45 | -1.03 / 8.80 |
-| I1 | I0&!S | -0.99 / 7.01 | -0.60 / 5.59 | -1.24 / 9.01 |
-| S | !I0&!I1 | -2.05 / 11.57 | -1.42 / 9.12 | -2.60 / 14.72 |
-| S | I0&I1 | -2.03 / 11.18 | -1.41 / 8.84 | -2.60 / 14.20 |
+| I0 | !I1&S | -0.57 / 5.88 | -0.26 / 4.73 | -0.75 / 7.42 |
+| I0 | I1&S | -0.89 / 6.20 | -0.52 / 4.99 | -1.13 / 7.81 |
+| I1 | !I0&!S | 0.75 / 4.90 | 0.85 / 3.92 | 0.81 / 6.25 |
+| I1 | I0&!S | 0.41 / 5.24 | 0.57 / 4.19 | 0.39 / 6.66 |
+| S | !I0&!I1 | -2.38 / 11.45 | -1.63 / 9.02 | -2.89 / 14.66 |
+| S | I0&I1 | -2.10 / 10.85 | -1.42 / 8.56 | -2.59 / 13.88 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 298.2 | 2033.2 | 415.7 | !I0&!I1&!S&!Z: 258.7, !I0&!I1&S&!Z: 277.0, !I0&I1&!S&!Z: 360.7, !I0&I1&S&Z: 306.6, I0&!I1&!S&Z: 314.1, I0&!I1&S&!Z: 377.6, I0&I1&!S&Z: 250.1, I0&I1&S&Z: 241.2 |
+| 250.4 | 1697.9 | 356.2 | !I0&!I1&!S&!Z: 212.3, !I0&!I1&S&!Z: 230.6, !I0&I1&!S&!Z: 310.3, !I0&I1&S&Z: 261.4, I0&!I1&!S&Z: 268.8, I0&!I1&S&!Z: 327.2, I0&I1&!S&Z: 200.9, I0&I1&S&Z: 192.0 |
 
 ## Clock quality
 
@@ -74,11 +74,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I0->Z | 161.3 / 168.2 | sg13g2_mux2_1 | 165.0 / 186.0 | 4.2 | 12.0 | 0.1 | 0.1 | 7.4 | 7.4 |
+| I0->Z | 184.6 / 189.6 | sg13g2_mux2_1 | 165.0 / 186.0 | 2.7 | 12.0 | 0.1 | 0.1 | 7.5 | 7.4 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I0->Z | 167.6 / 174.9 | 4.3 | 0.3 | 7.4 |
+| I0->Z | 192.4 / 198.2 | 3.0 | 0.6 | 7.5 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I0 | sg13g2_mux2_1 | 3.526 | 3.971 | 0.888 | 57.57 | 54.34 | 1.059 |
 
 ## Delay against load
 

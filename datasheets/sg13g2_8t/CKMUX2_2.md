@@ -33,9 +33,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I0 | input | 4.98 | 4.78 | 5.24 | 2507.4 | - |
-| I1 | input | 4.93 | 4.72 | 5.19 | 2507.4 | - |
-| S | input | 10.17 | 9.75 | 10.68 | 2507.4 | - |
+| I0 | input | 3.53 | 3.39 | 3.68 | 2507.4 | - |
+| I1 | input | 3.55 | 3.41 | 3.70 | 2507.4 | - |
+| S | input | 10.48 | 10.07 | 10.94 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -44,10 +44,10 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I0 -> Z | combinational | 157.6 / 167.4 | 237.5 / 250.1 | 113.1 / 115.7 | 86.6 / 87.1 | 134.1 / 138.7 | 59.1 / 59.5 |
-| I1 -> Z | combinational | 154.9 / 169.8 | 233.0 / 254.0 | 111.5 / 117.1 | 86.2 / 87.6 | 133.6 / 139.1 | 58.9 / 59.7 |
-| S -> Z when !I0&I1 | combinational | 136.5 / 151.9 | 203.6 / 225.9 | 99.2 / 105.6 | 85.7 / 86.7 | 132.8 / 137.9 | 58.5 / 59.2 |
-| S -> Z when I0&!I1 | combinational | 158.4 / 174.5 | 236.7 / 259.9 | 111.8 / 122.2 | 86.7 / 87.6 | 134.3 / 139.3 | 59.0 / 59.6 |
+| I0 -> Z | combinational | 178.7 / 194.0 | 272.0 / 291.3 | 127.1 / 133.1 | 103.2 / 95.9 | 160.0 / 152.1 | 69.9 / 65.0 |
+| I1 -> Z | combinational | 176.4 / 195.5 | 268.5 / 293.8 | 125.7 / 134.1 | 102.7 / 96.0 | 159.4 / 152.2 | 69.7 / 65.2 |
+| S -> Z when !I0&I1 | combinational | 151.8 / 167.9 | 229.4 / 253.1 | 108.9 / 114.7 | 102.0 / 95.3 | 158.5 / 151.4 | 69.2 / 64.7 |
+| S -> Z when I0&!I1 | combinational | 173.1 / 190.1 | 261.5 / 285.7 | 121.2 / 130.9 | 103.2 / 96.0 | 160.1 / 152.4 | 69.9 / 65.0 |
 
 ## Input-pin internal power
 
@@ -55,18 +55,18 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| I0 | !I1&S | -0.72 / 7.30 | -0.29 / 5.75 | -1.02 / 9.40 |
-| I0 | I1&S | -1.14 / 7.72 | -0.62 / 6.08 | -1.52 / 9.91 |
-| I1 | !I0&!S | -0.84 / 6.84 | -0.47 / 5.42 | -1.05 / 8.79 |
-| I1 | I0&!S | -0.95 / 6.94 | -0.56 / 5.50 | -1.18 / 8.92 |
-| S | !I0&!I1 | -2.15 / 11.57 | -1.50 / 9.08 | -2.72 / 14.72 |
-| S | I0&I1 | -2.19 / 11.24 | -1.53 / 8.84 | -2.79 / 14.26 |
+| I0 | !I1&S | -0.70 / 5.89 | -0.39 / 4.74 | -0.90 / 7.44 |
+| I0 | I1&S | -0.91 / 6.10 | -0.56 / 4.91 | -1.15 / 7.69 |
+| I1 | !I0&!S | 0.80 / 4.89 | 0.86 / 3.91 | 0.87 / 6.24 |
+| I1 | I0&!S | 0.35 / 5.33 | 0.50 / 4.27 | 0.33 / 6.78 |
+| S | !I0&!I1 | -2.36 / 11.43 | -1.68 / 9.02 | -2.88 / 14.65 |
+| S | I0&I1 | -2.10 / 10.83 | -1.47 / 8.56 | -2.58 / 13.86 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 366.7 | 2395.4 | 542.4 | !I0&!I1&!S&!Z: 349.1, !I0&!I1&S&!Z: 367.5, !I0&I1&!S&!Z: 451.2, !I0&I1&S&Z: 353.1, I0&!I1&!S&Z: 360.5, I0&!I1&S&!Z: 468.0, I0&I1&!S&Z: 296.5, I0&I1&S&Z: 287.7 |
+| 310.5 | 2001.9 | 471.2 | !I0&!I1&!S&!Z: 291.8, !I0&!I1&S&!Z: 310.1, !I0&I1&!S&!Z: 389.8, !I0&I1&S&Z: 302.1, I0&!I1&!S&Z: 309.5, I0&!I1&S&!Z: 406.7, I0&I1&!S&Z: 241.5, I0&I1&S&Z: 232.7 |
 
 ## Clock quality
 
@@ -74,11 +74,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I0->Z | 147.6 / 156.4 | sg13g2_mux2_2 | 146.2 / 178.0 | 5.8 | 19.6 | 0.1 | 0.1 | 7.6 | 7.6 |
+| I0->Z | 165.5 / 178.7 | sg13g2_mux2_2 | 146.2 / 178.0 | 7.7 | 19.6 | 0.1 | 0.1 | 7.7 | 7.6 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I0->Z | 157.6 / 167.4 | 6.0 | 0.1 | 7.7 |
+| I0->Z | 178.7 / 194.0 | 8.2 | 0.2 | 7.8 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I0 | sg13g2_mux2_2 | 3.532 | 3.939 | 0.897 | 65.56 | 62.46 | 1.050 |
 
 ## Delay against load
 

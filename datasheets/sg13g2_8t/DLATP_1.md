@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.99 | 4.77 | 5.21 | 2507.4 | - |
-| G | input (clock) | 4.69 | 4.48 | 4.91 | 2507.4 | - |
+| D | input | 4.99 | 4.76 | 5.21 | 2507.4 | - |
+| G | input (clock) | 3.69 | 3.52 | 3.86 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 163.2 / 172.4 | 244.2 / 260.7 | 115.9 / 119.5 | 138.0 / 129.2 | 212.6 / 209.7 | 90.8 / 89.3 |
-| G -> Q | rising_edge | 197.8 / 200.9 | 299.0 / 305.4 | 138.9 / 141.2 | 138.3 / 129.3 | 213.0 / 210.1 | 90.8 / 89.3 |
+| D -> Q | combinational | 163.2 / 172.4 | 244.2 / 260.7 | 115.9 / 119.5 | 138.0 / 129.1 | 212.6 / 209.8 | 90.9 / 89.3 |
+| G -> Q | rising_edge | 195.4 / 198.7 | 295.1 / 301.4 | 137.0 / 139.4 | 138.3 / 129.2 | 213.0 / 210.0 | 90.8 / 89.2 |
 
 ## Constraints
 
@@ -45,9 +45,9 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 39.1 / 70.3 | 62.5 / 109.4 | 31.2 / 46.9 |
-| D | G | hold_falling | 0.0 / -31.2 | -7.8 / -54.7 | 0.0 / -23.4 |
-| G | G | min_pulse_width | 87.9 / - | 140.6 / - | 64.4 / - |
+| D | G | setup_falling | 15.6 / 62.5 | 31.2 / 93.8 | 15.6 / 39.1 |
+| D | G | hold_falling | 15.6 / -31.2 | 15.6 / -46.9 | 7.8 / -15.6 |
+| G | G | min_pulse_width | 82.0 / - | 123.1 / - | 58.6 / - |
 
 ## Input-pin internal power
 
@@ -55,16 +55,16 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| D | !G&!Q | -0.79 / 6.94 | -0.40 / 5.56 | -0.94 / 8.97 |
-| D | !G&Q | -1.00 / 7.15 | -0.56 / 5.73 | -1.19 / 9.22 |
-| G | !D&!Q | 8.70 / 14.32 | 7.12 / 11.50 | 10.85 / 17.93 |
-| G | D&Q | 7.77 / 14.96 | 6.41 / 12.00 | 9.66 / 18.73 |
+| D | !G&!Q | -0.80 / 6.98 | -0.40 / 5.56 | -1.01 / 8.96 |
+| D | !G&Q | -1.00 / 7.19 | -0.56 / 5.73 | -1.25 / 9.21 |
+| G | !D&!Q | 9.32 / 12.93 | 7.53 / 10.37 | 11.60 / 16.08 |
+| G | D&Q | 8.39 / 13.57 | 6.82 / 10.87 | 10.41 / 16.86 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 307.2 | 1860.5 | 495.0 | !D&!G&!Q: 290.5, !D&!G&Q: 342.7, !D&G&!Q: 281.1, D&!G&!Q: 392.5, D&!G&Q: 278.8, D&G&Q: 257.7 |
+| 292.3 | 1781.1 | 467.4 | !D&!G&!Q: 278.9, !D&!G&Q: 331.1, !D&G&!Q: 259.3, D&!G&!Q: 381.0, D&!G&Q: 267.2, D&G&Q: 236.0 |
 
 ## Clock quality
 
@@ -72,11 +72,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 178.0 / 183.9 | sg13g2_dlhq_1 | 233.2 / 228.5 | 3.2 | 2.0 | – | – | 7.4 | 7.8 |
+| G->Q | 175.6 / 181.4 | sg13g2_dlhq_1 | 233.2 / 228.5 | 3.3 | 2.0 | – | – | 7.5 | 7.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 197.8 / 201.0 | 1.6 | – | 7.5 |
+| G->Q | 195.4 / 198.7 | 1.6 | – | 7.5 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| G | sg13g2_dlhq_1 | 3.691 | 3.659 | 1.009 | 53.92 | 58.76 | 0.918 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 15.42 | 14.75 | 16.17 | 2507.4 | - |
-| E | input | 5.03 | 4.81 | 5.26 | 2507.4 | - |
+| CLK | input (clock) | 13.17 | 12.61 | 13.80 | 2507.4 | - |
+| E | input | 5.04 | 4.81 | 5.29 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 142.8 / 149.8 | 210.2 / 227.7 | 103.4 / 101.0 | 126.7 / 118.0 | 195.3 / 192.8 | 82.6 / 81.6 |
+| CLK -> GCLK | combinational | 146.0 / 163.1 | 215.9 / 247.1 | 105.3 / 110.6 | 127.7 / 120.8 | 197.0 / 196.8 | 83.3 / 83.3 |
 
 ## Constraints
 
@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_falling | 132.8 / 70.3 | 203.1 / 101.6 | 93.8 / 46.9 |
-| E | CLK | hold_falling | -78.1 / -23.4 | -125.0 / -31.2 | -54.7 / -15.6 |
+| E | CLK | setup_falling | 117.2 / 70.3 | 195.3 / 101.6 | 85.9 / 46.9 |
+| E | CLK | hold_falling | -70.3 / -23.4 | -117.2 / -31.2 | -46.9 / -15.6 |
 
 ## Input-pin internal power
 
@@ -53,15 +53,35 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E | -7.17 / 15.63 | -5.35 / 12.40 | -9.08 / 20.12 |
-| E | !CLK | -0.53 / 7.73 | -0.21 / 6.21 | -0.72 / 9.88 |
-| E | CLK | 9.02 / 24.33 | 7.55 / 19.26 | 11.00 / 30.65 |
+| CLK | !E | -4.95 / 13.65 | -3.80 / 10.78 | -6.40 / 17.37 |
+| E | !CLK | -0.49 / 7.76 | -0.22 / 6.21 | -0.73 / 9.88 |
+| E | CLK | 8.62 / 22.95 | 7.15 / 18.16 | 10.47 / 28.86 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 435.8 | 2559.7 | 729.2 | !CLK&!E&GCLK: 458.3, !CLK&!E&!GCLK: 488.5, !CLK&E&GCLK: 560.5, !CLK&E&!GCLK: 424.6, CLK&!E&GCLK: 341.5, CLK&E&GCLK: 341.3 |
+| 381.8 | 2226.5 | 622.8 | !CLK&!E&GCLK: 382.7, !CLK&!E&!GCLK: 430.0, !CLK&E&GCLK: 484.8, !CLK&E&!GCLK: 366.0, CLK&!E&GCLK: 321.7, CLK&E&GCLK: 305.3 |
+
+## Clock quality
+
+Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netlist beside the nearest kit cell's SPICE netlist, then the extracted netlist.
+
+| arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK->GCLK | 138.7 / 152.7 | sg13g2_lgcp_1 | 158.3 / 139.1 | 9.6 | 12.9 | – | – | 7.3 | 7.2 |
+
+| arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
+|---|---|---|---|---|
+| CLK->GCLK | 146.0 / 159.7 | 9.0 | – | 7.2 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| CLK | sg13g2_lgcp_1 | 13.022 | 6.736 | 1.933 | 64.46 | 69.34 | 0.930 |
 
 ## Delay against load
 

@@ -26,9 +26,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 14.16 | 13.58 | 14.73 | 2507.4 | - |
-| E | input | 4.86 | 4.64 | 5.09 | 2507.4 | - |
-| TE | input | 3.03 | 2.94 | 3.12 | 2507.4 | - |
+| CLK | input (clock) | 12.39 | 11.87 | 12.91 | 2507.4 | - |
+| E | input | 4.85 | 4.61 | 5.10 | 2507.4 | - |
+| TE | input | 3.02 | 2.92 | 3.12 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -37,7 +37,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 123.7 / 131.2 | 182.1 / 195.2 | 87.2 / 93.4 | 125.7 / 113.7 | 193.6 / 186.7 | 82.3 / 79.0 |
+| CLK -> GCLK | combinational | 159.5 / 157.3 | 238.2 / 238.4 | 109.5 / 111.0 | 198.3 / 152.1 | 305.2 / 251.5 | 128.3 / 104.8 |
 
 ## Constraints
 
@@ -45,10 +45,10 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 125.0 / 140.6 | 203.1 / 210.9 | 85.9 / 93.8 |
+| E | CLK | setup_rising | 117.2 / 132.8 | 187.5 / 203.1 | 78.1 / 93.8 |
 | E | CLK | hold_rising | -54.7 / -117.2 | -93.8 / -179.7 | -39.1 / -70.3 |
-| TE | CLK | setup_rising | 117.2 / 132.8 | 195.3 / 203.1 | 78.1 / 85.9 |
-| TE | CLK | hold_rising | -54.7 / -109.4 | -85.9 / -164.1 | -39.1 / -70.3 |
+| TE | CLK | setup_rising | 109.4 / 132.8 | 171.9 / 195.3 | 78.1 / 85.9 |
+| TE | CLK | hold_rising | -46.9 / -109.4 | -85.9 / -171.9 | -31.2 / -70.3 |
 
 ## Input-pin internal power
 
@@ -56,21 +56,21 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E&!TE | -6.05 / 14.21 | -4.29 / 11.09 | -7.72 / 18.21 |
-| E | !CLK&!TE | 14.43 / 25.20 | 11.69 / 19.94 | 17.82 / 31.53 |
-| E | !CLK&TE | -2.79 / 2.93 | -2.08 / 2.28 | -3.63 / 3.78 |
-| E | CLK&!TE | -0.97 / 11.65 | -0.41 / 9.27 | -1.45 / 14.51 |
-| E | CLK&TE | -2.76 / 2.94 | -2.05 / 2.29 | -3.60 / 3.79 |
-| TE | !CLK&!E | 14.11 / 22.66 | 11.34 / 18.00 | 17.51 / 28.37 |
-| TE | !CLK&E | -0.56 / 0.56 | -0.46 / 0.47 | -0.65 / 0.67 |
-| TE | CLK&!E | -1.33 / 9.13 | -0.80 / 7.32 | -1.76 / 11.47 |
-| TE | CLK&E | -0.50 / 0.55 | -0.40 / 0.47 | -0.59 / 0.65 |
+| CLK | !E&!TE | -4.71 / 12.77 | -3.38 / 9.99 | -5.88 / 16.26 |
+| E | !CLK&!TE | 13.62 / 23.70 | 11.04 / 18.77 | 16.84 / 29.60 |
+| E | !CLK&TE | -2.79 / 2.92 | -2.12 / 2.28 | -3.57 / 3.73 |
+| E | CLK&!TE | -0.97 / 11.65 | -0.45 / 9.26 | -1.39 / 14.47 |
+| E | CLK&TE | -2.77 / 2.94 | -2.09 / 2.29 | -3.55 / 3.74 |
+| TE | !CLK&!E | 13.31 / 21.16 | 10.71 / 16.84 | 16.45 / 26.48 |
+| TE | !CLK&E | -0.55 / 0.56 | -0.47 / 0.47 | -0.67 / 0.67 |
+| TE | CLK&!E | -1.32 / 9.13 | -0.82 / 7.32 | -1.79 / 11.46 |
+| TE | CLK&E | -0.49 / 0.55 | -0.42 / 0.47 | -0.61 / 0.65 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 432.8 | 2696.5 | 727.4 | !CLK&!E&!TE&!GCLK: 416.8, !CLK&!E&TE&!GCLK: 424.9, !CLK&E&!TE&!GCLK: 387.3, !CLK&E&TE&!GCLK: 356.8, CLK&!E&!TE&!GCLK: 424.0, CLK&!E&!TE&GCLK: 535.2, CLK&!E&TE&!GCLK: 505.1, CLK&!E&TE&GCLK: 450.3, CLK&E&!TE&!GCLK: 467.7, CLK&E&!TE&GCLK: 412.7, CLK&E&TE&!GCLK: 430.4, CLK&E&TE&GCLK: 382.2 |
+| 366.9 | 2319.3 | 594.9 | !CLK&!E&!TE&!GCLK: 360.7, !CLK&!E&TE&!GCLK: 354.9, !CLK&E&!TE&!GCLK: 317.3, !CLK&E&TE&!GCLK: 286.8, CLK&!E&!TE&!GCLK: 370.6, CLK&!E&!TE&GCLK: 457.6, CLK&!E&TE&!GCLK: 451.7, CLK&!E&TE&GCLK: 372.7, CLK&E&!TE&!GCLK: 414.3, CLK&E&!TE&GCLK: 335.1, CLK&E&TE&!GCLK: 377.0, CLK&E&TE&GCLK: 304.6 |
 
 ## Clock quality
 
@@ -78,11 +78,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | 119.1 / 126.3 | sg13g2_lgcp_1 | 159.8 / 139.1 | 5.9 | 13.9 | – | – | 7.0 | 7.2 |
+| CLK->GCLK | 151.3 / 147.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 2.3 | 13.9 | – | – | 7.2 | 7.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 123.7 / 131.2 | 5.9 | – | 7.0 |
+| CLK->GCLK | 159.5 / 157.3 | 1.4 | – | 7.1 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| CLK | sg13g2_lgcp_1 | 12.373 | 6.766 | 1.829 | 57.33 | 69.60 | 0.824 |
 
 ## Delay against load
 

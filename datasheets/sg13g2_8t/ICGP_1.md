@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 17.21 | 16.55 | 17.94 | 2507.4 | - |
-| E | input | 4.99 | 4.79 | 5.22 | 2507.4 | - |
+| CLK | input (clock) | 12.16 | 11.65 | 12.67 | 2507.4 | - |
+| E | input | 4.69 | 4.46 | 4.92 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 132.2 / 116.4 | 195.8 / 174.6 | 94.2 / 81.2 | 126.2 / 111.1 | 194.6 / 182.8 | 82.5 / 77.7 |
+| CLK -> GCLK | combinational | 121.7 / 150.7 | 178.8 / 224.4 | 87.0 / 107.4 | 106.7 / 118.6 | 164.4 / 193.6 | 70.4 / 82.0 |
 
 ## Constraints
 
@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 117.2 / 78.1 | 195.3 / 117.2 | 85.9 / 54.7 |
-| E | CLK | hold_rising | -46.9 / -62.5 | -78.1 / -93.8 | -31.2 / -39.1 |
+| E | CLK | setup_rising | 109.4 / 78.1 | 171.9 / 109.4 | 70.3 / 54.7 |
+| E | CLK | hold_rising | -46.9 / -54.7 | -78.1 / -93.8 | -31.2 / -39.1 |
 
 ## Input-pin internal power
 
@@ -53,15 +53,15 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E | -8.92 / 17.34 | -6.58 / 13.61 | -11.41 / 22.41 |
-| E | !CLK | 13.31 / 23.72 | 10.68 / 18.76 | 16.58 / 29.91 |
-| E | CLK | -1.72 / 7.73 | -1.17 / 6.18 | -2.14 / 9.93 |
+| CLK | !E | -4.82 / 12.62 | -3.48 / 9.86 | -6.26 / 16.20 |
+| E | !CLK | 13.50 / 18.17 | 10.93 / 14.38 | 16.64 / 22.92 |
+| E | CLK | -0.65 / 7.43 | -0.22 / 5.87 | -0.99 / 9.55 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 488.7 | 2936.6 | 787.9 | !CLK&!E&!GCLK: 424.3, !CLK&E&!GCLK: 424.9, CLK&!E&!GCLK: 404.7, CLK&!E&GCLK: 619.3, CLK&E&!GCLK: 505.2, CLK&E&GCLK: 553.9 |
+| 400.1 | 2420.3 | 627.1 | !CLK&!E&!GCLK: 366.0, !CLK&E&!GCLK: 379.8, CLK&!E&!GCLK: 376.2, CLK&!E&GCLK: 433.7, CLK&E&!GCLK: 476.8, CLK&E&GCLK: 368.0 |
 
 ## Clock quality
 
@@ -69,11 +69,19 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | 124.8 / 110.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 11.9 | 13.9 | – | – | 7.2 | 7.2 |
+| CLK->GCLK | 113.3 / 139.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 20.9 | 13.9 | – | – | 7.0 | 7.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 132.2 / 116.4 | 12.7 | – | 7.1 |
+| CLK->GCLK | 121.7 / 150.7 | 21.2 | – | 7.0 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| CLK | sg13g2_lgcp_1 | 12.139 | 6.766 | 1.794 | 61.48 | 69.60 | 0.883 |
 
 ## Delay against load
 

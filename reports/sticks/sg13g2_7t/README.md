@@ -14,7 +14,7 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | CKBUF_8 | 12 | 14 | 6.72 | - |
 | DLATP_1 | 9 | 11 | 5.28 | D, Q, db, gb, m |
 | DLATP_2 | 9 | 11 | 5.28 | D, G, Q, db, gb, gn, m |
-| DLATN_1 | 7 | 9 | 4.32 | D, Q, db, g, m |
+| DLATN_1 | 9 | 11 | 5.28 | D, Q, db, gnb, m |
 | DLATRN_1 | 11 | 13 | 6.24 | D, G, Q, RN, db, gb, gn, m |
 | ICGP_1 | 14 | 16 | 7.68 | GCLK, ckb, db, m, nand_n, q |
 | ICGP_2 | 13 | 15 | 7.20 | CLK, ckb, db, kp_p, m, nb, q |
