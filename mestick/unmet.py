@@ -118,10 +118,40 @@ def block_rows(path: Path) -> list[tuple[str, str, str, str]]:
     return out
 
 
+def power_rows(path: Path) -> list[tuple[str, str, str, str]]:
+    """The clock-power table of reports/clock_quality.md (the issue's own bench, ramp 10-90 % 96.6 ps,
+    23.4 fF, both sides extracted; independent of the sizing's bench): a clock pin loading its net more
+    than the kit peer's, or a cycle drawing more energy, is a row here too."""
+    if not path.is_file():
+        raise UnmetError(f"no {path}: run `make clockquality`")
+    out, hdr = [], None
+    for ln in path.read_text().splitlines():
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if cols[:3] == ["cell", "clock pin", "kit cell"]:
+            hdr = cols
+            continue
+        if hdr is None or len(cols) != len(hdr) or set(cols[0]) <= set("-"):
+            if hdr is not None and not ln.startswith("|"):
+                break
+            continue
+        r = dict(zip(hdr, cols))
+        for fig, label, ratio_col in (("cin fF ours", "clock-pin capacitance (fF)", 5),
+                                      ("energy fJ/cycle ours", "energy per cycle (fJ)", 8)):
+            i = hdr.index(fig)
+            ours, kit, ratio = float(cols[i]), float(cols[i + 1]), float(cols[ratio_col])
+            if ours > kit:
+                out.append((f"{r['cell']}: {label} on the clock-quality bench", f"<= {r['kit cell']}'s ({ISSUE})",
+                            f"{ours:g} vs {kit:g} ({ratio:.3f}x)", "make clockquality"))
+    if hdr is None:
+        raise UnmetError(f"{path}: no clock-power table (cell | clock pin | kit cell | ...)")
+    return out
+
+
 def render(rows) -> str:
     L = ["# Figures not yet met", "",
          "The one list of targets the library does not reach yet (mestick/unmet.py writes it from the "
-         "committed sizing tables, sizing/KIT.csv and reports/block_compare.md; `make test` prints it at the "
+         "committed sizing tables, sizing/KIT.csv, reports/clock_quality.md and reports/block_compare.md; "
+         "`make test` prints it at the "
          "end of every run and CI refuses a stale copy). No release is cut while it has a row.", ""]
     if not rows:
         return "\n".join(L + ["None."]) + "\n"
@@ -133,7 +163,8 @@ def render(rows) -> str:
 def generate() -> str:
     from . import template
     t = template.load(TEMPLATE)
-    return render(cell_rows(t) + block_rows(ROOT / "reports" / "block_compare.md"))
+    return render(cell_rows(t) + power_rows(ROOT / "reports" / "clock_quality.md")
+                  + block_rows(ROOT / "reports" / "block_compare.md"))
 
 
 def main(argv=None) -> int:

@@ -74,3 +74,21 @@ def test_no_row_in_spec_is_listed():
     ch, kit = _pair(in_spec="no", spec_reason="tt cin 5 > 4")
     rows, _ = unmet.cell_targets("CKINV_1", ch, kit)
     assert any("in specification" in r[0] and "nearest ZN=1n1p" in r[2] for r in rows)
+
+
+@pytest.mark.parametrize("cin, energy, listed", [("4.097", "39.34", 0), ("4.098", "39.34", 1), ("4.096", "39.35", 1),
+                                                 ("4.098", "39.35", 2)])
+def test_clock_power_rows_at_their_limit(tmp_path, cin, energy, listed):
+    """The clock-quality bench's clock-power table: ours above the kit peer's by one printed digit is a row."""
+    p = tmp_path / "clock_quality.md"
+    p.write_text("| cell | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |\n"
+                 "|---|---|---|---|---|---|---|---|---|\n"
+                 f"| CKINV_1 | I | sg13g2_inv_1 | {cin} | 4.097 | 1.000 | {energy} | 39.34 | 1.000 |\n\nRun time: 0.1 min.\n")
+    assert len(unmet.power_rows(p)) == listed
+
+
+def test_a_report_without_the_clock_power_table_is_refused(tmp_path):
+    p = tmp_path / "clock_quality.md"
+    p.write_text("# Clock quality\n\n| cell | arc |\n|---|---|\n")
+    with pytest.raises(unmet.UnmetError, match="no clock-power table"):
+        unmet.power_rows(p)
