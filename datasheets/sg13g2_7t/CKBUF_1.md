@@ -56,6 +56,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I->Z | 127.3 / 131.3 | 3.1 | – | 7.1 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_buf_1 | 5.607 | 3.303 | 1.697 | 49.04 | 48.35 | 1.014 |
+
 ## Delay against load
 
 ![CKBUF_1 delay against load](CKBUF_1.svg)

@@ -56,6 +56,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I->Z | 114.7 / 118.5 | 3.2 | – | 6.6 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_buf_2 | 3.918 | 3.856 | 1.016 | 56.10 | 58.20 | 0.964 |
+
 ## Delay against load
 
 ![CKBUF_2 delay against load](CKBUF_2.svg)

@@ -56,6 +56,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I->Z | 96.1 / 104.2 | 8.0 | – | 6.5 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_buf_4 | 8.425 | 5.420 | 1.554 | 78.25 | 76.29 | 1.026 |
+
 ## Delay against load
 
 ![CKBUF_4 delay against load](CKBUF_4.svg)

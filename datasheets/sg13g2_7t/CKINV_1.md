@@ -56,6 +56,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I->ZN | 116.3 / 92.9 | 22.4 | – | 6.1 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_inv_1 | 3.776 | 4.097 | 0.922 | 38.90 | 39.34 | 0.989 |
+
 ## Delay against load
 
 ![CKINV_1 delay against load](CKINV_1.svg)

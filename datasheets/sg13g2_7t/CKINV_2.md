@@ -56,6 +56,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I->ZN | 64.5 / 68.0 | 5.2 | – | 5.2 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I | sg13g2_inv_2 | 9.425 | 8.066 | 1.169 | 44.78 | 43.22 | 1.036 |
+
 ## Delay against load
 
 ![CKINV_2 delay against load](CKINV_2.svg)

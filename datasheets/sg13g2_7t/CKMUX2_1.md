@@ -80,6 +80,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I0->Z | 187.0 / 192.5 | 2.9 | 1.1 | 7.6 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I0 | sg13g2_mux2_1 | 3.995 | 3.971 | 1.006 | 57.01 | 54.34 | 1.049 |
+
 ## Delay against load
 
 ![CKMUX2_1 delay against load](CKMUX2_1.svg)

@@ -80,6 +80,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | I0->Z | 165.7 / 187.4 | 12.3 | 0.8 | 7.9 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| I0 | sg13g2_mux2_2 | 3.990 | 3.939 | 1.013 | 64.66 | 62.46 | 1.035 |
+
 ## Delay against load
 
 ![CKMUX2_2 delay against load](CKMUX2_2.svg)

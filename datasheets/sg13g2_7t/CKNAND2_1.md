@@ -69,6 +69,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | A1->ZN | 81.0 / 93.4 | 14.2 | – | 6.4 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| A1 | sg13g2_nand2_1 | 7.669 | 4.237 | 1.810 | 45.25 | 40.75 | 1.110 |
+
 ## Delay against load
 
 ![CKNAND2_1 delay against load](CKNAND2_1.svg)

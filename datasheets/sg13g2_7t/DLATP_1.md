@@ -78,6 +78,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | G->Q | 219.7 / 199.7 | 9.6 | – | 7.6 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| G | sg13g2_dlhq_1 | 3.887 | 3.659 | 1.062 | 49.87 | 58.76 | 0.849 |
+
 ## Delay against load
 
 ![DLATP_1 delay against load](DLATP_1.svg)

@@ -90,6 +90,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | G->Q | 329.9 / 212.1 | 43.5 | – | 7.7 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| G | sg13g2_dlhrq_1 | 4.214 | 3.701 | 1.139 | 52.26 | 57.70 | 0.906 |
+
 ## Delay against load
 
 ![DLATRN_1 delay against load](DLATRN_1.svg)

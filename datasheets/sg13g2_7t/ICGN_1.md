@@ -63,6 +63,26 @@ Energy per edge of the input while no output switches (in the state the `when` n
 |---|---|---|---|
 | 303.1 | 1680.6 | 508.5 | !CLK&!E&GCLK: 297.6, !CLK&!E&!GCLK: 358.2, !CLK&E&GCLK: 375.7, !CLK&E&!GCLK: 302.3, CLK&!E&GCLK: 260.4, CLK&E&GCLK: 224.3 |
 
+## Clock quality
+
+Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netlist beside the nearest kit cell's SPICE netlist, then the extracted netlist.
+
+| arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK->GCLK | 144.5 / 175.1 | sg13g2_lgcp_1 | 158.3 / 139.1 | 19.1 | 12.9 | – | – | 7.4 | 7.2 |
+
+| arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
+|---|---|---|---|---|
+| CLK->GCLK | 148.2 / 180.6 | 19.7 | – | 7.4 |
+
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| CLK | sg13g2_lgcp_1 | 10.751 | 6.736 | 1.596 | 58.62 | 69.34 | 0.845 |
+
 ## Delay against load
 
 ![ICGN_1 delay against load](ICGN_1.svg)

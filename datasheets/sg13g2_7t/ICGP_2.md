@@ -75,6 +75,14 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 |---|---|---|---|---|
 | CLK->GCLK | 146.4 / 123.4 | 17.1 | – | 7.2 |
 
+## Clock power
+
+Clock-pin capacitance and energy per clock cycle on the clock-quality bench (reports/clock_quality.md states it: typical corner, 1.2 V; latches per enable period with D toggling): our extracted netlist beside the nearest kit cell's extracted netlist, both from the same kpex 2.5D run, so both carry wiring; ratio = ours / kit.
+
+| clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
+|---|---|---|---|---|---|---|---|
+| CLK | sg13g2_lgcp_1 | 10.929 | 6.766 | 1.615 | 66.17 | 69.60 | 0.951 |
+
 ## Delay against load
 
 ![ICGP_2 delay against load](ICGP_2.svg)
