@@ -14,7 +14,7 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  17.66 26.16 17.86 26.88 ;
+        RECT  18.62 26.16 18.82 26.88 ;
     END
   END I0
   PIN I1

@@ -6,28 +6,28 @@ ICGPT_1 is not offered on sg13g2_7t: the block uses ICGP_1 (TE is tied low in th
 
 | quantity | value |
 |---|---|
-| g0 insertion delay (ns) | 1.081..1.216 |
-| g0 skew (ns) | 0.087 |
-| g1 insertion delay (ns) | 1.029..1.137 |
-| g1 skew (ns) | 0.095 |
-| g2 insertion delay (ns) | 1.009..1.154 |
-| g2 skew (ns) | 0.092 |
-| g3 insertion delay (ns) | 1.013..1.174 |
-| g3 skew (ns) | 0.087 |
-| g4 insertion delay (ns) | 0.950..1.373 |
-| g4 skew (ns) | 0.423 |
-| g5 insertion delay (ns) | 1.564..1.746 |
-| g5 skew (ns) | 0.088 |
-| g0 setup skew (ns) | -0.051 |
-| g1 setup skew (ns) | -0.057 |
-| g2 setup skew (ns) | -0.053 |
-| g3 setup skew (ns) | -0.050 |
-| g4 setup skew (ns) | -0.053 |
-| g5 setup skew (ns) | -0.050 |
-| cells (with taps and fill) | 1573 |
-| design area (um^2) | 4358 |
-| utilization (%) | 43 |
+| g0 insertion delay (ns) | 1.089..1.203 |
+| g0 skew (ns) | 0.064 |
+| g1 insertion delay (ns) | 1.047..1.129 |
+| g1 skew (ns) | 0.064 |
+| g2 insertion delay (ns) | 1.010..1.123 |
+| g2 skew (ns) | 0.060 |
+| g3 insertion delay (ns) | 1.004..1.153 |
+| g3 skew (ns) | 0.071 |
+| g4 insertion delay (ns) | 0.936..1.393 |
+| g4 skew (ns) | 0.454 |
+| g5 insertion delay (ns) | 1.572..1.732 |
+| g5 skew (ns) | 0.065 |
+| g0 setup skew (ns) | -0.036 |
+| g1 setup skew (ns) | -0.037 |
+| g2 setup skew (ns) | -0.034 |
+| g3 setup skew (ns) | -0.039 |
+| g4 setup skew (ns) | -0.043 |
+| g5 setup skew (ns) | -0.036 |
+| cells (with taps and fill) | 1501 |
+| design area (um^2) | 4699 |
+| utilization (%) | 47 |
 | DRC errors | 0 |
 | LVS | match |
-| flow minutes | 4.1 |
+| flow minutes | 2.3 |
 | cells timed by stand-in Liberty | 0 |

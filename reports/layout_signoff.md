@@ -6,23 +6,23 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 |---|---|---|---|---|---|---|---|---|
 | CKINV_1 | 3 | 1.44 | 4.84 | 0 | match | sg13g2_inv_1 | 5.44 | 0.89 |
 | CKINV_2 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_inv_2 | 7.26 | 0.89 |
-| CKINV_4 | 7 | 3.36 | 11.29 | 0 | match | sg13g2_inv_4 | 10.89 | 1.04 |
-| CKINV_8 | 12 | 5.76 | 19.35 | 0 | match | sg13g2_inv_8 | 18.14 | 1.07 |
-| CKBUF_1 | 5 | 2.40 | 8.06 | 0 | match | sg13g2_buf_1 | 7.26 | 1.11 |
-| CKBUF_2 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_buf_2 | 9.07 | 1.07 |
+| CKINV_4 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_inv_4 | 10.89 | 0.89 |
+| CKINV_8 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_inv_8 | 18.14 | 0.89 |
+| CKBUF_1 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_buf_1 | 7.26 | 0.89 |
+| CKBUF_2 | 5 | 2.40 | 8.06 | 0 | match | sg13g2_buf_2 | 9.07 | 0.89 |
 | CKBUF_4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_buf_4 | 14.52 | 0.89 |
-| CKBUF_8 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_buf_8 | 23.59 | 0.96 |
-| DLATP_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.47 |
-| DLATP_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.52 |
-| DLATN_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_dllrq_1 | 29.03 | 0.50 |
+| CKBUF_8 | 13 | 6.24 | 20.97 | 0 | match | sg13g2_buf_8 | 23.59 | 0.89 |
+| DLATP_1 | 11 | 5.28 | 17.74 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.58 |
+| DLATP_2 | 13 | 6.24 | 20.97 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.68 |
+| DLATN_1 | 11 | 5.28 | 17.74 | 0 | match | sg13g2_dllrq_1 | 29.03 | 0.61 |
 | DLATRN_1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
 | ICGP_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
-| ICGP_2 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
+| ICGP_2 | 17 | 8.16 | 27.42 | 0 | match | sg13g2_lgcp_1 | 27.22 | 1.01 |
 | ICGPT_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_slgcp_1 | 30.84 | 0.78 |
 | ICGN_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
 | CKMUX2_1 | 9 | 4.32 | 14.52 | 0 | match | sg13g2_mux2_1 | 18.14 | 0.80 |
 | CKMUX2_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_2 | 19.96 | 0.81 |
-| CKNAND2_1 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_nand2_1 | 7.26 | 1.33 |
+| CKNAND2_1 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_nand2_1 | 7.26 | 0.89 |
 | TIEHI | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tiehi | 7.26 | 0.67 |
 | TIELO | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tielo | 7.26 | 0.67 |
 | TAP | 3 | 1.44 | 4.84 | 0 | match | - |  |  |
@@ -30,30 +30,3 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | FILL2 | 2 | 0.96 | 3.23 | 0 | match | sg13g2_fill_2 | 3.63 | 0.89 |
 | FILL4 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_fill_4 | 7.26 | 0.89 |
 | DECAP4 | 8 | 3.84 | 12.90 | 0 | match | sg13g2_decap_4 | 7.26 | 1.78 |
-
-26 of 26 cells DRC-clean and LVS-matched (2026-12-16, session 2).
-
-## How the last via markers went
-
-The 16 M1.b / M1.d markers of session 1 (9 cells) were all at Via1 landings. `place_via` now tries
-both landing orientations and shifts of the via of up to 0.05 um off its grid point (nearest first),
-keeps M1.b from every other net (and half of it from the cell edges) and M2.b between pads, then
-grows the landing side by side until the net's Metal1 there meets M1.d; a strap end beside another
-net's via that leaves no room for a contact with its end-cap takes its M1.c1 end-caps left and right
-instead (0.26 wide over that contact). A via that still cannot be placed is refused by the
-generator, naming cell, net, slot and track; no layout with a known violation is written.
-
-## Abutment array
-
-`python -m mestick.signoff array`: every ordered pair of the 26 cells side by side (an Euler circuit
-of the complete digraph) in rows of TAP + cells + FILL1s with the TAPs exactly 38.4 um apart (the
-template's maximum), three rows per block flipped in turn so VDD and VSS are both shared: 24 rows,
-1243 instances, 8 kit DRC runs, 0 errors.
-
-## Other checks
-
-* XOR (Activ, GatPoly, Metal1) against every sg13g2_stdcell cell of the same width: no cell equal.
-* Damaged copies, each with an undamaged control that passes: CKINV_1 input Metal1 0.17 from its
-  neighbour -> DRC M1.b (caught); CKBUF_2 inner net n1 wire removed -> LVS mismatch (caught); ICGP_1
-  the only gate contact of latch feedback node q removed -> LVS mismatch (caught); TAP without ntap,
-  TAP without ptap -> LVS mismatch (caught).
