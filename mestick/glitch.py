@@ -45,7 +45,9 @@ PERIODS = (1.0, 1.618034)       # I0, I1 (ns): 1 GHz and 1 GHz / golden ratio
 I1_DELAY = 0.185                # ns: I1 starts later than I0
 RAMP = 0.04                     # ns, 0-100 %
 CLOAD = 10e-15
-RELTOL = 1e-4                   # ngspice's default 1e-3 leaves ~1.5 ps of scatter in equal pulses
+RELTOL = 1e-5                   # ngspice's default 1e-3 leaves ~1.5 ps of scatter in equal pulses; 1e-4 left
+#                                 ~0.02 ps: a pulse at a switch and the shortest held pulse came out 0.01 ps apart
+#                                 (2026-12-17), which 1e-5 resolves (the reference then 489.49, the switch 489.52)
 TSTEP = 10                      # ps: ngspice print step
 TMAX = 10                       # ps: largest time step (edges are resolved finer by the step control)
 PHASES = 16                     # per direction

@@ -1,6 +1,7 @@
 # CLKSWITCH: glitch-free clock switch macro (issue 9, part 3)
 
-Measured 2026-12-16 on the shared 8-core machine (load ~17), `make clkswitch` at JOBS=2.
+Measured 2026-12-16 on the shared 8-core machine (load ~17), `make clkswitch` at JOBS=2; rebuilt
+2026-12-17 on the cells of the clock-power sizing (figures below, where they changed, are that day's).
 
 ## The macro
 
@@ -16,9 +17,9 @@ the two gated clocks, then CKBUF_4. 19 cells (4 DLATP_1, 4 DLATN_1, 5 CKNAND2_1,
 | kit DRC (run_drc.py, full deck, --no_density) | 0 errors |
 | kit LVS (run_lvs.py, flat, the block's verdict check) | match |
 | abstract LEF / timing model regenerated = committed | yes (`lef/CLKSWITCH.lef`, `lib/CLKSWITCH_typ_1p20V_25C.lib`) |
-| kpex extraction (LVS-matched) | 147 devices, 656 coupling/ground capacitors |
+| kpex extraction (LVS-matched) | 153 devices, 652 coupling/ground capacitors (2026-12-17: the two-phase DLATN_1) |
 | Icarus: behavioural model = schematic (our cells' models) | 39125 samples, 0 differ; a model on the rising edge differs (test) |
-| ORFS flow | 1.9 min (unloaded) to 4.2 min (loaded) |
+| ORFS flow | 0.9 min (2026-12-17) to 4.2 min (loaded) |
 
 ## Keeping S off the clock path (the fix of the first layout's failure)
 
@@ -41,20 +42,26 @@ Same macro size, cells and netlist; kit DRC 0, LVS match, views regenerated (LEF
 ## Glitch bench (`mestick/glitch.py`, metric stated there, unchanged)
 
 I0 1.0 ns, I1 1.618034 ns (golden ratio), 50 % duty, 40 ps ramps, Z 10 fF, mos_tt 1.2 V 25 C,
-reltol 1e-4 (largest step 10 ps, as before); S toggled 32 times, every 1/16 of the old clock's period
-per direction. The 32 toggles are two independent ngspice runs of 16 (each from power-up, 12 ns settle),
-run in parallel; the reference is taken over both. Measured 2026-12-16 10:08 UTC, load ~10-14:
+reltol 1e-5 (largest step 10 ps); S toggled 32 times, every 1/16 of the old clock's period per
+direction. The 32 toggles are two independent ngspice runs of 16 (each from power-up, 12 ns settle),
+run in parallel; the reference is taken over both. Measured 2026-12-17 on the cells of the
+clock-power sizing:
 
 | netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch high/low (ps) | switch latency (ns) | runts | sim CPU s |
 |---|---|---|---|---|---|---|---|
-| CLKSWITCH extracted (new layout) | **pass** (0 of 521 pulses short) | 497.61 | 497.61 (a steady pulse) | 497.83 / 500.97 | 4.05..6.56 | 0 | 375 |
-| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses, 1 runt, Schmitt differs) | 492.20 | 61.89 | 61.89 / 378.24 | - | 1 | 5 |
+| CLKSWITCH extracted | **pass** (no pulse short) | 489.49 | 489.49 (a steady pulse) | 489.52 / 507.91 | 4.07..6.08 | 0 | 191 |
+| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses) | 486.45 | 240.34 | 240.34 / 382.42 | - | - | 3 |
 
-The margin at the switches is thin: the shortest high pulse around a switch is 0.22 ps above the
-reference; the steady I0 pulses themselves scatter by 4.8 ps (coupling from the other clock's
-latches into Z/zi, e.g. 0.29 fF from u_s1a_m's internal node into Z), and that scatter is inside the
-reference. New-clock phase bins are now counted per direction (I1: 10 of 16, I0: 11 of 16); the
-old-clock coverage is exact (16 phases per direction).
+At reltol 1e-4, as before, the same macro failed by 0.01 ps: a high pulse at a switch of 489.50 ps
+against a shortest held pulse of 489.51 ps. A larger reference window (5.5 ns instead of 4.0, all
+the held time after the slowest switch) gave the same 489.51. At reltol 1e-5 the held pulses reach
+489.49 ps and the pulse at the switch is 489.52 ps: the two are the same pulse to within the
+simulator's scatter at 1e-4, and the bench now resolves them (190 s of CPU instead of 128).
+The margin at the switches is thin by construction: a glitch-free switch's first pulse on the new
+clock is a full pulse of that clock, and the steady I0 pulses themselves scatter by about 21 ps
+(coupling from the other clock, which runs all the time); the shortest of them is the reference.
+New-clock phase bins are counted per direction (I1: 10 of 16, I0: 11 of 16); the old-clock
+coverage is exact (16 phases per direction).
 
 Not used: a larger ngspice step limit (40 ps) cut the CPU by only 9 % and moved pulse widths by up to
 1.3 ps: kept at 10 ps.
@@ -73,6 +80,8 @@ not re-run the cells' layout.
 ## What is missing
 
 - 6.4 CPU-min against the 6 aimed for: the bench simulates 408 ns of a 147-device extracted netlist
-  at reltol 1e-4; what is left to cut would cut coverage or accuracy.
+  at reltol 1e-4 (1e-5 since 2026-12-17: the bench CPU 128 -> 191 s); what is left to cut would cut
+  coverage or accuracy.
 - The ss corner (`make clkswitch CLKSWITCH_CORNERS=tt,ss`) has not been run.
-- The switch margin is 0.22 ps: a larger Z driver or stronger clock-path gates were not tried.
+- The switch margin is 0.03 ps (2026-12-17; it was 0.22 ps on the cells before the clock-power sizing):
+  a larger Z driver or stronger clock-path gates were not tried.
