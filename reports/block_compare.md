@@ -5,30 +5,30 @@ Written by `make compare` (`python -m mestick.compare`) from the routed blocks o
 | quantity | mestick sg13g2_8t | mestick sg13g2_7t | kit sg13g2_stdcell |
 |---|---:|---:|---:|
 | instances (no filler) | 381 | 391 | 302 |
-| cell area (um^2) | 5163 | 4448 | 7704 |
-| cell area vs kit | 0.67 | 0.58 | 1.00 |
+| cell area (um^2) | 5584 | 4790 | 7704 |
+| cell area vs kit | 0.72 | 0.62 | 1.00 |
 | core area (um^2) | 10161 | 10076 | 9526 |
-| utilization (%) | 50.8 | 44.1 | 80.9 |
-| wirelength (um) | 4328 | 3859 | 6267 |
-| g0 insertion delay (ns) | 1.182..1.272 | 1.081..1.216 | 0.924..0.996 |
-| g0 skew (ns) | 0.067 | 0.087 | 0.029 |
-| g1 insertion delay (ns) | 1.074..1.168 | 1.029..1.137 | 0.951..1.025 |
-| g1 skew (ns) | 0.062 | 0.095 | 0.029 |
-| g2 insertion delay (ns) | 0.990..1.081 | 1.009..1.154 | 0.876..0.933 |
-| g2 skew (ns) | 0.063 | 0.092 | 0.028 |
-| g3 insertion delay (ns) | 1.022..1.123 | 1.013..1.174 | 0.810..1.186 |
-| g3 skew (ns) | 0.066 | 0.087 | 0.325 |
-| g4 insertion delay (ns) | 0.961..1.284 | 0.950..1.373 | 0.816..1.382 |
-| g4 skew (ns) | 0.316 | 0.423 | 0.567 |
-| g5 insertion delay (ns) | 1.728..1.816 | 1.564..1.746 | 1.317..1.364 |
-| g5 skew (ns) | 0.062 | 0.088 | 0.029 |
-| power clock (mW) | 0.5989 | 0.4940 | 0.3386 |
-| power sequential (mW) | 0.3912 | 0.3358 | 1.1716 |
-| power internal (mW) | 0.5551 | 0.4699 | 1.2924 |
-| power switching (mW) | 0.4375 | 0.3619 | 0.2278 |
-| power leakage (mW) | 0.000086 | 0.000068 | 0.000187 |
-| power total (mW) | 0.9926 | 0.8319 | 1.5204 |
-| power total vs kit | 0.65 | 0.55 | 1.00 |
+| utilization (%) | 55.0 | 47.5 | 80.9 |
+| wirelength (um) | 4267 | 4038 | 6267 |
+| g0 insertion delay (ns) | 1.071..1.197 | 1.089..1.203 | 0.924..0.996 |
+| g0 skew (ns) | 0.038 | 0.064 | 0.029 |
+| g1 insertion delay (ns) | 1.032..1.166 | 1.047..1.129 | 0.951..1.025 |
+| g1 skew (ns) | 0.038 | 0.064 | 0.029 |
+| g2 insertion delay (ns) | 1.090..1.125 | 1.010..1.123 | 0.876..0.933 |
+| g2 skew (ns) | 0.035 | 0.060 | 0.028 |
+| g3 insertion delay (ns) | 1.015..1.103 | 1.004..1.153 | 0.810..1.186 |
+| g3 skew (ns) | 0.034 | 0.071 | 0.325 |
+| g4 insertion delay (ns) | 1.018..1.395 | 0.936..1.393 | 0.816..1.382 |
+| g4 skew (ns) | 0.376 | 0.454 | 0.567 |
+| g5 insertion delay (ns) | 1.520..1.648 | 1.572..1.732 | 1.317..1.364 |
+| g5 skew (ns) | 0.037 | 0.065 | 0.029 |
+| power clock (mW) | 0.4133 | 0.4425 | 0.3386 |
+| power sequential (mW) | 0.4927 | 0.4434 | 1.1716 |
+| power internal (mW) | 0.6296 | 0.5767 | 1.2924 |
+| power switching (mW) | 0.2786 | 0.3112 | 0.2278 |
+| power leakage (mW) | 0.000085 | 0.000075 | 0.000187 |
+| power total (mW) | 0.9083 | 0.8880 | 1.5204 |
+| power total vs kit | 0.60 | 0.58 | 1.00 |
 | kit DRC errors (merged GDS) | 0 | 0 | 0 |
 | kit LVS | match | match | match |
 
@@ -46,4 +46,56 @@ Substitutions:
 - kit: ICGN_1 (GCLK = CLK | !E) has no kit cell: sg13g2_dlhq_1 (E latched while CLK is high) + sg13g2_nand2b_1 (GCLK = !(!CLK & Q)).
 - the timing and power come from two characterizations: ours (our ngspice characterizer on the extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.
 
-This run (`make compare`, shared machine): kit-cell flow 3.2 min wall, 9.5 CPU min; kit DRC + LVS 1.8 min wall, 5.0 CPU min.
+This run (`make compare`, shared machine): kit-cell flow 1.5 min wall, 4.5 CPU min; kit DRC + LVS 0.7 min wall, 2.0 CPU min.
+
+## Where the skew comes from
+
+Measured in the same OpenSTA run as the table above (typical Liberty, routed SPEF). Each gated clock fans out from its gate to five leaf branches, drawn in turn from CKBUF_1, CKBUF_2, CKBUF_4 and two CKINV_1 in series (the kit's buf_1, buf_2, buf_4, inv_1), each driving 8 latch enables. Per branch: the latency (arrival less the clock edge's time) at the leaf driver's input, the driver's delay (both inverters of a pair), the leaf wire's delay and the sinks' latency; skew = the latest sink less the earliest, split exactly into the late and the early branch's difference at the leaf input (the gate's net: the gate itself is common to all branches), in the leaf driver and in the leaf wire. The leaf-driver spread (max - min over the five) is also recomputed from each library's NLDM tables at each branch's measured input slew: at its own load, with the kit's latch-enable capacitance in place of ours, and at the kit's whole load (wire and latches), which separates the cells' own drive spread from the load they drive. Slews are each library's own thresholds (ours 10-90 %, the kit's 20-80 %). report_clock_latency (the skew rows above) adds the gate output's arrival once more as source latency (its network latency of a generated clock already holds it), so its insertion-delay rows exceed the sinks' latency here by that arrival and its skew by that arrival's min/max spread (about 0.001 ns); the run checks both agree to 0.0002 ns.
+
+| gated clock | block | edge | skew (ns) | late / early branch | from leaf input (ns) | from leaf driver (ns) | from leaf wire (ns) | leaf-driver spread (ns) | Liberty: at own load | with the kit's latch-enable cap | at the kit's load | sink pin cap / branch (fF) | leaf wire cap / branch (fF) | gate output slew (ns) |
+|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| g0 | mestick sg13g2_8t | fall | 0.0375 | u_leaf0_4 (CKBUF_1) / u_leaf0_2 (CKBUF_4) | -0.0004 | 0.0378 | 0.0001 | 0.0378 | 0.0379 | 0.0195 | 0.0208 | 27.4 | 4.8 | 0.1666 |
+| g0 | mestick sg13g2_7t | rise | 0.0636 | u_leaf0_3_a (2x CKINV_1) / u_leaf0_2 (CKBUF_4) | 0.0000 | 0.0622 | 0.0014 | 0.0622 | 0.0625 | 0.0371 | 0.0377 | 31.8 | 4.3 | 0.2953 |
+| g0 | kit sg13g2_stdcell | rise | 0.0276 | u_leaf0_0 (sg13g2_buf_1) / u_leaf0_1 (sg13g2_buf_2) | 0.0006 | 0.0270 | -0.0000 | 0.0270 | 0.0268 | - | - | 20.6 | 5.2 | 0.1146 |
+| g1 | mestick sg13g2_8t | fall | 0.0383 | u_leaf1_3 (CKBUF_1) / u_leaf1_1 (CKBUF_4) | 0.0004 | 0.0371 | 0.0008 | 0.0371 | 0.0371 | 0.0187 | 0.0187 | 27.3 | 4.7 | 0.1005 |
+| g1 | mestick sg13g2_7t | rise | 0.0638 | u_leaf1_2_a (2x CKINV_1) / u_leaf1_1 (CKBUF_4) | 0.0005 | 0.0640 | -0.0007 | 0.0640 | 0.0633 | 0.0368 | 0.0500 | 31.8 | 4.0 | 0.1665 |
+| g1 | kit sg13g2_stdcell | rise | 0.0277 | u_leaf1_3 (sg13g2_buf_1) / u_leaf1_4 (sg13g2_buf_2) | 0.0013 | 0.0246 | 0.0018 | 0.0246 | 0.0250 | - | - | 20.6 | 6.2 | 0.1322 |
+| g2 | mestick sg13g2_8t | fall | 0.0347 | u_leaf2_2 (CKBUF_1) / u_leaf2_4 (CKBUF_4) | 0.0002 | 0.0340 | 0.0005 | 0.0340 | 0.0338 | 0.0159 | 0.0160 | 27.3 | 4.7 | 0.2089 |
+| g2 | mestick sg13g2_7t | rise | 0.0594 | u_leaf2_1_a (2x CKINV_1) / u_leaf2_4 (CKBUF_4) | -0.0003 | 0.0604 | -0.0006 | 0.0604 | 0.0596 | 0.0332 | 0.0556 | 31.9 | 4.0 | 0.2747 |
+| g2 | kit sg13g2_stdcell | rise | 0.0266 | u_leaf2_1_a (2x sg13g2_inv_1) / u_leaf2_3 (sg13g2_buf_2) | 0.0002 | 0.0243 | 0.0021 | 0.0245 | 0.0248 | - | - | 20.6 | 7.1 | 0.1247 |
+| g3 | mestick sg13g2_8t | fall | 0.0336 | u_leaf3_1 (CKBUF_1) / u_leaf3_3 (CKBUF_4) | 0.0002 | 0.0338 | -0.0004 | 0.0338 | 0.0333 | 0.0149 | 0.0230 | 27.4 | 4.5 | 0.1538 |
+| g3 | mestick sg13g2_7t | rise | 0.0703 | u_leaf3_4_a (2x CKINV_1) / u_leaf3_3 (CKBUF_4) | 0.0009 | 0.0681 | 0.0013 | 0.0681 | 0.0684 | 0.0419 | 0.0474 | 31.8 | 4.3 | 0.2265 |
+| g3 | kit sg13g2_stdcell | rise | 0.1778 | u_leaf3_1 (sg13g2_buf_1) / u_leaf3_3 (sg13g2_buf_4) | 0.1469 | 0.0299 | 0.0010 | 0.0300 | 0.0297 | - | - | 20.6 | 6.5 | 0.1038 |
+| g4 | mestick sg13g2_8t | fall | 0.2046 | u_leaf4_4 (CKBUF_1) / u_leaf4_2 (CKBUF_4) | 0.1659 | 0.0370 | 0.0018 | 0.0368 | 0.0374 | 0.0181 | 0.0222 | 27.3 | 4.2 | 0.0706 |
+| g4 | mestick sg13g2_7t | rise | 0.2647 | u_leaf4_3_a (2x CKINV_1) / u_leaf4_2 (CKBUF_4) | 0.1892 | 0.0739 | 0.0016 | 0.0739 | 0.0744 | 0.0479 | 0.0556 | 31.8 | 4.0 | 0.0887 |
+| g4 | kit sg13g2_stdcell | rise | 0.3002 | u_leaf4_0 (sg13g2_buf_1) / u_leaf4_2 (sg13g2_buf_4) | 0.2665 | 0.0323 | 0.0014 | 0.0322 | 0.0327 | - | - | 20.6 | 6.5 | 0.0499 |
+| g5 | mestick sg13g2_8t | fall | 0.0367 | u_leaf5_3 (CKBUF_1) / u_leaf5_1 (CKBUF_4) | 0.0001 | 0.0354 | 0.0011 | 0.0351 | 0.0359 | 0.0175 | 0.0169 | 27.3 | 4.6 | 0.1522 |
+| g5 | mestick sg13g2_7t | rise | 0.0650 | u_leaf5_2_a (2x CKINV_1) / u_leaf5_1 (CKBUF_4) | 0.0004 | 0.0645 | 0.0002 | 0.0641 | 0.0639 | 0.0385 | 0.0428 | 31.9 | 4.6 | 0.2466 |
+| g5 | kit sg13g2_stdcell | fall | 0.0267 | u_leaf5_3 (sg13g2_buf_1) / u_leaf5_1 (sg13g2_buf_4) | 0.0019 | 0.0241 | 0.0007 | 0.0201 | 0.0206 | - | - | 14.6 | 6.5 | 0.0954 |
+
+g0's branches in each block (rise / fall edge; the other clocks' in `build/<t>/block/skew_breakdown.md`, `build/kit/block/skew_breakdown.md`):
+
+| block | gated clock | leaf branch | leaf driver | sinks | sink pin cap rise / fall (fF) | leaf wire cap (fF) | at leaf input rise / fall (ns) | leaf driver delay rise / fall (ns) | leaf wire delay rise / fall (ns) | sinks, rise edge (ns) | sinks, fall edge (ns) |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| mestick sg13g2_8t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 27.5 / 27.5 | 4.2 | 0.4643 / 0.5085 | 0.1606 / 0.1763 | 0.0010 / 0.0010 | 0.6246..0.6258 | 0.6847..0.6857 |
+| mestick sg13g2_8t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 27.5 / 27.5 | 5.1 | 0.4648 / 0.5090 | 0.1474 / 0.1522 | 0.0012 / 0.0012 | 0.6120..0.6134 | 0.6611..0.6623 |
+| mestick sg13g2_8t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 27.1 / 27.0 | 4.1 | 0.4653 / 0.5094 | 0.1415 / 0.1416 | 0.0019 / 0.0019 | 0.6079..0.6087 | 0.6523..0.6529 |
+| mestick sg13g2_8t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 27.5 / 27.5 | 4.7 | 0.4647 / 0.5089 | 0.1675 / 0.1590 | 0.0032 / 0.0032 | 0.6326..0.6353 | 0.6684..0.6710 |
+| mestick sg13g2_8t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 27.5 / 27.5 | 5.7 | 0.4647 / 0.5089 | 0.1636 / 0.1794 | 0.0015 / 0.0015 | 0.6290..0.6299 | 0.6889..0.6897 |
+| mestick sg13g2_7t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 31.7 / 31.7 | 4.7 | 0.4923 / 0.4744 | 0.1942 / 0.1858 | 0.0009 / 0.0009 | 0.6865..0.6874 | 0.6605..0.6611 |
+| mestick sg13g2_7t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 31.9 / 31.9 | 3.8 | 0.4900 / 0.4722 | 0.1835 / 0.1611 | 0.0013 / 0.0013 | 0.6734..0.6748 | 0.6333..0.6346 |
+| mestick sg13g2_7t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 32.0 / 32.0 | 3.7 | 0.4937 / 0.4758 | 0.1555 / 0.1401 | 0.0021 / 0.0021 | 0.6497..0.6513 | 0.6167..0.6181 |
+| mestick sg13g2_7t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 31.7 / 31.7 | 4.7 | 0.4934 / 0.4756 | 0.2177 / 0.1758 | 0.0023 / 0.0023 | 0.7115..0.7134 | 0.6520..0.6537 |
+| mestick sg13g2_7t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 31.9 / 31.9 | 4.7 | 0.4935 / 0.4757 | 0.1943 / 0.1856 | 0.0021 / 0.0021 | 0.6883..0.6898 | 0.6621..0.6634 |
+| kit sg13g2_stdcell | g0 | u_leaf0_0 | sg13g2_buf_1 | 8 | 20.6 / 14.6 | 6.6 | 0.4155 / 0.4105 | 0.1643 / 0.1314 | 0.0011 / 0.0009 | 0.5794..0.5810 | 0.5404..0.5428 |
+| kit sg13g2_stdcell | g0 | u_leaf0_1 | sg13g2_buf_2 | 8 | 20.6 / 14.6 | 5.3 | 0.4163 / 0.4112 | 0.1373 / 0.1176 | 0.0015 / 0.0011 | 0.5534..0.5550 | 0.5275..0.5300 |
+| kit sg13g2_stdcell | g0 | u_leaf0_2 | sg13g2_buf_4 | 8 | 20.6 / 14.7 | 4.6 | 0.4163 / 0.4113 | 0.1394 / 0.1073 | 0.0008 / 0.0006 | 0.5550..0.5565 | 0.5167..0.5191 |
+| kit sg13g2_stdcell | g0 | u_leaf0_3_a | 2x sg13g2_inv_1 | 8 | 20.6 / 14.6 | 5.1 | 0.4163 / 0.4112 | 0.1480 / 0.1162 | 0.0014 / 0.0010 | 0.5636..0.5656 | 0.5256..0.5285 |
+| kit sg13g2_stdcell | g0 | u_leaf0_4 | sg13g2_buf_1 | 8 | 20.6 / 14.6 | 4.1 | 0.4163 / 0.4113 | 0.1571 / 0.1250 | 0.0014 / 0.0010 | 0.5733..0.5748 | 0.5349..0.5373 |
+
+- mestick sg13g2_8t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0368 ns against 0.0271 ns, +0.0097 ns; of that, +0.0111 ns in the leaf drivers' delay, -0.0009 ns in the leaf inputs (the gate's net), -0.0005 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch CKBUF_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 27.4 fF against the kit's 20.6 fF; leaf wire 4.7 fF against 6.2 fF.
+  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0362 ns at our loads, 0.0179 ns with the kit's latch-enable capacitance on our wires, 0.0181 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0358 ns at ours. So of our +0.0119 ns more spread, +0.0183 ns is our latches' enable capacitance, -0.0002 ns our leaf wires' capacitance and -0.0062 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make +0.0004 ns). The gate (ICG) is common to all five branches: it adds -0.0009 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0372 ns (not less).
+  Verdict: the difference is in the cells (+0.0121 of +0.0097 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
+- mestick sg13g2_7t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0630 ns against 0.0271 ns, +0.0358 ns; of that, +0.0377 ns in the leaf drivers' delay, -0.0008 ns in the leaf inputs (the gate's net), -0.0011 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch 2x CKINV_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 31.9 fF against the kit's 20.6 fF; leaf wire 4.2 fF against 6.2 fF.
+  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0623 ns at our loads, 0.0364 ns with the kit's latch-enable capacitance on our wires, 0.0465 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0418 ns at ours. So of our +0.0380 ns more spread, +0.0259 ns is our latches' enable capacitance, -0.0101 ns our leaf wires' capacitance and +0.0222 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make +0.0205 ns). The gate (ICG) is common to all five branches: it adds -0.0008 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0719 ns (not less).
+  Verdict: the difference is in the cells (+0.0482 of +0.0358 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
