@@ -393,3 +393,31 @@ def test_same_layout_sees_one_moved_shape(tmp_path):
     assert sizing.same_layout(a, b, "CELL")
     assert not sizing.same_layout(a, moved, "CELL")
     assert not sizing.same_layout(a, b, "OTHER")
+
+
+@pytest.mark.parametrize("tname", ["sg13g2_8t", "sg13g2_7t"])
+def test_committed_summary_is_current(tname):
+    """sizing/<t>/SUMMARY.md is what `python -m mestick.sizing --summary` writes from the committed tables
+    and sizing/KIT.csv (a stale figure in it fails here)."""
+    from mestick import template
+    t = template.load(str(sizing.ROOT / "templates" / f"{tname}.toml"))
+    netlist.use_template(t)
+    try:
+        fresh = sizing.summary(sizing.logic_cells(t), t.not_offered)
+        assert (sizing.tables_dir() / "SUMMARY.md").read_text() == fresh, f"rerun: python -m mestick.sizing --summary --template templates/{tname}.toml"
+    finally:
+        netlist.use_template(template.load(str(sizing.ROOT / "templates" / "sg13g2_8t.toml")))
+
+
+def test_a_stale_summary_is_seen(tmp_path, monkeypatch, tmpl):
+    """One figure of a chosen row moved by its last printed digit: the summary differs."""
+    import shutil
+    shutil.copytree(sizing.TABLES, tmp_path / "sizing")
+    monkeypatch.setattr(sizing, "TABLES", tmp_path / "sizing")
+    netlist.use_template(tmpl)
+    p = sizing.tables_dir() / "CKINV_1.csv"
+    rows = sizing.read_table(p)
+    ch = next(r for r in rows if r["chosen"] == "*")
+    ch["tt_cin_ff"] = f"{float(ch['tt_cin_ff']) + 0.01:.3f}"
+    sizing.write_table(p, rows, sizing.budgets(tmpl).get("CKINV_1"))
+    assert sizing.summary(sizing.logic_cells(tmpl), tmpl.not_offered) != (sizing.ROOT / "sizing" / "sg13g2_8t" / "SUMMARY.md").read_text()
