@@ -25,9 +25,12 @@ verdict to a ledger (`mestick/damage.py`, `build/damage.jsonl`); a case not caug
 `make test`.
 
 CI time (2 cores: `CI=true JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone; figures in the
-closing notes). Measured 2026-12-16 on clean clones, an 8-core run and a 2-core run side by side on
-one 8-core machine: 8 cores 26-33 min (77-94 CPU-min), 2 cores 34-42 min (59-74 CPU-min), every
-stage ok and 23 of 23 damage cases caught. What it took to fit, none of it a skipped check:
+closing notes). Measured 2026-12-17 on clean clones with an empty HOME, after the clock-power sizing
+(kit-peer budgets measured again in sizing-check, narrow-finger DRC/LVS in pytest, the glitch bench at
+reltol 1e-5): 8 cores 26.6 min (72.3 CPU-min), then 2 cores (`JOBS=2 taskset -c 6,7`) 32.9 min
+(57.7 CPU-min), each alone on the machine; every stage ok and 23 of 23 damage cases caught (2026-12-16,
+two runs side by side: 8 cores 26-33 min, 2 cores 34-42 min). What it took to fit, none of it a
+skipped check:
 - every ngspice runs one thread (`mestick.spice_run_dir`: the kit's `.spiceinit` plus
   `set num_threads=1`). ngspice otherwise loads devices on two OpenMP threads whatever
   OMP_NUM_THREADS says, and their spin-waits collapse when JOBS simulations share JOBS cores: a
