@@ -1,4 +1,6 @@
 """mestick: clock cells for IHP SG13G2 on a denser row template."""
+import os
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +12,20 @@ class MestickError(Exception):
 
 
 ONE_THREAD = "set num_threads=1"
+
+
+def write_atomic(path: Path, text: str) -> None:
+    """Write via a temporary file in the same folder, so nothing half-written is left behind."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
 
 
 def spice_run_dir(rundir: Path, one_thread: bool = True) -> Path:

@@ -213,7 +213,7 @@ export TNS_END_PERCENT = 0
 def write_sources(t: Template | None = None) -> None:
     """block/clock_bank.v (and the design of template t, if it lacks cells), constraint.sdc,
     dont_touch.tcl (committed; regenerated = committed)."""
-    from .__main__ import write_atomic
+    from . import write_atomic
     write_atomic(BLOCK_DIR / "clock_bank.v", clock_bank_verilog())
     if t is not None and not_offered(t):
         write_atomic(design_file(t), clock_bank_verilog(missing=not_offered(t)))
@@ -641,7 +641,7 @@ def run(t: Template, placeholder: bool = False, jobs: int | None = None, write_r
     if write_report and (v.placeholder or v.timing_standins):
         print(f"not writing {rpath.relative_to(ROOT)}: stand-in layouts or timing in this run")
     elif write_report:
-        from .__main__ import write_atomic
+        from . import write_atomic
         write_atomic(rpath, report_text(r, t))
         print(f"wrote {rpath}")
     return r

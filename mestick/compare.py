@@ -144,7 +144,7 @@ def kit_config_mk(work: Path) -> str:
 
 
 def kit_flow(jobs: int) -> float:
-    from .__main__ import write_atomic
+    from . import write_atomic
     write_atomic(KIT_DESIGN, kit_verilog((block.BLOCK_DIR / "clock_bank.v").read_text()))
     shutil.rmtree(KIT_WORK, ignore_errors=True)
     KIT_WORK.mkdir(parents=True)
@@ -1048,7 +1048,7 @@ def main(argv=None) -> int:
             all_libs.append(libs)
         figs.append(kit)
         all_libs.append([fh / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"])
-        from .__main__ import write_atomic
+        from . import write_atomic
         import json
         mfile = KIT_WORK / "minutes.json"
         if kit_minutes:

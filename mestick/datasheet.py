@@ -342,7 +342,7 @@ def page(name: str, per_corner: dict[str, dict], size: tuple[float, float] | Non
 
 def write_datasheets(lib_dir: Path, lef_path: Path, cq_report: Path, out_dir: Path, template_name: str,
                      cells: list[str] | None = None) -> list[Path]:
-    from .__main__ import write_atomic
+    from . import write_atomic
     per = {}
     for c in CORNER_ORDER:
         p = Path(lib_dir) / f"{library_name(template_name, c)}.lib"

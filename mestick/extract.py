@@ -228,7 +228,7 @@ def library_cell(name: str, template_path: str, mode: str = "CC") -> Path:
     the same generator (Euler placement, stick route, klayout.db) into build/<t>/pex/in/.
     """
     from . import cells, netlist, template
-    from .__main__ import write_atomic
+    from . import write_atomic
     t = template.load(template_path)
     pex = BUILD / t.name / "pex"
     c = cells.circuit(name, t)

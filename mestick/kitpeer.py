@@ -133,7 +133,7 @@ def header() -> list[str]:
 
 
 def write(t, rows: list[dict], path: Path | None = None) -> Path:
-    from .__main__ import write_atomic
+    from . import write_atomic
     path = Path(path or table_path(t))
     buf = io.StringIO()
     buf.write("\n".join(header()) + "\n")

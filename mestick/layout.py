@@ -857,7 +857,7 @@ def build_cell(name: str, t: Template, ly: db.Layout | None = None, keep_stick: 
     st = stick_for(name, t, c)
     ly = build_stick(st, t, c, ly)
     if keep_stick:
-        from .__main__ import write_atomic
+        from . import write_atomic
         write_atomic(gds_dir(t) / f"{name}.stick.json", st.to_json())
     return ly
 

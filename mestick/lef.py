@@ -383,7 +383,7 @@ def main(argv=None) -> int:
     import sys
 
     from . import BUILD, template
-    from .__main__ import write_atomic
+    from . import write_atomic
 
     ap = argparse.ArgumentParser(prog="mestick.lef")
     ap.add_argument("--template", default="templates/sg13g2_8t.toml")

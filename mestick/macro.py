@@ -45,7 +45,7 @@ def source_files(mod) -> dict[Path, str]:
 
 def check_sources(mod, write: bool = False) -> list[str]:
     """The committed sources against the regenerated ones (write: write them)."""
-    from .__main__ import write_atomic
+    from . import write_atomic
     bad = []
     for p, text in source_files(mod).items():
         if write:
@@ -196,7 +196,7 @@ def run(t: Template, mod, jobs: int, write_views: bool = False, extract: bool = 
             continue
         text = canonical_view(new.read_text())
         if write_views:
-            from .__main__ import write_atomic
+            from . import write_atomic
             write_atomic(committed, text)
             print(f"wrote {committed.relative_to(ROOT)}")
         elif not committed.exists() or committed.read_text() != text:
@@ -282,7 +282,7 @@ def model_check(t: Template, mod, workdir: Path, step_ps: int = 10, model: str |
     `model`: another model text in place of the committed one (the tests' damaged model)."""
     import subprocess
     from . import cells, glitch, verilog
-    from .__main__ import write_atomic
+    from . import write_atomic
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MacroError(f"required tool '{tool}' is not on PATH")

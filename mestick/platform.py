@@ -76,7 +76,7 @@ def views(t: Template) -> Views | None:
     have = lib_cells(libs)
     standins = [n for n in offered(t) if n not in have]
     if standins:
-        from .__main__ import write_atomic
+        from . import write_atomic
         p = BUILD / t.name / "placeholder" / "lib" / f"mestick_{t.name}_placeholder.lib"
         write_atomic(p, _placeholder_liberty(t, standins))
         libs = libs + [p]
@@ -393,7 +393,7 @@ def placeholder_views(t: Template, progress=print) -> Views:
     layout exists in build/<t>/gds/ is used as it is, the others are boxes with pins and no
     devices; the Liberty is ours if build/<t>/lib/*.lib exists, else scalar stand-in delays."""
     from . import lef
-    from .__main__ import write_atomic
+    from . import write_atomic
     root = BUILD / t.name / "placeholder"
     real_dir = BUILD / t.name / "gds"
     shutil.rmtree(root / "gds", ignore_errors=True)

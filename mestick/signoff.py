@@ -827,7 +827,7 @@ def main(argv=None) -> int:
         elif a.check == "report":
             # framed DRC and LVS of every cell, then the closing table into reports/layout_signoff.md
             from . import ROOT
-            from .__main__ import write_atomic
+            from . import write_atomic
             d = drc_cells(names, t)
             v = lvs_cells(names, t)
             text = (f"# Layout sign-off ({t.name})\n\nKit DRC (full deck, --no_density) and LVS, each cell "

@@ -636,7 +636,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
 def build_views(name: str, t, combo: dict, work: Path, layout: bool):
     """Netlist (CDL, SPICE) and, if `layout`, the GDS of `name` sized as `combo`. Returns (circuit, files)."""
     from . import cells, netlist
-    from .__main__ import write_atomic
+    from . import write_atomic
     m = cells.build(name, t, sizing=combo)
     c = netlist.to_circuit(m)
     files = {"cdl": work / f"{name}.cdl", "spice": work / f"{name}.spice"}
@@ -927,7 +927,7 @@ def header_comment(kit=None) -> list[str]:
 
 
 def write_table(path: Path, rows: list[dict], kit=None) -> None:
-    from .__main__ import write_atomic
+    from . import write_atomic
     cols = list(rows[0])
     for r in rows:
         cols += [k for k in r if k not in cols]
@@ -1253,7 +1253,7 @@ def main(argv=None) -> int:
             if family(n) not in ARCS:
                 raise SizingError(f"{n}: no clock arc known for sizing (families: {', '.join(ARCS)})")
         if args.summary:
-            from .__main__ import write_atomic
+            from . import write_atomic
             text = summary(names, () if args.cells else t.not_offered)
             write_atomic(tables_dir() / "SUMMARY.md", text)
             print(text)

@@ -184,7 +184,7 @@ def main(argv=None) -> int:
                 raise UnmetError(f"{OUT.relative_to(ROOT)} is stale: run `python -m mestick.unmet` and commit it")
             print(f"{OUT.relative_to(ROOT)}: up to date ({text.count(chr(10) + '| ') - 1} rows)")
         else:
-            from .__main__ import write_atomic
+            from . import write_atomic
             write_atomic(OUT, text)
             print(text)
     except MestickError as e:

@@ -301,10 +301,13 @@ def test_a_row_without_layout_is_never_chosen():
         sizing.check_table(bad)
 
 
-def test_neighbour_is_one_finger_away():
-    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06), _row("ZN=2n3p", 0.04, 0.04)]
+def test_neighbour_is_one_finger_away(tmpl):
+    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06), _row("ZN=2n3p", 0.04, 0.04),
+            _row("ZN=1n1p1.12w", 0.03, 0.03)]
     ch = sizing.choose(rows)
-    assert sizing.neighbour(rows, ch)["sizing"] == "ZN=1n2p"
+    # one finger more, or the next width of the template's set: both one step away; the better of them
+    assert sizing.neighbour(rows, ch, tmpl)["sizing"] == "ZN=1n1p1.12w"
+    assert sizing.neighbour(rows[:3], ch, tmpl)["sizing"] == "ZN=1n2p"
 
 
 def test_table_round_trip(tmp_path):
