@@ -179,13 +179,14 @@ def _pwl(values: list[int], vdd: float) -> str:
     return "PWL(" + " ".join(pts) + ")"
 
 
-def _run_ngspice(deck: str, rundir: Path, timeout=300) -> str:
+def _run_ngspice(deck: str, rundir: Path) -> str:
+    """Run a deck. No wall-clock limit: ngspice ends a run by counts of its own (ITL4 iterations per
+    time point, then "timestep too small"), so a loaded machine never changes a result."""
     rundir.mkdir(parents=True, exist_ok=True)
     spice_run_dir(rundir)
     (rundir / "bench.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")   # parallel by cell, not by thread
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
-                       timeout=timeout)
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True)
     (rundir / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or re.search(r"^(Error|.*fatal)", p.stdout + p.stderr, re.M | re.I):
         tail = " | ".join((p.stdout + p.stderr).strip().splitlines()[-3:])

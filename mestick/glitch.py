@@ -257,7 +257,7 @@ def simulate(netlist: Path, corner: str, rundir: Path, toggles: list[float]) -> 
     ports = subckt_ports(text, name)
     tend = toggles[-1] + SWITCH_NS
     c0 = time.process_time() + _children_cpu()
-    _run_ngspice(deck(netlist.resolve(), name, ports, corner, tend, toggles), rundir, timeout=1800)
+    _run_ngspice(deck(netlist.resolve(), name, ports, corner, tend, toggles), rundir)
     cpu = time.process_time() + _children_cpu() - c0
     rows = [ln.split() for ln in (rundir / "wave.txt").read_text().splitlines()[1:]]
     t = [float(r[0]) * 1e9 for r in rows if len(r) >= 3]

@@ -609,8 +609,8 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
     spice_run_dir(rundir)           # the kit .spiceinit + one ngspice thread (reports/sizing_speed.md)
     (rundir / "bench.sp").write_text(deck(cell, netlist, corner, load_ff, circuit, **peer))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True,
-                       timeout=600)
+    # no wall-clock limit: ngspice ends by its own iteration counts (ITL4, "timestep too small")
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (rundir / "ngspice.log").write_text(log)
     got = {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}

@@ -3,11 +3,10 @@
 Fast checks (always): the stimulus, the arc finder, the Liberty writer on a
 made-up result, OpenSTA reading it.
 Library checks (on the committed lib/*.lib, made by `make views`): OpenSTA reads
-every Liberty without a warning about our cells; one arc per cell, picked at
-random with a printed seed, re-simulated (from the extracted netlist, as the
-table was) within 10 % of its table; a Liberty with one delay halved must fail
-that same check. They skip when there is no Liberty, unless MESTICK_REQUIRE_LIB=1
-(as `make liberty-check` and `make liberty-ci` set).
+every Liberty without a warning about our cells; one arc per cell, picked with a
+fixed, printed seed, re-simulated (from the extracted netlist, as the table was)
+within 10 % of its table; a Liberty with one delay halved must fail that same
+check. A missing Liberty, extracted netlist or OpenSTA fails them (never a skip).
 """
 import copy
 import os
@@ -97,11 +96,12 @@ def test_liberty_round_trips_through_liberty_parser(tmp_path):
 def _sta_read(path: Path) -> str:
     tcl = path.with_suffix(".tcl")
     tcl.write_text(f"read_liberty {path}\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA ('sta') is not on PATH: `make tools` names what is missing")
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     return p.stdout + p.stderr
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
 def test_opensta_reads_a_written_liberty_silently(tmp_path):
     p = tmp_path / "x.lib"
     r = _fake_result()
@@ -117,9 +117,7 @@ def test_opensta_reads_a_written_liberty_silently(tmp_path):
 def _libs():
     libs = sorted(LIBDIR.glob(f"mestick_{TNAME}_*.lib"))
     if not libs:
-        if os.environ.get("MESTICK_REQUIRE_LIB") == "1":
-            pytest.fail(f"no Liberty in {LIBDIR}: run 'make views' and commit lib/")
-        pytest.skip(f"no Liberty in {LIBDIR} (make views)")
+        pytest.fail(f"no Liberty in {LIBDIR}: run 'make views' and commit lib/")
     return libs
 
 
@@ -129,7 +127,7 @@ def test_clock_pins_of_latches_and_clock_gates_carry_positive_internal_power():
     as OpenSTA takes it) is positive at every slew; DLATP_1 pin G and ICGP_1 pin CLK are among them."""
     typ = [p for p in _libs() if _corner_of(p) == "typ_1p20V_25C"]
     if not typ:
-        pytest.skip("no typical Liberty")
+        pytest.fail(f"no typical Liberty in {LIBDIR}: run 'make views'")
     lib = L.read_liberty(typ[0])
     seen = set()
     for cell in lib.get_groups("cell"):
@@ -152,7 +150,6 @@ def _corner_of(path: Path) -> str:
     return path.stem.split(f"mestick_{TNAME}_", 1)[1]
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
 def test_opensta_reads_every_liberty_without_warnings():
     for lib in _libs():
         out = _sta_read_copy(lib)
@@ -219,9 +216,7 @@ def test_one_arc_per_cell_resimulates_within_10_percent_and_a_halved_delay_is_ca
     # pre-layout ones (liberty-ci runs this test after the extract stage, with MESTICK_REQUIRE_LIB=1)
     pex = ROOT / "build" / TNAME / "pex"
     if not any(pex.glob("*.spice")):
-        if os.environ.get("MESTICK_REQUIRE_LIB") == "1":
-            pytest.fail(f"no extracted netlists in {pex} (make extract)")
-        pytest.skip(f"no extracted netlists in {pex} yet: liberty-ci runs this after make extract")
+        pytest.fail(f"no extracted netlists in {pex}: liberty-ci runs this after `make extract`")
     # a fixed seed, changed only here (a seed from the clock drew, on 2026-12-17, a near-zero 7t entry:
     # CKINV_2 cell_rise [6][0], -0.375 ps in the table against -0.475 ps re-simulated, which no relative
     # tolerance can judge); MESTICK_SEED explores others by hand
@@ -284,7 +279,6 @@ def circuit_verilog(cells: set[str]) -> tuple[str, list[str]]:
     return v, kinds
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA ('sta') is not on PATH")
 def test_opensta_times_a_small_circuit_of_our_cells(tmp_path):
     for path in _libs():
         lib = L.read_liberty(path)
@@ -299,7 +293,9 @@ def test_opensta_times_a_small_circuit_of_our_cells(tmp_path):
                        "set_input_transition 0.1 [all_inputs]\nset_load 0.01 [all_outputs]\n"
                        "report_checks -path_delay min_max -group_path_count 20 -format full_clock_expanded\n"
                        "report_checks -from [get_ports en] -group_path_count 5\nexit\n")
-        p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+        if shutil.which("sta") is None:
+            pytest.fail("OpenSTA ('sta') is not on PATH: `make tools` names what is missing")
+        p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
         out = p.stdout + p.stderr
         print(out[-3000:])
         bad = [ln for ln in out.splitlines() if "Warning" in ln or "Error" in ln]

@@ -46,7 +46,7 @@ def _by_hand(tmp_path, subckt, conn, sources, load_node, halves, window, tstop, 
     lines += [f".tran 0.005n {tstop}n", ".end"]
     run = spice_run_dir(tmp_path / "hand")
     (run / "deck.sp").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True, timeout=600,
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
                        env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     got = {k: float(v) for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     assert p.returncode == 0 and "e_sup" in got, p.stdout[-2000:] + p.stderr[-2000:]

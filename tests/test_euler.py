@@ -130,15 +130,16 @@ def _tmpl():
 
 
 RELEASE = [n for n in cells.names()]
+# the cells with devices to place: TAP and FILL* have none (the layout stage draws them, and its DRC, LVS
+# and abutment array sign them off), so they are not collected here rather than skipped
+PLACED = [n for n in RELEASE if cells.circuit(n, _tmpl()).devices]
 
 
-@pytest.mark.parametrize("name", RELEASE)
+@pytest.mark.parametrize("name", PLACED)
 def test_release_cell_placed(name, tmpl):
     """Every first-release cell: an order is found, every pin is accessible, and where the
     search is exhaustive no order with fewer columns routes."""
     c = cells.circuit(name, tmpl)
-    if not c.devices:
-        pytest.skip(f"{name} has no devices: the layout stage draws it")      # TAP, FILL*: nothing to place
     r = euler.place(c, tmpl)
     st = r.stick
     stick.check(st)

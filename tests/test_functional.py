@@ -8,8 +8,14 @@ import pytest
 from conftest import CASES
 from mestick import cells, functional, netlist
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "iverilog", "vvp")),
-                                reason="needs ngspice and Icarus")  # `make tools` names the missing one
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    """ngspice and Icarus are required: a missing one fails, named (never a skip; `make tools` names it too)."""
+    missing = [t for t in ("ngspice", "iverilog", "vvp") if not shutil.which(t)]
+    if missing:
+        pytest.fail(f"required tool(s) not on PATH: {', '.join(missing)}")
 
 
 def test_euler_walk_makes_every_single_input_change():

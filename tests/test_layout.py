@@ -1,9 +1,7 @@
 """Layout from sticks: geometry invariants, bad input, the abutment sequence, the XOR check,
 and one framed cell through the kit's DRC and LVS decks (hand-written sticks, no router)."""
-import os
 import re
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -129,7 +127,6 @@ def test_framed_cdl():
     assert signoff.framed_cdl(cdl, "CKINV_1").startswith(".SUBCKT FRAME_CKINV_1 ZN I VDD VSS")
 
 
-@pytest.mark.skipif(not Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")).exists(), reason="no kit python")
 def test_kit_drc_and_lvs_on_a_framed_hand_cell(tmpl, tmp_path):
     """CKINV_2 (two fingers) between TAPs: the kit's full DRC deck finds 0 errors, LVS matches."""
     name = "CKINV_2"

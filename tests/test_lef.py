@@ -123,7 +123,7 @@ def test_committed_lef_is_regenerated_byte_for_byte(tmpl):
     committed = ROOT / "lef" / f"mestick_{tmpl.name}.lef"
     gds = sorted((ROOT / "build" / tmpl.name / "gds").glob("*.gds"))
     if not committed.exists() or not gds:
-        pytest.skip(f"no committed {committed.relative_to(ROOT)} or no cell GDS in build/ yet (run `make lef`)")
+        pytest.fail(f"no committed {committed.relative_to(ROOT)} or no cell GDS in build/ (run `make lef` first)")
     assert lef.write_lef(gds, tmpl, progress=None) == committed.read_text()
     assert lef.check(committed.read_text(), gds[0].parent) == []
 

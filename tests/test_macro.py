@@ -1,7 +1,6 @@
 """Macros of our cells (CLKSWITCH): sources, netlist flattening, the Icarus model check and the
 glitch bench's measurement (the flow, sign-off and the transistor bench run in `make clkswitch`)."""
 import re
-import shutil
 
 import pytest
 
@@ -107,7 +106,6 @@ def test_crossings_and_schmitt():
     assert glitch.schmitt_edges(t, v, 0.24, 0.96) == 2
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_model_equals_schematic_and_a_damaged_model_is_caught(tmpl, tmp_path):
     n, bad = macro.model_check(tmpl, clkswitch, tmp_path / "ok")
     assert n > 10000 and bad == 0
