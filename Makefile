@@ -62,8 +62,9 @@ postlayout: $(EXTRACT_STAMP) verilog
 	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --no-faults --jobs $(JOBS) \
 	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
-# discrete finger sizing, the whole enumeration: first the budgets (sizing/KIT.csv: the kit peers extracted
-# and simulated on our sizing bench), then the committed tables sizing/<template>/<CELL>.csv
+# finger sizing, the whole enumeration and, on a template that searches widths, each combination's width
+# search: first the budgets (sizing/KIT.csv: the kit peers extracted and simulated on our sizing bench), then
+# the committed tables sizing/<template>/<CELL>.csv and their traces sizing/<template>/trace/<CELL>.csv
 # (CELLS="A B" for some cells only), then sizing/<template>/SUMMARY.md from every table
 sizing: venv tools kpex-venv
 	$(PY) -m mestick.kitpeer --template $(TEMPLATE) --jobs $(JOBS) $(CELLS)

@@ -299,35 +299,111 @@ def widen_straps_for_narrow(stick: Stick, f: Frame, fw: dict) -> Stick:
 
 
 def _finger_ys(stick: Stick, f: Frame, fw: dict) -> dict[tuple[str, int], tuple[int, int]]:
-    """Activ y extent of each finger.  A full-band finger fills its band; a narrower one
-    slides (5 nm steps) to where the straps of its two slots hold the most contacts,
-    nearest the rail side on a tie."""
+    """Activ y extent of each finger.  A full-band finger fills its band; a narrower one slides
+    (5 nm steps) in its band.  Contacts on a slot sit where both its fingers have Activ and its
+    strap's window allows, so the fingers of a diffusion run are placed together, by a dynamic
+    programme along the run: first the largest number of contacts that every contacted slot can
+    hold (the bottleneck), then, every slot holding at least that many, the most contacts in all,
+    then the fingers nearest their rail."""
     windows = {}
     for dc in stick.diff_contacts:
         s_lo, s_hi = strap_extent(stick, f, dc)
         windows[dc.row, dc.k] = (s_lo + M1_END, s_hi - M1_END)
     out = {}
-    for (row, i), w in fw.items():
+    for row in ("n", "p"):
         lo, hi = f.band[row]
-        if w == hi - lo:
-            out[row, i] = (lo, hi)
-            continue
-        best = None
-        for y0 in range(lo, hi - w + 1, 5):
-            counts = []
-            for k in (i, i + 1):
-                if (row, k) in windows:
-                    a, b = windows[row, k]
-                    nb = k - 1 if k == i else k                # the other finger on slot k
-                    lo_n, hi_n = (lo, hi) if fw.get((row, nb)) == hi - lo else (y0, y0 + w)
-                    counts.append(len(contact_row(max(y0 + CNT_ACT, lo_n + CNT_ACT, a),
-                                                  min(y0 + w - CNT_ACT, hi_n - CNT_ACT, b))))
-            rail_dist = y0 - lo if row == "n" else hi - (y0 + w)
-            key = (min(counts) if counts else 0, -rail_dist)
-            if best is None or key > best[0]:
-                best = (key, y0)
-        out[row, i] = (best[1], best[1] + w)
+        idx = sorted(i for (r, i) in fw if r == row)
+        runs, run = [], []
+        for i in idx:                                   # fingers on consecutive gate columns share slots
+            if run and i != run[-1] + 1:
+                runs.append(run)
+                run = []
+            run.append(i)
+        if run:
+            runs.append(run)
+        for run in runs:
+            out.update(_place_run(row, run, fw, windows, lo, hi))
     return out
+
+
+def _count(lo: int, hi: int) -> int:
+    """Contacts (Cnt.a 0.16 at Cnt.b 0.18) that fit in [lo, hi]: contact_row's number."""
+    return max(0, (hi - lo + CNT_SPACE) // (CNT + CNT_SPACE))
+
+
+def _place_run(row, run, fw, windows, lo, hi) -> dict:
+    """y extents of the fingers `run` (consecutive columns of one row), see _finger_ys."""
+    cands = [[(lo, hi)] if fw[row, i] == hi - lo else [(y, y + fw[row, i]) for y in range(lo, hi - fw[row, i] + 1, 5)]
+             for i in run]
+    rail = [[(y0 - lo if row == "n" else hi - y1) for y0, y1 in c] for c in cands]
+
+    def slot(k, a, b):
+        """Contacts on slot k between extents a (left finger) and b (right finger; None at a run's end)."""
+        if (row, k) not in windows:
+            return None
+        w0, w1 = windows[row, k]
+        ext = [e for e in (a, b) if e is not None]
+        return _count(max([w0] + [e[0] + CNT_ACT for e in ext]), min([w1] + [e[1] - CNT_ACT for e in ext]))
+
+    n = len(run)
+    first = run[0]
+
+    def ends(j, e):
+        left = slot(first, None, e) if j == 0 else None
+        right = slot(run[-1] + 1, e, None) if j == n - 1 else None
+        return [x for x in (left, right) if x is not None]
+
+    # pass 1: the bottleneck (largest least count over the contacted slots)
+    big = 10 ** 6
+    best = [min(ends(0, e) or [big]) for e in cands[0]]
+    for j in range(1, n):
+        k = run[j]
+        nxt = []
+        for e in cands[j]:
+            m = -1
+            for bi, b in enumerate(cands[j - 1]):
+                c = slot(k, b, e)
+                m = max(m, min(best[bi], big if c is None else c))
+            nxt.append(min([m] + ends(j, e)))
+        best = nxt
+    need = max(best)
+    need = 0 if need >= big else need
+    # pass 2: every contacted slot holds at least `need`; most contacts in all, then nearest the rails
+    NEG = (-1, 0)
+    val = []
+    for ei, e in enumerate(cands[0]):
+        cs = ends(0, e)
+        val.append((sum(cs), -rail[0][ei]) if all(c >= need for c in cs) else NEG)
+    back = []
+    for j in range(1, n):
+        k = run[j]
+        nv, nb = [], []
+        for ei, e in enumerate(cands[j]):
+            cs = ends(j, e)
+            if any(c < need for c in cs):
+                nv.append(NEG)
+                nb.append(0)
+                continue
+            top, arg = NEG, 0
+            for bi, b in enumerate(cands[j - 1]):
+                if val[bi] == NEG:
+                    continue
+                c = slot(k, b, e)
+                if c is not None and c < need:
+                    continue
+                v = (val[bi][0] + (c or 0) + sum(cs), val[bi][1] - rail[j][ei])
+                if v > top:
+                    top, arg = v, bi
+            nv.append(top)
+            nb.append(arg)
+        val = nv
+        back.append(nb)
+    ei = max(range(len(val)), key=lambda q: val[q])
+    pick = [ei]
+    for nb in reversed(back):
+        pick.append(nb[pick[-1]])
+    pick.reverse()
+    return {(row, i): cands[j][pick[j]] for j, i in enumerate(run)}
 
 
 def draw_stick(cl: CellLayout, stick: Stick, f: Frame, circuit=None, check: bool = True, omit_cont=(),

@@ -1,9 +1,9 @@
-"""Discrete finger sizing: enumerate, build, extract, simulate, keep the most balanced row in
-specification.
+"""Finger sizing: enumerate the finger counts, search the finger widths, build, extract, simulate, keep
+the most balanced row in specification.
 
-A network's size is a finger count and one finger width from the template's discrete set
-(Template.finger_widths: the full band first, n_finger_w / p_finger_w, then the narrower widths the
-template offers). A *stage* is a channel-connected component of the flat netlist (devices joined
+A network's size is a finger count and one finger width: the full band (n_finger_w / p_finger_w), or,
+on a template with a [sizing] table, any width on its width grid from its width_min to the band, found by
+the width search (rule R4, below). A *stage* is a channel-connected component of the flat netlist (devices joined
 through source/drain, supplies excluded); its *N network* and *P network* are its NMOS and PMOS
 devices. Sizing a stage to Size(n, p, wn, wp) gives every device of its N network n fingers of width
 wn and every device of its P network p fingers of width wp (None: the full band): devices in series
@@ -25,18 +25,22 @@ Enumeration (the pruning rules, all of them):
       carries about the current of one NMOS finger (0.74 um) in this process
       (295 vs 290 uA at tt), so balance lies near equal network currents and k
       fingers either side brackets it.
-  R2s On a template with narrower finger widths (R4), a series stack (s_n > 1) may also take D
+  R2s On a template that searches widths (R4), a series stack (s_n > 1) may also take D
       fingers per device, below the range of R2: half a unit of pull-down per device, the kit's own
       choice for its nand2_1 (0.74 um in series), which its clock-pin budget (below) may need.
   R1c When R1 gives no driver stage, the one inverter whose input is the clock pin (a latch's first
-      clock-phase inverter) keeps its cell-file finger counts and takes the narrower widths of R4
-      (not enumerated where the template has the full band alone): it loads the clock net.
+      clock-phase inverter) keeps its cell-file finger counts and its widths are searched (R4; where
+      the template has the full band alone it is not a sized stage): it loads the clock net.
   R3  An enumerated driver stage (buffers, the NAND2/NOR2 of clock gates): with
       lo = max(1, round(D/4)) (stage effort ~4 into the output stage), n in
       {lo s_n, (lo + 1) s_n} and p in {lo s_p, (lo + 1) s_p}, s_n and s_p its
       series depths: one unit up or down for balance.
 
-Per combination: the netlist with those finger counts (`cells.build(name, t,
+  R4  Widths: every finger-count combination the rules above give is one row of the table, at the
+      widths the search finds for it (`search`: at most SEARCH_EVALS evaluations, every one kept in
+      the cell's trace, sizing/<template>/trace/<CELL>.csv).
+
+Per evaluated point: the netlist with those finger counts and widths (`cells.build(name, t,
 sizing=...)`), its layout, kpex 2.5D (CC) extraction, and one ngspice bench per
 CI corner (tt, ss; as the functional check) measuring, on the cell's clock arc
 (ARCS): rise and fall delay (50 %-50 %), rise and fall slew (20 %-80 %, as the
@@ -53,22 +57,27 @@ Conditions of the balance metric: input ramp 20 %-80 % = SLEW_2080 (96.6 ps,
 a point of the kit's Liberty index), load LOAD_FF[D] (points of the kit's
 index too). imbalance = |tplh - tphl| / mean(tplh, tphl).
 
-Choice rule: among rows that keep the drive promise (DRIVE_MARGIN), the row
-with the smallest *worst-corner* imbalance max(imb_tt, imb_ss); ties go to the
-smaller area, then the smaller tt leakage. Because the worst corner is
-minimized, no row of the table is more balanced at both corners than the
-chosen one (`check_table` refuses a table where one is).
+Choice rule: among rows in specification (below: the drive promise, DRIVE_MARGIN, and the budgets), the
+row with the smallest *worst-corner* imbalance max(imb_tt, imb_ss); ties go to the smaller area, then the
+smaller tt energy per cycle. Because the worst corner is minimized, no row in specification is more
+balanced at both corners than the chosen one (`check_table` refuses a table where one is). The search
+(R4) minimizes the same worst-corner imbalance within each finger combination, so the chosen row is meant
+to be the most balanced row of its whole table too; where a row out of specification is more balanced,
+reports/unmet.md lists both (mestick/unmet.py).
 
 A combination the layout generator cannot lay out is kept in the table with
-its reason in the `layout` column and is never chosen (drive_ok = no).
+its reason in the `layout` column and is never chosen (drive_ok = no); so is a
+searched point whose output does not reach the rails on the bench ("no figures").
 
 Drive promise: a _D cell's pull-up and pull-down currents (tt) are each at
 least DRIVE_MARGIN * D times those of the chosen _1 of its family.
 
-Tables: sizing/<template>/<CELL>.csv (committed), one row per combination, chosen row
-marked. `cells.build(name, t)` uses the chosen row of that table.
+Tables: sizing/<template>/<CELL>.csv (committed), one row per finger combination at its searched widths,
+chosen row marked, and sizing/<template>/trace/<CELL>.csv, every point the search evaluated (committed;
+`check_trace` refuses a table whose rows are not its trace's best points). `cells.build(name, t)` uses the
+chosen row of that table.
 
-    python -m mestick.sizing [CELL ...] [--jobs N] [--prelayout]     # whole enumeration, writes tables
+    python -m mestick.sizing [CELL ...] [--jobs N] [--prelayout]     # whole enumeration and search, writes tables
     python -m mestick.sizing --check [CELL ...]                        # tables consistent + CI rerun
 """
 from __future__ import annotations
@@ -149,6 +158,10 @@ class SizingError(MestickError):
 
 class LayoutFailed(SizingError):
     """The layout generator found no layout for a combination: recorded in the table, never chosen."""
+
+
+class RailToRail(SizingError):
+    """A sized cell's output does not reach the rails on the bench: recorded, never chosen."""
 
 
 # ---------------------------------------------------------------- stages
@@ -309,9 +322,9 @@ def resize(m, sizing: dict) -> None:
             if width is not None:
                 t = netlist.row_template()
                 band = t.n_finger_w if devs is st.n else t.p_finger_w
-                if not 0.30 - 1e-9 <= width <= band + 1e-9:
-                    raise SizingError(f"{m.name}: stage {st_name}: finger width {width} is outside 0.30 (a contact "
-                                      f"and its Activ enclosure, Cnt.c) .. {band} (the template's band)")
+                if not t.width_min - 1e-9 <= width <= band + 1e-9:
+                    raise SizingError(f"{m.name}: stage {st_name}: finger width {width} is outside {t.width_min:.2f} (a "
+                                      f"contact and its Activ enclosure, Cnt.c) .. {band} (the template's band)")
             for dn in devs:
                 inst = m.instances[dn]
                 pr = inst.of.params
@@ -332,75 +345,34 @@ def family(name: str) -> str:
     return re.sub(r"_\d+$", "", name)
 
 
-# Rule R4 (finger widths): every finger of a network has one width, from the template's set
-# (Template.finger_widths, widest = the full band first). The N network takes a narrower width only at
-# its smallest count (a narrower finger goes below the smallest whole finger; above it the drive promise
-# holds the N width); the output stage's P network takes every width at every count (the kit's own
-# clock P:N, 1.12 : 0.74, needs it: inv_4 is 4 x 1.12 / 4 x 0.74); a driver's (R3) or the clock
-# inverter's (R1c) P network where it has at most NARROW_MAX fingers per series device (above that, one
-# finger more or fewer is already a step of a third or less). A size with a narrower width is kept only
-# when its P:N current-path width ratio (P width per series device over N width per series device) lies
-# in PN_RATIO: it brackets both the kit's own clock-path ratio (1.12 / 0.74 = 1.51) and this row's
-# one-finger balance (1.40 / 0.74 = 1.89), where rise and fall meet. Full-band sizes are R2's and R3's
-# as before.
-NARROW_MAX = 2
-PN_RATIO = (1.1, 2.3)
-
-
-def _network(counts, widths, narrow):
-    """(count, width or None for the full band) options of one network; narrow(i, count) says where
-    the narrower widths are offered."""
-    out = []
-    for i, k in enumerate(counts):
-        out.append((k, None))
-        if narrow(i, k):
-            out += [(k, w) for w in widths[1:]]
-    return out
-
-
-def _keep(n, wn, p, wp, sn, sp, t) -> bool:
-    if wn is None and wp is None:
-        return True
-    en = n * (wn or t.n_finger_w) / sn
-    ep = p * (wp or t.p_finger_w) / sp
-    return PN_RATIO[0] - 1e-9 <= ep / en <= PN_RATIO[1] + 1e-9
-
-
 def combinations(name: str, c, t=None) -> list[dict]:
-    """Every combination the rules R1-R4 allow, as {stage: Size} (output stage first)."""
+    """Every finger-count combination the rules R1-R3 allow, as {stage: Size(n, p)} (output stage first).
+    On a template that searches widths (Template.width_search), the R1c clock inverter is a stage of every
+    combination at its cell-file counts (its widths are searched), and R2s applies; the widths themselves
+    are the search's (rule R4, `search`)."""
     from . import netlist
     t = t or netlist.row_template()
-    wn_set, wp_set = t.finger_widths("n"), t.finger_widths("p")
     d = drive_of(name)
     st = sized_stages(c)
     o = st[0]
     sn, sp = series_depth(c, o, "n"), series_depth(c, o, "p")
-    out_opts = []
     counts = list(range(d * sn, (d + d // 4) * sn + 1, sn))
-    if sn > 1 and len(wp_set) > 1:
+    if sn > 1 and t.width_search:
         counts.insert(0, d)              # R2s: a series stack of D fingers per device (the kit's nand2_1)
-    for n, wn in _network(counts, wn_set, lambda i, k: i == 0):
+    out_opts = []
+    for n in counts:
         p0 = max(1, round(n * sp / sn))
-        ps = range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)
-        out_opts += [Size(n, p, wn, wp) for p, wp in _network(ps, wp_set, lambda i, k: True)
-                     if _keep(n, wn, p, wp, sn, sp, t)]
+        out_opts += [Size(n, p) for p in range(max(1, p0 - p_spread(p0)), p0 + p_spread(p0) + 1)]
     opts = [(o, out_opts)]
     for s_ in st[1:]:
         if not _is_driver(c, o, s_):
-            # R1c: the clock pin's inverter keeps its cell-file finger counts and takes the narrower
-            # widths (R4); with only the full band it has one option and is not enumerated
-            n0, p0 = fingers_of(c, s_)
-            ck = [Size(n0, p0, wn, wp) for _, wn in _network((n0,), wn_set, lambda i, k: True)
-                  for _, wp in _network((p0,), wp_set, lambda i, k: k <= NARROW_MAX) if _keep(n0, wn, p0, wp, 1, 1, t)]
-            if len(ck) > 1:
-                opts.append((s_, ck))
+            # R1c: the clock pin's inverter keeps its cell-file finger counts; only its widths are searched
+            if t.width_search:
+                opts.append((s_, [Size(*fingers_of(c, s_))]))
             continue
         lo = max(1, round(d / 4))
         dn, dp = series_depth(c, s_, "n"), series_depth(c, s_, "p")
-        opts.append((s_, [Size(n * dn, p * dp, wn, wp)
-                          for n, wn in _network((lo, lo + 1), wn_set, lambda i, k: i == 0)
-                          for p, wp in _network((lo, lo + 1), wp_set, lambda i, k: k <= NARROW_MAX)
-                          if _keep(n * dn, wn, p * dp, wp, dn, dp, t)]))
+        opts.append((s_, [Size(n * dn, p * dp) for n in (lo, lo + 1) for p in (lo, lo + 1)]))
     return [{s_.name: v for (s_, _), v in zip(opts, combo)} for combo in product(*(o_ for _, o_ in opts))]
 
 
@@ -411,7 +383,15 @@ def _is_driver(c, o: Stage, s_: Stage) -> bool:
 
 
 def _w(w) -> str:
-    return "" if w is None else f"{w:.2f}w"
+    if w is None:
+        return ""
+    txt = f"{w:.3f}"
+    return (txt[:-1] if txt.endswith("0") else txt) + "w"      # 0.55w, 0.675w
+
+
+def fingers_key(key: str) -> str:
+    """A sizing key with its widths dropped: the finger-count combination it belongs to."""
+    return re.sub(r"\d+\.\d+w", "", key)
 
 
 def size_columns(combo: dict, t) -> dict:
@@ -421,6 +401,17 @@ def size_columns(combo: dict, t) -> dict:
         v = as_size(v)
         out[f"{st}.n"], out[f"{st}.p"] = v.n, v.p
         out[f"{st}.wn"], out[f"{st}.wp"] = v.wn or t.n_finger_w, v.wp or t.p_finger_w
+    return out
+
+
+def normal(combo: dict, t) -> dict:
+    """The combination with every full-band width written as None (the key names a width only where it
+    is narrower than the band)."""
+    out = {}
+    for k, v in combo.items():
+        v = as_size(v)
+        out[k] = Size(v.n, v.p, None if v.wn is None or abs(v.wn - t.n_finger_w) < 1e-9 else round(v.wn, 4),
+                      None if v.wp is None or abs(v.wp - t.p_finger_w) < 1e-9 else round(v.wp, 4))
     return out
 
 
@@ -620,7 +611,7 @@ def simulate(cell: str, netlist: Path, corner: str, load_ff: float, rundir: Path
                           f"see {rundir / 'ngspice.log'}")
     vdd = CORNERS[corner]["vdd"]
     if not (got["vhi"] > 0.9 * vdd and got["vlo"] < 0.1 * vdd):
-        raise SizingError(f"{cell} {corner}: the output does not switch rail to rail on the arc "
+        raise RailToRail(f"{cell} {corner}: the output does not switch rail to rail on the arc "
                           f"(high {got['vhi']:.3f} V, low {got['vlo']:.3f} V)")
     r = dict(tplh=got["tplh"] * 1e12, tphl=got["tphl"] * 1e12, tr=got["tr"] * 1e12, tf=got["tf"] * 1e12,
              cin=abs(got["qin"]) / vdd * 1e15,
@@ -785,7 +776,7 @@ def budgets(t) -> dict:
     capacitance, so its rows are in specification by the drive promise alone, and the choice is the most
     balanced drive-keeping row, as before the widths (the 7-track offers the full band alone)."""
     from . import kitpeer
-    if len(t.finger_widths("n")) == 1 and len(t.finger_widths("p")) == 1:
+    if not t.width_search:
         return {}
     return kitpeer.read(t)
 
@@ -845,6 +836,322 @@ def nearest_only(rows) -> bool:
     return not any(r.get("in_spec") == "yes" for r in rows)
 
 
+# ---------------------------------------------------------------- the width search (rule R4)
+# Rule R4: on a template that searches widths ([sizing] in its file), every finger of a network has one
+# width, on the template's width grid, between its width_min and the band. For each finger-count
+# combination the widths are found by a search of at most SEARCH_EVALS evaluations (each: layout,
+# extraction, both corners), deterministic, in three phases:
+#   start  every sized stage at the full band;
+#   cin    (at most CIN_STEPS) the stage that carries the clock pin (cin_stage), when the clock-pin
+#          capacitance is over the kit peer's at a corner, is scaled at its N:P ratio towards CIN_AIM of
+#          the budget: first in proportion to its share of the pin's gate area (pin_share; where even
+#          width_min would not reach the budget, it is not scaled: the clock gates' pins drive more
+#          than the sized stage), then by the secant through the two last points;
+#   split  the output stage's N:P ratio (at most SPLIT_STEPS), then the driver's (what is left), each by
+#          a secant search on x = ln(P:N current-path width ratio) for g = s_tt + s_ss = 0, s = (tplh -
+#          tphl) / mean signed: rise and fall delays move the same way at both corners, so where g = 0,
+#          |s_tt| = |s_ss| and the worst-corner imbalance max(|s_tt|, |s_ss|) is least. A stage that carries
+#          the clock pin keeps its gate width (the cin phase's); any other stage keeps its wider network
+#          at the band. Where the grid maps a step onto a point already evaluated, the next point is one
+#          grid step of one network from the most balanced point, towards the root (_finer). A phase
+#          ends when the worst-corner imbalance is below DONE_IMB, when no such point is left, or when
+#          its count is spent.
+# The combination's row is its best evaluated point by the choice rule (in specification first, then
+# the most balanced; else the nearest to the specification). Every evaluated point is written to the
+# cell's trace, sizing/<template>/trace/<CELL>.csv.
+SEARCH_EVALS = 8
+CIN_STEPS = 2
+SPLIT_STEPS = 4
+CIN_AIM = 0.99         # the clock-pin stage is scaled to 99 % of the budget: the split moves cin a little
+DONE_IMB = 0.005
+FIRST_SLOPE = 1.2      # |dg/dx| of the first split step (an inverter alone: about 2; a stage of two: less)
+MAX_STEP = 0.7         # at most a factor 2 in the ratio per step
+
+
+def cin_stage(c, stage_names) -> str | None:
+    """The sized stage with a device gated by the cell's clock pin (ARCS), if one is sized."""
+    pin = ARCS[family(c.name)][0]
+    dev = {d.name: d for d in c.devices}
+    for st in stages(c):
+        if st.name in stage_names and any(dev[x].g == pin for x in st.n + st.p):
+            return st.name
+    return None
+
+
+def pin_share(c, stage_name: str) -> float:
+    """The share of the clock pin's gate area (W L of the devices it gates) in the stage `stage_name`."""
+    pin = ARCS[family(c.name)][0]
+    st = next(s_ for s_ in stages(c) if s_.name == stage_name)
+    mine = set(st.n + st.p)
+    on = [d for d in c.devices if d.g == pin]
+    return sum(d.w * d.l for d in on if d.name in mine) / sum(d.w * d.l for d in on)
+
+
+def signed(row, corner) -> float:
+    a, b = float(row[f"{corner}_tplh_ps"]), float(row[f"{corner}_tphl_ps"])
+    return (a - b) / ((a + b) / 2)
+
+
+class _Geom(NamedTuple):
+    sn: int
+    sp: int
+    bn: float
+    bp: float
+    lo: float
+    grid: float
+
+
+def _snap(w, g: _Geom, band) -> float:
+    w = min(band, max(g.lo, w))
+    return round(round(w / g.grid) * g.grid, 4)
+
+
+def _ratio(v: Size, g: _Geom) -> float:
+    """P:N current-path width ratio: P width per series device over N width per series device."""
+    return (v.p * v.wp / g.sp) / (v.n * v.wn / g.sn)
+
+
+def _at(v: Size, g: _Geom, x: float, total: float | None) -> Size:
+    """The stage `v` at ln-ratio x: at the gate width `total` (n wn + p wp), or with its wider network
+    at the band (total None)."""
+    q = math.exp(x)
+    k = q * v.n * g.sp / (g.sn * v.p)           # wp = k * wn
+    if total is None:
+        wn = g.bn
+        if k * wn > g.bp:
+            wn = g.bp / k
+    else:
+        wn = total / (v.n + v.p * k)
+    wn = _snap(wn, g, g.bn)                   # a network at a limit keeps the ratio, not the gate width
+    return Size(v.n, v.p, wn, _snap(k * wn, g, g.bp))
+
+
+def _finer(v: Size, g: _Geom, d: int) -> list[Size]:
+    """The points one grid step of one network from `v` that move its P:N ratio up (d = 1) or down
+    (d = -1): the P width a step wider (narrower), then the N width a step narrower (wider)."""
+    out = []
+    wp = round(v.wp + d * g.grid, 4)
+    if g.lo - 1e-9 <= wp <= g.bp + 1e-9:
+        out.append(Size(v.n, v.p, v.wn, wp))
+    wn = round(v.wn - d * g.grid, 4)
+    if g.lo - 1e-9 <= wn <= g.bn + 1e-9:
+        out.append(Size(v.n, v.p, wn, v.wp))
+    return out
+
+
+def _scaled(v: Size, g: _Geom, total: float) -> Size:
+    f = total / (v.n * v.wn + v.p * v.wp)
+    return Size(v.n, v.p, _snap(v.wn * f, g, g.bn), _snap(v.wp * f, g, g.bp))
+
+
+def search(name: str, template_path: str, counts: dict, work: str, layout: bool = True, ref=None, kit=None,
+           log=None) -> tuple[dict, list[dict]]:
+    """Rule R4 for one finger-count combination `counts` ({stage: Size(n, p)}): returns (its table row,
+    every evaluated point in order). A template that does not search widths evaluates the full band
+    alone. `ref`: the family _1's chosen row (drive promise); `kit`: the cell's KIT.csv row (budgets)."""
+    from . import cells, netlist, template
+    t = template.load(template_path)
+    netlist.use_template(t)
+    c = cells.circuit(name, t, sizing={k: Size(v.n, v.p) for k, v in counts.items()})
+    geo = {k: _Geom(series_depth(c, st, "n"), series_depth(c, st, "p"), t.n_finger_w, t.p_finger_w,
+                    t.width_min, t.width_grid) for st in stages(c) for k in [st.name] if k in counts}
+    cur = {k: Size(v.n, v.p, t.n_finger_w, t.p_finger_w) for k, v in counts.items()}
+    trace, seen = [], {}
+    fkey = combo_key(counts)
+
+    def ev(point, phase):
+        key = combo_key(normal(point, t))
+        if key in seen:
+            return seen[key], False
+        row = _point(name, template_path, key, Path(work) / key.replace(";", "_"), layout)
+        row.update(fingers=fkey, step=len(trace) + 1, phase=phase)
+        mark(row)
+        trace.append(row)
+        seen[key] = row
+        return row, True
+
+    def ok(row):
+        return (row.get("layout") or "ok") == "ok"
+
+    def mark(row):
+        if ok(row):
+            row["drive_ok"] = "yes" if drive_ok(row, ref) else "no"
+            sp_ok, why = spec(row, ref, kit)
+            row["in_spec"], row["spec_reason"] = ("yes" if sp_ok else "no"), why
+        else:
+            row["drive_ok"], row["in_spec"], row["spec_reason"] = "no", "no", "no layout"
+
+    row, _ = ev(cur, "start")
+    if t.width_search and ok(row):
+        order = [k for k in counts]                     # output stage first, then the driver / clock stage
+        cs = cin_stage(c, set(counts)) if kit is not None else None
+        # cin: scale the clock-pin stage towards the budget
+        if cs is not None:
+            pts, share = [], pin_share(c, cs)
+            for _ in range(CIN_STEPS):
+                over = max(float(row[f"{cn}_cin_ff"]) / float(kit[f"{cn}_cin_ff"]) for cn in CORNERS)
+                v = cur[cs]
+                gw = v.n * v.wn + v.p * v.wp
+                pts.append((gw, over))
+                if over <= 1 or len(trace) >= SEARCH_EVALS:
+                    break
+                if len(pts) == 1:
+                    # the stage holds `share` of the pin's gate area: the rest does not scale with it
+                    f = (CIN_AIM / over - (1 - share)) / share
+                    if f * gw < v.n * geo[cs].lo + v.p * geo[cs].lo:
+                        break                  # out of this stage's reach: its widths stay for balance
+                    new_gw = gw * f
+                else:
+                    (g0, f0), (g1, f1) = pts[-2], pts[-1]
+                    new_gw = g1 + (CIN_AIM - f1) * (g1 - g0) / (f1 - f0) if abs(f1 - f0) > 1e-9 else g1 * CIN_AIM / f1
+                nxt = {**cur, cs: _scaled(v, geo[cs], max(new_gw, 1e-3))}
+                r2, fresh = ev(nxt, "cin")
+                if not fresh or not ok(r2):
+                    break
+                cur, row = nxt, r2
+        # split: the output stage, then the driver (the clock inverter's split is its cell file's ratio)
+        for k in order:
+            if k != order[0] and not _is_driver(c, output_stage(c), next(s_ for s_ in stages(c) if s_.name == k)):
+                continue
+            if worst(row) < DONE_IMB or len(trace) >= SEARCH_EVALS:
+                break
+            sign = -1.0 if k == order[0] else 1.0          # more P: the output rises sooner (s falls)
+            g_ = geo[k]
+            total = (cur[k].n * cur[k].wn + cur[k].p * cur[k].wp) if k == cs else None
+            pts = [(math.log(_ratio(cur[k], g_)), signed(row, "tt") + signed(row, "ss"))]
+            steps = SPLIT_STEPS if k == order[0] else SEARCH_EVALS
+            for _ in range(steps):
+                if len(trace) >= SEARCH_EVALS or worst(row) < DONE_IMB:
+                    break
+                x1, f1 = pts[-1]
+                below = [p_ for p_ in pts if p_[1] * sign > 0]      # g has the sign of the slope: x too high
+                above = [p_ for p_ in pts if p_[1] * sign < 0]
+                if below and above:                              # bracketed: false position between the nearest
+                    (xa, fa), (xb, fb) = min(below, key=lambda p_: abs(p_[1])), min(above, key=lambda p_: abs(p_[1]))
+                    x = xa - fa * (xb - xa) / (fb - fa)
+                elif len(pts) > 1 and (pts[-1][1] - pts[-2][1]) * (pts[-1][0] - pts[-2][0]) * sign > 0:
+                    (x0, f0) = pts[-2]
+                    x = x1 - f1 * (x1 - x0) / (f1 - f0)
+                else:
+                    x = x1 - f1 / (sign * FIRST_SLOPE)
+                x = min(x1 + MAX_STEP, max(x1 - MAX_STEP, x))
+                nxt = {**cur, k: _at(cur[k], g_, x, total)}
+                if combo_key(normal(nxt, t)) in seen:
+                    # the grid maps the step onto a point already evaluated: one grid step of one
+                    # network from the most balanced point, towards the root
+                    xb, gb = math.log(_ratio(cur[k], g_)), signed(row, "tt") + signed(row, "ss")
+                    d = 1 if x > xb + 1e-12 else -1 if x < xb - 1e-12 else (-1 if gb * sign > 0 else 1)
+                    nxt = next(({**cur, k: v} for v in _finer(cur[k], g_, d)
+                                if combo_key(normal({**cur, k: v}, t)) not in seen), None)
+                    if nxt is None:
+                        break
+                r2, fresh = ev(nxt, f"split {k}")
+                if not fresh or not ok(r2):
+                    break
+                pts.append((math.log(_ratio(nxt[k], g_)), signed(r2, "tt") + signed(r2, "ss")))
+                if worst(r2) < worst(row):             # the search goes on from its most balanced point
+                    cur, row = nxt, r2
+    best = _best(trace, kit)
+    out = {k: v for k, v in best.items() if k not in ("fingers", "step", "phase")}
+    out["evaluated"] = len(trace)
+    return out, trace
+
+
+def _rank_point(row, kit):
+    """The order of the search's points: in specification first (then the choice rule's _rank), else by
+    the excess over the budgets; a point without layout last."""
+    if (row.get("layout") or "ok") != "ok":
+        return (3, 0.0, ())
+    if row.get("in_spec") == "yes":
+        return (0, 0.0, _rank(row))
+    if row.get("drive_ok") == "yes" and kit is not None:
+        return (1, excess(row, kit), _rank(row))
+    return (2, 0.0, _rank(row))
+
+
+def _best(points, kit) -> dict:
+    return min(points, key=lambda r: _rank_point(r, kit))
+
+
+def _point(name, template_path, key, work: Path, layout) -> dict:
+    """One evaluated point (cached in <work>/row.json: an interrupted run takes up where it stopped)."""
+    import json
+    done = work / "row.json"
+    if done.is_file():
+        row = json.loads(done.read_text())
+        if row.get("extracted") == ("yes" if layout else "no"):
+            return row
+    try:
+        row = evaluate(name, template_path, key, str(work), layout)
+    except (LayoutFailed, RailToRail) as e:
+        # no layout, or a point whose output does not reach the rails on the bench (a search may
+        # propose one): kept with its reason, never chosen
+        from . import template
+        row = {"cell": name, "sizing": key, **size_columns(parse_key(key), template.load(template_path))}
+        row["extracted"] = "yes" if layout else "no"
+        what = "none: " if isinstance(e, LayoutFailed) else "no figures: "
+        row["layout"] = what + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
+        work.mkdir(parents=True, exist_ok=True)
+    done.write_text(json.dumps(row))
+    return row
+
+
+TRACE_COLS = ("cell", "fingers", "step", "phase", "sizing", "layout", "area_um2", "tt_tplh_ps", "tt_tphl_ps",
+              "ss_tplh_ps", "ss_tphl_ps", "tt_imb", "ss_imb", "tt_cin_ff", "ss_cin_ff", "tt_energy_fj", "tt_ipu_ua",
+              "tt_ipd_ua", "drive_ok", "in_spec", "seconds")
+
+
+def trace_path(name: str) -> Path:
+    return tables_dir() / "trace" / f"{name}.csv"
+
+
+def write_trace(name: str, points: list[dict]) -> None:
+    from . import write_atomic
+    buf = io.StringIO()
+    buf.write(f"# mestick width search trace of {name}: every point evaluated, per finger combination in the "
+              f"order evaluated (rule R4, at most {SEARCH_EVALS} per combination; see mestick/sizing.py)\n")
+    w = csv.DictWriter(buf, fieldnames=TRACE_COLS, extrasaction="ignore", lineterminator="\n")
+    w.writeheader()
+    for r in sorted(points, key=lambda r: (r["fingers"], int(r["step"]))):
+        w.writerow(r)
+    write_atomic(trace_path(name), buf.getvalue())
+
+
+def read_trace(name: str) -> list[dict]:
+    return read_table(trace_path(name))
+
+
+def check_trace(rows: list[dict], trace: list[dict], ref=None, kit=None) -> None:
+    """Refuse a table whose rows are not its trace's: one row per finger combination of the trace, each
+    its combination's best traced point by the search's own order (flags recomputed from the traced
+    figures), and no combination over its count."""
+    cell = rows[0]["cell"] if rows else "?"
+    by = {}
+    for p_ in trace:
+        p_ = _trace_row(p_)
+        if (p_.get("layout") or "ok") == "ok":
+            p_["drive_ok"] = "yes" if drive_ok(p_, ref) else "no"
+            p_["in_spec"] = "yes" if spec(p_, ref, kit)[0] else "no"
+        by.setdefault(p_["fingers"], []).append(p_)
+    for r in rows:
+        fk = fingers_key(r["sizing"])
+        pts = by.get(fk)
+        if not pts:
+            raise TableError(f"{cell}: row {r['sizing']} has no points in its search trace")
+        if len(pts) > SEARCH_EVALS:
+            raise TableError(f"{cell}: {fk}: {len(pts)} traced points, more than the search's {SEARCH_EVALS}")
+        best = _best(pts, kit)
+        if best["sizing"] != r["sizing"]:
+            raise TableError(f"{cell}: row {r['sizing']} is not its combination's best traced point {best['sizing']}")
+    if set(by) != {fingers_key(r["sizing"]) for r in rows}:
+        raise TableError(f"{cell}: the trace's finger combinations are not the table's")
+
+
+def _trace_row(p_):
+    """A trace point as a row (drive_ok reads the cell's drive from its name)."""
+    return dict(p_, cell=p_.get("cell") or p_.get("_cell", ""))
+
+
 class TableError(SizingError):
     pass
 
@@ -887,21 +1194,13 @@ def check_table(rows: list[dict], ref=None, kit=None) -> dict:
 
 
 def neighbour(rows: list[dict], chosen: dict, t=None) -> dict | None:
-    """The best in-specification (else drive-keeping) row one step from the chosen one: one finger more
-    or fewer, or the next finger width of the template's set, in one network of one stage."""
-    from . import netlist
-    t = t or netlist.row_template()
+    """The best in-specification (else drive-keeping) row one finger from the chosen one (one finger more
+    or fewer in one network of one stage), at its own searched widths."""
     a = parse_key(chosen["sizing"])
-
-    def steps(x: Size, y: Size) -> int:
-        iw = {k: {w: i for i, w in enumerate(t.finger_widths(k))} for k in "np"}
-        return (abs(x.n - y.n) + abs(x.p - y.p)
-                + abs(iw["n"][x.wn or t.n_finger_w] - iw["n"][y.wn or t.n_finger_w])
-                + abs(iw["p"][x.wp or t.p_finger_w] - iw["p"][y.wp or t.p_finger_w]))
 
     def dist(r):
         b = parse_key(r["sizing"])
-        return sum(steps(a[k], b.get(k, a[k])) for k in a)
+        return sum(abs(a[k].n - b.get(k, a[k]).n) + abs(a[k].p - b.get(k, a[k]).p) for k in a)
     near = [r for r in rows if r is not chosen and dist(r) == 1 and r["drive_ok"] == "yes"]
     spec = [r for r in near if r.get("in_spec") == "yes"]
     return min(spec or near, key=_rank) if near else None
@@ -915,11 +1214,14 @@ def header_comment(kit=None) -> list[str]:
          "at every corner, clock-pin cin <= the kit peer's and max(tplh, tphl) <= the kit peer's (same bench); "
          "chosen (*) = min worst-corner imb among in_spec rows (then area, then tt energy), or, with no row "
          "in_spec, the drive_ok row nearest to it (smallest worst ratio over the budgets); layout != ok: the "
-         "generator found no layout (never chosen); see mestick/sizing.py"]
+         "generator found no layout (none), or the output does not reach the rails on the bench (no figures): "
+         "never chosen; see mestick/sizing.py"]
     if kit is None:
         L.append("# no budgets on this template (it offers the full finger band alone: sizing.budgets); "
                  "in_spec = drive_ok")
     else:
+        L.append(f"# one row per finger combination at the widths its search found (rule R4: at most {SEARCH_EVALS} "
+                 f"evaluations, `evaluated` of them here; every point in trace/<CELL>.csv)")
         L.append(f"# budgets from sizing/KIT.csv, kit peer {kit['kit']}: " + "; ".join(
             f"{c} cin <= {kit[f'{c}_cin_ff']} fF, max(tplh, tphl) <= {_figure(kit, c, 'delay_ps'):g} ps"
             for c in CORNERS))
@@ -1048,62 +1350,108 @@ def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[s
     return out, errors
 
 
+def _search_job(args):
+    name, tp, fkey, work, layout, ref, kit = args
+    try:
+        row, trace = search(name, tp, parse_key(fkey), work, layout, ref, kit)
+    except MestickError as e:
+        return name, fkey, None, None, str(e)
+    return name, fkey, row, trace, None
+
+
 def enumerate_cells(names: list[str], template_path: str, jobs: int, layout: bool = True,
                     work: Path | None = None, log=print) -> dict:
-    """The whole enumeration of `names`; writes sizing/<template>/<CELL>.csv as soon as a cell (and its family's
-    _1) is complete; finished combinations of an interrupted run are reused. Returns {name: rows}."""
-    from . import cells, kitpeer, netlist, template
+    """The whole enumeration of `names`, each finger combination's widths by the search (R4); writes
+    sizing/<template>/<CELL>.csv and its trace as soon as a cell is complete. A _D cell's searches start
+    when its family's _1 table is written (its chosen row is the drive reference); evaluated points of an
+    interrupted run are reused. Returns {name: rows}."""
+    from concurrent.futures import FIRST_COMPLETED, wait
+    from . import cells, netlist, template
     t = template.load(template_path)
     netlist.use_template(t)
     kit = budgets(t)                         # the budgets: `python -m mestick.kitpeer` (make sizing runs it first)
     work = Path(work or BUILD / t.name / "sizing")
-    todo, want = [], {}
-    for name in sorted(names, key=lambda n: (drive_of(n), n)):      # the _1 of every family first
-        c = cells.circuit(name, t, sizing={})
-        combos = combinations(name, c)
-        want[name] = len(combos)
-        for combo in combos:
-            key = combo_key(combo)
-            todo.append((name, str(template_path), key, str(work / name / key.replace(";", "_")), layout))
-    log(f"sizing: {len(todo)} combinations of {len(names)} cells on {jobs} jobs", flush=True)
+    order = sorted(names, key=lambda n: (drive_of(n), n))      # the _1 of every family first
+    combos = {n: [combo_key(cb) for cb in combinations(n, cells.circuit(n, t, sizing={}))] for n in order}
+    total = sum(len(v) for v in combos.values())
+    log(f"sizing: {total} finger combinations of {len(names)} cells on {jobs} jobs, at most {SEARCH_EVALS} "
+        f"evaluations each", flush=True)
     t0 = time.time()
-    written, failed = {}, []
+    written, failed, got, traces = {}, [], {}, {}
+    submitted, done_n, points = set(), 0, 0
 
-    def flush(_name, tables):
-        for name in sorted(tables, key=lambda n: (family(n), drive_of(n))):
-            if name in written or len(tables[name]) != want[name]:
-                continue
-            one = f"{family(name)}_1"
-            if drive_of(name) != 1 and one in want and one not in written:
-                continue                      # wait for the family's _1: it sets the drive reference
-            if drive_of(name) != 1 and one in written and written[one] is None:
-                written[name] = None
-                failed.append(f"{name}: no table for {one}, the drive reference")
-                continue
-            rows = sorted(tables[name], key=lambda r: r["sizing"])
-            try:
-                ch = choose(rows, family_ref(name, written), kit.get(name))
-            except SizingError as e:
-                written[name] = None
-                failed.append(str(e))
-                log(f"sizing: {name}: NO TABLE: {e}", flush=True)
-                continue
-            written[name] = rows
-            write_table(table_path(name), rows, kit.get(name))
-            log(f"sizing: {name}: {len(rows)} combinations, chosen {ch['sizing']} "
-                f"({'no budgets' if not kit else 'in specification' if ch['in_spec'] == 'yes' else 'NEAREST, none in specification'}; "
-                f"imb tt {ch['tt_imb']:.3f}, ss {ch['ss_imb']:.3f}; cin tt {ch['tt_cin_ff']} fF) -> {table_path(name)}",
-                flush=True)
+    def waits_for(n):
+        one = f"{family(n)}_1"
+        return one if drive_of(n) != 1 and one in combos else None
 
-    tables, errors = run_rows(todo, jobs, log, on_row=flush)
-    flush(None, tables)
-    errors += failed
-    if errors:
-        raise SizingError(f"{len(errors)} combinations failed; first: {errors[0]}")
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = set()
+
+        def submit_ready():
+            for n in order:
+                if n in submitted:
+                    continue
+                one = waits_for(n)
+                if one is not None and one not in written:
+                    continue
+                submitted.add(n)
+                if one is not None and written[one] is None:
+                    written[n] = None
+                    failed.append(f"{n}: no table for {one}, the drive reference")
+                    continue
+                ref = family_ref(n, {k: v for k, v in written.items() if v})
+                for fk in combos[n]:
+                    futs.add(ex.submit(_search_job, (n, str(template_path), fk, str(work / n / fk.replace(";", "_")),
+                                                     layout, ref, kit.get(n))))
+
+        submit_ready()
+        while futs:
+            fin, futs = wait(futs, return_when=FIRST_COMPLETED)
+            for f in fin:
+                n, fk, row, trace, err = f.result()
+                done_n += 1
+                if err:
+                    failed.append(f"{n} {fk}: {err}")
+                    log(f"[{done_n}/{total}] {n} {fk}: FAILED {err}", flush=True)
+                    got.setdefault(n, []).append(None)
+                else:
+                    points += len(trace)
+                    got.setdefault(n, []).append(row)
+                    traces.setdefault(n, []).extend(trace)
+                    what = (f"NO LAYOUT ({row['layout']})" if (row.get("layout") or "ok") != "ok" else
+                            f"{row['sizing']} imb tt {float(row['tt_imb']):.3f} ss {float(row['ss_imb']):.3f} "
+                            f"in_spec {row.get('in_spec')}")
+                    log(f"[{done_n}/{total}] {n} {fk}: {len(trace)} points, {what} "
+                        f"({points} points, {time.time() - t0:.0f} s total)", flush=True)
+                if len(got[n]) == len(combos[n]):
+                    written[n] = _finish(n, got[n], traces.get(n, []), kit, written, failed, log)
+            submit_ready()
+    if failed:
+        raise SizingError(f"{len(failed)} combinations or cells failed; first: {failed[0]}")
     dt = time.time() - t0
-    log(f"sizing: {len(todo)} combinations in {dt / 60:.1f} min "
-        f"({dt * jobs / max(1, len(todo)):.1f} s per combination per job)", flush=True)
+    log(f"sizing: {total} combinations, {points} points in {dt / 60:.1f} min "
+        f"({dt * jobs / max(1, points):.1f} s per point per job)", flush=True)
     return {k: v for k, v in written.items() if v is not None}
+
+
+def _finish(n, rows, trace, kit, written, failed, log):
+    """Choose and write one cell's table and trace; None when it has none."""
+    if any(r is None for r in rows):
+        return None
+    rows = sorted(rows, key=lambda r: r["sizing"])
+    try:
+        ch = choose(rows, family_ref(n, {k: v for k, v in written.items() if v}), kit.get(n))
+    except SizingError as e:
+        failed.append(str(e))
+        log(f"sizing: {n}: NO TABLE: {e}", flush=True)
+        return None
+    write_table(table_path(n), rows, kit.get(n))
+    write_trace(n, trace)
+    log(f"sizing: {n}: {len(rows)} combinations ({len(trace)} points), chosen {ch['sizing']} "
+        f"({'no budgets' if not kit else 'in specification' if ch['in_spec'] == 'yes' else 'NEAREST, none in specification'}; "
+        f"imb tt {float(ch['tt_imb']):.3f}, ss {float(ch['ss_imb']):.3f}; cin tt {ch['tt_cin_ff']} fF) -> {table_path(n)}",
+        flush=True)
+    return rows
 
 
 def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, log=print) -> None:
@@ -1119,7 +1467,10 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     from . import cells
     for n in names:
         want = {combo_key(c) for c in combinations(n, cells.circuit(n, t, sizing={}))}
-        have = {r["sizing"] for r in tables[n]}
+        have = [fingers_key(r["sizing"]) for r in tables[n]]
+        if len(set(have)) != len(have):
+            raise TableError(f"{n}: two rows of one finger combination: rerun `make sizing`")
+        have = set(have)
         if want != have:
             raise TableError(f"{n}: the table is not the enumeration the rules give now "
                              f"({len(have - want)} extra, {len(want - have)} missing rows): rerun `make sizing`")
@@ -1127,6 +1478,8 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
     picks = {}
     for n in sorted(names, key=lambda n: (family(n), drive_of(n))):
         ch = check_table(tables[n], family_ref(n, tables), kit.get(n))
+        if t.width_search:
+            check_trace(tables[n], read_trace(n), family_ref(n, tables), kit.get(n))
         picks[n] = [ch] + [r for r in [neighbour(tables[n], ch)] if r]
         log(f"{n}: table ok, chosen {ch['sizing']} ({'in specification' if ch['in_spec'] == 'yes' else 'nearest'}) "
             f"worst-corner imbalance {worst(ch):.4f}", flush=True)
@@ -1195,8 +1548,10 @@ def summary(names: list[str], not_offered=()) -> str:
          "spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both "
          "corners, and the drive promise); nearest = no row is within them, the row nearest to them "
          "(reports/unmet.md lists it); no budgets = this template offers the full finger band alone, so the "
-         "budgets are not applied (sizing.budgets): the most balanced drive-keeping row.", "",
-         "| cell | combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit "
+         "budgets are not applied (sizing.budgets): the most balanced drive-keeping row. Where the template "
+         "searches widths, each finger combination is one row at the widths its search found (rule R4, at most "
+         f"{SEARCH_EVALS} points each, all in trace/<CELL>.csv); points: the evaluations in the cell's trace.", "",
+         "| cell | finger combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit "
          "| cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     secs = []
@@ -1206,11 +1561,13 @@ def summary(names: list[str], not_offered=()) -> str:
             L.append(f"| {n} | no table yet | | | | | | | | | |")
             continue
         rows = read_table(p)
-        secs += [float(r["seconds"]) for r in rows if r.get("seconds")]
+        pts = read_trace(n) if trace_path(n).is_file() else rows
+        secs += [float(r["seconds"]) for r in pts if r.get("seconds")]
         nolay = sum((r.get("layout") or "ok") != "ok" for r in rows)
         ch = next(r for r in rows if r.get("chosen") == "*")
         k = kit[n]
-        tried = f"{len(rows)}" + (f" ({nolay} without layout)" if nolay else "")
+        tried = f"{len(rows)}" + (f" ({len(pts)} points)" if pts is not rows else "") + \
+            (f" ({nolay} without layout)" if nolay else "")
         spec_col = ('in' if ch.get('in_spec') == 'yes' else 'nearest') if applied else 'no budgets'
         L.append(f"| {n} | {tried} | {ch['sizing']} | {spec_col} "
                  f"| {float(ch['tt_imb']):.3f} / {float(ch['ss_imb']):.3f} "
@@ -1223,7 +1580,7 @@ def summary(names: list[str], not_offered=()) -> str:
         if family(n) in ARCS:
             L.append(f"| {n} | not offered on this template: {why} | | | | | | | | | |")
     if secs:
-        L += ["", f"{len(secs)} combinations; {sum(secs) / len(secs):.1f} s per combination on one job "
+        L += ["", f"{len(secs)} points evaluated; {sum(secs) / len(secs):.1f} s per point on one job "
                   f"(layout + extraction + two corners), {sum(secs) / 60:.1f} CPU-minutes in all."]
     return "\n".join(L) + "\n"
 

@@ -58,13 +58,21 @@ class Template:
     pin_layer: str
     tracks_openroad: dict
     not_offered: tuple = ()     # ((cell, reason), ...): cells this height does not offer ([library])
-    n_finger_widths: tuple = ()  # the finger widths the sizing may give an NMOS network, widest first
-    p_finger_widths: tuple = ()  # the same for a PMOS network (default: the full band alone)
+    # [sizing]: the sizing searches a network's finger width on width_grid, from width_min to the band
+    # (mestick/sizing.py, rule R4); a template without the table offers the full band alone
+    width_search: bool = False
+    width_grid: float = GRID    # the search's width step
+    width_min: float = 0.30     # the narrowest finger the generator draws: Cnt.a 0.16 + 2 x Cnt.c 0.07
+    clock_input_w: tuple = ()   # (N, P) finger width of a clock input's inverter before a pass gate
 
-    def finger_widths(self, kind: str) -> tuple:
-        """The discrete finger widths of an `kind` ('n'/'p') network, widest (the full band) first."""
-        ws = self.n_finger_widths if kind == "n" else self.p_finger_widths
-        return ws or ((self.n_finger_w if kind == "n" else self.p_finger_w),)
+    def band(self, kind: str) -> float:
+        """The full band: the widest finger of an `kind` ('n'/'p') network."""
+        return self.n_finger_w if kind == "n" else self.p_finger_w
+
+    def clock_input(self, kind: str) -> float:
+        """The finger width of a clock input's inverter before a pass gate (CKMUX2's I0, I1): the
+        template's [sizing] clock_input_wn/wp, else the full band."""
+        return (self.clock_input_w[0 if kind == "n" else 1] if self.clock_input_w else self.band(kind))
 
     def track_y(self, k: int) -> float:
         return round(self.m1_track_offset + k * self.m1_pitch, 3)
@@ -90,8 +98,15 @@ def _flat(d: dict) -> dict:
         latchup_distance=t["latchup_distance"], tap_max_spacing=t["max_spacing"],
         pin_layer=d["pins"]["layer"], tracks_openroad=d["openroad"],
         not_offered=tuple(sorted(d.get("library", {}).get("not_offered", {}).items())),
-        n_finger_widths=tuple(dv.get("n_finger_widths", ())), p_finger_widths=tuple(dv.get("p_finger_widths", ())),
+        **_sizing(d.get("sizing")),
     )
+
+
+def _sizing(sz) -> dict:
+    if sz is None:
+        return {}
+    return dict(width_search=True, width_grid=sz["width_grid"], width_min=sz["width_min"],
+                clock_input_w=(sz["clock_input_wn"], sz["clock_input_wp"]))
 
 
 def validate(t: Template) -> None:
@@ -129,19 +144,18 @@ def validate(t: Template) -> None:
         need(w >= R["Act.a"], f"devices.{side}_finger_w = {w}", "Act.a", "finger narrower than 0.15")
         need(w <= round(hi - lo, 3) + 1e-9, f"devices.{side}_finger_w = {w}", "template",
              f"does not fit the {side.upper()} band {lo}..{hi}")
-    for side, ws, full in (("n", t.n_finger_widths, t.n_finger_w), ("p", t.p_finger_widths, t.p_finger_w)):
-        if not ws:
-            continue
-        need(ws[0] == full, f"devices.{side}_finger_widths = {list(ws)}", "template",
-             f"must start with the full band {full}")
-        need(list(ws) == sorted(set(ws), reverse=True), f"devices.{side}_finger_widths = {list(ws)}", "template",
-             "must be distinct, widest first")
-        for w in ws:
-            need(abs(w / GRID - round(w / GRID)) < 1e-6, f"devices.{side}_finger_widths: {w}", "offgrid",
-                 "not on the 5 nm grid")
-            # a finger must hold a diffusion contact: Cnt.a 0.16 with Cnt.c 0.07 of Activ either side
-            need(w >= R["Cnt.a"] + 2 * R["Cnt.c"] - 1e-9, f"devices.{side}_finger_widths: {w}", "Cnt.c",
-                 "narrower than a contact with its Activ enclosure (0.30)")
+    if t.width_search:
+        need(t.width_grid > 0 and abs(t.width_grid / GRID - round(t.width_grid / GRID)) < 1e-6,
+             f"sizing.width_grid = {t.width_grid}", "offgrid", "not a whole number of 5 nm grid steps")
+        # a finger must hold a diffusion contact: Cnt.a 0.16 with Cnt.c 0.07 of Activ either side
+        need(t.width_min >= R["Cnt.a"] + 2 * R["Cnt.c"] - 1e-9, f"sizing.width_min = {t.width_min}", "Cnt.c",
+             "narrower than a contact with its Activ enclosure (0.30)")
+        need(t.width_min <= min(t.n_finger_w, t.p_finger_w), f"sizing.width_min = {t.width_min}", "template",
+             "wider than a band")
+        for side, w in zip("np", t.clock_input_w):
+            need(t.width_min - 1e-9 <= w <= t.band(side) + 1e-9 and abs(w / t.width_grid - round(w / t.width_grid)) < 1e-6,
+                 f"sizing.clock_input_w{side} = {w}", "template",
+                 f"not on the width grid between width_min and the {side.upper()} band")
     need(t.gate_pitch >= R["Gat.a"] + 2 * R["Cnt.f"] + R["Cnt.a"] - 1e-9, f"devices.gate_pitch = {t.gate_pitch}",
          "Cnt.f", "no room for a diffusion contact between two gates")
     half = round(R["Cnt.a"] / 2 + R["Cnt.e"], 3)

@@ -21,7 +21,9 @@ from . import ROOT, MestickError
 OUT = ROOT / "reports" / "unmet.md"
 TEMPLATE = ROOT / "templates" / "sg13g2_8t.toml"     # the clock-power targets are the 8-track's
 ENERGY_GOAL = 0.8          # the library's goal: energy per cycle at most 0.8x the kit peer's
-IMB_LIMIT = 0.05           # worst-corner imbalance at most 5 %, or at most the kit peer's
+IMB_LIMIT = 0.05           # clock gates: worst-corner imbalance at most 5 %, or at most the kit peer's
+IMB_CLOCK = 0.03           # the clock inverters, buffers, muxes, NAND and latches: at most 3 %, whatever the kit's
+CLOCK_FAMILIES = ("CKINV", "CKBUF", "CKMUX2", "CKNAND2", "DLATP", "DLATN", "DLATRN")
 GOAL = "clock-power targets: sizing.spec, mestick/unmet.py"
 SIZING_CMD = "make sizing (tables), make sizing-check (reruns the chosen row)"
 BLOCK_CMD = "make compare"
@@ -53,10 +55,35 @@ def cell_targets(n: str, ch: dict, k: dict) -> tuple[list, float]:
         out.append((f"{n}: area (um2)", f"<= {peer}'s ({GOAL})", f"{area:g} vs {karea:g} ({area / karea:.2f}x)",
                     SIZING_CMD))
     imb, kimb = sizing.worst(ch), max(float(k[f"{c}_imb"]) for c in sizing.CORNERS)
-    if imb > IMB_LIMIT and imb > kimb:
+    if sizing.family(n) in CLOCK_FAMILIES:
+        if imb > IMB_CLOCK:
+            out.append((f"{n}: worst-corner imbalance", f"<= {IMB_CLOCK:.0%} ({GOAL})", f"{imb:.4f}", SIZING_CMD))
+    elif imb > IMB_LIMIT and imb > kimb:
         out.append((f"{n}: worst-corner imbalance", f"<= {IMB_LIMIT:.0%} or <= {peer}'s {kimb:.3f} ({GOAL})",
                     f"{imb:.3f}", SIZING_CMD))
     return out, ratio["energy_fj"]
+
+
+def balance_rows(n: str, rows: list[dict]) -> list[tuple]:
+    """The library's sizing rule, literally: the chosen row is the most balanced (worst corner) row of its
+    whole table. A laid-out row more balanced than the chosen one (out of specification, or the choice
+    would have taken it) is a row here, with both rows' figures and the reason it was not chosen."""
+    from . import sizing
+    ch = next(r for r in rows if r.get("chosen") == "*")
+    laid = [r for r in rows if (r.get("layout") or "ok") == "ok" and r is not ch]
+    if not laid:
+        return []
+    best = min(laid, key=sizing.worst)
+    if sizing.worst(best) >= sizing.worst(ch):
+        return []
+
+    def figs(r):
+        return (f"{r['sizing']} {sizing.worst(r):.4f}, cin tt {float(r['tt_cin_ff']):g} fF, delay tt "
+                f"{sizing._figure(r, 'tt', 'delay_ps'):g} ps")
+    why = r_ if (r_ := best.get("spec_reason")) else ("drive promise" if best.get("drive_ok") != "yes" else "")
+    return [(f"{n}: the chosen row is the most balanced of its table",
+             f"the most balanced (worst-corner) row of its whole table, in specification ({GOAL})",
+             f"chosen {figs(ch)}; more balanced {figs(best)} ({why or 'in specification'})", SIZING_CMD)]
 
 
 def cell_rows(t) -> list[tuple[str, str, str, str]]:
@@ -70,9 +97,10 @@ def cell_rows(t) -> list[tuple[str, str, str, str]]:
         if not p.is_file():
             out.append((f"{n}: sizing table", "a table on the spec rule", "none", SIZING_CMD))
             continue
-        ch = next(r for r in sizing.read_table(p) if r.get("chosen") == "*")
+        table = sizing.read_table(p)
+        ch = next(r for r in table if r.get("chosen") == "*")
         rows, e = cell_targets(n, ch, kit[n])
-        out += rows
+        out += rows + balance_rows(n, table)
         energy.append((n, e))
     miss = [(n, r) for n, r in energy if r > ENERGY_GOAL]
     if miss:

@@ -1,8 +1,11 @@
-"""Narrow finger widths (sizing.Size wn/wp; the template's n/p_finger_widths): on both row templates the
-generator draws every finger at the width its device asks for, and the cells, framed between TAPs, pass
-the kit's full DRC deck (0 errors, one batch per template) and its LVS (match). Just past the limit, a
-finger narrower than a diffusion contact with its Activ enclosure (0.30) or off the 5 nm grid is refused
-with an error that says so, as is one wider than the template's band."""
+"""Finger widths on the grid (sizing.Size wn/wp; the width search of the 8-track's [sizing] table, rule R4):
+on both row templates the generator draws every finger at the width its device asks for, any width on the
+5 nm grid from 0.30 to the band, and the cells, framed between TAPs, pass the kit's full DRC deck (0 errors,
+one batch per template) and its LVS (match). The sample holds each limit (0.30; the band, N and P), odd
+widths, and neighbours of unequal width (a driver stage beside its output stage, narrow fingers beside a
+latch keeper's 0.30 ones). Just past each limit, a finger narrower than a diffusion contact with its Activ
+enclosure (0.295), wider than the band (by 5 nm, N and P), or off the 5 nm grid is refused with an error
+that says so."""
 import klayout.db as db
 import pytest
 
@@ -11,14 +14,15 @@ from mestick import MestickError, cells, euler, layout as L, signoff, sizing, te
 
 T8, T7 = "sg13g2_8t", "sg13g2_7t"
 
-# (cell, sizing key): the kinds of size the enumeration lays out (a narrow N or P network, a narrow driver
-# stage beside a full-band output stage, narrow fingers next to a latch keeper's 0.30 ones), each template's
-# own widths (8t: the template's list; 7t has none, its P band is 0.98: N 0.55 / P 0.84 fit it), and one
-# size at the limit, 0.30 (a contact and its enclosure exactly). One cell of a name per template: the
-# cells share one layout and one DRC run.
+# (cell, sizing key): the kinds of size the search lays out, one cell of a name per template (the cells
+# share one layout and one DRC run). 8t: odd widths (0.675 / 1.185), a driver stage beside its output stage
+# at unequal widths, a narrow series stack, a latch's clock inverter beside its keeper's 0.30 fingers, both
+# networks at 0.30, and one stage at both limits (N 0.30, P the band 1.40) beside an output stage at the N
+# band written out (0.74). 7t (no width search; its P band is 0.98): N 0.55 / P 0.84 fit it, and 0.30.
 NARROW = {
-    T8: [("CKINV_1", "ZN=1n0.55w1p0.84w"), ("CKBUF_1", "Z=1n1p1.12w;n1=1n0.55w1p0.84w"),
-         ("CKNAND2_1", "ZN=2n0.55w1p0.84w"), ("DLATP_1", "Q=1n1p1.12w"), ("CKINV_2", "ZN=2n0.30w2p0.30w")],
+    T8: [("CKINV_1", "ZN=1n0.675w1p1.185w"), ("CKBUF_1", "Z=1n1p1.345w;n1=1n0.47w1p0.885w"),
+         ("CKNAND2_1", "ZN=2n0.415w1p0.805w"), ("DLATP_1", "Q=1n1p1.12w;gn=1n0.465w1p0.885w"),
+         ("CKINV_2", "ZN=2n0.30w2p0.30w"), ("CKBUF_2", "Z=2n0.74w2p1.005w;n1=1n0.30w1p1.40w")],
     T7: [("CKINV_1", "ZN=1n0.55w1p0.84w"), ("CKBUF_1", "Z=1n1p0.84w;n1=1n0.55w1p0.84w"),
          ("CKNAND2_1", "ZN=2n0.55w1p0.84w"), ("DLATP_1", "Q=1n1p0.84w"), ("CKINV_2", "ZN=2n0.30w2p0.30w")],
 }
@@ -113,23 +117,12 @@ def test_finger_wider_than_the_seven_track_band_is_refused():
         draw("CKINV_1", load(T7), {"ZN": sizing.Size(1, 1, None, 1.12)})
 
 
-@pytest.mark.parametrize("tname, line, rule", [
-    (T7, "p_finger_w = 0.98", "Cnt.c"),        # a width list on the 7t template, its narrowest 0.295
-    (T7, "p_finger_w = 0.98", "offgrid"),
-    (T8, "p_finger_widths = [1.40, 1.12, 0.84]", "Cnt.c"),
-    (T8, "p_finger_widths = [1.40, 1.12, 0.84]", "offgrid"),
-])
-def test_template_width_list_past_the_limit_is_refused(tmp_path, tname, line, rule):
-    text = (ROOT / "templates" / f"{tname}.toml").read_text()
-    assert line in text
-    full = "0.98" if tname == T7 else "1.40"
-    bad = {"Cnt.c": "0.295", "offgrid": "0.843"}[rule]
-    new = f"p_finger_w = 0.98\np_finger_widths = [0.98, {bad}]" if tname == T7 else \
-        f"p_finger_widths = [{full}, 1.12, {bad}]"
-    p = tmp_path / f"{tname}.toml"
-    p.write_text(text.replace(line, new, 1))
-    with pytest.raises(template.TemplateError, match=rf"breaks {rule}"):
-        template.load(p)
-    # the same list at the limit (0.30, on the grid) loads
-    p.write_text(text.replace(line, new.replace(bad, "0.30"), 1))
-    assert template.load(p).finger_widths("p")[-1] == 0.30
+@pytest.mark.parametrize("side, width, band", [("n", 0.745, "0.74"), ("p", 1.405, "1.4")])
+def test_finger_just_wider_than_the_band_is_refused(side, width, band):
+    """5 nm past the 8t band, N and P: the sizing refuses it, and so does the generator on its own."""
+    t = load(T8)
+    size = sizing.Size(1, 1, width, None) if side == "n" else sizing.Size(1, 1, None, width)
+    with pytest.raises(sizing.SizingError, match=r"outside 0\.30 .*the template's band"):
+        cells.build("CKINV_1", t, sizing={"ZN": size})
+    with pytest.raises(MestickError, match=rf"finger width {width} um does not fit the {side.upper()} band \({band} um\)"):
+        draw("CKINV_1", t, {"ZN": size})

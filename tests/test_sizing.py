@@ -89,7 +89,8 @@ def test_resize_refuses_bad_input(tmpl):
 
 
 def test_enumeration_rules(tmpl):
-    lo, hi = sizing.PN_RATIO
+    """R2 and R3 give finger counts only; the widths are the search's (R4): no key of the enumeration names
+    a width, and the 8-track's R1c clock inverter is a stage of every combination at its cell-file counts."""
     for name in ("CKINV_1", "CKINV_8", "CKBUF_8"):
         d = sizing.drive_of(name)
         combos = sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))
@@ -99,16 +100,12 @@ def test_enumeration_rules(tmpl):
             n, p, wn, wp = c[out]
             assert d <= n <= d + d // 4                                      # R2 (inverters: depth 1)
             assert max(1, n - sizing.p_spread(n)) <= p <= n + sizing.p_spread(n)
-            assert wn in (None,) + tmpl.n_finger_widths[1:] and wp in (None,) + tmpl.p_finger_widths[1:]
-            if wn is not None:
-                assert n == d                                                # R4: N narrower at its smallest count
-            if wn is not None or wp is not None:                             # R4: the P:N width ratio
-                ratio = p * (wp or tmpl.p_finger_w) / (n * (wn or tmpl.n_finger_w))
-                assert lo - 1e-9 <= ratio <= hi + 1e-9
+            assert all(v.wn is None and v.wp is None for v in c.values())
             assert sizing.parse_key(sizing.combo_key(c)) == c
     assert [sizing.combo_key(c) for c in sizing.combinations("CKINV_1", cells.circuit("CKINV_1", tmpl, sizing={}))] \
-        == ["ZN=1n1p", "ZN=1n1p1.12w", "ZN=1n1p0.84w", "ZN=1n2p", "ZN=1n2p0.84w", "ZN=1n0.55w1p1.12w",
-            "ZN=1n0.55w1p0.84w"]
+        == ["ZN=1n1p", "ZN=1n2p"]
+    lat = sizing.combinations("DLATP_1", cells.circuit("DLATP_1", tmpl, sizing={}))
+    assert [sizing.combo_key(c) for c in lat] == ["Q=1n1p;gn=1n1p", "Q=1n2p;gn=1n1p"]
 
 
 def test_a_template_with_the_full_band_alone_enumerates_counts_only():
@@ -135,16 +132,14 @@ def test_budgets_apply_where_the_template_offers_narrower_widths(tmpl):
     assert sizing.budgets(template.load(str(sizing.ROOT / "templates" / "sg13g2_7t.toml"))) == {}
 
 
-def test_latch_clock_inverter_takes_the_narrower_widths(tmpl):
-    """R1c: with no driver stage, the clock pin's inverter keeps its counts and takes R4's widths."""
+def test_latch_clock_inverter_takes_searched_widths(tmpl):
+    """R1c: with no driver stage, the clock pin's inverter keeps its counts; a width on the grid sets it."""
     c = cells.circuit("DLATP_1", tmpl, sizing={})
     assert [s.name for s in sizing.sized_stages(c)] == ["Q", "gn"]
-    gn = {v["gn"] for v in sizing.combinations("DLATP_1", c)}
-    assert {(s.n, s.p) for s in gn} == {(1, 1)} and len(gn) > 1
-    assert sizing.Size(1, 1, None, 0.84) in gn
-    built = cells.circuit("DLATP_1", tmpl, sizing={"Q": sizing.Size(1, 1), "gn": sizing.Size(1, 1, 0.55, 0.84)})
+    assert sizing.cin_stage(c, {"Q", "gn"}) == "gn"
+    built = cells.circuit("DLATP_1", tmpl, sizing={"Q": sizing.Size(1, 1), "gn": sizing.Size(1, 1, 0.465, 0.885)})
     dv = {(d.g, d.kind): d for d in built.devices if d.g == "G"}
-    assert dv["G", "n"].finger_w == 0.55 and dv["G", "p"].finger_w == 0.84
+    assert dv["G", "n"].finger_w == 0.465 and dv["G", "p"].finger_w == 0.885
 
 
 def test_resize_sets_narrow_widths_and_refuses_off_grid(tmpl):
@@ -302,12 +297,15 @@ def test_a_row_without_layout_is_never_chosen():
 
 
 def test_neighbour_is_one_finger_away(tmpl):
-    rows = [_row("ZN=1n1p", 0.02, 0.03), _row("ZN=1n2p", 0.05, 0.06), _row("ZN=2n3p", 0.04, 0.04),
-            _row("ZN=1n1p1.12w", 0.03, 0.03)]
-    ch = sizing.choose(rows)
-    # one finger more, or the next width of the template's set: both one step away; the better of them
-    assert sizing.neighbour(rows, ch, tmpl)["sizing"] == "ZN=1n1p1.12w"
-    assert sizing.neighbour(rows[:3], ch, tmpl)["sizing"] == "ZN=1n2p"
+    """One finger more or fewer in one network, whatever the widths its search found; the better of those."""
+    rows = [_row("ZN=1n0.675w1p1.19w", 0.02, 0.03), _row("ZN=1n2p0.57w", 0.05, 0.06),
+            _row("ZN=2n3p", 0.01, 0.01), _row("ZN=2n0.7w1p", 0.08, 0.08)]
+    ch = sizing.choose(rows[:2])
+    for r in rows[2:]:
+        r["drive_ok"], r["in_spec"] = "yes", "yes"
+    assert sizing.neighbour(rows, ch, tmpl)["sizing"] == "ZN=1n2p0.57w"
+    assert sizing.neighbour(rows[:1] + rows[3:], ch, tmpl)["sizing"] == "ZN=2n0.7w1p"
+    assert sizing.neighbour(rows[:1] + rows[2:3], ch, tmpl) is None          # two fingers away
 
 
 def test_table_round_trip(tmp_path):
@@ -374,8 +372,10 @@ def test_committed_tables_pass_the_check(tmpl):
     assert tables
     for name in sorted(tables, key=lambda n: (sizing.family(n), sizing.drive_of(n))):
         want = {sizing.combo_key(c) for c in sizing.combinations(name, cells.circuit(name, tmpl, sizing={}))}
-        assert {r["sizing"] for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
-        sizing.check_table(tables[name], sizing.family_ref(name, tables), sizing.budgets(tmpl).get(name))
+        assert {sizing.fingers_key(r["sizing"]) for r in tables[name]} == want, f"{name}: stale table, rerun make sizing"
+        ref, kit = sizing.family_ref(name, tables), sizing.budgets(tmpl).get(name)
+        sizing.check_table(tables[name], ref, kit)
+        sizing.check_trace(tables[name], sizing.read_trace(name), ref, kit)
 
 
 def test_same_layout_sees_one_moved_shape(tmp_path):
@@ -413,7 +413,7 @@ def test_committed_summary_is_current(tname):
 
 
 def test_a_stale_summary_is_seen(tmp_path, monkeypatch, tmpl):
-    """One figure of a chosen row moved by its last printed digit: the summary differs."""
+    """One figure of a chosen row moved by one and a half of its last printed digit: the summary differs."""
     import shutil
     shutil.copytree(sizing.TABLES, tmp_path / "sizing")
     monkeypatch.setattr(sizing, "TABLES", tmp_path / "sizing")
@@ -421,6 +421,101 @@ def test_a_stale_summary_is_seen(tmp_path, monkeypatch, tmpl):
     p = sizing.tables_dir() / "CKINV_1.csv"
     rows = sizing.read_table(p)
     ch = next(r for r in rows if r["chosen"] == "*")
-    ch["tt_cin_ff"] = f"{float(ch['tt_cin_ff']) + 0.01:.3f}"
+    ch["tt_cin_ff"] = f"{float(ch['tt_cin_ff']) + 0.015:.3f}"
     sizing.write_table(p, rows, sizing.budgets(tmpl).get("CKINV_1"))
     assert sizing.summary(sizing.logic_cells(tmpl), tmpl.not_offered) != (sizing.ROOT / "sizing" / "sg13g2_8t" / "SUMMARY.md").read_text()
+
+
+# ---------------------------------------------------------------- the width search (rule R4)
+def _model(skew=0.02, cin_per_um=2.2):
+    """A stand-in for one evaluated point of CKINV_1: delays inverse to each network's width (the rise
+    3 % slower per 1 % of `skew` at tt, faster at ss), cin in proportion to the gate width."""
+    def point(name, tp, key, work, layout):
+        v = sizing.parse_key(key)["ZN"]
+        wn, wp = v.n * (v.wn or 0.74), v.p * (v.wp or 1.40)
+        r = {"cell": name, "sizing": key, "area_um2": 4.84, "layout": "ok", "extracted": "yes", "seconds": 1.0}
+        for c, k, e in (("tt", 70.0, skew), ("ss", 100.0, -skew)):
+            tplh, tphl = 20 + k * 1.9 / wp * (1 + e), 20 + k / wn
+            r.update({f"{c}_tplh_ps": round(tplh, 2), f"{c}_tphl_ps": round(tphl, 2),
+                      f"{c}_imb": round(abs(tplh - tphl) / ((tplh + tphl) / 2), 4),
+                      f"{c}_cin_ff": round(cin_per_um * (wn + wp), 3), f"{c}_energy_fj": 40.0,
+                      f"{c}_ipu_ua": round(200 * wp, 1), f"{c}_ipd_ua": round(400 * wn, 1)})
+        return r
+    return point
+
+
+KIT_INV = {"cell": "CKINV_1", "kit": "sg13g2_inv_1", "tt_cin_ff": 4.1, "ss_cin_ff": 4.1, "tt_tplh_ps": 140.0,
+           "tt_tphl_ps": 140.0, "ss_tplh_ps": 200.0, "ss_tphl_ps": 200.0}
+
+
+def test_search_balances_within_the_budget_on_the_grid(monkeypatch, tmpl, tmp_path):
+    monkeypatch.setattr(sizing, "_point", _model())
+    tp = str(sizing.ROOT / "templates" / "sg13g2_8t.toml")
+    row, trace = sizing.search("CKINV_1", tp, {"ZN": sizing.Size(1, 1)}, str(tmp_path), True, None, KIT_INV)
+    assert 2 < len(trace) <= sizing.SEARCH_EVALS and row["evaluated"] == len(trace)
+    assert [p["phase"] for p in trace[:2]] == ["start", "cin"]
+    assert row["in_spec"] == "yes" and float(row["tt_cin_ff"]) <= 4.1
+    assert sizing.worst(row) < 0.03                            # the skew allows 0.02 at best
+    assert sizing.worst(row) < sizing.worst(trace[1])          # the split search balanced it
+    for p in trace:                                             # every point on the grid, within the limits
+        v = sizing.parse_key(p["sizing"])["ZN"]
+        for w, band in ((v.wn, 0.74), (v.wp, 1.40)):
+            if w is not None:
+                assert 0.30 <= w <= band and abs(w / 0.005 - round(w / 0.005)) < 1e-6
+    sizing.check_trace([row], trace, None, KIT_INV)
+    # the table row must be its combination's best traced point
+    other = next(p for p in trace if p["sizing"] != row["sizing"])
+    with pytest.raises(sizing.TableError, match="not its combination's best traced point"):
+        sizing.check_trace([dict(row, sizing=other["sizing"])], trace, None, KIT_INV)
+    # a trace over the search's count
+    extra = [dict(trace[-1], step=str(len(trace) + i + 1)) for i in range(sizing.SEARCH_EVALS - len(trace) + 1)]
+    with pytest.raises(sizing.TableError, match="more than the search's"):
+        sizing.check_trace([row], trace + extra, None, KIT_INV)
+    # a row whose combination has no traced point
+    with pytest.raises(sizing.TableError, match="no points in its search trace"):
+        sizing.check_trace([row, dict(row, sizing="ZN=1n2p0.6w")], trace, None, KIT_INV)
+
+
+def test_search_stops_at_its_count(monkeypatch, tmpl, tmp_path):
+    """A rise that no width balances (P barely matters): the search ends at SEARCH_EVALS points or at the
+    band, never past either."""
+    def point(*a):
+        r = _model(skew=0.9)(*a)
+        return r
+    monkeypatch.setattr(sizing, "_point", point)
+    tp = str(sizing.ROOT / "templates" / "sg13g2_8t.toml")
+    row, trace = sizing.search("CKINV_1", tp, {"ZN": sizing.Size(1, 2)}, str(tmp_path), True, None, KIT_INV)
+    assert len(trace) <= sizing.SEARCH_EVALS
+    assert len({p["sizing"] for p in trace}) == len(trace)     # no point evaluated twice
+
+
+def test_search_picks_in_spec_before_balance(monkeypatch, tmpl, tmp_path):
+    """A budget so tight that only the scaled point is within it: the row is in specification even
+    though a more balanced point exists (the more balanced one stays in the trace)."""
+    monkeypatch.setattr(sizing, "_point", _model())
+    kit = dict(KIT_INV, tt_tplh_ps=104.0, tt_tphl_ps=104.0)
+    tp = str(sizing.ROOT / "templates" / "sg13g2_8t.toml")
+    row, trace = sizing.search("CKINV_1", tp, {"ZN": sizing.Size(1, 1)}, str(tmp_path), True, None, kit)
+    ok = [p for p in trace if p["in_spec"] == "yes"]
+    if ok:
+        assert row["in_spec"] == "yes" and sizing.worst(row) == min(sizing.worst(p) for p in ok)
+    else:
+        assert row["in_spec"] == "no"
+    sizing.check_trace([row], trace, None, kit)
+
+
+def test_a_template_without_width_search_evaluates_the_full_band_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "_point", _model())
+    t7 = str(sizing.ROOT / "templates" / "sg13g2_7t.toml")
+    try:
+        row, trace = sizing.search("CKINV_1", t7, {"ZN": sizing.Size(1, 1)}, str(tmp_path), True, None, None)
+        assert len(trace) == 1 and row["sizing"] == "ZN=1n1p"
+    finally:
+        from mestick import template
+        netlist.use_template(template.load(str(sizing.ROOT / "templates" / "sg13g2_8t.toml")))
+
+
+def test_width_keys_round_trip():
+    for key in ("ZN=1n0.675w1p1.19w", "Z=1n1p1.345w;n1=1n0.47w1p0.885w", "ZN=2n0.3w1p"):
+        assert sizing.combo_key(sizing.parse_key(key)) == key.replace("0.3w", "0.30w")
+    assert sizing.fingers_key("Z=1n1p1.345w;n1=1n0.47w1p0.885w") == "Z=1n1p;n1=1n1p"

@@ -31,22 +31,38 @@ BAD = [
     ("n_finger_w = 0.74", "n_finger_w = 0.80", "template"),
     ("l = 0.13 ", "l = 0.133 ", "offgrid"),
     ("p_active_top = 3.06", "p_active_top = 3.08", "pSD.i"),   # PFET gates 0.28 from the pSD edge
-    # the sizing's finger widths: a contact with its Activ enclosure needs 0.30 (just past: 0.295)
-    ("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 1.12, 0.295]", "Cnt.c"),
-    ("n_finger_widths = [0.74, 0.55]", "n_finger_widths = [0.74, 0.553]", "offgrid"),
-    ("n_finger_widths = [0.74, 0.55]", "n_finger_widths = [0.55, 0.74]", "template"),   # the full band first
-    ("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 0.84, 1.12]", "template"),
+    # the width search's limits: a contact with its Activ enclosure needs 0.30 (just past: 0.295); the grid
+    # is whole 5 nm steps (just past: 0.0075); the clock-input widths lie on it, within width_min .. band
+    ("width_min = 0.30 ", "width_min = 0.295 ", "Cnt.c"),
+    ("width_min = 0.30 ", "width_min = 0.745 ", "template"),          # wider than the N band
+    ("width_grid = 0.005 ", "width_grid = 0.0075 ", "offgrid"),
+    ("clock_input_wn = 0.60 ", "clock_input_wn = 0.745 ", "template"),   # past the N band
+    ("clock_input_wp = 0.92 ", "clock_input_wp = 0.295 ", "template"),   # under width_min
 ]
 
 
-def test_finger_width_at_the_contact_limit_is_accepted(tmp_path):
-    """0.30, the contact and its enclosure exactly, is the narrowest width a template may offer."""
+@pytest.mark.parametrize("edits", [
+    [("width_min = 0.30 ", "width_min = 0.74 "), ("clock_input_wn = 0.60 ", "clock_input_wn = 0.74 "),
+     ("clock_input_wp = 0.92 ", "clock_input_wp = 0.74 ")],     # width_min at the N band (inputs moved along)
+    [("clock_input_wn = 0.60 ", "clock_input_wn = 0.74 ")],
+    [("clock_input_wp = 0.92 ", "clock_input_wp = 0.30 ")],
+    [("width_grid = 0.005 ", "width_grid = 0.010 ")]])
+def test_width_search_limits_are_accepted_at_the_limit(tmp_path, edits):
+    """Each width-search value at its limit loads (the refusals just past it are in BAD)."""
     text = (ROOT / "templates" / "sg13g2_8t.toml").read_text()
+    for line, at_limit in edits:
+        assert line in text
+        text = text.replace(line, at_limit, 1)
     p = tmp_path / "t.toml"
-    p.write_text(text.replace("p_finger_widths = [1.40, 1.12, 0.84]", "p_finger_widths = [1.40, 1.12, 0.30]"))
-    assert template.load(p).finger_widths("p") == (1.40, 1.12, 0.30)
-    t7 = template.load(ROOT / "templates" / "sg13g2_7t.toml")           # no list: the full band alone
-    assert t7.finger_widths("n") == (t7.n_finger_w,) and t7.finger_widths("p") == (t7.p_finger_w,)
+    p.write_text(text)
+    assert template.load(p).width_search
+
+
+def test_width_search_is_the_templates_own():
+    t8 = template.load(ROOT / "templates" / "sg13g2_8t.toml")
+    assert t8.width_search and (t8.width_grid, t8.width_min) == (0.005, 0.30) and t8.clock_input_w == (0.60, 0.92)
+    t7 = template.load(ROOT / "templates" / "sg13g2_7t.toml")           # no [sizing]: the full band alone
+    assert not t7.width_search and (t7.clock_input("n"), t7.clock_input("p")) == (t7.n_finger_w, t7.p_finger_w)
 
 
 @pytest.mark.parametrize("old,new,rule", BAD)

@@ -56,18 +56,60 @@ def _pair(**ours):
 @pytest.mark.parametrize("field, value, listed", [
     ("tt_cin_ff", "4.0", False), ("tt_cin_ff", "4.001", True), ("ss_cin_ff", "4.001", True),
     ("tt_energy_fj", "40.01", True), ("ss_tphl_ps", "100.01", True), ("area_um2", "5.001", True),
-    ("area_um2", "4.999", False), ("ss_imb", "0.05", False), ("ss_imb", "0.0501", True)])
+    ("area_um2", "4.999", False), ("ss_imb", "0.03", False), ("ss_imb", "0.0301", True),
+    ("tt_imb", "0.0301", True)])
 def test_cell_target_at_its_limit(field, value, listed):
     """Each cell target, at its limit (met: no row) and just past it (a row), on each corner."""
-    ch, kit = _pair(**{field: value})
+    ch, kit = _pair(**{field: value}, tt_imb="0.02", ss_imb="0.02") if "imb" not in field else _pair(**{field: value})
+    if "imb" in field:
+        ch["tt_imb" if field == "ss_imb" else "ss_imb"] = "0.02"
     rows, _ = unmet.cell_targets("CKINV_1", ch, kit)
     assert bool(rows) == listed
 
 
-def test_imbalance_within_the_kits_own_is_met():
+@pytest.mark.parametrize("imb, listed", [("0.05", False), ("0.0501", True)])
+def test_clock_gate_imbalance_at_its_limit(imb, listed):
+    """A clock gate: at most 5 % or the kit peer's (0.04 here)."""
+    ch, kit = _pair(tt_imb="0.02", ss_imb=imb)
+    assert bool(unmet.cell_targets("ICGP_1", ch, kit)[0]) == listed
+
+
+def test_imbalance_within_the_kits_own_is_met_for_a_clock_gate_only():
+    """The kit's own imbalance excuses a clock gate's, never a clock inverter's (3 % flat)."""
     ch, kit = _pair(ss_imb="0.08")
     kit["ss_imb"] = "0.09"
-    assert unmet.cell_targets("CKINV_1", ch, kit)[0] == []
+    assert unmet.cell_targets("ICGP_1", ch, kit)[0] == []
+    assert [r[0] for r in unmet.cell_targets("CKINV_1", ch, kit)[0]] == ["CKINV_1: worst-corner imbalance"]
+
+
+def _table(imbs, chosen):
+    """Rows of worst-corner imbalance `imbs` (tt; ss a little less), row `chosen` marked."""
+    rows = []
+    for i, x in enumerate(imbs):
+        r, _ = _pair(sizing=f"ZN=1n{i + 1}p", tt_imb=str(x), ss_imb=str(x * 0.9), in_spec="yes" if i == chosen else "no",
+                     spec_reason="" if i == chosen else "tt cin 4.2 > 4", drive_ok="yes", chosen="*" if i == chosen else "")
+        rows.append(r)
+    return rows
+
+
+@pytest.mark.parametrize("imbs, chosen, listed, named", [
+    ([0.010, 0.020, 0.030], 0, False, None),        # the chosen row is the most balanced
+    ([0.030, 0.020, 0.010], 2, False, None),        # the same, other order
+    ([0.020, 0.010, 0.030], 0, True, "ZN=1n2p"),    # a more balanced row out of specification
+    ([0.030, 0.010, 0.020], 2, True, "ZN=1n2p"),    # the same, other order: the most balanced is named
+    ([0.020, 0.020, 0.030], 0, False, None),        # equal: not more balanced
+    ([0.020, 0.0199, 0.030], 0, True, "ZN=1n2p")])  # just past
+def test_chosen_row_most_balanced_of_its_table(imbs, chosen, listed, named):
+    got = unmet.balance_rows("CKINV_1", _table(imbs, chosen))
+    assert bool(got) == listed
+    if listed:
+        assert f"more balanced {named} " in got[0][2] and "tt cin 4.2 > 4" in got[0][2]
+
+
+def test_a_row_without_layout_is_not_a_more_balanced_row():
+    rows = _table([0.02, 0.01], 0)
+    rows[1]["layout"] = "none: no routable placement"
+    assert unmet.balance_rows("CKINV_1", rows) == []
 
 
 def test_no_row_in_spec_is_listed():

@@ -8,17 +8,17 @@ both paths I0->Z and I1->Z see the same stages (matched clock delay):
       I1 --|>o-- i1b --[ TG en=S enb=sb ]--+
       S  --|>o-- sb
 
-I0 and I1 are clock pins: their input inverters take the row template's narrowest finger widths
-(Template.finger_widths; the full band where the template offers no other), so each clock input
+I0 and I1 are clock pins: their input inverters take the row template's clock-input finger widths
+(Template.clock_input: [sizing] clock_input_wn/wp; the full band where it states none), so each clock input
 loads its net no more than the kit's mux does; the output stage, sized by the sizing, drives Z.
 """
 from ..netlist import cell, inverter, row_template, tgate
 
 
 def clock_input(m, a, y):
-    """An input inverter on a clock pin: the narrowest N and P fingers the template offers."""
+    """An input inverter on a clock pin, at the template's clock-input finger widths."""
     t = row_template()
-    inverter(m, a=a, y=y, wn=t.finger_widths("n")[-1], wp=t.finger_widths("p")[-1])
+    inverter(m, a=a, y=y, wn=t.clock_input("n"), wp=t.clock_input("p"))
 
 
 def CKMUX2(drive: int):

@@ -92,7 +92,7 @@ skipped check:
 | `mestick/verilog.py` | Verilog models of the cells (`specify`: path delays, `$setup`/`$hold` on latches and clock gates) |
 | `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss, plus the two damage cases |
 | `mestick/extract.py` | parasitic extraction: klayout-pex 2.5D in its own Python 3.12 venv (`make kpex-venv`), tapless cells framed between TAPs, LVS-matched only (`make extract`, once per layout: a stamp `build/.extract-<t>.stamp` after the layout's, so `make postlayout`, `sizing-check`, `liberty-ci` and the clock-quality bench read one extraction) |
-| `mestick/sizing.py`, `sizing/` | discrete finger sizing: every stated combination (finger counts, and on the 8-track the template's narrower finger widths `n_finger_widths`/`p_finger_widths`, rule R4) laid out, extracted and simulated at tt and ss (delay, slew, imbalance, clock-pin capacitance, energy per clock cycle from VDD and the inputs, leakage, drive currents, area); one committed table per cell (`sizing/<template>/<CELL>.csv`, every row with its `in_spec` flag and reason, chosen row marked `*`), `sizing/<template>/SUMMARY.md`. The specification: the drive promise, and clock-pin capacitance and slower-edge delay at most the kit peer's at both corners; the chosen row is the most balanced in-specification row (then area, then energy), or, when none is, the nearest (listed in `reports/unmet.md`). `make sizing` (budgets, then the whole enumeration), `make sizing-check` (CI: budgets measured again, chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase), figures in `reports/sizing_speed.md` |
+| `mestick/sizing.py`, `sizing/` | finger sizing: every stated finger-count combination (rules R1-R3), and on the 8-track, for each, a search of its finger widths on the template's 5 nm width grid between `width_min` (0.30) and the band (rule R4: at most 8 evaluations per combination: the clock-pin stage scaled to the clock-pin budget, then the N:P split of the output stage and of its driver, for the least worst-corner imbalance; every point in `sizing/<template>/trace/<CELL>.csv`); every point laid out, extracted and simulated at tt and ss (delay, slew, imbalance, clock-pin capacitance, energy per clock cycle from VDD and the inputs, leakage, drive currents, area); one committed table per cell (`sizing/<template>/<CELL>.csv`, one row per finger combination at its searched widths, with its `in_spec` flag and reason, chosen row marked `*`; `check_trace` refuses a row that is not its combination's best traced point), `sizing/<template>/SUMMARY.md`. The specification: the drive promise, and clock-pin capacitance and slower-edge delay at most the kit peer's at both corners; the chosen row is the most balanced in-specification row (then area, then energy), or, when none is, the nearest (listed in `reports/unmet.md`). `make sizing` (budgets, then the whole enumeration), `make sizing-check` (CI: budgets measured again, chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase) and `bench/bench_width_search.py` (rows, points and minutes per cell, from the traces), figures in `reports/sizing_speed.md` |
 | `mestick/kitpeer.py`, `sizing/KIT.csv` | the sizing's budgets: each cell's nearest kit cell (`clockquality.PEERS`) cut from the kit's GDS, extracted by the same kpex run as ours (measurement only, never reused as geometry) and simulated on our cell's sizing bench at tt and ss (`python -m mestick.kitpeer [--check]`) |
 | `mestick/citime.py`, `reports/ci_time.md`, `bench/bench_ci.py` | CI's own minutes: the stage tables of two `make test` runs (before and after a change, same machine) committed in `reports/ci_time/`, compared per stage in `reports/ci_time.md` (`python -m mestick.citime --before LOG --after LOG`); CI's targets there are rows of `reports/unmet.md` while unmet; `bench/bench_ci.py` runs the heaviest stages and prints their CPU minutes |
 | `mestick/unmet.py`, `reports/unmet.md` | the one list of figures not yet met (figure, goal and where it is stated, measured value, command), written from the committed tables, `sizing/KIT.csv` and `reports/block_compare.md`; `make test` prints it last; a stale copy fails `tests/test_unmet.py`; no release while it has a row |

@@ -1,8 +1,8 @@
 # Sizing summary
 
-Post-extraction (kpex 2.5D CC), input ramp 20-80 96.6 ps, load {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0} fF by drive, corners tt (mos_tt 1.2 V 25 C), ss (mos_ss 1.08 V 125 C). imb = |tplh - tphl| / mean; delay = max(tplh, tphl); cin = clock-pin capacitance; energy per clock cycle from VDD and the inputs. The kit peer is the nearest sg13g2_stdcell cell, extracted by the same kpex run from the kit's GDS and simulated on the same bench (mestick/kitpeer.py, sizing/KIT.csv). spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both corners, and the drive promise); nearest = no row is within them, the row nearest to them (reports/unmet.md lists it); no budgets = this template offers the full finger band alone, so the budgets are not applied (sizing.budgets): the most balanced drive-keeping row.
+Post-extraction (kpex 2.5D CC), input ramp 20-80 96.6 ps, load {1: 23.4, 2: 39.0, 4: 64.8, 8: 108.0} fF by drive, corners tt (mos_tt 1.2 V 25 C), ss (mos_ss 1.08 V 125 C). imb = |tplh - tphl| / mean; delay = max(tplh, tphl); cin = clock-pin capacitance; energy per clock cycle from VDD and the inputs. The kit peer is the nearest sg13g2_stdcell cell, extracted by the same kpex run from the kit's GDS and simulated on the same bench (mestick/kitpeer.py, sizing/KIT.csv). spec: in = the most balanced row within the budgets (cin and delay at most the kit peer's at both corners, and the drive promise); nearest = no row is within them, the row nearest to them (reports/unmet.md lists it); no budgets = this template offers the full finger band alone, so the budgets are not applied (sizing.budgets): the most balanced drive-keeping row. Where the template searches widths, each finger combination is one row at the widths its search found (rule R4, at most 8 points each, all in trace/<CELL>.csv); points: the evaluations in the cell's trace.
 
-| cell | combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit | cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |
+| cell | finger combinations | chosen | spec | imb tt / ss | kit imb tt / ss | delay tt ps ours / kit | cin tt fF ours / kit | energy tt fJ ours / kit | area um2 ours / kit | kit cell |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CKINV_1 | 2 | ZN=1n1p | no budgets | 0.198 / 0.198 | 0.114 / 0.102 | 126.7 / 117.1 | 3.78 / 4.10 | 38.8 / 39.2 | 4.23 / 5.44 | sg13g2_inv_1 |
 | CKINV_2 | 3 | ZN=2n3p | no budgets | 0.050 / 0.085 | 0.102 / 0.095 | 96.3 / 105.2 | 9.42 / 8.06 | 67.5 / 65.9 | 7.06 / 7.26 | sg13g2_inv_2 |
@@ -24,4 +24,4 @@ Post-extraction (kpex 2.5D CC), input ramp 20-80 96.6 ps, load {1: 23.4, 2: 39.0
 | CKNAND2_1 | 2 | ZN=2n2p | no budgets | 0.118 / 0.184 | 0.248 / 0.327 | 102.8 / 153.8 | 7.67 / 4.23 | 44.9 / 40.6 | 8.47 / 7.26 | sg13g2_nand2_1 |
 | ICGPT_1 | not offered on this template: the test-enable clock gate (15 columns) does not route on 3 PMOS tracks | | | | | | | | | |
 
-172 combinations; 7.7 s per combination on one job (layout + extraction + two corners), 22.2 CPU-minutes in all.
+172 points evaluated; 7.7 s per point on one job (layout + extraction + two corners), 22.2 CPU-minutes in all.
