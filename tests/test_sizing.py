@@ -75,7 +75,7 @@ def test_series_depth_sets_the_finger_range(tmpl):
     o = sizing.output_stage(nand)
     assert (sizing.series_depth(nand, o, "n"), sizing.series_depth(nand, o, "p")) == (2, 1)
     # a NAND2_1 pull-down is two devices in series: two fingers each make one unit of drive; with the
-    # 8-track's narrower widths, one finger each too (R2s: the kit's nand2_1)
+    # 8-track's width search, one finger each too (R2s: the kit's nand2_1)
     assert {c["ZN"][0] for c in sizing.combinations("CKNAND2_1", nand)} == {1, 2}
     nor = cells.circuit("DLATRN_1", tmpl, sizing={})
     assert sizing.series_depth(nor, sizing.output_stage(nor), "p") == 2
@@ -126,7 +126,7 @@ def test_a_template_with_the_full_band_alone_enumerates_counts_only():
         netlist.use_template(template.load(str(sizing.ROOT / "templates" / "sg13g2_8t.toml")))
 
 
-def test_budgets_apply_where_the_template_offers_narrower_widths(tmpl):
+def test_budgets_apply_where_the_template_searches_widths(tmpl):
     from mestick import template
     assert sizing.budgets(tmpl)["CKINV_1"]["kit"] == "sg13g2_inv_1"
     assert sizing.budgets(template.load(str(sizing.ROOT / "templates" / "sg13g2_7t.toml"))) == {}

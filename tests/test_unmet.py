@@ -134,3 +134,23 @@ def test_a_report_without_the_clock_power_table_is_refused(tmp_path):
     p.write_text("# Clock quality\n\n| cell | arc |\n|---|---|\n")
     with pytest.raises(unmet.UnmetError, match="no clock-power table"):
         unmet.power_rows(p)
+
+
+def test_every_table_keeps_the_rule_or_is_listed():
+    """The library's sizing rule, literally, on every committed 8-track table: the chosen row is the most
+    balanced (worst corner) row of its whole table, or reports/unmet.md says which row is more balanced
+    and why it was not chosen."""
+    from mestick import netlist, sizing, template
+    t = template.load(unmet.TEMPLATE)
+    netlist.use_template(t)
+    listed = unmet.OUT.read_text()
+    for n in sizing.logic_cells(t):
+        rows = sizing.read_table(sizing.table_path(n))
+        ch = next(r for r in rows if r["chosen"] == "*")
+        laid = [r for r in rows if (r.get("layout") or "ok") == "ok"]
+        most = min(laid, key=sizing.worst)
+        if sizing.worst(most) < sizing.worst(ch):
+            assert f"| {n}: the chosen row is the most balanced of its table |" in listed, n
+            assert f"more balanced {most['sizing']} " in listed, n
+        else:
+            assert f"| {n}: the chosen row is the most balanced of its table |" not in listed, n

@@ -5,30 +5,30 @@ Written by `make compare` (`python -m mestick.compare`) from the routed blocks o
 | quantity | mestick sg13g2_8t | mestick sg13g2_7t | kit sg13g2_stdcell |
 |---|---:|---:|---:|
 | instances (no filler) | 381 | 391 | 302 |
-| cell area (um^2) | 5584 | 4790 | 7704 |
-| cell area vs kit | 0.72 | 0.62 | 1.00 |
+| cell area (um^2) | 5454 | 4790 | 7704 |
+| cell area vs kit | 0.71 | 0.62 | 1.00 |
 | core area (um^2) | 10161 | 10076 | 9526 |
-| utilization (%) | 55.0 | 47.5 | 80.9 |
-| wirelength (um) | 4267 | 4038 | 6267 |
-| g0 insertion delay (ns) | 1.071..1.197 | 1.089..1.203 | 0.924..0.996 |
-| g0 skew (ns) | 0.038 | 0.064 | 0.029 |
-| g1 insertion delay (ns) | 1.032..1.166 | 1.047..1.129 | 0.951..1.025 |
-| g1 skew (ns) | 0.038 | 0.064 | 0.029 |
-| g2 insertion delay (ns) | 1.090..1.125 | 1.010..1.123 | 0.876..0.933 |
-| g2 skew (ns) | 0.035 | 0.060 | 0.028 |
-| g3 insertion delay (ns) | 1.015..1.103 | 1.004..1.153 | 0.810..1.186 |
-| g3 skew (ns) | 0.034 | 0.071 | 0.325 |
-| g4 insertion delay (ns) | 1.018..1.395 | 0.936..1.393 | 0.816..1.382 |
-| g4 skew (ns) | 0.376 | 0.454 | 0.567 |
-| g5 insertion delay (ns) | 1.520..1.648 | 1.572..1.732 | 1.317..1.364 |
-| g5 skew (ns) | 0.037 | 0.065 | 0.029 |
-| power clock (mW) | 0.4133 | 0.4425 | 0.3386 |
-| power sequential (mW) | 0.4927 | 0.4434 | 1.1716 |
-| power internal (mW) | 0.6296 | 0.5767 | 1.2924 |
-| power switching (mW) | 0.2786 | 0.3112 | 0.2278 |
-| power leakage (mW) | 0.000085 | 0.000075 | 0.000187 |
-| power total (mW) | 0.9083 | 0.8880 | 1.5204 |
-| power total vs kit | 0.60 | 0.58 | 1.00 |
+| utilization (%) | 53.7 | 47.5 | 80.9 |
+| wirelength (um) | 4364 | 4038 | 6267 |
+| g0 insertion delay (ns) | 1.120..1.170 | 1.089..1.203 | 0.924..0.996 |
+| g0 skew (ns) | 0.026 | 0.064 | 0.029 |
+| g1 insertion delay (ns) | 1.029..1.072 | 1.047..1.129 | 0.951..1.025 |
+| g1 skew (ns) | 0.036 | 0.064 | 0.029 |
+| g2 insertion delay (ns) | 1.009..1.054 | 1.010..1.123 | 0.876..0.933 |
+| g2 skew (ns) | 0.030 | 0.060 | 0.028 |
+| g3 insertion delay (ns) | 1.002..1.079 | 1.004..1.153 | 0.810..1.186 |
+| g3 skew (ns) | 0.033 | 0.071 | 0.325 |
+| g4 insertion delay (ns) | 1.011..1.375 | 0.936..1.393 | 0.816..1.382 |
+| g4 skew (ns) | 0.347 | 0.454 | 0.567 |
+| g5 insertion delay (ns) | 1.579..1.669 | 1.572..1.732 | 1.317..1.364 |
+| g5 skew (ns) | 0.029 | 0.065 | 0.029 |
+| power clock (mW) | 0.4221 | 0.4425 | 0.3386 |
+| power sequential (mW) | 0.5037 | 0.4434 | 1.1716 |
+| power internal (mW) | 0.6377 | 0.5767 | 1.2924 |
+| power switching (mW) | 0.2904 | 0.3112 | 0.2278 |
+| power leakage (mW) | 0.000087 | 0.000075 | 0.000187 |
+| power total (mW) | 0.9283 | 0.8880 | 1.5204 |
+| power total vs kit | 0.61 | 0.58 | 1.00 |
 | kit DRC errors (merged GDS) | 0 | 0 | 0 |
 | kit LVS | match | match | match |
 
@@ -46,7 +46,7 @@ Substitutions:
 - kit: ICGN_1 (GCLK = CLK | !E) has no kit cell: sg13g2_dlhq_1 (E latched while CLK is high) + sg13g2_nand2b_1 (GCLK = !(!CLK & Q)).
 - the timing and power come from two characterizations: ours (our ngspice characterizer on the extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.
 
-This run (`make compare`, shared machine): kit-cell flow 1.5 min wall, 4.5 CPU min; kit DRC + LVS 0.7 min wall, 2.0 CPU min.
+This run (`make compare`, shared machine): kit-cell flow 2.0 min wall, 6.7 CPU min; kit DRC + LVS 1.6 min wall, 1.6 CPU min.
 
 ## Where the skew comes from
 
@@ -54,22 +54,22 @@ Measured in the same OpenSTA run as the table above (typical Liberty, routed SPE
 
 | gated clock | block | edge | skew (ns) | late / early branch | from leaf input (ns) | from leaf driver (ns) | from leaf wire (ns) | leaf-driver spread (ns) | Liberty: at own load | with the kit's latch-enable cap | at the kit's load | sink pin cap / branch (fF) | leaf wire cap / branch (fF) | gate output slew (ns) |
 |---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| g0 | mestick sg13g2_8t | fall | 0.0375 | u_leaf0_4 (CKBUF_1) / u_leaf0_2 (CKBUF_4) | -0.0004 | 0.0378 | 0.0001 | 0.0378 | 0.0379 | 0.0195 | 0.0208 | 27.4 | 4.8 | 0.1666 |
+| g0 | mestick sg13g2_8t | rise | 0.0263 | u_leaf0_4 (CKBUF_1) / u_leaf0_2 (CKBUF_4) | -0.0009 | 0.0270 | 0.0002 | 0.0270 | 0.0269 | 0.0140 | 0.0195 | 29.1 | 4.3 | 0.2074 |
 | g0 | mestick sg13g2_7t | rise | 0.0636 | u_leaf0_3_a (2x CKINV_1) / u_leaf0_2 (CKBUF_4) | 0.0000 | 0.0622 | 0.0014 | 0.0622 | 0.0625 | 0.0371 | 0.0377 | 31.8 | 4.3 | 0.2953 |
 | g0 | kit sg13g2_stdcell | rise | 0.0276 | u_leaf0_0 (sg13g2_buf_1) / u_leaf0_1 (sg13g2_buf_2) | 0.0006 | 0.0270 | -0.0000 | 0.0270 | 0.0268 | - | - | 20.6 | 5.2 | 0.1146 |
-| g1 | mestick sg13g2_8t | fall | 0.0383 | u_leaf1_3 (CKBUF_1) / u_leaf1_1 (CKBUF_4) | 0.0004 | 0.0371 | 0.0008 | 0.0371 | 0.0371 | 0.0187 | 0.0187 | 27.3 | 4.7 | 0.1005 |
+| g1 | mestick sg13g2_8t | rise | 0.0362 | u_leaf1_2_a (2x CKINV_1) / u_leaf1_1 (CKBUF_4) | 0.0000 | 0.0350 | 0.0012 | 0.0350 | 0.0353 | 0.0192 | 0.0224 | 29.0 | 4.8 | 0.1010 |
 | g1 | mestick sg13g2_7t | rise | 0.0638 | u_leaf1_2_a (2x CKINV_1) / u_leaf1_1 (CKBUF_4) | 0.0005 | 0.0640 | -0.0007 | 0.0640 | 0.0633 | 0.0368 | 0.0500 | 31.8 | 4.0 | 0.1665 |
 | g1 | kit sg13g2_stdcell | rise | 0.0277 | u_leaf1_3 (sg13g2_buf_1) / u_leaf1_4 (sg13g2_buf_2) | 0.0013 | 0.0246 | 0.0018 | 0.0246 | 0.0250 | - | - | 20.6 | 6.2 | 0.1322 |
-| g2 | mestick sg13g2_8t | fall | 0.0347 | u_leaf2_2 (CKBUF_1) / u_leaf2_4 (CKBUF_4) | 0.0002 | 0.0340 | 0.0005 | 0.0340 | 0.0338 | 0.0159 | 0.0160 | 27.3 | 4.7 | 0.2089 |
+| g2 | mestick sg13g2_8t | rise | 0.0302 | u_leaf2_2 (CKBUF_1) / u_leaf2_4 (CKBUF_4) | 0.0008 | 0.0291 | 0.0002 | 0.0291 | 0.0289 | 0.0162 | 0.0212 | 29.1 | 4.2 | 0.1923 |
 | g2 | mestick sg13g2_7t | rise | 0.0594 | u_leaf2_1_a (2x CKINV_1) / u_leaf2_4 (CKBUF_4) | -0.0003 | 0.0604 | -0.0006 | 0.0604 | 0.0596 | 0.0332 | 0.0556 | 31.9 | 4.0 | 0.2747 |
 | g2 | kit sg13g2_stdcell | rise | 0.0266 | u_leaf2_1_a (2x sg13g2_inv_1) / u_leaf2_3 (sg13g2_buf_2) | 0.0002 | 0.0243 | 0.0021 | 0.0245 | 0.0248 | - | - | 20.6 | 7.1 | 0.1247 |
-| g3 | mestick sg13g2_8t | fall | 0.0336 | u_leaf3_1 (CKBUF_1) / u_leaf3_3 (CKBUF_4) | 0.0002 | 0.0338 | -0.0004 | 0.0338 | 0.0333 | 0.0149 | 0.0230 | 27.4 | 4.5 | 0.1538 |
+| g3 | mestick sg13g2_8t | rise | 0.0325 | u_leaf3_1 (CKBUF_1) / u_leaf3_3 (CKBUF_4) | -0.0004 | 0.0315 | 0.0014 | 0.0315 | 0.0317 | 0.0185 | 0.0264 | 29.1 | 4.8 | 0.0832 |
 | g3 | mestick sg13g2_7t | rise | 0.0703 | u_leaf3_4_a (2x CKINV_1) / u_leaf3_3 (CKBUF_4) | 0.0009 | 0.0681 | 0.0013 | 0.0681 | 0.0684 | 0.0419 | 0.0474 | 31.8 | 4.3 | 0.2265 |
 | g3 | kit sg13g2_stdcell | rise | 0.1778 | u_leaf3_1 (sg13g2_buf_1) / u_leaf3_3 (sg13g2_buf_4) | 0.1469 | 0.0299 | 0.0010 | 0.0300 | 0.0297 | - | - | 20.6 | 6.5 | 0.1038 |
-| g4 | mestick sg13g2_8t | fall | 0.2046 | u_leaf4_4 (CKBUF_1) / u_leaf4_2 (CKBUF_4) | 0.1659 | 0.0370 | 0.0018 | 0.0368 | 0.0374 | 0.0181 | 0.0222 | 27.3 | 4.2 | 0.0706 |
+| g4 | mestick sg13g2_8t | fall | 0.1872 | u_leaf4_4 (CKBUF_1) / u_leaf4_2 (CKBUF_4) | 0.1604 | 0.0270 | -0.0002 | 0.0266 | 0.0264 | 0.0089 | 0.0146 | 28.9 | 4.2 | 0.0798 |
 | g4 | mestick sg13g2_7t | rise | 0.2647 | u_leaf4_3_a (2x CKINV_1) / u_leaf4_2 (CKBUF_4) | 0.1892 | 0.0739 | 0.0016 | 0.0739 | 0.0744 | 0.0479 | 0.0556 | 31.8 | 4.0 | 0.0887 |
 | g4 | kit sg13g2_stdcell | rise | 0.3002 | u_leaf4_0 (sg13g2_buf_1) / u_leaf4_2 (sg13g2_buf_4) | 0.2665 | 0.0323 | 0.0014 | 0.0322 | 0.0327 | - | - | 20.6 | 6.5 | 0.0499 |
-| g5 | mestick sg13g2_8t | fall | 0.0367 | u_leaf5_3 (CKBUF_1) / u_leaf5_1 (CKBUF_4) | 0.0001 | 0.0354 | 0.0011 | 0.0351 | 0.0359 | 0.0175 | 0.0169 | 27.3 | 4.6 | 0.1522 |
+| g5 | mestick sg13g2_8t | rise | 0.0288 | u_leaf5_3 (CKBUF_1) / u_leaf5_1 (CKBUF_4) | 0.0006 | 0.0278 | 0.0004 | 0.0275 | 0.0272 | 0.0146 | 0.0153 | 29.1 | 4.2 | 0.2210 |
 | g5 | mestick sg13g2_7t | rise | 0.0650 | u_leaf5_2_a (2x CKINV_1) / u_leaf5_1 (CKBUF_4) | 0.0004 | 0.0645 | 0.0002 | 0.0641 | 0.0639 | 0.0385 | 0.0428 | 31.9 | 4.6 | 0.2466 |
 | g5 | kit sg13g2_stdcell | fall | 0.0267 | u_leaf5_3 (sg13g2_buf_1) / u_leaf5_1 (sg13g2_buf_4) | 0.0019 | 0.0241 | 0.0007 | 0.0201 | 0.0206 | - | - | 14.6 | 6.5 | 0.0954 |
 
@@ -77,11 +77,11 @@ g0's branches in each block (rise / fall edge; the other clocks' in `build/<t>/b
 
 | block | gated clock | leaf branch | leaf driver | sinks | sink pin cap rise / fall (fF) | leaf wire cap (fF) | at leaf input rise / fall (ns) | leaf driver delay rise / fall (ns) | leaf wire delay rise / fall (ns) | sinks, rise edge (ns) | sinks, fall edge (ns) |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| mestick sg13g2_8t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 27.5 / 27.5 | 4.2 | 0.4643 / 0.5085 | 0.1606 / 0.1763 | 0.0010 / 0.0010 | 0.6246..0.6258 | 0.6847..0.6857 |
-| mestick sg13g2_8t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 27.5 / 27.5 | 5.1 | 0.4648 / 0.5090 | 0.1474 / 0.1522 | 0.0012 / 0.0012 | 0.6120..0.6134 | 0.6611..0.6623 |
-| mestick sg13g2_8t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 27.1 / 27.0 | 4.1 | 0.4653 / 0.5094 | 0.1415 / 0.1416 | 0.0019 / 0.0019 | 0.6079..0.6087 | 0.6523..0.6529 |
-| mestick sg13g2_8t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 27.5 / 27.5 | 4.7 | 0.4647 / 0.5089 | 0.1675 / 0.1590 | 0.0032 / 0.0032 | 0.6326..0.6353 | 0.6684..0.6710 |
-| mestick sg13g2_8t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 27.5 / 27.5 | 5.7 | 0.4647 / 0.5089 | 0.1636 / 0.1794 | 0.0015 / 0.0015 | 0.6290..0.6299 | 0.6889..0.6897 |
+| mestick sg13g2_8t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 29.0 / 28.9 | 3.3 | 0.4913 / 0.4867 | 0.1873 / 0.1719 | 0.0009 / 0.0009 | 0.6784..0.6795 | 0.6586..0.6595 |
+| mestick sg13g2_8t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 29.2 / 29.1 | 4.7 | 0.4913 / 0.4867 | 0.1658 / 0.1511 | 0.0018 / 0.0018 | 0.6569..0.6589 | 0.6377..0.6396 |
+| mestick sg13g2_8t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 29.0 / 28.9 | 5.1 | 0.4909 / 0.4863 | 0.1617 / 0.1474 | 0.0033 / 0.0032 | 0.6545..0.6559 | 0.6358..0.6370 |
+| mestick sg13g2_8t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 29.0 / 28.9 | 4.1 | 0.4909 / 0.4863 | 0.1805 / 0.1652 | 0.0024 / 0.0024 | 0.6719..0.6738 | 0.6522..0.6539 |
+| mestick sg13g2_8t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 29.2 / 29.1 | 4.1 | 0.4898 / 0.4852 | 0.1887 / 0.1731 | 0.0023 / 0.0023 | 0.6791..0.6807 | 0.6590..0.6605 |
 | mestick sg13g2_7t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 31.7 / 31.7 | 4.7 | 0.4923 / 0.4744 | 0.1942 / 0.1858 | 0.0009 / 0.0009 | 0.6865..0.6874 | 0.6605..0.6611 |
 | mestick sg13g2_7t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 31.9 / 31.9 | 3.8 | 0.4900 / 0.4722 | 0.1835 / 0.1611 | 0.0013 / 0.0013 | 0.6734..0.6748 | 0.6333..0.6346 |
 | mestick sg13g2_7t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 32.0 / 32.0 | 3.7 | 0.4937 / 0.4758 | 0.1555 / 0.1401 | 0.0021 / 0.0021 | 0.6497..0.6513 | 0.6167..0.6181 |
@@ -93,9 +93,9 @@ g0's branches in each block (rise / fall edge; the other clocks' in `build/<t>/b
 | kit sg13g2_stdcell | g0 | u_leaf0_3_a | 2x sg13g2_inv_1 | 8 | 20.6 / 14.6 | 5.1 | 0.4163 / 0.4112 | 0.1480 / 0.1162 | 0.0014 / 0.0010 | 0.5636..0.5656 | 0.5256..0.5285 |
 | kit sg13g2_stdcell | g0 | u_leaf0_4 | sg13g2_buf_1 | 8 | 20.6 / 14.6 | 4.1 | 0.4163 / 0.4113 | 0.1571 / 0.1250 | 0.0014 / 0.0010 | 0.5733..0.5748 | 0.5349..0.5373 |
 
-- mestick sg13g2_8t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0368 ns against 0.0271 ns, +0.0097 ns; of that, +0.0111 ns in the leaf drivers' delay, -0.0009 ns in the leaf inputs (the gate's net), -0.0005 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch CKBUF_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 27.4 fF against the kit's 20.6 fF; leaf wire 4.7 fF against 6.2 fF.
-  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0362 ns at our loads, 0.0179 ns with the kit's latch-enable capacitance on our wires, 0.0181 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0358 ns at ours. So of our +0.0119 ns more spread, +0.0183 ns is our latches' enable capacitance, -0.0002 ns our leaf wires' capacitance and -0.0062 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make +0.0004 ns). The gate (ICG) is common to all five branches: it adds -0.0009 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0372 ns (not less).
-  Verdict: the difference is in the cells (+0.0121 of +0.0097 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
+- mestick sg13g2_8t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0304 ns against 0.0271 ns, +0.0032 ns; of that, +0.0047 ns in the leaf drivers' delay, -0.0008 ns in the leaf inputs (the gate's net), -0.0007 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch CKBUF_1 (3 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 29.1 fF against the kit's 20.6 fF; leaf wire 4.4 fF against 6.2 fF.
+  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0295 ns at our loads, 0.0160 ns with the kit's latch-enable capacitance on our wires, 0.0196 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0361 ns at ours. So of our +0.0053 ns more spread, +0.0136 ns is our latches' enable capacitance, -0.0036 ns our leaf wires' capacitance and -0.0047 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make -0.0066 ns). The gate (ICG) is common to all five branches: it adds -0.0008 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0300 ns (not less).
+  Verdict: the difference is in the cells (+0.0089 of +0.0032 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
 - mestick sg13g2_7t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0630 ns against 0.0271 ns, +0.0358 ns; of that, +0.0377 ns in the leaf drivers' delay, -0.0008 ns in the leaf inputs (the gate's net), -0.0011 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch 2x CKINV_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 31.9 fF against the kit's 20.6 fF; leaf wire 4.2 fF against 6.2 fF.
   The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0623 ns at our loads, 0.0364 ns with the kit's latch-enable capacitance on our wires, 0.0465 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0418 ns at ours. So of our +0.0380 ns more spread, +0.0259 ns is our latches' enable capacitance, -0.0101 ns our leaf wires' capacitance and +0.0222 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make +0.0205 ns). The gate (ICG) is common to all five branches: it adds -0.0008 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0719 ns (not less).
   Verdict: the difference is in the cells (+0.0482 of +0.0358 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).

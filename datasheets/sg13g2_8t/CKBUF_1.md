@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 3.36 | 3.22 | 3.51 | 2507.4 | - |
+| I | input | 3.27 | 3.13 | 3.42 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 127.9 / 138.1 | 186.4 / 205.1 | 91.3 / 98.4 | 126.0 / 116.2 | 194.4 / 190.4 | 82.1 / 80.5 |
+| I -> Z | combinational | 135.2 / 134.8 | 198.3 / 200.1 | 96.6 / 95.9 | 131.3 / 115.4 | 202.7 / 189.4 | 85.5 / 80.1 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 104.3 | 583.6 | 166.6 | !I&!Z: 119.2, I&Z: 89.5 |
+| 102.8 | 573.7 | 165.7 | !I&!Z: 115.5, I&Z: 90.1 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->Z | 121.7 / 130.7 | sg13g2_buf_1 | 133.0 / 126.2 | 7.1 | 5.2 | – | – | 6.7 | 6.8 |
+| I->Z | 128.2 / 127.5 | sg13g2_buf_1 | 133.0 / 126.2 | 0.5 | 5.2 | – | – | 6.7 | 6.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 127.9 / 138.1 | 7.7 | – | 6.7 |
+| I->Z | 135.2 / 134.8 | 0.3 | – | 6.8 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_buf_1 | 3.358 | 3.303 | 1.017 | 49.45 | 48.35 | 1.023 |
+| I | sg13g2_buf_1 | 3.266 | 3.303 | 0.989 | 49.12 | 48.35 | 1.016 |
 
 ## Delay against load
 

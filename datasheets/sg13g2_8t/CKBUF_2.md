@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 3.82 | 3.65 | 4.00 | 2507.4 | - |
+| I | input | 3.82 | 3.64 | 3.98 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 120.5 / 120.6 | 175.6 / 174.1 | 88.9 / 87.1 | 75.7 / 70.9 | 117.0 / 114.0 | 50.8 / 48.9 |
+| I -> Z | combinational | 119.1 / 120.2 | 173.0 / 173.5 | 87.9 / 86.9 | 78.1 / 70.6 | 120.8 / 113.6 | 52.3 / 48.8 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 181.2 | 1005.1 | 304.7 | !I&!Z: 215.4, I&Z: 147.0 |
+| 175.4 | 964.3 | 296.1 | !I&!Z: 208.6, I&Z: 142.1 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->Z | 110.0 / 110.1 | sg13g2_buf_2 | 107.4 / 109.4 | 0.1 | 1.8 | – | – | 6.5 | 6.5 |
+| I->Z | 108.9 / 109.5 | sg13g2_buf_2 | 107.4 / 109.4 | 0.6 | 1.8 | – | – | 6.5 | 6.5 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 120.5 / 120.6 | 0.1 | – | 6.7 |
+| I->Z | 119.1 / 120.2 | 0.9 | – | 6.7 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_buf_2 | 3.817 | 3.856 | 0.990 | 59.57 | 58.20 | 1.024 |
+| I | sg13g2_buf_2 | 3.816 | 3.856 | 0.990 | 58.85 | 58.20 | 1.011 |
 
 ## Delay against load
 

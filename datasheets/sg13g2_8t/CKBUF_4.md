@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 5.42 | 5.15 | 5.67 | 2507.4 | - |
+| I | input | 4.75 | 4.53 | 4.98 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 119.9 / 114.9 | 174.7 / 163.3 | 89.4 / 83.6 | 56.6 / 51.7 | 88.0 / 81.8 | 39.2 / 35.5 |
+| I -> Z | combinational | 119.0 / 121.1 | 172.9 / 173.4 | 88.7 / 87.6 | 58.4 / 54.7 | 90.6 / 86.2 | 40.2 / 37.3 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 342.0 | 1870.4 | 584.9 | !I&!Z: 412.2, I&Z: 271.8 |
+| 313.7 | 1672.8 | 545.1 | !I&!Z: 392.8, I&Z: 234.6 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->Z | 105.1 / 101.2 | sg13g2_buf_4 | 104.7 / 95.3 | 3.7 | 9.5 | – | – | 6.5 | 6.4 |
+| I->Z | 104.8 / 106.5 | sg13g2_buf_4 | 104.7 / 95.3 | 1.5 | 9.5 | – | – | 6.5 | 6.4 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 119.9 / 114.9 | 4.3 | – | 6.8 |
+| I->Z | 118.9 / 121.1 | 1.8 | – | 6.8 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_buf_4 | 5.410 | 5.420 | 0.998 | 80.68 | 76.29 | 1.058 |
+| I | sg13g2_buf_4 | 4.749 | 5.420 | 0.876 | 77.68 | 76.29 | 1.018 |
 
 ## Delay against load
 

@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 9.18 | 8.76 | 9.67 | 2507.4 | - |
+| I | input | 12.16 | 11.63 | 12.81 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> Z | combinational | 106.7 / 109.6 | 153.2 / 154.6 | 80.6 / 80.1 | 43.6 / 42.1 | 67.8 / 65.9 | 30.6 / 28.9 |
+| I -> Z | combinational | 97.2 / 98.3 | 138.1 / 137.7 | 73.7 / 72.4 | 39.1 / 37.0 | 60.7 / 58.1 | 27.7 / 25.9 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 630.1 | 3391.2 | 1097.0 | !I&!Z: 784.4, I&Z: 475.9 |
+| 639.1 | 3513.9 | 1093.4 | !I&!Z: 766.9, I&Z: 511.4 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->Z | 92.4 / 94.7 | sg13g2_buf_8 | 79.4 / 86.0 | 2.4 | 8.0 | – | – | 6.3 | 6.2 |
+| I->Z | 84.2 / 85.0 | sg13g2_buf_8 | 79.4 / 86.0 | 1.0 | 8.0 | – | – | 6.2 | 6.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->Z | 106.7 / 109.5 | 2.6 | – | 6.7 |
+| I->Z | 97.1 / 98.3 | 1.2 | – | 6.5 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_buf_8 | 9.188 | 12.303 | 0.747 | 118.31 | 118.69 | 0.997 |
+| I | sg13g2_buf_8 | 12.179 | 12.303 | 0.990 | 120.47 | 118.69 | 1.015 |
 
 ## Delay against load
 

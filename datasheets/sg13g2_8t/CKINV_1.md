@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 4.09 | 3.88 | 4.28 | 2507.4 | - |
+| I | input | 4.07 | 3.88 | 4.27 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> ZN | combinational | 106.6 / 93.5 | 151.0 / 135.0 | 77.2 / 71.6 | 152.3 / 110.6 | 230.7 / 177.6 | 104.2 / 82.4 |
+| I -> ZN | combinational | 102.0 / 99.8 | 143.8 / 145.7 | 74.3 / 75.6 | 143.6 / 121.3 | 216.7 / 196.7 | 98.9 / 89.0 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 47.4 | 301.9 | 52.3 | !I&ZN: 40.7, I&!ZN: 54.1 |
+| 48.5 | 310.0 | 55.0 | !I&ZN: 40.0, I&!ZN: 57.0 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->ZN | 105.5 / 92.6 | sg13g2_inv_1 | 105.5 / 92.6 | 13.0 | 13.0 | – | – | 6.0 | 6.0 |
+| I->ZN | 101.0 / 98.8 | sg13g2_inv_1 | 105.5 / 92.6 | 2.2 | 13.0 | – | – | 6.0 | 6.0 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->ZN | 106.6 / 93.5 | 13.1 | – | 6.0 |
+| I->ZN | 102.0 / 99.8 | 2.2 | – | 6.0 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_inv_1 | 4.081 | 4.097 | 0.996 | 39.29 | 39.34 | 0.999 |
+| I | sg13g2_inv_1 | 4.076 | 4.097 | 0.995 | 39.29 | 39.34 | 0.999 |
 
 ## Delay against load
 

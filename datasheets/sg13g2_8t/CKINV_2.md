@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 8.01 | 7.66 | 8.46 | 2507.4 | - |
+| I | input | 7.97 | 7.61 | 8.43 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> ZN | combinational | 72.9 / 66.6 | 98.0 / 89.8 | 55.5 / 52.8 | 86.1 / 64.3 | 123.1 / 95.6 | 64.2 / 52.4 |
+| I -> ZN | combinational | 70.5 / 70.0 | 94.3 / 95.7 | 53.7 / 55.5 | 82.2 / 69.1 | 116.7 / 104.6 | 62.0 / 55.4 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 94.8 | 603.6 | 104.6 | !I&ZN: 81.3, I&!ZN: 108.2 |
+| 96.7 | 617.9 | 109.6 | !I&ZN: 79.9, I&!ZN: 113.6 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->ZN | 71.3 / 65.3 | sg13g2_inv_2 | 71.3 / 65.3 | 8.8 | 8.8 | – | – | 5.2 | 5.2 |
+| I->ZN | 69.0 / 68.6 | sg13g2_inv_2 | 71.3 / 65.3 | 0.7 | 8.8 | – | – | 5.3 | 5.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->ZN | 72.9 / 66.6 | 9.0 | – | 5.3 |
+| I->ZN | 70.5 / 70.0 | 0.7 | – | 5.3 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_inv_2 | 8.029 | 8.066 | 0.995 | 43.00 | 43.22 | 0.995 |
+| I | sg13g2_inv_2 | 7.997 | 8.066 | 0.992 | 42.97 | 43.22 | 0.994 |
 
 ## Delay against load
 

@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 15.95 | 15.17 | 16.71 | 2507.4 | - |
+| I | input | 16.11 | 15.31 | 16.95 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> ZN | combinational | 56.0 / 52.4 | 72.2 / 67.8 | 41.6 / 40.5 | 56.7 / 44.1 | 74.1 / 58.5 | 47.0 / 39.6 |
+| I -> ZN | combinational | 54.0 / 54.5 | 69.7 / 70.9 | 39.9 / 42.4 | 54.6 / 46.0 | 70.3 / 62.4 | 45.9 / 40.8 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 189.5 | 1207.2 | 209.2 | !I&ZN: 162.6, I&!ZN: 216.4 |
+| 195.9 | 1252.7 | 221.8 | !I&ZN: 162.3, I&!ZN: 229.4 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->ZN | 53.7 / 50.4 | sg13g2_inv_4 | 53.7 / 50.4 | 6.5 | 6.5 | – | – | 5.7 | 5.7 |
+| I->ZN | 51.9 / 52.5 | sg13g2_inv_4 | 53.7 / 50.4 | 1.2 | 6.5 | – | – | 5.8 | 5.7 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->ZN | 56.0 / 52.4 | 6.6 | – | 5.7 |
+| I->ZN | 54.0 / 54.5 | 0.9 | – | 5.7 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_inv_4 | 15.968 | 16.204 | 0.985 | 50.92 | 51.54 | 0.988 |
+| I | sg13g2_inv_4 | 16.106 | 16.204 | 0.994 | 51.06 | 51.54 | 0.991 |
 
 ## Delay against load
 

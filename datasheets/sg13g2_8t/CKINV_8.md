@@ -27,7 +27,7 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I | input | 31.81 | 30.43 | 33.66 | 2507.4 | - |
+| I | input | 31.84 | 30.45 | 33.51 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,13 +36,13 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I -> ZN | combinational | 44.8 / 42.6 | 58.9 / 56.1 | 32.3 / 32.1 | 43.9 / 35.5 | 51.6 / 41.8 | 37.6 / 31.9 |
+| I -> ZN | combinational | 43.3 / 44.6 | 57.3 / 58.5 | 30.9 / 33.8 | 43.2 / 36.6 | 50.2 / 43.8 | 37.0 / 32.8 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 379.0 | 2414.3 | 418.4 | !I&ZN: 325.3, I&!ZN: 432.8 |
+| 385.4 | 2488.3 | 438.6 | !I&ZN: 325.5, I&!ZN: 445.3 |
 
 ## Clock quality
 
@@ -50,11 +50,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I->ZN | 41.8 / 39.9 | sg13g2_inv_8 | 41.8 / 39.9 | 4.6 | 4.6 | – | – | 6.8 | 6.8 |
+| I->ZN | 40.4 / 41.8 | sg13g2_inv_8 | 41.8 / 39.9 | 3.4 | 4.6 | – | – | 6.8 | 6.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I->ZN | 44.8 / 42.6 | 5.1 | – | 6.6 |
+| I->ZN | 43.3 / 44.6 | 2.8 | – | 6.6 |
 
 ## Clock power
 
@@ -62,7 +62,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I | sg13g2_inv_8 | 31.876 | 32.072 | 0.994 | 65.65 | 66.21 | 0.992 |
+| I | sg13g2_inv_8 | 31.912 | 32.072 | 0.995 | 66.08 | 66.21 | 0.998 |
 
 ## Delay against load
 

@@ -33,9 +33,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| I0 | input | 3.53 | 3.39 | 3.68 | 2507.4 | - |
-| I1 | input | 3.55 | 3.41 | 3.70 | 2507.4 | - |
-| S | input | 10.48 | 10.07 | 10.94 | 2507.4 | - |
+| I0 | input | 3.79 | 3.63 | 3.96 | 2507.4 | - |
+| I1 | input | 3.81 | 3.65 | 3.98 | 2507.4 | - |
+| S | input | 10.49 | 10.04 | 10.97 | 2507.4 | - |
 | Z | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -44,10 +44,10 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| I0 -> Z | combinational | 178.7 / 194.0 | 272.0 / 291.3 | 127.1 / 133.1 | 103.2 / 95.9 | 160.0 / 152.1 | 69.9 / 65.0 |
-| I1 -> Z | combinational | 176.4 / 195.5 | 268.5 / 293.8 | 125.7 / 134.1 | 102.7 / 96.0 | 159.4 / 152.2 | 69.7 / 65.2 |
-| S -> Z when !I0&I1 | combinational | 151.8 / 167.9 | 229.4 / 253.1 | 108.9 / 114.7 | 102.0 / 95.3 | 158.5 / 151.4 | 69.2 / 64.7 |
-| S -> Z when I0&!I1 | combinational | 173.1 / 190.1 | 261.5 / 285.7 | 121.2 / 130.9 | 103.2 / 96.0 | 160.1 / 152.4 | 69.9 / 65.0 |
+| I0 -> Z | combinational | 177.0 / 182.7 | 268.4 / 274.0 | 125.9 / 125.8 | 110.5 / 91.5 | 171.0 / 145.3 | 74.3 / 62.2 |
+| I1 -> Z | combinational | 174.6 / 184.4 | 264.6 / 276.6 | 124.5 / 126.9 | 110.1 / 91.7 | 170.5 / 145.6 | 74.1 / 62.3 |
+| S -> Z when !I0&I1 | combinational | 152.0 / 158.2 | 228.7 / 237.7 | 109.2 / 108.6 | 109.6 / 90.8 | 169.4 / 144.4 | 73.7 / 61.8 |
+| S -> Z when I0&!I1 | combinational | 173.8 / 181.1 | 261.6 / 271.6 | 121.7 / 125.3 | 110.6 / 91.6 | 171.1 / 145.6 | 74.3 / 62.1 |
 
 ## Input-pin internal power
 
@@ -55,18 +55,18 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| I0 | !I1&S | -0.70 / 5.89 | -0.39 / 4.74 | -0.90 / 7.44 |
-| I0 | I1&S | -0.91 / 6.10 | -0.56 / 4.91 | -1.15 / 7.69 |
-| I1 | !I0&!S | 0.80 / 4.89 | 0.86 / 3.91 | 0.87 / 6.24 |
-| I1 | I0&!S | 0.35 / 5.33 | 0.50 / 4.27 | 0.33 / 6.78 |
-| S | !I0&!I1 | -2.36 / 11.43 | -1.68 / 9.02 | -2.88 / 14.65 |
-| S | I0&I1 | -2.10 / 10.83 | -1.47 / 8.56 | -2.58 / 13.86 |
+| I0 | !I1&S | -0.84 / 6.21 | -0.47 / 4.99 | -1.09 / 7.81 |
+| I0 | I1&S | -1.04 / 6.42 | -0.63 / 5.15 | -1.34 / 8.06 |
+| I1 | !I0&!S | 0.70 / 5.18 | 0.81 / 4.14 | 0.71 / 6.58 |
+| I1 | I0&!S | 0.25 / 5.63 | 0.45 / 4.50 | 0.17 / 7.12 |
+| S | !I0&!I1 | -2.36 / 11.50 | -1.61 / 9.07 | -2.97 / 14.57 |
+| S | I0&I1 | -2.09 / 10.89 | -1.40 / 8.61 | -2.67 / 13.78 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 310.5 | 2001.9 | 471.2 | !I0&!I1&!S&!Z: 291.8, !I0&!I1&S&!Z: 310.1, !I0&I1&!S&!Z: 389.8, !I0&I1&S&Z: 302.1, I0&!I1&!S&Z: 309.5, I0&!I1&S&!Z: 406.7, I0&I1&!S&Z: 241.5, I0&I1&S&Z: 232.7 |
+| 307.6 | 1981.6 | 465.2 | !I0&!I1&!S&!Z: 285.8, !I0&!I1&S&!Z: 304.1, !I0&I1&!S&!Z: 383.9, !I0&I1&S&Z: 302.1, I0&!I1&!S&Z: 309.5, I0&!I1&S&!Z: 400.7, I0&I1&!S&Z: 241.6, I0&I1&S&Z: 232.7 |
 
 ## Clock quality
 
@@ -74,11 +74,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| I0->Z | 165.5 / 178.7 | sg13g2_mux2_2 | 146.2 / 178.0 | 7.7 | 19.6 | 0.1 | 0.1 | 7.7 | 7.6 |
+| I0->Z | 164.3 / 168.5 | sg13g2_mux2_2 | 146.2 / 178.0 | 2.5 | 19.6 | 0.1 | 0.1 | 7.6 | 7.6 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| I0->Z | 178.7 / 194.0 | 8.2 | 0.2 | 7.8 |
+| I0->Z | 177.0 / 182.7 | 3.2 | 0.2 | 7.8 |
 
 ## Clock power
 
@@ -86,7 +86,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| I0 | sg13g2_mux2_2 | 3.532 | 3.939 | 0.897 | 65.56 | 62.46 | 1.050 |
+| I0 | sg13g2_mux2_2 | 3.792 | 3.939 | 0.963 | 64.64 | 62.46 | 1.035 |
 
 ## Delay against load
 

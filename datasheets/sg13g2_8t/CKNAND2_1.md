@@ -29,8 +29,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| A1 | input | 3.64 | 3.50 | 3.84 | 2507.4 | - |
-| A2 | input | 3.48 | 3.33 | 3.68 | 2507.4 | - |
+| A1 | input | 3.50 | 3.35 | 3.68 | 2507.4 | - |
+| A2 | input | 3.34 | 3.18 | 3.53 | 2507.4 | - |
 | ZN | output | - | - | - | 2507.4 | 180 |
 
 ## Delays and output slews
@@ -39,8 +39,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| A1 -> ZN | combinational | 132.5 / 141.4 | 191.1 / 216.4 | 93.6 / 104.2 | 200.7 / 202.2 | 307.6 / 330.6 | 133.0 / 146.5 |
-| A2 -> ZN | combinational | 137.1 / 145.2 | 197.9 / 224.0 | 96.7 / 104.9 | 207.7 / 202.0 | 318.0 / 330.6 | 138.0 / 145.3 |
+| A1 -> ZN | combinational | 143.0 / 140.7 | 207.6 / 215.1 | 100.2 / 103.7 | 221.3 / 201.4 | 339.9 / 329.3 | 145.4 / 146.0 |
+| A2 -> ZN | combinational | 148.2 / 144.4 | 215.2 / 222.6 | 103.7 / 104.4 | 229.0 / 201.2 | 351.3 / 329.3 | 151.0 / 144.7 |
 
 ## Input-pin internal power
 
@@ -48,14 +48,14 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| A1 | !A2 | -2.18 / 2.64 | -1.64 / 2.04 | -2.77 / 3.36 |
-| A2 | !A1 | -1.98 / 2.00 | -1.50 / 1.55 | -2.54 / 2.57 |
+| A1 | !A2 | -2.01 / 2.47 | -1.53 / 1.93 | -2.55 / 3.15 |
+| A2 | !A1 | -1.82 / 1.83 | -1.39 / 1.44 | -2.32 / 2.35 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 47.3 | 249.5 | 66.0 | !A1&!A2&ZN: 35.6, !A1&A2&ZN: 34.9, A1&!A2&ZN: 32.5, A1&A2&!ZN: 86.0 |
+| 43.7 | 230.8 | 59.7 | !A1&!A2&ZN: 32.1, !A1&A2&ZN: 33.1, A1&!A2&ZN: 30.8, A1&A2&!ZN: 79.0 |
 
 ## Clock quality
 
@@ -63,11 +63,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| A1->ZN | 131.1 / 140.0 | sg13g2_nand2_1 | 108.3 / 142.8 | 6.6 | 27.5 | – | – | 7.1 | 7.0 |
+| A1->ZN | 141.4 / 139.2 | sg13g2_nand2_1 | 108.3 / 142.8 | 1.6 | 27.5 | – | – | 7.1 | 7.0 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| A1->ZN | 132.4 / 141.4 | 6.6 | – | 7.1 |
+| A1->ZN | 142.9 / 140.7 | 1.6 | – | 7.1 |
 
 ## Clock power
 
@@ -75,7 +75,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| A1 | sg13g2_nand2_1 | 3.661 | 4.237 | 0.864 | 39.73 | 40.75 | 0.975 |
+| A1 | sg13g2_nand2_1 | 3.508 | 4.237 | 0.828 | 39.47 | 40.75 | 0.969 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.98 | 4.77 | 5.22 | 2507.4 | - |
-| GN | input (clock) | 3.27 | 3.13 | 3.43 | 2507.4 | - |
+| D | input | 5.00 | 4.76 | 5.21 | 2507.4 | - |
+| GN | input (clock) | 3.68 | 3.50 | 3.84 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 199.2 / 164.3 | 300.2 / 248.1 | 138.5 / 114.1 | 214.1 / 126.0 | 328.9 / 204.6 | 139.1 / 87.2 |
-| GN -> Q | falling_edge | 237.2 / 226.1 | 356.3 / 343.8 | 162.5 / 155.8 | 214.7 / 126.0 | 329.8 / 204.8 | 139.3 / 87.0 |
+| D -> Q | combinational | 193.7 / 167.3 | 293.6 / 253.0 | 134.5 / 116.0 | 195.4 / 126.9 | 303.5 / 205.9 | 126.3 / 87.9 |
+| GN -> Q | falling_edge | 221.7 / 221.2 | 334.3 / 336.6 | 151.7 / 152.2 | 196.2 / 126.9 | 304.8 / 206.3 | 126.7 / 87.7 |
 
 ## Constraints
 
@@ -45,9 +45,9 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | GN | setup_rising | 85.9 / 31.2 | 132.8 / 39.1 | 54.7 / 15.6 |
-| D | GN | hold_rising | -31.2 / 0.0 | -54.7 / 0.0 | -23.4 / 7.8 |
-| GN | GN | min_pulse_width | - / 105.5 | - / 164.1 | - / 70.3 |
+| D | GN | setup_rising | 78.1 / 31.2 | 125.0 / 39.1 | 54.7 / 15.6 |
+| D | GN | hold_rising | -31.2 / 0.0 | -62.5 / 0.0 | -23.4 / 0.0 |
+| GN | GN | min_pulse_width | - / 93.8 | - / 146.5 | - / 64.4 |
 
 ## Input-pin internal power
 
@@ -55,16 +55,16 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| D | GN&!Q | -0.72 / 6.91 | -0.38 / 5.50 | -0.91 / 8.87 |
-| D | GN&Q | -0.93 / 7.12 | -0.54 / 5.67 | -1.16 / 9.13 |
-| GN | !D&!Q | 8.54 / 13.66 | 6.96 / 10.87 | 10.50 / 17.06 |
-| GN | D&Q | 9.39 / 12.63 | 7.64 / 10.08 | 11.54 / 15.75 |
+| D | GN&!Q | -0.09 / 6.48 | 0.20 / 5.08 | -0.17 / 8.40 |
+| D | GN&Q | -0.41 / 6.79 | -0.05 / 5.33 | -0.55 / 8.78 |
+| GN | !D&!Q | 8.04 / 14.95 | 6.58 / 11.88 | 9.93 / 18.68 |
+| GN | D&Q | 8.94 / 13.42 | 7.30 / 10.68 | 11.03 / 16.76 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 261.3 | 1571.8 | 410.7 | !D&!GN&!Q: 266.7, !D&GN&!Q: 220.8, !D&GN&Q: 283.5, D&!GN&Q: 254.2, D&GN&!Q: 322.8, D&GN&Q: 219.6 |
+| 272.7 | 1639.0 | 422.7 | !D&!GN&!Q: 279.6, !D&GN&!Q: 239.0, !D&GN&Q: 290.9, D&!GN&Q: 258.4, D&GN&!Q: 341.0, D&GN&Q: 227.0 |
 
 ## Clock quality
 
@@ -72,11 +72,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| GN->Q | 214.5 / 199.2 | sg13g2_dllrq_1 | 291.0 / 232.1 | 7.4 | 22.5 | – | – | 7.4 | 7.8 |
+| GN->Q | 197.7 / 191.2 | sg13g2_dllrq_1 | 291.0 / 232.1 | 3.3 | 22.5 | – | – | 7.5 | 7.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| GN->Q | 237.2 / 226.2 | 4.8 | – | 7.5 |
+| GN->Q | 221.7 / 221.3 | 0.2 | – | 7.6 |
 
 ## Clock power
 
@@ -84,7 +84,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| GN | sg13g2_dllrq_1 | 3.278 | 3.658 | 0.896 | 52.80 | 56.22 | 0.939 |
+| GN | sg13g2_dllrq_1 | 3.667 | 3.658 | 1.002 | 53.93 | 56.22 | 0.959 |
 
 ## Delay against load
 

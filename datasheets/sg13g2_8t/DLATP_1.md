@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.99 | 4.76 | 5.21 | 2507.4 | - |
-| G | input (clock) | 3.69 | 3.52 | 3.86 | 2507.4 | - |
+| D | input | 5.00 | 4.77 | 5.24 | 2507.4 | - |
+| G | input (clock) | 3.54 | 3.36 | 3.69 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,8 +36,8 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 163.2 / 172.4 | 244.2 / 260.7 | 115.9 / 119.5 | 138.0 / 129.1 | 212.6 / 209.8 | 90.9 / 89.3 |
-| G -> Q | rising_edge | 195.4 / 198.7 | 295.1 / 301.4 | 137.0 / 139.4 | 138.3 / 129.2 | 213.0 / 210.0 | 90.8 / 89.2 |
+| D -> Q | combinational | 169.0 / 173.1 | 253.4 / 262.1 | 119.6 / 119.9 | 146.4 / 129.3 | 225.9 / 209.8 | 96.0 / 89.4 |
+| G -> Q | rising_edge | 215.5 / 215.0 | 328.2 / 329.0 | 150.8 / 151.0 | 146.6 / 129.9 | 226.2 / 210.6 | 95.9 / 89.8 |
 
 ## Constraints
 
@@ -45,9 +45,9 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 15.6 / 62.5 | 31.2 / 93.8 | 15.6 / 39.1 |
-| D | G | hold_falling | 15.6 / -31.2 | 15.6 / -46.9 | 7.8 / -15.6 |
-| G | G | min_pulse_width | 82.0 / - | 123.1 / - | 58.6 / - |
+| D | G | setup_falling | 23.4 / 70.3 | 46.9 / 101.6 | 23.4 / 46.9 |
+| D | G | hold_falling | 0.0 / -31.2 | 0.0 / -54.7 | 7.8 / -23.4 |
+| G | G | min_pulse_width | 99.6 / - | 158.2 / - | 70.3 / - |
 
 ## Input-pin internal power
 
@@ -55,16 +55,16 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| D | !G&!Q | -0.80 / 6.98 | -0.40 / 5.56 | -1.01 / 8.96 |
-| D | !G&Q | -1.00 / 7.19 | -0.56 / 5.73 | -1.25 / 9.21 |
-| G | !D&!Q | 9.32 / 12.93 | 7.53 / 10.37 | 11.60 / 16.08 |
-| G | D&Q | 8.39 / 13.57 | 6.82 / 10.87 | 10.41 / 16.86 |
+| D | !G&!Q | -0.83 / 7.01 | -0.47 / 5.58 | -0.99 / 9.00 |
+| D | !G&Q | -1.04 / 7.22 | -0.63 / 5.75 | -1.24 / 9.25 |
+| G | !D&!Q | 9.20 / 13.08 | 7.41 / 10.47 | 11.51 / 16.26 |
+| G | D&Q | 8.47 / 13.52 | 6.86 / 10.81 | 10.55 / 16.81 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 292.3 | 1781.1 | 467.4 | !D&!G&!Q: 278.9, !D&!G&Q: 331.1, !D&G&!Q: 259.3, D&!G&!Q: 381.0, D&!G&Q: 267.2, D&G&Q: 236.0 |
+| 292.5 | 1750.5 | 472.0 | !D&!G&!Q: 280.2, !D&!G&Q: 323.7, !D&G&!Q: 270.5, D&!G&!Q: 382.2, D&!G&Q: 259.7, D&G&Q: 238.6 |
 
 ## Clock quality
 
@@ -72,11 +72,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 175.6 / 181.4 | sg13g2_dlhq_1 | 233.2 / 228.5 | 3.3 | 2.0 | – | – | 7.5 | 7.8 |
+| G->Q | 188.7 / 189.3 | sg13g2_dlhq_1 | 233.2 / 228.5 | 0.3 | 2.0 | – | – | 7.5 | 7.8 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 195.4 / 198.7 | 1.6 | – | 7.5 |
+| G->Q | 215.5 / 215.1 | 0.2 | – | 7.6 |
 
 ## Clock power
 
@@ -84,7 +84,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| G | sg13g2_dlhq_1 | 3.691 | 3.659 | 1.009 | 53.92 | 58.76 | 0.918 |
+| G | sg13g2_dlhq_1 | 3.512 | 3.659 | 0.960 | 53.80 | 58.76 | 0.916 |
 
 ## Delay against load
 

@@ -27,9 +27,9 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| D | input | 4.91 | 4.69 | 5.13 | 2507.4 | - |
-| G | input (clock) | 3.28 | 3.14 | 3.43 | 2507.4 | - |
-| RN | input | 4.94 | 4.73 | 5.17 | 2507.4 | - |
+| D | input | 4.89 | 4.69 | 5.13 | 2507.4 | - |
+| G | input (clock) | 3.49 | 3.34 | 3.66 | 2507.4 | - |
+| RN | input | 4.92 | 4.72 | 5.17 | 2507.4 | - |
 | Q | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -38,9 +38,9 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 208.5 / 204.4 | 316.2 / 311.2 | 144.5 / 141.2 | 178.8 / 150.2 | 274.9 / 242.9 | 116.4 / 104.3 |
-| G -> Q | rising_edge | 251.0 / 240.9 | 383.7 / 368.2 | 173.2 / 168.2 | 178.3 / 148.3 | 274.2 / 239.9 | 116.1 / 103.2 |
-| RN -> Q | clear | - / 141.5 | - / 211.6 | - / 100.2 | - / 125.9 | - / 206.4 | - / 87.5 |
+| D -> Q | combinational | 203.4 / 208.4 | 308.2 / 317.4 | 141.4 / 143.8 | 166.3 / 152.4 | 255.7 / 246.3 | 108.6 / 105.9 |
+| G -> Q | rising_edge | 248.9 / 248.2 | 381.1 / 380.2 | 172.2 / 173.2 | 165.9 / 150.6 | 255.1 / 243.5 | 108.4 / 104.8 |
+| RN -> Q | clear | - / 143.8 | - / 215.1 | - / 101.8 | - / 126.7 | - / 207.8 | - / 88.0 |
 
 ## Constraints
 
@@ -48,11 +48,11 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 23.4 / 85.9 | 39.1 / 132.8 | 15.6 / 54.7 |
-| D | G | hold_falling | 0.0 / -46.9 | -7.8 / -70.3 | 7.8 / -23.4 |
-| G | G | min_pulse_width | 105.5 / - | 169.9 / - | 76.2 / - |
-| RN | G | recovery_falling | -101.6 / - | -156.2 / - | -62.5 / - |
-| RN | G | removal_falling | 226.6 / - | 351.6 / - | 148.4 / - |
+| D | G | setup_falling | 31.2 / 93.8 | 54.7 / 140.6 | 23.4 / 62.5 |
+| D | G | hold_falling | -7.8 / -46.9 | -15.6 / -78.1 | 0.0 / -31.2 |
+| G | G | min_pulse_width | 117.2 / - | 181.6 / - | 82.0 / - |
+| RN | G | recovery_falling | -101.6 / - | -148.4 / - | -62.5 / - |
+| RN | G | removal_falling | 234.4 / - | 359.4 / - | 156.2 / - |
 
 ## Input-pin internal power
 
@@ -60,23 +60,23 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| D | !G&!RN&!Q | -0.60 / 7.33 | -0.27 / 5.82 | -0.72 / 9.32 |
-| D | !G&RN&!Q | -0.60 / 7.33 | -0.28 / 5.82 | -0.73 / 9.33 |
-| D | !G&RN&Q | -0.68 / 7.41 | -0.34 / 5.88 | -0.82 / 9.42 |
-| D | G&!RN&!Q | 7.32 / 13.14 | 5.95 / 10.36 | 9.16 / 16.61 |
-| G | !D&!RN&!Q | 8.56 / 13.16 | 6.87 / 10.49 | 10.73 / 16.36 |
-| G | !D&RN&!Q | 8.57 / 13.15 | 6.87 / 10.48 | 10.74 / 16.35 |
-| G | D&!RN&!Q | 16.01 / 19.03 | 12.79 / 15.14 | 20.06 / 23.68 |
-| G | D&RN&Q | 7.93 / 13.47 | 6.37 / 10.76 | 9.83 / 16.77 |
-| RN | !D&!G&!Q | 0.94 / 9.75 | 1.03 / 7.69 | 0.95 / 12.45 |
-| RN | !D&G&!Q | 0.95 / 9.75 | 1.04 / 7.68 | 0.97 / 12.44 |
-| RN | D&!G&!Q | 0.94 / 9.75 | 1.03 / 7.69 | 0.95 / 12.45 |
+| D | !G&!RN&!Q | -0.60 / 7.29 | -0.27 / 5.85 | -0.77 / 9.37 |
+| D | !G&RN&!Q | -0.60 / 7.29 | -0.27 / 5.85 | -0.78 / 9.37 |
+| D | !G&RN&Q | -0.68 / 7.37 | -0.34 / 5.91 | -0.87 / 9.46 |
+| D | G&!RN&!Q | 7.76 / 13.12 | 6.27 / 10.41 | 9.66 / 16.68 |
+| G | !D&!RN&!Q | 8.39 / 13.48 | 6.75 / 10.79 | 10.47 / 16.84 |
+| G | !D&RN&!Q | 8.40 / 13.47 | 6.76 / 10.78 | 10.48 / 16.83 |
+| G | D&!RN&!Q | 16.27 / 19.37 | 13.00 / 15.46 | 20.35 / 24.18 |
+| G | D&RN&Q | 7.72 / 13.83 | 6.25 / 11.04 | 9.59 / 17.19 |
+| RN | !D&!G&!Q | 1.06 / 9.89 | 1.19 / 7.80 | 1.15 / 12.57 |
+| RN | !D&G&!Q | 1.08 / 9.88 | 1.20 / 7.79 | 1.16 / 12.56 |
+| RN | D&!G&!Q | 1.06 / 9.89 | 1.18 / 7.80 | 1.15 / 12.57 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 389.1 | 2438.3 | 651.2 | !D&!G&!RN&!Q: 313.8, !D&!G&RN&!Q: 369.5, !D&!G&RN&Q: 472.5, !D&G&!RN&!Q: 294.3, !D&G&RN&!Q: 350.0, D&!G&!RN&!Q: 415.8, D&!G&RN&!Q: 473.0, D&!G&RN&Q: 408.6, D&G&!RN&!Q: 415.7, D&G&RN&Q: 378.0 |
+| 399.7 | 2519.5 | 669.6 | !D&!G&!RN&!Q: 318.5, !D&!G&RN&!Q: 378.8, !D&!G&RN&Q: 483.6, !D&G&!RN&!Q: 302.7, !D&G&RN&!Q: 363.0, D&!G&!RN&!Q: 420.5, D&!G&RN&!Q: 482.4, D&!G&RN&Q: 419.7, D&G&!RN&!Q: 434.5, D&G&RN&Q: 392.9 |
 
 ## Clock quality
 
@@ -84,11 +84,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| G->Q | 224.2 / 218.6 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 2.5 | 5.4 | – | – | 7.6 | 7.9 |
+| G->Q | 222.0 / 225.4 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 1.5 | 5.4 | – | – | 7.6 | 7.9 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| G->Q | 251.0 / 240.8 | 4.1 | – | 7.7 |
+| G->Q | 249.0 / 248.3 | 0.3 | – | 7.8 |
 
 ## Clock power
 
@@ -96,7 +96,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| G | sg13g2_dlhrq_1 | 3.273 | 3.701 | 0.884 | 58.84 | 57.70 | 1.020 |
+| G | sg13g2_dlhrq_1 | 3.497 | 3.701 | 0.945 | 59.72 | 57.70 | 1.035 |
 
 ## Delay against load
 

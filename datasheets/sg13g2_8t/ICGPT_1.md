@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 12.39 | 11.87 | 12.91 | 2507.4 | - |
-| E | input | 4.85 | 4.61 | 5.10 | 2507.4 | - |
+| CLK | input (clock) | 14.12 | 13.52 | 14.73 | 2507.4 | - |
+| E | input | 4.84 | 4.61 | 5.08 | 2507.4 | - |
 | TE | input | 3.02 | 2.92 | 3.12 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
@@ -37,7 +37,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 159.5 / 157.3 | 238.2 / 238.4 | 109.5 / 111.0 | 198.3 / 152.1 | 305.2 / 251.5 | 128.3 / 104.8 |
+| CLK -> GCLK | combinational | 131.1 / 129.3 | 193.5 / 192.2 | 91.7 / 91.9 | 141.9 / 113.0 | 218.5 / 185.5 | 92.6 / 78.7 |
 
 ## Constraints
 
@@ -45,10 +45,10 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 117.2 / 132.8 | 187.5 / 203.1 | 78.1 / 93.8 |
+| E | CLK | setup_rising | 125.0 / 140.6 | 195.3 / 210.9 | 85.9 / 93.8 |
 | E | CLK | hold_rising | -54.7 / -117.2 | -93.8 / -179.7 | -39.1 / -70.3 |
-| TE | CLK | setup_rising | 109.4 / 132.8 | 171.9 / 195.3 | 78.1 / 85.9 |
-| TE | CLK | hold_rising | -46.9 / -109.4 | -85.9 / -171.9 | -31.2 / -70.3 |
+| TE | CLK | setup_rising | 117.2 / 132.8 | 187.5 / 203.1 | 78.1 / 85.9 |
+| TE | CLK | hold_rising | -54.7 / -109.4 | -85.9 / -171.9 | -39.1 / -70.3 |
 
 ## Input-pin internal power
 
@@ -56,21 +56,21 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E&!TE | -4.71 / 12.77 | -3.38 / 9.99 | -5.88 / 16.26 |
-| E | !CLK&!TE | 13.62 / 23.70 | 11.04 / 18.77 | 16.84 / 29.60 |
-| E | !CLK&TE | -2.79 / 2.92 | -2.12 / 2.28 | -3.57 / 3.73 |
-| E | CLK&!TE | -0.97 / 11.65 | -0.45 / 9.26 | -1.39 / 14.47 |
-| E | CLK&TE | -2.77 / 2.94 | -2.09 / 2.29 | -3.55 / 3.74 |
-| TE | !CLK&!E | 13.31 / 21.16 | 10.71 / 16.84 | 16.45 / 26.48 |
-| TE | !CLK&E | -0.55 / 0.56 | -0.47 / 0.47 | -0.67 / 0.67 |
-| TE | CLK&!E | -1.32 / 9.13 | -0.82 / 7.32 | -1.79 / 11.46 |
-| TE | CLK&E | -0.49 / 0.55 | -0.42 / 0.47 | -0.61 / 0.65 |
+| CLK | !E&!TE | -6.05 / 14.11 | -4.39 / 11.01 | -7.73 / 18.21 |
+| E | !CLK&!TE | 14.43 / 25.16 | 11.66 / 19.90 | 17.82 / 31.52 |
+| E | !CLK&TE | -2.79 / 2.89 | -2.12 / 2.25 | -3.63 / 3.78 |
+| E | CLK&!TE | -0.97 / 11.62 | -0.45 / 9.24 | -1.45 / 14.51 |
+| E | CLK&TE | -2.76 / 2.90 | -2.08 / 2.26 | -3.60 / 3.79 |
+| TE | !CLK&!E | 14.13 / 22.63 | 11.33 / 17.99 | 17.50 / 28.34 |
+| TE | !CLK&E | -0.55 / 0.55 | -0.47 / 0.47 | -0.67 / 0.65 |
+| TE | CLK&!E | -1.32 / 9.11 | -0.82 / 7.33 | -1.78 / 11.44 |
+| TE | CLK&E | -0.49 / 0.54 | -0.41 / 0.47 | -0.60 / 0.63 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 366.9 | 2319.3 | 594.9 | !CLK&!E&!TE&!GCLK: 360.7, !CLK&!E&TE&!GCLK: 354.9, !CLK&E&!TE&!GCLK: 317.3, !CLK&E&TE&!GCLK: 286.8, CLK&!E&!TE&!GCLK: 370.6, CLK&!E&!TE&GCLK: 457.6, CLK&!E&TE&!GCLK: 451.7, CLK&!E&TE&GCLK: 372.7, CLK&E&!TE&!GCLK: 414.3, CLK&E&!TE&GCLK: 335.1, CLK&E&TE&!GCLK: 377.0, CLK&E&TE&GCLK: 304.6 |
+| 426.9 | 2647.2 | 721.3 | !CLK&!E&!TE&!GCLK: 409.8, !CLK&!E&TE&!GCLK: 417.9, !CLK&E&!TE&!GCLK: 380.3, !CLK&E&TE&!GCLK: 349.8, CLK&!E&!TE&!GCLK: 417.0, CLK&!E&!TE&GCLK: 531.5, CLK&!E&TE&!GCLK: 498.1, CLK&!E&TE&GCLK: 446.6, CLK&E&!TE&!GCLK: 460.7, CLK&E&!TE&GCLK: 409.0, CLK&E&TE&!GCLK: 423.4, CLK&E&TE&GCLK: 378.4 |
 
 ## Clock quality
 
@@ -78,11 +78,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | 151.3 / 147.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 2.3 | 13.9 | – | – | 7.2 | 7.2 |
+| CLK->GCLK | 126.1 / 124.2 | sg13g2_lgcp_1 | 159.8 / 139.1 | 1.5 | 13.9 | – | – | 7.0 | 7.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 159.5 / 157.3 | 1.4 | – | 7.1 |
+| CLK->GCLK | 131.0 / 129.3 | 1.4 | – | 7.0 |
 
 ## Clock power
 
@@ -90,7 +90,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| CLK | sg13g2_lgcp_1 | 12.373 | 6.766 | 1.829 | 57.33 | 69.60 | 0.824 |
+| CLK | sg13g2_lgcp_1 | 14.112 | 6.766 | 2.086 | 61.98 | 69.60 | 0.891 |
 
 ## Delay against load
 

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 12.16 | 11.65 | 12.67 | 2507.4 | - |
-| E | input | 4.69 | 4.46 | 4.92 | 2507.4 | - |
+| CLK | input (clock) | 14.01 | 13.40 | 14.61 | 2507.4 | - |
+| E | input | 4.70 | 4.47 | 4.92 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 121.7 / 150.7 | 178.8 / 224.4 | 87.0 / 107.4 | 106.7 / 118.6 | 164.4 / 193.6 | 70.4 / 82.0 |
+| CLK -> GCLK | combinational | 135.3 / 128.3 | 200.3 / 190.6 | 94.2 / 91.3 | 148.8 / 112.4 | 230.2 / 184.3 | 96.5 / 78.4 |
 
 ## Constraints
 
@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 109.4 / 78.1 | 171.9 / 109.4 | 70.3 / 54.7 |
-| E | CLK | hold_rising | -46.9 / -54.7 | -78.1 / -93.8 | -31.2 / -39.1 |
+| E | CLK | setup_rising | 109.4 / 78.1 | 171.9 / 117.2 | 78.1 / 54.7 |
+| E | CLK | hold_rising | -46.9 / -62.5 | -85.9 / -93.8 | -31.2 / -39.1 |
 
 ## Input-pin internal power
 
@@ -53,15 +53,15 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E | -4.82 / 12.62 | -3.48 / 9.86 | -6.26 / 16.20 |
-| E | !CLK | 13.50 / 18.17 | 10.93 / 14.38 | 16.64 / 22.92 |
-| E | CLK | -0.65 / 7.43 | -0.22 / 5.87 | -0.99 / 9.55 |
+| CLK | !E | -6.12 / 14.05 | -4.47 / 10.96 | -7.81 / 18.03 |
+| E | !CLK | 14.51 / 19.36 | 11.70 / 15.29 | 17.97 / 24.44 |
+| E | CLK | -0.69 / 7.43 | -0.26 / 5.87 | -0.99 / 9.55 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 400.1 | 2420.3 | 627.1 | !CLK&!E&!GCLK: 366.0, !CLK&E&!GCLK: 379.8, CLK&!E&!GCLK: 376.2, CLK&!E&GCLK: 433.7, CLK&E&!GCLK: 476.8, CLK&E&GCLK: 368.0 |
+| 418.6 | 2460.2 | 689.3 | !CLK&!E&!GCLK: 367.4, !CLK&E&!GCLK: 395.0, CLK&!E&!GCLK: 374.9, CLK&!E&GCLK: 482.2, CLK&E&!GCLK: 475.5, CLK&E&GCLK: 416.5 |
 
 ## Clock quality
 
@@ -69,11 +69,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | 113.3 / 139.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 20.9 | 13.9 | – | – | 7.0 | 7.2 |
+| CLK->GCLK | 128.7 / 121.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 5.6 | 13.9 | – | – | 7.1 | 7.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 121.7 / 150.7 | 21.2 | – | 7.0 |
+| CLK->GCLK | 135.3 / 128.3 | 5.3 | – | 7.1 |
 
 ## Clock power
 
@@ -81,7 +81,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| CLK | sg13g2_lgcp_1 | 12.139 | 6.766 | 1.794 | 61.48 | 69.60 | 0.883 |
+| CLK | sg13g2_lgcp_1 | 13.977 | 6.766 | 2.066 | 61.23 | 69.60 | 0.880 |
 
 ## Delay against load
 

@@ -10,17 +10,17 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | CKINV_8 | 8 | 10 | 4.80 | - |
 | CKBUF_1 | 2 | 4 | 1.92 | Z |
 | CKBUF_2 | 3 | 5 | 2.40 | Z |
-| CKBUF_4 | 6 | 8 | 3.84 | Z |
+| CKBUF_4 | 6 | 8 | 3.84 | - |
 | CKBUF_8 | 11 | 13 | 6.24 | - |
 | DLATP_1 | 9 | 11 | 5.28 | D, Q, db, gb, m |
-| DLATP_2 | 11 | 13 | 6.24 | D, Q, db, gb, m |
+| DLATP_2 | 9 | 11 | 5.28 | D, G, Q, db, gb, gn, m |
 | DLATN_1 | 9 | 11 | 5.28 | D, Q, db, gnb, m |
 | DLATRN_1 | 12 | 14 | 6.72 | D, Q, RN, db, gb, r |
 | ICGP_1 | 13 | 15 | 7.20 | GCLK, ckb, db, m, nand_n, q |
-| ICGP_2 | 15 | 17 | 8.16 | CLK, GCLK, ckb, db, m, nand_n, q |
-| ICGPT_1 | 13 | 15 | 7.20 | CLK, E, GCLK, TE, ckb, db, m, nb, q |
-| ICGN_1 | 13 | 15 | 7.20 | CLK, E, GCLK, ckb, db, m, nb, q |
-| CKMUX2_1 | 7 | 9 | 4.32 | I0, I1, S, Z, i0b, i1b, sb, x |
+| ICGP_2 | 13 | 15 | 7.20 | CLK, E, GCLK, db, m, nand_n, q |
+| ICGPT_1 | 13 | 15 | 7.20 | E, GCLK, TE, ckb, db, m, nb, q |
+| ICGN_1 | 14 | 16 | 7.68 | E, GCLK, ckb, db, m, nb, q |
+| CKMUX2_1 | 8 | 10 | 4.80 | I0, I1, S, Z, i0b, i1b, sb, x |
 | CKMUX2_2 | 8 | 10 | 4.80 | I0, I1, S, Z, i0b, i1b, sb, x |
 | CKNAND2_1 | 2 | 4 | 1.92 | - |
 | TIEHI | 1 | 3 | 1.44 | - |
