@@ -14,7 +14,7 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  18.62 26.16 18.82 26.88 ;
+        RECT  15.74 26.16 15.94 26.88 ;
     END
   END I0
   PIN I1
@@ -38,7 +38,7 @@ MACRO CLKSWITCH
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT  46.32 13.76 47.04 13.96 ;
+        RECT  46.32 14.6 47.04 14.8 ;
     END
   END Z
   PIN VDD

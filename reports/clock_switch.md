@@ -1,23 +1,25 @@
 # CLKSWITCH: glitch-free clock switch macro (issue 9, part 3)
 
 Measured 2026-12-16 on the shared 8-core machine (load ~17), `make clkswitch` at JOBS=2; rebuilt
-2026-12-17 on the cells of the clock-power sizing (figures below, where they changed, are that day's).
+2026-12-17 on the cells of the clock-power sizing, and again the same day on the cells of the width
+search (8-track, rule R4) with two buffers added (below; figures where they changed are that run's).
 
 ## The macro
 
 `mestick/macros/clkswitch.py`: the cross-coupled switch, each side's enable taken through two
-falling-edge flip-flops (DLATP_1 + DLATN_1) of its own clock, gated by CKNAND2_1, Z = CKNAND2_1 of
-the two gated clocks, then CKBUF_4. 19 cells (4 DLATP_1, 4 DLATN_1, 5 CKNAND2_1, 5 CKINV_1,
+falling-edge flip-flops (DLATP_1 + DLATN_1) of its own clock, gated by CKNAND2_1 (the enable on the
+output-side NMOS A1, the clock on the rail-side NMOS A2), each gated clock through a CKBUF_1, Z =
+CKNAND2_1 of the two, then CKBUF_4. 21 cells (4 DLATP_1, 4 DLATN_1, 5 CKNAND2_1, 5 CKINV_1, 2 CKBUF_1,
 1 CKBUF_4), no reset (with S held it runs on the selected clock after two falling edges of each clock).
 
 | quantity | value |
 |---|---|
 | size | 47.04 x 26.88 um (4 rows of 33.6 um in a Metal1/Metal2 power ring) |
-| cells placed (with taps and fill) | 19 logic + 9 TAP + 44 FILL |
+| cells placed (with taps and fill) | 21 logic + 9 TAP + 45 FILL |
 | kit DRC (run_drc.py, full deck, --no_density) | 0 errors |
 | kit LVS (run_lvs.py, flat, the block's verdict check) | match |
 | abstract LEF / timing model regenerated = committed | yes (`lef/CLKSWITCH.lef`, `lib/CLKSWITCH_typ_1p20V_25C.lib`) |
-| kpex extraction (LVS-matched) | 153 devices, 652 coupling/ground capacitors (2026-12-17: the two-phase DLATN_1) |
+| kpex extraction (LVS-matched) | 169 devices, 760 coupling/ground capacitors (2026-12-17: the width search's cells and the two buffers) |
 | Icarus: behavioural model = schematic (our cells' models) | 39125 samples, 0 differ; a model on the rising edge differs (test) |
 | ORFS flow | 0.9 min (2026-12-17) to 4.2 min (loaded) |
 
@@ -39,18 +41,42 @@ the clock-path nets found from the devices (Z's driver, its input, the NAND on z
 
 Same macro size, cells and netlist; kit DRC 0, LVS match, views regenerated (LEF pins moved).
 
+## The idle clock's edge (2026-12-17, cells of the width search)
+
+On the cells of the width search the macro as it was (gates NAND(A1 = clock, A2 = enable), Z = NAND of
+the two gate outputs) failed the bench by 0.61 ps: high pulses of 495.95-496.12 ps at the switches
+against a shortest held pulse of 496.55 ps. A probe of the extracted netlist (`wrdata` of the gate
+outputs beside Z) showed the cause: an edge of the idle clock (I1 while I0 is selected) couples through
+its gate's clock devices (gate-drain overlap) into that gate's output g1n, which only the enable's
+PMOS holds; g1n rose to 1.245-1.256 V, strengthened the output NAND's pull-down and brought zi's fall
+0.5 ps early (Z 1.1 ps early) whenever the idle edge came 15-50 ps before it. It is not wiring coupling:
+with every net-to-net capacitor of the extracted netlist replaced by the same capacitance to ground the
+bench still failed by 0.33 ps. Which held pulses the bench samples decides whether a switch pulse with
+a closer idle edge falls below the reference, so the old pass (by 0.03 ps) was not a margin either.
+Two changes in the macro's schematic, nothing in the bench:
+
+| macro | reference (ps) | shortest pulse (ps) | margin (ps) |
+|---|---|---|---|
+| as before | 496.55 | 495.95 (at a switch) | -0.61 |
+| the gates' clock on the rail-side NMOS (A2), the enable on A1 | 496.82 | 496.73 (at a switch) | -0.08 |
+| the same, the output NAND's inputs swapped | 493.62 | 492.24 | -1.38 (not kept) |
+| gates' clock on A2, and a CKBUF_1 after each gate (kept) | 498.20 | 498.20 (a held pulse) | 0.00; at the switches +0.05 (low) / +2.75 (high) |
+
+A buffer's input overshoot does not pass its first inverter, so the idle clock no longer reaches the
+output NAND; the steady I0 pulse is now 498.2 ps (1.8 ps under the half period).
+
 ## Glitch bench (`mestick/glitch.py`, metric stated there, unchanged)
 
 I0 1.0 ns, I1 1.618034 ns (golden ratio), 50 % duty, 40 ps ramps, Z 10 fF, mos_tt 1.2 V 25 C,
 reltol 1e-5 (largest step 10 ps); S toggled 32 times, every 1/16 of the old clock's period per
 direction. The 32 toggles are two independent ngspice runs of 16 (each from power-up, 12 ns settle),
 run in parallel; the reference is taken over both. Measured 2026-12-17 on the cells of the
-clock-power sizing:
+width search, with the two buffers:
 
 | netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch high/low (ps) | switch latency (ns) | runts | sim CPU s |
 |---|---|---|---|---|---|---|---|
-| CLKSWITCH extracted | **pass** (no pulse short) | 489.49 | 489.49 (a steady pulse) | 489.52 / 507.91 | 4.07..6.08 | 0 | 191 |
-| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses) | 486.45 | 240.34 | 240.34 / 382.42 | - | - | 3 |
+| CLKSWITCH extracted | **pass** (no pulse short) | 498.20 | 498.20 (a steady pulse) | 500.95 / 498.25 | 4.14..6.65 | 0 | 254 |
+| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses) | 490.20 | 238.61 | 238.61 / 384.10 | - | - | 3 |
 
 At reltol 1e-4, as before, the same macro failed by 0.01 ps: a high pulse at a switch of 489.50 ps
 against a shortest held pulse of 489.51 ps. A larger reference window (5.5 ns instead of 4.0, all
@@ -58,8 +84,9 @@ the held time after the slowest switch) gave the same 489.51. At reltol 1e-5 the
 489.49 ps and the pulse at the switch is 489.52 ps: the two are the same pulse to within the
 simulator's scatter at 1e-4, and the bench now resolves them (190 s of CPU instead of 128).
 The margin at the switches is thin by construction: a glitch-free switch's first pulse on the new
-clock is a full pulse of that clock, and the steady I0 pulses themselves scatter by about 21 ps
-(coupling from the other clock, which runs all the time); the shortest of them is the reference.
+clock is a full pulse of that clock, and the held pulses themselves scatter (about 21 ps on the cells
+of the clock-power sizing; 3.6 ps for I0 and 2.0 ps for I1, high and low together, with the width
+search's cells and the two buffers); the shortest of them is the reference.
 New-clock phase bins are counted per direction (I1: 10 of 16, I0: 11 of 16); the old-clock
 coverage is exact (16 phases per direction).
 
@@ -83,5 +110,6 @@ not re-run the cells' layout.
   at reltol 1e-4 (1e-5 since 2026-12-17: the bench CPU 128 -> 191 s); what is left to cut would cut
   coverage or accuracy.
 - The ss corner (`make clkswitch CLKSWITCH_CORNERS=tt,ss`) has not been run.
-- The switch margin is 0.03 ps (2026-12-17; it was 0.22 ps on the cells before the clock-power sizing):
-  a larger Z driver or stronger clock-path gates were not tried.
+- The switch margin is 0.05 ps on a low pulse (2026-12-17, with the two buffers; 0.03 ps on the cells of
+  the clock-power sizing, 0.22 ps before): the bench's reference is the shortest held pulse it samples,
+  so the margin says how close the switches come to the held pulses, not a guard band.
