@@ -1,5 +1,17 @@
 # Sizing enumeration: where the time goes, and the 7-track tables
 
+## 2026-12-17: the width search (rule R4)
+
+The 8-track no longer enumerates a list of finger widths: each of its 215 finger-count combinations is
+one table row, at the widths a search of at most 8 points found for it (mestick/sizing.py, rule R4;
+every point in sizing/sg13g2_8t/trace/). `make sizing JOBS=8` on a fresh clone of the final tables'
+commit: **22.8 min wall** (kit peers 0.4 min, the search 22.4 min), 1078 points of which 25 lay out no
+cell, 174 CPU-minutes (user + system), 10.0 s per point per job. Every field of every table and trace
+came out equal to the committed ones (29566 fields; the `seconds` columns aside). Before, the
+enumeration of the width list took 31.7 min for 1608 rows (a rerun that reused 984 finished rows).
+`bench/bench_width_search.py` prints rows, points and minutes per cell from the traces.
+
+
 ## 2026-12-17: the finger widths (clock-power issue)
 
 With the 8-track template's narrower finger widths (N 0.74 / 0.55, P 1.40 / 1.12 / 0.84; sizing rules
