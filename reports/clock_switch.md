@@ -1,4 +1,4 @@
-# CLKSWITCH: glitch-free clock switch macro (issue 9, part 3)
+# CLKSWITCH: glitch-free clock switch macro
 
 Measured 2026-12-16 on the shared 8-core machine (load ~17), `make clkswitch` at JOBS=2; rebuilt
 2026-12-17 on the cells of the clock-power sizing, and again the same day on the cells of the width

@@ -12,7 +12,7 @@ enumeration of the width list took 31.7 min for 1608 rows (a rerun that reused 9
 `bench/bench_width_search.py` prints rows, points and minutes per cell from the traces.
 
 
-## 2026-12-17: the finger widths (clock-power issue)
+## 2026-12-17: the finger-width list (before the width search)
 
 With the 8-track template's narrower finger widths (N 0.74 / 0.55, P 1.40 / 1.12 / 0.84; sizing rules
 R1c, R2s, R4) the 8-track enumeration grew from 213 to 1608 combinations. Measured on this machine
@@ -67,7 +67,7 @@ The first "before" run (14:12, load ~40): 173.5 job-minutes, ~57.8 min on 3 jobs
 the CPU goes to extraction (7-16 CPU-s, most of it the kit's LVS deck that kpex runs: ~4 s KLayout
 start and deck load + ~6 s run for a small cell) and, for clock gates and latches, to the layout
 search (2-16 CPU-s; a combination without layout costs the whole 160-candidate search).
-Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the issue's target is 15).
+Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the target then was 15).
 
 ## Whole enumerations measured
 
@@ -85,7 +85,7 @@ Extrapolated whole enumeration: 44 CPU-min, about 5.5 min on 8 free cores (the i
 
 - 8t on 8 cores (2026-12-16 17:23, `make sizing JOBS=8` on a clean clone, the machine otherwise
   running a 4-job sign-off subset for part of the time): 213 combinations in **5.5 min wall**
-  (6.2 min with the venvs' check), 32.0 CPU-min, 12.3 s per combination per job. The issue's target
+  (6.2 min with the venvs' check), 32.0 CPU-min, 12.3 s per combination per job. The target then
   is 15 min on 8 cores. Every measured column of all 19 tables (delays, slews, imbalance, input
   capacitance, leakage, drive currents, area) came out equal to the committed tables, digit for
   digit; only the `seconds` columns differ, and every chosen row is the same.
