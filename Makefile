@@ -59,7 +59,7 @@ extract: $(EXTRACT_STAMP)
 
 # post-layout functional check: every logic cell's extracted netlist against its Verilog model, tt and ss
 postlayout: $(EXTRACT_STAMP) verilog
-	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --no-faults --jobs $(JOBS) \
+	$(PY) -m mestick --template $(TEMPLATE) functional --netlist-dir $(abspath $(PEX_DIR)) --jobs $(JOBS) \
 	  $$(cd $(PEX_DIR) && ls *.spice | sed 's/\.spice$$//')
 
 # finger sizing, the whole enumeration and, on a template that searches widths, each combination's width
@@ -88,13 +88,18 @@ sticks: venv
 verilog: venv tools
 	$(PY) -m mestick --template $(TEMPLATE) verilog
 
-# pre-layout functional check: ngspice vs Icarus, tt and ss, all cells, plus the two damage cases
+# pre-layout functional check: ngspice vs Icarus, tt and ss, all cells; then its two damage cases, tests
+# that swap two nets in a copy of a built netlist (tests/damage/, on this height)
+DAMAGE_TEST = MESTICK_TNAME=$(TNAME) $(PY) -m pytest -q -p no:cacheprovider
 functional: netlists
-	$(PY) -m mestick --template $(TEMPLATE) functional --jobs $(JOBS)
+	@rc=0; \
+	$(PY) -m mestick --template $(TEMPLATE) functional --jobs $(JOBS) || rc=1; \
+	$(DAMAGE_TEST) tests/damage/test_functional_faults.py || rc=1; \
+	exit $$rc
 
 # (tests/test_characterize.py runs in liberty-ci and liberty-check, on each height's committed lib/)
 pytest: venv tools kpex-venv
-	$(PY) -m pytest -q -n $(JOBS) tests --ignore=tests/test_characterize.py
+	$(PY) -m pytest -q -n $(JOBS) tests --ignore=tests/test_characterize.py --ignore=tests/damage
 
 # every stage of the sign-off, timed (mestick/stages.py prints the table, then the damage table of
 # mestick/damage.py: a damage case a stage must catch that is missed or not run fails the run); each builds what it needs
@@ -120,14 +125,14 @@ lef: layout
 block: lef tools
 	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS)
 
-# the damage case: a LEF pin moved one site off its shape must be caught by the LEF-vs-layout check (CI);
-# `make block-damage-routed` also routes a small bank on the damaged LEF and shows the router or the
-# block's LVS catch it too (3-5 min per height on 2 cores, not in CI). Both need the last undamaged
-# `make block` run (build/<t>/block/result.json) to be clean.
+# the damage case, a test on a copy of the built LEF: a pin moved one site off its shape must be caught
+# by the LEF-vs-layout check (CI); `make block-damage-routed` also routes a small bank on that copy and
+# shows the router or the block's LVS catch it too (3-5 min per height on 2 cores, not in CI). Both need
+# the last undamaged `make block` run (build/<t>/block/result.json) to be clean.
 block-damage: lef tools
-	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage
+	$(DAMAGE_TEST) tests/damage/test_block_lef.py
 block-damage-routed: lef tools
-	$(PY) -m mestick.block --template $(TEMPLATE) --jobs $(JOBS) --damage --routed
+	$(DAMAGE_TEST) -s tests/damage/test_block_routed.py
 
 # the block three ways (reports/block_compare.md): the routed 8-track and 7-track blocks (`make block`
 # on each template, run here if they have not been) and the same design on the kit's sg13g2_stdcell
@@ -142,13 +147,16 @@ compare: venv tools
 # flow on our platform, kit DRC (--no_density) and LVS, the abstract LEF and timing model against lef/ and
 # lib/, kpex extraction (all skipped when their inputs are unchanged since the last passing run), the Icarus
 # check of its Verilog model, then the glitch bench (mestick/glitch.py: independent ngspice runs, JOBS at a
-# time) on the extracted macro at CLKSWITCH_CORNERS and its damage case (a plain CKMUX2_1, which must fail)
+# time) on the extracted macro at CLKSWITCH_CORNERS, then its damage case, a test (a plain CKMUX2_1 in the switch's place must fail)
 CLKSWITCH_CORNERS ?= tt
 clkswitch: lef tools kpex-venv
 	@ls $(PEX_DIR)/CKMUX2_1.spice >/dev/null 2>&1 || $(PY) -m mestick.extract --template $(TEMPLATE) CKMUX2_1
 	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --jobs $(JOBS)
 	$(PY) -m mestick.macro CLKSWITCH --template $(TEMPLATE) --model-check
-	$(PY) -m mestick.glitch --template $(TEMPLATE) --corners $(CLKSWITCH_CORNERS) --jobs $(JOBS)
+	@rc=0; \
+	$(PY) -m mestick.glitch --template $(TEMPLATE) --corners $(CLKSWITCH_CORNERS) --jobs $(JOBS) || rc=1; \
+	$(DAMAGE_TEST) tests/damage/test_glitch_damage.py || rc=1; \
+	exit $$rc
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
 # and the Liberty files build/<t>/lib/mestick_<t>_<corner>.lib. CI runs the typical corner (the default

@@ -50,18 +50,16 @@ def cmd_functional(args):
     work = Path(args.out or BUILD / t.name / ("functional" if not args.netlist_dir else "functional_" + netdir.name))
     jobs = args.jobs or int(os.environ.get("JOBS") or os.cpu_count() or 1)
     t0 = time.time()
-    res, faults = functional.run(names, corners, args.template, netdir, work, jobs, faults=not args.no_faults)
+    res = functional.run(names, corners, args.template, netdir, work, jobs)
     dt = time.time() - t0
     title = (f"Post-layout functional check (netlists in {netdir})" if args.netlist_dir
              else "Pre-layout functional check")
-    text = functional.report(res, faults, corners, dt, title)
+    text = functional.report(res, corners, dt, title)
     write_atomic(work / "report.md", text)
     print(text)
     bad = [f"{r.cell}/{r.corner}" for r in res if not r.ok]
-    missed = [r.cell for r in faults if not functional.caught(r)]
-    if bad or missed:
-        raise functional.FunctionalError(
-            "functional check failed: " + ", ".join(bad + [f"damage case {m} not caught" for m in missed]))
+    if bad:
+        raise functional.FunctionalError("functional check failed: " + ", ".join(bad))
 
 
 def _stick_one(job):
@@ -206,7 +204,6 @@ def main(argv=None):
     p.add_argument("--corners", default="tt,ss", help="comma list of tt,ss")
     p.add_argument("--netlist-dir", help="folder of <CELL>.spice to check instead of the exported netlists "
                                          "(e.g. extracted ones; port order is read from each .subckt)")
-    p.add_argument("--no-faults", action="store_true", help="skip the two damage cases")
     p.add_argument("--jobs", type=int, help="parallel simulations (default: $JOBS or nproc)")
     p.add_argument("--out")
     p.set_defaults(fn=cmd_functional)

@@ -686,74 +686,6 @@ def run(t: Template, placeholder: bool = False, jobs: int | None = None, write_r
     return r
 
 
-# ---------------------------------------------------------------- damage: a LEF pin off its shape
-DAMAGE_CELL, DAMAGE_PIN = "DLATP_1", "D"
-
-
-def move_pin(lef_text: str, cell: str, pin: str, dx: float) -> str:
-    """The LEF with every rectangle of cell/pin shifted dx um in x (the layout unchanged)."""
-    head, sep, rest = lef_text.partition(f"MACRO {cell}\n")
-    if not sep:
-        raise BlockError(f"no MACRO {cell} in the LEF")
-    macro, sep2, tail = rest.partition(f"END {cell}\n")
-    p0 = macro.find(f"  PIN {pin}\n")
-    if p0 < 0:
-        raise BlockError(f"{cell} has no PIN {pin}")
-    p1 = macro.index(f"  END {pin}\n", p0)
-
-    def shift(m):
-        x0, y0, x1, y1 = (float(v) for v in m.groups())
-        return f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
-    moved = re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shift, macro[p0:p1])
-    return head + sep + macro[:p0] + moved + macro[p1:] + sep2 + tail
-
-
-def damage(t: Template, jobs: int | None = None, per_group: int = 4, routed: bool = False) -> str:
-    """Move DLATP_1's D pin one site right in the LEF only and say what caught it: 'lef-check' (the
-    check mestick/damage.py names for this damage), or, with `routed` (or if the LEF check missed it), route
-    a small bank on the damaged LEF: 'router' or 'lvs'. Raises BlockError if nothing caught it."""
-    from . import lef, platform
-    import json
-    jobs = jobs or os.cpu_count() or 1
-    v = platform.views(t)
-    if v is None:
-        raise BlockError("our views are not built yet: " + ", ".join(platform.missing_views(t)))
-    # the control: the undamaged block must have routed clean, or a failure here proves nothing
-    control = BUILD / t.name / "block" / "result.json"
-    if not control.exists():
-        raise BlockError("no undamaged block run to compare with (run `make block` first)")
-    c = json.loads(control.read_text())
-    if c.get("placeholder") or not c.get("lvs_match") or c.get("drc_errors") or c.get("problems"):
-        raise BlockError("the undamaged block is not clean (DRC/LVS/problems in build/.../block/result.json): "
-                         "the damage case would prove nothing")
-    work = BUILD / t.name / "block_damaged"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    bad = work / v.lef.name
-    bad.write_text(move_pin(v.lef.read_text(), DAMAGE_CELL, DAMAGE_PIN, t.site_width))
-    caught = [p for p in lef.check(bad.read_text(), v.gds[0].parent) if p.startswith(f"{DAMAGE_CELL}: LEF pin {DAMAGE_PIN}")]
-    print(f"damage: LEF-vs-layout check: {'caught: ' + caught[0] if caught else 'NOT caught'}", flush=True)
-    from . import damage as ledger
-    ledger.record("LEF pin moved", "LEF-vs-layout check", bool(caught), t.name,
-                  f"{DAMAGE_CELL}/{DAMAGE_PIN} one site right in the LEF only")
-    if caught and not routed:
-        return "lef-check"
-    src = work / "clock_bank_small.v"
-    src.write_text(clock_bank_verilog(per_group=per_group, missing=not_offered(t)))
-    pdir = platform.generate(t, platform.Views(bad, v.libs, v.gds, False), out=work / "platform" / platform.KIT_NAME)
-    try:
-        flow(t, pdir, work, jobs, verilog=src)
-    except BlockError as e:
-        print(f"damage: the flow failed (the router caught it): {str(e).splitlines()[0]}")
-        return "router"
-    res = results_dir(work)
-    cdl = cdl_netlist(t, res / "6_final.v", res / "6_final.def", work / f"{DESIGN}.cdl")
-    if not lvs(res / "6_final.gds", cdl, work / "lvs"):
-        print("damage: LVS reports a mismatch (caught)")
-        return "lvs"
-    raise BlockError(f"a LEF pin moved off its shape ({DAMAGE_CELL}/{DAMAGE_PIN}) routed and passed LVS")
-
-
 def main(argv=None) -> int:
     import argparse
     from . import template
@@ -762,15 +694,9 @@ def main(argv=None) -> int:
     ap.add_argument("--placeholder", action="store_true", help="run on stand-in views if ours are not built")
     ap.add_argument("--write-report", action="store_true", help="commit-ready reports/block_clock.md")
     ap.add_argument("--jobs", type=int)
-    ap.add_argument("--damage", action="store_true", help="run the damaged-LEF case instead")
-    ap.add_argument("--routed", action="store_true",
-                    help="with --damage: also route the damaged block and run LVS on it (the layers behind the LEF check)")
     a = ap.parse_args(argv)
     try:
         t = template.load(a.template)
-        if a.damage:
-            print(f"damage: caught by {damage(t, a.jobs, routed=a.routed)}")
-            return 0
         write_sources(t)
         r = run(t, a.placeholder, a.jobs, a.write_report)
         print(f"\nblock: {sum(r.cells.values())} cells, {r.area_um2:.0f} um^2, {r.utilization:.0f}% utilization, "

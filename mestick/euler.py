@@ -14,7 +14,7 @@
    Fingers of the same device type (same gate and diffusion nets) are
    interchangeable, so the search branches over distinct finger types, not
    over fingers, and keeps one of each mirrored pair of orders.
-3. Bound (stated as the brief asks): depth-first branch-and-bound.  The lower
+3. Bound: depth-first branch-and-bound.  The lower
    bound of a partial order is columns so far + the larger of
      - max over rows of (fingers left + trails needed to cover them - 1 (+1 if
        the row's open end cannot continue any of them)); the trail count comes

@@ -32,12 +32,11 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import MestickError, damage, spice_run_dir
+from . import MestickError, spice_run_dir
 from .verilog import function_of, model
 
 STEP = 1.0          # ns per vector
@@ -126,19 +125,6 @@ def subckt_ports(text: str, cell: str) -> tuple[str, list[str]]:
     if len(found) == 1:
         return found[0]
     raise FunctionalError(f"{cell}: no .subckt {cell} in the netlist (found: {', '.join(n for n, _ in found) or 'none'})")
-
-
-def swap_nets(text: str, a: str, b: str) -> str:
-    """A damaged copy of a netlist: nets a and b exchanged everywhere (header and body)."""
-    def sw(tok):
-        return b if tok == a else a if tok == b else tok
-    out = []
-    for ln in text.splitlines():
-        if ln.strip().startswith("*"):
-            out.append(ln)
-        else:
-            out.append(" ".join(sw(t) for t in ln.split()))
-    return "\n".join(out) + "\n"
 
 
 # ---------------------------------------------------------------- ngspice
@@ -367,25 +353,6 @@ def check(circuit, netlist: Path, corner: str, rundir: Path) -> Result:
     return r
 
 
-# ---------------------------------------------------------------- faults
-# Damaged copies that the check must refuse: (cell, net a, net b, what must catch it)
-# (each is caught by the one comparison of ngspice's waves with the Verilog model; the last field is
-# the check's name in mestick/damage.py's list)
-FAULTS = [
-    ("DLATP_1", "D", "G", "D and G swapped: must fail the Verilog comparison", "Verilog compare"),
-    ("CKMUX2_1", "S", "I1", "S and I1 swapped: must fail simulation", "simulation"),
-]
-
-
-def damaged_netlist(netlist: Path, a: str, b: str, out: Path) -> Path:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(swap_nets(netlist.read_text(), a, b))
-    os.replace(tmp, out)
-    return out
-
-
 # ---------------------------------------------------------------- running many
 def _job(args):
     name, corner, template_path, netlist, rundir = args
@@ -397,9 +364,9 @@ def _job(args):
         return Result(name, corner, False, "error", str(e))
 
 
-def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: int, faults: bool = True,
-        log=print):
-    """Check cells x corners (and the damage cases) in parallel; returns (results, fault_results)."""
+def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: int, log=print):
+    """Check cells x corners in parallel; returns the results. (The damage cases this check must catch
+    are tests that damage a copy of a netlist: tests/damage/test_functional_faults.py.)"""
     import multiprocessing as mp
     need_tools("ngspice", "iverilog", "vvp")
     pdk_root()
@@ -412,29 +379,15 @@ def run(names, corners, template_path, netlist_dir: Path, workdir: Path, jobs: i
         if not nl.exists():
             raise FunctionalError(f"{name}: no netlist {nl} (run `python -m mestick netlist` first)")
         for c in corners:
-            todo.append((name, c, str(template_path), str(nl), str(workdir / c / name), None))
-    if faults:
-        for f in FAULTS:
-            cell, a, b, _why, _check = f
-            src = netlist_dir / f"{cell}.spice"
-            bad = damaged_netlist(src, a, b, workdir / "faults" / f"{cell}_{a}_{b}.spice")
-            todo.append((cell, "tt", str(template_path), str(bad), str(workdir / "faults" / f"{cell}_{a}_{b}"), f))
-    results, fault_results = [], []
+            todo.append((name, c, str(template_path), str(nl), str(workdir / c / name)))
+    results = []
     with mp.Pool(max(1, jobs)) as pool:
-        for i, (r, fault) in enumerate(pool.imap_unordered(_job_tagged, todo), 1):
-            tag = "fault " if fault else ""
-            if fault:
-                verdict = "caught" if caught(r) else "NOT CAUGHT"
-                fault_results.append(r)
-                cell, a, b, _why, check_name = fault
-                damage.record(f"{cell} {a}<->{b}", check_name, caught(r), Path(template_path).stem, r.detail)
-            else:
-                verdict = "pass" if r.ok else "FAIL"
-                results.append(r)
-            log(f"[{i}/{len(todo)}] {tag}{r.cell} {r.corner}: {verdict} ({r.seconds:.1f} s) {r.detail}")
+        for i, r in enumerate(pool.imap_unordered(_job, todo), 1):
+            results.append(r)
+            log(f"[{i}/{len(todo)}] {r.cell} {r.corner}: {'pass' if r.ok else 'FAIL'} ({r.seconds:.1f} s) {r.detail}")
     order = {n: i for i, n in enumerate(names)}
     results.sort(key=lambda r: (order.get(r.cell, 0), r.corner))
-    return results, fault_results
+    return results
 
 
 def caught(r: Result) -> bool:
@@ -442,12 +395,7 @@ def caught(r: Result) -> bool:
     return r.kind == "logic" and not r.ok
 
 
-def _job_tagged(args):
-    *a, fault = args
-    return _job(tuple(a)), fault
-
-
-def report(results, fault_results, corners, seconds, title="Pre-layout functional check") -> str:
+def report(results, corners, seconds, title="Pre-layout functional check") -> str:
     by = {(r.cell, r.corner): r for r in results}
     cells_ = list(dict.fromkeys(r.cell for r in results))
     out = [f"# {title}", "",
@@ -460,8 +408,5 @@ def report(results, fault_results, corners, seconds, title="Pre-layout functiona
         details = list(dict.fromkeys(f"{r.corner}: {r.detail}" if r.kind == "dc" or not r.ok else r.detail
                                      for r in rs))
         out.append(f"| {n} | " + " | ".join("pass" if r.ok else "FAIL" for r in rs) + f" | {'; '.join(details)} |")
-    out += ["", "| damage case | result | detail |", "|---|---|---|"]
-    for (cell, a, b, _why, _check), r in zip(FAULTS, sorted(fault_results, key=lambda r: [f[0] for f in FAULTS].index(r.cell))):
-        out.append(f"| {cell}: {a}<->{b} | {'caught' if caught(r) else 'NOT CAUGHT'} | {r.detail} |")
     out += ["", f"Wall time: {seconds:.1f} s", ""]
     return "\n".join(out)

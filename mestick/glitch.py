@@ -1,7 +1,7 @@
 """Glitch bench of a clock switch: ngspice on its extracted netlist, two unrelated clocks, the
 select toggled at many relative phases; every output pulse measured.
 
-    python -m mestick.glitch [--corners tt,ss] [--netlist FILE] [--no-damage]
+    python -m mestick.glitch [--corners tt,ss] [--netlist FILE]
 
 Stimulus: I0 of period 1.0 ns, I1 of 1.618034 ns (ratio the golden ratio, so their relative
 phase never repeats), 50 % duty at VDD/2, 40 ps ramps; Z loaded with 10 fF. S starts at 0 and
@@ -22,8 +22,9 @@ Schmitt reading of Z (0.2/0.8 VDD) sees as many edges as the VDD/2 reading (a ru
 across VDD/2 breaks either). Function: in every steady window Z runs at the period of the
 clock S selects (within 1 %).
 
-The damage case (in `make clkswitch` unless --no-damage): the same bench on a plain CKMUX2_1
-(extracted) in place of the switch, on its first DAMAGE_TOGGLES toggles only, must fail.
+The damage case is a test (tests/damage/test_glitch_damage.py, run by `make clkswitch`): the same
+bench on a plain CKMUX2_1 (extracted) in place of the switch, on its first DAMAGE_TOGGLES toggles
+only, must fail.
 """
 from __future__ import annotations
 
@@ -38,7 +39,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import BUILD, MestickError
-from . import damage as ledger
 from .functional import CORNERS, SUBSTRATE, _run_ngspice
 
 PERIODS = (1.0, 1.618034)       # I0, I1 (ns): 1 GHz and 1 GHz / golden ratio
@@ -295,7 +295,7 @@ def evaluate(netlist: Path, corner: str, runs: list[dict]) -> dict:
     return res
 
 
-def report_text(results: list[dict], damage: list[dict], cpu_min: float = 0.0) -> str:
+def report_text(results: list[dict], cpu_min: float = 0.0) -> str:
     L = ["# CLKSWITCH: glitch bench on the extracted macro", "",
          "Written by `make clkswitch` (`python -m mestick.glitch`) into build/<t>/glitch/report.md. The metric is stated in",
          "`mestick/glitch.py`: every pulse of Z at VDD/2 (high and low) after the first "
@@ -304,21 +304,30 @@ def report_text(results: list[dict], damage: list[dict], cpu_min: float = 0.0) -
          "no margin subtracted; every pulse swings fully; a 0.2/0.8 VDD Schmitt reading sees the same edges.", "",
          f"Stimulus: I0 {PERIODS[0]} ns, I1 {PERIODS[1]} ns (golden ratio), 50 % duty, {RAMP * 1000:.0f} ps ramps, "
          f"Z {CLOAD * 1e15:.0f} fF; S toggled {2 * PHASES} times ({PHASES} phases of the old clock per direction), "
-         f"{CHUNK} toggles per independent ngspice run after {SETTLE_NS:g} ns of settling; the damage case runs "
-         f"the first {DAMAGE_TOGGLES} toggles. All runs: {cpu_min:.2f} CPU-min.", "",
+         f"{CHUNK} toggles per independent ngspice run after {SETTLE_NS:g} ns of settling. All runs: "
+         f"{cpu_min:.2f} CPU-min.", "",
          "| corner | netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch, high/low (ps) | "
          "margin (ps) | switch latency (ns) | new-clock phase bins | sim CPU s |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in results + damage:
-        tag = "damage: " if r in damage else ""
-        L.append(f"| {r['corner']} | {tag}{r.get('subckt', Path(r['netlist']).stem)} | "
+    for r in results:
+        L.append(f"| {r['corner']} | {r.get('subckt', Path(r['netlist']).stem)} | "
                  f"{'pass' if r['ok'] else 'FAIL'} | {r.get('reference_ps', '-')} | {r.get('min_pulse_ps', '-')} "
                  f"({r.get('min_pulse_level', '-')}) | {r.get('switch_min_high_ps', '-')}/{r.get('switch_min_low_ps', '-')} | "
                  f"{r.get('min_margin_ps', '-')} | {r.get('switch_latency_ns', '-')} | {r.get('new_clock_phase_bins_hit', '-')} | "
                  f"{r.get('cpu_seconds', '-')} |")
-    for r in damage:
-        L += ["", f"Damage case ({r.get('subckt')}, {r['corner']}) fails as it must: " +
-              "; ".join(r["problems"][:3])]
     return "\n".join(L) + "\n"
+
+
+def bench(benches, jobs: int) -> tuple[list[dict], list[dict]]:
+    """Run (netlist, corner, folder, runs, toggles or None) benches, each cut into its independent
+    ngspice runs, `jobs` at a time; returns (each bench's metric, every run)."""
+    todo = [(str(n), c, str(d / f"run{k}"), k, cnt) for n, c, d, nk, cnt in benches for k in range(nk)]
+    with ProcessPoolExecutor(max(1, jobs)) as ex:
+        runs = list(ex.map(_sim_job, todo))
+    out, i = [], 0
+    for n, c, _d, nk, _ in benches:
+        out.append(evaluate(Path(n), c, runs[i:i + nk]))
+        i += nk
+    return out, runs
 
 
 def main(argv=None) -> int:
@@ -327,7 +336,6 @@ def main(argv=None) -> int:
     ap.add_argument("--template", default="templates/sg13g2_8t.toml")
     ap.add_argument("--corners", default="tt")
     ap.add_argument("--netlist", help="default: build/<t>/macro/CLKSWITCH/CLKSWITCH.spice")
-    ap.add_argument("--no-damage", action="store_true")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or 2))
     a = ap.parse_args(argv)
     try:
@@ -339,42 +347,22 @@ def main(argv=None) -> int:
         net = Path(a.netlist) if a.netlist else BUILD / t.name / "macro" / "CLKSWITCH" / "CLKSWITCH.spice"
         if not net.is_file():
             raise GlitchError(f"no extracted netlist {net}: run `python -m mestick.macro CLKSWITCH` first")
-        mux = BUILD / t.name / "pex" / "CKMUX2_1.spice"
         gdir = BUILD / t.name / "glitch"
         shutil.rmtree(gdir, ignore_errors=True)
-        benches = [(net, c, gdir / f"{net.stem}_{c}", chunks(), None) for c in corners]
-        if not a.no_damage:
-            if not mux.is_file():
-                raise GlitchError(f"no extracted {mux} for the damage case: run `python -m mestick.extract CKMUX2_1`")
-            benches.append((mux, "tt", gdir / "damage_CKMUX2_1_tt", 1, DAMAGE_TOGGLES))
-        jobs = [(str(n), c, str(d / f"run{k}"), k, cnt) for n, c, d, nk, cnt in benches for k in range(nk)]
         t0 = time.time()
-        with ProcessPoolExecutor(max(1, a.jobs)) as ex:
-            runs = list(ex.map(_sim_job, jobs))
+        results, runs = bench([(net, c, gdir / f"{net.stem}_{c}", chunks(), None) for c in corners], a.jobs)
         wall = time.time() - t0
-        out, i = [], 0
-        for n, c, d, nk, _ in benches:
-            out.append(evaluate(n, c, runs[i:i + nk]))
-            i += nk
-        results, damage = out[:len(corners)], out[len(corners):]
         cpu = sum(r.get("cpu", 0.0) for r in runs)
-        print(f"glitch: {len(jobs)} ngspice runs, {wall / 60:.2f} min wall, {cpu / 60:.2f} CPU-min")
+        print(f"glitch: {len(runs)} ngspice runs, {wall / 60:.2f} min wall, {cpu / 60:.2f} CPU-min")
         rc = 0
         for r in results:
             print(json.dumps(r, indent=1))
             print(f"glitch {r['corner']}: {'pass' if r['ok'] else 'FAIL'}")
             rc |= not r["ok"]
-        for r in damage:
-            print(json.dumps(r, indent=1))
-            caught = not r["ok"] and not any(p.startswith("error:") for p in r["problems"])
-            print(f"glitch damage ({r.get('subckt', r['netlist'])}): {'caught' if caught else 'NOT CAUGHT'}")
-            ledger.record("CKMUX2_1 in place of CLKSWITCH", "glitch bench", caught, t.name,
-                          "; ".join(r["problems"][:2]))
-            rc |= not caught
         gdir.mkdir(parents=True, exist_ok=True)
-        (gdir / "result.json").write_text(json.dumps(out, indent=1))
+        (gdir / "result.json").write_text(json.dumps(results, indent=1))
         rep = gdir / "report.md"
-        rep.write_text(report_text(results, damage, cpu / 60))
+        rep.write_text(report_text(results, cpu / 60))
         print(f"wrote {rep} (the table of reports/clock_switch.md)")
         return 1 if rc else 0
     except MestickError as e:

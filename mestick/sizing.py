@@ -822,13 +822,10 @@ def choose(rows: list[dict], ref=None, kit=None) -> dict:
 
 
 def _pick(rows, kit) -> dict:
-    ok = [r for r in rows if r["in_spec"] == "yes"]
-    if ok:
-        return min(ok, key=_rank)
-    drive = [r for r in rows if r["drive_ok"] == "yes"]
-    if not drive:
+    """The chosen row: the search's own order (_rank_point) over the table."""
+    if not any(r["drive_ok"] == "yes" for r in rows):
         raise SizingError(f"{rows[0]['cell'] if rows else '?'}: no combination keeps the drive promise")
-    return min(drive, key=lambda r: (excess(r, kit), _rank(r)))
+    return min(rows, key=lambda r: _rank_point(r, kit))
 
 
 def nearest_only(rows) -> bool:
@@ -1073,8 +1070,9 @@ def _best(points, kit) -> dict:
     return min(points, key=lambda r: _rank_point(r, kit))
 
 
-def _point(name, template_path, key, work: Path, layout) -> dict:
-    """One evaluated point (cached in <work>/row.json: an interrupted run takes up where it stopped)."""
+def _point(name, template_path, key, work: Path, layout, library=None) -> dict:
+    """One evaluated point (cached in <work>/row.json: an interrupted run takes up where it stopped).
+    `library`: as evaluate's."""
     import json
     done = work / "row.json"
     if done.is_file():
@@ -1082,7 +1080,7 @@ def _point(name, template_path, key, work: Path, layout) -> dict:
         if row.get("extracted") == ("yes" if layout else "no"):
             return row
     try:
-        row = evaluate(name, template_path, key, str(work), layout)
+        row = evaluate(name, template_path, key, str(work), layout, library)
     except (LayoutFailed, RailToRail) as e:
         # no layout, or a point whose output does not reach the rails on the bench (a search may
         # propose one): kept with its reason, never chosen
@@ -1128,7 +1126,7 @@ def check_trace(rows: list[dict], trace: list[dict], ref=None, kit=None) -> None
     cell = rows[0]["cell"] if rows else "?"
     by = {}
     for p_ in trace:
-        p_ = _trace_row(p_)
+        p_ = dict(p_)
         if (p_.get("layout") or "ok") == "ok":
             p_["drive_ok"] = "yes" if drive_ok(p_, ref) else "no"
             p_["in_spec"] = "yes" if spec(p_, ref, kit)[0] else "no"
@@ -1145,11 +1143,6 @@ def check_trace(rows: list[dict], trace: list[dict], ref=None, kit=None) -> None
             raise TableError(f"{cell}: row {r['sizing']} is not its combination's best traced point {best['sizing']}")
     if set(by) != {fingers_key(r["sizing"]) for r in rows}:
         raise TableError(f"{cell}: the trace's finger combinations are not the table's")
-
-
-def _trace_row(p_):
-    """A trace point as a row (drive_ok reads the cell's drive from its name)."""
-    return dict(p_, cell=p_.get("cell") or p_.get("_cell", ""))
 
 
 class TableError(SizingError):
@@ -1299,29 +1292,10 @@ def logic_cells(t=None, log=None) -> list[str]:
 
 def _job(args):
     name, tp, key, work, layout, *library = args
-    done = Path(work) / "row.json"
-    if done.is_file():                       # a finished combination of an earlier, interrupted run
-        import json
-        row = json.loads(done.read_text())
-        row.setdefault("layout", "ok")
-        if row.get("extracted") == ("yes" if layout else "no"):
-            return name, key, row, None
     try:
-        row = evaluate(name, tp, key, work, layout, library[0] if library else None)
-    except LayoutFailed as e:
-        from . import template
-        row = {"cell": name, "sizing": key, **size_columns(parse_key(key), template.load(tp))}
-        row["extracted"] = "yes" if layout else "no"
-        row["layout"] = "none: " + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
-        import json
-        Path(work).mkdir(parents=True, exist_ok=True)
-        (Path(work) / "row.json").write_text(json.dumps(row))   # a rerun need not search it again
-        return name, key, row, None
+        return name, key, _point(name, tp, key, Path(work), layout, library[0] if library else None), None
     except MestickError as e:
         return name, key, None, str(e)
-    import json
-    (Path(work) / "row.json").write_text(json.dumps(row))
-    return name, key, row, None
 
 
 def run_rows(jobs_list, jobs: int, log=print, on_row=None) -> tuple[dict, list[str]]:

@@ -87,29 +87,6 @@ def test_platform_files(tmpl):
         platform.pdn_tcl(tmpl, "nothing to replace")
 
 
-def test_move_pin():
-    lef_text = """MACRO DLATP_1
-  PIN D
-    PORT
-      LAYER Metal1 ;
-        RECT 0.105 1.110 0.405 1.410 ;
-    END
-  END D
-  PIN G
-    PORT
-      LAYER Metal1 ;
-        RECT 0.600 1.110 0.900 1.410 ;
-    END
-  END G
-END DLATP_1
-"""
-    out = block.move_pin(lef_text, "DLATP_1", "D", 0.48)
-    assert "RECT 0.585 1.110 0.885 1.410 ;" in out
-    assert "RECT 0.600 1.110 0.900 1.410 ;" in out      # G untouched
-    with pytest.raises(block.BlockError):
-        block.move_pin(lef_text, "DLATP_1", "Q", 0.48)
-
-
 def _fake_klayout(tmp_path, monkeypatch, deck: str):
     """A `klayout` first on PATH that dies by SIGSEGV when it is given `deck`, else runs the real one."""
     import shutil

@@ -1,5 +1,5 @@
-"""The functional check itself: the shared stimulus, port-order reading, and the two damage cases
-(which must fail). The full 26 cells x 2 corners run is the `functional` make stage."""
+"""The functional check itself: the shared stimulus and port-order reading. The full 26 cells x 2
+corners run is the `functional` make stage; its damage cases are tests/damage/test_functional_faults.py."""
 import shutil
 from pathlib import Path
 
@@ -48,17 +48,6 @@ def test_port_order_read_from_subckt_line(tmpl, tmp_path):
     """An extracted-style netlist (other port order, a substrate port, caps) runs unchanged."""
     r = functional.check(cells.circuit("CKINV_1", tmpl), CASES / "inv_reordered.spice", "tt", tmp_path / "run")
     assert r.ok, r.detail
-
-
-@pytest.mark.parametrize("fault", functional.FAULTS, ids=lambda f: f"{f[0]}_{f[1]}_{f[2]}")
-def test_damage_case_is_caught(fault, tmpl, tmp_path):
-    cell, a, b, why, _check = fault
-    good = _export(cell, tmpl, tmp_path)
-    bad = functional.damaged_netlist(good, a, b, tmp_path / f"{cell}_{a}_{b}.spice")
-    assert functional.subckt_ports(bad.read_text(), cell)[1] != functional.subckt_ports(good.read_text(), cell)[1]
-    r = functional.check(cells.circuit(cell, tmpl), bad, "tt", tmp_path / "run")
-    assert functional.caught(r), f"{why}, but the check passed"
-    assert "model" in r.detail      # caught by the ngspice-vs-Verilog comparison
 
 
 def test_unknown_port_is_a_clear_error(tmpl, tmp_path):

@@ -3,7 +3,8 @@ import copy
 
 import pytest
 
-from mestick import ROOT, block, datasheet, views
+from damage.faults import move_pin   # the damage tests' own pin move (tests/damage/faults.py)
+from mestick import ROOT, datasheet, views
 from mestick import liberty as L
 
 from test_characterize import TNAME, _fake_result
@@ -76,7 +77,7 @@ def test_a_committed_lef_with_a_moved_pin_is_caught(tmp_path):
     committed = tmp_path / "committed.lef"
     committed.write_text(LEF)
     assert views.compare_bytes(committed, built) == []
-    committed.write_text(block.move_pin(LEF, "DLATP_1", "D", 0.48))
+    committed.write_text(move_pin(LEF, "DLATP_1", "D", 0.48))
     bad = views.compare_bytes(committed, built)
     assert len(bad) == 1 and "RECT" in bad[0], bad
 

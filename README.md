@@ -90,7 +90,7 @@ skipped check:
 | `mestick/netlist.py` | cell-building helpers (Hdl21), flat `Circuit`, SPICE and CDL export |
 | `mestick/cells/*.py` | the cells, one file per family |
 | `mestick/verilog.py` | Verilog models of the cells (`specify`: path delays, `$setup`/`$hold` on latches and clock gates) |
-| `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss, plus the two damage cases |
+| `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss (its damage cases: tests/damage/) |
 | `mestick/extract.py` | parasitic extraction: klayout-pex 2.5D in its own Python 3.12 venv (`make kpex-venv`), tapless cells framed between TAPs, LVS-matched only (`make extract`, once per layout: a stamp `build/.extract-<t>.stamp` after the layout's, so `make postlayout`, `sizing-check`, `liberty-ci` and the clock-quality bench read one extraction) |
 | `mestick/sizing.py`, `sizing/` | finger sizing: every stated finger-count combination (rules R1-R3), and on the 8-track, for each, a search of its finger widths on the template's 5 nm width grid between `width_min` (0.30) and the band (rule R4: at most 8 evaluations per combination: the clock-pin stage scaled to the clock-pin budget, then the N:P split of the output stage and of its driver, for the least worst-corner imbalance; every point in `sizing/<template>/trace/<CELL>.csv`); every point laid out, extracted and simulated at tt and ss (delay, slew, imbalance, clock-pin capacitance, energy per clock cycle from VDD and the inputs, leakage, drive currents, area); one committed table per cell (`sizing/<template>/<CELL>.csv`, one row per finger combination at its searched widths, with its `in_spec` flag and reason, chosen row marked `*`; `check_trace` refuses a row that is not its combination's best traced point), `sizing/<template>/SUMMARY.md`. The specification: the drive promise, and clock-pin capacitance and slower-edge delay at most the kit peer's at both corners; the chosen row is the most balanced in-specification row (then area, then energy), or, when none is, the nearest (listed in `reports/unmet.md`). `make sizing` (budgets, then the whole enumeration), `make sizing-check` (CI: budgets measured again, chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase) and `bench/bench_width_search.py` (rows, points and minutes per cell, from the traces), figures in `reports/sizing_speed.md` |
 | `mestick/kitpeer.py`, `sizing/KIT.csv` | the sizing's budgets: each cell's nearest kit cell (`clockquality.PEERS`) cut from the kit's GDS, extracted by the same kpex run as ours (measurement only, never reused as geometry) and simulated on our cell's sizing bench at tt and ss (`python -m mestick.kitpeer [--check]`) |
@@ -121,8 +121,9 @@ Functional check (`make functional`, part of `make test`):
 drives the same vectors (every single-input change from every input state; latches
 and clock gates start open or in reset) through ngspice on `<CELL>.spice` and
 through Icarus on the model, compares the sampled outputs and counts glitches, at
-mos_tt 1.2 V 25 C and mos_ss 1.08 V 125 C. TIE/TAP/FILL/DECAP get a DC test. The
-two damage cases (DLATP_1 D<->G, CKMUX2_1 S<->I1) run too and must fail. The port
+mos_tt 1.2 V 25 C and mos_ss 1.08 V 125 C. TIE/TAP/FILL/DECAP get a DC test. `make functional`
+then runs its two damage cases, tests that swap two nets in a copy of a built netlist (DLATP_1 D<->G,
+CKMUX2_1 S<->I1, tests/damage/): both must fail. The port
 order is read from each `.subckt` line, so `--netlist-dir` runs it on extracted
 netlists. Report: `build/sg13g2_8t/functional/report.md`.
 
@@ -160,8 +161,9 @@ nets' gate pads on the next track (a Via1 landing there is 0.165 from the pad; I
 such placement and keeps the plain rule, said in its stick report), and a pin whose every access
 point has another net's Metal2 two slots away gets a Metal2 stub (Via1 + 0.2 x 1.13 vertical
 Metal2 inside the row; the LEF pin then has Metal2): the slots are 0.255 apart, the block's
-Metal2 tracks 0.48, and OpenROAD's pin access finds no Via1 off its track grid there. `--damage` moves a LEF pin one
-site off its shape and shows what catches it. `--placeholder` runs on stand-ins for
+Metal2 tracks 0.48, and OpenROAD's pin access finds no Via1 off its track grid there. `make block-damage`
+(a test, tests/damage/test_block_lef.py) moves a LEF pin one site off its shape in a copy of the built LEF
+and shows what catches it. `--placeholder` runs on stand-ins for
 views not built yet (never in `make test`). Figures: `.venv/bin/python bench/bench_block.py [--last]`.
 
 Clock switch (`make clkswitch`, a stage of `make test`): CLKSWITCH (I0, I1, S -> Z, pins as CKMUX2)

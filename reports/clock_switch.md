@@ -76,7 +76,7 @@ width search, with the two buffers:
 | netlist | result | reference (ps) | shortest pulse (ps) | shortest at a switch high/low (ps) | switch latency (ns) | runts | sim CPU s |
 |---|---|---|---|---|---|---|---|
 | CLKSWITCH extracted | **pass** (no pulse short) | 498.20 | 498.20 (a steady pulse) | 500.95 / 498.25 | 4.14..6.65 | 0 | 254 |
-| damage: CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses) | 490.20 | 238.61 | 238.61 / 384.10 | - | - | 3 |
+| damage (a test, tests/damage/test_glitch_damage.py): CKMUX2_1 extracted, first 8 toggles | fails as it must (short pulses) | 490.20 | 238.61 | 238.61 / 384.10 | - | - | 3 |
 
 At reltol 1e-4, as before, the same macro failed by 0.01 ps: a high pulse at a switch of 489.50 ps
 against a shortest held pulse of 489.51 ps. A larger reference window (5.5 ns instead of 4.0, all

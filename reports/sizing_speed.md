@@ -97,4 +97,4 @@ and ICGN_1 (8) have no table: the layout generator lays out none of their combin
 tracks, so none can be chosen; those two cells keep their cell file's sizing. The 7t PMOS finger is
 0.98 um (1.40 on 8t), so rule R2's "one PMOS finger carries about one NMOS finger's current" does
 not hold there: CKINV_1 lies between 1n1p (0.198) and 1n2p (0.204), DLATRN_1 keeps 0.42 (its other two
-rows do not lay out). The rules are unchanged here; a 7t-specific p range is a question for the lead.
+rows do not lay out). The rules are unchanged here; a 7t-specific P range is not yet a rule of the sizing.
