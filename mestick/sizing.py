@@ -28,13 +28,17 @@ Enumeration (the pruning rules, all of them):
   R2s On a template that searches widths (R4), a series stack (s_n > 1) may also take D
       fingers per device, below the range of R2: half a unit of pull-down per device, the kit's own
       choice for its nand2_1 (0.74 um in series), which its clock-pin budget (below) may need.
-  R1c When R1 gives no driver stage, the one inverter whose input is the clock pin (a latch's first
-      clock-phase inverter) keeps its cell-file finger counts and its widths are searched (R4; where
-      the template has the full band alone it is not a sized stage): it loads the clock net.
+  R1c The one inverter whose input is the clock pin, when R1 has not sized it (a latch's first
+      clock-phase inverter, a clock gate's ckb inverter), keeps its cell-file finger counts and its
+      widths are searched (R4; where the template has the full band alone it is not a sized stage): it
+      loads the clock net.
   R3  An enumerated driver stage (buffers, the NAND2/NOR2 of clock gates): with
       lo = max(1, round(D/4)) (stage effort ~4 into the output stage), n in
       {lo s_n, (lo + 1) s_n} and p in {lo s_p, (lo + 1) s_p}, s_n and s_p its
       series depths: one unit up or down for balance.
+  R3s On a template that searches widths (R4), a series network of the driver (the clock gate's NAND2
+      pull-down, its NOR2 pull-up) may also take lo fingers per device, half a unit, as R2s: the
+      driver's input is the clock pin, and its budget may need it.
 
   R4  Widths: every finger-count combination the rules above give is one row of the table, at the
       widths the search finds for it (`search`: at most SEARCH_EVALS evaluations, every one kept in
@@ -217,8 +221,9 @@ def output_stage(c) -> Stage:
 
 
 def sized_stages(c) -> list[Stage]:
-    """The stages the enumeration varies (rules R1, R1c): the output stage, its driver if both are
-    inverters, else the clock pin's inverter (clock_stage)."""
+    """The stages the enumeration varies (rules R1, R1c): the output stage, its driver if the output
+    stage is an inverter and the driver a simple gate, and the clock pin's inverter (clock_stage) when it
+    is neither of them."""
     o = output_stage(c)
     chosen = [o]
     if o.is_inverter:
@@ -226,10 +231,9 @@ def sized_stages(c) -> list[Stage]:
         drv = [s for s in stages(c) if g in s.nets and s.name != o.name]
         if len(drv) == 1 and is_simple_gate(c, drv[0], g):
             chosen.append(drv[0])
-    if len(chosen) == 1:
-        ck = clock_stage(c)
-        if ck is not None and ck.name != o.name:
-            chosen.append(ck)
+    ck = clock_stage(c)
+    if ck is not None and ck.name not in {s_.name for s_ in chosen}:
+        chosen.append(ck)
     return chosen
 
 
@@ -372,7 +376,10 @@ def combinations(name: str, c, t=None) -> list[dict]:
             continue
         lo = max(1, round(d / 4))
         dn, dp = series_depth(c, s_, "n"), series_depth(c, s_, "p")
-        opts.append((s_, [Size(n * dn, p * dp) for n in (lo, lo + 1) for p in (lo, lo + 1)]))
+        ns, ps = [n * dn for n in (lo, lo + 1)], [p * dp for p in (lo, lo + 1)]
+        if t.width_search:               # R3s: a series network may also take lo fingers per device
+            ns, ps = ([lo] if dn > 1 else []) + ns, ([lo] if dp > 1 else []) + ps
+        opts.append((s_, [Size(n, p) for n in ns for p in ps]))
     return [{s_.name: v for (s_, _), v in zip(opts, combo)} for combo in product(*(o_ for _, o_ in opts))]
 
 
@@ -839,11 +846,11 @@ def nearest_only(rows) -> bool:
 # combination the widths are found by a search of at most SEARCH_EVALS evaluations (each: layout,
 # extraction, both corners), deterministic, in three phases:
 #   start  every sized stage at the full band;
-#   cin    (at most CIN_STEPS) the stage that carries the clock pin (cin_stage), when the clock-pin
-#          capacitance is over the kit peer's at a corner, is scaled at its N:P ratio towards CIN_AIM of
-#          the budget: first in proportion to its share of the pin's gate area (pin_share; where even
-#          width_min would not reach the budget, it is not scaled: the clock gates' pins drive more
-#          than the sized stage), then by the secant through the two last points;
+#   cin    (at most CIN_STEPS) the stages that carry the clock pin (cin_stages), when the clock-pin
+#          capacitance is over the kit peer's at a corner, are scaled together, each at its N:P ratio,
+#          towards CIN_AIM of the budget: first in proportion to their share of the pin's gate area
+#          (pin_share; where even width_min would not reach the budget, they are not scaled), then by
+#          the secant through the two last points;
 #   split  the output stage's N:P ratio (at most SPLIT_STEPS), then the driver's (what is left), each by
 #          a secant search on x = ln(P:N current-path width ratio) for g = s_tt + s_ss = 0, s = (tplh -
 #          tphl) / mean signed: rise and fall delays move the same way at both corners, so where g = 0,
@@ -865,21 +872,18 @@ FIRST_SLOPE = 1.2      # |dg/dx| of the first split step (an inverter alone: abo
 MAX_STEP = 0.7         # at most a factor 2 in the ratio per step
 
 
-def cin_stage(c, stage_names) -> str | None:
-    """The sized stage with a device gated by the cell's clock pin (ARCS), if one is sized."""
+def cin_stages(c, stage_names) -> list[str]:
+    """The sized stages with a device gated by the cell's clock pin (ARCS), in stage order."""
     pin = ARCS[family(c.name)][0]
     dev = {d.name: d for d in c.devices}
-    for st in stages(c):
-        if st.name in stage_names and any(dev[x].g == pin for x in st.n + st.p):
-            return st.name
-    return None
+    return [st.name for st in stages(c)
+            if st.name in stage_names and any(dev[x].g == pin for x in st.n + st.p)]
 
 
-def pin_share(c, stage_name: str) -> float:
-    """The share of the clock pin's gate area (W L of the devices it gates) in the stage `stage_name`."""
+def pin_share(c, stage_names) -> float:
+    """The share of the clock pin's gate area (W L of the devices it gates) in the stages `stage_names`."""
     pin = ARCS[family(c.name)][0]
-    st = next(s_ for s_ in stages(c) if s_.name == stage_name)
-    mine = set(st.n + st.p)
+    mine = {x for s_ in stages(c) if s_.name in set(stage_names) for x in s_.n + s_.p}
     on = [d for d in c.devices if d.g == pin]
     return sum(d.w * d.l for d in on if d.name in mine) / sum(d.w * d.l for d in on)
 
@@ -981,27 +985,28 @@ def search(name: str, template_path: str, counts: dict, work: str, layout: bool 
     row, _ = ev(cur, "start")
     if t.width_search and ok(row):
         order = [k for k in counts]                     # output stage first, then the driver / clock stage
-        cs = cin_stage(c, set(counts)) if kit is not None else None
-        # cin: scale the clock-pin stage towards the budget
-        if cs is not None:
+        cs = cin_stages(c, set(counts)) if kit is not None else []
+        # cin: scale the clock-pin stages together towards the budget
+        if cs:
             pts, share = [], pin_share(c, cs)
             for _ in range(CIN_STEPS):
                 over = max(float(row[f"{cn}_cin_ff"]) / float(kit[f"{cn}_cin_ff"]) for cn in CORNERS)
-                v = cur[cs]
-                gw = v.n * v.wn + v.p * v.wp
+                gw = sum(cur[k].n * cur[k].wn + cur[k].p * cur[k].wp for k in cs)
                 pts.append((gw, over))
                 if over <= 1 or len(trace) >= SEARCH_EVALS:
                     break
                 if len(pts) == 1:
-                    # the stage holds `share` of the pin's gate area: the rest does not scale with it
+                    # the stages hold `share` of the pin's gate area: the rest does not scale with them
                     f = (CIN_AIM / over - (1 - share)) / share
-                    if f * gw < v.n * geo[cs].lo + v.p * geo[cs].lo:
-                        break                  # out of this stage's reach: its widths stay for balance
+                    if f * gw < sum(cur[k].n * geo[k].lo + cur[k].p * geo[k].lo for k in cs):
+                        break                  # out of these stages' reach: their widths stay for balance
                     new_gw = gw * f
                 else:
                     (g0, f0), (g1, f1) = pts[-2], pts[-1]
                     new_gw = g1 + (CIN_AIM - f1) * (g1 - g0) / (f1 - f0) if abs(f1 - f0) > 1e-9 else g1 * CIN_AIM / f1
-                nxt = {**cur, cs: _scaled(v, geo[cs], max(new_gw, 1e-3))}
+                f = max(new_gw, 1e-3) / gw
+                nxt = {**cur, **{k: _scaled(cur[k], geo[k], f * (cur[k].n * cur[k].wn + cur[k].p * cur[k].wp))
+                                 for k in cs}}
                 r2, fresh = ev(nxt, "cin")
                 if not fresh or not ok(r2):
                     break
@@ -1014,7 +1019,7 @@ def search(name: str, template_path: str, counts: dict, work: str, layout: bool 
                 break
             sign = -1.0 if k == order[0] else 1.0          # more P: the output rises sooner (s falls)
             g_ = geo[k]
-            total = (cur[k].n * cur[k].wn + cur[k].p * cur[k].wp) if k == cs else None
+            total = (cur[k].n * cur[k].wn + cur[k].p * cur[k].wp) if k in cs else None
             pts = [(math.log(_ratio(cur[k], g_)), signed(row, "tt") + signed(row, "ss"))]
             steps = SPLIT_STEPS if k == order[0] else SEARCH_EVALS
             for _ in range(steps):

@@ -7,26 +7,46 @@ ICGN (CLK,E -> GCLK): negative-edge gate, GCLK idles high:
 
 ICGP schematic (ICGN swaps the latch phases and NAND/INV for NOR/INV):
 
-                        en=ckb
+      CLK --|>o-- ckb --|>o-- ckbb            the latch's two phases, made from CLK by two inverters
+                          en=ckb
       E --|>o-- db --[ TG ]-- m --|>o-- q --+
-                     enb=CLK  |         |   |   NAND       INV
+                     enb=ckbb |         |   |   NAND       INV
                               +--[C2MOS]+   +--(    )o-- nb --|>o-- GCLK
-                               en=CLK enb=ckb   CLK --(    )
-      CLK --|>o-- ckb
+                         en=ckbb enb=ckb   CLK --(    )
 
-q can change only while the latch is open, i.e. while the gating input of the
-NAND (CLK) holds the output at its idle value: no glitch on GCLK.
+The clock pin drives two gates only: the ckb inverter and the NAND's clock input. The latch is
+clocked from ckb and ckbb, never from CLK itself, so the pass gate, the keeper and the phase inverter
+load the cell's own ckb net, not the clock tree (sizing rule R1c sizes the ckb inverter, R3 the NAND).
+
+Glitch-free by construction: the latch is open only while CLK = 0 (ckb = 1, ckbb = 0), and while
+CLK = 0 the NAND holds nb = 1 and GCLK = 0 whatever q does. CLK rising closes the latch one and two
+inverters later (ckb shuts the pass NMOS, ckbb the pass PMOS): an E edge inside that window is the
+hold time the Liberty states; any E edge that meets setup and hold reaches q only while CLK = 0, so
+GCLK is a whole CLK pulse or none. ICGN is the same with the levels swapped (open while CLK = 1, the
+NOR holding GCLK = 1).
+
+The latch's internal widths are the cell's own (they load ckb and ckbb, not the clock pin, and toggle
+every cycle): the ckbb inverter and the pass gate at PHASE_W and PASS_W, the keeper weak at KEEPER_W.
 """
 from ..netlist import cell, inverter, nmos, pmos, tgate
 from .latches import KEEPER_W, clocked_inverter
 
+PHASE_W = (0.42, 0.64)   # um, N and P fingers of the ckbb inverter: it drives the pass PMOS and the keeper alone
+PASS_W = (0.42, 0.64)    # um, the pass gate's N and P fingers: above KEEPER_W, so the pass gate wins every write
+
 
 def _latch(m, d_stage, en, enb):
-    """The enable latch: d_stage(m) drives `db` (= ~enable); q = latched enable."""
+    """The enable latch, open while en = 1 (enb = 0): d_stage(m) drives `db` (= ~enable); q = latched enable."""
     d_stage(m)
-    tgate(m, a="db", y="m", en=en, enb=enb)                 # m = ~enable while open
+    tgate(m, a="db", y="m", en=en, enb=enb, wn=PASS_W[0], wp=PASS_W[1])   # m = ~enable while open
     inverter(m, a="m", y="q")                               # q = enable
     clocked_inverter(m, a="q", y="m", en=enb, enb=en, tag="kp", w=KEEPER_W)
+
+
+def _phases(m):
+    """ckb = ~CLK (the one inverter on the clock pin), ckbb = ~ckb (CLK, one inverter later)."""
+    inverter(m, a="CLK", y="ckb")
+    inverter(m, a="ckb", y="ckbb", wn=PHASE_W[0], wp=PHASE_W[1])
 
 
 def _nand2(m, a, b, y):
@@ -46,11 +66,11 @@ def _nor2(m, a, b, y):
 def ICGP(drive: int, test: bool = False):
     name = f"ICGPT_{drive}" if test else f"ICGP_{drive}"
     m = cell(name, inputs=["CLK", "E", "TE"] if test else ["CLK", "E"], outputs=["GCLK"])
-    inverter(m, a="CLK", y="ckb")
+    _phases(m)
     if test:
-        _latch(m, lambda m: _nor2(m, "E", "TE", "db"), en="ckb", enb="CLK")   # db = ~(E | TE)
+        _latch(m, lambda m: _nor2(m, "E", "TE", "db"), en="ckb", enb="ckbb")   # db = ~(E | TE)
     else:
-        _latch(m, lambda m: inverter(m, a="E", y="db"), en="ckb", enb="CLK")  # open while CLK = 0
+        _latch(m, lambda m: inverter(m, a="E", y="db"), en="ckb", enb="ckbb")  # open while CLK = 0
     _nand2(m, "CLK", "q", "nb")                             # nb = ~(CLK & q)
     inverter(m, a="nb", y="GCLK", n=drive, p=drive)
     return m
@@ -58,8 +78,8 @@ def ICGP(drive: int, test: bool = False):
 
 def ICGN(drive: int):
     m = cell(f"ICGN_{drive}", inputs=["CLK", "E"], outputs=["GCLK"])
-    inverter(m, a="CLK", y="ckb")
-    _latch(m, lambda m: inverter(m, a="E", y="db"), en="CLK", enb="ckb")      # open while CLK = 1
+    _phases(m)
+    _latch(m, lambda m: inverter(m, a="E", y="db"), en="ckbb", enb="ckb")      # open while CLK = 1
     _nor2(m, "CLK", "m", "nb")                              # nb = ~(CLK | ~q), m = ~q
     inverter(m, a="nb", y="GCLK", n=drive, p=drive)         # GCLK = CLK | ~q
     return m
