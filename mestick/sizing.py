@@ -1075,12 +1075,26 @@ def _best(points, kit) -> dict:
     return min(points, key=lambda r: _rank_point(r, kit))
 
 
+def point_inputs(name, template_path, key) -> str:
+    """A digest of what a point's row depends on: its CDL, the template file and the library's sources
+    (a cached row is reused only by the same inputs: an edited cell file or generator evaluates again)."""
+    import hashlib
+    from . import cells, netlist, template
+    t = template.load(template_path)
+    h = hashlib.sha256(netlist.to_cdl(cells.circuit(name, t, sizing=parse_key(key))).encode())
+    h.update(Path(template_path).read_bytes())
+    for f in sorted(Path(__file__).parent.rglob("*.py")):
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
 def _point(name, template_path, key, work: Path, layout, library=None) -> dict:
-    """One evaluated point (cached in <work>/row.json: an interrupted run takes up where it stopped).
-    `library`: as evaluate's."""
+    """One evaluated point (cached in <work>/row.json with the digest of its inputs in <work>/inputs: an
+    interrupted run takes up where it stopped). `library`: as evaluate's."""
     import json
-    done = work / "row.json"
-    if done.is_file():
+    done, stamp = work / "row.json", work / "inputs"
+    digest = point_inputs(name, template_path, key)
+    if done.is_file() and stamp.is_file() and stamp.read_text() == digest:
         row = json.loads(done.read_text())
         if row.get("extracted") == ("yes" if layout else "no"):
             return row
@@ -1096,6 +1110,7 @@ def _point(name, template_path, key, work: Path, layout, library=None) -> dict:
         row["layout"] = what + re.sub(r"\s+", " ", str(e))[:160].replace(",", ";")
         work.mkdir(parents=True, exist_ok=True)
     done.write_text(json.dumps(row))
+    stamp.write_text(digest)
     return row
 
 

@@ -12,6 +12,8 @@ differs (`python -m mestick.unmet --check`); `make test` prints it at the end of
 from __future__ import annotations
 
 import argparse
+import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -176,10 +178,100 @@ def power_rows(path: Path) -> list[tuple[str, str, str, str]]:
     return out
 
 
+# the clock gates' enable setup against the kit peer's (sizing.KIT_NEAREST), at every slew point of the
+# kit's table, rise and fall constraint, at each corner both libraries have
+SETUP_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+KIT_ENABLE = "GATE"        # the kit clock gate's enable pin
+SETUP_FAMILIES = {"ICGP": ("E",), "ICGPT": ("E", "TE"), "ICGN": ("E",)}
+
+
+def setup_tables(text: str, cell: str, pin: str) -> dict[str, tuple]:
+    """{rise_constraint|fall_constraint: (index_1, index_2, values)} of the setup group (setup_rising or
+    setup_falling) of `cell`/`pin` related to CLK, from a Liberty text; a missing group is an error."""
+    from .compare import LibertyTables
+    pieces = [x for x in re.split(r"\n\s*cell\s*\(", text)[1:] if re.match(rf'\s*"?{re.escape(cell)}"?\s*\)', x)]
+    if not pieces:
+        raise UnmetError(f"no cell {cell} in the Liberty")
+    pins = LibertyTables._group(pieces[0], rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)')
+    if not pins:
+        raise UnmetError(f"{cell}: no pin {pin} in the Liberty")
+    out = {}
+    for t in LibertyTables._group(pins[0], r"\btiming\s*\(\s*\)"):
+        if re.search(r'related_pin\s*:\s*"?CLK"?\s*;', t) and re.search(r"timing_type\s*:\s*setup_(rising|falling)", t):
+            for key in ("rise_constraint", "fall_constraint"):
+                g = LibertyTables._group(t, rf"\b{key}\s*\([^)]*\)")
+                if g:
+                    def nums(name, body=g[0]):
+                        m = re.search(rf"\b{name}\s*\((.*?)\)\s*;", body, re.S)
+                        return [[float(x) for x in re.findall(r"[-\d.eE+]+", row)]
+                                for row in re.findall(r'"([^"]*)"', m.group(1))]
+                    out[key] = (nums("index_1")[0], nums("index_2")[0], nums("values"))
+    if set(out) != {"rise_constraint", "fall_constraint"}:
+        raise UnmetError(f"{cell}/{pin}: no setup rise and fall constraint tables related to CLK in the Liberty")
+    return out
+
+
+def setup_excess(ours: dict, kit: dict) -> tuple[float, str]:
+    """The greatest (ours - kit) setup over every point of both tables (ns), and where it is; the tables
+    must share their slew indices (the kit's 4 x 4 constraint template)."""
+    worst, where = -math.inf, ""
+    for key in ("rise_constraint", "fall_constraint"):
+        (x, y, v), (kx, ky, kv) = ours[key], kit[key]
+        if [round(a, 6) for a in x] != [round(a, 6) for a in kx] or [round(a, 6) for a in y] != [round(a, 6) for a in ky]:
+            raise UnmetError(f"setup {key}: our slew indices {x} x {y} are not the kit's {kx} x {ky}")
+        for i, row in enumerate(v):
+            for j, a in enumerate(row):
+                if a - kv[i][j] > worst:
+                    worst, where = a - kv[i][j], f"{key.split('_')[0]}, enable slew {x[i]:g} ns, CLK slew {y[j]:g} ns"
+    return worst, where
+
+
+def setup_at(tables: dict, slew: float) -> float:
+    """The greater of the rise and fall setup (ns) at enable slew = CLK slew = `slew` (ns), bilinear."""
+    from .compare import _bilinear
+    return max(_bilinear(x, y, v, slew, slew) for x, y, v in tables.values())
+
+
+def setup_rows(t, lib_dir: Path, kit_dir: Path) -> list[tuple[str, str, str, str]]:
+    """A clock gate's enable setup over the kit peer's at any slew point, rise or fall, at any corner."""
+    from . import sizing
+    out = []
+    texts = {}
+    for n in sizing.logic_cells(t):
+        fam = sizing.family(n)
+        if fam not in SETUP_FAMILIES:
+            continue
+        peer = sizing.KIT_NEAREST[fam][0].format(d=sizing.drive_of(n))
+        over = []
+        for corner in SETUP_CORNERS:
+            for key, path in (("ours", lib_dir / f"mestick_{t.name}_{corner}.lib"),
+                              ("kit", kit_dir / f"sg13g2_stdcell_{corner}.lib")):
+                if (key, corner) not in texts:
+                    if not path.is_file():
+                        raise UnmetError(f"no Liberty {path}")
+                    texts[key, corner] = path.read_text()
+            kit = setup_tables(texts["kit", corner], peer, KIT_ENABLE)
+            for pin in SETUP_FAMILIES[fam]:
+                d, where = setup_excess(setup_tables(texts["ours", corner], n, pin), kit)
+                if d > 0:
+                    over.append((d, f"{pin} {corner} +{d * 1000:.1f} ps ({where})"))
+        if over:
+            # beside the worst point, the typical corner at the sizing bench's slews (sizing.SLEW_2080)
+            typ = SETUP_CORNERS[0]
+            at = [setup_at(setup_tables(texts["ours", typ], n, pin), sizing.SLEW_2080 / 1000)
+                  for pin in SETUP_FAMILIES[fam]]
+            k_at = setup_at(setup_tables(texts["kit", typ], peer, KIT_ENABLE), sizing.SLEW_2080 / 1000)
+            out.append((f"{n}: enable setup (ns) at the kit's slew points", f"<= {peer}'s at the same slews ({GOAL})",
+                        "worst " + max(over)[1] + f"; over at {len(over)} of "
+                        f"{len(SETUP_CORNERS) * len(SETUP_FAMILIES[fam])} pin-corners; {typ} at "
+                        f"{sizing.SLEW_2080:g} ps slews {max(at) * 1000:.1f} vs {k_at * 1000:.1f} ps", "make views"))
+    return out
+
+
 def render(rows) -> str:
     L = ["# Figures not yet met", "",
          "The one list of targets the library does not reach yet (mestick/unmet.py writes it from the "
-         "committed sizing tables, sizing/KIT.csv, reports/clock_quality.md, reports/block_compare.md and "
+         "committed sizing tables, sizing/KIT.csv, the committed Liberty beside the kit's, reports/clock_quality.md, reports/block_compare.md and "
          "the stage tables of reports/ci_time/; "
          "`make test` prints it at the "
          "end of every run and CI refuses a stale copy). No release is cut while it has a row.", ""]
@@ -195,7 +287,8 @@ def generate() -> str:
     t = template.load(TEMPLATE)
     from . import citime
     before, after, _machine = citime.committed()
-    return render(cell_rows(t) + power_rows(ROOT / "reports" / "clock_quality.md")
+    kit_lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    return render(cell_rows(t) + setup_rows(t, ROOT / "lib", kit_lib) + power_rows(ROOT / "reports" / "clock_quality.md")
                   + block_rows(ROOT / "reports" / "block_compare.md") + citime.targets(before, after))
 
 

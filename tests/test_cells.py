@@ -2,7 +2,7 @@
 and its exports agree; bad netlists and unknown cells are refused with a clear error."""
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from mestick import cells, netlist, verilog
 
 PINS = {  # the library's pin names: (outputs, inputs)
@@ -44,8 +44,8 @@ def test_cell_pins_and_exports(name, tmpl):
     assert f"module {name} (" in verilog.model(c)
 
 
-@pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 14, 18), ("ICGP_1", 16, 20),
-                                        ("ICGPT_1", 16, 20), ("ICGN_1", 16, 20), ("CKMUX2_1", 10, 14)])
+@pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 14, 18), ("ICGP_1", 18, 20),
+                                        ("ICGPT_1", 20, 22), ("ICGN_1", 18, 20), ("CKMUX2_1", 10, 14)])
 def test_transistor_counts_stay_compact(name, lo, hi, tmpl):
     assert lo <= len(cells.circuit(name, tmpl).devices) <= hi
 
@@ -61,6 +61,36 @@ def test_latch_pass_gate_and_keeper_see_two_local_phases(name, en, tmpl):
     assert {(d.kind, d.g) for d in tg} == {("n", "gb"), ("p", "gn")}
     keeper = [d for d in c.devices if {d.d, d.s} & {"kp_p", "kp_n"} and d.g in ("gn", "gb")]
     assert {(d.kind, d.g) for d in keeper} == {("n", "gn"), ("p", "gb")}
+
+
+@pytest.mark.parametrize("name", ["ICGP_1", "ICGP_2", "ICGPT_1", "ICGN_1"])
+def test_clock_gate_clock_pin_drives_two_gates(name, tmpl):
+    """mestick/cells/clockgates.py, 8 tracks: CLK drives the ckb inverter and the output gate's clock input
+    alone; the latch's input stage and keeper are clocked from ckb and ckbb = ~ckb, complementary."""
+    c = cells.circuit(name, tmpl)
+    on_clk = [d for d in c.devices if d.g == "CLK"]
+    assert sorted(d.kind for d in on_clk if d.d == "ckb") == ["n", "p"]
+    gate = [d for d in on_clk if d.d != "ckb"]
+    assert sorted(d.kind for d in gate) == ["n", "p"]
+    assert all({d.d, d.s} & {"nb", "nand_n", "nor_p"} for d in gate)
+    assert {d.d for d in c.devices if d.g == "ckb" and d.s in ("VDD", "VSS") and d.d == "ckbb"} == {"ckbb"}
+    phased = [d for d in c.devices if d.g in ("ckb", "ckbb") and d.d != "ckbb"]
+    # input stage and keeper: each has one clocked NMOS and one clocked PMOS, on opposite phases
+    inp = {(d.kind, d.g) for d in phased if {d.d, d.s} & {"in_n", "in_p"}}
+    kp = {(d.kind, d.g) for d in phased if {d.d, d.s} & {"kp_n", "kp_p"}}
+    assert len(phased) == 4 and len(inp) == len(kp) == 2
+    assert {g for _, g in inp} == {g for _, g in kp} == {"ckb", "ckbb"}
+    assert inp.isdisjoint(kp)
+
+
+@pytest.mark.parametrize("name", ["ICGP_1", "ICGN_1"])
+def test_clock_gate_7_track_latch_is_the_pass_gate_latch(name):
+    """7 tracks (clockgates.LOCAL_PHASES): the pass-gate latch clocked from CLK and ckb."""
+    from mestick import template
+    t7 = template.load(str(ROOT / "templates" / "sg13g2_7t.toml"))
+    c = cells.circuit(name, t7)
+    tg = [d for d in c.devices if {d.d, d.s} == {"db", "m"}]
+    assert {d.g for d in tg} == {"CLK", "ckb"} and "ckbb" not in c.nets
 
 
 def test_latch_specify_has_setup_and_hold(tmpl):

@@ -1,6 +1,7 @@
 """Discrete finger sizing (mestick/sizing.py): stages, resizing, the enumeration rules, the choice and
 the check that refuses a chosen row that is not the most balanced."""
 import copy
+from pathlib import Path
 
 import pytest
 
@@ -35,9 +36,19 @@ def test_latches_are_balanced_on_their_clock_arc(tmpl):
 def test_clock_gate_driver_is_a_simple_gate(tmpl):
     icg = cells.circuit("ICGP_1", tmpl, sizing={})
     st = sizing.sized_stages(icg)
-    assert [s.name for s in st] == ["GCLK", "nb"]                       # NAND2 into the output inverter
-    # R3 with the NAND's series pull-down: two fingers per unit
-    assert {c["nb"][0] for c in sizing.combinations("ICGP_1", icg)} == {2, 4}
+    # NAND2 into the output inverter (R1), and the ckb inverter on the clock pin beside them (R1c)
+    assert [s.name for s in st] == ["GCLK", "nb", "ckb"]
+    # R3 with the NAND's series pull-down: two fingers per unit, and R3s's half unit on a searching template
+    assert {c["nb"][0] for c in sizing.combinations("ICGP_1", icg)} == {1, 2, 4}
+    assert {c["nb"][1] for c in sizing.combinations("ICGP_1", icg)} == {1, 2}
+    # ICGN's NOR2: the series network is the pull-up
+    icgn = cells.circuit("ICGN_1", tmpl, sizing={})
+    assert {(c["nb"][0], c["nb"][1]) for c in sizing.combinations("ICGN_1", icgn)} == {
+        (n, p) for n in (1, 2) for p in (1, 2, 4)}
+    # the clock pin loads the ckb inverter and the NAND alone, both sized: the cin phase scales both
+    assert sizing.cin_stages(icg, {"GCLK", "nb", "ckb"}) == ["ckb", "nb"]
+    assert sizing.pin_share(icg, ["ckb", "nb"]) == 1.0
+    assert 0 < sizing.pin_share(icg, ["nb"]) < 1
     mux = cells.circuit("CKMUX2_1", tmpl, sizing={})
     assert [s.name for s in sizing.sized_stages(mux)] == ["Z"]          # a pass-gate node is not a simple gate
 
@@ -136,7 +147,7 @@ def test_latch_clock_inverter_takes_searched_widths(tmpl):
     """R1c: with no driver stage, the clock pin's inverter keeps its counts; a width on the grid sets it."""
     c = cells.circuit("DLATP_1", tmpl, sizing={})
     assert [s.name for s in sizing.sized_stages(c)] == ["Q", "gn"]
-    assert sizing.cin_stage(c, {"Q", "gn"}) == "gn"
+    assert sizing.cin_stages(c, {"Q", "gn"}) == ["gn"]
     built = cells.circuit("DLATP_1", tmpl, sizing={"Q": sizing.Size(1, 1), "gn": sizing.Size(1, 1, 0.465, 0.885)})
     dv = {(d.g, d.kind): d for d in built.devices if d.g == "G"}
     assert dv["G", "n"].finger_w == 0.465 and dv["G", "p"].finger_w == 0.885
@@ -519,3 +530,23 @@ def test_width_keys_round_trip():
     for key in ("ZN=1n0.675w1p1.19w", "Z=1n1p1.345w;n1=1n0.47w1p0.885w", "ZN=2n0.3w1p"):
         assert sizing.combo_key(sizing.parse_key(key)) == key.replace("0.3w", "0.30w")
     assert sizing.fingers_key("Z=1n1p1.345w;n1=1n0.47w1p0.885w") == "Z=1n1p;n1=1n1p"
+
+
+def test_a_cached_point_is_reused_only_by_the_same_inputs(tmp_path, monkeypatch):
+    """_point's cache (an interrupted run takes up where it stopped) holds the digest of the point's CDL,
+    template and sources: a row cached by other inputs (an edited cell file) is evaluated again."""
+    calls = []
+
+    def fake(name, template_path, key, work, layout, library=None):
+        calls.append(key)
+        Path(work).mkdir(parents=True, exist_ok=True)
+        return {"cell": name, "sizing": key, "extracted": "yes", "n": len(calls)}
+    monkeypatch.setattr(sizing, "evaluate", fake)
+    tp = str(sizing.ROOT / "templates" / "sg13g2_8t.toml")
+    w = tmp_path / "pt"
+    assert sizing._point("CKINV_1", tp, "ZN=1n1p", w, True)["n"] == 1
+    assert sizing._point("CKINV_1", tp, "ZN=1n1p", w, True)["n"] == 1        # reused
+    (w / "inputs").write_text("0" * 64)                                     # cached by other inputs
+    assert sizing._point("CKINV_1", tp, "ZN=1n1p", w, True)["n"] == 2
+    monkeypatch.setattr(sizing, "point_inputs", lambda *a: "edited")        # the CDL (or a source) changed
+    assert sizing._point("CKINV_1", tp, "ZN=1n1p", w, True)["n"] == 3

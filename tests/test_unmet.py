@@ -154,3 +154,60 @@ def test_every_table_keeps_the_rule_or_is_listed():
             assert f"more balanced {most['sizing']} " in listed, n
         else:
             assert f"| {n}: the chosen row is the most balanced of its table |" not in listed, n
+
+
+# ---------------------------------------------------------------- the clock gates' enable setup
+IDX = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def _tables(rise, fall):
+    return {"rise_constraint": (IDX, IDX, rise), "fall_constraint": (IDX, IDX, fall)}
+
+
+def _grid(v, at=None, to=None):
+    g = [[v] * 4 for _ in range(4)]
+    if at:
+        g[at[0]][at[1]] = to
+    return g
+
+
+@pytest.mark.parametrize("ours,listed", [(0.1000, False), (0.1001, True), (0.0999, False)])
+def test_enable_setup_at_its_limit(ours, listed):
+    """One point of one table just past the kit's value is over; at it, or just under, is not."""
+    kit = _tables(_grid(0.1), _grid(0.1))
+    d, where = unmet.setup_excess(_tables(_grid(0.05, (2, 1), ours), _grid(0.05)), kit)
+    assert (d > 1e-12) == listed and "rise" in where and "enable slew 1.263" in where and "CLK slew 0.51636" in where
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_enable_setup_worst_is_the_greatest_excess(first):
+    """Unequal excesses in both tables, either order: the greatest one is reported, not the least."""
+    kit = _tables(_grid(0.1), _grid(0.1))
+    big, small = _grid(0.1, (3, 3), 0.4), _grid(0.1, (0, 0), 0.15)
+    ours = _tables(big, small) if first == "rise" else _tables(small, big)
+    d, where = unmet.setup_excess(ours, kit)
+    assert abs(d - 0.3) < 1e-12 and where.startswith(first) and "enable slew 2.5074" in where
+
+
+def test_enable_setup_tables_of_another_index_are_refused():
+    kit = {"rise_constraint": ([0.1] + IDX[1:], IDX, _grid(0.1)), "fall_constraint": (IDX, IDX, _grid(0.1))}
+    with pytest.raises(unmet.UnmetError, match="slew indices"):
+        unmet.setup_excess(_tables(_grid(0.1), _grid(0.1)), kit)
+
+
+def test_enable_setup_read_from_liberty_text():
+    """The setup group, not the hold group beside it, and a cell without one is an error."""
+    def group(kind, v):
+        rows = ", ".join(f'"{", ".join([str(v)] * 4)}"' for _ in range(4))
+        idx = ", ".join(map(str, IDX))
+        tab = f'index_1 ("{idx}"); index_2 ("{idx}"); values ({rows});'
+        return (f'timing () {{ related_pin : "CLK"; timing_type : {kind}; '
+                f'rise_constraint (c4) {{ {tab} }} fall_constraint (c4) {{ {tab} }} }}')
+    text = f'library (x) {{\n  cell (ICGP_1) {{ pin (E) {{ {group("hold_rising", -0.2)} {group("setup_rising", 0.3)} }} }}\n}}'
+    t = unmet.setup_tables(text, "ICGP_1", "E")
+    assert t["rise_constraint"][2][1][2] == 0.3 and t["fall_constraint"][2][0][0] == 0.3
+    assert abs(unmet.setup_at(t, 0.0966) - 0.3) < 1e-12
+    with pytest.raises(unmet.UnmetError, match="no setup"):
+        unmet.setup_tables(text.replace("setup_rising", "hold_falling"), "ICGP_1", "E")
+    with pytest.raises(unmet.UnmetError, match="no cell"):
+        unmet.setup_tables(text, "ICGN_1", "E")

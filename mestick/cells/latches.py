@@ -30,19 +30,21 @@ from ..netlist import cell, inverter, nmos, pmos, row_template, tgate
 KEEPER_W = 0.30   # um: weak keeper fingers, on the 5 nm grid, so the TG wins every write
 
 
-def clocked_inverter(m, a, y, en, enb, tag, w=None, clock_at_rails=False):
-    """C2MOS inverter a -> y, driving only while en = 1 (enb = 0).
+def clocked_inverter(m, a, y, en, enb, tag, w=None, clock_at_rails=False, wn=None, wp=None):
+    """C2MOS inverter a -> y, driving only while en = 1 (enb = 0); finger widths w (both networks), or
+    wn and wp.
 
         VDD -[P g=a]- tag_p -[P g=enb]- y -[N g=en]- tag_n -[N g=a]- VSS
     clock_at_rails swaps each stack (the same function; clock devices at VDD/VSS):
         VDD -[P g=enb]- tag_p -[P g=a]- y -[N g=a]- tag_n -[N g=en]- VSS
     """
+    wn, wp = wn or w, wp or w
     pa, pc = (enb, a) if clock_at_rails else (a, enb)
     nc, na = (a, en) if clock_at_rails else (en, a)
-    pmos(m, d=f"{tag}_p", g=pa, s="VDD", w=w)
-    pmos(m, d=y, g=pc, s=f"{tag}_p", w=w)
-    nmos(m, d=y, g=nc, s=f"{tag}_n", w=w)
-    nmos(m, d=f"{tag}_n", g=na, s="VSS", w=w)
+    pmos(m, d=f"{tag}_p", g=pa, s="VDD", w=wp)
+    pmos(m, d=y, g=pc, s=f"{tag}_p", w=wp)
+    nmos(m, d=y, g=nc, s=f"{tag}_n", w=wn)
+    nmos(m, d=f"{tag}_n", g=na, s="VSS", w=wn)
 
 
 def tg_latch(m, d, q, en, enb, out=1, q_stage=None, keeper_clock_at_rails=False):
