@@ -28,10 +28,10 @@ Enumeration (the pruning rules, all of them):
   R2s On a template that searches widths (R4), a series stack (s_n > 1) may also take D
       fingers per device, below the range of R2: half a unit of pull-down per device, the kit's own
       choice for its nand2_1 (0.74 um in series), which its clock-pin budget (below) may need.
-  R1c The one inverter whose input is the clock pin, when R1 has not sized it (a latch's first
-      clock-phase inverter, a clock gate's ckb inverter), keeps its cell-file finger counts and its
-      widths are searched (R4; where the template has the full band alone it is not a sized stage): it
-      loads the clock net.
+  R1c When R1 gives no driver stage, the one inverter whose input is the clock pin (a latch's first
+      clock-phase inverter; ICGN's ckb inverter, which drives its output NAND) keeps its cell-file finger
+      counts and its widths are searched (R4; where the template has the full band alone it is not a
+      sized stage): it loads the clock net.
   R3  An enumerated driver stage (buffers, the NAND2/NOR2 of clock gates): with
       lo = max(1, round(D/4)) (stage effort ~4 into the output stage), n in
       {lo s_n, (lo + 1) s_n} and p in {lo s_p, (lo + 1) s_p}, s_n and s_p its
@@ -222,8 +222,7 @@ def output_stage(c) -> Stage:
 
 def sized_stages(c) -> list[Stage]:
     """The stages the enumeration varies (rules R1, R1c): the output stage, its driver if the output
-    stage is an inverter and the driver a simple gate, and the clock pin's inverter (clock_stage) when it
-    is neither of them."""
+    stage is an inverter and the driver a simple gate, else the clock pin's inverter (clock_stage)."""
     o = output_stage(c)
     chosen = [o]
     if o.is_inverter:
@@ -231,9 +230,10 @@ def sized_stages(c) -> list[Stage]:
         drv = [s for s in stages(c) if g in s.nets and s.name != o.name]
         if len(drv) == 1 and is_simple_gate(c, drv[0], g):
             chosen.append(drv[0])
-    ck = clock_stage(c)
-    if ck is not None and ck.name not in {s_.name for s_ in chosen}:
-        chosen.append(ck)
+    if len(chosen) == 1:
+        ck = clock_stage(c)
+        if ck is not None and ck.name != o.name:
+            chosen.append(ck)
     return chosen
 
 
@@ -384,9 +384,10 @@ def combinations(name: str, c, t=None) -> list[dict]:
 
 
 def _is_driver(c, o: Stage, s_: Stage) -> bool:
-    """`s_` drives the output stage's gate (rule R1's driver), as opposed to R1c's clock inverter."""
+    """`s_` is rule R1's driver (it drives the gate of an output inverter), as opposed to R1c's clock
+    inverter (which may drive one input of an output gate, as in ICGN)."""
     dev = {d.name: d for d in c.devices}
-    return dev[o.n[0]].g in s_.nets
+    return o.is_inverter and dev[o.n[0]].g in s_.nets
 
 
 def _w(w) -> str:

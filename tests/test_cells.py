@@ -45,7 +45,7 @@ def test_cell_pins_and_exports(name, tmpl):
 
 
 @pytest.mark.parametrize("name,lo,hi", [("DLATP_1", 10, 14), ("DLATRN_1", 14, 18), ("ICGP_1", 18, 20),
-                                        ("ICGPT_1", 20, 22), ("ICGN_1", 18, 20), ("CKMUX2_1", 10, 14)])
+                                        ("ICGPT_1", 20, 22), ("ICGN_1", 16, 18), ("CKMUX2_1", 10, 14)])
 def test_transistor_counts_stay_compact(name, lo, hi, tmpl):
     assert lo <= len(cells.circuit(name, tmpl).devices) <= hi
 
@@ -64,23 +64,25 @@ def test_latch_pass_gate_and_keeper_see_two_local_phases(name, en, tmpl):
 
 
 @pytest.mark.parametrize("name", ["ICGP_1", "ICGP_2", "ICGPT_1", "ICGN_1"])
-def test_clock_gate_clock_pin_drives_two_gates(name, tmpl):
-    """mestick/cells/clockgates.py, 8 tracks: CLK drives the ckb inverter and the output gate's clock input
+def test_clock_gate_clock_pin_drives_two_gates_at_most(name, tmpl):
+    """mestick/cells/clockgates.py, 8 tracks: CLK drives the ckb inverter and (ICGP*) the NAND's clock input
     alone; the latch's input stage and keeper are clocked from ckb and ckbb = ~ckb, complementary."""
     c = cells.circuit(name, tmpl)
     on_clk = [d for d in c.devices if d.g == "CLK"]
     assert sorted(d.kind for d in on_clk if d.d == "ckb") == ["n", "p"]
     gate = [d for d in on_clk if d.d != "ckb"]
-    assert sorted(d.kind for d in gate) == ["n", "p"]
-    assert all({d.d, d.s} & {"nb", "nand_n", "nor_p"} for d in gate)
-    assert {d.d for d in c.devices if d.g == "ckb" and d.s in ("VDD", "VSS") and d.d == "ckbb"} == {"ckbb"}
-    phased = [d for d in c.devices if d.g in ("ckb", "ckbb") and d.d != "ckbb"]
+    assert sorted(d.kind for d in gate) == ([] if name.startswith("ICGN") else ["n", "p"])
+    assert all({d.d, d.s} & {"nb", "nand_n"} for d in gate)
+    assert [d.d for d in c.devices if d.g == "ckb" and d.s in ("VDD", "VSS") and d.d == "ckbb"] != []
+    phased = [d for d in c.devices if d.g in ("ckb", "ckbb") and d.d != "ckbb" and not {d.d, d.s} & {"GCLK", "nand_n"}]
     # input stage and keeper: each has one clocked NMOS and one clocked PMOS, on opposite phases
     inp = {(d.kind, d.g) for d in phased if {d.d, d.s} & {"in_n", "in_p"}}
     kp = {(d.kind, d.g) for d in phased if {d.d, d.s} & {"kp_n", "kp_p"}}
     assert len(phased) == 4 and len(inp) == len(kp) == 2
     assert {g for _, g in inp} == {g for _, g in kp} == {"ckb", "ckbb"}
     assert inp.isdisjoint(kp)
+    if name.startswith("ICGN"):        # GCLK = NAND(ckb, q): the clock arc is CLK -> ckb -> GCLK
+        assert {d.g for d in c.devices if "GCLK" in (d.d, d.s)} == {"ckb", "q"}
 
 
 @pytest.mark.parametrize("name", ["ICGP_1", "ICGN_1"])

@@ -36,19 +36,19 @@ def test_latches_are_balanced_on_their_clock_arc(tmpl):
 def test_clock_gate_driver_is_a_simple_gate(tmpl):
     icg = cells.circuit("ICGP_1", tmpl, sizing={})
     st = sizing.sized_stages(icg)
-    # NAND2 into the output inverter (R1), and the ckb inverter on the clock pin beside them (R1c)
-    assert [s.name for s in st] == ["GCLK", "nb", "ckb"]
+    assert [s.name for s in st] == ["GCLK", "nb"]                       # NAND2 into the output inverter
     # R3 with the NAND's series pull-down: two fingers per unit, and R3s's half unit on a searching template
     assert {c["nb"][0] for c in sizing.combinations("ICGP_1", icg)} == {1, 2, 4}
     assert {c["nb"][1] for c in sizing.combinations("ICGP_1", icg)} == {1, 2}
-    # ICGN's NOR2: the series network is the pull-up
+    # the clock pin loads the narrow ckb inverter and the NAND: the cin phase scales the NAND, its share
+    assert sizing.cin_stages(icg, {"GCLK", "nb"}) == ["nb"]
+    assert 0.5 < sizing.pin_share(icg, ["nb"]) < 1
+    # ICGN: an output NAND of ckb and q (no R1 driver), so R1c sizes the ckb inverter, the pin's only load
     icgn = cells.circuit("ICGN_1", tmpl, sizing={})
-    assert {(c["nb"][0], c["nb"][1]) for c in sizing.combinations("ICGN_1", icgn)} == {
-        (n, p) for n in (1, 2) for p in (1, 2, 4)}
-    # the clock pin loads the ckb inverter and the NAND alone, both sized: the cin phase scales both
-    assert sizing.cin_stages(icg, {"GCLK", "nb", "ckb"}) == ["ckb", "nb"]
-    assert sizing.pin_share(icg, ["ckb", "nb"]) == 1.0
-    assert 0 < sizing.pin_share(icg, ["nb"]) < 1
+    assert [s.name for s in sizing.sized_stages(icgn)] == ["GCLK", "ckb"]
+    assert {sizing.combo_key(c) for c in sizing.combinations("ICGN_1", icgn)} == {
+        f"GCLK={n}n{p}p;ckb=1n1p" for n in (1, 2) for p in (1, 2)}          # R2 and R2s on the series pull-down
+    assert sizing.cin_stages(icgn, {"GCLK", "ckb"}) == ["ckb"] and sizing.pin_share(icgn, ["ckb"]) == 1.0
     mux = cells.circuit("CKMUX2_1", tmpl, sizing={})
     assert [s.name for s in sizing.sized_stages(mux)] == ["Z"]          # a pass-gate node is not a simple gate
 

@@ -5,8 +5,7 @@ ICGPT (CLK,E,TE -> GCLK): the same with enable = E | TE (scan test enable).
 ICGN (CLK,E -> GCLK): negative-edge gate, GCLK idles high:
     GCLK = CLK | ~q, q = E latched while CLK is high.
 
-ICGP schematic, 8 tracks (ICGN swaps the latch phases and NAND/INV for NOR/INV; ICGPT's input stage
-is a clocked NOR of E and TE):
+ICGP schematic, 8 tracks (ICGPT's input stage is a clocked NOR of E and TE; ICGN below):
 
       CLK --|>o-- ckb --|>o-- ckbb            the latch's two phases, made from CLK by two inverters
                     en=ckb enb=ckbb
@@ -15,10 +14,14 @@ is a clocked NOR of E and TE):
                     +-[C2MOS]-+     +--(    )o-- nb --|>o-- GCLK
                   en=ckbb enb=ckb  CLK --(    )
 
-The clock pin drives two gates only: the ckb inverter and the NAND's clock input. The latch is
-clocked from ckb and ckbb, never from CLK itself, so its input stage, its keeper and the phase
-inverter load the cell's own ckb net, not the clock tree (sizing rule R1c sizes the ckb inverter,
-R3 the NAND). The input stage is a clocked inverter (clock devices at the rails), not an inverter
+ICGN, 8 tracks: the latch open while CLK = 1 (input stage en=ckbb enb=ckb, keeper en=ckb enb=ckbb), and
+the output a NAND of the clock inverter's ckb and q: GCLK = ~(~CLK & q) = CLK | ~q, so CLK drives the
+ckb inverter alone (sized by rule R1c) and the clock arc is two stages, CLK -> ckb -> GCLK.
+
+In ICGP the clock pin drives two gates only: the ckb inverter (narrow, PHASE_W: it drives the latch
+alone) and the NAND's clock input (sized by rule R3). The latch is clocked from ckb and ckbb, never from
+CLK itself, so its input stage, its keeper and the phase inverter load the cell's own ckb net, not the
+clock tree. The input stage is a clocked inverter (clock devices at the rails), not an inverter
 and a pass gate: one net fewer, and series stacks that share diffusion (the stick router completes
 most sizings of it on 8 tracks, where the pass-gate latch left two thirds of them without layout).
 
@@ -34,17 +37,16 @@ Glitch-free by construction: the latch is open only while CLK = 0, and while CLK
 nb = 1 and GCLK = 0 whatever q does. CLK rising closes the latch within two inverter delays (ckb
 falling shuts the input stage's NMOS, ckbb rising its PMOS): an E edge inside that window is the hold
 time the Liberty states; an E edge that meets setup and hold reaches q only while CLK = 0, so GCLK is a
-whole CLK pulse or none. ICGN is the same with the levels swapped (open while CLK = 1, the NOR holding
-GCLK = 1).
+whole CLK pulse or none. ICGN is the same with the levels swapped: open while CLK = 1, when ckb = 0
+holds GCLK = 1 (on 7 tracks the NOR of CLK and m does).
 
-The latch's internal widths are the cell's own (they load ckb, ckbb and E, not the clock pin, and the
-clock devices toggle every cycle): the ckbb inverter at PHASE_W, the input stage at INPUT_W, the keeper
-weak at KEEPER_W.
+The latch's internal widths are the cell's own (they load ckb, ckbb and E, and the clock devices toggle
+every cycle): the phase inverters at PHASE_W, the input stage at INPUT_W, the keeper weak at KEEPER_W.
 """
 from ..netlist import cell, inverter, nmos, pmos, row_template, tgate
 from .latches import KEEPER_W, clocked_inverter
 
-PHASE_W = (0.42, 0.64)   # um, N and P fingers of the ckbb inverter: it drives one input PMOS and one keeper NMOS
+PHASE_W = (0.42, 0.64)   # um, N and P fingers of the phase inverters that drive the latch alone (ckbb; ICGP's ckb)
 INPUT_W = (0.42, 0.64)   # um, the input stage's N and P fingers: above KEEPER_W, so the input wins every write
 # the latch's clock phases per row template: from ckb and ckbb (True), or from CLK and ckb (False)
 LOCAL_PHASES = {"sg13g2_8t": True, "sg13g2_7t": False}
@@ -72,16 +74,17 @@ def _nor2(m, a, b, y):
     nmos(m, d=y, g=b, s="VSS")
 
 
-def _nand2(m, a, b, y):
-    pmos(m, d=y, g=a, s="VDD")
-    pmos(m, d=y, g=b, s="VDD")
-    nmos(m, d=y, g=a, s="nand_n")
-    nmos(m, d="nand_n", g=b, s="VSS")
+def _nand2(m, a, b, y, n=1, p=1):
+    pmos(m, d=y, g=a, s="VDD", fingers=p)
+    pmos(m, d=y, g=b, s="VDD", fingers=p)
+    nmos(m, d=y, g=a, s="nand_n", fingers=n)
+    nmos(m, d="nand_n", g=b, s="VSS", fingers=n)
 
 
-def _latch(m, enables, open_high: bool):
-    """The enable latch: m = ~enable while open, q = ~m; open while CLK = 0 (open_high False) or 1."""
-    inverter(m, a="CLK", y="ckb")                                 # the one inverter on the clock pin
+def _latch(m, enables, open_high: bool, ckb_w=(None, None)):
+    """The enable latch: m = ~enable while open, q = ~m; open while CLK = 0 (open_high False) or 1.
+    ckb_w: the ckb inverter's finger widths (None: the full band)."""
+    inverter(m, a="CLK", y="ckb", wn=ckb_w[0], wp=ckb_w[1])      # the one inverter on the clock pin
     if local_phases():
         inverter(m, a="ckb", y="ckbb", wn=PHASE_W[0], wp=PHASE_W[1])
         en, enb = ("ckbb", "ckb") if open_high else ("ckb", "ckbb")
@@ -104,7 +107,8 @@ def _latch(m, enables, open_high: bool):
 def ICGP(drive: int, test: bool = False):
     name = f"ICGPT_{drive}" if test else f"ICGP_{drive}"
     m = cell(name, inputs=["CLK", "E", "TE"] if test else ["CLK", "E"], outputs=["GCLK"])
-    _latch(m, ["E", "TE"] if test else ["E"], open_high=False)   # open while CLK = 0
+    _latch(m, ["E", "TE"] if test else ["E"], open_high=False,   # open while CLK = 0
+           ckb_w=PHASE_W if local_phases() else (None, None))     # ckb drives the latch alone
     _nand2(m, "CLK", "q", "nb")                                   # nb = ~(CLK & q)
     inverter(m, a="nb", y="GCLK", n=drive, p=drive)               # GCLK = CLK & q
     return m
@@ -113,8 +117,11 @@ def ICGP(drive: int, test: bool = False):
 def ICGN(drive: int):
     m = cell(f"ICGN_{drive}", inputs=["CLK", "E"], outputs=["GCLK"])
     _latch(m, ["E"], open_high=True)                              # open while CLK = 1
-    _nor2(m, "CLK", "m", "nb")                                    # nb = ~(CLK | ~q), m = ~q
-    inverter(m, a="nb", y="GCLK", n=drive, p=drive)               # GCLK = CLK | ~q
+    if local_phases():
+        _nand2(m, "ckb", "q", "GCLK", n=2 * drive, p=drive)       # GCLK = ~(ckb & q) = CLK | ~q
+    else:
+        _nor2(m, "CLK", "m", "nb")                                # nb = ~(CLK | ~q), m = ~q
+        inverter(m, a="nb", y="GCLK", n=drive, p=drive)           # GCLK = CLK | ~q
     return m
 
 
