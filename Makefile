@@ -13,7 +13,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_STAMP := $(BUILD)/.layout-$(notdir $(basename $(TEMPLATE))).stamp
 
 .PHONY: layout drc lvs xor
-.PHONY: clockquality-ci compare clkswitch
+.PHONY: clockquality-ci compare clkswitch icg-glitch
 .PHONY: all sticks venv tools netlists verilog functional test pytest clean kpex-venv extract postlayout sizing sizing-check lef block block-damage block-damage-routed characterize liberty liberty-all liberty-check liberty-ci clockquality views
 
 all: netlists verilog sticks layout lef liberty
@@ -105,11 +105,11 @@ pytest: venv tools kpex-venv
 # mestick/damage.py: a damage case a stage must catch that is missed or not run fails the run); each builds what it needs
 # (block after liberty-ci: the block is timed with as much of our Liberty as CI builds)
 STAGES := netlists verilog sticks layout lef pytest functional drc lvs xor extract postlayout \
-  sizing-check liberty-ci clockquality-ci block block-damage clkswitch
+  sizing-check liberty-ci clockquality-ci icg-glitch block block-damage clkswitch
 # the 7-track library from the same sources: its sticks, layout, DRC (cells, array, damage), LVS,
 # XOR, pre- and post-layout functional checks (stage@name runs on templates/name.toml)
 STAGES += $(addsuffix @sg13g2_7t,netlists verilog sticks layout drc lvs xor functional extract postlayout \
-  lef liberty-ci block block-damage)
+  icg-glitch lef liberty-ci block block-damage)
 test: venv tools
 	MESTICK_TEMPLATE=$(TNAME) $(PY) -m mestick.stages $(STAGES)
 
@@ -156,6 +156,20 @@ clkswitch: lef tools kpex-venv
 	@rc=0; \
 	$(PY) -m mestick.glitch --template $(TEMPLATE) --corners $(CLKSWITCH_CORNERS) --jobs $(JOBS) || rc=1; \
 	$(DAMAGE_TEST) tests/damage/test_glitch_damage.py || rc=1; \
+	exit $$rc
+
+# the clock gates' glitch bench (mestick/icg_glitch.py): every ICG this height offers, extracted (build/<t>/pex,
+# made by `make extract` when missing), E (and TE) toggled at phases across the clock period and around the
+# capturing and opening edges, both directions, at ICG_GLITCH_CORNERS; every toggle outside the setup/hold
+# window of the committed lib/ must give whole GCLK pulses in exactly the enabled cycles and a quiet GCLK in the
+# gated ones (independent ngspice runs, JOBS at a time; build/<t>/icg_glitch/summary.json); then its damage
+# case, a test (a copy of the extracted ICGP_1 with its latch always open must fail the bench)
+ICG_GLITCH_CORNERS ?= tt,ss
+icg-glitch: netlists kpex-venv
+	@ls $(PEX_DIR)/*.spice >/dev/null 2>&1 || $(MAKE) --no-print-directory extract
+	@rc=0; \
+	$(PY) -m mestick.icg_glitch --template $(TEMPLATE) --corners $(ICG_GLITCH_CORNERS) --jobs $(JOBS) || rc=1; \
+	$(DAMAGE_TEST) tests/damage/test_icg_glitch_damage.py || rc=1; \
 	exit $$rc
 
 # our own ngspice characterization (mestick/characterize.py) into build/<t>/char/<corner>/<CELL>.json,
@@ -241,8 +255,9 @@ clockquality-ci: netlists kpex-venv
 
 # every cell's layout (klayout.db from its stick; TAP/FILL drawn) into build/<t>/gds/;
 # redone when a source, the template, a stick or a sizing table (the chosen rows) changes (the stamp), so drc/lvs/xor do not redo it
-# (the macro and its glitch bench, read by no cell stage, do not make the cells' layout out of date)
-$(LAYOUT_STAMP): $(filter-out mestick/macro.py mestick/glitch.py,$(wildcard mestick/*.py mestick/cells/*.py)) $(TEMPLATE) \
+# (the macro, its glitch bench and the clock gates' glitch bench, read by no cell stage, do not make the cells'
+# layout out of date)
+$(LAYOUT_STAMP): $(filter-out mestick/macro.py mestick/glitch.py mestick/icg_glitch.py,$(wildcard mestick/*.py mestick/cells/*.py)) $(TEMPLATE) \
   $(wildcard $(BUILD)/$(notdir $(basename $(TEMPLATE)))/sticks/*.json) $(wildcard sizing/$(TNAME)/*.csv) | venv
 	$(PY) -m mestick.layout --template $(TEMPLATE) --jobs $(JOBS)
 	@touch $@

@@ -30,6 +30,7 @@ EXPECTED: dict[str, tuple[tuple[str, str], ...]] = {
     "liberty-ci": (("Liberty delay halved", "re-simulation"),),
     "block-damage": (("LEF pin moved", "LEF-vs-layout check"),),
     "clkswitch": (("CKMUX2_1 in place of CLKSWITCH", "glitch bench"),),
+    "icg-glitch": (("ICGP_1 latch open while GCLK is on", "ICG glitch bench"),),
 }
 
 
@@ -71,8 +72,8 @@ def verdicts(stages: list[tuple[str, str, str]], records: list[dict]) -> list[tu
 
 
 def table(rows: list[tuple[str, str, str, str]]) -> str:
-    out = ["", "==== damage cases ====", f"{'stage':<24}{'case':<34}{'caught by':<22}result"]
-    out += [f"{s:<24}{c:<34}{k:<22}{r}" for s, c, k, r in rows]
+    out = ["", "==== damage cases ====", f"{'stage':<24}{'case':<36}{'caught by':<22}result"]
+    out += [f"{s:<24}{c:<36}{k:<22}{r}" for s, c, k, r in rows]
     n = sum(r[3] == "caught" for r in rows)
     out.append(f"{n} of {len(rows)} damage cases caught")
     return "\n".join(out)

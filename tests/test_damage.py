@@ -52,5 +52,6 @@ def test_the_damage_list_is_expected_of_make_test():
     stages = set(re.findall(r"[\w-]+", " ".join(re.findall(r"^STAGES [:+]= (.*)", mk, re.M))))
     asked = {c for t, cases in damage.EXPECTED.items() if t in stages for c, _ in cases}
     for case in ("m1_spacing", "poly_spacing", "inner_cut", "feedback_contact", "LEF pin moved",
-                 "Liberty delay halved", "MXT2 order with pin A blocked", "DLATP_1 D<->G", "CKMUX2_1 S<->I1"):
+                 "Liberty delay halved", "MXT2 order with pin A blocked", "DLATP_1 D<->G", "CKMUX2_1 S<->I1",
+                 "ICGP_1 latch open while GCLK is on"):
         assert case in asked, case

@@ -106,6 +106,7 @@ skipped check:
 | `mestick/macros/*.py`, `macros/<M>/` | macros tiled from our cells, one file per family (`clkswitch.py`: CLKSWITCH, the glitch-free clock switch); committed schematic Verilog, behavioural model, SDC |
 | `mestick/macro.py` | a macro's place and route (the block's flow and sign-off), abstract LEF and timing model (`lef/<M>.lef`, `lib/<M>_typ_1p20V_25C.lib`), kpex extraction, Icarus model check |
 | `mestick/glitch.py` | the clock-switch glitch bench on the extracted macro (`make clkswitch`; `reports/clock_switch.md`) |
+| `mestick/icg_glitch.py` | the clock gates' glitch bench on their extracted netlists (`make icg-glitch`, both heights; `build/<t>/icg_glitch/summary.json`) |
 | `tests/cases/` | inputs the project writes; `tests/fixtures/`: files taken from elsewhere |
 | `bench/` | benchmark scripts that print figures |
 | `build/` | everything generated (ignored: GDS, extraction, waveforms, routed results) |
@@ -180,6 +181,16 @@ extracts it with kpex (all skipped when its inputs are unchanged since the last 
 `python -m mestick.glitch [--corners tt,ss] [--jobs N]` runs the transistor bench as independent ngspice
 runs of 16 toggles each, in parallel; its metric is
 stated at the top of `mestick/glitch.py`, its figures in `reports/clock_switch.md`.
+
+Clock-gate glitch bench (`make icg-glitch`, a stage of `make test` on both heights):
+`python -m mestick.icg_glitch [--corners tt,ss] [--jobs N] [--netlists DIR] [CELL ...]` runs every clock
+gate the height offers, extracted, on a 2 ns clock, E (and TE) toggled at 24 phases of the period and
+around the capturing and opening edges, in both directions, as independent ngspice runs in parallel.
+Every toggle outside the setup/hold window of the committed lib/ must give whole GCLK pulses (at least
+90 % of CLK's active phase) in exactly the cycles whose captured enable is 1, and a GCLK within 10 % of
+VDD of its idle level in the others; the metric is stated at the top of `mestick/icg_glitch.py`. Its
+damage case is a test (`tests/damage/test_icg_glitch_damage.py`): a copy of the extracted ICGP_1 with
+its latch always open must fail the bench.
 
 Characterization and Liberty (`make characterize`, `make liberty`, `make liberty-all`):
 `.venv/bin/python -m mestick characterize [cells] [--corner C ...|all] [--netlists DIR]` runs our own
