@@ -595,12 +595,20 @@ LANES_PER_DECK = 64
 CONSTRAINT_SPICE_OPTIONS = ""
 
 
-def run_chunked(ctx: Context, lanes: list, margins: list, tstop: float) -> list[dict]:
+# The reported margin is then simulated once more at SPICE_OPTIONS: near a latch's capture flip the
+# default-accuracy decks place the flip up to 6 ps off (an ICG's enable setup at ss, against a 1 ps-step,
+# reltol 1e-6 reference; SPICE_OPTIONS within 0.5 ps), so a margin that fails there is moved up one
+# bisection step at a time, at most VERIFY_STEPS times: every reported constraint passes at full accuracy.
+VERIFY_STEPS = 4
+
+
+def run_chunked(ctx: Context, lanes: list, margins: list, tstop: float, options: str = CONSTRAINT_SPICE_OPTIONS
+                ) -> list[dict]:
     order = sorted(range(len(lanes)), key=lambda i: margins[i])
     res = [None] * len(lanes)
     for k in range(0, len(order), LANES_PER_DECK):
         idx = order[k:k + LANES_PER_DECK]
-        d = ctx.deck(CONSTRAINT_SPICE_OPTIONS)
+        d = ctx.deck(options)
         for i in idx:
             d.add(Lane(lanes[i][0], CONSTRAINT_LOAD, lanes[i][1]))
         for i, r in zip(idx, d.run(tstop, TSTEP)):
@@ -612,9 +620,9 @@ def bisect(ctx: Context, probes: list[Probe], lo: float, hi: float, steps: int =
     """Smallest passing margin per probe (pass is monotonic in the margin; `hi` must pass)."""
     tstop = T_EDGE + WINDOW + 2.0
 
-    def run(ms):
+    def run(ms, options=CONSTRAINT_SPICE_OPTIONS):
         return run_chunked(ctx, [(p.waves_at(m), _probe_meas(p, m, tstop)) for p, m in zip(probes, ms)],
-                           ms, tstop)
+                           ms, tstop, options)
 
     res = run([hi] * len(probes))
     refs = []
@@ -639,7 +647,24 @@ def bisect(ctx: Context, probes: list[Probe], lo: float, hi: float, steps: int =
                 his[i] = mids[i]
             else:
                 los[i] = mids[i]
-    return {p.key: round(h, 5) for p, h in zip(probes, his)}
+    return {p.key: round(h, 5) for p, h in zip(probes, verified(probes, his, refs, (hi - lo) / 2 ** steps,
+                                                                    run, ctx))}
+
+
+def verified(probes, his, refs, step, run, ctx) -> list[float]:
+    """The bisection's passing margins, each simulated at SPICE_OPTIONS and moved up a step while it fails
+    there (at most VERIFY_STEPS steps; then the cell is refused)."""
+    his = list(his)
+    for _ in range(VERIFY_STEPS + 1):
+        res = run(his, SPICE_OPTIONS)
+        fails = [i for i, (p, r) in enumerate(zip(probes, res)) if not _passes(p, his[i], r, refs[i])[0]]
+        if not fails:
+            return his
+        for i in fails:
+            his[i] += step
+    raise CharacterizeError(f"{ctx.spec.name} {ctx.corner.name}: constraint lanes "
+                            f"{', '.join(str(probes[i].key) for i in fails[:3])} fail at full accuracy even "
+                            f"{VERIFY_STEPS} bisection steps past their margin")
 
 
 def _constraint_tables(ctx, probes, result, kinds):
