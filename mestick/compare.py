@@ -1029,6 +1029,9 @@ def main(argv=None) -> int:
         kit = measure("kit sg13g2_stdcell", KIT_WORK, [fh / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"],
                       KIT_GATED_CLOCKS)
         if a.kit_only:
+            if kit_minutes:          # kept for the report of a later run with --no-kit-flow
+                import json
+                (KIT_WORK / "minutes.json").write_text(json.dumps(kit_minutes))
             print(kit)
             (KIT_WORK / "skew_breakdown.md").write_text(breakdown_detail(kit, None))
             print(f"skew breakdown: {KIT_WORK / 'skew_breakdown.md'}")

@@ -25,7 +25,7 @@ NARROW = {
          ("CKINV_2", "ZN=2n0.30w2p0.30w"), ("CKBUF_2", "Z=2n0.74w2p1.005w;n1=1n0.30w1p1.40w"),
          # narrow fingers of unequal width side by side on one diffusion run, whose shared slots hold a
          # contact only where the run's fingers are placed together (layout._place_run)
-         ("DLATRN_1", "Q=1n2p;gn=1n0.525w1p0.995w"), ("ICGN_1", "GCLK=1n1p0.545w;nb=2n0.30w2p0.30w"),
+         ("DLATRN_1", "Q=1n2p;gn=1n0.525w1p0.995w"), ("ICGP_1", "GCLK=1n0.35w1p;nb=1n0.35w2p0.665w"),
          ("DLATN_1", "Q=1n0.30w2p0.39w;g=1n0.64w1p0.31w")],
     T7: [("CKINV_1", "ZN=1n0.55w1p0.84w"), ("CKBUF_1", "Z=1n1p0.84w;n1=1n0.55w1p0.84w"),
          ("CKNAND2_1", "ZN=2n0.55w1p0.84w"), ("DLATP_1", "Q=1n1p0.84w"), ("CKINV_2", "ZN=2n0.30w2p0.30w")],

@@ -16,10 +16,10 @@ Kit DRC (full deck, --no_density) and LVS, each cell framed between TAP cells; g
 | DLATP_2 | 11 | 5.28 | 17.74 | 0 | match | sg13g2_dlhq_1 | 30.84 | 0.58 |
 | DLATN_1 | 11 | 5.28 | 17.74 | 0 | match | sg13g2_dllrq_1 | 29.03 | 0.61 |
 | DLATRN_1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dlhrq_1 | 27.22 | 0.83 |
-| ICGP_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
-| ICGP_2 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
-| ICGPT_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_slgcp_1 | 30.84 | 0.78 |
-| ICGN_1 | 16 | 7.68 | 25.80 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.95 |
+| ICGP_1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.83 |
+| ICGP_2 | 17 | 8.16 | 27.42 | 0 | match | sg13g2_lgcp_1 | 27.22 | 1.01 |
+| ICGPT_1 | 16 | 7.68 | 25.80 | 0 | match | sg13g2_slgcp_1 | 30.84 | 0.84 |
+| ICGN_1 | 15 | 7.20 | 24.19 | 0 | match | sg13g2_lgcp_1 | 27.22 | 0.89 |
 | CKMUX2_1 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_1 | 18.14 | 0.89 |
 | CKMUX2_2 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_2 | 19.96 | 0.81 |
 | CKNAND2_1 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_nand2_1 | 7.26 | 0.89 |

@@ -16,10 +16,10 @@ Written by `make sticks` (mestick/euler.py, mestick/stick.py). Width = (columns 
 | DLATP_2 | 9 | 11 | 5.28 | D, G, Q, db, gb, gn, m |
 | DLATN_1 | 9 | 11 | 5.28 | D, Q, db, gnb, m |
 | DLATRN_1 | 12 | 14 | 6.72 | D, Q, RN, db, gb, r |
-| ICGP_1 | 13 | 15 | 7.20 | GCLK, ckb, db, m, nand_n, q |
-| ICGP_2 | 13 | 15 | 7.20 | CLK, E, GCLK, db, m, nand_n, q |
-| ICGPT_1 | 13 | 15 | 7.20 | E, GCLK, TE, ckb, db, m, nb, q |
-| ICGN_1 | 14 | 16 | 7.68 | E, GCLK, ckb, db, m, nb, q |
+| ICGP_1 | 12 | 14 | 6.72 | CLK, E, GCLK, ckb, m, nb, q |
+| ICGP_2 | 15 | 17 | 8.16 | CLK, E, GCLK, ckb, ckbb, m, nb, q |
+| ICGPT_1 | 14 | 16 | 7.68 | CLK, GCLK, ckb, ckbb, m, nb, q |
+| ICGN_1 | 13 | 15 | 7.20 | E, GCLK, ckb, ckbb, m, q |
 | CKMUX2_1 | 8 | 10 | 4.80 | I0, I1, S, Z, i0b, i1b, sb, x |
 | CKMUX2_2 | 8 | 10 | 4.80 | I0, I1, S, Z, i0b, i1b, sb, x |
 | CKNAND2_1 | 2 | 4 | 1.92 | - |
