@@ -24,8 +24,24 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import MestickError, pinpower
-from .characterize import (CONSTRAINT_LOAD, CORNERS, INDEX_CONSTRAINT, INDEX_LOAD, INDEX_SLEW,
-                           MAX_TRANSITION, SLEW_HIGH, SLEW_LOW, result_path, spec)
+from .characterize import (BISECT_STEPS, CONSTRAINT_LOAD, CORNERS, INDEX_CONSTRAINT, INDEX_LOAD, INDEX_SLEW,
+                           MARGIN_RANGE, MAX_TRANSITION, SLEW_HIGH, SLEW_LOW, result_path, spec)
+
+# Setup, hold, recovery and removal are published one bisection step (7.8 ps) later than the characterizer's
+# passing margin: the clock gates' glitch bench (mestick/icg_glitch.py), toggling the enable in a running
+# clock, finds the capture flip of the 7-track ICGP_1 and ICGP_2 at ss up to 3.5 ps outside the margin the
+# characterizer's single-edge lanes pass (at full accuracy too), so an enable 2 ps outside an unguarded
+# window could still cut a GCLK pulse. A later constraint is the conservative side for every one of them.
+CONSTRAINT_GUARD = (MARGIN_RANGE[1] - MARGIN_RANGE[0]) / 2 ** BISECT_STEPS
+GUARDED = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+           "recovery_falling", "removal_rising", "removal_falling")
+
+
+def published(kind: str, values: list[list[float]]) -> list[list[float]]:
+    """A constraint table as the Liberty states it: guarded (CONSTRAINT_GUARD) where `kind` is in GUARDED."""
+    if kind not in GUARDED:
+        return values
+    return [[round(v + CONSTRAINT_GUARD, 6) for v in row] for row in values]
 
 
 class LibertyError(MestickError):
@@ -217,7 +233,8 @@ def cell_group(r: dict) -> Group:
             else:
                 for k in ("rise_constraint", "fall_constraint"):
                     if k in c:
-                        tg.append(_table(k, CONSTRAINT_TEMPLATE, INDEX_CONSTRAINT, c[k], INDEX_CONSTRAINT))
+                        tg.append(_table(k, CONSTRAINT_TEMPLATE, INDEX_CONSTRAINT, published(c["type"], c[k]),
+                                         INDEX_CONSTRAINT))
             pg.append(_group("timing", [], [("related_pin", _q(c["related"])), ("timing_type", c["type"])], tg))
         for g in r.get("pin_power", []):          # the pin toggles, no output switches (mestick/pinpower.py)
             if g["pin"] != p:

@@ -44,3 +44,15 @@ def test_a_lane_past_the_verify_steps_refuses_the_cell():
     flips = [0.1, 0.2 + (ch.VERIFY_STEPS + 1) * STEP - 1e-6]
     with pytest.raises(ch.CharacterizeError, match="full accuracy"):
         ch.verified(_probes(2), [0.1, 0.2], [None] * 2, STEP, _run(flips, []), CTX)
+
+
+def test_published_constraints_are_guarded_later_by_one_bisection_step():
+    """mestick/liberty.py: setup, hold, recovery and removal one bisection step later (the conservative
+    side); min pulse width and anything else as characterized."""
+    from mestick import liberty
+    vals = [[0.1, -0.05], [0.0, 0.2]]
+    assert abs(liberty.CONSTRAINT_GUARD - STEP) < 1e-12
+    for kind in ("setup_rising", "hold_falling", "recovery_rising", "removal_rising"):
+        got = liberty.published(kind, vals)
+        assert all(abs(g - (v + STEP)) < 1e-6 for gr, vr in zip(got, vals) for g, v in zip(gr, vr))
+    assert liberty.published("min_pulse_width", vals) == vals

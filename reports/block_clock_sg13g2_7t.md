@@ -29,5 +29,5 @@ ICGPT_1 is not offered on sg13g2_7t: the block uses ICGP_1 (TE is tied low in th
 | utilization (%) | 47 |
 | DRC errors | 0 |
 | LVS | match |
-| flow minutes | 2.3 |
+| flow minutes | 3.0 |
 | cells timed by stand-in Liberty | 0 |

@@ -79,4 +79,4 @@ Clock power: our extracted netlist (klayout-pex 2.5D, build/<t>/pex) beside the 
 | ICGP_2 | CLK | sg13g2_lgcp_1 | 10.929 | 6.766 | 1.615 | 66.17 | 69.60 | 0.951 |
 | ICGN_1 | CLK | sg13g2_lgcp_1 | 10.751 | 6.736 | 1.596 | 58.62 | 69.34 | 0.845 |
 
-Run time: 0.3 min.
+Run time: 1.5 min.

@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | GN | setup_rising | 78.1 / 70.3 | 117.2 / 101.6 | 46.9 / 39.1 |
-| D | GN | hold_rising | -31.2 / -23.4 | -54.7 / -31.2 | -15.6 / -7.8 |
+| D | GN | setup_rising | 85.9 / 78.1 | 125.0 / 109.4 | 54.7 / 46.9 |
+| D | GN | hold_rising | -23.4 / -15.6 | -46.9 / -23.4 | -7.8 / 0.0 |
 | GN | GN | min_pulse_width | - / 99.6 | - / 152.3 | - / 64.4 |
 
 ## Input-pin internal power

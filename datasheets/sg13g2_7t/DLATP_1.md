@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 23.4 / 78.1 | 39.1 / 132.8 | 23.4 / 54.7 |
-| D | G | hold_falling | 7.8 / -39.1 | 7.8 / -70.3 | 7.8 / -23.4 |
+| D | G | setup_falling | 31.3 / 93.8 | 54.7 / 140.6 | 31.3 / 62.5 |
+| D | G | hold_falling | 15.6 / -31.2 | 15.6 / -62.5 | 15.6 / -15.6 |
 | G | G | min_pulse_width | 93.8 / - | 140.6 / - | 64.4 / - |
 
 ## Input-pin internal power

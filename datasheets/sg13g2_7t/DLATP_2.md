@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 31.2 / 85.9 | 54.7 / 140.6 | 23.4 / 54.7 |
-| D | G | hold_falling | 0.0 / -46.9 | -7.8 / -78.1 | 0.0 / -31.2 |
+| D | G | setup_falling | 39.1 / 93.8 | 62.5 / 148.4 | 31.3 / 62.5 |
+| D | G | hold_falling | 7.8 / -39.1 | 0.0 / -70.3 | 7.8 / -23.4 |
 | G | G | min_pulse_width | 105.5 / - | 164.1 / - | 70.3 / - |
 
 ## Input-pin internal power

@@ -48,11 +48,11 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 54.7 / 78.1 | 93.8 / 125.0 | 39.1 / 54.7 |
-| D | G | hold_falling | 0.0 / -39.1 | 0.0 / -70.3 | 7.8 / -23.4 |
+| D | G | setup_falling | 62.5 / 85.9 | 101.6 / 132.8 | 46.9 / 62.5 |
+| D | G | hold_falling | 7.8 / -31.2 | 7.8 / -62.5 | 15.6 / -15.6 |
 | G | G | min_pulse_width | 93.8 / - | 146.5 / - | 64.4 / - |
-| RN | G | recovery_falling | 15.6 / - | 23.4 / - | 7.8 / - |
-| RN | G | removal_falling | 125.0 / - | 187.5 / - | 85.9 / - |
+| RN | G | recovery_falling | 23.4 / - | 31.3 / - | 15.6 / - |
+| RN | G | removal_falling | 132.8 / - | 195.3 / - | 93.8 / - |
 
 ## Input-pin internal power
 

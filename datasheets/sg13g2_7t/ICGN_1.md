@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_falling | 101.6 / 70.3 | 156.2 / 109.4 | 70.3 / 46.9 |
-| E | CLK | hold_falling | -62.5 / -23.4 | -93.8 / -31.2 | -39.1 / -15.6 |
+| E | CLK | setup_falling | 109.4 / 78.1 | 164.1 / 117.2 | 78.1 / 54.7 |
+| E | CLK | hold_falling | -54.7 / -15.6 | -85.9 / -23.4 | -31.2 / -7.8 |
 
 ## Input-pin internal power
 

@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 117.2 / 85.9 | 187.5 / 125.0 | 78.1 / 62.5 |
-| E | CLK | hold_rising | -46.9 / -70.3 | -70.3 / -101.6 | -31.2 / -46.9 |
+| E | CLK | setup_rising | 125.0 / 93.8 | 195.3 / 132.8 | 85.9 / 70.3 |
+| E | CLK | hold_rising | -31.2 / -62.5 | -62.5 / -93.7 | -23.4 / -39.1 |
 
 ## Input-pin internal power
 

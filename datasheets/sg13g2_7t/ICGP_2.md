@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 101.6 / 78.1 | 164.1 / 125.0 | 70.3 / 54.7 |
-| E | CLK | hold_rising | -39.1 / -62.5 | -70.3 / -93.8 | -31.2 / -39.1 |
+| E | CLK | setup_rising | 109.4 / 85.9 | 171.9 / 132.8 | 78.1 / 62.5 |
+| E | CLK | hold_rising | -31.2 / -54.7 | -62.5 / -85.9 | -23.4 / -31.2 |
 
 ## Input-pin internal power
 
