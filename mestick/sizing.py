@@ -773,9 +773,22 @@ def _rank(row):
 # the clock net more than the kit's loses however balanced it is; the delay bound keeps the budget
 # from being met by a cell too small to drive its load. The chosen row is the most balanced
 # in-specification row (then area, then energy: _rank). A cell with no row in specification keeps the
-# row NEAREST to it: among drive-keeping rows, the smallest worst excess over the budgets
-# (max over corners and figures of ours / kit - 1), then _rank; it is listed in reports/unmet.md.
+# row NEAREST to it: among drive-keeping rows, those within the balance target first (below), then the
+# smallest worst excess over the budgets (max over corners and figures of ours / kit - 1), then _rank;
+# it is listed in reports/unmet.md.
 SPEC_FIGURES = ("cin_ff", "delay_ps")
+# The balance targets (worst-corner imbalance): the clock inverters, buffers, muxes, NAND and latches at most
+# IMB_CLOCK whatever the kit's; the clock gates at most IMB_LIMIT, or at most the kit peer's. reports/unmet.md
+# lists a chosen row over its target. A NEAREST row is taken among the rows within the target first: a clock
+# gate out of balance cuts its gated clock's pulse (the glitch bench's 90 % of the clock's active phase,
+# mestick/icg_glitch.py), which no closeness to the budgets makes up for.
+IMB_LIMIT = 0.05
+IMB_CLOCK = 0.03
+CLOCK_FAMILIES = ("CKINV", "CKBUF", "CKMUX2", "CKNAND2", "DLATP", "DLATN", "DLATRN")
+
+
+def balance_target(name: str) -> float:
+    return IMB_CLOCK if family(name) in CLOCK_FAMILIES else IMB_LIMIT
 
 
 def budgets(t) -> dict:
@@ -1064,12 +1077,18 @@ def _rank_point(row, kit):
     """The order of the search's points: in specification first (then the choice rule's _rank), else by
     the excess over the budgets; a point without layout last."""
     if (row.get("layout") or "ok") != "ok":
-        return (3, 0.0, ())
+        return (3, 0, 0.0, ())
     if row.get("in_spec") == "yes":
-        return (0, 0.0, _rank(row))
+        return (0, 0, 0.0, _rank(row))
     if row.get("drive_ok") == "yes" and kit is not None:
-        return (1, excess(row, kit), _rank(row))
-    return (2, 0.0, _rank(row))
+        return (1, *near_key(row, kit))
+    return (2, 0, 0.0, _rank(row))
+
+
+def near_key(row, kit) -> tuple:
+    """The order of drive-keeping rows out of specification: within the balance target first, then the
+    smaller worst excess over the budgets, then _rank."""
+    return int(worst(row) > balance_target(row["cell"])), excess(row, kit), _rank(row)
 
 
 def _best(points, kit) -> dict:
@@ -1197,7 +1216,8 @@ def check_table(rows: list[dict], ref=None, kit=None) -> dict:
                              f"{ch['in_spec']}) is not the most balanced in-specification row: {want['sizing']} "
                              f"has {worst(want):.4f}")
         raise TableError(f"{cell}: no row is in specification and the chosen row {ch['sizing']} is not the nearest "
-                         f"to it: {want['sizing']} exceeds its budgets by {excess(want, kit):.1%}")
+                         f"to it: {want['sizing']} (worst-corner imbalance {worst(want):.4f}) exceeds its budgets by "
+                         f"{excess(want, kit):.1%}")
     for r in rows:
         if r is ch or r.get("in_spec") != "yes":
             continue
@@ -1227,7 +1247,8 @@ def header_comment(kit=None) -> list[str]:
          "# imb = |tplh - tphl| / mean; energy per clock cycle from VDD and the inputs; in_spec = drive_ok and, "
          "at every corner, clock-pin cin <= the kit peer's and max(tplh, tphl) <= the kit peer's (same bench); "
          "chosen (*) = min worst-corner imb among in_spec rows (then area, then tt energy), or, with no row "
-         "in_spec, the drive_ok row nearest to it (smallest worst ratio over the budgets); layout != ok: the "
+         "in_spec, the drive_ok row nearest to it (within the balance target first, then the smallest worst ratio "
+         "over the budgets); layout != ok: the "
          "generator found no layout (none), or the output does not reach the rails on the bench (no figures): "
          "never chosen; see mestick/sizing.py"]
     if kit is None:
@@ -1508,7 +1529,7 @@ def check(names: list[str], template_path: str, jobs: int, rerun: bool = True, l
             r = fresh[nb["sizing"]]
             nb_ok = spec(r, ref, kit.get(n))[0]
             if ((nb_ok and not ch_ok) or (nb_ok and ch_ok and worst(r) < worst(ch))
-                    or (not nb_ok and not ch_ok and kit.get(n) and excess(r, kit[n]) < excess(ch, kit[n]))):
+                    or (not nb_ok and not ch_ok and kit.get(n) and near_key(r, kit[n]) < near_key(ch, kit[n]))):
                 bad.append(f"{n}: neighbour {nb['sizing']} ({worst(r):.4f}, in_spec {nb_ok}) now beats the chosen "
                            f"{ch['sizing']} ({worst(ch):.4f}, in_spec {ch_ok}): rerun `make sizing`")
         log(f"{n}: rerun chosen {ch['sizing']} imb tt {ch['tt_imb']:.4f} ss {ch['ss_imb']:.4f}"

@@ -23,9 +23,7 @@ from . import ROOT, MestickError
 OUT = ROOT / "reports" / "unmet.md"
 TEMPLATE = ROOT / "templates" / "sg13g2_8t.toml"     # the clock-power targets are the 8-track's
 ENERGY_GOAL = 0.8          # the library's goal: energy per cycle at most 0.8x the kit peer's
-IMB_LIMIT = 0.05           # clock gates: worst-corner imbalance at most 5 %, or at most the kit peer's
-IMB_CLOCK = 0.03           # the clock inverters, buffers, muxes, NAND and latches: at most 3 %, whatever the kit's
-CLOCK_FAMILIES = ("CKINV", "CKBUF", "CKMUX2", "CKNAND2", "DLATP", "DLATN", "DLATRN")
+from .sizing import CLOCK_FAMILIES, IMB_CLOCK, IMB_LIMIT       # the balance targets (mestick/sizing.py)
 GOAL = "clock-power targets: sizing.spec, mestick/unmet.py"
 SIZING_CMD = "make sizing (tables), make sizing-check (reruns the chosen row)"
 BLOCK_CMD = "make compare"

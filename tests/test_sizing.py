@@ -222,7 +222,7 @@ def test_spec_delay_budget_edge(delay, inside):
 
 def test_no_row_in_spec_keeps_the_nearest():
     rows = [_row("ZN=1n1p", 0.01, 0.01, cin=6.0),               # 50 % over
-            _row("ZN=1n1p1.12w", 0.20, 0.20, cin=4.4),          # 10 % over: the nearest
+            _row("ZN=1n1p1.12w", 0.02, 0.02, cin=4.4),          # 10 % over: the nearest
             _row("ZN=1n2p", 0.02, 0.02, cin=4.2, delay=125.0)]  # 25 % over on delay
     ch = sizing.choose(rows, None, KIT)
     assert ch["sizing"] == "ZN=1n1p1.12w" and sizing.nearest_only(rows)
@@ -231,6 +231,17 @@ def test_no_row_in_spec_keeps_the_nearest():
     bad[0]["chosen"], bad[1]["chosen"] = "*", ""
     with pytest.raises(sizing.TableError, match="not the nearest"):
         sizing.check_table(bad, None, KIT)
+
+
+@pytest.mark.parametrize("imb,nearest", [(sizing.IMB_CLOCK, "ZN=1n1p1.12w"), (sizing.IMB_CLOCK + 1e-4, "ZN=1n2p")])
+def test_the_nearest_row_is_taken_within_the_balance_target_first(imb, nearest):
+    """Among rows out of specification, one within the balance target (CKINV: IMB_CLOCK) beats one nearer to
+    the budgets but out of balance: at the target it is within, just past it it is not."""
+    rows = [_row("ZN=1n1p1.12w", imb, imb, cin=4.4),            # 10 % over
+            _row("ZN=1n2p", 0.02, 0.02, cin=4.2, delay=125.0)]  # 25 % over, balanced
+    assert sizing.choose(rows, None, KIT)["sizing"] == nearest
+    # both orders of the rows give the same choice
+    assert sizing.choose(list(reversed(copy.deepcopy(rows))), None, KIT)["sizing"] == nearest
 
 
 def test_energy_per_cycle_grows_by_the_load_charge(tmp_path, tmpl):

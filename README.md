@@ -20,7 +20,7 @@ since the start, and a SIGTERM (a CI time limit) prints the table so far before 
 After it comes the damage table: each damaged copy that `mestick/damage.py` asks of the stages (spacing cut, inner node
 cut, ICGP_1 feedback contact, TAP ties, swapped pins on DLATP_1 and CKMUX2_1, a stick order onto a
 blocked pin, a moved LEF pin, a halved Liberty delay, CKMUX2_1 in place of the clock switch, a
-damaged CLKSWITCH model) with the check that caught it, per height. Every damage check writes its
+damaged CLKSWITCH model, an ICGP_1 whose latch stays open while GCLK is on) with the check that caught it, per height. Every damage check writes its
 verdict to a ledger (`mestick/damage.py`, `build/damage.jsonl`); a case not caught, or not run, fails
 `make test`.
 
@@ -88,18 +88,18 @@ skipped check:
 | `templates/sg13g2_7t.toml` | the 7-track row template (2.94 um): the same sources build it (`make <target> TEMPLATE=templates/sg13g2_7t.toml`); cells it does not offer are listed in its `[library]` table with the reason, and `make sticks` checks they still do not place |
 | `mestick/template.py` | reads and validates a template |
 | `mestick/netlist.py` | cell-building helpers (Hdl21), flat `Circuit`, SPICE and CDL export |
-| `mestick/cells/*.py` | the cells, one file per family |
+| `mestick/cells/*.py` | the cells, one file per family (the clock gates, `clockgates.py`: on 8 tracks the enable latch is a C2MOS latch clocked from ckb and ckbb = ~ckb, so CLK drives the ckb inverter and the output gate's clock input alone, and ICGN's output is a NAND of ckb and q; on 7 tracks the pass-gate latch clocked from CLK and ckb, which the 3 PMOS tracks route) |
 | `mestick/verilog.py` | Verilog models of the cells (`specify`: path delays, `$setup`/`$hold` on latches and clock gates) |
 | `mestick/functional.py` | pre-layout functional check: one bench, ngspice vs Icarus, tt and ss (its damage cases: tests/damage/) |
 | `mestick/extract.py` | parasitic extraction: klayout-pex 2.5D in its own Python 3.12 venv (`make kpex-venv`), tapless cells framed between TAPs, LVS-matched only (`make extract`, once per layout: a stamp `build/.extract-<t>.stamp` after the layout's, so `make postlayout`, `sizing-check`, `liberty-ci` and the clock-quality bench read one extraction) |
-| `mestick/sizing.py`, `sizing/` | finger sizing: every stated finger-count combination (rules R1-R3), and on the 8-track, for each, a search of its finger widths on the template's 5 nm width grid between `width_min` (0.30) and the band (rule R4: at most 8 evaluations per combination: the clock-pin stage scaled to the clock-pin budget, then the N:P split of the output stage and of its driver, for the least worst-corner imbalance; every point in `sizing/<template>/trace/<CELL>.csv`); every point laid out, extracted and simulated at tt and ss (delay, slew, imbalance, clock-pin capacitance, energy per clock cycle from VDD and the inputs, leakage, drive currents, area); one committed table per cell (`sizing/<template>/<CELL>.csv`, one row per finger combination at its searched widths, with its `in_spec` flag and reason, chosen row marked `*`; `check_trace` refuses a row that is not its combination's best traced point), `sizing/<template>/SUMMARY.md`. The specification: the drive promise, and clock-pin capacitance and slower-edge delay at most the kit peer's at both corners; the chosen row is the most balanced in-specification row (then area, then energy), or, when none is, the nearest (listed in `reports/unmet.md`). `make sizing` (budgets, then the whole enumeration), `make sizing-check` (CI: budgets measured again, chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase) and `bench/bench_width_search.py` (rows, points and minutes per cell, from the traces), figures in `reports/sizing_speed.md` |
+| `mestick/sizing.py`, `sizing/` | finger sizing: every stated finger-count combination (rules R1-R3, with R2s and R3s: a series stack may take half a unit), and on the 8-track, for each, a search of its finger widths on the template's 5 nm width grid between `width_min` (0.30) and the band (rule R4: at most 8 evaluations per combination: the clock-pin stage scaled to the clock-pin budget, then the N:P split of the output stage and of its driver, for the least worst-corner imbalance; every point in `sizing/<template>/trace/<CELL>.csv`); every point laid out, extracted and simulated at tt and ss (delay, slew, imbalance, clock-pin capacitance, energy per clock cycle from VDD and the inputs, leakage, drive currents, area); one committed table per cell (`sizing/<template>/<CELL>.csv`, one row per finger combination at its searched widths, with its `in_spec` flag and reason, chosen row marked `*`; `check_trace` refuses a row that is not its combination's best traced point), `sizing/<template>/SUMMARY.md`. The specification: the drive promise, and clock-pin capacitance and slower-edge delay at most the kit peer's at both corners; the chosen row is the most balanced in-specification row (then area, then energy), or, when none is, the nearest (listed in `reports/unmet.md`). `make sizing` (budgets, then the whole enumeration), `make sizing-check` (CI: budgets measured again, chosen row + one neighbour rerun, the library cell must be the chosen row; `make postlayout` checks its extracted netlist); a template's not-offered cells are skipped with the reason; ngspice runs on one thread (`set num_threads=1`: same figures, a third less CPU); timing `bench/bench_sizing.py` (wall and CPU per phase) and `bench/bench_width_search.py` (rows, points and minutes per cell, from the traces), figures in `reports/sizing_speed.md` |
 | `mestick/kitpeer.py`, `sizing/KIT.csv` | the sizing's budgets: each cell's nearest kit cell (`clockquality.PEERS`) cut from the kit's GDS, extracted by the same kpex run as ours (measurement only, never reused as geometry) and simulated on our cell's sizing bench at tt and ss (`python -m mestick.kitpeer [--check]`) |
 | `mestick/citime.py`, `reports/ci_time.md`, `bench/bench_ci.py` | CI's own minutes: the stage tables of two `make test` runs (before and after a change, same machine) committed in `reports/ci_time/`, compared per stage in `reports/ci_time.md` (`python -m mestick.citime --before LOG --after LOG`); CI's targets there are rows of `reports/unmet.md` while unmet; `bench/bench_ci.py` runs the heaviest stages and prints their CPU minutes |
 | `mestick/unmet.py`, `reports/unmet.md` | the one list of figures not yet met (figure, goal and where it is stated, measured value, command), written from the committed tables, `sizing/KIT.csv` and `reports/block_compare.md`; `make test` prints it last; a stale copy fails `tests/test_unmet.py`; no release while it has a row |
 | `mestick/placement.py` | the placement the Euler search hands to the stick router |
 | `mestick/stages.py` | runs the sign-off stages and prints their times |
 | `lef/`, `lib/`, `datasheets/<t>/` | the committed views: library LEF, Liberty at three corners, one datasheet per cell (`make views`; `mestick/views.py` checks them) |
-| `mestick/characterize.py`, `mestick/liberty.py`, `mestick/datasheet.py` | our ngspice characterizer, the Liberty writer (liberty-parser), the datasheet pages |
+| `mestick/characterize.py`, `mestick/liberty.py`, `mestick/datasheet.py` | our ngspice characterizer (constraints by bisection, each passing margin simulated again at full accuracy and moved up a step while it fails there), the Liberty writer (liberty-parser; setup, hold, recovery and removal published one bisection step later than the passing margin: `liberty.CONSTRAINT_GUARD`), the datasheet pages |
 | `mestick/lef.py` | LEF from the cells' GDS and the template (SITE, MACROs, Metal1.pin pins, OBS) and the LEF-vs-layout check |
 | `mestick/platform.py` | an OpenROAD-flow-scripts platform generated into `build/<t>/platform/` from a copy of the kit's ihp-sg13g2 |
 | `mestick/block.py`, `block/` | the clock-bank block (every first-release cell): flow, kit DRC and LVS, clock skew report |

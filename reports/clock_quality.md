@@ -25,10 +25,10 @@ Our cells are pre-layout (no wiring parasitics) and the kit's SPICE netlists are
 | DLATP_2 | G->Q | 176.2 / 182.8 | sg13g2_dlhq_1 | 233.2 / 228.5 | 3.7 | 2.0 | – | – | 7.6 | 7.8 |
 | DLATN_1 | GN->Q | 197.7 / 191.2 | sg13g2_dllrq_1 | 291.0 / 232.1 | 3.3 | 22.5 | – | – | 7.5 | 7.8 |
 | DLATRN_1 | G->Q | 222.0 / 225.4 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 1.5 | 5.4 | – | – | 7.6 | 7.9 |
-| ICGP_1 | CLK->GCLK | 128.7 / 121.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 5.6 | 13.9 | – | – | 7.1 | 7.2 |
-| ICGP_2 | CLK->GCLK | 105.1 / 106.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 1.6 | 13.9 | – | – | 6.8 | 7.2 |
-| ICGPT_1 | CLK->GCLK | 126.1 / 124.2 | sg13g2_lgcp_1 | 159.8 / 139.1 | 1.5 | 13.9 | – | – | 7.0 | 7.2 |
-| ICGN_1 | CLK->GCLK | 145.9 / 153.0 | sg13g2_lgcp_1 | 158.3 / 139.1 | 4.8 | 12.9 | – | – | 7.4 | 7.2 |
+| ICGP_1 | CLK->GCLK | 147.7 / 149.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 1.4 | 13.9 | – | – | 7.2 | 7.2 |
+| ICGP_2 | CLK->GCLK | 150.3 / 120.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 21.8 | 13.9 | – | – | 7.4 | 7.2 |
+| ICGPT_1 | CLK->GCLK | 141.6 / 146.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 3.6 | 13.9 | – | – | 7.3 | 7.2 |
+| ICGN_1 | CLK->GCLK | 133.4 / 133.3 | sg13g2_lgcp_1 | 158.3 / 139.1 | 0.1 | 12.9 | – | – | 7.0 | 7.2 |
 
 Our extracted cells (klayout-pex 2.5D, build/<t>/pex) on the same bench: what the Liberty in lib/ is characterized from. The kit's delays are from its SPICE netlist only, so the table above stays the like-for-like comparison of delays (the clock-power table below has both sides extracted).
 
@@ -49,10 +49,10 @@ Our extracted cells (klayout-pex 2.5D, build/<t>/pex) on the same bench: what th
 | DLATP_2 | G->Q | 209.0 / 210.6 | 0.8 | – | 7.8 |
 | DLATN_1 | GN->Q | 221.7 / 221.3 | 0.2 | – | 7.6 |
 | DLATRN_1 | G->Q | 249.0 / 248.3 | 0.3 | – | 7.8 |
-| ICGP_1 | CLK->GCLK | 135.3 / 128.3 | 5.3 | – | 7.1 |
-| ICGP_2 | CLK->GCLK | 112.5 / 114.6 | 1.9 | – | 6.9 |
-| ICGPT_1 | CLK->GCLK | 131.0 / 129.3 | 1.4 | – | 7.0 |
-| ICGN_1 | CLK->GCLK | 157.1 / 163.9 | 4.2 | – | 7.5 |
+| ICGP_1 | CLK->GCLK | 157.7 / 156.8 | 0.6 | – | 7.3 |
+| ICGP_2 | CLK->GCLK | 178.3 / 138.5 | 25.1 | – | 7.8 |
+| ICGPT_1 | CLK->GCLK | 157.8 / 158.9 | 0.7 | – | 7.5 |
+| ICGN_1 | CLK->GCLK | 150.9 / 151.0 | 0.1 | – | 7.1 |
 
 Clock power: our extracted netlist (klayout-pex 2.5D, build/<t>/pex) beside the kit cell's extracted netlist: mestick/kitpeer.py cuts the kit cell out of the kit's GDS and extracts it with the same kpex 2.5D (CC) run as ours (measurement only, its geometry is never reused), so both sides carry wiring. The bench above (mos_tt, 25 C, 1.20 V, the clock arc's 96.6 ps ramp and 23.4 fF load, side inputs held), in a simulation of its own (mestick/clockquality.py, not the sizing's bench).
 
@@ -77,9 +77,9 @@ Clock power: our extracted netlist (klayout-pex 2.5D, build/<t>/pex) beside the 
 | DLATP_2 | G | sg13g2_dlhq_1 | 3.679 | 3.659 | 1.006 | 58.85 | 58.76 | 1.002 |
 | DLATN_1 | GN | sg13g2_dllrq_1 | 3.667 | 3.658 | 1.002 | 53.93 | 56.22 | 0.959 |
 | DLATRN_1 | G | sg13g2_dlhrq_1 | 3.497 | 3.701 | 0.945 | 59.72 | 57.70 | 1.035 |
-| ICGP_1 | CLK | sg13g2_lgcp_1 | 13.977 | 6.766 | 2.066 | 61.23 | 69.60 | 0.880 |
-| ICGP_2 | CLK | sg13g2_lgcp_1 | 13.843 | 6.766 | 2.046 | 69.33 | 69.60 | 0.996 |
-| ICGPT_1 | CLK | sg13g2_lgcp_1 | 14.112 | 6.766 | 2.086 | 61.98 | 69.60 | 0.891 |
-| ICGN_1 | CLK | sg13g2_lgcp_1 | 14.279 | 6.736 | 2.120 | 75.15 | 69.34 | 1.084 |
+| ICGP_1 | CLK | sg13g2_lgcp_1 | 6.611 | 6.766 | 0.977 | 65.96 | 69.60 | 0.948 |
+| ICGP_2 | CLK | sg13g2_lgcp_1 | 6.721 | 6.766 | 0.993 | 77.98 | 69.60 | 1.120 |
+| ICGPT_1 | CLK | sg13g2_lgcp_1 | 6.597 | 6.766 | 0.975 | 75.05 | 69.60 | 1.078 |
+| ICGN_1 | CLK | sg13g2_lgcp_1 | 4.704 | 6.736 | 0.698 | 70.62 | 69.34 | 1.018 |
 
-Run time: 0.2 min.
+Run time: 0.5 min.

@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | GN | setup_rising | 78.1 / 31.2 | 125.0 / 39.1 | 54.7 / 15.6 |
-| D | GN | hold_rising | -31.2 / 0.0 | -62.5 / 0.0 | -23.4 / 0.0 |
+| D | GN | setup_rising | 85.9 / 39.1 | 132.8 / 46.9 | 62.5 / 23.4 |
+| D | GN | hold_rising | -23.4 / 7.8 | -54.7 / 7.8 | -15.6 / 7.8 |
 | GN | GN | min_pulse_width | - / 93.8 | - / 146.5 | - / 64.4 |
 
 ## Input-pin internal power

@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 23.4 / 70.3 | 46.9 / 101.6 | 23.4 / 46.9 |
-| D | G | hold_falling | 0.0 / -31.2 | 0.0 / -54.7 | 7.8 / -23.4 |
+| D | G | setup_falling | 31.3 / 78.1 | 54.7 / 109.4 | 31.3 / 54.7 |
+| D | G | hold_falling | 15.6 / -23.4 | 7.8 / -46.9 | 15.6 / -15.6 |
 | G | G | min_pulse_width | 99.6 / - | 158.2 / - | 70.3 / - |
 
 ## Input-pin internal power

@@ -45,8 +45,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 23.4 / 70.3 | 46.9 / 117.2 | 23.4 / 46.9 |
-| D | G | hold_falling | 7.8 / -39.1 | 0.0 / -62.5 | 0.0 / -23.4 |
+| D | G | setup_falling | 31.3 / 85.9 | 62.5 / 125.0 | 31.3 / 54.7 |
+| D | G | hold_falling | 15.6 / -31.2 | 7.8 / -54.7 | 7.8 / -15.6 |
 | G | G | min_pulse_width | 117.2 / - | 181.6 / - | 76.2 / - |
 
 ## Input-pin internal power

@@ -48,11 +48,11 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| D | G | setup_falling | 31.2 / 93.8 | 54.7 / 140.6 | 23.4 / 62.5 |
-| D | G | hold_falling | -7.8 / -46.9 | -15.6 / -78.1 | 0.0 / -31.2 |
+| D | G | setup_falling | 39.1 / 101.6 | 62.5 / 156.3 | 31.3 / 70.3 |
+| D | G | hold_falling | 0.0 / -39.1 | -7.8 / -70.3 | 7.8 / -23.4 |
 | G | G | min_pulse_width | 117.2 / - | 181.6 / - | 82.0 / - |
-| RN | G | recovery_falling | -101.6 / - | -148.4 / - | -62.5 / - |
-| RN | G | removal_falling | 234.4 / - | 359.4 / - | 156.2 / - |
+| RN | G | recovery_falling | -93.7 / - | -140.6 / - | -54.7 / - |
+| RN | G | removal_falling | 242.2 / - | 367.2 / - | 164.1 / - |
 
 ## Input-pin internal power
 

@@ -17,11 +17,11 @@ Post-extraction (kpex 2.5D CC), input ramp 20-80 96.6 ps, load {1: 23.4, 2: 39.0
 | DLATN_1 | 2 (14 points) | Q=1n2p0.455w;g=1n0.56w1p1.055w | in | 0.002 / 0.007 | 0.236 / 0.235 | 231.7 / 339.6 | 3.63 / 3.66 | 53.4 / 55.8 | 17.74 / 29.03 | sg13g2_dllrq_1 |
 | DLATRN_1 | 3 (11 points) (1 without layout) | Q=1n2p1.225w;gn=1n0.525w1p0.995w | in | 0.004 / 0.002 | 0.004 / 0.009 | 259.8 / 290.1 | 3.50 / 3.70 | 59.1 / 57.2 | 22.58 / 27.22 | sg13g2_dlhrq_1 |
 | ICGP_1 | 12 (75 points) (3 without layout) | GCLK=1n0.545w1p;nb=1n0.565w1p1.06w | in | 0.005 / 0.005 | 0.112 / 0.138 | 167.1 / 169.9 | 6.61 / 6.73 | 65.3 / 68.9 | 22.58 / 27.22 | sg13g2_lgcp_1 |
-| ICGP_2 | 18 (91 points) (6 without layout) | GCLK=2n2p;nb=1n0.495w2p0.445w | nearest | 0.215 / 0.258 | 0.133 / 0.144 | 209.0 / 213.3 | 6.71 / 6.73 | 100.3 / 91.6 | 27.42 / 27.22 | sg13g2_lgcp_1 |
+| ICGP_2 | 18 (91 points) (6 without layout) | GCLK=2n2p;nb=1n0.645w2p0.37w | nearest | 0.005 / 0.010 | 0.133 / 0.144 | 181.8 / 213.3 | 6.76 / 6.73 | 100.3 / 91.6 | 27.42 / 27.22 | sg13g2_lgcp_1 |
 | ICGPT_1 | 12 (25 points) (10 without layout) | GCLK=1n0.735w2p;nb=1n0.51w1p0.97w | in | 0.011 / 0.011 | 0.112 / 0.138 | 168.8 / 169.9 | 6.60 / 6.73 | 74.4 / 68.9 | 25.80 / 27.22 | sg13g2_lgcp_1 |
 | ICGN_1 | 4 (19 points) | GCLK=2n2p0.76w;ckb=1n1p | in | 0.003 / 0.004 | 0.112 / 0.138 | 161.5 / 169.9 | 4.70 / 6.73 | 70.2 / 68.9 | 24.19 / 27.22 | sg13g2_lgcp_1 |
 | CKMUX2_1 | 2 (8 points) | Z=1n2p0.53w | in | 0.001 / 0.001 | 0.118 / 0.131 | 202.5 / 206.7 | 3.77 / 3.97 | 57.4 / 54.1 | 16.13 / 18.14 | sg13g2_mux2_1 |
 | CKMUX2_2 | 3 (13 points) | Z=2n2p0.965w | in | 0.003 / 0.003 | 0.172 / 0.178 | 214.9 / 229.3 | 3.79 / 3.94 | 87.3 / 85.0 | 16.13 / 19.96 | sg13g2_mux2_2 |
 | CKNAND2_1 | 4 (27 points) | ZN=1n1p0.755w | in | 0.021 / 0.028 | 0.248 / 0.327 | 153.3 / 153.8 | 3.50 / 4.23 | 39.4 / 40.6 | 6.45 / 7.26 | sg13g2_nand2_1 |
 
-1161 points evaluated; 12.4 s per point on one job (layout + extraction + two corners), 239.5 CPU-minutes in all.
+1161 points evaluated; 12.0 s per point on one job (layout + extraction + two corners), 231.4 CPU-minutes in all.
