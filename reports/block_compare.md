@@ -5,29 +5,29 @@ Written by `make compare` (`python -m mestick.compare`) from the routed blocks o
 | quantity | mestick sg13g2_8t | mestick sg13g2_7t | kit sg13g2_stdcell |
 |---|---:|---:|---:|
 | instances (no filler) | 381 | 391 | 302 |
-| cell area (um^2) | 5454 | 4790 | 7704 |
+| cell area (um^2) | 5456 | 4790 | 7704 |
 | cell area vs kit | 0.71 | 0.62 | 1.00 |
 | core area (um^2) | 10161 | 10076 | 9526 |
 | utilization (%) | 53.7 | 47.5 | 80.9 |
-| wirelength (um) | 4364 | 4038 | 6267 |
-| g0 insertion delay (ns) | 1.120..1.170 | 1.089..1.203 | 0.924..0.996 |
-| g0 skew (ns) | 0.026 | 0.064 | 0.029 |
-| g1 insertion delay (ns) | 1.029..1.072 | 1.047..1.129 | 0.951..1.025 |
-| g1 skew (ns) | 0.036 | 0.064 | 0.029 |
-| g2 insertion delay (ns) | 1.009..1.054 | 1.010..1.123 | 0.876..0.933 |
-| g2 skew (ns) | 0.030 | 0.060 | 0.028 |
-| g3 insertion delay (ns) | 1.002..1.079 | 1.004..1.153 | 0.810..1.186 |
-| g3 skew (ns) | 0.033 | 0.071 | 0.325 |
-| g4 insertion delay (ns) | 1.011..1.375 | 0.936..1.393 | 0.816..1.382 |
-| g4 skew (ns) | 0.347 | 0.454 | 0.567 |
-| g5 insertion delay (ns) | 1.579..1.669 | 1.572..1.732 | 1.317..1.364 |
-| g5 skew (ns) | 0.029 | 0.065 | 0.029 |
-| power clock (mW) | 0.4221 | 0.4425 | 0.3386 |
+| wirelength (um) | 4353 | 4038 | 6267 |
+| g0 insertion delay (ns) | 1.116..1.173 | 1.089..1.203 | 0.924..0.996 |
+| g0 skew (ns) | 0.031 | 0.064 | 0.029 |
+| g1 insertion delay (ns) | 1.073..1.115 | 1.047..1.129 | 0.951..1.025 |
+| g1 skew (ns) | 0.034 | 0.064 | 0.029 |
+| g2 insertion delay (ns) | 0.984..1.045 | 1.010..1.123 | 0.876..0.933 |
+| g2 skew (ns) | 0.034 | 0.060 | 0.028 |
+| g3 insertion delay (ns) | 0.966..1.010 | 1.004..1.153 | 0.810..1.186 |
+| g3 skew (ns) | 0.037 | 0.071 | 0.325 |
+| g4 insertion delay (ns) | 0.991..1.360 | 0.936..1.393 | 0.816..1.382 |
+| g4 skew (ns) | 0.352 | 0.454 | 0.567 |
+| g5 insertion delay (ns) | 1.597..1.644 | 1.572..1.732 | 1.317..1.364 |
+| g5 skew (ns) | 0.028 | 0.065 | 0.029 |
+| power clock (mW) | 0.4166 | 0.4425 | 0.3386 |
 | power sequential (mW) | 0.5037 | 0.4434 | 1.1716 |
-| power internal (mW) | 0.6377 | 0.5767 | 1.2924 |
-| power switching (mW) | 0.2904 | 0.3112 | 0.2278 |
-| power leakage (mW) | 0.000087 | 0.000075 | 0.000187 |
-| power total (mW) | 0.9283 | 0.8880 | 1.5204 |
+| power internal (mW) | 0.6441 | 0.5767 | 1.2924 |
+| power switching (mW) | 0.2785 | 0.3112 | 0.2278 |
+| power leakage (mW) | 0.000086 | 0.000075 | 0.000187 |
+| power total (mW) | 0.9226 | 0.8880 | 1.5204 |
 | power total vs kit | 0.61 | 0.58 | 1.00 |
 | kit DRC errors (merged GDS) | 0 | 0 | 0 |
 | kit LVS | match | match | match |
@@ -46,7 +46,7 @@ Substitutions:
 - kit: ICGN_1 (GCLK = CLK | !E) has no kit cell: sg13g2_dlhq_1 (E latched while CLK is high) + sg13g2_nand2b_1 (GCLK = !(!CLK & Q)).
 - the timing and power come from two characterizations: ours (our ngspice characterizer on the extracted cells) and the kit's own Liberty; the figures compare libraries as shipped.
 
-This run (`make compare`, shared machine): kit-cell flow 2.0 min wall, 6.7 CPU min; kit DRC + LVS 1.6 min wall, 1.6 CPU min.
+This run (`make compare`, shared machine): kit-cell flow 10.2 min wall, 12.0 CPU min; kit DRC + LVS 4.8 min wall, 3.2 CPU min.
 
 ## Where the skew comes from
 
@@ -54,22 +54,22 @@ Measured in the same OpenSTA run as the table above (typical Liberty, routed SPE
 
 | gated clock | block | edge | skew (ns) | late / early branch | from leaf input (ns) | from leaf driver (ns) | from leaf wire (ns) | leaf-driver spread (ns) | Liberty: at own load | with the kit's latch-enable cap | at the kit's load | sink pin cap / branch (fF) | leaf wire cap / branch (fF) | gate output slew (ns) |
 |---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| g0 | mestick sg13g2_8t | rise | 0.0263 | u_leaf0_4 (CKBUF_1) / u_leaf0_2 (CKBUF_4) | -0.0009 | 0.0270 | 0.0002 | 0.0270 | 0.0269 | 0.0140 | 0.0195 | 29.1 | 4.3 | 0.2074 |
+| g0 | mestick sg13g2_8t | rise | 0.0303 | u_leaf0_0 (CKBUF_1) / u_leaf0_2 (CKBUF_4) | 0.0002 | 0.0300 | 0.0001 | 0.0300 | 0.0298 | 0.0162 | 0.0217 | 29.1 | 4.4 | 0.1679 |
 | g0 | mestick sg13g2_7t | rise | 0.0636 | u_leaf0_3_a (2x CKINV_1) / u_leaf0_2 (CKBUF_4) | 0.0000 | 0.0622 | 0.0014 | 0.0622 | 0.0625 | 0.0371 | 0.0377 | 31.8 | 4.3 | 0.2953 |
 | g0 | kit sg13g2_stdcell | rise | 0.0276 | u_leaf0_0 (sg13g2_buf_1) / u_leaf0_1 (sg13g2_buf_2) | 0.0006 | 0.0270 | -0.0000 | 0.0270 | 0.0268 | - | - | 20.6 | 5.2 | 0.1146 |
-| g1 | mestick sg13g2_8t | rise | 0.0362 | u_leaf1_2_a (2x CKINV_1) / u_leaf1_1 (CKBUF_4) | 0.0000 | 0.0350 | 0.0012 | 0.0350 | 0.0353 | 0.0192 | 0.0224 | 29.0 | 4.8 | 0.1010 |
+| g1 | mestick sg13g2_8t | rise | 0.0338 | u_leaf1_3 (CKBUF_1) / u_leaf1_1 (CKBUF_4) | -0.0004 | 0.0314 | 0.0028 | 0.0322 | 0.0324 | 0.0192 | 0.0208 | 29.0 | 4.5 | 0.1086 |
 | g1 | mestick sg13g2_7t | rise | 0.0638 | u_leaf1_2_a (2x CKINV_1) / u_leaf1_1 (CKBUF_4) | 0.0005 | 0.0640 | -0.0007 | 0.0640 | 0.0633 | 0.0368 | 0.0500 | 31.8 | 4.0 | 0.1665 |
 | g1 | kit sg13g2_stdcell | rise | 0.0277 | u_leaf1_3 (sg13g2_buf_1) / u_leaf1_4 (sg13g2_buf_2) | 0.0013 | 0.0246 | 0.0018 | 0.0246 | 0.0250 | - | - | 20.6 | 6.2 | 0.1322 |
-| g2 | mestick sg13g2_8t | rise | 0.0302 | u_leaf2_2 (CKBUF_1) / u_leaf2_4 (CKBUF_4) | 0.0008 | 0.0291 | 0.0002 | 0.0291 | 0.0289 | 0.0162 | 0.0212 | 29.1 | 4.2 | 0.1923 |
+| g2 | mestick sg13g2_8t | rise | 0.0332 | u_leaf2_2 (CKBUF_1) / u_leaf2_4 (CKBUF_4) | -0.0003 | 0.0317 | 0.0019 | 0.0317 | 0.0318 | 0.0184 | 0.0316 | 29.1 | 4.2 | 0.1020 |
 | g2 | mestick sg13g2_7t | rise | 0.0594 | u_leaf2_1_a (2x CKINV_1) / u_leaf2_4 (CKBUF_4) | -0.0003 | 0.0604 | -0.0006 | 0.0604 | 0.0596 | 0.0332 | 0.0556 | 31.9 | 4.0 | 0.2747 |
 | g2 | kit sg13g2_stdcell | rise | 0.0266 | u_leaf2_1_a (2x sg13g2_inv_1) / u_leaf2_3 (sg13g2_buf_2) | 0.0002 | 0.0243 | 0.0021 | 0.0245 | 0.0248 | - | - | 20.6 | 7.1 | 0.1247 |
-| g3 | mestick sg13g2_8t | rise | 0.0325 | u_leaf3_1 (CKBUF_1) / u_leaf3_3 (CKBUF_4) | -0.0004 | 0.0315 | 0.0014 | 0.0315 | 0.0317 | 0.0185 | 0.0264 | 29.1 | 4.8 | 0.0832 |
+| g3 | mestick sg13g2_8t | rise | 0.0365 | u_leaf3_0_a (2x CKINV_1) / u_leaf3_3 (CKBUF_4) | 0.0005 | 0.0330 | 0.0029 | 0.0330 | 0.0340 | 0.0184 | 0.0253 | 29.1 | 4.9 | 0.1337 |
 | g3 | mestick sg13g2_7t | rise | 0.0703 | u_leaf3_4_a (2x CKINV_1) / u_leaf3_3 (CKBUF_4) | 0.0009 | 0.0681 | 0.0013 | 0.0681 | 0.0684 | 0.0419 | 0.0474 | 31.8 | 4.3 | 0.2265 |
 | g3 | kit sg13g2_stdcell | rise | 0.1778 | u_leaf3_1 (sg13g2_buf_1) / u_leaf3_3 (sg13g2_buf_4) | 0.1469 | 0.0299 | 0.0010 | 0.0300 | 0.0297 | - | - | 20.6 | 6.5 | 0.1038 |
-| g4 | mestick sg13g2_8t | fall | 0.1872 | u_leaf4_4 (CKBUF_1) / u_leaf4_2 (CKBUF_4) | 0.1604 | 0.0270 | -0.0002 | 0.0266 | 0.0264 | 0.0089 | 0.0146 | 28.9 | 4.2 | 0.0798 |
+| g4 | mestick sg13g2_8t | fall | 0.1918 | u_leaf4_3_a (2x CKINV_1) / u_leaf4_2 (CKBUF_4) | 0.1601 | 0.0303 | 0.0014 | 0.0299 | 0.0300 | 0.0123 | 0.0146 | 28.9 | 4.2 | 0.0770 |
 | g4 | mestick sg13g2_7t | rise | 0.2647 | u_leaf4_3_a (2x CKINV_1) / u_leaf4_2 (CKBUF_4) | 0.1892 | 0.0739 | 0.0016 | 0.0739 | 0.0744 | 0.0479 | 0.0556 | 31.8 | 4.0 | 0.0887 |
 | g4 | kit sg13g2_stdcell | rise | 0.3002 | u_leaf4_0 (sg13g2_buf_1) / u_leaf4_2 (sg13g2_buf_4) | 0.2665 | 0.0323 | 0.0014 | 0.0322 | 0.0327 | - | - | 20.6 | 6.5 | 0.0499 |
-| g5 | mestick sg13g2_8t | rise | 0.0288 | u_leaf5_3 (CKBUF_1) / u_leaf5_1 (CKBUF_4) | 0.0006 | 0.0278 | 0.0004 | 0.0275 | 0.0272 | 0.0146 | 0.0153 | 29.1 | 4.2 | 0.2210 |
+| g5 | mestick sg13g2_8t | rise | 0.0275 | u_leaf5_3 (CKBUF_1) / u_leaf5_1 (CKBUF_4) | -0.0005 | 0.0269 | 0.0010 | 0.0267 | 0.0271 | 0.0137 | 0.0156 | 29.1 | 4.2 | 0.2160 |
 | g5 | mestick sg13g2_7t | rise | 0.0650 | u_leaf5_2_a (2x CKINV_1) / u_leaf5_1 (CKBUF_4) | 0.0004 | 0.0645 | 0.0002 | 0.0641 | 0.0639 | 0.0385 | 0.0428 | 31.9 | 4.6 | 0.2466 |
 | g5 | kit sg13g2_stdcell | fall | 0.0267 | u_leaf5_3 (sg13g2_buf_1) / u_leaf5_1 (sg13g2_buf_4) | 0.0019 | 0.0241 | 0.0007 | 0.0201 | 0.0206 | - | - | 14.6 | 6.5 | 0.0954 |
 
@@ -77,11 +77,11 @@ g0's branches in each block (rise / fall edge; the other clocks' in `build/<t>/b
 
 | block | gated clock | leaf branch | leaf driver | sinks | sink pin cap rise / fall (fF) | leaf wire cap (fF) | at leaf input rise / fall (ns) | leaf driver delay rise / fall (ns) | leaf wire delay rise / fall (ns) | sinks, rise edge (ns) | sinks, fall edge (ns) |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| mestick sg13g2_8t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 29.0 / 28.9 | 3.3 | 0.4913 / 0.4867 | 0.1873 / 0.1719 | 0.0009 / 0.0009 | 0.6784..0.6795 | 0.6586..0.6595 |
-| mestick sg13g2_8t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 29.2 / 29.1 | 4.7 | 0.4913 / 0.4867 | 0.1658 / 0.1511 | 0.0018 / 0.0018 | 0.6569..0.6589 | 0.6377..0.6396 |
-| mestick sg13g2_8t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 29.0 / 28.9 | 5.1 | 0.4909 / 0.4863 | 0.1617 / 0.1474 | 0.0033 / 0.0032 | 0.6545..0.6559 | 0.6358..0.6370 |
-| mestick sg13g2_8t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 29.0 / 28.9 | 4.1 | 0.4909 / 0.4863 | 0.1805 / 0.1652 | 0.0024 / 0.0024 | 0.6719..0.6738 | 0.6522..0.6539 |
-| mestick sg13g2_8t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 29.2 / 29.1 | 4.1 | 0.4898 / 0.4852 | 0.1887 / 0.1731 | 0.0023 / 0.0023 | 0.6791..0.6807 | 0.6590..0.6605 |
+| mestick sg13g2_8t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 29.0 / 28.9 | 4.3 | 0.4835 / 0.4942 | 0.1793 / 0.1844 | 0.0016 / 0.0016 | 0.6627..0.6644 | 0.6786..0.6802 |
+| mestick sg13g2_8t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 29.2 / 29.1 | 4.3 | 0.4828 / 0.4934 | 0.1543 / 0.1630 | 0.0013 / 0.0013 | 0.6369..0.6383 | 0.6564..0.6577 |
+| mestick sg13g2_8t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 29.0 / 28.9 | 4.6 | 0.4835 / 0.4942 | 0.1493 / 0.1609 | 0.0028 / 0.0027 | 0.6341..0.6356 | 0.6565..0.6578 |
+| mestick sg13g2_8t | g0 | u_leaf0_3_a | 2x CKINV_1 | 8 | 29.0 / 28.9 | 4.5 | 0.4835 / 0.4942 | 0.1743 / 0.1754 | 0.0033 / 0.0033 | 0.6591..0.6611 | 0.6710..0.6728 |
+| mestick sg13g2_8t | g0 | u_leaf0_4 | CKBUF_1 | 8 | 29.2 / 29.1 | 4.2 | 0.4822 / 0.4928 | 0.1790 / 0.1841 | 0.0022 / 0.0022 | 0.6618..0.6634 | 0.6776..0.6791 |
 | mestick sg13g2_7t | g0 | u_leaf0_0 | CKBUF_1 | 8 | 31.7 / 31.7 | 4.7 | 0.4923 / 0.4744 | 0.1942 / 0.1858 | 0.0009 / 0.0009 | 0.6865..0.6874 | 0.6605..0.6611 |
 | mestick sg13g2_7t | g0 | u_leaf0_1 | CKBUF_2 | 8 | 31.9 / 31.9 | 3.8 | 0.4900 / 0.4722 | 0.1835 / 0.1611 | 0.0013 / 0.0013 | 0.6734..0.6748 | 0.6333..0.6346 |
 | mestick sg13g2_7t | g0 | u_leaf0_2 | CKBUF_4 | 8 | 32.0 / 32.0 | 3.7 | 0.4937 / 0.4758 | 0.1555 / 0.1401 | 0.0021 / 0.0021 | 0.6497..0.6513 | 0.6167..0.6181 |
@@ -93,9 +93,9 @@ g0's branches in each block (rise / fall edge; the other clocks' in `build/<t>/b
 | kit sg13g2_stdcell | g0 | u_leaf0_3_a | 2x sg13g2_inv_1 | 8 | 20.6 / 14.6 | 5.1 | 0.4163 / 0.4112 | 0.1480 / 0.1162 | 0.0014 / 0.0010 | 0.5636..0.5656 | 0.5256..0.5285 |
 | kit sg13g2_stdcell | g0 | u_leaf0_4 | sg13g2_buf_1 | 8 | 20.6 / 14.6 | 4.1 | 0.4163 / 0.4113 | 0.1571 / 0.1250 | 0.0014 / 0.0010 | 0.5733..0.5748 | 0.5349..0.5373 |
 
-- mestick sg13g2_8t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0304 ns against 0.0271 ns, +0.0032 ns; of that, +0.0047 ns in the leaf drivers' delay, -0.0008 ns in the leaf inputs (the gate's net), -0.0007 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch CKBUF_1 (3 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 29.1 fF against the kit's 20.6 fF; leaf wire 4.4 fF against 6.2 fF.
-  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0295 ns at our loads, 0.0160 ns with the kit's latch-enable capacitance on our wires, 0.0196 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0361 ns at ours. So of our +0.0053 ns more spread, +0.0136 ns is our latches' enable capacitance, -0.0036 ns our leaf wires' capacitance and -0.0047 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make -0.0066 ns). The gate (ICG) is common to all five branches: it adds -0.0008 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0300 ns (not less).
-  Verdict: the difference is in the cells (+0.0089 of +0.0032 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
+- mestick sg13g2_8t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0312 ns against 0.0271 ns, +0.0040 ns; of that, +0.0050 ns in the leaf drivers' delay, -0.0012 ns in the leaf inputs (the gate's net), +0.0003 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch CKBUF_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 29.1 fF against the kit's 20.6 fF; leaf wire 4.3 fF against 6.2 fF.
+  The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0303 ns at our loads, 0.0169 ns with the kit's latch-enable capacitance on our wires, 0.0224 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0365 ns at ours. So of our +0.0060 ns more spread, +0.0134 ns is our latches' enable capacitance, -0.0056 ns our leaf wires' capacitance and -0.0019 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make -0.0062 ns). The gate (ICG) is common to all five branches: it adds -0.0012 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0303 ns (not less).
+  Verdict: the difference is in the cells (+0.0115 of +0.0040 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).
 - mestick sg13g2_7t against kit sg13g2_stdcell, means over g0, g1, g2, g5 (each at its larger-skew edge): skew 0.0630 ns against 0.0271 ns, +0.0358 ns; of that, +0.0377 ns in the leaf drivers' delay, -0.0008 ns in the leaf inputs (the gate's net), -0.0011 ns in the leaf wires (the three add up to the difference). Most of it is in the leaf drivers' delay. Latest branch 2x CKINV_1 (4 of 4), earliest CKBUF_4 (4 of 4); the kit's latest sg13g2_buf_1 (3 of 4), earliest sg13g2_buf_2 (3 of 4). Latch-enable capacitance per branch (8 sinks, Liberty, rising) 31.9 fF against the kit's 20.6 fF; leaf wire 4.2 fF against 6.2 fF.
   The leaf drivers' delay spread from the Liberty tables at each branch's measured input slew: ours 0.0623 ns at our loads, 0.0364 ns with the kit's latch-enable capacitance on our wires, 0.0465 ns at the kit's whole load (its wire and latches); the kit's cells 0.0243 ns at their loads and 0.0418 ns at ours. So of our +0.0380 ns more spread, +0.0259 ns is our latches' enable capacitance, -0.0101 ns our leaf wires' capacitance and +0.0222 ns the leaf cells themselves at equal load (the kit's load; at ours the cells make +0.0205 ns). The gate (ICG) is common to all five branches: it adds -0.0008 ns through its net and acts only through its output slew, and with the kit gate's slew (x1.33, 20-80 to 10-90 % of a ramp) at our leaf inputs our spread would be 0.0719 ns (not less).
   Verdict: the difference is in the cells (+0.0482 of +0.0358 ns from the leaf cells' delay spread at equal load and the latch-enable capacitance they drive).

@@ -26,7 +26,7 @@ Our cells are pre-layout (no wiring parasitics) and the kit's SPICE netlists are
 | DLATN_1 | GN->Q | 197.7 / 191.2 | sg13g2_dllrq_1 | 291.0 / 232.1 | 3.3 | 22.5 | – | – | 7.5 | 7.8 |
 | DLATRN_1 | G->Q | 222.0 / 225.4 | sg13g2_dlhrq_1 | 254.7 / 241.3 | 1.5 | 5.4 | – | – | 7.6 | 7.9 |
 | ICGP_1 | CLK->GCLK | 147.7 / 149.7 | sg13g2_lgcp_1 | 159.8 / 139.1 | 1.4 | 13.9 | – | – | 7.2 | 7.2 |
-| ICGP_2 | CLK->GCLK | 150.3 / 120.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 21.8 | 13.9 | – | – | 7.4 | 7.2 |
+| ICGP_2 | CLK->GCLK | 129.9 / 130.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 0.7 | 13.9 | – | – | 7.2 | 7.2 |
 | ICGPT_1 | CLK->GCLK | 141.6 / 146.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 3.6 | 13.9 | – | – | 7.3 | 7.2 |
 | ICGN_1 | CLK->GCLK | 133.4 / 133.3 | sg13g2_lgcp_1 | 158.3 / 139.1 | 0.1 | 12.9 | – | – | 7.0 | 7.2 |
 
@@ -50,7 +50,7 @@ Our extracted cells (klayout-pex 2.5D, build/<t>/pex) on the same bench: what th
 | DLATN_1 | GN->Q | 221.7 / 221.3 | 0.2 | – | 7.6 |
 | DLATRN_1 | G->Q | 249.0 / 248.3 | 0.3 | – | 7.8 |
 | ICGP_1 | CLK->GCLK | 157.7 / 156.8 | 0.6 | – | 7.3 |
-| ICGP_2 | CLK->GCLK | 178.3 / 138.5 | 25.1 | – | 7.8 |
+| ICGP_2 | CLK->GCLK | 151.4 / 151.4 | 0.0 | – | 7.6 |
 | ICGPT_1 | CLK->GCLK | 157.8 / 158.9 | 0.7 | – | 7.5 |
 | ICGN_1 | CLK->GCLK | 150.9 / 151.0 | 0.1 | – | 7.1 |
 
@@ -78,8 +78,8 @@ Clock power: our extracted netlist (klayout-pex 2.5D, build/<t>/pex) beside the 
 | DLATN_1 | GN | sg13g2_dllrq_1 | 3.667 | 3.658 | 1.002 | 53.93 | 56.22 | 0.959 |
 | DLATRN_1 | G | sg13g2_dlhrq_1 | 3.497 | 3.701 | 0.945 | 59.72 | 57.70 | 1.035 |
 | ICGP_1 | CLK | sg13g2_lgcp_1 | 6.611 | 6.766 | 0.977 | 65.96 | 69.60 | 0.948 |
-| ICGP_2 | CLK | sg13g2_lgcp_1 | 6.721 | 6.766 | 0.993 | 77.98 | 69.60 | 1.120 |
+| ICGP_2 | CLK | sg13g2_lgcp_1 | 6.764 | 6.766 | 1.000 | 77.94 | 69.60 | 1.120 |
 | ICGPT_1 | CLK | sg13g2_lgcp_1 | 6.597 | 6.766 | 0.975 | 75.05 | 69.60 | 1.078 |
 | ICGN_1 | CLK | sg13g2_lgcp_1 | 4.704 | 6.736 | 0.698 | 70.62 | 69.34 | 1.018 |
 
-Run time: 0.5 min.
+Run time: 0.4 min.

@@ -26,8 +26,8 @@ Supply 1.08 .. 1.32 V, -40 .. 125 C (the three characterized corners).
 
 | pin | direction | C typ (fF) | C slow (fF) | C fast (fF) | max transition (ps) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input (clock) | 6.72 | 6.44 | 6.99 | 2507.4 | - |
-| E | input | 2.77 | 2.65 | 2.89 | 2507.4 | - |
+| CLK | input (clock) | 6.77 | 6.51 | 7.03 | 2507.4 | - |
+| E | input | 2.77 | 2.66 | 2.88 | 2507.4 | - |
 | GCLK | output | - | - | - | 2507.4 | 300 |
 
 ## Delays and output slews
@@ -36,7 +36,7 @@ At input slew 96.6 ps (10-90 %) and load 23.4 fF; delays 50-50 %, slews 10-90 %;
 
 | arc | type | delay typ | delay slow | delay fast | slew typ | slew slow | slew fast |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | 178.3 / 138.5 | 275.1 / 202.6 | 127.1 / 98.8 | 99.2 / 76.8 | 155.4 / 123.6 | 67.9 / 52.5 |
+| CLK -> GCLK | combinational | 151.4 / 151.4 | 228.7 / 223.6 | 109.6 / 106.9 | 89.6 / 81.2 | 139.2 / 130.4 | 61.1 / 55.2 |
 
 ## Constraints
 
@@ -44,8 +44,8 @@ Both slews 18.6 ps, output load 23.4 fF; ps, rise / fall of the constrained pin 
 
 | pin | related | type | typ | slow | fast |
 |---|---|---|---|---|---|
-| E | CLK | setup_rising | 125.0 / 62.5 | 203.1 / 85.9 | 85.9 / 39.1 |
-| E | CLK | hold_rising | -31.2 / -15.6 | -62.5 / -23.4 | -15.6 / -7.8 |
+| E | CLK | setup_rising | 125.0 / 78.1 | 203.1 / 109.4 | 85.9 / 54.7 |
+| E | CLK | hold_rising | -31.2 / -23.4 | -62.5 / -39.1 | -15.6 / -7.8 |
 
 ## Input-pin internal power
 
@@ -53,15 +53,15 @@ Energy per edge of the input while no output switches (in the state the `when` n
 
 | pin | when | typ | slow | fast |
 |---|---|---|---|---|
-| CLK | !E | 2.74 / 14.16 | 2.50 / 11.25 | 3.15 / 17.57 |
-| E | !CLK | 9.09 / 12.90 | 7.28 / 10.25 | 11.33 / 16.12 |
-| E | CLK | -1.15 / 1.43 | -0.87 / 1.13 | -1.46 / 1.76 |
+| CLK | !E | 3.15 / 13.97 | 2.76 / 11.12 | 3.66 / 17.41 |
+| E | !CLK | 9.46 / 12.60 | 7.54 / 10.03 | 11.80 / 15.77 |
+| E | CLK | -1.12 / 1.43 | -0.87 / 1.13 | -1.43 / 1.78 |
 
 ## Leakage
 
 | typ mean (pW) | slow mean (pW) | fast mean (pW) | typ states (pW) |
 |---|---|---|---|
-| 383.4 | 2071.2 | 676.8 | !CLK&!E&!GCLK: 419.3, !CLK&E&!GCLK: 402.3, CLK&!E&!GCLK: 387.5, CLK&!E&GCLK: 365.5, CLK&E&!GCLK: 379.8, CLK&E&GCLK: 346.3 |
+| 380.5 | 2038.6 | 683.1 | !CLK&!E&!GCLK: 414.1, !CLK&E&!GCLK: 410.1, CLK&!E&!GCLK: 389.1, CLK&!E&GCLK: 354.0, CLK&E&!GCLK: 381.3, CLK&E&GCLK: 334.8 |
 
 ## Clock quality
 
@@ -69,11 +69,11 @@ Same ngspice bench for every row (reports/clock_quality.md): the pre-layout netl
 
 | arc | ours r/f ps | kit cell | kit r/f ps | rise/fall % ours | kit | paths % ours | kit | supply %/50 mV ours | kit |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK->GCLK | 150.3 / 120.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 21.8 | 13.9 | – | – | 7.4 | 7.2 |
+| CLK->GCLK | 129.9 / 130.8 | sg13g2_lgcp_1 | 159.8 / 139.1 | 0.7 | 13.9 | – | – | 7.2 | 7.2 |
 
 | arc | extracted r/f ps | rise/fall % | paths % | supply %/50 mV |
 |---|---|---|---|---|
-| CLK->GCLK | 178.3 / 138.5 | 25.1 | – | 7.8 |
+| CLK->GCLK | 151.4 / 151.4 | 0.0 | – | 7.6 |
 
 ## Clock power
 
@@ -81,7 +81,7 @@ Clock-pin capacitance and energy per clock cycle on the clock-quality bench (rep
 
 | clock pin | kit cell | cin fF ours | kit | ratio | energy fJ/cycle ours | kit | ratio |
 |---|---|---|---|---|---|---|---|
-| CLK | sg13g2_lgcp_1 | 6.721 | 6.766 | 0.993 | 77.98 | 69.60 | 1.120 |
+| CLK | sg13g2_lgcp_1 | 6.764 | 6.766 | 1.000 | 77.94 | 69.60 | 1.120 |
 
 ## Delay against load
 
