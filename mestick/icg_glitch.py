@@ -169,6 +169,17 @@ def _val(x):
     return str(getattr(x, "value", x)).strip('"')
 
 
+
+def _one(group, kind: str, name: str, missing: str):
+    """The one `kind` (name) subgroup of a Liberty group; a missing one is an IcgGlitchError(missing)."""
+    try:
+        g = group.get_group(kind, name)
+    except AssertionError:
+        g = None
+    if g is None:
+        raise IcgGlitchError(missing)
+    return g
+
 def _index(values, slew: float, what: str, where: str) -> int:
     for i, v in enumerate(values):
         if abs(v - slew) < 1e-9:
@@ -194,21 +205,11 @@ def read_limits(path: Path, cell: str, clk_slews) -> tuple[dict, float]:
     derate = lib.get("slew_derate_from_library")
     if derate is not None and float(_val(derate)) != 1.0:
         raise IcgGlitchError(f"{path.name}: slew_derate_from_library {_val(derate)} (the bench reads slews at 1)")
-    try:
-        c = lib.get_group("cell", cell)
-    except AssertionError:
-        c = None
-    if c is None:
-        raise IcgGlitchError(f"{path.name}: no cell {cell}")
+    c = _one(lib, "cell", cell, f"{path.name}: no cell {cell}")
     edge = "falling" if negedge(cell) else "rising"
     out = {}
     for pin in enable_pins(cell):
-        try:
-            p = c.get_group("pin", pin)
-        except AssertionError:
-            p = None
-        if p is None:
-            raise IcgGlitchError(f"{path.name}: {cell} has no pin {pin}")
+        p = _one(c, "pin", pin, f"{path.name}: {cell} has no pin {pin}")
         tabs = {}
         for tg in p.get_groups("timing"):
             if _val(tg["related_pin"]) == "CLK":
